@@ -1,0 +1,77 @@
+Method
+======
+
+jeweller characterises sky130_fd_sc_hd combinational cells at typical-process corners that the kit does not ship. It
+simulates the kit's plain SPICE netlists with the device models of ``libs.tech/combined/sky130.lib.spice`` in ngspice,
+and writes one Liberty library per corner and cell. Every number in a written library comes from these runs.
+
+Template header and grid
+------------------------
+
+The template of a new corner is the shipped hd corner nearest in supply, of any process, then nearest in temperature
+to 25 C. A shipped corner is its own template. For 1.30 V the template is ``ss_n40C_1v28``, whose slew index runs to
+5 ns. The template gives the units, the delay and slew thresholds, ``slew_derate_from_library``, the normalized driver
+waveform, the table templates and each table's index. Its table values are never read by char.
+
+Arcs and side states
+--------------------
+
+For each output and each input of its function, the Boolean difference gives the side-input states that sensitise the
+input. The cofactor pair at each state gives the sense. An input that drives the output in both senses gets one timing
+group per sense, each with its own states. Every table entry is the worst over the arc's states, the largest delay
+and separately the largest transition, because the timing groups carry no ``when``.
+
+Decks
+-----
+
+One deck serves one cell at one corner and a batch of points. It loads the models once with the corner's process
+section, sets ``.temp`` and the supply, ties VPB to VPWR and VNB to VGND as the cell's body connections, and runs each
+point in the ``.control`` block by altering the input sources and the load capacitor before each ``tran``. Each point
+drives the related pin through a rising and then a falling edge, so one transient gives both output edges.
+
+The input edge is the library's normalized driver waveform at the point's slew, interpolated between the waveform's
+slews. With the kit's ``ramp`` and 20 to 80 % thresholds at derate 1.0 this is a straight ramp of full-swing time
+slew / 0.6. The output load is an ideal capacitor of the index value. Delay runs from the input crossing its
+``input_threshold_pct`` to the output crossing its ``output_threshold_pct``. Transition is the time between the
+output's slew thresholds divided by ``slew_derate_from_library``.
+
+Each edge is given a time window. The first two loads of an index take a generous first guess, and each further load
+takes three times the delay plus transition extrapolated from the two loads below it. The maximum time step is a fifth
+of the input ramp or a twenty-fifth of the expected output span, whichever is smaller, but never below 1/400 of the
+span. A point whose output has not settled within 2 % of its rail at the end of each window, or whose measurement
+failed, is run again with twice the window, up to three times. Then char stops with a non-zero exit that names the
+deck and the point, and writes no library for any corner of the run.
+
+Pin capacitance
+---------------
+
+The charge that the input source delivers over each edge, divided by the supply, gives the rise and fall capacitance.
+It is taken at the middle slew of the template's index and its smallest load, and averaged over the pin's side states.
+``capacitance`` is the mean of rise and fall.
+
+Runs and cache
+--------------
+
+Each deck runs as ``ngspice -b`` in a folder of its own with one thread. Every point prints one line of measured
+values. A deck that ends with an error or prints a value that is not a number raises an error. A deck with a failed
+measurement is not cached. The cache key hashes the deck text, every file reached through ``.lib`` and ``.include``
+and the ngspice version, so a changed model file or netlist misses the cache.
+
+Grid refinement and misses
+--------------------------
+
+After the template grid, the centre of every grid cell is simulated. Where bilinear interpolation of the four
+surrounding entries misses the centre by more than 5 % or 2 ps, whichever is larger, the centre's slew and load join
+the indices of that arc, and the pass repeats on the new grid cells. Refinement stops after 3 passes or at 13 points on
+an axis. An arc that still misses then is left out of the written library and written to ``misses.csv`` with the
+cell, arc, table, corner, point and error.
+
+Liberty
+-------
+
+Each library is named ``jeweller_hd__CORNER__CELL`` and carries the template's units, thresholds, derate, driver
+waveform and table templates, one operating_conditions group named as the corner, and voltage_map entries at the
+corner's supply. ``max_transition`` is the template's ``default_max_transition``. ``max_capacitance`` is the largest
+load at which the worst output transition over every arc, edge and slew stays within it, capped at the largest load
+index. The writer refuses a table whose transition at max_capacitance exceeds the last slew index. Values are printed
+with seven significant digits.

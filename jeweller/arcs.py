@@ -1,0 +1,260 @@
+import itertools
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+
+SENSES = ("positive_unate", "negative_unate")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+
+_TOKEN = re.compile(r"\s+|(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01](?![A-Za-z0-9_]))|(?P<operator>[!'&*|+^()])")
+_AND = ("&", "*")
+_OR = ("|", "+")
+_STARTS_OPERAND = ("!", "(")
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    related_pin: str
+    output: str
+    timing_sense: str
+    timing_type: str
+    side_states: tuple[tuple[tuple[str, int], ...], ...]
+
+    @property
+    def edges(self):
+        if self.timing_sense == "positive_unate":
+            return ("rise", "fall")
+        return ("fall", "rise")
+
+    @property
+    def key(self):
+        return f"{self.related_pin}-{self.output}/{self.timing_sense}/{self.timing_type}"
+
+
+# parser
+
+def _tokens(text):
+    tokens = []
+    position = 0
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"function {text!r}: unknown character {text[position]!r} at position {position}")
+        if match["name"]:
+            tokens.append(("name", match["name"]))
+        elif match["constant"]:
+            tokens.append(("constant", int(match["constant"])))
+        elif match["operator"]:
+            tokens.append(("operator", match["operator"]))
+        position = match.end()
+    return tokens
+
+
+class _Parser:
+    def __init__(self, text):
+        self.text = text
+        self.tokens = _tokens(text)
+        self.position = 0
+
+    def fail(self, problem):
+        raise ValueError(f"function {self.text!r}: {problem}")
+
+    def peek(self):
+        if self.position < len(self.tokens):
+            return self.tokens[self.position]
+        return (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            self.fail("empty expression")
+        tree = self.disjunction()
+        kind, value = self.peek()
+        if kind is not None:
+            self.fail(f"unexpected {value!r} after the expression")
+        return tree
+
+    def disjunction(self):
+        tree = self.conjunction()
+        while self.peek() in (("operator", "|"), ("operator", "+")):
+            self.take()
+            tree = ("or", tree, self.conjunction())
+        return tree
+
+    def conjunction(self):
+        tree = self.exclusive()
+        while True:
+            kind, value = self.peek()
+            if kind == "operator" and value in _AND:
+                self.take()
+            elif not (kind in ("name", "constant") or (kind == "operator" and value in _STARTS_OPERAND)):
+                return tree
+            tree = ("and", tree, self.exclusive())
+
+    def exclusive(self):
+        tree = self.inversion()
+        while self.peek() == ("operator", "^"):
+            self.take()
+            tree = ("xor", tree, self.inversion())
+        return tree
+
+    def inversion(self):
+        if self.peek() == ("operator", "!"):
+            self.take()
+            return ("not", self.inversion())
+        tree = self.operand()
+        while self.peek() == ("operator", "'"):
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def operand(self):
+        kind, value = self.take()
+        if kind == "name":
+            return ("name", value)
+        if kind == "constant":
+            return ("constant", value)
+        if (kind, value) == ("operator", "("):
+            tree = self.disjunction()
+            if self.take() != ("operator", ")"):
+                self.fail("unbalanced parenthesis")
+            return tree
+        if kind is None:
+            self.fail("expression ends where an operand is expected")
+        self.fail(f"operator {value!r} where an operand is expected")
+
+
+@lru_cache(maxsize=None)
+def parse(expression):
+    if not isinstance(expression, str):
+        raise ValueError(f"function {expression!r} is not a string")
+    return _Parser(expression).parse()
+
+
+def _value(tree, assignment, expression):
+    kind = tree[0]
+    if kind == "name":
+        if tree[1] not in assignment:
+            raise ValueError(f"function {expression!r}: no value given for {tree[1]}")
+        level = assignment[tree[1]]
+        if level not in (0, 1):
+            raise ValueError(f"function {expression!r}: {tree[1]} = {level!r} is not 0 or 1")
+        return int(level)
+    if kind == "constant":
+        return tree[1]
+    if kind == "not":
+        return 1 - _value(tree[1], assignment, expression)
+    left = _value(tree[1], assignment, expression)
+    right = _value(tree[2], assignment, expression)
+    if kind == "and":
+        return left & right
+    if kind == "or":
+        return left | right
+    return left ^ right
+
+
+def evaluate(expression, assignment: dict[str, int]) -> int:
+    return _value(parse(expression), assignment, expression)
+
+
+def variables(expression) -> list[str]:
+    names = []
+    pending = [parse(expression)]
+    while pending:
+        tree = pending.pop()
+        if tree[0] == "name":
+            if tree[1] not in names:
+                names.append(tree[1])
+        elif tree[0] != "constant":
+            pending.extend(reversed(tree[1:]))
+    return names
+
+
+# arcs
+
+def _checked_variables(cell, pin, attribute, expression, inputs):
+    names = variables(expression)
+    for name in names:
+        if name not in inputs:
+            raise ValueError(f"{cell.name} pin {pin.name}: {attribute} {expression!r} names {name}, "
+                             "which is not an input of the cell")
+    return names
+
+
+def _assignments(pins):
+    # The first pin is the most significant bit, which puts the states in the integer order of their bits.
+    for levels in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, levels))
+
+
+def _state(assignment):
+    return tuple(sorted(assignment.items()))
+
+
+def _data_arcs(cell, output, pin, sides):
+    states = {sense: [] for sense in SENSES}
+    for assignment in _assignments(sides):
+        low = {**assignment, pin: 0}
+        high = {**assignment, pin: 1}
+        if output.three_state and (evaluate(output.three_state, low) or evaluate(output.three_state, high)):
+            continue
+        before = evaluate(output.function, low)
+        after = evaluate(output.function, high)
+        if before == after:
+            continue
+        sense = "positive_unate" if after > before else "negative_unate"
+        states[sense].append(_state(assignment))
+    return [Arc(cell.name, pin, output.name, sense, "combinational", tuple(states[sense]))
+            for sense in SENSES if states[sense]]
+
+
+def _enable_arcs(cell, output, pin, sides):
+    # A pin whose high level disables the output enables it on a falling edge, so that enable arc is negative_unate.
+    states = {sense: [] for sense in SENSES}
+    for assignment in _assignments(sides):
+        disabled_low = evaluate(output.three_state, {**assignment, pin: 0})
+        disabled_high = evaluate(output.three_state, {**assignment, pin: 1})
+        if disabled_low == disabled_high:
+            continue
+        sense = "negative_unate" if disabled_high else "positive_unate"
+        states[sense].append(_state(assignment))
+    arcs = []
+    for sense in SENSES:
+        if not states[sense]:
+            continue
+        opposite = SENSES[1 - SENSES.index(sense)]
+        arcs.append(Arc(cell.name, pin, output.name, sense, "three_state_enable", tuple(states[sense])))
+        arcs.append(Arc(cell.name, pin, output.name, opposite, "three_state_disable", tuple(states[sense])))
+    return arcs
+
+
+def arcs_for(cell) -> list[Arc]:
+    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
+    outputs = [pin for pin in cell.pins.values() if pin.direction == "output" and pin.function is not None]
+
+    arcs = []
+    for output_index, output in enumerate(outputs):
+        used = set(_checked_variables(cell, output, "function", output.function, inputs))
+        enables = set()
+        if output.three_state:
+            enables = set(_checked_variables(cell, output, "three_state", output.three_state, inputs))
+        ordered = [name for name in inputs if name in used | enables]
+
+        for input_index, pin in enumerate(ordered):
+            sides = [name for name in ordered if name != pin]
+            found = []
+            if pin in used:
+                found += _data_arcs(cell, output, pin, sides)
+            if pin in enables:
+                found += _enable_arcs(cell, output, pin, sides)
+            for arc in found:
+                order = (output_index, input_index, SENSES.index(arc.timing_sense),
+                         TIMING_TYPES.index(arc.timing_type))
+                arcs.append((order, arc))
+
+    return [arc for _, arc in sorted(arcs, key=lambda pair: pair[0])]

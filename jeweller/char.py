@@ -1,0 +1,378 @@
+import csv
+import os
+import resource
+import shutil
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jeweller import corners as corner_names
+from jeweller import decks, kit as kits, spice, tables
+from jeweller.arcs import arcs_for
+from jeweller.liberty import read as liberty_read
+from jeweller.liberty import write as liberty_write
+
+SETTLE_SHARE = 0.02
+RETRIES = 3
+MIN_DECK_POINTS = 40
+DRIVE_OHMS = 20e3
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@dataclass
+class CellJob:
+    corner: object
+    header: object
+    view: object
+    arcs: list
+    ports: list
+    subckt: str
+    template: str
+    models: str
+    indices: dict = field(default_factory=dict)
+    states: dict = field(default_factory=dict)
+    samples: dict = field(default_factory=dict)
+    tested: dict = field(default_factory=dict)
+    misses: dict = field(default_factory=dict)
+    passes: int = 0
+    runs: int = 0
+    retries: int = 0
+
+    @property
+    def name(self):
+        return f"{self.view.name}@{self.corner.name}"
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def template_index(view, arc):
+    pin = view.pins[arc.output]
+    timings = [t for t in pin.timings if t.related_pin == arc.related_pin and t.timing_type == arc.timing_type]
+    matched = [t for t in timings if t.timing_sense == arc.timing_sense] or timings
+    if not matched:
+        raise CharError(f"{view.name}: the template has no {arc.timing_type} timing group from "
+                        f"{arc.related_pin} to {arc.output}, so {arc.key} has no index")
+    slews, loads = set(), set()
+    for table in matched[0].tables.values():
+        slews.update(table.index_1)
+        loads.update(table.index_2)
+    if len(slews) < 2 or len(loads) < 2:
+        raise CharError(f"{view.name}: the template's index for {arc.key} has fewer than two points on an axis")
+    return sorted(slews), sorted(loads)
+
+
+def first_half(job, slew, load):
+    """Time allowed for one edge before the output must have settled: generous, since a rerun costs a model load."""
+    seconds = decks.time_scale(job.header)
+    farads = decks.capacitance_scale(job.header)
+    full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
+    slowdown = (1.8 / job.corner.vdd) ** 3
+    return full + 10 * DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
+
+
+def _spans(job, arc_number, slew):
+    known = job.samples.get(arc_number, {})
+    slews = sorted({s for s, _, _ in known})
+    larger = [s for s in slews if s >= slew]
+    nearest = larger[0] if larger else (slews[-1] if slews else None)
+    spans = {}
+    for (s, l, _), sample in known.items():
+        if s == nearest:
+            span = max(max(sample["delay_first"], 0) + sample["transition_first"],
+                       max(sample["delay_second"], 0) + sample["transition_second"])
+            spans[l] = max(spans.get(l, 0.0), span)
+    return spans
+
+
+def later_half(job, arc_number, slew, load):
+    """Time allowed for one edge, extrapolated in load from points already run at the nearest slew not below it."""
+    spans = _spans(job, arc_number, slew)
+    below = sorted(l for l in spans if l <= load)
+    above = sorted(l for l in spans if l > load)
+    if above:
+        span = spans[above[0]]
+    elif len(below) >= 2:
+        low, high = below[-2], below[-1]
+        span = spans[high] + (spans[high] - spans[low]) / (high - low) * (load - high)
+    else:
+        return None
+    seconds = decks.time_scale(job.header)
+    full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
+    return full + 3 * max(span, 0.0) + 50e-12
+
+
+def wanted_points(job, grid_only):
+    """Points not run yet whose time can be estimated: on the grid, the first two loads take the generous guess
+    and each further load waits for the one below it."""
+    points = []
+    for number, arc in enumerate(job.arcs):
+        slews, loads = job.indices[number]
+        done = job.samples.get(number, {})
+        states = job.states[number]
+        if grid_only:
+            where = []
+            for slew in slews:
+                for position, load in enumerate(loads):
+                    if all((slew, load, state) in done for state in states):
+                        continue
+                    where.append((slew, load))
+                    if position >= 1:
+                        break
+        else:
+            where = [c for c in tables.centres(slews, loads) if c not in job.tested.get(number, set())]
+        for slew, load in where:
+            missing = [state for state in states if (slew, load, state) not in done]
+            if not missing:
+                continue
+            half = later_half(job, number, slew, load)
+            if half is None and load <= loads[1]:
+                half = first_half(job, slew, load)
+            if half is None:
+                continue
+            points += [decks.Point(number, state, slew, load, half) for state in missing]
+    return points
+
+
+def measure_all(executor, work, cache, active, jobs, grid_only):
+    while True:
+        batches = [(job, wanted_points(job, grid_only)) for job in active]
+        if not any(points for _, points in batches):
+            return
+        measure(executor, work, cache, batches, jobs)
+
+
+def settled(job, arc, sample):
+    vdd = job.corner.vdd
+    for edge, name in zip(arc.edges, ("settled_first", "settled_second")):
+        target = vdd if edge == "rise" else 0.0
+        if abs(sample[name] - target) > SETTLE_SHARE * vdd:
+            return False
+    return True
+
+
+def _run(deck, cache, work):
+    return spice.run(deck, cache, work)
+
+
+def measure(executor, work, cache, batches, jobs):
+    """Simulates every (job, points) batch, rerunning unsettled points with twice the time, RETRIES times at most."""
+    pending = [(job, points) for job, points in batches if points]
+    attempt = 0
+    while pending:
+        decks_out = []
+        for job, points in pending:
+            per_deck = max(MIN_DECK_POINTS, -(-len(points) // max(1, jobs)))
+            for start in range(0, len(points), per_deck):
+                chunk = points[start:start + per_deck]
+                name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{start // per_deck}"
+                deck = decks.render_arcs(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
+                                         job.corner, job.models)
+                decks_out.append((job, chunk, deck))
+        futures = [(job, chunk, deck, executor.submit(_run, deck, cache, work)) for job, chunk, deck in decks_out]
+        again = {}
+        for job, chunk, deck, future in futures:
+            try:
+                result = future.result()
+            except spice.RunError as error:
+                raise CharError(str(error)) from None
+            job.runs += 0 if result.cached else len(chunk)
+            for number, point in enumerate(chunk):
+                sample = result.values.get(number)
+                arc = job.arcs[point.arc]
+                if sample is None or not settled(job, arc, sample):
+                    if attempt == RETRIES:
+                        raise CharError(f"{deck.name}: {deck.describe(number)} did not settle within "
+                                        f"{2 * point.half * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "
+                                        "failed; no library is written for this corner")
+                    again.setdefault(id(job), (job, []))[1].append(
+                        decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.half))
+                    continue
+                job.samples.setdefault(point.arc, {})[(point.slew, point.load, point.state)] = sample
+        pending = list(again.values())
+        for job, _ in pending:
+            job.retries += 1
+        attempt += 1
+
+
+def worst_tables(job, number, where):
+    arc = job.arcs[number]
+    seconds = decks.time_scale(job.header)
+    derate = job.header.slew_derate_from_library
+    samples = job.samples[number]
+    out = {}
+    for half, (delay_kind, transition_kind) in tables.kinds_of(arc.edges).items():
+        for kind, name, scale in ((delay_kind, f"delay_{half}", 1.0), (transition_kind, f"transition_{half}", derate)):
+            table = out.setdefault(kind, {})
+            for slew, load in where:
+                table[(slew, load)] = tables.worst(
+                    (samples[(slew, load, state)][name] / scale / seconds, state) for state in job.states[number])
+    return out
+
+
+def check_centres(job):
+    """Compares each new centre with the table around it; returns the arcs that missed, with their points."""
+    seconds = decks.time_scale(job.header)
+    missed = {}
+    for number in range(len(job.arcs)):
+        slews, loads = job.indices[number]
+        grid = tables.ArcTables(slews, loads, worst_tables(job, number, [(s, l) for s in slews for l in loads]))
+        fresh = [c for c in tables.centres(slews, loads) if c not in job.tested.get(number, set())]
+        if not fresh:
+            continue
+        simulated = worst_tables(job, number, fresh)
+        found = []
+        for kind in tables.KINDS:
+            found += tables.misses_at(grid, kind, simulated[kind], seconds)
+        job.tested.setdefault(number, set()).update(fresh)
+        if found:
+            missed[number] = found
+    return missed
+
+
+def characterise(jobs_list, executor, work, cache, jobs):
+    for job in jobs_list:
+        for number, arc in enumerate(job.arcs):
+            job.indices[number] = template_index(job.view, arc)
+            job.states[number] = list(arc.side_states)
+
+    log("template grid, every side state")
+    measure_all(executor, work, cache, jobs_list, jobs, True)
+    for job in jobs_list:
+        narrow_states(job)
+
+    active = list(jobs_list)
+    while active:
+        log(f"pass {active[0].passes}: grid of {len(active)} cell corners")
+        measure_all(executor, work, cache, active, jobs, True)
+        measure_all(executor, work, cache, active, jobs, False)
+        still = []
+        for job in active:
+            missed = check_centres(job)
+            job.misses = {number: found for number, found in missed.items()}
+            if not missed or job.passes >= tables.PASSES:
+                continue
+            grew = False
+            for number, found in missed.items():
+                slews, loads = job.indices[number]
+                refined = tables.refine(slews, loads, [(m.slew, m.load) for m in found])
+                if refined != (slews, loads):
+                    job.indices[number] = refined
+                    grew = True
+            job.passes += 1
+            if grew:
+                still.append(job)
+        active = still
+
+
+def narrow_states(job):
+    """Keeps, per arc, the side states that gave a worst value somewhere on the template grid. Centres and refined
+    rows and columns run only these, since a state that is never worst on the grid is taken not to be worst between."""
+    for number in range(len(job.arcs)):
+        slews, loads = job.indices[number]
+        found = worst_tables(job, number, [(s, l) for s in slews for l in loads])
+        kept = {entry.state for table in found.values() for entry in table.values()}
+        job.states[number] = [state for state in job.states[number] if state in kept]
+
+
+def capacitances(job):
+    """Pin rise and fall capacitance, charge over swing, averaged over side states at the middle slew and first load."""
+    farads = decks.capacitance_scale(job.header)
+    vdd = job.corner.vdd
+    found = {}
+    for number, arc in enumerate(job.arcs):
+        if arc.timing_type != "combinational":
+            continue
+        slews, loads = template_index(job.view, arc)
+        slew, load = slews[len(slews) // 2], loads[0]
+        for state in arc.side_states:
+            sample = job.samples[number][(slew, load, state)]
+            rise = -sample["charge_first"] / vdd / farads
+            fall = sample["charge_second"] / vdd / farads
+            if rise <= 0 or fall <= 0:
+                raise CharError(f"{job.name}: {arc.related_pin} drew a charge of the wrong sign "
+                                f"({sample['charge_first']:g}, {sample['charge_second']:g} C)")
+            found.setdefault(arc.related_pin, []).append((rise, fall))
+    return {pin: (sum(r for r, _ in values) / len(values), sum(f for _, f in values) / len(values))
+            for pin, values in found.items()}
+
+
+def write_corner(out, corner, corner_jobs, command):
+    folder = Path(out) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    report = [f"corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
+              f"command: {command}"]
+    extrapolating = corner_names.warn_extrapolation(corner, stream=sys.stderr)
+    if extrapolating:
+        report.append(extrapolating)
+    for job in corner_jobs:
+        written = []
+        left_out = []
+        for number, arc in enumerate(job.arcs):
+            if number in job.misses:
+                left_out.append(number)
+                for miss in job.misses[number]:
+                    rows.append({"cell": job.view.name, "arc": arc.key, "kind": miss.kind, "corner": corner.name,
+                                 "slew": f"{miss.slew:.6g}", "load": f"{miss.load:.6g}",
+                                 "table": f"{miss.table:.6g}", "simulated": f"{miss.simulated:.6g}",
+                                 "error_pct": f"{miss.error_pct:.2f}"})
+                continue
+            slews, loads = job.indices[number]
+            grid = [(s, l) for s in slews for l in loads]
+            written.append((arc, tables.ArcTables(slews, loads, worst_tables(job, number, grid))))
+        text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command)
+        (folder / f"{job.view.name}.lib").write_text(text)
+        report.append(f"{job.view.name}: template {job.template}, {len(job.arcs)} arcs, {len(written)} written, "
+                      f"{len(left_out)} left out, {job.passes} refinement passes, {job.runs} transients run, "
+                      f"{job.retries} rerun rounds")
+        for number, arc in enumerate(job.arcs):
+            slews, loads = job.indices[number]
+            state = "missed" if number in left_out else "written"
+            report.append(f"  {arc.key}: {len(slews)} by {len(loads)} points, {len(arc.side_states)} side states, "
+                          f"{len(job.states[number])} worst somewhere on the grid, "
+                          f"{state}")
+    with open(folder / "misses.csv", "w", newline="") as handle:
+        fields = ["cell", "arc", "kind", "corner", "slew", "load", "table", "simulated", "error_pct"]
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+    (folder / "report.txt").write_text("\n".join(report) + "\n")
+
+
+def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command=""):
+    """plan: (corner, cell names) pairs, all built in one process run."""
+    kit = kits.find_kit(pdk)
+    jobs = jobs or os.cpu_count() or 1
+    cache = Path(build) / "cache"
+    work = Path(build) / "runs"
+    for corner, _ in plan:
+        shutil.rmtree(Path(out) / corner.name, ignore_errors=True)
+
+    all_jobs = []
+    for corner, cell_names in plan:
+        corner_names.warn_extrapolation(corner)
+        chosen = kits.choose_template(kit, corner, template)
+        header, views = liberty_read.read(chosen.path, cell_names)
+        for name in cell_names:
+            subckt, ports = kits.netlist_subckt(kit, name)
+            all_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
+                                    chosen.name, str(kit.models)))
+
+    before = cpu_seconds()
+    with ProcessPoolExecutor(max_workers=jobs) as executor:
+        characterise(all_jobs, executor, work, cache, jobs)
+    for corner, _ in plan:
+        write_corner(out, corner, [job for job in all_jobs if job.corner == corner], command)
+    return all_jobs, cpu_seconds() - before
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

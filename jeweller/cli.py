@@ -1,0 +1,104 @@
+import argparse
+import os
+import shlex
+import sys
+from pathlib import Path
+
+from jeweller import corners as corner_names
+from jeweller import kit as kits
+
+
+def read_cells(path):
+    names = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            names.append(line)
+    if not names:
+        raise ValueError(f"{path} names no cell")
+    return names
+
+
+def command_corners(arguments):
+    rows = kits.shipped_corners(kits.find_kit(arguments.list))
+    print(kits.format_corner_table(rows))
+    return 0
+
+
+def read_sample(path):
+    plan = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise ValueError(f"{path}: {line!r} names a corner and no cell")
+        corner = corner_names.parse_name(words[0])
+        plan.setdefault(corner, []).extend(words[1:])
+    if not plan:
+        raise ValueError(f"{path} names no corner")
+    return list(plan.items())
+
+
+def command_char(arguments):
+    from jeweller import char
+
+    if arguments.sample:
+        if arguments.cells or arguments.vdd or arguments.temps or arguments.corner:
+            raise ValueError("--sample names its own cells and corners")
+        plan = read_sample(arguments.sample)
+        return run_plan(char, plan, arguments)
+    if not arguments.cells:
+        raise ValueError("name the cells by --cells FILE, or a whole plan by --sample FILE")
+    vdds = corner_names.parse_list(arguments.vdd, "supply") if arguments.vdd else []
+    temps = corner_names.parse_list(arguments.temps, "temperature") if arguments.temps else []
+    if bool(vdds) != bool(temps):
+        raise ValueError("--vdd and --temps go together")
+    corner_list = corner_names.corners_from(vdds, temps, arguments.corner or [])
+    if not corner_list:
+        raise ValueError("name at least one corner, by --corner or by --vdd and --temps")
+    cells = read_cells(arguments.cells)
+    return run_plan(char, [(corner, cells) for corner in corner_list], arguments)
+
+
+def run_plan(char, plan, arguments):
+    command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    jobs, seconds = char.run_char(plan, arguments.out, arguments.pdk, arguments.template, arguments.jobs,
+                                  arguments.build, command)
+    runs = sum(job.runs for job in jobs)
+    print(f"char: {len(jobs)} cell corners, {runs} transients run, {seconds / 60:.1f} CPU-minutes", file=sys.stderr)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jeweller")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    corners = commands.add_parser("corners", help="list the kit's shipped hd corners")
+    corners.add_argument("--list", metavar="PDK", required=True)
+    corners.set_defaults(run=command_corners)
+
+    char = commands.add_parser("char", help="characterise cells at new corners")
+    char.add_argument("--cells")
+    char.add_argument("--sample")
+    char.add_argument("--vdd")
+    char.add_argument("--temps")
+    char.add_argument("--corner", action="append")
+    char.add_argument("--out", default="build/lib")
+    char.add_argument("--template")
+    char.add_argument("--pdk")
+    char.add_argument("--build", default="build")
+    char.add_argument("--jobs", type=int, default=os.cpu_count())
+    char.set_defaults(run=command_char)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"jeweller {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+from jeweller.corners import parse_name
+from jeweller.liberty.read import read_header
+
+KIT_NAME = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+LIBERTY_DIR = Path("libs.ref") / LIBRARY / "lib"
+NETLIST = Path("libs.ref") / LIBRARY / "spice" / f"{LIBRARY}.spice"
+MODELS = Path("libs.tech") / "combined" / "sky130.lib.spice"
+WRONG_KIT = "nokit"
+
+# the names carry hundredths of a volt and whole degrees
+VOLTAGE_TOLERANCE = 0.005
+TEMPERATURE_TOLERANCE = 0.5
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path
+    liberty_dir: Path
+    netlist: Path
+    models: Path
+
+
+class ShippedCorner(NamedTuple):
+    name: str
+    process: str
+    voltage: float
+    temperature: float
+    path: Path
+
+
+def find_kit(pdk=None):
+    if pdk is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError("no kit given and PDK_ROOT is not set")
+        root = Path(pdk_root) / KIT_NAME
+    else:
+        root = Path(pdk)
+
+        # a bare name such as sky130A is looked up under PDK_ROOT
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not root.exists() and len(root.parts) == 1 and pdk_root:
+            root = Path(pdk_root) / root
+
+    if root.name == WRONG_KIT:
+        raise KitError(f"{root} is not a kit")
+    if not root.is_dir():
+        raise KitError(f"kit {root} does not exist")
+
+    kit = Kit(root=root, liberty_dir=root / LIBERTY_DIR, netlist=root / NETLIST, models=root / MODELS)
+    if not kit.liberty_dir.is_dir():
+        raise KitError(f"kit {root} has no {LIBRARY} Liberty folder {kit.liberty_dir}")
+    for path in (kit.netlist, kit.models):
+        if not path.is_file():
+            raise KitError(f"kit {root} has no {path}")
+    return kit
+
+
+def shipped_corners(kit):
+    prefix = f"{LIBRARY}__"
+    rows = []
+    for path in sorted(kit.liberty_dir.glob(f"{prefix}*.lib")):
+        name = path.name[len(prefix):-len(".lib")]
+        if name.endswith("_ccsnoise"):
+            continue
+        try:
+            corner = parse_name(name)
+        except ValueError as error:
+            raise KitError(f"{path}: {error}") from None
+        try:
+            header = read_header(path)
+        except (OSError, ValueError) as error:
+            raise KitError(f"{path}: the header cannot be read: {error}") from None
+
+        if abs(header.voltage - corner.vdd) >= VOLTAGE_TOLERANCE:
+            raise KitError(f"{path}: operating_conditions give {header.voltage:g} V, the name {corner.vdd:.2f} V")
+        if abs(header.temperature - corner.temp) >= TEMPERATURE_TOLERANCE:
+            raise KitError(f"{path}: operating_conditions give {header.temperature:g} C, the name {corner.temp:g} C")
+        rows.append(ShippedCorner(name, corner.process, header.voltage, header.temperature, path))
+
+    if not rows:
+        raise KitError(f"kit {kit.root} ships no {LIBRARY} Liberty in {kit.liberty_dir}")
+    return sorted(rows, key=lambda row: row.name)
+
+
+def format_corner_table(rows):
+    table = [("corner", "process", "vdd_V", "temp_C")]
+    table += [(row.name, row.process, f"{row.voltage:.2f}", f"{row.temperature:g}") for row in rows]
+    widths = [max(len(line[column]) for line in table) for column in range(4)]
+    lines = []
+    for line in table:
+        cells = [line[0].ljust(widths[0]), line[1].ljust(widths[1]),
+                 line[2].rjust(widths[2]), line[3].rjust(widths[3])]
+        lines.append("  ".join(cells).rstrip())
+    return "\n".join(lines)
+
+
+def choose_template(kit, corner, override=None):
+    return pick_template(shipped_corners(kit), corner, override)
+
+
+def pick_template(rows, corner, override=None):
+    if isinstance(corner, str):
+        corner = parse_name(corner)
+    by_name = {row.name: row for row in rows}
+
+    if override is not None:
+        if override not in by_name:
+            raise KitError(f"template {override} is not a shipped corner; the kit ships {', '.join(sorted(by_name))}")
+        return by_name[override]
+
+    for row in rows:
+        if (row.process == corner.process and abs(row.voltage - corner.vdd) < VOLTAGE_TOLERANCE
+                and abs(row.temperature - corner.temp) < TEMPERATURE_TOLERANCE):
+            return row
+
+    if not rows:
+        raise KitError(f"no shipped corner to serve as the template of {corner.name}")
+
+    # rounding keeps 1.80 and 1.8000000001 equally near
+    def distance(row):
+        return (round(abs(row.voltage - corner.vdd), 6), round(abs(row.temperature - 25.0), 6), row.name)
+
+    return min(rows, key=distance)
+
+
+def netlist_subckt(kit, cell):
+    name = cell if cell.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{cell}"
+    lines = kit.netlist.read_text(encoding="utf-8").splitlines()
+
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            if start is not None:
+                raise KitError(f"{kit.netlist}: {name} is defined twice")
+            start = number
+    if start is None:
+        raise KitError(f"{kit.netlist}: no subcircuit {name}")
+
+    end = None
+    for number in range(start + 1, len(lines)):
+        word = lines[number].split()[0].lower() if lines[number].split() else ""
+        if word == ".subckt":
+            break
+        if word == ".ends":
+            end = number
+            break
+    if end is None:
+        raise KitError(f"{kit.netlist}: subcircuit {name} has no .ends")
+
+    # the port list may go on over continuation lines
+    header = lines[start].split()[2:]
+    for line in lines[start + 1:end]:
+        if not line.startswith("+"):
+            break
+        header += line[1:].split()
+    ports = [word for word in header if "=" not in word and word.lower() != "params:"]
+    return "\n".join(lines[start:end + 1]) + "\n", ports

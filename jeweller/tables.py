@@ -1,0 +1,136 @@
+from bisect import bisect_right
+from dataclasses import dataclass, field
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+BOUND_PCT = 5.0
+BOUND_TIME = 2e-12
+PASSES = 3
+AXIS_POINTS = 13
+
+
+@dataclass
+class Entry:
+    value: float
+    state: tuple
+
+
+@dataclass
+class ArcTables:
+    index_1: list[float]
+    index_2: list[float]
+    entries: dict[str, dict[tuple[float, float], Entry]] = field(default_factory=dict)
+
+    def values(self, kind):
+        table = self.entries[kind]
+        return [[table[(slew, load)].value for load in self.index_2] for slew in self.index_1]
+
+
+@dataclass
+class Miss:
+    kind: str
+    slew: float
+    load: float
+    table: float
+    simulated: float
+
+    @property
+    def error(self):
+        return abs(self.table - self.simulated)
+
+    @property
+    def error_pct(self):
+        return 100 * self.error / abs(self.simulated)
+
+
+def kinds_of(edges):
+    first, second = edges
+    return {
+        "first": (f"cell_{first}", f"{first}_transition"),
+        "second": (f"cell_{second}", f"{second}_transition"),
+    }
+
+
+def worst(samples):
+    """The largest value of (value, state) samples, and the state that gave it."""
+    best = None
+    for value, state in samples:
+        if best is None or value > best.value:
+            best = Entry(value, state)
+    if best is None:
+        raise ValueError("no sample to take the worst of")
+    return best
+
+
+def interpolate(index_1, index_2, values, x, y):
+    def bracket(index, at):
+        if len(index) < 2:
+            raise ValueError("an index needs two points to interpolate")
+        position = min(max(bisect_right(index, at) - 1, 0), len(index) - 2)
+        low, high = index[position], index[position + 1]
+        return position, (at - low) / (high - low)
+
+    i, u = bracket(index_1, x)
+    j, v = bracket(index_2, y)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def allowed(simulated, scale=1.0):
+    return max(BOUND_PCT / 100 * abs(simulated), BOUND_TIME / scale)
+
+
+def centres(index_1, index_2):
+    return [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
+            for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+
+
+def misses_at(tables, kind, simulated, time_scale):
+    """Misses of bilinear interpolation against simulated worst values at points off the grid."""
+    values = tables.values(kind)
+    found = []
+    for (slew, load), entry in sorted(simulated.items()):
+        table = interpolate(tables.index_1, tables.index_2, values, slew, load)
+        if abs(table - entry.value) > allowed(entry.value, time_scale):
+            found.append(Miss(kind, slew, load, table, entry.value))
+    return found
+
+
+def refine(index_1, index_2, missed_points):
+    """The indices with the midpoints of the missed centres added, each axis capped at AXIS_POINTS."""
+    slews = sorted(set(index_1))
+    loads = sorted(set(index_2))
+    for slew, load in missed_points:
+        if slew not in slews and len(slews) < AXIS_POINTS:
+            slews.append(slew)
+            slews.sort()
+        if load not in loads and len(loads) < AXIS_POINTS:
+            loads.append(load)
+            loads.sort()
+    return slews, loads
+
+
+def max_capacitance(tables_by_arc, limit):
+    """Largest load whose worst transition over every arc, edge and slew stays within limit."""
+    loads = None
+    worst_at = {}
+    for tables in tables_by_arc:
+        if loads is None:
+            loads = list(tables.index_2)
+        elif list(tables.index_2) != loads:
+            loads = sorted(set(loads) | set(tables.index_2))
+    if not loads:
+        raise ValueError("no table to take max_capacitance from")
+    for load in loads:
+        worst_at[load] = max(
+            interpolate(t.index_1, t.index_2, t.values(kind), slew, load)
+            for t in tables_by_arc for kind in ("rise_transition", "fall_transition") if kind in t.entries
+            for slew in t.index_1)
+    if worst_at[loads[0]] > limit:
+        raise ValueError(f"the worst transition at the smallest load, {worst_at[loads[0]]:g}, "
+                         f"already exceeds max_transition {limit:g}")
+    for low, high in zip(loads, loads[1:]):
+        if worst_at[high] > limit:
+            share = (limit - worst_at[low]) / (worst_at[high] - worst_at[low])
+            return low + share * (high - low)
+    return loads[-1]

@@ -1,0 +1,215 @@
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from jeweller import char, decks
+from jeweller import kit as kits
+from jeweller.cli import main, read_sample
+from jeweller.liberty.read import read
+
+CASES = Path(__file__).parent / "cases"
+MODELS = CASES / "char_models.spice"
+KIT = "/opt/pdk/sky130A"
+CELL = "sky130_fd_sc_hd__clkinv_8"
+CORNER = "tt_025C_1v80"
+LOW_CORNER = "tt_n40C_1v30"
+
+# too short for the output to settle at any point of the small index
+SHORT_HALF = 30e-12
+
+
+@pytest.fixture
+def made_up_kit(monkeypatch):
+    """The real kit's Liberty and netlist with made-up level 1 devices, on the first three slews and loads."""
+    kit = replace(kits.find_kit(KIT), models=MODELS)
+    monkeypatch.setattr(kits, "find_kit", lambda pdk=None: kit)
+
+    full_index = char.template_index
+
+    def small_index(view, arc):
+        slews, loads = full_index(view, arc)
+        return slews[:3], loads[:3]
+
+    monkeypatch.setattr(char, "template_index", small_index)
+    return kit
+
+
+@pytest.fixture
+def deck_texts(monkeypatch):
+    """Deck texts by deck name, kept as char renders them."""
+    texts = {}
+    render = decks.render_arcs
+
+    def recording(name, *rest):
+        deck = render(name, *rest)
+        texts[name] = deck.text
+        return deck
+
+    monkeypatch.setattr(decks, "render_arcs", recording)
+    return texts
+
+
+@pytest.fixture
+def cells_file(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text(f"{CELL}\n")
+    return path
+
+
+def char_main(tmp_path, *words):
+    folders = ["--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")]
+    return main(["char", *words, *folders, "--jobs", "2"])
+
+
+def corner_folder(tmp_path, corner=CORNER):
+    return tmp_path / "out" / corner
+
+
+def report_field(text, what):
+    found = re.findall(rf"(\d+) {what}", text)
+    assert len(found) == 1, text
+    return int(found[0])
+
+
+# a whole run
+
+def test_char_writes_library_misses_and_report(made_up_kit, cells_file, tmp_path):
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+
+    folder = corner_folder(tmp_path)
+    library = folder / f"{CELL}.lib"
+    assert sorted(path.name for path in folder.iterdir()) == sorted([library.name, "misses.csv", "report.txt"])
+    assert (folder / "misses.csv").read_text().splitlines() == [
+        "cell,arc,kind,corner,slew,load,table,simulated,error_pct"]
+
+    header, views = read(library, [CELL])
+    assert (header.voltage, header.temperature) == (1.8, 25.0)
+    view = views[CELL]
+    timings = view.pins["Y"].timings
+    assert [(t.related_pin, t.timing_sense, t.timing_type) for t in timings] == [
+        ("A", "negative_unate", "combinational")]
+    assert sorted(timings[0].tables) == sorted(["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+
+    pin = view.pins["A"]
+    assert pin.rise_capacitance > 0
+    assert pin.fall_capacitance > 0
+
+    report = (folder / "report.txt").read_text()
+    assert report_field(report, "transients run") > 0
+    assert report_field(report, "rerun rounds") == 0
+
+
+def test_second_run_is_served_from_cache(made_up_kit, cells_file, tmp_path):
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+    folder = corner_folder(tmp_path)
+    first = (folder / f"{CELL}.lib").read_bytes()
+
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+    assert report_field((folder / "report.txt").read_text(), "transients run") == 0
+    assert (folder / f"{CELL}.lib").read_bytes() == first
+
+
+# a failed run writes no library (design review R2)
+
+@pytest.fixture
+def flat_output(monkeypatch):
+    """arc.sp with every measurement taken on the ground rail, which never crosses a threshold."""
+    text, _, _ = decks._environment.loader.get_source(decks._environment, "arc.sp")
+    flat = text.replace("v({{ point.output }})", "v(vgnd)")
+    assert flat.count("v(vgnd)") == 8
+    environment = decks._environment.overlay(loader=jinja2.DictLoader({"arc.sp": flat}))
+    monkeypatch.setattr(decks, "_environment", environment)
+
+
+def test_failed_measurements_stop_char_and_remove_the_corner(made_up_kit, flat_output, cells_file, tmp_path,
+                                                             capsys):
+    folder = corner_folder(tmp_path)
+    folder.mkdir(parents=True)
+    (folder / f"{CELL}.lib").write_text("/* an older library */\n")
+
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) != 0
+
+    error = capsys.readouterr().err
+    assert re.search(rf"{CELL}\.{CORNER}\.p0\.r\d+\.\d+: A-Y/negative_unate/combinational at slew [0-9.e-]+, "
+                     r"load [0-9.e-]+", error), error
+    assert not folder.exists()
+
+
+# reruns of points that have not settled
+
+@pytest.fixture
+def short_first_half(monkeypatch):
+    monkeypatch.setattr(char, "first_half", lambda job, slew, load: SHORT_HALF)
+
+
+def test_unsettled_points_are_rerun(made_up_kit, short_first_half, cells_file, tmp_path):
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+
+    report = (corner_folder(tmp_path) / "report.txt").read_text()
+    assert report_field(report, "rerun rounds") >= 1
+    assert (corner_folder(tmp_path) / f"{CELL}.lib").is_file()
+
+
+def test_unsettled_points_fail_without_reruns(made_up_kit, short_first_half, cells_file, tmp_path, capsys,
+                                              monkeypatch):
+    monkeypatch.setattr(char, "RETRIES", 0)
+
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) != 0
+
+    error = capsys.readouterr().err
+    assert re.search(rf"{CELL}\.{CORNER}\.p0\.r0\.\d+: A-Y/negative_unate/combinational at slew [0-9.e-]+, "
+                     r"load [0-9.e-]+.* did not settle", error), error
+    assert not corner_folder(tmp_path).exists()
+
+
+# two supplies in one run
+
+def test_sample_builds_two_supplies_in_one_run(made_up_kit, deck_texts, tmp_path, capsys):
+    sample = tmp_path / "sample.txt"
+    sample.write_text(f"{CORNER} {CELL}\n{LOW_CORNER} {CELL}\n")
+
+    assert char_main(tmp_path, "--sample", str(sample)) == 0
+    assert "char: 2 cell corners" in capsys.readouterr().err
+
+    for corner, voltage, temperature in ((CORNER, 1.8, 25.0), (LOW_CORNER, 1.3, -40.0)):
+        header, _ = read(corner_folder(tmp_path, corner) / f"{CELL}.lib", [CELL])
+        assert (header.voltage, header.temperature) == (voltage, temperature)
+
+        texts = [text for name, text in deck_texts.items() if f".{corner}." in name]
+        assert texts
+        for text in texts:
+            assert re.findall(r"^v_vpwr vpwr 0 (\S+)$", text, re.M) == [f"{voltage:g}"]
+            assert re.findall(r"^\.temp (\S+)$", text, re.M) == [f"{temperature:g}"]
+
+
+# sample file
+
+def test_read_sample(tmp_path):
+    sample = tmp_path / "sample.txt"
+    sample.write_text(f"# sampled corners\n{LOW_CORNER} {CELL} sky130_fd_sc_hd__fa_1\n\n{CORNER} {CELL}\n"
+                      f"{LOW_CORNER} sky130_fd_sc_hd__mux2i_2\n")
+    plan = [(corner.name, cells) for corner, cells in read_sample(sample)]
+    assert plan == [(LOW_CORNER, [CELL, "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_2"]), (CORNER, [CELL])]
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"{CORNER} {CELL}\n{LOW_CORNER}\n", "no cell"),
+    (f"tt_025C_1v8 {CELL}\n", "not of the kit's form"),
+    # the kit writes 25 C as 025C, and this name would not come back from format_name
+    (f"tt_25C_1v80 {CELL}\n", "not of the kit's form"),
+    ("", "no corner"),
+    ("# only a comment\n\n", "no corner"),
+])
+def test_read_sample_garbled_fails(tmp_path, text, message):
+    sample = tmp_path / "sample.txt"
+    sample.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_sample(sample)
+
+
+def test_read_sample_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_sample(tmp_path / "absent.txt")
