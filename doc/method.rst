@@ -75,3 +75,39 @@ corner's supply. ``max_transition`` is the template's ``default_max_transition``
 load at which the worst output transition over every arc, edge and slew stays within it, capped at the largest load
 index. The writer refuses a table whose transition at max_capacitance exceeds the last slew index. Values are printed
 with seven significant digits.
+
+Device fit
+----------
+
+devfit instantiates each named sky130_fd_pr device as the kit's subcircuit at W = 1 um and L = 0.15 um, the cells'
+length, with source and body at ground. One deck per device and temperature loads the tt models and sweeps V_GS from
+0 to 1.8 V in 5 mV steps, once at V_DS = 50 mV and once at V_DS = 1.8 V. A pfet is driven with negative V_GS and V_DS,
+and its voltages and currents are taken as magnitudes, so its threshold is reported as abs(V_T). With ``--cells``
+devfit also fits every device that the cells' netlists use, which brings in the cells' ``pfet_01v8_hvt``.
+
+V_T at each temperature is found by linear extrapolation at the maximum of g_m, the derivative of the 50 mV sweep. In
+the linear model of "Design of Analog Integrated Circuits", section 3.2.1, eq. 3.9, the current is
+beta ((V_GS - V_T) V_DS - V_DS^2 / 2), so the tangent at the g_m maximum meets zero current at V_T + V_DS / 2, and
+V_DS / 2 is subtracted from that intercept. kappa is the least-squares slope of V_T against temperature, in V/K. At a
+fixed V_DS the g_m maximum is proportional to mobility, so the mobility exponent m is the least-squares slope of
+-ln g_m,max against ln T, with T in kelvin. Together they fit V_T(T) = V_T0 + kappa (T - T0) and
+mu(T) = mu0 (T / T0)^-m, the two relations of "The Real Four-Terminal MOSFET", section 4, with T0 at 25 C.
+
+The same section gives the overdrive below which heat speeds a device up, V_ov < 2 abs(kappa) T / 1.5. devfit prints
+it at every temperature beside the same bound with the fitted m, and the supply at which inversion is predicted, which
+is abs(V_T) plus each overdrive. A temperature outside -40 to 125 C is reported as extrapolating the device models.
+The fit is written to ``build/devfit/fit.json``, with the devices sorted by name.
+
+``jeweller check devfit`` fits ``nfet_01v8``, ``pfet_01v8`` and ``pfet_01v8_hvt`` at -40, 25 and 85 C and plays the
+model back at 125 C, outside the fitted span, where a wrong exponent errs most. The predicted linear-region current at
+V_GS = 1.8 V and V_DS = 50 mV is the current measured at 25 C, scaled by (T / T0)^-m and by the ratio of
+V_GS - V_T - V_DS / 2 at the two temperatures, with V_T from the fit. A direct run at 125 C must agree within 10 %.
+The bound is fixed, because a bound derived from the fit's residuals grows with a wrong exponent and passes it. With
+the sign of m flipped the prediction moves by about (398 / 298)^(2m), near a factor of 2.
+
+The 125 C current hardly depends on kappa, since halving kappa moves it by about 4 % for ``nfet_01v8``. The check
+therefore also compares the fitted change of V_T from 25 to 125 C, 100 K times kappa, with the change given by the
+direct run, whose V_T is extracted the same way. They must agree within a fixed 20 %. The bound leaves room for the
+curvature of V_T in temperature, which a straight line fitted from -40 to 85 C does not follow at 125 C. A kappa off
+by a factor of 2 still lies 40 % or more from the direct change for each of the three devices. A failed run, a missing
+point or a value that is not a number fails the check.

@@ -15,7 +15,9 @@ from jeweller.liberty import write as liberty_write
 
 SETTLE_SHARE = 0.02
 RETRIES = 3
-MIN_DECK_POINTS = 40
+# A fixed batch, not one sized by --jobs, keeps every deck text and so every result the same on any machine, which
+# the committed libraries rely on. A model load costs about as much as 40 points.
+DECK_POINTS = 100
 DRIVE_OHMS = 20e3
 
 
@@ -139,12 +141,12 @@ def wanted_points(job, grid_only):
     return points
 
 
-def measure_all(executor, work, cache, active, jobs, grid_only):
+def measure_all(executor, work, cache, active, grid_only):
     while True:
         batches = [(job, wanted_points(job, grid_only)) for job in active]
         if not any(points for _, points in batches):
             return
-        measure(executor, work, cache, batches, jobs)
+        measure(executor, work, cache, batches)
 
 
 def settled(job, arc, sample):
@@ -160,14 +162,14 @@ def _run(deck, cache, work):
     return spice.run(deck, cache, work)
 
 
-def measure(executor, work, cache, batches, jobs):
+def measure(executor, work, cache, batches):
     """Simulates every (job, points) batch, rerunning unsettled points with twice the time, RETRIES times at most."""
     pending = [(job, points) for job, points in batches if points]
     attempt = 0
     while pending:
         decks_out = []
         for job, points in pending:
-            per_deck = max(MIN_DECK_POINTS, -(-len(points) // max(1, jobs)))
+            per_deck = DECK_POINTS
             for start in range(0, len(points), per_deck):
                 chunk = points[start:start + per_deck]
                 name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{start // per_deck}"
@@ -235,22 +237,22 @@ def check_centres(job):
     return missed
 
 
-def characterise(jobs_list, executor, work, cache, jobs):
+def characterise(jobs_list, executor, work, cache):
     for job in jobs_list:
         for number, arc in enumerate(job.arcs):
             job.indices[number] = template_index(job.view, arc)
             job.states[number] = list(arc.side_states)
 
     log("template grid, every side state")
-    measure_all(executor, work, cache, jobs_list, jobs, True)
+    measure_all(executor, work, cache, jobs_list, True)
     for job in jobs_list:
         narrow_states(job)
 
     active = list(jobs_list)
     while active:
         log(f"pass {active[0].passes}: grid of {len(active)} cell corners")
-        measure_all(executor, work, cache, active, jobs, True)
-        measure_all(executor, work, cache, active, jobs, False)
+        measure_all(executor, work, cache, active, True)
+        measure_all(executor, work, cache, active, False)
         still = []
         for job in active:
             missed = check_centres(job)
@@ -366,7 +368,7 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
 
     before = cpu_seconds()
     with ProcessPoolExecutor(max_workers=jobs) as executor:
-        characterise(all_jobs, executor, work, cache, jobs)
+        characterise(all_jobs, executor, work, cache)
     for corner, _ in plan:
         write_corner(out, corner, [job for job in all_jobs if job.corner == corner], command)
     return all_jobs, cpu_seconds() - before

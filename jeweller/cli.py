@@ -4,6 +4,7 @@ import shlex
 import sys
 from pathlib import Path
 
+from jeweller import checks
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 
@@ -70,6 +71,30 @@ def run_plan(char, plan, arguments):
     return 0
 
 
+def command_devfit(arguments):
+    from jeweller import devfit
+
+    devices = list(arguments.device or [])
+    if arguments.cells:
+        devices += devfit.devices_of_cells(kits.find_kit(arguments.pdk), read_cells(arguments.cells))
+    if not devices:
+        raise ValueError("name the devices by --device, or the cells whose devices to fit by --cells")
+    temps = corner_names.parse_list(arguments.temps, "temperature")
+    command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    fitted = devfit.run_devfit(devices, temps, arguments.out, arguments.w, arguments.l, arguments.build,
+                               arguments.jobs, arguments.pdk, command)
+    print(devfit.format_table(fitted))
+    print(f"devfit: fit written to {arguments.out}", file=sys.stderr)
+    return 0
+
+
+def command_check(arguments):
+    check = checks.load(arguments.kind)
+    check.check(arguments.device or check.DEVICES, arguments.w, arguments.l, arguments.build, arguments.jobs,
+                arguments.pdk)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeweller")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -92,7 +117,36 @@ def main(argv=None):
     char.add_argument("--jobs", type=int, default=os.cpu_count())
     char.set_defaults(run=command_char)
 
-    arguments = parser.parse_args(argv)
+    devfit = commands.add_parser("devfit", help="fit the temperature model of sky130_fd_pr devices")
+    devfit.add_argument("--device", action="append")
+    devfit.add_argument("--cells")
+    devfit.add_argument("--temps", required=True)
+    devfit.add_argument("--w", type=float, default=1.0)
+    devfit.add_argument("--l", type=float, default=0.15)
+    devfit.add_argument("--out", default="build/devfit/fit.json")
+    devfit.add_argument("--pdk")
+    devfit.add_argument("--build", default="build")
+    devfit.add_argument("--jobs", type=int, default=os.cpu_count())
+    devfit.set_defaults(run=command_devfit)
+
+    check = commands.add_parser("check", help="run one of the project's own checks")
+    check.add_argument("kind", choices=checks.KINDS)
+    check.add_argument("--device", action="append")
+    check.add_argument("--w", type=float, default=1.0)
+    check.add_argument("--l", type=float, default=0.15)
+    check.add_argument("--pdk")
+    check.add_argument("--build", default="build")
+    check.add_argument("--jobs", type=int, default=os.cpu_count())
+    check.set_defaults(run=command_check)
+
+    # argparse takes a list such as -40,25 for an option, so it is joined to its flag first
+    words = []
+    for word in sys.argv[1:] if argv is None else argv:
+        if words and words[-1] == "--temps" and word.startswith("-"):
+            words[-1] = f"--temps={word}"
+        else:
+            words.append(word)
+    arguments = parser.parse_args(words)
     try:
         return arguments.run(arguments)
     except (ValueError, RuntimeError, OSError) as error:

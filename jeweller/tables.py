@@ -5,6 +5,10 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 BOUND_PCT = 5.0
 BOUND_TIME = 2e-12
+
+# Refinement aims at 80 % of the bound. A centre that the project's deck put 4.6 % from its interpolation was 5.1 %
+# from it in signoff's own run of the same point, so a centre just inside the bound is not taken as met.
+TARGET_SHARE = 0.8
 PASSES = 3
 AXIS_POINTS = 13
 
@@ -76,8 +80,8 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
-def allowed(simulated, scale=1.0):
-    return max(BOUND_PCT / 100 * abs(simulated), BOUND_TIME / scale)
+def allowed(simulated, scale=1.0, share=1.0):
+    return share * max(BOUND_PCT / 100 * abs(simulated), BOUND_TIME / scale)
 
 
 def centres(index_1, index_2):
@@ -85,13 +89,13 @@ def centres(index_1, index_2):
             for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
 
 
-def misses_at(tables, kind, simulated, time_scale):
+def misses_at(tables, kind, simulated, time_scale, share=TARGET_SHARE):
     """Misses of bilinear interpolation against simulated worst values at points off the grid."""
     values = tables.values(kind)
     found = []
     for (slew, load), entry in sorted(simulated.items()):
         table = interpolate(tables.index_1, tables.index_2, values, slew, load)
-        if abs(table - entry.value) > allowed(entry.value, time_scale):
+        if abs(table - entry.value) > allowed(entry.value, time_scale, share):
             found.append(Miss(kind, slew, load, table, entry.value))
     return found
 

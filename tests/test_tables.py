@@ -81,10 +81,10 @@ def test_miss_by_five_percent():
     # the centre interpolates to (1.0 + 2.0 + 1.4 + 2.6) / 4 = 1.75
     tables = arc_tables([0.1, 0.3], [0.01, 0.03], cell_rise=[[1.0, 2.0], [1.4, 2.6]])
     assert allowed(1.84, 1e-9) == pytest.approx(0.092)
-    assert misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.84, ())}, 1e-9) == []
+    assert misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.84, ())}, 1e-9, share=1.0) == []
 
     # 1.85 - 1.75 = 0.1 against 5 % of 1.85 = 0.0925
-    found = misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.85, ())}, 1e-9)
+    found = misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.85, ())}, 1e-9, share=1.0)
     assert len(found) == 1
     assert (found[0].kind, found[0].slew, found[0].load) == ("cell_rise", 0.2, 0.02)
     assert found[0].table == pytest.approx(1.75)
@@ -97,11 +97,27 @@ def test_miss_by_two_picoseconds():
     assert allowed(0.0139, 1e-9) == pytest.approx(0.002)
 
     # 0.0139 - 0.012 = 0.0019 is past 5 % of 0.0139 but inside 2 ps
-    assert misses_at(tables, "rise_transition", {(0.2, 0.02): Entry(0.0139, ())}, 1e-9) == []
+    assert misses_at(tables, "rise_transition", {(0.2, 0.02): Entry(0.0139, ())}, 1e-9, share=1.0) == []
 
-    found = misses_at(tables, "rise_transition", {(0.2, 0.02): Entry(0.0141, ())}, 1e-9)
+    found = misses_at(tables, "rise_transition", {(0.2, 0.02): Entry(0.0141, ())}, 1e-9, share=1.0)
     assert [(miss.slew, miss.load) for miss in found] == [(0.2, 0.02)]
     assert found[0].error == pytest.approx(0.0021)
+
+
+def test_refinement_target_is_four_fifths_of_the_bound():
+    # the centre interpolates to 1.75; 4 % of 1.82 is 0.0728 and 4 % of 1.83 is 0.0732
+    tables = arc_tables([0.1, 0.3], [0.01, 0.03], cell_rise=[[1.0, 2.0], [1.4, 2.6]])
+    assert misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.82, ())}, 1e-9) == []
+    assert len(misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.83, ())}, 1e-9)) == 1
+
+    # from below, 1.685 is 0.065 under against 0.0674 and 1.68 is 0.07 under against 0.0672
+    assert misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.685, ())}, 1e-9) == []
+    assert len(misses_at(tables, "cell_rise", {(0.2, 0.02): Entry(1.68, ())}, 1e-9)) == 1
+
+    # where 1.6 ps is the larger target
+    small = arc_tables([0.1, 0.3], [0.01, 0.03], rise_transition=[[0.010, 0.012], [0.011, 0.015]])
+    assert misses_at(small, "rise_transition", {(0.2, 0.02): Entry(0.0135, ())}, 1e-9) == []
+    assert len(misses_at(small, "rise_transition", {(0.2, 0.02): Entry(0.0137, ())}, 1e-9)) == 1
 
 
 # refinement

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the
+test or run that covers it. R1 to R10 come from the design review of the architecture. S1 to S4 come from the second
+review of the plan. A part not built yet names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The 1.30 V corners took the 1.80 V grid, whose slews stop at 1.5 ns while a221oi_1 reaches a 6 ns transition
+       at 1.30 V, so OpenSTA extrapolated far past the table.
+     - high
+     - The template is the shipped corner nearest in supply, ``ss_n40C_1v28`` for 1.30 V. max_capacitance is the
+       largest load whose worst transition stays within max_transition, and the writer refuses a transition at
+       max_capacitance past the last slew index. An unsettled point is rerun with twice the window, three times.
+     - ``tests/test_kit.py`` (template for 1.30 V, 1.80 V, ``nokit``), ``tests/test_write.py`` (table past the last
+       slew index), ``tests/test_char.py`` (reruns), signoff arcs at ``tt_n40C_1v30`` in CI
+   * - R2
+     - A failed run became a miss, so CI could pass with empty libraries.
+     - high
+     - A point that still fails after its reruns stops char with a non-zero exit naming the deck and point, and no
+       library is written.
+     - ``tests/test_char.py::test_failed_measurements_stop_char_and_remove_the_corner``
+   * - R3
+     - The slope check's flat band was narrower than the error the tables may carry.
+     - high
+     - Not built yet. The shared refined index per supply and the sign rule come with the other 1.30 V temperatures.
+     - pending ``build:refine-sign`` and ``check:slope``
+   * - R4
+     - The devfit tolerance grew with the planted fault.
+     - high
+     - Not built yet. The check is to play back at 125 C with a fixed 10 % bound.
+     - pending ``build:devfit``, ``check:devfit`` and ``fault:mobility-sign``
+   * - R5
+     - The per-corner budget could not hold with one point a deck.
+     - high
+     - One deck serves a cell, a corner and a batch of points, and centres and refined points run only the side
+       states that were worst somewhere on the template grid. The benchmark against the one-point-per-deck
+       baseline is not built yet.
+     - the char run in ``doc/results.rst``; pending ``build:benchmark``
+   * - R6
+     - CI grew past 60 minutes as corners were added.
+     - high
+     - The sample in ``signoff/sample.txt`` is fixed. Other corners will be signoff corners on committed libraries.
+     - the elapsed time that ``.ci/run`` prints at its end
+   * - R7
+     - The cache key left out the model files and the netlist.
+     - medium
+     - The key hashes the deck text, every file reached through ``.lib`` and ``.include``, and the ngspice version.
+       A corrupted entry is an error.
+     - ``tests/test_spice.py`` (changed include two levels down, corrupted entry)
+   * - R8
+     - The mapping check could not pass on one-cell libraries.
+     - medium
+     - Not built yet. Yosys is to map with every file of a corner, each by its own ``-liberty``.
+     - pending ``check:mapping``
+   * - R9
+     - devfit and flip used different pfets.
+     - medium
+     - Not built yet. devfit is to fit every device of the cells' netlists, and flip is to fail on a missing one.
+     - pending ``build:devfit`` and ``build:flip``
+   * - R10
+     - The median against the kit was not measured before it gated.
+     - medium
+     - Measured on the project's own library at ``tt_025C_1v80``. It is below 22 %, so the plain netlists stay.
+     - signoff reference in CI, figure in ``doc/results.rst``
+   * - S1
+     - The committed 1.30 V library cannot be rebuilt by CI once its index depends on the other temperatures, since
+       the sample builds -40 C alone.
+     - high
+     - Not built yet. The rule for the shared index is that one run over all temperatures of a supply writes the
+       refined index per cell as a generated, committed file, and every later char run and the CI sample read it
+       and do not refine again.
+     - pending ``build:refine-sign``
+   * - S2
+     - A devfit check at one point passes a kappa wrong by a factor of 2.
+     - high
+     - Not built yet. The check is also to compare the fitted change of V_T from 25 to 125 C with a direct device
+       run, within a fixed 20 %.
+     - pending ``check:devfit``
+   * - S3
+     - Near the flip supply the slowest temperature can lie between -40 and 125 C, and a comparison of the two ends
+       never names it.
+     - high
+     - Not built yet. ``slowest``, the char report and the STA scripts are to cover every characterised temperature
+       of a supply, and flip is to sweep 25 and 85 C as well.
+     - pending ``build:slowest`` and ``build:flip``
+   * - S4
+     - One absolute capacitance bound for every input lets a small pin be wrong by a factor of 2.
+     - high
+     - Not built yet. The check is to compare each pin's rise and fall capacitance separately with a second
+       simulation, within a fixed share of that pin's own value.
+     - pending ``check:capacitance``
+   * - S5
+     - A centre that the project's deck put 4.6 % from its interpolation was 5.1 % from it in signoff's own run, so
+       refining to exactly the bound left a221oi_1 A1 to Y at ``tt_025C_1v80`` failing signoff arcs.
+     - high
+     - Refinement aims at 80 % of the bound.
+     - ``tests/test_tables.py::test_refinement_target_is_four_fifths_of_the_bound``, signoff arcs in CI
