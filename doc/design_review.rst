@@ -3,7 +3,8 @@ Design review
 
 The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the
 test or run that covers it. R1 to R10 come from the design review of the architecture. S1 to S4 come from the second
-review of the plan. A part not built yet names its row in ``signoff/pending``.
+review of the plan, and S5 on were found by runs of the project. A part not built yet names its row in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,12 +38,13 @@ review of the plan. A part not built yet names its row in ``signoff/pending``.
    * - R4
      - The devfit tolerance grew with the planted fault.
      - high
-     - Not built yet. The check is to play back at 125 C with a fixed 10 % bound.
-     - pending ``build:devfit``, ``check:devfit`` and ``fault:mobility-sign``
+     - ``jeweller check devfit`` fits at -40, 25 and 85 C and plays the drain current back at 125 C against a direct
+       run, within a fixed 10 %. With the exponent's sign flipped the errors are +99.6, +48.1 and +49.4 %.
+     - the ``mobility_sign`` fault in CI, ``tests/test_devfit.py`` (playback just inside and outside 10 %)
    * - R5
      - The per-corner budget could not hold with one point a deck.
      - high
-     - One deck serves a cell, a corner and a batch of points, and centres and refined points run only the side
+     - One deck serves a cell, a corner and a batch of 100 points, and centres and refined points run only the side
        states that were worst somewhere on the template grid. The benchmark against the one-point-per-deck
        baseline is not built yet.
      - the char run in ``doc/results.rst``; pending ``build:benchmark``
@@ -65,8 +67,9 @@ review of the plan. A part not built yet names its row in ``signoff/pending``.
    * - R9
      - devfit and flip used different pfets.
      - medium
-     - Not built yet. devfit is to fit every device of the cells' netlists, and flip is to fail on a missing one.
-     - pending ``build:devfit`` and ``build:flip``
+     - ``devfit --cells FILE`` also fits every device of the cells' netlists, which gives pfet_01v8_hvt for the
+       sample cells. flip, which is to fail on a missing device, is not built yet.
+     - ``tests/test_devfit.py`` (devices of cells/first.txt); pending ``build:flip``
    * - R10
      - The median against the kit was not measured before it gated.
      - medium
@@ -81,27 +84,54 @@ review of the plan. A part not built yet names its row in ``signoff/pending``.
        and do not refine again.
      - pending ``build:refine-sign``
    * - S2
-     - A devfit check at one point passes a kappa wrong by a factor of 2.
+     - A devfit check at one point passes a kappa wrong by a factor of 2, since halving kappa moved the 125 C current
+       by only 4 %.
      - high
-     - Not built yet. The check is also to compare the fitted change of V_T from 25 to 125 C with a direct device
-       run, within a fixed 20 %.
-     - pending ``check:devfit``
+     - ``jeweller check devfit`` also compares the fitted change of V_T from 25 to 125 C with a direct device run,
+       within a fixed 20 %. Halving kappa then misses by 41.6 % for nfet_01v8.
+     - ``tests/test_devfit.py`` (halved and doubled kappa, V_T change just inside and outside 20 %)
    * - S3
-     - Near the flip supply the slowest temperature can lie between -40 and 125 C, and a comparison of the two ends
-       never names it.
+     - Near the flip supply the slowest temperature could lie between -40 and 125 C, where a comparison of the two
+       ends never names it.
      - high
-     - Not built yet. ``slowest``, the char report and the STA scripts are to cover every characterised temperature
-       of a supply, and flip is to sweep 25 and 85 C as well.
-     - pending ``build:slowest`` and ``build:flip``
+     - Run at four temperatures for both sample cells from 1.30 to 1.75 V, the slowest was an end in every row. Near
+       clkinv_8's crossing the delay has a shallow minimum between the ends, not a maximum. ``slowest`` and flip are
+       still to take every characterised temperature of a supply.
+     - ``reports/temperature_order.txt``; pending ``build:slowest`` and ``build:flip``
    * - S4
      - One absolute capacitance bound for every input lets a small pin be wrong by a factor of 2.
      - high
-     - Not built yet. The check is to compare each pin's rise and fall capacitance separately with a second
-       simulation, within a fixed share of that pin's own value.
-     - pending ``check:capacitance``
+     - ``jeweller check capacitance`` compares each pin's rise and fall capacitance separately with a second
+       simulation at another slew and load, within 1 % of that pin's own value. The largest move over slews and
+       loads on the sample was 0.18 %.
+     - ``tests/test_capacitance_check.py`` (1.2 fF written for 2.4 fF fails), the check in CI
    * - S5
      - A centre that the project's deck put 4.6 % from its interpolation was 5.1 % from it in signoff's own run, so
        refining to exactly the bound left a221oi_1 A1 to Y at ``tt_025C_1v80`` failing signoff arcs.
      - high
      - Refinement aims at 80 % of the bound.
      - ``tests/test_tables.py::test_refinement_target_is_four_fifths_of_the_bound``, signoff arcs in CI
+   * - S6
+     - An output edge measured after the opposite edge in the same transient sees the charge left on the cell's inner
+       nodes. a221oi_1 A1 to Y rise at ``tt_n40C_1v30``, slew 10 ps and load 1.38 fF, took 566 ps after a rising
+       input and 601 ps from the operating point, where signoff's own runs span 436 to 602 ps.
+     - high
+     - Each edge runs in a transient of its own from the operating point. Other histories of the side inputs are not
+       characterised.
+     - ``tests/test_decks.py::test_deck_stimulus_and_load``, signoff arcs in CI; pending ``method:internal-history``
+   * - S7
+     - An arc past the 80 % refinement target after the last pass was left out, even within the bound. With the
+       supply fault planted, clkinv_8 at 1.80 V and -40 C ended 4.12 % from one centre and lost its timing, so
+       signoff saw a missing arc instead of a wrong one and the fault went uncaught.
+     - medium
+     - Only an arc past the bound itself is left out. One past the target and within the bound is written and named
+       in the corner's report.
+     - ``tests/test_tables.py::test_beyond_bound_keeps_only_misses_past_the_bound``, the ``supply_leak`` fault in CI
+   * - S8
+     - The capacitance check compares rise with rise and fall with fall, but the charge over a whole edge runs between
+       the same two settled states on both edges, so rise and fall differ by at most 0.84 % on the sample cells. A
+       swap of the two changes no value by more than the 1 % bound and is not caught.
+     - low
+     - None. A swap moves the written figures by less than the check's own bound, so it does not change timing. The
+       check prints the largest rise and fall difference so that a cell where they part is seen.
+     - ``tests/test_capacitance_check.py``

@@ -27,7 +27,10 @@ Decks
 One deck serves one cell at one corner and a batch of points. It loads the models once with the corner's process
 section, sets ``.temp`` and the supply, ties VPB to VPWR and VNB to VGND as the cell's body connections, and runs each
 point in the ``.control`` block by altering the input sources and the load capacitor before each ``tran``. Each point
-drives the related pin through a rising and then a falling edge, so one transient gives both output edges.
+takes two transients, one for a rising and one for a falling input, and each starts from the operating point with the
+input at its starting rail. An edge that follows another edge in the same transient would see the charge that the
+first edge left on the cell's inner nodes. For a221oi_1 at ``tt_n40C_1v30`` that made A1 to Y rise 566 ps where a
+start from the operating point gives 601 ps, at slew 10 ps and load 1.38 fF.
 
 The input edge is the library's normalized driver waveform at the point's slew, interpolated between the waveform's
 slews. With the kit's ``ramp`` and 20 to 80 % thresholds at derate 1.0 this is a straight ramp of full-swing time
@@ -40,7 +43,7 @@ takes three times the delay plus transition extrapolated from the two loads belo
 of the input ramp or a twenty-fifth of the expected output span, whichever is smaller, but never below 1/400 of the
 span. A point whose output has not settled within 2 % of its rail at the end of each window, or whose measurement
 failed, is run again with twice the window, up to three times. Then char stops with a non-zero exit that names the
-deck and the point, and writes no library for any corner of the run.
+deck and the point. The libraries of the cells it was building were removed at its start, so none is left behind.
 
 Pin capacitance
 ---------------
@@ -60,11 +63,15 @@ and the ngspice version, so a changed model file or netlist misses the cache.
 Grid refinement and misses
 --------------------------
 
-After the template grid, the centre of every grid cell is simulated. Where bilinear interpolation of the four
-surrounding entries misses the centre by more than 5 % or 2 ps, whichever is larger, the centre's slew and load join
-the indices of that arc, and the pass repeats on the new grid cells. Refinement stops after 3 passes or at 13 points on
-an axis. An arc that still misses then is left out of the written library and written to ``misses.csv`` with the
-cell, arc, table, corner, point and error.
+The bound is 5 % or 2 ps, whichever is larger, as in the specification. After the template grid, the centre of every
+grid cell is simulated with the side states that were worst somewhere on the grid. Where bilinear interpolation of
+the four surrounding entries misses the centre by more than 80 % of the bound, the centre's slew and load join the
+indices of that arc, and the pass repeats on the new grid cells. The margin covers the difference between two
+simulators' runs of one point: a centre that the arc deck put 4.6 % from its interpolation was 5.1 % from it in
+signoff's own run. Refinement stops after 3 passes or at 13 points on an axis. An arc that still misses the bound
+itself is left out of the written library and written to ``misses.csv`` with the cell, arc, table, corner, point and
+error. An arc past 80 % of the bound but within it is written, and the corner's ``report.txt`` names it with its
+largest error.
 
 Liberty
 -------
@@ -111,3 +118,40 @@ direct run, whose V_T is extracted the same way. They must agree within a fixed 
 curvature of V_T in temperature, which a straight line fitted from -40 to 85 C does not follow at 125 C. A kappa off
 by a factor of 2 still lies 40 % or more from the direct change for each of the three devices. A failed run, a missing
 point or a value that is not a number fails the check.
+
+Capacitance check
+-----------------
+
+``jeweller check capacitance`` measures the pin capacitance of every input again and compares it with each written
+library in the named folders, by default every corner folder under ``build/lib``. The corner, supply and temperature
+come from the library's operating_conditions, and the template header, the arcs and each arc's index come from the
+kit as they do for char. The direct run takes the slew index point just above the middle and the second load of the
+index, where char took the middle slew and the first load. It averages over the same side states, since char uses all
+of them, and it renders the same arc deck, so both runs share one definition. Rise is compared with rise and fall with
+fall, each within 1 % of the direct value of that pin. The check prints one line per pin and edge with the written
+and direct values in fF, the error and the bound, and writes the same to ``build/check/capacitance.txt``. A missing
+input pin or capacitance, a library that cannot be read and a failed run each fail the check. A three-state output has
+no written capacitance yet, so only inputs are checked.
+
+The bound is relative to each pin, because one absolute bound set by the 15 to 18 fF input of clkinv_8 would pass the
+1.7 to 2.1 fF inputs of a221oi_1 at half their value. The check also runs char's slew and load and the two mixed
+points, and prints how far the value moves over the four points, how far it spreads over the side states at its own
+point, and how far rise and fall differ. ``jeweller check capacitance`` on the sample libraries of ``make sample``
+measured the following, each the largest over the cell's inputs and both edges, in percent.
+
+============  ========  ============  ================  ===========  ===============  ====================
+corner        cell      input (fF)    slews and loads   side states  rise and fall    written and direct
+============  ========  ============  ================  ===========  ===============  ====================
+tt_025C_1v80  clkinv_8  17.9 to 18.0  0.09              0.00         0.11             0.09
+tt_025C_1v80  a221oi_1  1.98 to 2.06  0.10              0.17         0.84             0.09
+tt_n40C_1v30  clkinv_8  15.2 to 15.3  0.18              0.00         0.15             0.18
+tt_n40C_1v30  a221oi_1  1.68 to 1.79  0.14              0.12         0.76             0.13
+============  ========  ============  ================  ===========  ===============  ====================
+
+The largest move, 0.18 %, set the bound at 1 %. That leaves room for cells outside the sample, and a value at half or
+twice its size errs by fifty times the bound or more.
+
+The charge of a whole edge is the charge between two settled states, and the rising and the falling edge join the
+same two states, so rise and fall differ only by what has not settled when the window ends. On the sample they differ
+by 0.84 % at most, inside the bound, so rise and fall written the wrong way round are not caught, and the check says
+so in its output. Such a swap moves no written value by more than that difference.

@@ -1,7 +1,6 @@
 import csv
 import os
 import resource
-import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -40,6 +39,7 @@ class CellJob:
     samples: dict = field(default_factory=dict)
     tested: dict = field(default_factory=dict)
     misses: dict = field(default_factory=dict)
+    short: dict = field(default_factory=dict)
     passes: int = 0
     runs: int = 0
     retries: int = 0
@@ -183,7 +183,7 @@ def measure(executor, work, cache, batches):
                 result = future.result()
             except spice.RunError as error:
                 raise CharError(str(error)) from None
-            job.runs += 0 if result.cached else len(chunk)
+            job.runs += 0 if result.cached else decks.TRANSIENTS_PER_POINT * len(chunk)
             for number, point in enumerate(chunk):
                 sample = result.values.get(number)
                 arc = job.arcs[point.arc]
@@ -256,7 +256,12 @@ def characterise(jobs_list, executor, work, cache):
         still = []
         for job in active:
             missed = check_centres(job)
-            job.misses = {number: found for number, found in missed.items()}
+            job.short = missed
+            job.misses = {}
+            for number, found in missed.items():
+                beyond = tables.beyond_bound(found, decks.time_scale(job.header))
+                if beyond:
+                    job.misses[number] = beyond
             if not missed or job.passes >= tables.PASSES:
                 continue
             grew = False
@@ -335,7 +340,15 @@ def write_corner(out, corner, corner_jobs, command):
                       f"{job.retries} rerun rounds")
         for number, arc in enumerate(job.arcs):
             slews, loads = job.indices[number]
-            state = "missed" if number in left_out else "written"
+            if number in left_out:
+                state = "missed"
+            elif number in job.short:
+                worst = max(job.short[number], key=lambda miss: miss.error_pct)
+                state = (f"written, {len(job.short[number])} centres past the refinement target but within the "
+                         f"bound, at most {worst.error_pct:.2f} % ({worst.kind} at slew {worst.slew:.6g}, "
+                         f"load {worst.load:.6g})")
+            else:
+                state = "written"
             report.append(f"  {arc.key}: {len(slews)} by {len(loads)} points, {len(arc.side_states)} side states, "
                           f"{len(job.states[number])} worst somewhere on the grid, "
                           f"{state}")
@@ -353,24 +366,29 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
     jobs = jobs or os.cpu_count() or 1
     cache = Path(build) / "cache"
     work = Path(build) / "runs"
-    for corner, _ in plan:
-        shutil.rmtree(Path(out) / corner.name, ignore_errors=True)
+    for corner, cell_names in plan:
+        folder = Path(out) / corner.name
+        for name in [f"{cell}.lib" for cell in cell_names] + ["misses.csv", "report.txt"]:
+            (folder / name).unlink(missing_ok=True)
 
-    all_jobs = []
+    planned = []
     for corner, cell_names in plan:
         corner_names.warn_extrapolation(corner)
         chosen = kits.choose_template(kit, corner, template)
         header, views = liberty_read.read(chosen.path, cell_names)
+        corner_jobs = []
         for name in cell_names:
             subckt, ports = kits.netlist_subckt(kit, name)
-            all_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
-                                    chosen.name, str(kit.models)))
+            corner_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
+                                       chosen.name, str(kit.models)))
+        planned.append(corner_jobs)
 
+    all_jobs = [job for corner_jobs in planned for job in corner_jobs]
     before = cpu_seconds()
     with ProcessPoolExecutor(max_workers=jobs) as executor:
         characterise(all_jobs, executor, work, cache)
-    for corner, _ in plan:
-        write_corner(out, corner, [job for job in all_jobs if job.corner == corner], command)
+    for (corner, _), corner_jobs in zip(plan, planned):
+        write_corner(out, corner, corner_jobs, command)
     return all_jobs, cpu_seconds() - before
 
 

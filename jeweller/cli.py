@@ -88,8 +88,23 @@ def command_devfit(arguments):
     return 0
 
 
+def command_holdout(arguments):
+    from jeweller import holdout
+
+    command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    result = holdout.run_holdout(arguments.corner, read_cells(arguments.cells), arguments.out, arguments.pdk,
+                                 arguments.jobs, arguments.build, command)
+    print(holdout.format_medians(result.summaries))
+    print(f"holdout: {len(result.rows)} entries compared, written to {result.folder}; char took "
+          f"{result.cpu_seconds / 60:.1f} CPU-minutes", file=sys.stderr)
+    return 0
+
+
 def command_check(arguments):
     check = checks.load(arguments.kind)
+    if arguments.kind == "capacitance":
+        check.check(arguments.lib, arguments.build, arguments.jobs, arguments.pdk)
+        return 0
     check.check(arguments.device or check.DEVICES, arguments.w, arguments.l, arguments.build, arguments.jobs,
                 arguments.pdk)
     return 0
@@ -129,9 +144,19 @@ def main(argv=None):
     devfit.add_argument("--jobs", type=int, default=os.cpu_count())
     devfit.set_defaults(run=command_devfit)
 
+    holdout = commands.add_parser("holdout", help="characterise a shipped corner and compare with the kit's tables")
+    holdout.add_argument("--corner", required=True)
+    holdout.add_argument("--cells", default="cells/first.txt")
+    holdout.add_argument("--out", default="build/holdout")
+    holdout.add_argument("--pdk")
+    holdout.add_argument("--build", default="build")
+    holdout.add_argument("--jobs", type=int, default=os.cpu_count())
+    holdout.set_defaults(run=command_holdout)
+
     check = commands.add_parser("check", help="run one of the project's own checks")
     check.add_argument("kind", choices=checks.KINDS)
     check.add_argument("--device", action="append")
+    check.add_argument("--lib", action="append")
     check.add_argument("--w", type=float, default=1.0)
     check.add_argument("--l", type=float, default=0.15)
     check.add_argument("--pdk")

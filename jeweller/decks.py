@@ -10,6 +10,7 @@ MEASURES = ["delay_first", "transition_first", "delay_second", "transition_secon
             "settled_first", "settled_second", "charge_first", "charge_second"]
 
 START = 20e-12
+TRANSIENTS_PER_POINT = 2
 RELTOL = 1e-3
 
 # The default charge tolerance of 1e-14 C lets the step grow across edges of a few femtofarads and moved a 30 ps
@@ -75,23 +76,18 @@ def _wave(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def _point_context(number, point, arc, header, corner, outputs, second_scale=1.0):
+def _point_context(number, point, arc, header, corner, outputs):
     seconds = time_scale(header)
     farads = capacitance_scale(header)
     vdd = corner.vdd
     rise = [(START + t * seconds, v * vdd) for t, v in ramp(header, point.slew, True)]
-    second = START + point.half
-    fall = [(second + t * seconds, (1 - v) * vdd) for t, v in ramp(header, point.slew, False)]
-    stop = second + point.half
+    fall = [(START + t * seconds, (1 - v) * vdd) for t, v in ramp(header, point.slew, False)]
+    stop = START + point.half
     full = max(rise[-1][0] - rise[0][0], fall[-1][0] - fall[0][0])
     span = max((point.half - full) / 3, full)
     step = max(min(full / 5, span / 25), span / 400, 0.1e-12)
 
-    related = arc.related_pin.lower()
-    sources = [(arc.related_pin, _wave([(0, 0)] + rise + fall + [(stop * 2, 0)]))]
-    for pin, level in point.state:
-        sources.append((pin, _wave([(0, level * vdd), (stop * 2, level * vdd)])))
-
+    sides = [(pin, _wave([(0, level * vdd), (stop * 2, level * vdd)])) for pin, level in point.state]
     pct = header.thresholds
     first_edge, second_edge = arc.edges
 
@@ -101,32 +97,26 @@ def _point_context(number, point, arc, header, corner, outputs, second_scale=1.0
         upper = pct[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
         return (at, lower, upper) if edge == "rise" else (at, upper, lower)
 
-    out_first, start_first, end_first = output_levels(first_edge)
-    out_second, start_second, end_second = output_levels(second_edge)
+    def edge(name, wave, input_edge, output_edge):
+        at, slew_start, slew_end = output_levels(output_edge)
+        threshold = pct[f"input_threshold_pct_{input_edge}"] / 100 * vdd
+        return {"name": name, "wave": _wave(wave), "input_edge": input_edge, "output_edge": output_edge,
+                "input_at": f"{threshold:.6g}", "output_at": f"{at:.6g}", "slew_start": f"{slew_start:.6g}",
+                "slew_end": f"{slew_end:.6g}"}
+
     loads = {pin: "1e-18" for pin in outputs}
     loads[arc.output] = f"{point.load * farads:.6g}"
     return {
         "id": number,
-        "sources": sources,
+        "sides": sides,
         "loads": loads,
         "step": f"{step:.4g}",
         "stop": f"{stop:.6g}",
         "end": f"{stop - step:.6g}",
-        "second": f"{second:.6g}",
-        "input": related,
+        "input": arc.related_pin.lower(),
         "output": arc.output.lower(),
-        "input_first": f"{pct['input_threshold_pct_rise'] / 100 * vdd:.6g}",
-        "input_second": f"{pct['input_threshold_pct_fall'] / 100 * vdd:.6g}",
-        "input_edge_first": "rise",
-        "input_edge_second": "fall",
-        "output_first": f"{out_first:.6g}",
-        "output_second": f"{out_second:.6g}",
-        "output_edge_first": first_edge,
-        "output_edge_second": second_edge,
-        "slew_start_first": f"{start_first:.6g}",
-        "slew_end_first": f"{end_first:.6g}",
-        "slew_start_second": f"{start_second:.6g}",
-        "slew_end_second": f"{end_second:.6g}",
+        "edges": [edge("first", [(0, 0)] + rise + [(stop * 2, vdd)], "rise", first_edge),
+                  edge("second", [(0, vdd)] + fall + [(stop * 2, 0)], "fall", second_edge)],
     }
 
 

@@ -119,7 +119,7 @@ def parse_output(deck, out):
                 fields[name] = float(text)
             except ValueError:
                 raise RunError(f"{deck.name}: {deck.describe(point)}: {name}={text} is not a number") from None
-        values[point] = fields
+        values.setdefault(point, {}).update(fields)
     failed = []
     for point, names in deck.points.items():
         got = values.get(point)

@@ -100,6 +100,11 @@ def misses_at(tables, kind, simulated, time_scale, share=TARGET_SHARE):
     return found
 
 
+def beyond_bound(found, time_scale):
+    """The misses past the bound itself, out of those past the refinement target."""
+    return [miss for miss in found if miss.error > allowed(miss.simulated, time_scale)]
+
+
 def refine(index_1, index_2, missed_points):
     """The indices with the midpoints of the missed centres added, each axis capped at AXIS_POINTS."""
     slews = sorted(set(index_1))

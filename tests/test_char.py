@@ -119,7 +119,7 @@ def flat_output(monkeypatch):
     """arc.sp with every measurement taken on the ground rail, which never crosses a threshold."""
     text, _, _ = decks._environment.loader.get_source(decks._environment, "arc.sp")
     flat = text.replace("v({{ point.output }})", "v(vgnd)")
-    assert flat.count("v(vgnd)") == 8
+    assert flat.count("v(vgnd)") == 4
     environment = decks._environment.overlay(loader=jinja2.DictLoader({"arc.sp": flat}))
     monkeypatch.setattr(decks, "_environment", environment)
 
@@ -129,13 +129,14 @@ def test_failed_measurements_stop_char_and_remove_the_corner(made_up_kit, flat_o
     folder = corner_folder(tmp_path)
     folder.mkdir(parents=True)
     (folder / f"{CELL}.lib").write_text("/* an older library */\n")
+    (folder / "sky130_fd_sc_hd__other_1.lib").write_text("/* a library of a cell this run does not build */\n")
 
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) != 0
 
     error = capsys.readouterr().err
     assert re.search(rf"{CELL}\.{CORNER}\.p0\.r\d+\.\d+: A-Y/negative_unate/combinational at slew [0-9.e-]+, "
                      r"load [0-9.e-]+", error), error
-    assert not folder.exists()
+    assert sorted(path.name for path in folder.iterdir()) == ["sky130_fd_sc_hd__other_1.lib"]
 
 
 # reruns of points that have not settled
@@ -162,7 +163,7 @@ def test_unsettled_points_fail_without_reruns(made_up_kit, short_first_half, cel
     error = capsys.readouterr().err
     assert re.search(rf"{CELL}\.{CORNER}\.p0\.r0\.\d+: A-Y/negative_unate/combinational at slew [0-9.e-]+, "
                      r"load [0-9.e-]+.* did not settle", error), error
-    assert not corner_folder(tmp_path).exists()
+    assert not (corner_folder(tmp_path) / f"{CELL}.lib").exists()
 
 
 # two supplies in one run

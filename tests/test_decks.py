@@ -143,8 +143,7 @@ def test_deck_thresholds(deck):
 
     # input and output at 50 % of 1.3 V, output slew from 80 % down to 20 % for the falling first edge
     assert "trig v(a) val=0.65 rise=1 targ v(y) val=0.65 fall=1" in measures["delay_first"]
-    assert "trig v(a) val=0.65 fall=1 " in measures["delay_second"]
-    assert "targ v(y) val=0.65 rise=1 " in measures["delay_second"]
+    assert measures["delay_second"].endswith("trig v(a) val=0.65 fall=1 targ v(y) val=0.65 rise=1")
     assert "trig v(y) val=1.04 fall=1 targ v(y) val=0.26 fall=1" in measures["transition_first"]
     assert "trig v(y) val=0.26 rise=1 " in measures["transition_second"]
 
@@ -155,7 +154,10 @@ def test_deck_stimulus_and_load(deck):
     # 0.01 pf
     assert "alter c_y = 1e-14" in lines
 
-    # a 0.5 ns slew is a full swing of 0.5 / 0.6 ns, starting at 20 ps and again 2 ns later
-    [source] = [line for line in lines if line.startswith("alter @v_a[pwl]")]
-    assert "2e-11 0 8.53333e-10 1.3 2.02e-09 1.3 2.85333e-09 0 " in source
+    # a 0.5 ns slew is a full swing of 0.5 / 0.6 ns starting at 20 ps, rising from 0 V in the first transient and
+    # falling from 1.3 V in the second, each from its own operating point
+    rising, falling = [line for line in lines if line.startswith("alter @v_a[pwl]")]
+    assert rising.startswith("alter @v_a[pwl] = [ 0 0 2e-11 0 8.53333e-10 1.3 ")
+    assert falling.startswith("alter @v_a[pwl] = [ 0 1.3 2e-11 1.3 8.53333e-10 0 ")
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 2
     assert deck.points == {0: MEASURES}

@@ -1,6 +1,8 @@
 import io
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -126,6 +128,17 @@ def test_inversion_overdrive_worked_example():
     assert devfit.inversion_overdrive(-2e-3, 350 - devfit.KELVIN) == pytest.approx(0.9333, abs=1e-4)
     assert devfit.inversion_overdrive(2e-3, 350 - devfit.KELVIN, 1.0) == pytest.approx(1.4)
     assert devfit.inversion_overdrive(-2e-3, 350 - devfit.KELVIN, -1.0) is None
+
+
+# sweep files and their generator
+
+def test_generator_writes_the_committed_sweeps(tmp_path):
+    names = ["devfit_garbled_point.txt", "devfit_missing_point.txt", "devfit_nfet_sweeps.txt",
+             "devfit_pfet_sweeps.txt"]
+    subprocess.run([sys.executable, str(CASES / "make_devfit_sweeps.py"), str(tmp_path)], check=True)
+    assert sorted(path.name for path in tmp_path.iterdir()) == names
+    for name in names:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
 
 
 # missing and garbled sweeps

@@ -1,7 +1,7 @@
 import pytest
 
-from jeweller.tables import (AXIS_POINTS, ArcTables, Entry, allowed, interpolate, max_capacitance, misses_at,
-                             refine, worst)
+from jeweller.tables import (AXIS_POINTS, ArcTables, Entry, Miss, allowed, beyond_bound, interpolate,
+                             max_capacitance, misses_at, refine, worst)
 
 SLEWS = [0.1, 0.3, 0.7]
 LOADS = [0.001, 0.005, 0.02, 0.05]
@@ -118,6 +118,18 @@ def test_refinement_target_is_four_fifths_of_the_bound():
     small = arc_tables([0.1, 0.3], [0.01, 0.03], rise_transition=[[0.010, 0.012], [0.011, 0.015]])
     assert misses_at(small, "rise_transition", {(0.2, 0.02): Entry(0.0135, ())}, 1e-9) == []
     assert len(misses_at(small, "rise_transition", {(0.2, 0.02): Entry(0.0137, ())}, 1e-9)) == 1
+
+
+def test_beyond_bound_keeps_only_misses_past_the_bound():
+    # 5 % of 1.0 is 0.05; 4.9 % lies past the target and within the bound, 5.1 % past both, in either order
+    near = Miss("cell_rise", 0.2, 0.02, 1.049, 1.0)
+    far = Miss("cell_fall", 0.2, 0.02, 0.949, 1.0)
+    assert beyond_bound([near, far], 1e-9) == [far]
+    assert beyond_bound([far, near], 1e-9) == [far]
+
+    # where 2 ps is the larger bound: 1.9 ps within, 2.1 ps past
+    assert beyond_bound([Miss("rise_transition", 0.2, 0.02, 0.0119, 0.010)], 1e-9) == []
+    assert len(beyond_bound([Miss("rise_transition", 0.2, 0.02, 0.0121, 0.010)], 1e-9)) == 1
 
 
 # refinement

@@ -1,6 +1,6 @@
 import importlib
 
-KINDS = ("devfit",)
+KINDS = ("devfit", "capacitance")
 
 
 class CheckFailed(RuntimeError):

@@ -17,23 +17,22 @@ x_dut {{ ports | join(' ') | lower }} {{ cell }}
 .control
 set num_threads=1
 {% for point in points %}
-{% for pin, wave in point.sources -%}
+{% for pin, wave in point.sides -%}
 alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
 {% endfor -%}
 {% for pin in outputs -%}
 alter c_{{ pin | lower }} = {{ point.loads[pin] }}
 {% endfor -%}
+{% for edge in point.edges %}
+alter @v_{{ point.input }}[pwl] = [ {{ edge.wave }} ]
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-meas tran delay_first trig v({{ point.input }}) val={{ point.input_first }} {{ point.input_edge_first }}=1 targ v({{ point.output }}) val={{ point.output_first }} {{ point.output_edge_first }}=1
-meas tran transition_first trig v({{ point.output }}) val={{ point.slew_start_first }} {{ point.output_edge_first }}=1 targ v({{ point.output }}) val={{ point.slew_end_first }} {{ point.output_edge_first }}=1
-meas tran delay_second trig v({{ point.input }}) val={{ point.input_second }} {{ point.input_edge_second }}=1 td={{ point.second }} targ v({{ point.output }}) val={{ point.output_second }} {{ point.output_edge_second }}=1 td={{ point.second }}
-meas tran transition_second trig v({{ point.output }}) val={{ point.slew_start_second }} {{ point.output_edge_second }}=1 td={{ point.second }} targ v({{ point.output }}) val={{ point.slew_end_second }} {{ point.output_edge_second }}=1 td={{ point.second }}
-meas tran settled_first find v({{ point.output }}) at={{ point.second }}
-meas tran settled_second find v({{ point.output }}) at={{ point.end }}
-meas tran charge_first integ i(v_{{ point.input }}) from=0 to={{ point.second }}
-meas tran charge_second integ i(v_{{ point.input }}) from={{ point.second }} to={{ point.stop }}
-echo "jeweller point {{ point.id }} delay_first=$&delay_first transition_first=$&transition_first delay_second=$&delay_second transition_second=$&transition_second settled_first=$&settled_first settled_second=$&settled_second charge_first=$&charge_first charge_second=$&charge_second"
+meas tran delay_{{ edge.name }} trig v({{ point.input }}) val={{ edge.input_at }} {{ edge.input_edge }}=1 targ v({{ point.output }}) val={{ edge.output_at }} {{ edge.output_edge }}=1
+meas tran transition_{{ edge.name }} trig v({{ point.output }}) val={{ edge.slew_start }} {{ edge.output_edge }}=1 targ v({{ point.output }}) val={{ edge.slew_end }} {{ edge.output_edge }}=1
+meas tran settled_{{ edge.name }} find v({{ point.output }}) at={{ point.end }}
+meas tran charge_{{ edge.name }} integ i(v_{{ point.input }}) from=0 to={{ point.stop }}
+echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }}"
 destroy all
+{% endfor %}
 {% endfor %}
 .endc
 .end

@@ -1,0 +1,465 @@
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from jeweller import char, decks, spice
+from jeweller import corners as corner_names
+from jeweller import kit as kits
+from jeweller.arcs import arcs_for
+from jeweller.checks import CheckFailed
+from jeweller.liberty import read as liberty_read
+
+# The sample's values move by at most 0.18 % between char's slew and load and the check's, and 1 % leaves room for
+# other cells while it stays fifty times tighter than a factor of 2.
+BOUND = 0.01
+
+EDGES = ("rise", "fall")
+FEMTO = 1e15
+REPORT = Path("check") / "capacitance.txt"
+
+# the two slews and two loads run for every pin, as index steps above char's middle slew and first load
+STEPS = ((0, 0), (0, 1), (1, 0), (1, 1))
+CHECK_STEP = (1, 1)
+
+
+@dataclass(frozen=True)
+class Library:
+    path: Path
+    corner: object
+    cell: str
+    capacitances: dict
+
+
+@dataclass(frozen=True)
+class Figure:
+    cell: str
+    corner: str
+    pin: str
+    edge: str
+    written: float
+    direct: float
+    bound: float
+
+    @property
+    def error(self):
+        if not self.direct > 0:
+            raise CheckFailed(f"{self.cell} at {self.corner}: the direct {self.edge} capacitance of {self.pin} is "
+                              f"{self.direct:g} F, so it has no relative error")
+        return self.written / self.direct - 1
+
+    @property
+    def met(self):
+        return abs(self.error) <= self.bound
+
+
+@dataclass
+class Plan:
+    library: Library
+    job: object
+    points: list
+    samples: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class PinValues:
+    cell: str
+    corner: str
+    pin: str
+    steps: dict
+    states: dict
+
+    @property
+    def direct(self):
+        return self.steps[CHECK_STEP]
+
+    def spread(self, edge):
+        values = [pair[EDGES.index(edge)] for pair in self.steps.values()]
+        return max(values) / min(values) - 1
+
+    def state_spread(self, edge):
+        values = [pair[EDGES.index(edge)] for pair in self.states.values()]
+        return max(values) / min(values) - 1
+
+    @property
+    def difference(self):
+        rise, fall = self.direct
+        return max(rise, fall) / min(rise, fall) - 1
+
+
+# written libraries
+
+def library_paths(folders, build="build"):
+    """Every written library in the named folders or files, or in every corner folder under build/lib."""
+    if not folders:
+        root = Path(build) / "lib"
+        if not root.is_dir():
+            raise CheckFailed(f"{root} does not exist, so there is no written library to check")
+        named = sorted(path for path in root.iterdir() if path.is_dir())
+        if not named:
+            raise CheckFailed(f"{root} holds no corner folder")
+    else:
+        named = []
+        for word in folders:
+            for part in word.split(","):
+                part = part.strip()
+                if not part:
+                    continue
+                path = Path(part)
+
+                # a bare corner name stands for its folder under build/lib
+                if not path.exists() and len(path.parts) == 1:
+                    path = Path(build) / "lib" / part
+                named.append(path)
+    paths = []
+    for path in named:
+        if path.is_file():
+            paths.append(path)
+            continue
+        if not path.is_dir():
+            raise CheckFailed(f"{path} is neither a library folder nor a library")
+        found = sorted(path.glob("*.lib"))
+        if not found:
+            raise CheckFailed(f"{path} holds no written library")
+        paths += found
+    if not paths:
+        raise CheckFailed("no written library is named")
+    return paths
+
+
+def _plain(value):
+    if isinstance(value, EscapedString):
+        return value.value
+    return str(value).strip().strip('"')
+
+
+def _names(text, path):
+    """The operating_conditions and the one cell of a written library."""
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise CheckFailed(f"{path} does not parse as Liberty: {first}") from None
+    cells = [_plain(group.args[0]) for group in library.get_groups("cell") if group.args]
+    if len(cells) != 1:
+        raise CheckFailed(f"{path} holds {len(cells)} cells, where a written library holds one")
+    names = [_plain(group.args[0]) for group in library.get_groups("operating_conditions") if group.args]
+    chosen = library.get_attributes("default_operating_conditions")
+    if chosen:
+        name = _plain(chosen[0])
+        if name not in names:
+            raise CheckFailed(f"{path}: default_operating_conditions names {name}, which is not defined")
+        return name, cells[0]
+    if len(names) != 1:
+        raise CheckFailed(f"{path} has {len(names)} operating_conditions and no default_operating_conditions")
+    return names[0], cells[0]
+
+
+def read_library(path):
+    """The corner and the written rise and fall capacitance, in farads, of every input of one written library."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{path} cannot be read: {error}") from None
+    name, cell = _names(text, path)
+    try:
+        header, views = liberty_read.read(path, [cell])
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{path} cannot be read: {error}") from None
+    try:
+        corner = corner_names.parse_name(name)
+    except ValueError as error:
+        raise CheckFailed(f"{path}: operating_conditions {name}: {error}") from None
+    if abs(corner.vdd - header.voltage) > kits.VOLTAGE_TOLERANCE:
+        raise CheckFailed(f"{path}: operating_conditions {name} gives a voltage of {header.voltage:g} V")
+    if abs(corner.temp - header.temperature) > kits.TEMPERATURE_TOLERANCE:
+        raise CheckFailed(f"{path}: operating_conditions {name} gives a temperature of {header.temperature:g} C")
+
+    view = views[cell]
+    try:
+        farads = decks.capacitance_scale(header)
+    except ValueError as error:
+        raise CheckFailed(f"{path}: {error}") from None
+    capacitances = {}
+    for pin_name, pin in view.pins.items():
+        if pin.direction != "input":
+            continue
+        for edge in EDGES:
+            if getattr(pin, f"{edge}_capacitance") is None:
+                raise CheckFailed(f"{path}: input {pin_name} of {view.name} has no {edge}_capacitance")
+        capacitances[pin_name] = (pin.rise_capacitance * farads, pin.fall_capacitance * farads)
+    if not capacitances:
+        raise CheckFailed(f"{path}: {view.name} has no input pin")
+    return Library(path, corner, view.name, capacitances)
+
+
+# direct runs
+
+def plan_for(library, kit):
+    """The arc deck points for every input of the library's cell: both slews and both loads, every side state."""
+    corner = library.corner
+    try:
+        chosen = kits.choose_template(kit, corner)
+        header, views = liberty_read.read(chosen.path, [library.cell])
+        view = views[library.cell]
+        subckt, ports = kits.netlist_subckt(kit, library.cell)
+        arcs = arcs_for(view)
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{library.path}: {error}") from None
+
+    inputs = [pin for pin, info in view.pins.items() if info.direction == "input"]
+    missing = [pin for pin in inputs if pin not in library.capacitances]
+    if missing:
+        raise CheckFailed(f"{library.path}: {library.cell} has no written capacitance for input "
+                          f"{', '.join(missing)}")
+    extra = [pin for pin in library.capacitances if pin not in inputs]
+    if extra:
+        raise CheckFailed(f"{library.path}: input {', '.join(extra)} is not an input of {library.cell} "
+                          f"in the template {chosen.name}")
+
+    job = char.CellJob(corner, header, view, arcs, ports, subckt, chosen.name, str(kit.models))
+    points = []
+    for number, arc in enumerate(arcs):
+        if arc.timing_type != "combinational":
+            continue
+        try:
+            slews, loads = char.template_index(view, arc)
+        except char.CharError as error:
+            raise CheckFailed(str(error)) from None
+        middle = len(slews) // 2
+        if middle + 1 >= len(slews):
+            raise CheckFailed(f"{library.cell}: the slew index of {arc.key} has no point above its middle")
+        for slew_step, load_step in STEPS:
+            slew, load = slews[middle + slew_step], loads[load_step]
+            for state in arc.side_states:
+                points.append(decks.Point(number, state, slew, load, char.first_half(job, slew, load)))
+    covered = {job.arcs[point.arc].related_pin for point in points}
+    uncovered = [pin for pin in inputs if pin not in covered]
+    if uncovered:
+        raise CheckFailed(f"{library.cell}: input {', '.join(uncovered)} drives no combinational arc, "
+                          "so no direct run measures it")
+    return Plan(library, job, points)
+
+
+def measure(plans, build="build", jobs=None):
+    """Runs every plan's points, rerunning an unsettled point with twice the time, char.RETRIES times at most."""
+    cache = Path(build) / "cache"
+    work = Path(build) / "runs"
+    pending = [(plan, plan.points) for plan in plans]
+    attempt = 0
+    with ProcessPoolExecutor(max_workers=jobs) as executor:
+        while pending:
+            submitted = []
+            for plan, points in pending:
+                job = plan.job
+                for start in range(0, len(points), char.DECK_POINTS):
+                    chunk = points[start:start + char.DECK_POINTS]
+                    name = f"{job.view.name}.{job.corner.name}.capacitance.r{attempt}.{start // char.DECK_POINTS}"
+                    deck = decks.render_arcs(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
+                                             job.corner, job.models)
+                    submitted.append((plan, chunk, deck, executor.submit(spice.run, deck, cache, work)))
+            again = {}
+            for plan, chunk, deck, future in submitted:
+                try:
+                    result = future.result()
+                except spice.RunError as error:
+                    raise CheckFailed(str(error)) from None
+                for number, point in enumerate(chunk):
+                    sample = result.values.get(number)
+                    arc = plan.job.arcs[point.arc]
+                    if sample is None or not char.settled(plan.job, arc, sample):
+                        if attempt == char.RETRIES:
+                            raise CheckFailed(f"{deck.name}: {deck.describe(number)} did not settle within "
+                                              f"{point.half * 1e9:.4g} ns after {char.RETRIES} reruns, or a "
+                                              "measurement failed")
+                        again.setdefault(id(plan), (plan, []))[1].append(
+                            decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.half))
+                        continue
+                    plan.samples[point] = sample
+            pending = list(again.values())
+            attempt += 1
+    return plans
+
+
+def edge_capacitances(sample, vdd):
+    """Rise and fall capacitance in farads from one point's charges: the rising edge draws charge from the source."""
+    rise = -sample["charge_first"] / vdd
+    fall = sample["charge_second"] / vdd
+    if not (rise > 0 and fall > 0):
+        raise CheckFailed(f"the input drew a charge of the wrong sign ({sample['charge_first']:g} C rising, "
+                          f"{sample['charge_second']:g} C falling)")
+    return rise, fall
+
+
+def pin_values(plan):
+    """Per input, the rise and fall capacitance averaged over side states at each step, and per state at the
+    check's point."""
+    job = plan.job
+    found = {}
+    states = {}
+    for point, sample in plan.samples.items():
+        arc = job.arcs[point.arc]
+        slews, loads = char.template_index(job.view, arc)
+        middle = len(slews) // 2
+        step = (slews.index(point.slew) - middle, loads.index(point.load))
+        try:
+            pair = edge_capacitances(sample, job.corner.vdd)
+        except CheckFailed as error:
+            raise CheckFailed(f"{job.name}: {arc.related_pin} at slew {point.slew:g}, load {point.load:g}: "
+                              f"{error}") from None
+        found.setdefault(arc.related_pin, {}).setdefault(step, []).append(pair)
+        if step == CHECK_STEP:
+            label = " ".join(f"{pin}={level}" for pin, level in point.state) or "no side input"
+            states.setdefault(arc.related_pin, {})[f"{arc.output} {label}"] = pair
+    values = {}
+    for pin, by_step in found.items():
+        lacking = [step for step in STEPS if step not in by_step]
+        if lacking:
+            raise CheckFailed(f"{job.name}: {pin} has no direct value at slew and load step {lacking[0]}")
+        means = {step: tuple(sum(pair[side] for pair in pairs) / len(pairs) for side in (0, 1))
+                 for step, pairs in by_step.items()}
+        values[pin] = PinValues(job.view.name, job.corner.name, pin, means, states[pin])
+    return values
+
+
+# comparison
+
+def compare(cell, corner, written, direct, bound=BOUND):
+    """One figure per pin and edge, rise with rise and fall with fall; written and direct map pins to (rise, fall)."""
+    missing = [pin for pin in direct if pin not in written]
+    if missing:
+        raise CheckFailed(f"{cell} at {corner}: no written capacitance for input {', '.join(missing)}")
+    unmeasured = [pin for pin in written if pin not in direct]
+    if unmeasured:
+        raise CheckFailed(f"{cell} at {corner}: no direct value for input {', '.join(unmeasured)}")
+    figures = []
+    for pin in direct:
+        for side, edge in enumerate(EDGES):
+            figures.append(Figure(cell, corner, pin, edge, written[pin][side], direct[pin][side], bound))
+    return figures
+
+
+def _table(rows, left):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = []
+    for row in rows:
+        cells = [cell.ljust(width) if column < left else cell.rjust(width)
+                 for column, (cell, width) in enumerate(zip(row[:-1], widths))]
+        lines.append("  ".join(cells + [row[-1]]).rstrip())
+    return lines
+
+
+def format_figures(figures):
+    rows = [("corner", "cell", "pin", "edge", "written_fF", "direct_fF", "error_%", "bound_%", "bound_fF", "")]
+    for figure in figures:
+        rows.append((figure.corner, figure.cell, figure.pin, figure.edge, f"{figure.written * FEMTO:.4g}",
+                     f"{figure.direct * FEMTO:.4g}", f"{figure.error * 100:+.2f}", f"{figure.bound * 100:g}",
+                     f"{figure.bound * figure.direct * FEMTO:.3g}", "" if figure.met else "out of tolerance"))
+    return _table(rows, 4)
+
+
+def format_spread(values):
+    rows = [("corner", "cell", "pin", "edge", "least_fF", "greatest_fF", "slews_loads_%", "states_%",
+             "rise_fall_%")]
+    for pin in values:
+        for side, edge in enumerate(EDGES):
+            spread = [pair[side] for pair in pin.steps.values()]
+            rows.append((pin.corner, pin.cell, pin.pin, edge, f"{min(spread) * FEMTO:.4g}",
+                         f"{max(spread) * FEMTO:.4g}", f"{pin.spread(edge) * 100:.2f}",
+                         f"{pin.state_spread(edge) * 100:.2f}", f"{pin.difference * 100:.2f}"))
+    return _table([row + ("",) for row in rows], 4)
+
+
+def swap_statement(values, bound=BOUND):
+    """Whether rise and fall written the wrong way round would be caught, from the direct values."""
+    caught = [pin for pin in values if pin.difference > bound]
+    if not values:
+        raise CheckFailed("no pin was measured")
+    largest = max(values, key=lambda pin: pin.difference)
+    where = f"{largest.cell} {largest.pin} at {largest.corner}"
+    if not caught:
+        return (f"no pin's rise and fall differ by more than the bound of {bound * 100:g} % (largest "
+                f"{largest.difference * 100:.2f} % on {where}), so rise and fall swapped are not caught")
+    return (f"rise and fall differ by more than the bound of {bound * 100:g} % on {len(caught)} of {len(values)} "
+            f"pins (largest {largest.difference * 100:.2f} % on {where}), so rise and fall swapped are caught on "
+            "those pins")
+
+
+def judge(figures, values, stream=None, report=None, preamble=()):
+    """Prints every figure with its bound and the measured spread, writes the report, and raises on a miss."""
+    stream = sys.stdout if stream is None else stream
+    if not figures:
+        raise CheckFailed("no capacitance was compared")
+    lines = list(preamble) + [f"bound: {BOUND * 100:g} % of the direct value, rise with rise and fall with fall, "
+                              "set in doc/method.rst (Capacitance check)", ""]
+    lines += format_figures(figures)
+    lines += ["", "spread of the direct values in this run, over char's and the check's slew and load, and over "
+              "side states at the check's point"]
+    lines += format_spread(values)
+    lines += ["", swap_statement(values)]
+    misses = [figure for figure in figures if not figure.met]
+    verdict = "out of tolerance: " + "; ".join(
+        f"{figure.cell} {figure.pin} {figure.edge} at {figure.corner} {figure.error * 100:+.2f} % against "
+        f"{figure.bound * 100:g} %" for figure in misses)
+    if misses:
+        lines.append(f"check capacitance: {verdict}")
+    else:
+        lines.append(f"check capacitance: {len(figures)} capacitances within {BOUND * 100:g} %")
+    text = "\n".join(lines) + "\n"
+    print(text, end="", file=stream)
+    if report is not None:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)
+    if misses:
+        raise CheckFailed(verdict)
+    return figures
+
+
+def _describe_points(plans):
+    seen = {}
+    for plan in plans:
+        job = plan.job
+        for arc in job.arcs:
+            if arc.timing_type != "combinational":
+                continue
+            slews, loads = char.template_index(job.view, arc)
+            middle = len(slews) // 2
+            seen.setdefault(job.corner.name, set()).add(
+                (job.template, slews[middle], loads[0], slews[middle + 1], loads[1]))
+    lines = []
+    for corner, found in sorted(seen.items()):
+        for template, char_slew, char_load, slew, load in sorted(found):
+            lines.append(f"{corner}: template {template}, char at slew {char_slew:g} and load {char_load:g}, "
+                         f"direct run at slew {slew:g} and load {load:g}")
+    return lines
+
+
+def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
+    stream = sys.stdout if stream is None else stream
+    report = Path(build) / REPORT
+    lines = []
+    try:
+        kit = kits.find_kit(pdk)
+        libraries = [read_library(path) for path in library_paths(folders, build)]
+        plans = [plan_for(library, kit) for library in libraries]
+        lines = _describe_points(plans)
+        print(f"check capacitance: {len(plans)} libraries, {sum(len(plan.points) for plan in plans)} points",
+              file=sys.stderr)
+        measure(plans, build, jobs)
+        figures = []
+        values = []
+        for plan in plans:
+            found = pin_values(plan)
+            direct = {pin: found[pin].direct for pin in found}
+            library = plan.library
+            figures += compare(library.cell, library.corner.name, library.capacitances, direct)
+            values += list(found.values())
+    except (CheckFailed, kits.KitError) as error:
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text("\n".join(lines + [f"check capacitance failed: {error}"]) + "\n")
+        raise CheckFailed(str(error)) from None
+    return judge(figures, values, stream, report, lines)

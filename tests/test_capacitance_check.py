@@ -1,0 +1,206 @@
+import io
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jeweller import kit as kits
+from jeweller.checks import CheckFailed
+from jeweller.checks import capacitance as check
+from jeweller.cli import main
+from jeweller.corners import parse_name
+
+CASES = Path(__file__).parent / "cases"
+FEMTO = 1e-15
+CELL = "sky130_fd_sc_hd__a221oi_1"
+CORNER = "tt_n40C_1v30"
+
+
+def kit_or_skip():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.skip("PDK_ROOT is not set")
+    return kits.find_kit("sky130A")
+
+
+def pin_values(pin, steps, states=None):
+    return check.PinValues(CELL, CORNER, pin, steps, states or {"Y no side input": steps[check.CHECK_STEP]})
+
+
+# comparison
+
+@pytest.mark.parametrize("edge", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_inside_the_bound_passes(edge, sign):
+    direct = {"A1": (2.0 * FEMTO, 2.1 * FEMTO)}
+    written = list(direct["A1"])
+    written[edge] *= 1 + sign * (check.BOUND - 1e-4)
+    figures = check.compare(CELL, CORNER, {"A1": tuple(written)}, direct)
+    assert all(figure.met for figure in figures)
+    assert check.judge(figures, [pin_values("A1", {step: direct["A1"] for step in check.STEPS})],
+                       io.StringIO()) == figures
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_outside_the_bound_fails(edge, sign, tmp_path):
+    direct = {"A1": (2.0 * FEMTO, 2.1 * FEMTO)}
+    written = list(direct["A1"])
+    written[edge] *= 1 + sign * (check.BOUND + 1e-4)
+    figures = check.compare(CELL, CORNER, {"A1": tuple(written)}, direct)
+    assert [figure.met for figure in figures] == [edge == 1, edge == 0]
+    stream = io.StringIO()
+    report = tmp_path / "capacitance.txt"
+    with pytest.raises(CheckFailed, match="out of tolerance"):
+        check.judge(figures, [pin_values("A1", {step: direct["A1"] for step in check.STEPS})], stream, report)
+    missed = [line for line in stream.getvalue().splitlines() if line.endswith("out of tolerance")]
+    assert len(missed) == 1 and f" {check.EDGES[edge]} " in missed[0]
+    assert "out of tolerance" in report.read_text()
+
+
+def test_half_the_value_on_a_small_pin_fails():
+    figures = check.compare("sky130_fd_sc_hd__a221oi_1", CORNER, {"A1": (1.2 * FEMTO, 1.2 * FEMTO)},
+                            {"A1": (2.4 * FEMTO, 2.4 * FEMTO)})
+    assert not any(figure.met for figure in figures)
+    assert figures[0].error == pytest.approx(-0.5)
+
+
+def test_rise_and_fall_swapped_on_a_pin_whose_values_differ_fail():
+    direct = {"A1": (2.4 * FEMTO, 2.0 * FEMTO), "A2": (1.7 * FEMTO, 1.7 * FEMTO)}
+    written = {"A1": (2.0 * FEMTO, 2.4 * FEMTO), "A2": (1.7 * FEMTO, 1.7 * FEMTO)}
+    figures = check.compare(CELL, CORNER, written, direct)
+    assert [(figure.pin, figure.edge) for figure in figures if not figure.met] == [("A1", "rise"), ("A1", "fall")]
+    assert figures[0].error == pytest.approx(2.0 / 2.4 - 1)
+    assert figures[1].error == pytest.approx(2.4 / 2.0 - 1)
+
+
+def test_swap_statement_says_whether_a_swap_is_caught():
+    wide = pin_values("A1", {step: (2.0 * FEMTO, 2.0 * FEMTO * (1 + 2 * check.BOUND)) for step in check.STEPS})
+    narrow = pin_values("A2", {step: (2.0 * FEMTO, 2.0 * FEMTO * (1 + check.BOUND / 2)) for step in check.STEPS})
+    assert "not caught" in check.swap_statement([narrow])
+    caught = check.swap_statement([narrow, wide])
+    assert "are caught" in caught and "1 of 2 pins" in caught and " A1 " in caught
+    assert check.swap_statement([wide, narrow]) == caught
+
+
+def test_spread_over_steps_and_states():
+    steps = {(0, 0): (2.0 * FEMTO, 2.2 * FEMTO), (0, 1): (2.02 * FEMTO, 2.2 * FEMTO),
+             (1, 0): (2.0 * FEMTO, 2.2 * FEMTO), (1, 1): (2.01 * FEMTO, 2.1 * FEMTO)}
+    states = {"Y A2=0": (2.0 * FEMTO, 2.1 * FEMTO), "Y A2=1": (2.04 * FEMTO, 2.1 * FEMTO)}
+    values = pin_values("A1", steps, states)
+    assert values.direct == steps[(1, 1)]
+    assert values.spread("rise") == pytest.approx(0.01)
+    assert values.spread("fall") == pytest.approx(2.2 / 2.1 - 1)
+    assert values.state_spread("rise") == pytest.approx(0.02)
+    assert values.difference == pytest.approx(2.1 / 2.01 - 1)
+
+
+def test_missing_pin_in_the_comparison_fails():
+    direct = {"A1": (2.0 * FEMTO, 2.0 * FEMTO), "A2": (1.7 * FEMTO, 1.7 * FEMTO)}
+    with pytest.raises(CheckFailed, match="no written capacitance for input A2"):
+        check.compare(CELL, CORNER, {"A1": direct["A1"]}, direct)
+    with pytest.raises(CheckFailed, match="no direct value for input A2"):
+        check.compare(CELL, CORNER, direct, {"A1": direct["A1"]})
+
+
+def test_zero_direct_value_fails():
+    figure = check.compare(CELL, CORNER, {"A1": (FEMTO, FEMTO)}, {"A1": (0.0, FEMTO)})[0]
+    with pytest.raises(CheckFailed, match="no relative error"):
+        figure.met
+
+
+def test_no_figure_fails():
+    with pytest.raises(CheckFailed):
+        check.judge([], [], io.StringIO())
+
+
+def test_charge_over_swing_and_its_sign():
+    rise, fall = check.edge_capacitances({"charge_first": -3.6e-15, "charge_second": 3.0e-15}, 1.8)
+    assert (rise, fall) == (pytest.approx(2.0e-15), pytest.approx(3.0e-15 / 1.8))
+    with pytest.raises(CheckFailed, match="wrong sign"):
+        check.edge_capacitances({"charge_first": 3.6e-15, "charge_second": 3.0e-15}, 1.8)
+
+
+# written libraries
+
+def test_written_library_is_read_in_farads_with_its_corner():
+    library = check.read_library(CASES / "capacitance_a221oi.lib")
+    assert library.corner == parse_name(CORNER)
+    assert library.cell == CELL
+    assert library.capacitances["A1"] == (pytest.approx(1.7e-15), pytest.approx(1.8e-15))
+    assert sorted(library.capacitances) == ["A1", "A2", "B1", "B2", "C1"]
+
+
+def test_pin_without_rise_and_fall_capacitance_fails():
+    with pytest.raises(CheckFailed, match="input B2 .* has no rise_capacitance"):
+        check.read_library(CASES / "capacitance_no_capacitance.lib")
+
+
+def test_garbled_library_fails():
+    with pytest.raises(CheckFailed, match="does not parse"):
+        check.read_library(CASES / "capacitance_garbled.lib")
+
+
+def test_missing_pin_fails():
+    kit = kit_or_skip()
+    library = check.read_library(CASES / "capacitance_missing_pin.lib")
+    with pytest.raises(CheckFailed, match="no written capacitance for input B2"):
+        check.plan_for(library, kit)
+
+
+def test_plan_runs_two_slews_and_two_loads_for_every_side_state():
+    kit = kit_or_skip()
+    plan = check.plan_for(check.read_library(CASES / "capacitance_a221oi.lib"), kit)
+    arcs = plan.job.arcs
+    assert plan.job.template == "ss_n40C_1v28"
+    assert len(plan.points) == 4 * sum(len(arc.side_states) for arc in arcs)
+    slews = sorted({point.slew for point in plan.points})
+    loads = sorted({point.load for point in plan.points})
+    assert slews == [0.223607, 0.629961]
+    assert loads == [0.0005, 0.000950928]
+
+
+def test_empty_and_missing_folders_fail(tmp_path):
+    with pytest.raises(CheckFailed, match="holds no written library"):
+        check.library_paths([str(tmp_path)])
+    with pytest.raises(CheckFailed, match="does not exist"):
+        check.library_paths(None, tmp_path)
+    with pytest.raises(CheckFailed, match="neither"):
+        check.library_paths([str(tmp_path / "none" / "tt_025C_1v80")])
+
+
+def test_garbled_library_fails_the_command_and_writes_the_report(tmp_path, capsys):
+    kit_or_skip()
+    folder = tmp_path / "lib" / CORNER
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "capacitance_a221oi.lib", folder / f"{CELL}.lib")
+    shutil.copy(CASES / "capacitance_garbled.lib", folder / "sky130_fd_sc_hd__clkinv_8.lib")
+    assert main(["check", "capacitance", "--build", str(tmp_path)]) == 1
+    assert "does not parse" in capsys.readouterr().err
+    assert "check capacitance failed" in (tmp_path / "check" / "capacitance.txt").read_text()
+
+
+# one real run
+
+def test_direct_value_equals_charge_over_swing_by_hand(tmp_path):
+    kit = kit_or_skip()
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice is not on PATH")
+    cell = "sky130_fd_sc_hd__clkinv_8"
+    library = check.Library(tmp_path / "x.lib", parse_name("tt_025C_1v80"), cell, {"A": (FEMTO, FEMTO)})
+    plan = check.plan_for(library, kit)
+    assert len(plan.points) == 4
+    check.measure([plan], tmp_path, 1)
+    direct = check.pin_values(plan)["A"].direct
+
+    # the charges ngspice printed for the check's point, as the run's cache entry keeps them
+    [entry] = (tmp_path / "cache").rglob("*.json")
+    printed = json.loads(entry.read_text())["values"]
+    last = max(range(len(plan.points)), key=lambda number: (plan.points[number].slew, plan.points[number].load))
+    rising = printed[str(last)]["charge_first"]
+    falling = printed[str(last)]["charge_second"]
+    assert rising < 0 < falling
+    assert direct[0] == pytest.approx(-rising / 1.8, rel=1e-9)
+    assert direct[1] == pytest.approx(falling / 1.8, rel=1e-9)
+    assert 10e-15 < direct[0] < 30e-15 and 10e-15 < direct[1] < 30e-15

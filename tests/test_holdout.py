@@ -1,0 +1,358 @@
+import csv
+import math
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from jeweller import char, holdout
+from jeweller.arcs import Arc
+from jeweller.cli import main
+from jeweller.holdout import (FIELDS, Entry, HoldoutError, LeftOut, Row, Summary, compare, compare_cell,
+                              format_histograms, histogram, median, summarise, write_errors)
+from jeweller.liberty.read import read_values
+
+CASES = Path(__file__).parent / "cases"
+KIT_LIBRARY = CASES / "holdout_kit.lib"
+PROJECT_LIBRARY = CASES / "holdout_project.lib"
+KIT = "/opt/pdk/sky130A"
+CELL = "sky130_fd_sc_hd__made_up_1"
+CORNER = "tt_025C_1v80"
+UNSHIPPED = "tt_n40C_1v30"
+A_ARC = ("Y", "A", "combinational", "negative_unate")
+B_ARC = ("Y", "B", "combinational", "negative_unate")
+
+
+def case_values(path):
+    return read_values(path, CELL)
+
+
+def entry_at(entries, slew, load):
+    found = [entry for entry in entries if (entry.slew, entry.load) == (slew, load)]
+    assert len(found) == 1, entries
+    return found[0]
+
+
+# the entry recomputed by hand (the holdout check)
+
+def test_error_of_one_entry_recomputed_by_hand():
+    kit = case_values(KIT_LIBRARY)[(*A_ARC, "cell_rise")]
+    project = case_values(PROJECT_LIBRARY)[(*A_ARC, "cell_rise")]
+
+    # slew 0.1 and load 0.01 are the kit's second and second points, and the project's third and third
+    assert (kit[0][1], kit[1][1]) == (0.1, 0.01)
+    assert (project[0][2], project[1][2]) == (0.1, 0.01)
+    kit_value = kit[2][1][1]
+    project_value = project[2][2][2]
+    assert (kit_value, project_value) == (0.05, 0.046)
+    by_hand = 100 * (0.046 - 0.05) / 0.05
+    assert by_hand == pytest.approx(-8.0)
+
+    rows, _ = compare_cell(CELL, case_values(PROJECT_LIBRARY), case_values(KIT_LIBRARY), {B_ARC})
+    found = [row.entry for row in rows if row.table == "cell_rise" and row.related_pin == "A"
+             and (row.entry.slew, row.entry.load) == (0.1, 0.01)]
+    assert len(found) == 1
+    assert (found[0].project, found[0].kit) == (project_value, kit_value)
+    assert found[0].error_pct == by_hand
+
+
+# comparison
+
+def test_refined_points_are_left_out():
+    kit = case_values(KIT_LIBRARY)[(*A_ARC, "cell_rise")]
+    project = case_values(PROJECT_LIBRARY)[(*A_ARC, "cell_rise")]
+    entries = compare(project, kit)
+    assert [(entry.slew, entry.load) for entry in entries] == [
+        (0.01, 0.001), (0.01, 0.01), (0.01, 0.1), (0.1, 0.001), (0.1, 0.01), (0.1, 0.1)]
+    assert all(entry.project != 9 for entry in entries)
+
+
+def test_kit_index_is_matched_by_value_not_position():
+    project = ([0.01, 0.02, 0.1], [0.001, 0.01], [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]])
+    kit = ([0.02, 0.1], [0.01], [[5.0], [8.0]])
+    entries = compare(project, kit)
+    assert [(entry.slew, entry.load, entry.project, entry.kit) for entry in entries] == [
+        (0.02, 0.01, 4.0, 5.0), (0.1, 0.01, 6.0, 8.0)]
+    assert [entry.error_pct for entry in entries] == [100 * (4.0 - 5.0) / 5.0, 100 * (6.0 - 8.0) / 8.0]
+
+
+def test_index_printed_to_seven_digits_is_matched():
+    project = ([0.0230506, 0.122474], [0.00187299, 0.0262825], [[1.0, 2.0], [3.0, 4.0]])
+    kit = ([0.0230506000, 0.1224740000], [0.0018729910, 0.0262825100], [[1.0, 2.0], [3.0, 4.0]])
+    assert [entry.error_pct for entry in compare(project, kit)] == [0.0, 0.0, 0.0, 0.0]
+
+
+def test_project_point_just_within_the_match_is_taken():
+    project = ([0.1 * (1 + 0.9e-6)], [0.01], [[2.0]])
+    assert compare(project, ([0.1], [0.01], [[1.0]]))[0].project == 2.0
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_kit_point_missing_from_the_project_fails(axis):
+    project = [[0.1], [0.01], [[2.0]]]
+    project[axis] = [project[axis][0] * (1 + 1.1e-6)]
+    with pytest.raises(HoldoutError, match=f"index_{axis + 1} has no point at the kit's"):
+        compare(tuple(project), ([0.1], [0.01], [[1.0]]))
+
+
+@pytest.mark.parametrize("values, problem", [
+    ([[1.0, 2.0]], "not 2 rows of 2"),
+    ([[1.0, 2.0], [3.0]], "not 2 rows of 2"),
+    ([[1.0, 2.0], [3.0, 4.0, 5.0]], "not 2 rows of 2"),
+])
+def test_garbled_table_fails(values, problem):
+    good = ([0.01, 0.1], [0.001, 0.01], [[1.0, 2.0], [3.0, 4.0]])
+    with pytest.raises(HoldoutError, match=f"kit table's values are {problem}"):
+        compare(good, ([0.01, 0.1], [0.001, 0.01], values))
+    with pytest.raises(HoldoutError, match=f"project table's values are {problem}"):
+        compare(([0.01, 0.1], [0.001, 0.01], values), good)
+
+
+def test_empty_or_falling_index_fails():
+    good = ([0.01, 0.1], [0.001, 0.01], [[1.0, 2.0], [3.0, 4.0]])
+    with pytest.raises(HoldoutError, match="empty index"):
+        compare(good, ([], [0.001, 0.01], []))
+    with pytest.raises(HoldoutError, match="index_1 does not rise"):
+        compare(good, ([0.1, 0.01], [0.001, 0.01], [[1.0, 2.0], [3.0, 4.0]]))
+
+
+def test_zero_kit_entry_fails():
+    with pytest.raises(HoldoutError, match="is 0, so it has no relative error"):
+        compare(([0.1], [0.01], [[2.0]]), ([0.1], [0.01], [[0.0]]))
+
+
+def test_cell_rows_and_arcs_left_out_by_char():
+    rows, left_out = compare_cell(CELL, case_values(PROJECT_LIBRARY), case_values(KIT_LIBRARY), {B_ARC})
+    assert len(rows) == 4 * 6
+    assert {row.related_pin for row in rows} == {"A"}
+    assert sorted(arc.table for arc in left_out) == sorted(["cell_rise", "cell_fall", "rise_transition",
+                                                            "fall_transition"])
+    assert {(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense) for arc in left_out} == {B_ARC}
+
+    errors = {table: [row.entry.error_pct for row in rows if row.table == table]
+              for table in ("cell_fall", "rise_transition", "fall_transition")}
+    assert errors["cell_fall"] == [0.0] * 6
+    assert errors["rise_transition"] == pytest.approx([20.0] * 6)
+    assert errors["fall_transition"] == pytest.approx([-50.0] * 6)
+
+
+def test_arc_absent_and_not_missed_fails():
+    with pytest.raises(HoldoutError, match="no cell_fall for combinational negative_unate B to Y, and char did not"):
+        compare_cell(CELL, case_values(PROJECT_LIBRARY), case_values(KIT_LIBRARY), set())
+
+
+def test_table_the_kit_lacks_fails():
+    kit = case_values(KIT_LIBRARY)
+    del kit[(*A_ARC, "fall_transition")]
+    with pytest.raises(HoldoutError, match="the kit has no fall_transition for combinational negative_unate A to Y"):
+        compare_cell(CELL, case_values(PROJECT_LIBRARY), kit, {B_ARC})
+
+
+# histograms and median
+
+def test_histogram_edges():
+    assert histogram([-10.0, -9.999, -5.0001, 4.9999, 5.0], 5.0) == [
+        (-10.0, -5.0, 3), (-5.0, 0.0, 0), (0.0, 5.0, 1), (5.0, 10.0, 1)]
+
+
+def test_histogram_in_either_order():
+    errors = [12.5, -3.0, 0.0, 7.5, -3.0]
+    assert histogram(errors) == histogram(list(reversed(errors)))
+    assert histogram(errors) == [(-5.0, 0.0, 2), (0.0, 5.0, 1), (5.0, 10.0, 1), (10.0, 15.0, 1)]
+
+
+def test_histogram_open_bins_past_the_range():
+    bins = histogram([-100.001, -100.0, 99.999, 100.0], 5.0, 100.0)
+    assert len(bins) == 2 + 40
+    assert bins[:2] == [(-math.inf, -100.0, 1), (-100.0, -95.0, 1)]
+    assert bins[-2:] == [(95.0, 100.0, 1), (100.0, math.inf, 1)]
+
+
+def test_histogram_of_nothing_or_not_a_number_fails():
+    with pytest.raises(HoldoutError, match="no error to bin"):
+        histogram([])
+    with pytest.raises(HoldoutError, match="not a finite number"):
+        histogram([1.0, math.nan])
+
+
+@pytest.mark.parametrize("errors, middle", [
+    ([-3.0, 1.0, 2.0], 1.0),
+    ([2.0, 1.0, -3.0], 1.0),
+    ([-4.0, 1.0, 3.0, 2.0], 1.5),
+    ([2.0, 3.0, 1.0, -4.0], 1.5),
+])
+def test_median(errors, middle):
+    assert median(errors) == middle
+
+
+def test_median_of_nothing_fails():
+    with pytest.raises(HoldoutError, match="no error"):
+        median([])
+
+
+def test_text_histograms_give_count_median_and_arcs_left_out():
+    rows, left_out = compare_cell(CELL, case_values(PROJECT_LIBRARY), case_values(KIT_LIBRARY), {B_ARC})
+    summaries = summarise(rows, left_out)
+    assert [summary.name for summary in summaries] == [
+        "combinational cell_rise", "combinational cell_fall", "combinational rise_transition",
+        "combinational fall_transition"]
+
+    # cell_rise errors are -9, -9, -4, -11, -8 and -4, so the middle two are -9 and -8
+    assert summaries[0].median == pytest.approx(-8.5)
+    text = format_histograms(summaries)
+    assert "combinational cell_rise: 6 entries, median -8.50 %" in text
+    assert "    -15.0 to   -10.0 %       1  " + "#" * 17 + "\n" in text
+    assert "    -10.0 to    -5.0 %       3  " + "#" * holdout.BAR_WIDTH + "\n" in text
+    assert "     -5.0 to     0.0 %       2  " + "#" * 33 + "\n" in text
+    assert text.count(f"{CELL} B to Y negative_unate was left out by char as a miss and has no entries") == 4
+
+
+def test_class_with_every_arc_left_out_has_no_entries():
+    arc = LeftOut(CELL, "B", "Y", "combinational", "negative_unate", "cell_rise")
+    summaries = summarise([], [arc])
+    assert summaries[0].median is None
+    assert format_histograms(summaries).splitlines()[:2] == [
+        "combinational cell_rise: no entries",
+        f"  {CELL} B to Y negative_unate was left out by char as a miss and has no entries"]
+
+
+def test_plot_is_a_png(tmp_path):
+    summaries = [Summary("combinational", "cell_rise", [-10.0, -8.0, -250.0]),
+                 Summary("combinational", "cell_fall", [], [LeftOut(CELL, "B", "Y", "combinational",
+                                                                    "negative_unate", "cell_fall")])]
+    path = tmp_path / "histograms.png"
+    holdout.plot_histograms(summaries, path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# errors.csv
+
+def test_errors_csv(tmp_path):
+    entry = Entry(0.1, 0.01, 0.046, 0.05, 100 * (0.046 - 0.05) / 0.05)
+    rows = [Row(CELL, "A", "Y", "combinational", "negative_unate", "cell_rise", entry)]
+    path = tmp_path / "errors.csv"
+    write_errors(path, rows)
+    with open(path, newline="") as handle:
+        read_back = list(csv.DictReader(handle))
+    assert tuple(read_back[0]) == FIELDS
+    assert read_back == [{"cell": CELL, "related_pin": "A", "output": "Y", "timing_type": "combinational",
+                          "timing_sense": "negative_unate", "table": "cell_rise", "slew": "0.1", "load": "0.01",
+                          "project": "0.046", "kit": "0.05", "error_pct": "-8.0000"}]
+
+
+# the command, with char replaced by a copy of the case library
+
+@pytest.fixture
+def made_up_kit(tmp_path):
+    root = tmp_path / "kit"
+    liberty_dir = root / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    spice_dir = root / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    models_dir = root / "libs.tech" / "combined"
+    for folder in (liberty_dir, spice_dir, models_dir):
+        folder.mkdir(parents=True)
+    (spice_dir / "sky130_fd_sc_hd.spice").write_text("* empty\n")
+    (models_dir / "sky130.lib.spice").write_text("* empty\n")
+    shutil.copy(KIT_LIBRARY, liberty_dir / f"sky130_fd_sc_hd__{CORNER}.lib")
+    return root
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    """Stands in for char: writes the case library as the project's and marks the B arc a miss."""
+    state = SimpleNamespace(calls=[], library=PROJECT_LIBRARY.read_text(), misses={1: ["a miss"]})
+
+    def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command=""):
+        state.calls.append(SimpleNamespace(plan=plan, out=Path(out), template=template))
+        (corner, _), = plan
+        folder = Path(out) / corner.name
+        folder.mkdir(parents=True)
+        if state.library is not None:
+            (folder / f"{CELL}.lib").write_text(state.library)
+        arcs = [Arc(CELL, "A", "Y", "negative_unate", "combinational", ()),
+                Arc(CELL, "B", "Y", "negative_unate", "combinational", ())]
+        return [SimpleNamespace(view=SimpleNamespace(name=CELL), arcs=arcs, misses=state.misses)], 90.0
+
+    monkeypatch.setattr(char, "run_char", run_char)
+    return state
+
+
+@pytest.fixture
+def cells_file(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text(f"{CELL}\n")
+    return path
+
+
+def holdout_main(tmp_path, cells_file, corner, pdk):
+    return main(["holdout", "--corner", corner, "--pdk", str(pdk), "--cells", str(cells_file),
+                 "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"), "--jobs", "1"])
+
+
+def test_command_writes_errors_and_histograms(made_up_kit, stand_in, cells_file, tmp_path, capsys):
+    assert holdout_main(tmp_path, cells_file, CORNER, made_up_kit) == 0
+
+    folder = tmp_path / "out" / CORNER
+    assert len(stand_in.calls) == 1
+    assert stand_in.calls[0].template == CORNER
+    assert stand_in.calls[0].out == folder / "lib"
+    assert [(corner.name, cells) for corner, cells in stand_in.calls[0].plan] == [(CORNER, [CELL])]
+    assert (folder / "lib" / CORNER / f"{CELL}.lib").is_file()
+
+    with open(folder / "errors.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 4 * 6
+    assert {row["related_pin"] for row in rows} == {"A"}
+
+    text = (folder / "histograms.txt").read_text()
+    assert "combinational cell_rise: 6 entries, median -8.50 %" in text
+    assert f"{CELL} B to Y negative_unate was left out by char as a miss" in text
+    assert (folder / "histograms.png").read_bytes()[:4] == b"\x89PNG"
+
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].split() == ["class", "entries", "median_pct"]
+    assert out[1].split() == ["combinational", "cell_rise", "6", "-8.50"]
+
+
+def test_nokit_fails_before_char(stand_in, cells_file, tmp_path, capsys):
+    assert holdout_main(tmp_path, cells_file, CORNER, "nokit") == 1
+    assert "nokit is not a kit" in capsys.readouterr().err
+    assert stand_in.calls == []
+
+
+def test_corner_the_kit_does_not_ship_fails_before_char(stand_in, cells_file, tmp_path, capsys):
+    assert holdout_main(tmp_path, cells_file, UNSHIPPED, KIT) == 1
+    error = capsys.readouterr().err
+    assert f"ships no sky130_fd_sc_hd Liberty at {UNSHIPPED}" in error
+    assert "tt_025C_1v80" in error
+    assert stand_in.calls == []
+
+
+def test_garbled_corner_name_fails_before_char(stand_in, cells_file, tmp_path, capsys):
+    assert holdout_main(tmp_path, cells_file, "tt_25C_1v8", KIT) == 1
+    assert "is not of the kit's form" in capsys.readouterr().err
+    assert stand_in.calls == []
+
+
+def test_missing_project_library_fails(made_up_kit, stand_in, cells_file, tmp_path, capsys):
+    stand_in.library = None
+    assert holdout_main(tmp_path, cells_file, CORNER, made_up_kit) == 1
+    assert f"{CELL}.lib" in capsys.readouterr().err
+    assert not (tmp_path / "out" / CORNER / "errors.csv").exists()
+
+
+def test_garbled_project_library_fails(made_up_kit, stand_in, cells_file, tmp_path, capsys):
+    stand_in.library = PROJECT_LIBRARY.read_text().replace('"0.0182, 9, 0.0364, 0.192"', '"0.0182, 9, 0.0x64"')
+    assert holdout_main(tmp_path, cells_file, CORNER, made_up_kit) == 1
+    assert "0.0x64" in capsys.readouterr().err
+    assert not (tmp_path / "out" / CORNER / "errors.csv").exists()
+
+
+def test_every_arc_left_out_fails(made_up_kit, stand_in, cells_file, tmp_path, capsys):
+    text = PROJECT_LIBRARY.read_text()
+    start = text.index("            timing () {")
+    end = text.index("\n        }\n    }\n}")
+    stand_in.library = text[:start] + text[end + 1:]
+    stand_in.misses = {0: ["a miss"], 1: ["a miss"]}
+    assert holdout_main(tmp_path, cells_file, CORNER, made_up_kit) == 1
+    assert "no entry was compared" in capsys.readouterr().err

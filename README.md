@@ -4,7 +4,7 @@ jeweller re-characterises sky130_fd_sc_hd combinational cells at typical-process
 
 ## Fresh machine
 
-The main job builds the fixed sample of `signoff/sample.txt` (clkinv_8 and a221oi_1 at `tt_025C_1v80` and `tt_n40C_1v30`, in one run) into `build/lib/`:
+The main job builds the fixed sample of `signoff/sample.txt` (clkinv_8 at `tt_025C_1v80`, and clkinv_8, a221oi_1, mux2i_2, fa_1 and o2bb2a_1 at `tt_n40C_1v30`, in one run) into `build/lib/`:
 
     make sample
 
@@ -22,7 +22,7 @@ The project needs the `signoff` command, which judges the built libraries with O
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and of parts not built yet. No release is cut while that list holds a row.
 
-`.ci/run` installs what it uses, runs the tests, builds the sample, prints `signoff/pending` and runs `signoff run` on what it has just built.
+`.ci/run` installs what it uses, runs the tests, builds the sample, runs the project's own checks, prints `signoff/pending` and runs `signoff run` on what it has just built.
 
 ## Commands
 
@@ -32,6 +32,10 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller char --cells FILE --vdd 1.30 --temps -40,25 --out build/lib` | characterises the cells at every supply and temperature pair |
 | `jeweller char --cells FILE --corner tt_n40C_1v30 --out build/lib` | the same, by corner name (repeatable) |
 | `jeweller char --sample signoff/sample.txt --out build/lib` | builds the corners and cells that the file names, in one run |
+| `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables |
+| `jeweller devfit --device nfet_01v8 --temps -40,25,85,125` | fits the threshold drift and mobility exponent of kit devices |
+| `jeweller check capacitance` | compares each written pin capacitance with a second simulation at another slew and load |
+| `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
 
 char writes `OUT/CORNER/CELL.lib`, `OUT/CORNER/misses.csv` and `OUT/CORNER/report.txt`. Simulations are cached in `build/cache/`, keyed by the deck text, every file it includes and the ngspice version. `--jobs N` sets the number of ngspice workers.
 
