@@ -45,9 +45,9 @@ review of the plan, and S5 on were found by runs of the project. A part not buil
      - The per-corner budget could not hold with one point a deck.
      - high
      - One deck serves a cell, a corner and a batch of 100 points, and centres and refined points run only the side
-       states that were worst somewhere on the template grid. The benchmark against the one-point-per-deck
-       baseline is not built yet.
-     - the char run in ``doc/results.rst``; pending ``build:benchmark``
+       states that were worst somewhere on the template grid. The benchmark measured 26.2 times less CPU time a
+       transient than one point a deck, but five cells took 40.4 CPU-minutes, past the 40 a corner.
+     - ``bench/char_baseline.py``, figures in ``doc/results.rst``; pending ``budget:char-corner``
    * - R6
      - CI grew past 60 minutes as corners were added.
      - high

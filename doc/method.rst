@@ -71,7 +71,8 @@ simulators' runs of one point: a centre that the arc deck put 4.6 % from its int
 signoff's own run. Refinement stops after 3 passes or at 13 points on an axis. An arc that still misses the bound
 itself is left out of the written library and written to ``misses.csv`` with the cell, arc, table, corner, point and
 error. An arc past 80 % of the bound but within it is written, and the corner's ``report.txt`` names it with its
-largest error.
+largest error. ``jeweller misses`` reads the ``misses.csv`` of each corner folder and fails when a missed arc has no
+``arc:CELL/CORNER/ARC`` row in ``signoff/pending``, or when such a row of a cell built there has no miss under it.
 
 Liberty
 -------

@@ -2,170 +2,234 @@ Results
 =======
 
 Each figure names the run that made it. The sample run is ``make sample JOBS=8`` on an 8-core machine, which runs
-``jeweller char --sample signoff/sample.txt --out build/lib --jobs 8`` and wrote the libraries committed under
-``libs/``. The signoff run is ``signoff run signoff/jeweller.toml`` on the libraries of that sample run.
+``jeweller char --sample signoff/sample.txt --out build/lib --jobs 8``. The committed libraries of ``tt_n40C_1v30``
+come from it. Those of ``tt_025C_1v80`` come from ``jeweller char --cells cells/hd5.txt --corner tt_025C_1v80``. The
+signoff run is ``signoff run signoff/jeweller.toml`` on the sample's libraries and the committed ones of
+``tt_025C_1v80``, and it ended SIGNOFF OPEN with only the rows of ``signoff/pending`` failing.
 
-Sample run
-----------
+Cost of characterisation
+------------------------
 
-clkinv_8 and a221oi_1 at ``tt_025C_1v80`` and ``tt_n40C_1v30``, built in one run.
+``python bench/char_baseline.py --jobs 6`` characterises the five combinational cells at ``tt_n40C_1v30`` with an
+empty cache, and then clkinv_8 alone at the same corner with one point a deck, also with an empty cache. Each point
+is two transients.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - value
-   * - transients run
-     - 4,595
-   * - CPU time, ngspice and Python together
-     - 22.9 CPU-minutes
-   * - wall time with 8 workers
-     - 7 minutes 6 seconds, with other runs sharing the cores
-   * - arcs left out as misses
-     - none
+   * - run
+     - transients
+     - CPU-minutes
+     - CPU-seconds a transient
+   * - five cells, 100 points a deck
+     - 13,760
+     - 40.4
+     - 0.176
+   * - clkinv_8, one point a deck
+     - 512
+     - 39.3
+     - 4.603
 
-The budget is 40 CPU-minutes a corner for six cells. The two cells' share of a corner is about 11 CPU-minutes. The
-per-cell counts of transients, refinement passes and final index sizes are in ``libs/CORNER/report.txt``.
+The batched decks cost 26.2 times less CPU time a transient than one point a deck. The five cells took 40.4
+CPU-minutes, past the budget of 40 CPU-minutes a corner for all six cells, with ebufn_2 still to come. The run shared
+the machine with another job on two of its eight cores. About half of the batched cost is the model load that each
+deck pays, since the grid is run one load column at a time so that each window can be estimated from the column
+below it.
 
 Agreement with ngspice
 ----------------------
 
 signoff's arcs check re-simulates each delay and slew table at one grid point, one point between grid points and at
-sharp bends, for every side state. Every item passed. The distance below is from the table to signoff's slowest side
-state, which the table must hold.
+sharp bends, for every side state. Every one of 400 items passed. The distance below is from the table to signoff's
+slowest side state, which the table must hold.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - corner
-     - table
-     - items passed
-     - largest distance
-   * - clkinv_8
-     - tt_025C_1v80
-     - delay
+   * - corner
+     - cell
+     - delay items passed
+     - largest delay distance
+     - slew items passed
+     - largest slew distance
+   * - tt_025C_1v80
+     - clkinv_8
      - 4 of 4
      - 1.74 ps, 0.99 %
-   * - clkinv_8
-     - tt_025C_1v80
-     - slew
      - 4 of 4
      - 0.21 ps, 0.51 %
-   * - clkinv_8
-     - tt_n40C_1v30
-     - delay
-     - 4 of 4
-     - 1.86 ps, 0.20 %
-   * - clkinv_8
-     - tt_n40C_1v30
-     - slew
-     - 4 of 4
-     - 2.32 ps, 1.30 %
-   * - a221oi_1
-     - tt_025C_1v80
-     - delay
+   * - tt_025C_1v80
+     - a221oi_1
      - 20 of 20
      - 5.58 ps, 2.14 %
-   * - a221oi_1
-     - tt_025C_1v80
-     - slew
      - 20 of 20
      - 3.88 ps, 1.80 %
-   * - a221oi_1
-     - tt_n40C_1v30
-     - delay
+   * - tt_025C_1v80
+     - mux2i_2
+     - 16 of 16
+     - 7.90 ps, 1.47 %
+     - 16 of 16
+     - 3.45 ps, 2.44 %
+   * - tt_025C_1v80
+     - fa_1
+     - 36 of 36
+     - 14.50 ps, 3.53 %
+     - 36 of 36
+     - 2.38 ps, 1.99 %
+   * - tt_025C_1v80
+     - o2bb2a_1
+     - 16 of 16
+     - 5.99 ps, 2.76 %
+     - 16 of 16
+     - 0.78 ps, 2.10 %
+   * - tt_n40C_1v30
+     - clkinv_8
+     - 4 of 4
+     - 1.86 ps, 0.20 %
+     - 4 of 4
+     - 2.32 ps, 1.30 %
+   * - tt_n40C_1v30
+     - a221oi_1
      - 20 of 20
      - 28.64 ps, 2.95 %
-   * - a221oi_1
-     - tt_n40C_1v30
-     - slew
      - 20 of 20
      - 22.18 ps, 2.30 %
+   * - tt_n40C_1v30
+     - mux2i_2
+     - 16 of 16
+     - 28.76 ps, 2.17 %
+     - 16 of 16
+     - 2.36 ps, 0.86 %
+   * - tt_n40C_1v30
+     - fa_1
+     - 36 of 36
+     - 68.14 ps, 3.53 %
+     - 36 of 36
+     - 6.15 ps, 1.10 %
+   * - tt_n40C_1v30
+     - o2bb2a_1
+     - 16 of 16
+     - 10.98 ps, 1.47 %
+     - 16 of 16
+     - 7.20 ps, 0.65 %
 
 Median against the kit
 ----------------------
 
 signoff's reference check compares every delay and slew entry of the project's ``tt_025C_1v80`` tables with the kit's
-tables at the same corner. The median error over 2,692 compared entries is 13.0 %, below the 25 % bound for plain
+tables at the same corner. The median error over 6,908 compared entries is 16.7 %, below the 25 % bound for plain
 netlists and below the 22 % at which the design review (R10) would move to the kit's extracted layouts. The table
-below breaks the same comparison down by cell and table, from signoff's ``reference.tt_025C_1v80.csv``. A negative
-error means the project's table is faster than the kit's, as expected from netlists without wiring parasitics.
+breaks the same comparison down by cell and table, from signoff's ``reference.tt_025C_1v80.csv``. A negative error
+means the project's table is faster than the kit's, as expected from netlists without wiring parasitics.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - table
-     - entries
-     - median error
-   * - clkinv_8
+     - entries a table
      - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - clkinv_8
      - 143
      - -16.3 %
-   * - clkinv_8
-     - cell_fall
-     - 143
      - -16.9 %
-   * - clkinv_8
-     - rise_transition
-     - 143
      - -18.3 %
-   * - clkinv_8
-     - fall_transition
-     - 143
      - -17.3 %
    * - a221oi_1
-     - cell_rise
      - 530
      - -7.6 %
-   * - a221oi_1
-     - cell_fall
-     - 530
      - -16.4 %
-   * - a221oi_1
-     - rise_transition
-     - 530
      - -13.4 %
-   * - a221oi_1
-     - fall_transition
-     - 530
      - -9.4 %
+   * - mux2i_2
+     - 379
+     - -21.9 %
+     - -18.8 %
+     - -21.4 %
+     - -13.9 %
+   * - fa_1
+     - 456
+     - -17.4 %
+     - -23.6 %
+     - -1.8 %
+     - -17.4 %
+   * - o2bb2a_1
+     - 219
+     - -23.0 %
+     - -23.1 %
+     - -1.3 %
+     - -19.3 %
+
+Holdout
+-------
+
+``jeweller holdout --corner tt_025C_1v80 --cells cells/hd5.txt`` characterises the corner on the kit's own grid,
+without reading its tables, and compares the entries on the kit's index. The histograms are
+``reports/holdout_tt_025C_1v80.txt`` and ``reports/holdout_tt_025C_1v80.png``. The medians per arc class:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc class
+     - entries
+     - median error
+   * - combinational cell_rise
+     - 1,127
+     - -17.9 %
+   * - combinational cell_fall
+     - 1,127
+     - -21.8 %
+   * - combinational rise_transition
+     - 1,127
+     - -13.6 %
+   * - combinational fall_transition
+     - 1,127
+     - -16.1 %
+
+Four cell_fall entries lie below -100 %. They sit at slew 1.5 ns and the smallest loads of clkinv_8 and a221oi_1 C1,
+where the project's output crosses its threshold before the slow input does and the delay is negative, while the
+kit's is positive. signoff's median over all tables of the five cells, 16.7 %, stands beside these class medians.
 
 Pin capacitance
 ---------------
 
-Written capacitance and signoff's charge over swing, from the signoff run. signoff compares them within a factor of
-1.35 only, and the project's own capacitance check is not built yet.
+``jeweller check capacitance`` on the sample's libraries compares each written rise and fall capacitance with a second
+simulation at another slew and load, within 1 % of the pin's own value. All 34 figures passed, the largest error being
+0.18 %. The full output is ``reports/capacitance_check.txt``. signoff's own comparison is within a factor of 1.35.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - corner
-     - pin
-     - written
-     - signoff's ngspice range
-   * - clkinv_8
-     - tt_025C_1v80
-     - A
-     - 17.95 fF
-     - 17.96 to 17.98 fF
-   * - clkinv_8
-     - tt_n40C_1v30
-     - A
-     - 15.23 fF
-     - 15.23 to 15.25 fF
-   * - a221oi_1
-     - tt_025C_1v80
-     - A1
-     - 2.027 fF
-     - 1.789 to 2.033 fF
-   * - a221oi_1
-     - tt_n40C_1v30
-     - A1
-     - 1.744 fF
-     - 1.258 to 1.752 fF
+   * - corner
+     - cell
+     - input capacitance, rise and fall
+     - largest spread over side states
+   * - tt_025C_1v80
+     - clkinv_8
+     - 17.96 to 17.97 fF, 17.93 to 17.95 fF
+     - 0.00 %
+   * - tt_n40C_1v30
+     - clkinv_8
+     - 15.26 to 15.27 fF, 15.21 to 15.24 fF
+     - 0.00 %
+   * - tt_n40C_1v30
+     - a221oi_1
+     - 1.68 to 1.79 fF
+     - 0.12 %
+   * - tt_n40C_1v30
+     - mux2i_2
+     - 3.57 to 5.01 fF
+     - 6.36 %
+   * - tt_n40C_1v30
+     - fa_1
+     - 2.28 to 3.39 fF
+     - 15.69 %
+   * - tt_n40C_1v30
+     - o2bb2a_1
+     - 0.90 to 0.97 fF
+     - 0.02 %
 
 Device fit
 ----------

@@ -17,7 +17,11 @@ RETRIES = 3
 # A fixed batch, not one sized by --jobs, keeps every deck text and so every result the same on any machine, which
 # the committed libraries rely on. A model load costs about as much as 40 points.
 DECK_POINTS = 100
+
+# The first window of a point assumes a drive of 20 kohm at 1.8 V, weakening with the cube of the supply's fall, and
+# ten time constants. It is generous on purpose: a window too short costs a rerun with a model load of its own.
 DRIVE_OHMS = 20e3
+NOMINAL_SUPPLY = 1.8
 
 
 class CharError(RuntimeError):
@@ -69,12 +73,11 @@ def template_index(view, arc):
     return sorted(slews), sorted(loads)
 
 
-def first_half(job, slew, load):
-    """Time allowed for one edge before the output must have settled: generous, since a rerun costs a model load."""
+def first_window(job, slew, load):
     seconds = decks.time_scale(job.header)
     farads = decks.capacitance_scale(job.header)
     full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
-    slowdown = (1.8 / job.corner.vdd) ** 3
+    slowdown = (NOMINAL_SUPPLY / job.corner.vdd) ** 3
     return full + 10 * DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
 
 
@@ -92,7 +95,7 @@ def _spans(job, arc_number, slew):
     return spans
 
 
-def later_half(job, arc_number, slew, load):
+def later_window(job, arc_number, slew, load):
     """Time allowed for one edge, extrapolated in load from points already run at the nearest slew not below it."""
     spans = _spans(job, arc_number, slew)
     below = sorted(l for l in spans if l <= load)
@@ -132,12 +135,12 @@ def wanted_points(job, grid_only):
             missing = [state for state in states if (slew, load, state) not in done]
             if not missing:
                 continue
-            half = later_half(job, number, slew, load)
-            if half is None and load <= loads[1]:
-                half = first_half(job, slew, load)
-            if half is None:
+            window = later_window(job, number, slew, load)
+            if window is None and load <= loads[1]:
+                window = first_window(job, slew, load)
+            if window is None:
                 continue
-            points += [decks.Point(number, state, slew, load, half) for state in missing]
+            points += [decks.Point(number, state, slew, load, window) for state in missing]
     return points
 
 
@@ -190,10 +193,10 @@ def measure(executor, work, cache, batches):
                 if sample is None or not settled(job, arc, sample):
                     if attempt == RETRIES:
                         raise CharError(f"{deck.name}: {deck.describe(number)} did not settle within "
-                                        f"{2 * point.half * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "
+                                        f"{point.window * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "
                                         "failed; no library is written for this corner")
                     again.setdefault(id(job), (job, []))[1].append(
-                        decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.half))
+                        decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.window))
                     continue
                 job.samples.setdefault(point.arc, {})[(point.slew, point.load, point.state)] = sample
         pending = list(again.values())
@@ -208,8 +211,9 @@ def worst_tables(job, number, where):
     derate = job.header.slew_derate_from_library
     samples = job.samples[number]
     out = {}
-    for half, (delay_kind, transition_kind) in tables.kinds_of(arc.edges).items():
-        for kind, name, scale in ((delay_kind, f"delay_{half}", 1.0), (transition_kind, f"transition_{half}", derate)):
+    for order, (delay_kind, transition_kind) in tables.kinds_of(arc.edges).items():
+        measured = ((delay_kind, f"delay_{order}", 1.0), (transition_kind, f"transition_{order}", derate))
+        for kind, name, scale in measured:
             table = out.setdefault(kind, {})
             for slew, load in where:
                 table[(slew, load)] = tables.worst(

@@ -110,16 +110,33 @@ def command_check(arguments):
     return 0
 
 
+def command_misses(arguments):
+    from jeweller import misses
+
+    missing, stale = misses.compare(arguments.folders, Path(arguments.pending).read_text())
+    for row in missing:
+        print(f"misses: no row in {arguments.pending} for {row}")
+    for name in stale:
+        print(f"misses: {name} stands in {arguments.pending} but no miss stands under it")
+    if missing or stale:
+        return 1
+    print(f"misses: every missed arc of {len(arguments.folders)} corner folders stands in {arguments.pending}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jeweller")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
     commands = parser.add_subparsers(dest="command", required=True)
+    shared = argparse.ArgumentParser(add_help=False)
+    shared.add_argument("--pdk")
+    shared.add_argument("--build", default="build")
+    shared.add_argument("--jobs", type=int, default=os.cpu_count())
 
     corners = commands.add_parser("corners", help="list the kit's shipped hd corners")
     corners.add_argument("--list", metavar="PDK", required=True)
     corners.set_defaults(run=command_corners)
 
-    char = commands.add_parser("char", help="characterise cells at new corners")
+    char = commands.add_parser("char", parents=[shared], help="characterise cells at new corners")
     char.add_argument("--cells")
     char.add_argument("--sample")
     char.add_argument("--vdd")
@@ -127,41 +144,35 @@ def main(argv=None):
     char.add_argument("--corner", action="append")
     char.add_argument("--out", default="build/lib")
     char.add_argument("--template")
-    char.add_argument("--pdk")
-    char.add_argument("--build", default="build")
-    char.add_argument("--jobs", type=int, default=os.cpu_count())
     char.set_defaults(run=command_char)
 
-    devfit = commands.add_parser("devfit", help="fit the temperature model of sky130_fd_pr devices")
+    devfit = commands.add_parser("devfit", parents=[shared], help="fit the temperature model of sky130_fd_pr devices")
     devfit.add_argument("--device", action="append")
     devfit.add_argument("--cells")
     devfit.add_argument("--temps", required=True)
     devfit.add_argument("--w", type=float, default=1.0)
     devfit.add_argument("--l", type=float, default=0.15)
     devfit.add_argument("--out", default="build/devfit/fit.json")
-    devfit.add_argument("--pdk")
-    devfit.add_argument("--build", default="build")
-    devfit.add_argument("--jobs", type=int, default=os.cpu_count())
     devfit.set_defaults(run=command_devfit)
 
-    holdout = commands.add_parser("holdout", help="characterise a shipped corner and compare with the kit's tables")
+    holdout = commands.add_parser("holdout", parents=[shared],
+                                  help="characterise a shipped corner and compare with the kit's tables")
     holdout.add_argument("--corner", required=True)
-    holdout.add_argument("--cells", default="cells/first.txt")
+    holdout.add_argument("--cells", default="cells/hd5.txt")
     holdout.add_argument("--out", default="build/holdout")
-    holdout.add_argument("--pdk")
-    holdout.add_argument("--build", default="build")
-    holdout.add_argument("--jobs", type=int, default=os.cpu_count())
     holdout.set_defaults(run=command_holdout)
 
-    check = commands.add_parser("check", help="run one of the project's own checks")
+    misses = commands.add_parser("misses", help="compare the arcs left out of written libraries with the pending list")
+    misses.add_argument("folders", nargs="+")
+    misses.add_argument("--pending", default="signoff/pending")
+    misses.set_defaults(run=command_misses)
+
+    check = commands.add_parser("check", parents=[shared], help="run one of the project's own checks")
     check.add_argument("kind", choices=checks.KINDS)
     check.add_argument("--device", action="append")
     check.add_argument("--lib", action="append")
     check.add_argument("--w", type=float, default=1.0)
     check.add_argument("--l", type=float, default=0.15)
-    check.add_argument("--pdk")
-    check.add_argument("--build", default="build")
-    check.add_argument("--jobs", type=int, default=os.cpu_count())
     check.set_defaults(run=command_check)
 
     # argparse takes a list such as -40,25 for an option, so it is joined to its flag first

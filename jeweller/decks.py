@@ -31,7 +31,7 @@ class Point:
     state: tuple
     slew: float
     load: float
-    half: float
+    window: float
 
 
 def time_scale(header):
@@ -82,9 +82,9 @@ def _point_context(number, point, arc, header, corner, outputs):
     vdd = corner.vdd
     rise = [(START + t * seconds, v * vdd) for t, v in ramp(header, point.slew, True)]
     fall = [(START + t * seconds, (1 - v) * vdd) for t, v in ramp(header, point.slew, False)]
-    stop = START + point.half
+    stop = START + point.window
     full = max(rise[-1][0] - rise[0][0], fall[-1][0] - fall[0][0])
-    span = max((point.half - full) / 3, full)
+    span = max((point.window - full) / 3, full)
     step = max(min(full / 5, span / 25), span / 400, 0.1e-12)
 
     sides = [(pin, _wave([(0, level * vdd), (stop * 2, level * vdd)])) for pin, level in point.state]

@@ -36,9 +36,9 @@ def run_corner(cell, vdd, temp, build):
     for number, point in enumerate(points):
         arc = arcs[point.arc]
         sample = result.values[number]
-        for half, edge in zip(("first", "second"), arc.edges):
+        for order, edge in zip(("first", "second"), arc.edges):
             key = (arc.related_pin, arc.output, edge)
-            rows[key] = max(rows.get(key, 0.0), sample[f"delay_{half}"])
+            rows[key] = max(rows.get(key, 0.0), sample[f"delay_{order}"])
     return template.name, rows
 
 

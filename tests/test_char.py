@@ -18,7 +18,7 @@ CORNER = "tt_025C_1v80"
 LOW_CORNER = "tt_n40C_1v30"
 
 # too short for the output to settle at any point of the small index
-SHORT_HALF = 30e-12
+SHORT_WINDOW = 30e-12
 
 
 @pytest.fixture
@@ -142,11 +142,11 @@ def test_failed_measurements_stop_char_and_remove_the_corner(made_up_kit, flat_o
 # reruns of points that have not settled
 
 @pytest.fixture
-def short_first_half(monkeypatch):
-    monkeypatch.setattr(char, "first_half", lambda job, slew, load: SHORT_HALF)
+def short_first_window(monkeypatch):
+    monkeypatch.setattr(char, "first_window", lambda job, slew, load: SHORT_WINDOW)
 
 
-def test_unsettled_points_are_rerun(made_up_kit, short_first_half, cells_file, tmp_path):
+def test_unsettled_points_are_rerun(made_up_kit, short_first_window, cells_file, tmp_path):
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
 
     report = (corner_folder(tmp_path) / "report.txt").read_text()
@@ -154,7 +154,7 @@ def test_unsettled_points_are_rerun(made_up_kit, short_first_half, cells_file, t
     assert (corner_folder(tmp_path) / f"{CELL}.lib").is_file()
 
 
-def test_unsettled_points_fail_without_reruns(made_up_kit, short_first_half, cells_file, tmp_path, capsys,
+def test_unsettled_points_fail_without_reruns(made_up_kit, short_first_window, cells_file, tmp_path, capsys,
                                               monkeypatch):
     monkeypatch.setattr(char, "RETRIES", 0)
 

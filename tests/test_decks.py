@@ -51,10 +51,10 @@ def test_ramp_from_driver_waveform():
         # on the grid the row itself
         assert times_of(ramp(header, 0.5, rising)) == pytest.approx(WAVEFORM.times[1])
 
-        # 0.3 is half way from 0.1 to 0.5
+        # 0.3 is window way from 0.1 to 0.5
         assert times_of(ramp(header, 0.3, rising)) == pytest.approx([0.0, 0.125, 0.31, 0.55])
 
-        # 1.25 is half way from 0.5 to 2.0
+        # 1.25 is window way from 0.5 to 2.0
         assert times_of(ramp(header, 1.25, rising)) == pytest.approx([0.0, 0.4, 1.2, 1.95])
 
         # 2.6 extends the last interval by a share of (2.6 - 0.5) / 1.5 = 1.4
@@ -124,7 +124,7 @@ ARC = Arc("inv_made_up", "A", "Y", "negative_unate", "combinational", ((),))
 @pytest.fixture(scope="module")
 def deck():
     corner = Corner("tt", -40.0, 1.3)
-    point = Point(arc=0, state=(), slew=0.5, load=0.01, half=2e-9)
+    point = Point(arc=0, state=(), slew=0.5, load=0.01, window=2e-9)
     return render_arcs("inv_made_up.test", INVERTER, PORTS, SUBCKT, [ARC], [point], HEADER, corner, MODELS)
 
 

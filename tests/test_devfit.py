@@ -1,6 +1,5 @@
 import io
 import json
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -99,7 +98,7 @@ def test_fit_of_a_pfet_uses_magnitudes(pfet):
 
 def test_threshold_by_hand_on_the_linear_model():
     # beta 2e-4 A/V^2, V_T 0.5 V and V_DS 50 mV give I = 1e-5 (V_GS - 0.525) above threshold, rounded off below
-    # it and half as steep above 1 V, so g_m peaks at 1e-5 S and the tangent there meets zero at 0.525 V
+    # it and window as steep above 1 V, so g_m peaks at 1e-5 S and the tangent there meets zero at 0.525 V
     vgs = np.arange(0, 1.805, 0.005)
     current = 2e-4 * 0.05 * 0.02 * np.log1p(np.exp((vgs - 0.525) / 0.02))
     current[vgs > 1.0] = current[vgs <= 1.0][-1] + 0.5 * 1e-5 * (vgs[vgs > 1.0] - 1.0)

@@ -50,7 +50,7 @@ INVERTER = CellView(
 ARC = Arc("inv_made_up", "A", "Y", "negative_unate", "combinational", ((),))
 CAPACITANCES = {"A": (0.0021234567, 0.0019876543)}
 
-# the worst transition over slews is 0.3, 0.5 and 2.5, so max_transition 1.5 is reached half way to 0.05
+# the worst transition over slews is 0.3, 0.5 and 2.5, so max_transition 1.5 is reached window way to 0.05
 VALUES = {
     "cell_rise": [[0.0312345678, 0.1234567, 0.9876543],
                   [0.1098765, 0.2345678, 1.1234567],

@@ -6,7 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from jeweller import char, decks, spice
+from jeweller import char, decks
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
@@ -236,7 +236,7 @@ def plan_for(library, kit):
         for slew_step, load_step in STEPS:
             slew, load = slews[middle + slew_step], loads[load_step]
             for state in arc.side_states:
-                points.append(decks.Point(number, state, slew, load, char.first_half(job, slew, load)))
+                points.append(decks.Point(number, state, slew, load, char.first_window(job, slew, load)))
     covered = {job.arcs[point.arc].related_pin for point in points}
     uncovered = [pin for pin in inputs if pin not in covered]
     if uncovered:
@@ -246,42 +246,18 @@ def plan_for(library, kit):
 
 
 def measure(plans, build="build", jobs=None):
-    """Runs every plan's points, rerunning an unsettled point with twice the time, char.RETRIES times at most."""
+    """Runs every plan's points through char's own batching and reruns."""
     cache = Path(build) / "cache"
     work = Path(build) / "runs"
-    pending = [(plan, plan.points) for plan in plans]
-    attempt = 0
     with ProcessPoolExecutor(max_workers=jobs) as executor:
-        while pending:
-            submitted = []
-            for plan, points in pending:
-                job = plan.job
-                for start in range(0, len(points), char.DECK_POINTS):
-                    chunk = points[start:start + char.DECK_POINTS]
-                    name = f"{job.view.name}.{job.corner.name}.capacitance.r{attempt}.{start // char.DECK_POINTS}"
-                    deck = decks.render_arcs(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
-                                             job.corner, job.models)
-                    submitted.append((plan, chunk, deck, executor.submit(spice.run, deck, cache, work)))
-            again = {}
-            for plan, chunk, deck, future in submitted:
-                try:
-                    result = future.result()
-                except spice.RunError as error:
-                    raise CheckFailed(str(error)) from None
-                for number, point in enumerate(chunk):
-                    sample = result.values.get(number)
-                    arc = plan.job.arcs[point.arc]
-                    if sample is None or not char.settled(plan.job, arc, sample):
-                        if attempt == char.RETRIES:
-                            raise CheckFailed(f"{deck.name}: {deck.describe(number)} did not settle within "
-                                              f"{point.half * 1e9:.4g} ns after {char.RETRIES} reruns, or a "
-                                              "measurement failed")
-                        again.setdefault(id(plan), (plan, []))[1].append(
-                            decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.half))
-                        continue
-                    plan.samples[point] = sample
-            pending = list(again.values())
-            attempt += 1
+        try:
+            char.measure(executor, work, cache, [(plan.job, plan.points) for plan in plans])
+        except char.CharError as error:
+            raise CheckFailed(str(error)) from None
+    for plan in plans:
+        done = plan.job.samples
+        for point in plan.points:
+            plan.samples[point] = done[point.arc][(point.slew, point.load, point.state)]
     return plans
 
 

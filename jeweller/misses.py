@@ -1,0 +1,64 @@
+import csv
+from pathlib import Path
+
+FIELDS = ["cell", "arc", "kind", "corner", "slew", "load", "table", "simulated", "error_pct"]
+PREFIX = "arc:"
+
+
+class MissError(ValueError):
+    pass
+
+
+def read_misses(path):
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != FIELDS:
+            raise MissError(f"{path}: the header is {reader.fieldnames}, not {FIELDS}")
+        rows = list(reader)
+    for number, row in enumerate(rows, start=2):
+        if any(row[name] in (None, "") for name in FIELDS):
+            raise MissError(f"{path}:{number}: a field is empty")
+        try:
+            float(row["error_pct"])
+        except ValueError:
+            raise MissError(f"{path}:{number}: error_pct {row['error_pct']!r} is not a number") from None
+    return rows
+
+
+def key(row):
+    return f"{PREFIX}{row['cell']}/{row['corner']}/{row['arc']}"
+
+
+def wanted_rows(folders):
+    """One pending row per missed arc, with its largest measured error."""
+    worst = {}
+    for folder in folders:
+        path = Path(folder) / "misses.csv"
+        if not path.is_file():
+            raise MissError(f"{path} does not exist, so the corner's misses are unknown")
+        for row in read_misses(path):
+            error = float(row["error_pct"])
+            if key(row) not in worst or error > worst[key(row)][0]:
+                worst[key(row)] = (error, row)
+    return {name: (f"{name}    left out of the library: {row['kind']} misses the bound by {error:.2f} % at slew "
+                   f"{row['slew']}, load {row['load']}")
+            for name, (error, row) in sorted(worst.items())}
+
+
+def listed_keys(pending_text):
+    return {line.split()[0] for line in pending_text.splitlines()
+            if line.strip() and not line.startswith("#") and line.split()[0].startswith(PREFIX)}
+
+
+def built_prefixes(folders):
+    return {f"{PREFIX}{path.stem}/{Path(folder).name}/" for folder in folders for path in Path(folder).glob("*.lib")}
+
+
+def compare(folders, pending_text):
+    """Missed arcs with no pending row, and arc rows of the cells built in these folders that no miss stands under."""
+    wanted = wanted_rows(folders)
+    listed = listed_keys(pending_text)
+    built = built_prefixes(folders)
+    missing = [wanted[name] for name in sorted(set(wanted) - listed)]
+    stale = sorted(name for name in listed - set(wanted) if any(name.startswith(prefix) for prefix in built))
+    return missing, stale

@@ -34,6 +34,7 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller char --sample signoff/sample.txt --out build/lib` | builds the corners and cells that the file names, in one run |
 | `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables |
 | `jeweller devfit --device nfet_01v8 --temps -40,25,85,125` | fits the threshold drift and mobility exponent of kit devices |
+| `jeweller misses build/lib/CORNER ...` | fails when an arc left out of a written library has no row in `signoff/pending`, or a row has no miss under it |
 | `jeweller check capacitance` | compares each written pin capacitance with a second simulation at another slew and load |
 | `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
 
