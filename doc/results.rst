@@ -32,9 +32,30 @@ is two transients.
 
 The batched decks cost 26.2 times less CPU time a transient than one point a deck. The five cells took 40.4
 CPU-minutes, past the budget of 40 CPU-minutes a corner for all six cells, with ebufn_2 still to come. The run shared
-the machine with another job on two of its eight cores. About half of the batched cost is the model load that each
-deck pays, since the grid is run one load column at a time so that each window can be estimated from the column
-below it.
+the machine with another job on two of its eight cores. The CI sample below ran 154 arc decks, and at the 8 s that one
+model load took in a separate run, their loads come to about 20.5 of its 41.3 CPU-minutes. The grid is run one load
+column at a time so that each window can be estimated from the column below it, and each column's batch pays its own
+loads.
+
+Continuous integration
+----------------------
+
+``bash .ci/run`` on a clean clone of commit 9d70b66, limited to two cores by ``taskset -c 0,1``, with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - figure
+   * - tests
+     - 275 passed in 32 s
+   * - sample, ``--jobs 2``
+     - 14,310 transients, 41.3 CPU-minutes
+   * - signoff, with its three faults
+     - SIGNOFF OPEN, only pending rows failing, faults 3 of 3 caught
+   * - whole run
+     - 1,973 s
+
 
 Agreement with ngspice
 ----------------------
