@@ -12,6 +12,7 @@ from jeweller.cli import main
 from jeweller.holdout import (FIELDS, Entry, HoldoutError, LeftOut, Row, Summary, compare, compare_cell,
                               format_histograms, histogram, median, summarise, write_errors)
 from jeweller.liberty.read import read_values
+from kit_tree import empty_kit
 
 CASES = Path(__file__).parent / "cases"
 KIT_LIBRARY = CASES / "holdout_kit.lib"
@@ -246,13 +247,7 @@ def test_errors_csv(tmp_path):
 @pytest.fixture
 def made_up_kit(tmp_path):
     root = tmp_path / "kit"
-    liberty_dir = root / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-    spice_dir = root / "libs.ref" / "sky130_fd_sc_hd" / "spice"
-    models_dir = root / "libs.tech" / "combined"
-    for folder in (liberty_dir, spice_dir, models_dir):
-        folder.mkdir(parents=True)
-    (spice_dir / "sky130_fd_sc_hd.spice").write_text("* empty\n")
-    (models_dir / "sky130.lib.spice").write_text("* empty\n")
+    liberty_dir = empty_kit(root)
     shutil.copy(KIT_LIBRARY, liberty_dir / f"sky130_fd_sc_hd__{CORNER}.lib")
     return root
 

@@ -5,6 +5,7 @@ import pytest
 from jeweller.corners import Corner
 from jeweller.kit import (KitError, ShippedCorner, choose_template, find_kit, format_corner_table,
                           netlist_subckt, pick_template, shipped_corners)
+from kit_tree import empty_kit
 
 CASES = Path(__file__).parent / "cases"
 KIT = "/opt/pdk/sky130A"
@@ -16,13 +17,7 @@ def kit():
 
 
 def fake_kit(root, voltage="1.8000000000", temperature="25.000000000"):
-    liberty_dir = root / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-    spice_dir = root / "libs.ref" / "sky130_fd_sc_hd" / "spice"
-    models_dir = root / "libs.tech" / "combined"
-    for folder in (liberty_dir, spice_dir, models_dir):
-        folder.mkdir(parents=True)
-    (spice_dir / "sky130_fd_sc_hd.spice").write_text("* empty\n")
-    (models_dir / "sky130.lib.spice").write_text("* empty\n")
+    liberty_dir = empty_kit(root)
     header = (CASES / "kit_header.lib").read_text()
     header = header.replace("VOLTAGE", voltage).replace("TEMPERATURE", temperature)
     (liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(header)
