@@ -62,8 +62,12 @@ review of the plan, and S5 on were found by runs of the project. A part not buil
    * - R8
      - The mapping check could not pass on one-cell libraries.
      - medium
-     - Not built yet. Yosys is to map with every file of a corner, each by its own ``-liberty``.
-     - pending ``check:mapping``
+     - abc reads each ``-liberty`` file as a library of its own and refuses a one-cell file on either of Yosys's routes
+       into abc, so the check merges a corner's cells into one library for abc, while Yosys and OpenSTA read each file
+       on its own. abc also stopped at refined tables that kept a 7 by 7 template's name, so the writer now names a
+       template after each table size. abc's mapper still needs a buffer and a two-input gate, which the written cells
+       lack, so the check fails.
+     - ``tests/test_mapping_check.py``, ``tests/test_write.py``; pending ``check:mapping``
    * - R9
      - devfit and flip used different pfets.
      - medium
@@ -135,3 +139,11 @@ review of the plan, and S5 on were found by runs of the project. A part not buil
      - None. A swap moves the written figures by less than the check's own bound, so it does not change timing. The
        check prints the largest rise and fall difference so that a cell where they part is seen.
      - ``tests/test_capacitance_check.py``
+   * - S9
+     - The paths check first tied each stage's side inputs to the arc's first side state, while the tables hold the
+       slowest state. For a221oi_1 A1 to a rising Y that state is the fastest, and OpenSTA read +14.39 % over ngspice
+       at ``tt_n40C_1v30``.
+     - high
+     - Each input edge gets a chain of its own whose stages take the side state slowest at the slew and load that
+       OpenSTA reports there, found by one-stage runs. The four path delays then lie within 2.92 % of ngspice.
+     - ``tests/test_paths_check.py``, ``jeweller check paths`` in CI

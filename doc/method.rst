@@ -81,7 +81,9 @@ Each library is named ``jeweller_hd__CORNER__CELL`` and carries the template's u
 waveform and table templates, one operating_conditions group named as the corner, and voltage_map entries at the
 corner's supply. ``max_transition`` is the template's ``default_max_transition``. ``max_capacitance`` is the largest
 load at which the worst output transition over every arc, edge and slew stays within it, capped at the largest load
-index. The writer refuses a table whose transition at max_capacitance exceeds the last slew index. Values are printed
+index. The writer refuses a table whose transition at max_capacitance exceeds the last slew index. A refined table
+refers to a template named after its own size, such as ``del_1_9_13`` beside the header's ``del_1_7_7``, with the
+header template's variables, since abc's reader stops at a table larger than its template. Values are printed
 with seven significant digits.
 
 Device fit
@@ -156,3 +158,120 @@ The charge of a whole edge is the charge between two settled states, and the ris
 same two states, so rise and fall differ only by what has not settled when the window ends. On the sample they differ
 by 0.84 % at most, inside the bound, so rise and fall written the wrong way round are not caught, and the check says
 so in its output. Such a swap moves no written value by more than that difference.
+
+Paths check
+-----------
+
+``jeweller check paths`` times a chain of cells per corner and input edge in OpenSTA with the written libraries and
+simulates the same chain in ngspice. The libraries of a corner may lie in several folders, such as
+``build/lib/tt_025C_1v80`` and ``libs/tt_025C_1v80``, named by repeated ``--lib`` options. They are merged by cell
+name, and a cell written in more than one folder is taken from the first named, which the output says. Without
+``--lib`` each corner folder under ``build/lib`` is one corner.
+
+Every written combinational cell of the corner is one stage, in the order clkinv_8, a221oi_1, mux2i_2, fa_1,
+o2bb2a_1, then any other cell by name. A cell with a three-state output is left out and named. Each stage uses the
+first combinational arc of its template cell that the written library holds. The output of each stage drives the
+arc's input of the next, through COUT for fa_1. The first input is the library's driver waveform at the middle slew
+of the first arc's template index, and the last output is loaded by a capacitor at the middle load of the last arc's
+template index.
+
+The written tables hold the worst over the side states of each arc and carry no ``when``, so OpenSTA times every
+stage at its slowest state. The chain therefore ties each stage's side inputs to the state that is slowest for that
+stage's output edge, at the stage's own input slew and load, and it does so separately for a rising and a falling
+input of the chain. OpenSTA first times the chain with each stage at its arc's first side state and reports each
+stage's input slew and load. These do not change with the side states, since the tables do not. Each stage is then
+simulated alone in char's arc deck at every side state of its arc, at that slew and with that load as a capacitor,
+one deck a stage, through the cache. The state with the longest delay is taken. States within 0.1 % of the longest
+tie, and the first of them in the arc's order is taken. The output lists each stage's state with its delay and the
+runner-up's.
+
+Each corner so has two chains, one per input edge, each with its own netlist and deck. The check writes a chain as a
+Verilog netlist whose side inputs are the constants ``1'b0`` and ``1'b1``, and ``sta/paths.tcl`` reads the libraries,
+sets the input transition and the output load, and reports the max and the min path from the input to the output for
+that chain's input edge only. Constants are used instead of ``set_case_analysis`` on ports, because OpenSTA merged the
+slews of the arcs that case analysis disabled into the output slew, which put the max rise slew of a221oi_1's Y 7 %
+above that of its A1 arc. The report is read line by line. Each path must pass through every stage's input and output
+pin with the expected edge, and max and min must agree, so OpenSTA times the same arc as ngspice. Each stage's input
+slew and load must also equal, to the last printed digit, those its side state was picked at. A warning, an error, a
+line of another form, a report of the other edge, a missing path and a missing ``sta`` each fail the check.
+
+The ngspice deck ``path.sp`` loads the models once, sets ``.temp`` and the supply, ties VPB to VPWR, VNB to VGND and
+each side input to its rail, and runs the chain's input edge from its own operating point. It measures the time from
+the input crossing its ``input_threshold_pct`` to each stage output crossing its ``output_threshold_pct``. The window
+gives each stage char's first guess for one point at the stage's real load, and a chain whose output has not settled
+within 2 % of its rail is run again with twice the window, up to three times. The one-stage runs are rerun the same
+way. The deck goes through the cache as char's decks do. A quarter of the maximum time step moved no arrival of the
+``tt_n40C_1v30`` chain by more than 0.25 ps.
+
+The OpenSTA path delay must lie within a fixed 10 % of the ngspice path delay for each input edge. OpenSTA loads each
+stage with the next cell's Liberty pin capacitance and interpolates each stage's delay in its tables, while ngspice
+sees the real gate, and the check measures both effects. The output lists each stage's arrival and own delay in both
+tools and writes all of it to ``build/check/paths.txt``. The netlists, scripts and logs of OpenSTA are in
+``build/check/paths/CORNER/first``, ``rise`` and ``fall``.
+
+The sample libraries were checked with the following command.
+
+.. code-block:: console
+
+   jeweller check paths --lib build/lib/tt_n40C_1v30 --lib build/lib/tt_025C_1v80 --lib libs/tt_025C_1v80
+
+It gave the following path delays in ps. The last column is the error of the earlier chain, which tied every stage
+to its arc's first side state for both edges.
+
+============  =====  ========  ========  =========  =================
+corner        input  OpenSTA   ngspice   error (%)  first states (%)
+============  =====  ========  ========  =========  =================
+tt_n40C_1v30  rise   2689.81   2613.50   +2.92      +14.39
+tt_n40C_1v30  fall   1271.78   1287.61   -1.23      +3.78
+tt_025C_1v80  rise   781.72    766.03    +2.05      +11.28
+tt_025C_1v80  fall   463.15    461.35    +0.39      +4.58
+============  =====  ========  ========  =========  =================
+
+The states picked are the same at both corners. For a rising input a221oi_1 takes B1 = 1, B2 = 0, mux2i_2 takes
+A1 = 0, S = 0, and for a falling input a221oi_1 takes B1 = B2 = 0 and mux2i_2 takes A1 = 1, S = 0. fa_1 takes
+B = 0, CIN = 1 and o2bb2a_1 takes B1 = 1, B2 = 0 for both. The largest stage errors left are mux2i_2 from A0 to a
+falling Y at +9.3 % at ``tt_n40C_1v30`` and a221oi_1 from A1 to a falling Y at +8.0 % at ``tt_025C_1v80``.
+
+Mapping check
+-------------
+
+``jeweller check mapping`` maps a small design onto the written cells of each corner with Yosys and abc, and links
+and times the result in OpenSTA. The design in ``synth/mapping.v`` holds a five-input AND-OR-invert, an inverting
+multiplexer, an OR of two inputs gated by a NAND of two others, and an inverter, for abc to map, and an instance of
+fa_1 by name, since abc does not map a full adder. ebufn_2 is not characterised yet and is left out. The corners are
+the folders under ``build/lib``, or the folders named by ``--lib``. Files from several folders are grouped by the
+corner of their operating_conditions, one file a cell, and a cell found in two folders is taken from the folder named
+first.
+
+Yosys reads every file of the corner with ``read_liberty -lib`` and maps with the script ``synth/mapping.ys``. abc
+reads each ``-liberty`` file as a library of its own and refuses one of fewer than three cell classes, so every
+one-cell file would be refused. The check therefore merges the corner's cells into one library for abc, which it
+writes beside the mapped netlist in ``build/check/mapping/CORNER/``. The files must agree on everything outside their
+cell and their table templates, and a template name must stand for one template. OpenSTA then reads every file on its
+own with ``sta/mapping.tcl``, links the mapped netlist and reports the longest path from an input to an output, with
+no input delay, no input slew and no load.
+
+The check fails on a line of either tool's log that begins with ``Warning`` or ``Error`` or contains ``ERROR``,
+``WARNING`` or ``Assertion``, on a non-zero exit, on a missing tool and on a run longer than 600 s. It also fails when
+the mapped netlist uses a cell that no written file of the corner holds, or when it lacks fa_1 or uses fewer than two
+written cells of one output. It prints the cells used with their counts and the longest path, and writes the same to
+``build/check/mapping/report.txt``.
+
+Before Yosys runs, the check names two faults on which abc stops. abc's Liberty reader stops on an assertion at a
+table whose index has another number of points than the table's template, although OpenSTA reads such a table. abc's
+mapper stopped on an abort or a segmentation fault with every library that lacked a buffer or a two-input AND, NAND,
+OR or NOR, also with the kit's own tables of a221oi_1, clkinv_8, mux2i_2, o2bb2a_1 and fa_1. With the kit's nand2_1
+and buf_1 added, it mapped the design onto a221oi_1, clkinv_8, mux2i_2 and o2bb2a_1 and kept fa_1.
+
+The check on the sample libraries gave the following.
+
+============  =======================================================  ==================  ===================
+corner        folders                                                  tables unlike       buffer and
+                                                                       their template      two-input gate
+============  =======================================================  ==================  ===================
+tt_n40C_1v30  ``build/lib/tt_n40C_1v30``                               52 in 4 of 5 files  neither
+tt_025C_1v80  ``build/lib/tt_025C_1v80`` and ``libs/tt_025C_1v80``     44 in 5 of 5 files  neither
+============  =======================================================  ==================  ===================
+
+Both corners fail on both faults, so no mapped netlist is timed. The refined grids give tables of up to 11 by 13
+points under the 7 by 7 template ``del_1_7_7``.

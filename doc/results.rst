@@ -252,6 +252,46 @@ simulation at another slew and load, within 1 % of the pin's own value. All 34 f
      - 0.90 to 0.97 fF
      - 0.02 %
 
+Timed paths
+-----------
+
+``jeweller check paths --lib build/lib/tt_n40C_1v30 --lib build/lib/tt_025C_1v80 --lib libs/tt_025C_1v80`` times a
+chain of the five written cells with OpenSTA and simulates the same chain in ngspice, one chain for each input edge,
+each stage at the side state slowest at its slew and load. The bound is 10 % of the ngspice delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input
+     - OpenSTA
+     - ngspice
+     - error
+   * - tt_n40C_1v30
+     - rise
+     - 2689.81 ps
+     - 2613.50 ps
+     - +2.92 %
+   * - tt_n40C_1v30
+     - fall
+     - 1271.78 ps
+     - 1287.61 ps
+     - -1.23 %
+   * - tt_025C_1v80
+     - rise
+     - 781.72 ps
+     - 766.03 ps
+     - +2.05 %
+   * - tt_025C_1v80
+     - fall
+     - 463.15 ps
+     - 461.35 ps
+     - +0.39 %
+
+``jeweller check mapping --lib libs/tt_025C_1v80`` does not pass. abc's mapper needs a buffer and a two-input gate,
+and the five written cells have neither, so the design is not mapped and no path is timed. The row ``check:mapping``
+of ``signoff/pending`` holds it.
+
 Device fit
 ----------
 

@@ -101,12 +101,7 @@ def command_holdout(arguments):
 
 
 def command_check(arguments):
-    check = checks.load(arguments.kind)
-    if arguments.kind == "capacitance":
-        check.check(arguments.lib, arguments.build, arguments.jobs, arguments.pdk)
-        return 0
-    check.check(arguments.device or check.DEVICES, arguments.w, arguments.l, arguments.build, arguments.jobs,
-                arguments.pdk)
+    checks.load(arguments.kind).run(arguments)
     return 0
 
 

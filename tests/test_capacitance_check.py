@@ -18,9 +18,8 @@ CELL = "sky130_fd_sc_hd__a221oi_1"
 CORNER = "tt_n40C_1v30"
 
 
-def kit_or_skip():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set")
+def require_kit():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     return kits.find_kit("sky130A")
 
 
@@ -143,14 +142,14 @@ def test_garbled_library_fails():
 
 
 def test_missing_pin_fails():
-    kit = kit_or_skip()
+    kit = require_kit()
     library = check.read_library(CASES / "capacitance_missing_pin.lib")
     with pytest.raises(CheckFailed, match="no written capacitance for input B2"):
         check.plan_for(library, kit)
 
 
 def test_plan_runs_two_slews_and_two_loads_for_every_side_state():
-    kit = kit_or_skip()
+    kit = require_kit()
     plan = check.plan_for(check.read_library(CASES / "capacitance_a221oi.lib"), kit)
     arcs = plan.job.arcs
     assert plan.job.template == "ss_n40C_1v28"
@@ -171,7 +170,7 @@ def test_empty_and_missing_folders_fail(tmp_path):
 
 
 def test_garbled_library_fails_the_command_and_writes_the_report(tmp_path, capsys):
-    kit_or_skip()
+    require_kit()
     folder = tmp_path / "lib" / CORNER
     folder.mkdir(parents=True)
     shutil.copy(CASES / "capacitance_a221oi.lib", folder / f"{CELL}.lib")
@@ -184,9 +183,8 @@ def test_garbled_library_fails_the_command_and_writes_the_report(tmp_path, capsy
 # one real run
 
 def test_direct_value_equals_charge_over_swing_by_hand(tmp_path):
-    kit = kit_or_skip()
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+    kit = require_kit()
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
     cell = "sky130_fd_sc_hd__clkinv_8"
     library = check.Library(tmp_path / "x.lib", parse_name("tt_025C_1v80"), cell, {"A": (FEMTO, FEMTO)})
     plan = check.plan_for(library, kit)

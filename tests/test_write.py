@@ -4,7 +4,7 @@ from liberty.parser import parse_liberty
 from jeweller.arcs import Arc
 from jeweller.corners import Corner
 from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin, Table, Timing, read, read_values
-from jeweller.liberty.write import WriteError, library
+from jeweller.liberty.write import WriteError, library, sized_template
 from jeweller.tables import KINDS, ArcTables, Entry
 
 SLEWS = [0.01, 0.5, 1.5]
@@ -138,3 +138,14 @@ def test_transition_at_last_slew_passes():
 def test_input_without_capacitance_fails():
     with pytest.raises(WriteError, match="input A"):
         library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], {}, "jeweller char test")
+
+
+def test_a_table_of_another_size_names_a_template_of_its_own():
+    template = ("input_net_transition", "total_output_net_capacitance", [1, 2, 3], [1, 2])
+    assert sized_template("del_1_3_2", template, [0.1, 0.2, 0.3], [0.01, 0.02]) == ("del_1_3_2", template)
+
+    name, grown = sized_template("del_1_3_2", template, [0.1, 0.15, 0.2, 0.3], [0.01, 0.02])
+    assert name == "del_1_4_2"
+    assert grown == ("input_net_transition", "total_output_net_capacitance", [0.1, 0.15, 0.2, 0.3], [0.01, 0.02])
+
+    assert sized_template("delay", template, [0.1, 0.2], [0.01, 0.02])[0] == "delay_2_2"

@@ -1,6 +1,6 @@
 import importlib
 
-KINDS = ("devfit", "capacitance")
+KINDS = ("devfit", "capacitance", "paths", "mapping")
 
 
 class CheckFailed(RuntimeError):

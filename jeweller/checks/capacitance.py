@@ -439,3 +439,7 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
         report.write_text("\n".join(lines + [f"check capacitance failed: {error}"]) + "\n")
         raise CheckFailed(str(error)) from None
     return judge(figures, values, stream, report, lines)
+
+
+def run(arguments):
+    check(arguments.lib, arguments.build, arguments.jobs, arguments.pdk)

@@ -116,3 +116,7 @@ def check(devices=DEVICES, w=devfit.WIDTH, l=devfit.LENGTH, build="build", jobs=
     for device in devices:
         figures += figures_for(device, extractions[device])
     return judge(figures, stream)
+
+
+def run(arguments):
+    check(arguments.device or DEVICES, arguments.w, arguments.l, arguments.build, arguments.jobs, arguments.pdk)

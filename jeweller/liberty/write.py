@@ -1,3 +1,5 @@
+import re
+
 from jeweller import tables as table_math
 
 THRESHOLDS = (
@@ -46,6 +48,17 @@ def _driver_template(header):
     raise WriteError(f"the template {header.library} has a driver waveform but no template for it")
 
 
+def sized_template(name, template, index_1, index_2):
+    """The template a table of this size refers to: the header's own where the sizes agree, else one named after
+    the sizes, as abc's reader stops at a table larger than its template."""
+    first, second, template_1, template_2 = template
+    if (len(index_1), len(index_2)) == (len(template_1), len(template_2)):
+        return name, template
+    match = re.match(r"^(.*_)\d+_\d+$", name)
+    stem = match.group(1) if match else f"{name}_"
+    return f"{stem}{len(index_1)}_{len(index_2)}", (first, second, list(index_1), list(index_2))
+
+
 def _template_group(name, template):
     first, second, index_1, index_2 = template
     kind = "power_lut_template" if name.startswith("power") else "lu_table_template"
@@ -89,12 +102,20 @@ def check_slew_reach(view, arc, arc_tables, max_capacitance):
 
 def library(header, corner, view, written, capacitances, command):
     limit = _max_transition(header)
-    used_templates = {_template_of(view, arc) for arc, _ in written}
+    named = {_template_of(view, arc) for arc, _ in written}
     if header.driver_waveform is not None:
-        used_templates.add(_driver_template(header))
-    missing = [name for name in used_templates if name not in header.templates]
+        named.add(_driver_template(header))
+    missing = [name for name in named if name not in header.templates]
     if missing:
         raise WriteError(f"template {missing[0]} is not defined in {header.library}")
+    used_templates = {}
+    if header.driver_waveform is not None:
+        used_templates[_driver_template(header)] = header.templates[_driver_template(header)]
+    table_templates = {}
+    for arc, arc_tables in written:
+        base = _template_of(view, arc)
+        table_templates[arc] = sized_template(base, header.templates[base], arc_tables.index_1, arc_tables.index_2)
+        used_templates.setdefault(*table_templates[arc])
 
     cap_value, cap_unit = header.capacitive_load_unit
     lines = [
@@ -135,7 +156,7 @@ def library(header, corner, view, written, capacitances, command):
     for voltage_name, value in sorted(voltages.items()):
         lines.append(f'  voltage_map ("{voltage_name}", {number(value)});')
     for name in sorted(used_templates):
-        lines += _template_group(name, header.templates[name])
+        lines += _template_group(name, used_templates[name])
     if header.driver_waveform is not None:
         waveform = header.driver_waveform
         lines += [
@@ -184,7 +205,7 @@ def library(header, corner, view, written, capacitances, command):
                     check_slew_reach(view, arc, arc_tables, max_capacitance)
                 lines.append(f"      max_capacitance : {number(max_capacitance)};")
             for arc, arc_tables in arcs_here:
-                template = _template_of(view, arc)
+                template = table_templates[arc][0]
                 lines += ["      timing () {", f'        related_pin : "{arc.related_pin}";',
                           f'        timing_sense : "{arc.timing_sense}";',
                           f'        timing_type : "{arc.timing_type}";']

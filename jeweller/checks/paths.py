@@ -1,0 +1,973 @@
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import jinja2
+
+from jeweller import char, decks, spice
+from jeweller import kit as kits
+from jeweller.arcs import arcs_for
+from jeweller.checks import CheckFailed
+from jeweller.checks import capacitance
+from jeweller.liberty import read as liberty_read
+
+# the architecture's bound on the whole path, relative to the ngspice delay
+BOUND = 0.10
+
+ORDER = tuple(f"sky130_fd_sc_hd__{name}" for name in ("clkinv_8", "a221oi_1", "mux2i_2", "fa_1", "o2bb2a_1"))
+EDGES = ("rise", "fall")
+MARKS = {"^": "rise", "v": "fall"}
+FLIP = {"rise": "fall", "fall": "rise"}
+
+TOOL = "sta"
+SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "paths.tcl"
+REPORT = Path("check") / "paths.txt"
+WORK = Path("check") / "paths"
+TOP = "jeweller_path"
+INPUT = "in"
+OUTPUT = "out"
+STA_TIMEOUT = 600
+
+# sta/paths.tcl fixes the command and report units at ns and pF
+STA_SECONDS = 1e-9
+STA_FARADS = 1e-12
+
+# the report prints six decimals of a nanosecond and of a picofarad, so two reports agree to a few of the last digit
+SAME_DELAY = 5e-6
+SAME_CAP = 5e-6
+PICO = 1e12
+FEMTO = 1e15
+
+# side states whose one-stage delays lie within this share of the slowest tie, and the first in the arc's order wins
+TIE = 1e-3
+
+# The first window gives each stage char's generous first guess for one point, at the stage's real load, and the
+# maximum step follows arc.sp with the window shared among the stages. A quarter of this step moved no arrival of the
+# tt_n40C_1v30 chain by more than 0.25 ps.
+SLOWDOWN_POWER = 3
+STAGE_SPAN_SHARE = 3
+STEPS_PER_SPAN = 25
+STEPS_PER_RAMP = 5
+LEAST_STEP = 0.1e-12
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(decks.__file__).parent / "decks"),
+                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+@dataclass
+class Stage:
+    name: str
+    cell: str
+    arc: object
+    library: Path
+    subckt: str
+    ports: list
+    capacitance: tuple
+    state: tuple
+    view: object = None
+    choice: object = None
+
+    def edges(self, input_edge):
+        output_edge = input_edge if self.arc.timing_sense == "positive_unate" else FLIP[input_edge]
+        return input_edge, output_edge
+
+
+@dataclass
+class Chain:
+    corner: object
+    header: object
+    template: str
+    models: str
+    stages: list
+    slew: float
+    load: float
+    notes: list = field(default_factory=list)
+    inputs: tuple = EDGES
+
+    @property
+    def label(self):
+        return self.corner.name if self.inputs == EDGES else f"{self.corner.name}.{'.'.join(self.inputs)}"
+
+    @property
+    def cells(self):
+        return [stage.cell for stage in self.stages]
+
+    @property
+    def libraries(self):
+        return [stage.library for stage in self.stages]
+
+    def edges(self, input_edge):
+        """The input and output edge of every stage for one edge at the chain's input."""
+        found = []
+        edge = input_edge
+        for stage in self.stages:
+            pair = stage.edges(edge)
+            found.append(pair)
+            edge = pair[1]
+        return found
+
+    def nets(self):
+        return [INPUT] + [f"n{number}" for number in range(1, len(self.stages))] + [OUTPUT]
+
+
+@dataclass(frozen=True)
+class Row:
+    pin: str
+    kind: str
+    edge: str
+    delay: float
+    time: float
+    slew: float = None
+    cap: float = None
+
+
+@dataclass
+class Report:
+    edge: str
+    kind: str
+    startpoint: tuple = None
+    endpoint: tuple = None
+    path_type: str = None
+    rows: list = field(default_factory=list)
+    arrival: float = None
+    unconstrained: bool = False
+
+
+@dataclass(frozen=True)
+class Timing:
+    delay: float
+    arrivals: tuple
+    slews: tuple = ()
+    loads: tuple = ()
+
+
+@dataclass(frozen=True)
+class Choice:
+    """The side state of one stage for one input edge of the chain, with the one-stage delays that chose it.
+    slew and load are in library units, delays in seconds, in the arc's order of states."""
+    edge: str
+    slew: float
+    load: float
+    delays: tuple
+    state: tuple
+    delay: float
+    runner_up: tuple = None
+
+
+@dataclass(frozen=True)
+class Figure:
+    corner: str
+    edge: str
+    sta: float
+    spice: float
+    bound: float
+
+    @property
+    def error(self):
+        if not self.spice > 0:
+            raise CheckFailed(f"{self.corner}: the ngspice path delay for the {self.edge} input is "
+                              f"{self.spice:g} s, so it has no relative error")
+        return self.sta / self.spice - 1
+
+    @property
+    def met(self):
+        return abs(self.error) <= self.bound
+
+
+# written libraries
+
+def corner_libraries(folders=None, build="build"):
+    """The written libraries of each corner as cell to path, the first named of a repeated cell taken."""
+    corners = {}
+    notes = {}
+    for path in capacitance.library_paths(folders, build):
+        library = capacitance.read_library(path)
+        name = library.corner.name
+        cells = corners.setdefault(name, (library.corner, {}))[1]
+        if library.cell in cells:
+            notes.setdefault(name, []).append(f"{library.cell}: {cells[library.cell]} is used and {path} is not")
+            continue
+        cells[library.cell] = path
+    return [(corner, cells, notes.get(name, [])) for name, (corner, cells) in corners.items()]
+
+
+def left_out(view):
+    """Why a cell cannot be a stage of the chain, or None."""
+    inputs = [pin for pin in view.pins.values() if pin.direction == "input"]
+    outputs = [pin for pin in view.pins.values() if pin.direction == "output"]
+    if not inputs:
+        return "it has no input"
+    if not outputs:
+        return "it has no output"
+    if any(pin.three_state for pin in outputs):
+        return "it has a three-state output"
+    if any(pin.function is None for pin in outputs):
+        return "an output has no function"
+    if any(pin.direction not in ("input", "output") for pin in view.pins.values()):
+        return "it has a pin that is neither input nor output"
+    return None
+
+
+def ordered(cells):
+    return sorted(cells, key=lambda cell: (ORDER.index(cell) if cell in ORDER else len(ORDER), cell))
+
+
+def _written_group(view, arc):
+    pin = view.pins.get(arc.output)
+    if pin is None:
+        return None
+    for timing in pin.timings:
+        if (timing.related_pin == arc.related_pin and timing.timing_sense == arc.timing_sense
+                and (timing.timing_type or "combinational") == "combinational"
+                and {"cell_rise", "cell_fall", "rise_transition", "fall_transition"} <= set(timing.tables)):
+            return timing
+    return None
+
+
+def _header_key(header):
+    return (header.time_unit, header.capacitive_load_unit, tuple(sorted(header.thresholds.items())),
+            header.slew_derate_from_library)
+
+
+def plan_chain(corner, cells, kit, notes=()):
+    """The chain of a corner's written combinational cells, each on the first template arc its library writes and
+    at that arc's first side state until pick_states runs."""
+    try:
+        chosen = kits.choose_template(kit, corner)
+    except kits.KitError as error:
+        raise CheckFailed(f"{corner.name}: {error}") from None
+    written = {}
+    notes = list(notes)
+    for cell, path in cells.items():
+        try:
+            header, views = liberty_read.read(path, [cell])
+        except (OSError, ValueError) as error:
+            raise CheckFailed(f"{path} cannot be read: {error}") from None
+        reason = left_out(views[cell])
+        if reason:
+            notes.append(f"{cell} is not in the chain, since {reason}")
+            continue
+        written[cell] = (path, header, views[cell])
+    if not written:
+        raise CheckFailed(f"{corner.name}: no written library holds a combinational cell, so there is no chain")
+
+    names = ordered(written)
+    first_header = written[names[0]][1]
+    for cell in names[1:]:
+        if _header_key(written[cell][1]) != _header_key(first_header):
+            raise CheckFailed(f"{written[cell][0]}: the units, thresholds or derate differ from those of "
+                              f"{written[names[0]][0]}, so one chain cannot use both")
+    try:
+        _, template_views = liberty_read.read(chosen.path, names)
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{corner.name}: the template {chosen.name} cannot be read: {error}") from None
+
+    stages = []
+    indices = []
+    for number, cell in enumerate(names, start=1):
+        path, _, view = written[cell]
+        try:
+            arcs = [arc for arc in arcs_for(template_views[cell]) if arc.timing_type == "combinational"]
+        except ValueError as error:
+            raise CheckFailed(f"{cell}: {error}") from None
+        arcs = [arc for arc in arcs if _written_group(view, arc) is not None]
+        if not arcs:
+            raise CheckFailed(f"{path}: no combinational arc of the template's {cell} is written, so the cell "
+                              "cannot be a stage of the chain")
+        arc = arcs[0]
+        try:
+            subckt, ports = kits.netlist_subckt(kit, cell)
+            indices.append(char.template_index(template_views[cell], arc))
+        except (kits.KitError, char.CharError) as error:
+            raise CheckFailed(str(error)) from None
+        pin = view.pins[arc.related_pin]
+        if pin.rise_capacitance is None or pin.fall_capacitance is None:
+            raise CheckFailed(f"{path}: input {arc.related_pin} of {cell} has no rise and fall capacitance")
+        stages.append(Stage(f"u{number}", cell, arc, path, subckt, ports,
+                            (pin.rise_capacitance, pin.fall_capacitance), arc.side_states[0], template_views[cell]))
+
+    slews = indices[0][0]
+    loads = indices[-1][1]
+    return Chain(corner, first_header, chosen.name, str(kit.models), stages, slews[len(slews) // 2],
+                 loads[len(loads) // 2], notes)
+
+
+# OpenSTA
+
+def verilog(chain):
+    """The chain as a structural netlist whose side inputs are constants."""
+    # Side inputs are constants, not ports under set_case_analysis. OpenSTA merged the slews of the arcs that case
+    # analysis disabled into the output's slew, which gave a221oi_1's Y a max rise slew 7 % above that of A1.
+    nets = chain.nets()
+    lines = [f"module {TOP} ({INPUT}, {OUTPUT});", f"  input {INPUT};", f"  output {OUTPUT};"]
+    if len(nets) > 2:
+        lines.append(f"  wire {', '.join(nets[1:-1])};")
+    for number, stage in enumerate(chain.stages):
+        levels = dict(stage.state)
+        connections = []
+        for pin in [name for name in stage.ports if name not in ("VGND", "VNB", "VPB", "VPWR")]:
+            if pin == stage.arc.related_pin:
+                net = nets[number]
+            elif pin == stage.arc.output:
+                net = nets[number + 1]
+            elif pin in levels:
+                net = f"1'b{levels[pin]}"
+            else:
+                net = ""
+            connections.append(f".{pin}({net})")
+        lines.append(f"  {stage.cell} {stage.name} ({', '.join(connections)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def _tcl_word(text):
+    text = str(text)
+    if any(character in text for character in "{}\\"):
+        raise CheckFailed(f"{text} cannot be passed to OpenSTA as a Tcl word")
+    return "{" + text + "}"
+
+
+def sta_script(chain, netlist, script=SCRIPT):
+    seconds = decks.time_scale(chain.header)
+    farads = decks.capacitance_scale(chain.header)
+    libraries = " ".join(_tcl_word(Path(path).resolve()) for path in chain.libraries)
+    return "\n".join([
+        f"set libraries [list {libraries}]",
+        f"set netlist {_tcl_word(Path(netlist).resolve())}",
+        f"set top {TOP}",
+        f"set input {INPUT}",
+        f"set output {OUTPUT}",
+        f"set slew {chain.slew * seconds / STA_SECONDS:.9g}",
+        f"set load {chain.load * farads / STA_FARADS:.9g}",
+        f"set edges [list {' '.join(chain.inputs)}]",
+        f"source {_tcl_word(Path(script).resolve())}",
+        "",
+    ])
+
+
+def run_sta(chain, folder, tool=TOOL, script=SCRIPT):
+    """Times the chain in OpenSTA and gives the path of each input edge of the chain."""
+    found = shutil.which(tool)
+    if found is None:
+        raise CheckFailed(f"{tool} is not on PATH, so OpenSTA cannot time the path")
+    if not Path(script).is_file():
+        raise CheckFailed(f"the OpenSTA script {script} does not exist")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "chain.v"
+    netlist.write_text(verilog(chain))
+    commands = folder / "run.tcl"
+    commands.write_text(sta_script(chain, netlist, script))
+    try:
+        done = subprocess.run([found, "-no_init", "-no_splash", "-exit", commands.name], cwd=folder,
+                              capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CheckFailed(f"{tool} did not run: {error}") from None
+    text = done.stdout + ("\n" + done.stderr if done.stderr.strip() else "")
+    (folder / "sta.log").write_text(text)
+    where = f"{chain.corner.name}: OpenSTA (log in {folder / 'sta.log'})"
+    if done.returncode != 0:
+        problems = [line for line in text.splitlines() if line.startswith(("Error", "Warning"))]
+        raise CheckFailed(f"{where} ended with status {done.returncode}: "
+                          f"{problems[0] if problems else 'no error line'}")
+    try:
+        return sta_delays(text, chain)
+    except CheckFailed as error:
+        raise CheckFailed(f"{where}: {error}") from None
+
+
+_MARKER = re.compile(r"^jeweller path (rise|fall) (max|min)$")
+_DONE = "jeweller paths done"
+_POINT = re.compile(r"^(Startpoint|Endpoint): (\S+) \((.+)\)$")
+_GROUP = re.compile(r"^Path Group: \S+$")
+_TYPE = re.compile(r"^Path Type: (max|min)$")
+_HEADING = re.compile(r"^Cap\s+Slew\s+Delay\s+Time\s+Description$")
+_RULE = re.compile(r"^-+$")
+_ROW = re.compile(r"^((?:-?\d+\.\d+\s+){2,4})([\^v])\s+(.+)$")
+_PIN = re.compile(r"^(\S+) \((\S+)\)$")
+_ARRIVAL = re.compile(r"^(-?\d+\.\d+)\s+data arrival time$")
+_UNCONSTRAINED = "(Path is unconstrained)"
+
+
+def parse_report(text, edges=EDGES):
+    """Every path report of sta/paths.tcl by edge and kind. A warning, an error, a line of another form or a report
+    of an edge not in edges fails."""
+    reports = {}
+    current = None
+    done = False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line:
+            continue
+        if done:
+            raise CheckFailed(f"line {number} follows the end of the report: {line}")
+        if line.startswith(("Warning", "Error")):
+            raise CheckFailed(f"line {number}: {line}")
+        marker = _MARKER.match(line)
+        if marker:
+            key = (marker.group(1), marker.group(2))
+            if key[0] not in edges:
+                raise CheckFailed(f"line {number}: a report of the {key[0]} input, which this chain does not time")
+            if key in reports:
+                raise CheckFailed(f"line {number}: a second {key[0]} {key[1]} report")
+            current = reports[key] = Report(*key)
+            continue
+        if line == _DONE:
+            done = True
+            continue
+        if current is None:
+            raise CheckFailed(f"line {number} precedes every report: {line}")
+        if line == "No paths found.":
+            raise CheckFailed(f"OpenSTA found no path for the {current.edge} input ({current.kind})")
+        point = _POINT.match(line)
+        found_type = _TYPE.match(line)
+        row = _ROW.match(line)
+        arrival = _ARRIVAL.match(line)
+        if point:
+            setattr(current, point.group(1).lower(), (point.group(2), point.group(3)))
+        elif found_type:
+            current.path_type = found_type.group(1)
+        elif row:
+            numbers = [float(word) for word in row.group(1).split()]
+            slew = numbers[-3] if len(numbers) >= 3 else None
+            cap = numbers[-4] if len(numbers) == 4 else None
+            description = row.group(3).strip()
+            pin = _PIN.match(description)
+            if description == "input external delay":
+                name, kind = description, ""
+            elif pin:
+                name, kind = pin.group(1), pin.group(2)
+            else:
+                raise CheckFailed(f"line {number}: {line}")
+            current.rows.append(Row(name, kind, MARKS[row.group(2)], numbers[-2], numbers[-1], slew, cap))
+        elif arrival:
+            if current.arrival is not None:
+                raise CheckFailed(f"line {number}: a second data arrival time")
+            current.arrival = float(arrival.group(1))
+        elif line == _UNCONSTRAINED:
+            current.unconstrained = True
+        elif not (_GROUP.match(line) or _HEADING.match(line) or _RULE.match(line)):
+            raise CheckFailed(f"line {number}: {line}")
+    if not done:
+        raise CheckFailed("the report stops before its end")
+    for edge in edges:
+        for kind in ("max", "min"):
+            if (edge, kind) not in reports:
+                raise CheckFailed(f"no {kind} report for the {edge} input")
+    return reports
+
+
+def path_timing(report, chain):
+    """The path delay, each stage's arrival and input slew in seconds and each stage's load in farads, after the path
+    is matched pin by pin and edge by edge with the chain."""
+    label = f"the {report.edge} input's {report.kind} path"
+    if report.path_type != report.kind:
+        raise CheckFailed(f"{label} is reported as path type {report.path_type}")
+    if report.startpoint != (INPUT, "input port") or report.endpoint != (OUTPUT, "output port"):
+        raise CheckFailed(f"{label} runs from {report.startpoint} to {report.endpoint}")
+    if report.arrival is None:
+        raise CheckFailed(f"{label} has no data arrival time")
+    expected = [("input external delay", "", report.edge), (INPUT, INPUT, report.edge)]
+    for stage, (input_edge, output_edge) in zip(chain.stages, chain.edges(report.edge)):
+        expected.append((f"{stage.name}/{stage.arc.related_pin}", stage.cell, input_edge))
+        expected.append((f"{stage.name}/{stage.arc.output}", stage.cell, output_edge))
+    expected.append((OUTPUT, OUTPUT, chain.edges(report.edge)[-1][1]))
+    found = [(row.pin, row.kind, row.edge) for row in report.rows]
+    if found != expected:
+        wrong = next((number for number, pair in enumerate(zip(found, expected)) if pair[0] != pair[1]),
+                     min(len(found), len(expected)))
+        seen = found[wrong] if wrong < len(found) else "the end of the path"
+        wanted = expected[wrong] if wrong < len(expected) else "the end of the path"
+        raise CheckFailed(f"{label} has {seen} where the chain has {wanted}")
+    if abs(report.rows[-1].time - report.arrival) > SAME_DELAY:
+        raise CheckFailed(f"{label} arrives at {report.arrival:g} ns but its last pin at {report.rows[-1].time:g} ns")
+    start = report.rows[1].time
+    arrivals = [report.rows[3 + 2 * number].time - start for number in range(len(chain.stages))]
+    slews = [report.rows[2 + 2 * number].slew for number in range(len(chain.stages))]
+    loads = [report.rows[3 + 2 * number].cap for number in range(len(chain.stages))]
+    for stage, slew, load in zip(chain.stages, slews, loads):
+        if slew is None or load is None:
+            raise CheckFailed(f"{label} gives no input slew or no load at {stage.name}")
+    return Timing((report.arrival - start) * STA_SECONDS, tuple(value * STA_SECONDS for value in arrivals),
+                  tuple(value * STA_SECONDS for value in slews), tuple(value * STA_FARADS for value in loads))
+
+
+def sta_delays(text, chain):
+    """The OpenSTA path timing of each input edge of the chain, max and min required to agree."""
+    reports = parse_report(text, chain.inputs)
+    timings = {}
+    for edge in chain.inputs:
+        longest = path_timing(reports[(edge, "max")], chain)
+        shortest = path_timing(reports[(edge, "min")], chain)
+        if abs(longest.delay - shortest.delay) > SAME_DELAY * STA_SECONDS:
+            raise CheckFailed(f"the {edge} input's max path delay {longest.delay * PICO:.3f} ps and min path "
+                              f"delay {shortest.delay * PICO:.3f} ps differ, so OpenSTA sees more than one arc")
+        if not longest.delay > 0:
+            raise CheckFailed(f"the {edge} input's path delay is {longest.delay * PICO:g} ps")
+        timings[edge] = longest
+    return timings
+
+
+# ngspice
+
+def _ramp_seconds(chain):
+    seconds = decks.time_scale(chain.header)
+    return max(time for time, _ in decks.ramp(chain.header, chain.slew, True)) * seconds
+
+
+def stage_loads(chain):
+    """Each stage's load in farads: the next stage's larger written input capacitance, or the chain's load."""
+    farads = decks.capacitance_scale(chain.header)
+    loads = [max(stage.capacitance) * farads for stage in chain.stages[1:]]
+    return loads + [chain.load * farads]
+
+
+def first_window(chain):
+    slowdown = (char.NOMINAL_SUPPLY / chain.corner.vdd) ** SLOWDOWN_POWER
+    window = _ramp_seconds(chain)
+    for load in stage_loads(chain):
+        window += 10 * char.DRIVE_OHMS * slowdown * (load + 10e-15) + 200e-12 * slowdown
+    return window
+
+
+def measure_names(chain, edge):
+    return [f"arrival{number}_{edge}" for number in range(1, len(chain.stages) + 1)]
+
+
+def _wave(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def render_deck(chain, name, window):
+    seconds = decks.time_scale(chain.header)
+    farads = decks.capacitance_scale(chain.header)
+    vdd = chain.corner.vdd
+    pct = chain.header.thresholds
+    full = _ramp_seconds(chain)
+    stop = decks.START + window
+    span = max((window - full) / (STAGE_SPAN_SHARE * len(chain.stages)), full)
+    step = max(min(full / STEPS_PER_RAMP, span / STEPS_PER_SPAN), LEAST_STEP)
+
+    nets = chain.nets()
+    open_nets = []
+    stages = []
+    for number, stage in enumerate(chain.stages):
+        levels = dict(stage.state)
+        connected = []
+        for port in stage.ports:
+            if port in ("VPWR", "VPB"):
+                net = "vpwr"
+            elif port in ("VGND", "VNB"):
+                net = "vgnd"
+            elif port == stage.arc.related_pin:
+                net = nets[number]
+            elif port == stage.arc.output:
+                net = nets[number + 1]
+            elif port in levels:
+                net = "vpwr" if levels[port] else "vgnd"
+            else:
+                net = f"{stage.name}_{port}".lower()
+                open_nets.append(net)
+            connected.append(net)
+        stages.append({"name": stage.name, "cell": stage.cell, "nets": connected})
+
+    rise = [(decks.START + t * seconds, v * vdd) for t, v in decks.ramp(chain.header, chain.slew, True)]
+    fall = [(decks.START + t * seconds, (1 - v) * vdd) for t, v in decks.ramp(chain.header, chain.slew, False)]
+    waves = {"rise": [(0, 0)] + rise + [(stop * 2, vdd)], "fall": [(0, vdd)] + fall + [(stop * 2, 0)]}
+    edges = []
+    for edge in chain.inputs:
+        measured = []
+        for number, (_, output_edge) in enumerate(chain.edges(edge)):
+            at = pct[f"output_threshold_pct_{output_edge}"] / 100 * vdd
+            measured.append({"measure": f"arrival{number + 1}_{edge}", "net": nets[number + 1],
+                             "output_at": f"{at:.6g}", "output_edge": output_edge})
+        edges.append({"name": edge, "input_edge": edge, "wave": _wave(waves[edge]),
+                      "input_at": f"{pct[f'input_threshold_pct_{edge}'] / 100 * vdd:.6g}", "stages": measured})
+
+    text = _environment.get_template("path.sp").render(
+        deck=name, cells=chain.cells, corner=chain.corner.name, models=chain.models,
+        process=chain.corner.process, temp=f"{chain.corner.temp:g}", vdd=f"{vdd:g}",
+        subckts=[stage.subckt.strip() for stage in chain.stages], input=INPUT, output=OUTPUT, stages=stages,
+        load=f"{chain.load * farads:.6g}", open=open_nets, edges=edges, step=f"{step:.4g}", stop=f"{stop:.6g}",
+        end=f"{stop - step:.6g}", reltol=decks.RELTOL, chgtol=decks.CHGTOL, trtol=decks.TRTOL)
+    names = ([name for edge in chain.inputs for name in measure_names(chain, edge)]
+             + [f"settled_{edge}" for edge in chain.inputs])
+    description = {0: f"chain of {', '.join(chain.cells)} at slew {chain.slew:g} and load {chain.load:g}"}
+    return spice.Deck(name, text, {0: names}, description)
+
+
+def settled(chain, sample):
+    vdd = chain.corner.vdd
+    for edge in chain.inputs:
+        target = vdd if chain.edges(edge)[-1][1] == "rise" else 0.0
+        if abs(sample[f"settled_{edge}"] - target) > char.SETTLE_SHARE * vdd:
+            return False
+    return True
+
+
+def spice_timing(chain, sample):
+    timings = {}
+    for edge in chain.inputs:
+        arrivals = tuple(sample[name] for name in measure_names(chain, edge))
+        timings[edge] = Timing(arrivals[-1], arrivals)
+    return timings
+
+
+def spice_delays(chains, build="build", jobs=None):
+    """Simulates every chain, with twice the window for one whose output has not settled, char.RETRIES times at
+    most, and gives each chain's ngspice timing by edge under the chain's label."""
+    cache = Path(build) / "cache"
+    work = Path(build) / "runs"
+    windows = {chain.label: first_window(chain) for chain in chains}
+    timings = {}
+    pending = list(chains)
+    attempt = 0
+    with ProcessPoolExecutor(max_workers=jobs) as executor:
+        while pending:
+            futures = []
+            for chain in pending:
+                name = f"paths.{chain.label}.r{attempt}"
+                deck = render_deck(chain, name, windows[chain.label])
+                futures.append((chain, deck, executor.submit(spice.run, deck, cache, work)))
+            again = []
+            for chain, deck, future in futures:
+                try:
+                    result = future.result()
+                except spice.RunError as error:
+                    raise CheckFailed(str(error)) from None
+                sample = result.values.get(0)
+                if sample is None or not settled(chain, sample):
+                    if attempt == char.RETRIES:
+                        raise CheckFailed(f"{deck.name}: {deck.describe(0)} did not settle within "
+                                          f"{windows[chain.label] * 1e9:.4g} ns after {char.RETRIES} reruns, "
+                                          "or a measurement failed")
+                    windows[chain.label] *= 2
+                    again.append(chain)
+                    continue
+                timings[chain.label] = spice_timing(chain, sample)
+            pending = again
+            attempt += 1
+    return timings
+
+
+# side states
+
+def pick_worst(delays):
+    """The slowest (state, delay) pair of delays, given in the arc's order of states, and the slowest of the others
+    or None. States within TIE of the slowest tie with it, and the first of them in the arc's order is taken."""
+    delays = list(delays)
+    if not delays:
+        raise CheckFailed("no side state was simulated, so none can be picked")
+    slowest = max(delay for _, delay in delays)
+    chosen = next(number for number, (_, delay) in enumerate(delays) if slowest - delay <= TIE * abs(slowest))
+    others = [pair for number, pair in enumerate(delays) if number != chosen]
+    runner_up = max(others, key=lambda pair: pair[1]) if others else None
+    return delays[chosen], runner_up
+
+
+def choose(stage, edge, slew, load, delays):
+    """The side state of a stage for one input edge of the chain, from its one-stage delay at every state."""
+    delays = tuple(delays)
+    if [state for state, _ in delays] != list(stage.arc.side_states):
+        raise CheckFailed(f"{stage.name} {stage.cell}: the one-stage delays are not those of the side states of "
+                          f"{stage.arc.key} in its order")
+    (state, delay), runner_up = pick_worst(delays)
+    return Choice(edge, slew, load, delays, state, delay, runner_up)
+
+
+def edge_chain(chain, edge, choices):
+    """The chain timed for one input edge, each stage tied to its chosen side state."""
+    if edge not in chain.inputs or len(choices) != len(chain.stages):
+        raise CheckFailed(f"{chain.label}: {len(choices)} side states for the {edge} input of a chain of "
+                          f"{len(chain.stages)} stages")
+    for stage, choice in zip(chain.stages, choices):
+        if choice.edge != edge:
+            raise CheckFailed(f"{stage.name}: a side state picked for the {choice.edge} input is given for the "
+                              f"{edge} input")
+    stages = [replace(stage, state=choice.state, choice=choice) for stage, choice in zip(chain.stages, choices)]
+    return replace(chain, stages=stages, inputs=(edge,), notes=list(chain.notes))
+
+
+def stage_window(chain, slew, load):
+    seconds = decks.time_scale(chain.header)
+    farads = decks.capacitance_scale(chain.header)
+    slowdown = (char.NOMINAL_SUPPLY / chain.corner.vdd) ** SLOWDOWN_POWER
+    full = max(time for time, _ in decks.ramp(chain.header, slew, True)) * seconds
+    return full + 10 * char.DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
+
+
+def state_points(chain, timings):
+    """Per stage, (input edge of the chain, point) for every side state of its arc at the input slew and the load
+    that OpenSTA reports for that stage and edge, in library units."""
+    seconds = decks.time_scale(chain.header)
+    farads = decks.capacitance_scale(chain.header)
+    found = []
+    for number, stage in enumerate(chain.stages):
+        entries = []
+        for edge in chain.inputs:
+            slew = timings[edge].slews[number] / seconds
+            load = timings[edge].loads[number] / farads
+            window = stage_window(chain, slew, load)
+            entries += [(edge, decks.Point(0, state, slew, load, window)) for state in stage.arc.side_states]
+        found.append(entries)
+    return found
+
+
+def state_delays(chains, timings, build="build", jobs=None):
+    """Simulates each stage of each chain alone at every side state of its arc, at the slews and loads OpenSTA
+    reported for the chain, with twice the window for a point that has not settled, char.RETRIES times at most.
+    Gives (slew, load, delay by state) by chain label, stage number and input edge of the chain."""
+    cache = Path(build) / "cache"
+    work = Path(build) / "runs"
+    pending = [(chain, number, entries) for chain in chains
+               for number, entries in enumerate(state_points(chain, timings[chain.label]))]
+    found = {}
+    attempt = 0
+    with ProcessPoolExecutor(max_workers=jobs) as executor:
+        while pending:
+            futures = []
+            for chain, number, entries in pending:
+                stage = chain.stages[number]
+                if stage.view is None:
+                    raise CheckFailed(f"{stage.name} {stage.cell} has no template cell to simulate")
+                name = f"paths.{chain.label}.{stage.name}.states.r{attempt}"
+                deck = decks.render_arcs(name, stage.view, stage.ports, stage.subckt, [stage.arc],
+                                         [point for _, point in entries], chain.header, chain.corner, chain.models)
+                futures.append((chain, number, entries, deck, executor.submit(spice.run, deck, cache, work)))
+            again = []
+            for chain, number, entries, deck, future in futures:
+                try:
+                    result = future.result()
+                except spice.RunError as error:
+                    raise CheckFailed(str(error)) from None
+                stage = chain.stages[number]
+                vdd = chain.corner.vdd
+                rerun = []
+                for position, (edge, point) in enumerate(entries):
+
+                    # the arc deck runs a rising input first and a falling input second
+                    input_edge = chain.edges(edge)[number][0]
+                    order = 0 if input_edge == "rise" else 1
+                    which = ("first", "second")[order]
+                    target = vdd if stage.arc.edges[order] == "rise" else 0.0
+                    sample = result.values.get(position)
+                    if sample is None or abs(sample[f"settled_{which}"] - target) > char.SETTLE_SHARE * vdd:
+                        if attempt == char.RETRIES:
+                            raise CheckFailed(f"{deck.name}: {deck.describe(position)} did not settle within "
+                                              f"{point.window * 1e9:.4g} ns after {char.RETRIES} reruns, or a "
+                                              "measurement failed")
+                        rerun.append((edge, replace(point, window=2 * point.window)))
+                        continue
+                    entry = found.setdefault((chain.label, number, edge), (point.slew, point.load, {}))
+                    entry[2][point.state] = sample[f"delay_{which}"]
+                if rerun:
+                    again.append((chain, number, rerun))
+            pending = again
+            attempt += 1
+    return found
+
+
+def pick_states(chains, timings, build="build", jobs=None):
+    """One chain per input edge of each chain, each stage tied to the side state that is slowest for its output
+    edge at its own input slew and load."""
+    # The slews and loads are those OpenSTA reports for the chain at the first side states. The written tables carry
+    # no when, so they do not change with the side states, and check holds the timed chains to them.
+    found = state_delays(chains, timings, build, jobs)
+    picked = []
+    for chain in chains:
+        for edge in chain.inputs:
+            choices = []
+            for number, stage in enumerate(chain.stages):
+                slew, load, delays = found[(chain.label, number, edge)]
+                choices.append(choose(stage, edge, slew, load,
+                                      [(state, delays[state]) for state in stage.arc.side_states]))
+            picked.append(edge_chain(chain, edge, choices))
+    return picked
+
+
+def held_to_choices(chain, timings):
+    """Fails where OpenSTA times a stage at another input slew or load than its side state was picked at."""
+    seconds = decks.time_scale(chain.header)
+    farads = decks.capacitance_scale(chain.header)
+    for edge in chain.inputs:
+        for number, stage in enumerate(chain.stages):
+            choice = stage.choice
+            if choice is None or choice.edge != edge:
+                raise CheckFailed(f"{chain.label}: {stage.name} has no side state picked for the {edge} input")
+            slew = timings[edge].slews[number]
+            load = timings[edge].loads[number]
+            if (abs(slew - choice.slew * seconds) > SAME_DELAY * STA_SECONDS
+                    or abs(load - choice.load * farads) > SAME_CAP * STA_FARADS):
+                raise CheckFailed(f"{chain.label}: OpenSTA times {stage.name} at input slew {slew * PICO:.3f} ps "
+                                  f"and load {load * FEMTO:.3f} fF, but its side state was picked at "
+                                  f"{choice.slew * seconds * PICO:.3f} ps and {choice.load * farads * FEMTO:.3f} fF")
+
+
+def _state_text(state):
+    return " ".join(f"{pin}={level}" for pin, level in state) or "none"
+
+
+def format_choices(chains):
+    """Each stage's side state, its one-stage delay and the runner-up's, for each chain."""
+    rows = [("corner", "input", "stage", "cell", "arc", "edges", "state", "runner_up", "slew_ps", "load_fF",
+             "delay_ps", "runner_up_ps", "")]
+    for chain in chains:
+        seconds = decks.time_scale(chain.header)
+        farads = decks.capacitance_scale(chain.header)
+        for edge in chain.inputs:
+            for stage, (input_edge, output_edge) in zip(chain.stages, chain.edges(edge)):
+                choice = stage.choice
+                if choice is None:
+                    raise CheckFailed(f"{chain.label}: {stage.name} has no picked side state")
+                other, other_delay, note = "none", "", "only state"
+                if choice.runner_up is not None:
+                    other = _state_text(choice.runner_up[0])
+                    other_delay = f"{choice.runner_up[1] * PICO:.2f}"
+                    tied = abs(choice.runner_up[1] - choice.delay) <= TIE * max(abs(choice.delay),
+                                                                               abs(choice.runner_up[1]))
+                    note = "tie, first in order" if tied else "slowest"
+                rows.append((chain.corner.name, edge, stage.name, stage.cell.replace("sky130_fd_sc_hd__", ""),
+                             f"{stage.arc.related_pin}-{stage.arc.output}", f"{input_edge}/{output_edge}",
+                             _state_text(choice.state), other, f"{choice.slew * seconds * PICO:.2f}",
+                             f"{choice.load * farads * FEMTO:.3f}", f"{choice.delay * PICO:.2f}", other_delay, note))
+    return _table(rows, 8)
+
+
+# comparison
+
+def compare(corner, sta, direct, bound=BOUND):
+    """One figure per input edge; sta and direct map each edge to its path delay in seconds."""
+    figures = []
+    for edge in EDGES:
+        if edge not in sta:
+            raise CheckFailed(f"{corner}: no OpenSTA path delay for the {edge} input")
+        if edge not in direct:
+            raise CheckFailed(f"{corner}: no ngspice path delay for the {edge} input")
+        figures.append(Figure(corner, edge, sta[edge], direct[edge], bound))
+    return figures
+
+
+def _table(rows, left):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = []
+    for row in rows:
+        cells = [cell.ljust(width) if column < left else cell.rjust(width)
+                 for column, (cell, width) in enumerate(zip(row[:-1], widths))]
+        lines.append("  ".join(cells + [row[-1]]).rstrip())
+    return lines
+
+
+def format_figures(figures):
+    rows = [("corner", "input", "opensta_ps", "ngspice_ps", "error_%", "bound_%", "")]
+    for figure in figures:
+        rows.append((figure.corner, figure.edge, f"{figure.sta * PICO:.2f}", f"{figure.spice * PICO:.2f}",
+                     f"{figure.error * 100:+.2f}", f"{figure.bound * 100:g}",
+                     "" if figure.met else "out of tolerance"))
+    return _table(rows, 2)
+
+
+def format_stages(chain, sta, direct):
+    """Each stage's arrival and own delay in both tools, for finding where a path error comes from."""
+    rows = [("corner", "input", "stage", "cell", "arc", "edges", "opensta_ps", "ngspice_ps", "stage_opensta_ps",
+             "stage_ngspice_ps", "stage_error_%")]
+    for edge in chain.inputs:
+        before_sta = before_spice = 0.0
+        for stage, (input_edge, output_edge), at_sta, at_spice in zip(
+                chain.stages, chain.edges(edge), sta[edge].arrivals, direct[edge].arrivals):
+            own_sta, own_spice = at_sta - before_sta, at_spice - before_spice
+            error = f"{(own_sta / own_spice - 1) * 100:+.2f}" if own_spice > 0 else "n/a"
+            rows.append((chain.corner.name, edge, stage.name, stage.cell.replace("sky130_fd_sc_hd__", ""),
+                         f"{stage.arc.related_pin}-{stage.arc.output}", f"{input_edge}/{output_edge}",
+                         f"{at_sta * PICO:.2f}", f"{at_spice * PICO:.2f}", f"{own_sta * PICO:.2f}",
+                         f"{own_spice * PICO:.2f}", error))
+            before_sta, before_spice = at_sta, at_spice
+    return _table([row + ("",) for row in rows], 6)
+
+
+def describe(chain):
+    farads = decks.capacitance_scale(chain.header)
+    seconds = decks.time_scale(chain.header)
+    lines = [f"{chain.corner.name}: template {chain.template}, input slew {chain.slew * seconds * PICO:.4g} ps, "
+             f"output load {chain.load * farads * 1e15:.4g} fF"]
+    for stage in chain.stages:
+        count = len(stage.arc.side_states)
+        lines.append(f"  {stage.name} {stage.cell} {stage.arc.key}, {count} side state{'' if count == 1 else 's'}, "
+                     f"from {stage.library}")
+    lines += [f"  {note}" for note in chain.notes]
+    return lines
+
+
+def judge(figures, stream=None, report=None, preamble=()):
+    """Prints every figure with its bound, writes the report, and raises on a miss."""
+    stream = sys.stdout if stream is None else stream
+    if not figures:
+        raise CheckFailed("no path delay was compared")
+    lines = list(preamble) + ["", f"bound: {BOUND * 100:g} % of the ngspice path delay, set in doc/method.rst "
+                              "(Paths check)", ""]
+    lines += format_figures(figures)
+    misses = [figure for figure in figures if not figure.met]
+    verdict = "out of tolerance: " + "; ".join(
+        f"{figure.corner} {figure.edge} input {figure.error * 100:+.2f} % against {figure.bound * 100:g} %"
+        for figure in misses)
+    if misses:
+        lines.append(f"check paths: {verdict}")
+    else:
+        lines.append(f"check paths: {len(figures)} path delays within {BOUND * 100:g} %")
+    text = "\n".join(lines) + "\n"
+    print(text, end="", file=stream)
+    if report is not None:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)
+    if misses:
+        raise CheckFailed(verdict)
+    return figures
+
+
+def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TOOL):
+    stream = sys.stdout if stream is None else stream
+    report = Path(build) / REPORT
+    lines = []
+    try:
+        if shutil.which(tool) is None:
+            raise CheckFailed(f"{tool} is not on PATH, so OpenSTA cannot time the path")
+        kit = kits.find_kit(pdk)
+        planned = [plan_chain(corner, cells, kit, notes)
+                   for corner, cells, notes in corner_libraries(folders, build)]
+        for chain in planned:
+            lines += describe(chain)
+
+        # slews and loads at the first side states
+        first = {chain.label: run_sta(chain, Path(build) / WORK / chain.corner.name / "first", tool)
+                 for chain in planned}
+        print(f"check paths: {len(planned)} corners, {sum(len(chain.stages) for chain in planned)} stages, "
+              "one-stage runs of every side state", file=sys.stderr)
+        chains = pick_states(planned, first, build, jobs)
+        lines += [""] + format_choices(chains)
+
+        # one chain per input edge
+        timed = {}
+        for chain in chains:
+            timed[chain.label] = run_sta(chain, Path(build) / WORK / chain.corner.name / chain.inputs[0], tool)
+            held_to_choices(chain, timed[chain.label])
+        simulated = spice_delays(chains, build, jobs)
+        figures = []
+        for plan in planned:
+            name = plan.corner.name
+            own = [chain for chain in chains if chain.corner.name == name]
+            for chain in own:
+                lines += [""] + format_stages(chain, timed[chain.label], simulated[chain.label])
+            figures += compare(name, {chain.inputs[0]: timed[chain.label][chain.inputs[0]].delay for chain in own},
+                               {chain.inputs[0]: simulated[chain.label][chain.inputs[0]].delay for chain in own})
+    except (CheckFailed, kits.KitError) as error:
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text("\n".join(lines + [f"check paths failed: {error}"]) + "\n")
+        raise CheckFailed(str(error)) from None
+    return judge(figures, stream, report, lines)
+
+
+def run(arguments):
+    check(arguments.lib, arguments.build, arguments.jobs, arguments.pdk)

@@ -1,0 +1,419 @@
+import io
+import os
+import shutil
+from bisect import bisect_right
+from pathlib import Path
+
+import pytest
+
+from jeweller import kit as kits
+from jeweller.arcs import Arc
+from jeweller.checks import CheckFailed, KINDS, load
+from jeweller.checks import paths as check
+from jeweller.cli import main
+from jeweller.corners import parse_name
+from jeweller.liberty import read as liberty_read
+from jeweller.tables import interpolate
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_n40C_1v30"
+INVERTER = "sky130_fd_sc_hd__clkinv_8"
+AOI = "sky130_fd_sc_hd__a221oi_1"
+PICO = 1e-12
+NANO = 1e-9
+
+INVERTER_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+AOI_PORTS = ["A1", "A2", "B1", "B2", "C1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+AOI_STATE = (("A2", 1), ("B1", 0), ("B2", 0), ("C1", 0))
+AOI_STATES = (AOI_STATE, (("A2", 1), ("B1", 0), ("B2", 1), ("C1", 0)), (("A2", 1), ("B1", 1), ("B2", 0), ("C1", 0)))
+
+
+def require_kit():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return kits.find_kit("sky130A")
+
+
+def require_tool(tool):
+    assert shutil.which(tool) is not None, f"{tool} is not on PATH"
+
+
+def stage(number, cell, related, output, state, ports, sense="negative_unate", states=None):
+    library = CASES / f"paths_{cell.removeprefix('sky130_fd_sc_hd__')}.lib"
+    header, views = liberty_read.read(library, [cell])
+    pin = views[cell].pins[related]
+    arc = Arc(cell, related, output, sense, "combinational", states or (state,))
+    subckt = f".subckt {cell} {' '.join(ports)}\n.ends\n"
+    return header, check.Stage(f"u{number}", cell, arc, library, subckt, ports,
+                               (pin.rise_capacitance, pin.fall_capacitance), state)
+
+
+def chain_of(*stages, slew=0.223607, load=0.00505603):
+    header = stages[0][0]
+    return check.Chain(parse_name(CORNER), header, "ss_n40C_1v28", "/models.spice", [pair[1] for pair in stages],
+                       slew, load)
+
+
+def two_stages():
+    return chain_of(stage(1, INVERTER, "A", "Y", (), INVERTER_PORTS), stage(2, AOI, "A1", "Y", AOI_STATE, AOI_PORTS))
+
+
+# report parsing
+
+def test_good_report_gives_both_edges_and_every_stage():
+    timings = check.sta_delays((CASES / "paths_report_good.txt").read_text(), two_stages())
+    assert timings["rise"].delay == pytest.approx(1.1 * NANO)
+    assert timings["rise"].arrivals == pytest.approx((0.1 * NANO, 1.1 * NANO))
+    assert timings["fall"].delay == pytest.approx(0.4 * NANO)
+    assert timings["fall"].arrivals == pytest.approx((0.15 * NANO, 0.4 * NANO))
+    assert timings["rise"].slews == pytest.approx((0.223607 * NANO, 0.030019 * NANO))
+    assert timings["rise"].loads == pytest.approx((0.001752 * PICO, 0.005056 * PICO))
+
+
+def one_edge(text, edge):
+    """The report with the sections of the other edge taken out."""
+    other = check.FLIP[edge]
+    start = text.index(f"jeweller path {other} max")
+    end = text.index(f"jeweller path {edge} max") if edge == "fall" else text.index("jeweller paths done")
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("edge", check.EDGES)
+def test_one_edge_chain_reads_only_its_edge(edge):
+    chain = check.replace(two_stages(), inputs=(edge,))
+    text = (CASES / "paths_report_good.txt").read_text()
+    timings = check.sta_delays(one_edge(text, edge), chain)
+    assert list(timings) == [edge]
+    with pytest.raises(CheckFailed, match=f"a report of the {check.FLIP[edge]} input, which this chain does not"):
+        check.sta_delays(text, chain)
+
+
+def test_garbled_report_fails():
+    with pytest.raises(CheckFailed, match="line 54"):
+        check.sta_delays((CASES / "paths_report_garbled.txt").read_text(), two_stages())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("jeweller path fall max\n", "jeweller path fall max\nWarning: no wire load\n"),
+     "Warning: no wire load"),
+    (lambda text: text.replace("jeweller paths done\n", ""), "stops before its end"),
+    (lambda text: text.replace("v u2/A1 (sky130", "v u2/A2 (sky130", 1), "u2/A2"),
+    (lambda text: text.replace("^ u2/Y (sky130", "v u2/Y (sky130", 1), "fall"),
+    (lambda text: text.replace("1.100000   data", "1.200000   data", 1), "arrives at 1.2 ns"),
+    (lambda text: text[:text.index("jeweller path fall min")] + text[text.index("jeweller paths done"):],
+     "no min report for the fall input"),
+])
+def test_report_faults_fail(change, message):
+    text = change((CASES / "paths_report_good.txt").read_text())
+    with pytest.raises(CheckFailed, match=message):
+        check.sta_delays(text, two_stages())
+
+
+def test_max_and_min_paths_that_differ_fail():
+    text = (CASES / "paths_report_good.txt").read_text()
+    start = text.index("jeweller path rise min")
+    text = text[:start] + text[start:].replace("1.100000", "1.090000", 3)
+    with pytest.raises(CheckFailed, match="more than one arc"):
+        check.sta_delays(text, two_stages())
+
+
+def test_no_path_fails():
+    text = (CASES / "paths_report_good.txt").read_text()
+    start = text.index("jeweller path rise max\n") + len("jeweller path rise max\n")
+    end = text.index("jeweller path rise min")
+    with pytest.raises(CheckFailed, match="no path for the rise input"):
+        check.sta_delays(text[:start] + "No paths found.\n\n" + text[end:], two_stages())
+
+
+# side states
+
+FIRST, SECOND, THIRD = AOI_STATES
+
+
+@pytest.mark.parametrize("delays, chosen, runner_up", [
+    ([(FIRST, 100e-12), (SECOND, 120e-12)], (SECOND, 120e-12), (FIRST, 100e-12)),
+    ([(SECOND, 120e-12), (FIRST, 100e-12)], (SECOND, 120e-12), (FIRST, 100e-12)),
+    ([(FIRST, 120e-12), (SECOND, 100e-12), (THIRD, 110e-12)], (FIRST, 120e-12), (THIRD, 110e-12)),
+    ([(FIRST, 100e-12), (SECOND, 110e-12), (THIRD, 120e-12)], (THIRD, 120e-12), (SECOND, 110e-12)),
+])
+def test_pick_worst_takes_the_slowest_in_either_order(delays, chosen, runner_up):
+    assert check.pick_worst(delays) == (chosen, runner_up)
+
+
+def test_pick_worst_takes_the_first_of_a_tie():
+    within = 100e-12 * (1 + check.TIE * 0.9)
+    assert check.pick_worst([(FIRST, 100e-12), (SECOND, within)]) == ((FIRST, 100e-12), (SECOND, within))
+    assert check.pick_worst([(SECOND, within), (FIRST, 100e-12)]) == ((SECOND, within), (FIRST, 100e-12))
+
+    # just past the tie the slower state is taken
+    past = 100e-12 * (1 + check.TIE * 1.1)
+    assert check.pick_worst([(FIRST, 100e-12), (SECOND, past)]) == ((SECOND, past), (FIRST, 100e-12))
+
+
+def test_pick_worst_of_one_state_has_no_runner_up_and_of_none_fails():
+    assert check.pick_worst([((), 5e-12)]) == (((), 5e-12), None)
+    with pytest.raises(CheckFailed, match="no side state"):
+        check.pick_worst([])
+
+
+def three_state_chain():
+    return chain_of(stage(1, INVERTER, "A", "Y", (), INVERTER_PORTS),
+                    stage(2, AOI, "A1", "Y", AOI_STATE, AOI_PORTS, states=AOI_STATES))
+
+
+def edge_chains(rise_delays, fall_delays):
+    chain = three_state_chain()
+    inverter, aoi = chain.stages
+    picked = {}
+    for edge, delays in (("rise", rise_delays), ("fall", fall_delays)):
+        choices = [check.choose(inverter, edge, 0.2236, 0.0017, [((), 30e-12)]),
+                   check.choose(aoi, edge, 0.03, 0.005, list(zip(AOI_STATES, delays)))]
+        picked[edge] = check.edge_chain(chain, edge, choices)
+    return picked
+
+
+def test_two_chains_are_tied_to_their_own_worst_states():
+    picked = edge_chains((200e-12, 210e-12, 260e-12), (90e-12, 95e-12, 92e-12))
+    assert [chain.inputs for chain in picked.values()] == [("rise",), ("fall",)]
+    assert picked["rise"].stages[1].state == THIRD and picked["fall"].stages[1].state == SECOND
+
+    rise, fall = check.verilog(picked["rise"]), check.verilog(picked["fall"])
+    assert f"{AOI} u2 (.A1(n1), .A2(1'b1), .B1(1'b1), .B2(1'b0), .C1(1'b0), .Y(out));" in rise
+    assert f"{AOI} u2 (.A1(n1), .A2(1'b1), .B1(1'b0), .B2(1'b1), .C1(1'b0), .Y(out));" in fall
+
+    rise_deck = check.render_deck(picked["rise"], "paths.test.rise", 10 * NANO)
+    fall_deck = check.render_deck(picked["fall"], "paths.test.fall", 10 * NANO)
+    assert f"x_u2 n1 vpwr vpwr vgnd vgnd vgnd vgnd vpwr vpwr out {AOI}" in rise_deck.text
+    assert f"x_u2 n1 vpwr vgnd vpwr vgnd vgnd vgnd vpwr vpwr out {AOI}" in fall_deck.text
+    assert rise_deck.points[0] == ["arrival1_rise", "arrival2_rise", "settled_rise"]
+    assert fall_deck.points[0] == ["arrival1_fall", "arrival2_fall", "settled_fall"]
+    for deck, other in ((rise_deck, "fall"), (fall_deck, "rise")):
+        control = deck.text.split(".control")[1]
+        assert control.count("alter @v_in[pwl]") == 1 and f"_{other}" not in control
+
+    table = "\n".join(check.format_choices(list(picked.values())))
+    assert "A2=1 B1=1 B2=0 C1=0  A2=1 B1=0 B2=1 C1=0" in table
+    assert "260.00        210.00  slowest" in table
+    assert "only state" in table
+
+
+def test_chains_with_one_worst_state_share_their_tie_offs():
+    picked = edge_chains((200e-12, 210e-12, 190e-12), (90e-12, 95e-12, 92e-12))
+    assert check.verilog(picked["rise"]) == check.verilog(picked["fall"])
+
+
+def test_tied_states_take_the_first_and_say_so():
+    picked = edge_chains((200e-12, 200.1e-12, 190e-12), (90e-12, 95e-12, 92e-12))
+    assert picked["rise"].stages[1].state == FIRST
+    assert "tie, first in order" in "\n".join(check.format_choices([picked["rise"]]))
+
+
+def test_choices_that_do_not_fit_the_arc_or_the_chain_fail():
+    chain = three_state_chain()
+    aoi = chain.stages[1]
+    with pytest.raises(CheckFailed, match="not those of the side states"):
+        check.choose(aoi, "rise", 0.03, 0.005, list(zip(reversed(AOI_STATES), (1e-12, 2e-12, 3e-12))))
+    with pytest.raises(CheckFailed, match="not those of the side states"):
+        check.choose(aoi, "rise", 0.03, 0.005, list(zip(AOI_STATES[:2], (1e-12, 2e-12))))
+    choice = check.choose(aoi, "fall", 0.03, 0.005, list(zip(AOI_STATES, (1e-12, 2e-12, 3e-12))))
+    with pytest.raises(CheckFailed, match="2 stages"):
+        check.edge_chain(chain, "fall", [choice])
+    with pytest.raises(CheckFailed, match="picked for the fall input"):
+        check.edge_chain(chain, "rise", [choice, choice])
+
+
+@pytest.mark.parametrize("share, holds", [(0.9, True), (1.1, False)])
+@pytest.mark.parametrize("quantity", ["slew", "load"])
+def test_timed_chain_is_held_to_the_picked_slew_and_load(quantity, share, holds):
+    chain = edge_chains((200e-12, 210e-12, 260e-12), (90e-12, 95e-12, 92e-12))["rise"]
+    slews = [stage.choice.slew * NANO for stage in chain.stages]
+    loads = [stage.choice.load * PICO for stage in chain.stages]
+    if quantity == "slew":
+        slews[1] += check.SAME_DELAY * check.STA_SECONDS * share
+    else:
+        loads[1] -= check.SAME_CAP * check.STA_FARADS * share
+    timings = {"rise": check.Timing(1e-9, (0.1e-9, 1e-9), tuple(slews), tuple(loads))}
+    if holds:
+        check.held_to_choices(chain, timings)
+    else:
+        with pytest.raises(CheckFailed, match="but its side state was picked at"):
+            check.held_to_choices(chain, timings)
+
+
+def test_unpicked_chain_is_not_held():
+    chain = check.replace(two_stages(), inputs=("rise",))
+    timings = {"rise": check.Timing(1e-9, (0.1e-9, 1e-9), (0.2e-9, 0.03e-9), (1.7e-15, 5e-15))}
+    with pytest.raises(CheckFailed, match="no side state picked"):
+        check.held_to_choices(chain, timings)
+
+
+# comparison
+
+@pytest.mark.parametrize("edge", check.EDGES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_inside_the_bound_passes(edge, sign):
+    direct = {"rise": 2000 * PICO, "fall": 1200 * PICO}
+    timed = dict(direct)
+    timed[edge] *= 1 + sign * (check.BOUND - 1e-4)
+    figures = check.compare(CORNER, timed, direct)
+    assert all(figure.met for figure in figures)
+    assert check.judge(figures, io.StringIO()) == figures
+
+
+@pytest.mark.parametrize("edge", check.EDGES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_outside_the_bound_fails(edge, sign, tmp_path):
+    direct = {"rise": 2000 * PICO, "fall": 1200 * PICO}
+    timed = dict(direct)
+    timed[edge] *= 1 + sign * (check.BOUND + 1e-4)
+    figures = check.compare(CORNER, timed, direct)
+    assert [figure.met for figure in figures] == [other != edge for other in check.EDGES]
+    stream = io.StringIO()
+    report = tmp_path / "paths.txt"
+    with pytest.raises(CheckFailed, match="out of tolerance"):
+        check.judge(figures, stream, report)
+    missed = [line for line in stream.getvalue().splitlines() if line.endswith("out of tolerance")]
+    assert len(missed) == 1 and f" {edge} " in missed[0]
+    assert "out of tolerance" in report.read_text()
+
+
+def test_missing_edge_or_zero_delay_fails():
+    with pytest.raises(CheckFailed, match="no ngspice path delay for the fall input"):
+        check.compare(CORNER, {"rise": 1e-9, "fall": 1e-9}, {"rise": 1e-9})
+    with pytest.raises(CheckFailed, match="no OpenSTA path delay for the rise input"):
+        check.compare(CORNER, {"fall": 1e-9}, {"rise": 1e-9, "fall": 1e-9})
+    figures = check.compare(CORNER, {"rise": 1e-9, "fall": 1e-9}, {"rise": 0.0, "fall": 1e-9})
+    with pytest.raises(CheckFailed, match="no relative error"):
+        check.judge(figures, io.StringIO())
+
+
+# chain
+
+def test_edges_follow_each_stage_sense():
+    chain = chain_of(stage(1, INVERTER, "A", "Y", (), INVERTER_PORTS),
+                     stage(2, AOI, "A1", "Y", AOI_STATE, AOI_PORTS, sense="positive_unate"),
+                     stage(3, AOI, "A1", "Y", AOI_STATE, AOI_PORTS))
+    assert chain.edges("rise") == [("rise", "fall"), ("fall", "fall"), ("fall", "rise")]
+    assert chain.edges("fall") == [("fall", "rise"), ("rise", "rise"), ("rise", "fall")]
+
+
+def test_side_inputs_are_tied_to_their_state_in_both_tools():
+    chain = two_stages()
+    netlist = check.verilog(chain)
+    assert f"{AOI} u2 (.A1(n1), .A2(1'b1), .B1(1'b0), .B2(1'b0), .C1(1'b0), .Y(out));" in netlist
+    assert f"{INVERTER} u1 (.A(in), .Y(n1));" in netlist
+    deck = check.render_deck(chain, "paths.test", 10 * NANO)
+    assert f"x_u2 n1 vpwr vgnd vgnd vgnd vgnd vgnd vpwr vpwr out {AOI}" in deck.text
+    assert f"x_u1 in vgnd vgnd vpwr vpwr n1 {INVERTER}" in deck.text
+    assert deck.points[0] == ["arrival1_rise", "arrival2_rise", "arrival1_fall", "arrival2_fall", "settled_rise",
+                              "settled_fall"]
+
+
+def test_repeated_cell_takes_the_first_folder(tmp_path):
+    first, second = tmp_path / "build" / CORNER, tmp_path / "libs" / CORNER
+    for folder in (first, second):
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "paths_clkinv_8.lib", folder / f"{INVERTER}.lib")
+    shutil.copy(CASES / "paths_a221oi_1.lib", second / f"{AOI}.lib")
+    (corner, cells, notes), = check.corner_libraries([str(first), str(second)], tmp_path)
+    assert corner.name == CORNER
+    assert cells == {INVERTER: first / f"{INVERTER}.lib", AOI: second / f"{AOI}.lib"}
+    assert notes == [f"{INVERTER}: {first / f'{INVERTER}.lib'} is used and {second / f'{INVERTER}.lib'} is not"]
+
+
+def test_ordered_puts_the_fixed_cells_first():
+    cells = ["sky130_fd_sc_hd__o2bb2a_1", "sky130_fd_sc_hd__and2_1", AOI, "sky130_fd_sc_hd__fa_1", INVERTER]
+    assert check.ordered(cells) == [INVERTER, AOI, "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__o2bb2a_1",
+                                    "sky130_fd_sc_hd__and2_1"]
+
+
+# OpenSTA on one cell against the table
+
+def by_hand(index_1, index_2, values, slew, load):
+    i = bisect_right(index_1, slew) - 1
+    j = bisect_right(index_2, load) - 1
+    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
+    low = values[i][j] + v * (values[i][j + 1] - values[i][j])
+    high = values[i + 1][j] + v * (values[i + 1][j + 1] - values[i + 1][j])
+    return low + u * (high - low)
+
+
+def test_one_cell_path_matches_the_table_by_hand(tmp_path):
+    require_tool(check.TOOL)
+    tables = liberty_read.read_values(CASES / "paths_clkinv_8.lib", INVERTER)
+    fall_index_1, fall_index_2, fall = tables[("Y", "A", "combinational", "negative_unate", "cell_fall")]
+    rise_index_1, rise_index_2, rise = tables[("Y", "A", "combinational", "negative_unate", "cell_rise")]
+
+    # off the grid on both axes, between the third and fourth points
+    slew = (fall_index_1[2] + 2 * fall_index_1[3]) / 3
+    load = (2 * fall_index_2[2] + fall_index_2[3]) / 3
+    assert slew not in fall_index_1 and load not in fall_index_2
+    expected = {"rise": by_hand(fall_index_1, fall_index_2, fall, slew, load),
+                "fall": by_hand(rise_index_1, rise_index_2, rise, slew, load)}
+    assert expected["rise"] == pytest.approx(interpolate(fall_index_1, fall_index_2, fall, slew, load), rel=1e-12)
+    assert expected["fall"] == pytest.approx(interpolate(rise_index_1, rise_index_2, rise, slew, load), rel=1e-12)
+
+    # the two edges differ by far more than the bound, so a swap would be caught
+    assert abs(expected["fall"] / expected["rise"] - 1) > 3 * check.BOUND
+
+    chain = chain_of(stage(1, INVERTER, "A", "Y", (), INVERTER_PORTS), slew=slew, load=load)
+    timings = check.run_sta(chain, tmp_path)
+    for edge in check.EDGES:
+        assert timings[edge].delay == pytest.approx(expected[edge] * NANO, abs=2e-6 * NANO)
+        assert timings[edge].arrivals == (timings[edge].delay,)
+
+
+# a missing tool
+
+def test_missing_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckFailed, match="sta is not on PATH"):
+        check.run_sta(two_stages(), tmp_path / "work")
+    with pytest.raises(CheckFailed, match="sta is not on PATH"):
+        check.check([str(CASES / "paths_clkinv_8.lib")], tmp_path, 1, "sky130A", io.StringIO())
+    assert "sta is not on PATH" in (tmp_path / check.REPORT).read_text()
+
+
+def test_missing_script_fails(tmp_path):
+    require_tool(check.TOOL)
+    with pytest.raises(CheckFailed, match="does not exist"):
+        check.run_sta(two_stages(), tmp_path / "work", script=tmp_path / "paths.tcl")
+
+
+def test_missing_library_folder_fails(tmp_path):
+    require_tool(check.TOOL)
+    with pytest.raises(CheckFailed, match="lib does not exist, so there is no written library"):
+        check.check(None, tmp_path, 1, "sky130A", io.StringIO())
+
+
+def test_paths_is_a_check_kind(tmp_path, capsys):
+    assert "paths" in KINDS
+    assert load("paths").run is check.run
+    assert main(["check", "paths", "--build", str(tmp_path), "--lib", str(tmp_path / "none")]) == 1
+    assert "neither a library folder nor a library" in capsys.readouterr().err
+
+
+# one real ngspice run
+
+def test_one_inverter_in_ngspice_agrees_with_its_written_table(tmp_path):
+    kit = require_kit()
+    require_tool("ngspice")
+    require_tool(check.TOOL)
+    (corner, cells, notes), = check.corner_libraries([str(CASES / "paths_clkinv_8.lib")], tmp_path)
+    chain = check.plan_chain(corner, cells, kit, notes)
+    assert [stage.cell for stage in chain.stages] == [INVERTER]
+
+    # the deck's point lies on the written grid, where char ran the same edge with the same definitions
+    tables = liberty_read.read_values(CASES / "paths_clkinv_8.lib", INVERTER)
+    simulated = check.spice_delays([chain], tmp_path, 1)[CORNER]
+    for edge, kind in (("rise", "cell_fall"), ("fall", "cell_rise")):
+        index_1, index_2, values = tables[("Y", "A", "combinational", "negative_unate", kind)]
+        assert chain.slew in index_1 and chain.load in index_2
+        written = values[index_1.index(chain.slew)][index_2.index(chain.load)] * NANO
+        assert simulated[edge].delay == pytest.approx(written, rel=0.01)
+
+    stream = io.StringIO()
+    figures = check.check([str(CASES / "paths_clkinv_8.lib")], tmp_path, 1, "sky130A", stream)
+    assert [figure.edge for figure in figures] == list(check.EDGES)
+    assert all(figure.met for figure in figures)
+    assert "check paths: 2 path delays within 10 %" in stream.getvalue()

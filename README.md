@@ -37,6 +37,8 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller misses build/lib/CORNER ...` | fails when an arc left out of a written library has no row in `signoff/pending`, or a row has no miss under it |
 | `jeweller check capacitance` | compares each written pin capacitance with a second simulation at another slew and load |
 | `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
+| `jeweller check paths` | times a chain of the written cells with OpenSTA and with ngspice and compares the path delays |
+| `jeweller check mapping` | maps `synth/mapping.v` with Yosys onto the written cells and links the result in OpenSTA |
 
 char writes `OUT/CORNER/CELL.lib`, `OUT/CORNER/misses.csv` and `OUT/CORNER/report.txt`. Simulations are cached in `build/cache/`, keyed by the deck text, every file it includes and the ngspice version. `--jobs N` sets the number of ngspice workers.
 
@@ -50,3 +52,6 @@ char writes `OUT/CORNER/CELL.lib`, `OUT/CORNER/misses.csv` and `OUT/CORNER/repor
 | `signoff/` | the sign-off configuration, the locked limits, `pending` and `sample.txt` |
 | `tests/` | pytest modules, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` |
 | `doc/` | `method.rst`, `results.rst`, `design_review.rst` |
+| `reports/` | short reports, each naming the command that made it |
+| `bench/` | the char benchmark against one point a deck |
+| `synth/`, `sta/` | the design and Yosys script of the mapping check, and the Tcl of the OpenSTA runs |
