@@ -147,3 +147,10 @@ review of the plan, and S5 on were found by runs of the project. A part not buil
      - Each input edge gets a chain of its own whose stages take the side state slowest at the slew and load that
        OpenSTA reports there, found by one-stage runs. The four path delays then lie within 2.92 % of ngspice.
      - ``tests/test_paths_check.py``, ``jeweller check paths`` in CI
+   * - S10
+     - Found by reading char. Each refinement pass replaced a cell's misses with those of the arcs it had checked, so
+       an arc whose axes were full kept no miss once another arc of the cell went on refining, and would have been
+       written.
+     - high
+     - An arc with no new centre in a pass keeps the verdict of the pass that last checked it.
+     - ``tests/test_char.py::test_a_miss_is_kept_while_another_arc_refines``

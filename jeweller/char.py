@@ -222,8 +222,10 @@ def worst_tables(job, number, where):
 
 
 def check_centres(job):
-    """Compares each new centre with the table around it; returns the arcs that missed, with their points."""
+    """Compares each new centre with the table around it; returns the arcs checked and those that missed, with
+    their points."""
     seconds = decks.time_scale(job.header)
+    checked = []
     missed = {}
     for number in range(len(job.arcs)):
         slews, loads = job.indices[number]
@@ -236,9 +238,10 @@ def check_centres(job):
         for kind in tables.KINDS:
             found += tables.misses_at(grid, kind, simulated[kind], seconds)
         job.tested.setdefault(number, set()).update(fresh)
+        checked.append(number)
         if found:
             missed[number] = found
-    return missed
+    return checked, missed
 
 
 def characterise(jobs_list, executor, work, cache):
@@ -259,10 +262,13 @@ def characterise(jobs_list, executor, work, cache):
         measure_all(executor, work, cache, active, False)
         still = []
         for job in active:
-            missed = check_centres(job)
-            job.short = missed
-            job.misses = {}
+            # an arc with no new centre this pass keeps the verdict of the pass that last checked it
+            checked, missed = check_centres(job)
+            for number in checked:
+                job.short.pop(number, None)
+                job.misses.pop(number, None)
             for number, found in missed.items():
+                job.short[number] = found
                 beyond = tables.beyond_bound(found, decks.time_scale(job.header))
                 if beyond:
                     job.misses[number] = beyond

@@ -1,11 +1,13 @@
 import re
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import jinja2
 import pytest
 
-from jeweller import char, decks
+from jeweller import char, decks, tables
+from jeweller.corners import Corner
 from jeweller import kit as kits
 from jeweller.cli import main, read_sample
 from jeweller.liberty.read import read
@@ -214,3 +216,26 @@ def test_read_sample_garbled_fails(tmp_path, text, message):
 def test_read_sample_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         read_sample(tmp_path / "absent.txt")
+
+
+# the verdict of an arc that stops refining while another arc of the cell goes on
+
+def test_a_miss_is_kept_while_another_arc_refines(monkeypatch):
+    arcs = [SimpleNamespace(side_states=[()]), SimpleNamespace(side_states=[()])]
+    job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"), None, arcs, [], "", "t", "m")
+    far = tables.Miss("cell_rise", 0.2, 0.02, 1.2, 1.0)
+    grid = ([0.1, 0.3], [0.01, 0.03])
+
+    # pass 0: both arcs miss, arc 0's axes are full and arc 1 grows; pass 1: arc 1's new centres pass
+    verdicts = iter([([0, 1], {0: [far], 1: [far]}), ([1], {})])
+    refined = iter([grid, ([0.1, 0.2, 0.3], [0.01, 0.02, 0.03])])
+    monkeypatch.setattr(char, "template_index", lambda view, arc: grid)
+    monkeypatch.setattr(char, "measure_all", lambda *arguments: None)
+    monkeypatch.setattr(char, "narrow_states", lambda job: None)
+    monkeypatch.setattr(char, "check_centres", lambda job: next(verdicts))
+    monkeypatch.setattr(char.tables, "refine", lambda slews, loads, points: next(refined))
+
+    char.characterise([job], None, None, None)
+
+    assert job.misses == {0: [far]}
+    assert job.passes == 1
