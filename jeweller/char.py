@@ -172,10 +172,9 @@ def measure(executor, work, cache, batches):
     while pending:
         decks_out = []
         for job, points in pending:
-            per_deck = DECK_POINTS
-            for start in range(0, len(points), per_deck):
-                chunk = points[start:start + per_deck]
-                name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{start // per_deck}"
+            for start in range(0, len(points), DECK_POINTS):
+                chunk = points[start:start + DECK_POINTS]
+                name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{start // DECK_POINTS}"
                 deck = decks.render_arcs(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
                                          job.corner, job.models)
                 decks_out.append((job, chunk, deck))
@@ -325,7 +324,7 @@ def write_corner(out, corner, corner_jobs, command):
     rows = []
     report = [f"corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
               f"command: {command}"]
-    extrapolating = corner_names.warn_extrapolation(corner, stream=sys.stderr)
+    extrapolating = corner_names.extrapolation_note(corner)
     if extrapolating:
         report.append(extrapolating)
     for job in corner_jobs:

@@ -48,13 +48,18 @@ def extrapolates(temp):
     return temp < low or temp > high
 
 
-def warn_extrapolation(corner, stream=sys.stderr):
+def extrapolation_note(corner):
     if not extrapolates(corner.temp):
         return None
     low, high = MODEL_TEMPERATURE_RANGE
-    message = (f"{corner.name}: {corner.temp:g} C lies outside {low:g} to {high:g} C, "
-               "so the device models are extrapolated")
-    print(message, file=stream)
+    return (f"{corner.name}: {corner.temp:g} C lies outside {low:g} to {high:g} C, "
+            "so the device models are extrapolated")
+
+
+def warn_extrapolation(corner, stream=sys.stderr):
+    message = extrapolation_note(corner)
+    if message:
+        print(message, file=stream)
     return message
 
 

@@ -18,7 +18,6 @@ RELTOL = 1e-3
 CHGTOL = 1e-16
 TRTOL = 0.5
 
-UNIT = re.compile(r"^\s*([0-9.eE+-]*)\s*([munpf]?)(s|F)?\s*$")
 PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
