@@ -11,3 +11,14 @@ def load(kind):
     if kind not in KINDS:
         raise ValueError(f"no check {kind!r}; the checks are {', '.join(KINDS)}")
     return importlib.import_module(f"jeweller.checks.{kind}")
+
+
+def text_table(rows, left):
+    """Rows of strings as aligned lines: the first `left` columns to the left, the rest to the right, the last as is."""
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = []
+    for row in rows:
+        cells = [cell.ljust(width) if column < left else cell.rjust(width)
+                 for column, (cell, width) in enumerate(zip(row[:-1], widths))]
+        lines.append("  ".join(cells + [row[-1]]).rstrip())
+    return lines

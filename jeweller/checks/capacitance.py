@@ -10,7 +10,7 @@ from jeweller import char, decks
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed
+from jeweller.checks import CheckFailed, text_table
 from jeweller.liberty import read as liberty_read
 
 # The sample's values move by at most 0.18 % between char's slew and load and the check's, and 1 % leaves room for
@@ -319,23 +319,13 @@ def compare(cell, corner, written, direct, bound=BOUND):
     return figures
 
 
-def _table(rows, left):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    lines = []
-    for row in rows:
-        cells = [cell.ljust(width) if column < left else cell.rjust(width)
-                 for column, (cell, width) in enumerate(zip(row[:-1], widths))]
-        lines.append("  ".join(cells + [row[-1]]).rstrip())
-    return lines
-
-
 def format_figures(figures):
     rows = [("corner", "cell", "pin", "edge", "written_fF", "direct_fF", "error_%", "bound_%", "bound_fF", "")]
     for figure in figures:
         rows.append((figure.corner, figure.cell, figure.pin, figure.edge, f"{figure.written * FEMTO:.4g}",
                      f"{figure.direct * FEMTO:.4g}", f"{figure.error * 100:+.2f}", f"{figure.bound * 100:g}",
                      f"{figure.bound * figure.direct * FEMTO:.3g}", "" if figure.met else "out of tolerance"))
-    return _table(rows, 4)
+    return text_table(rows, 4)
 
 
 def format_spread(values):
@@ -347,7 +337,7 @@ def format_spread(values):
             rows.append((pin.corner, pin.cell, pin.pin, edge, f"{min(spread) * FEMTO:.4g}",
                          f"{max(spread) * FEMTO:.4g}", f"{pin.spread(edge) * 100:.2f}",
                          f"{pin.state_spread(edge) * 100:.2f}", f"{pin.difference * 100:.2f}"))
-    return _table([row + ("",) for row in rows], 4)
+    return text_table([row + ("",) for row in rows], 4)
 
 
 def swap_statement(values, bound=BOUND):

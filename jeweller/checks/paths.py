@@ -11,7 +11,7 @@ import jinja2
 from jeweller import char, decks, spice
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed
+from jeweller.checks import CheckFailed, text_table
 from jeweller.checks import capacitance
 from jeweller.liberty import read as liberty_read
 
@@ -834,7 +834,7 @@ def format_choices(chains):
                              f"{stage.arc.related_pin}-{stage.arc.output}", f"{input_edge}/{output_edge}",
                              _state_text(choice.state), other, f"{choice.slew * seconds * PICO:.2f}",
                              f"{choice.load * farads * FEMTO:.3f}", f"{choice.delay * PICO:.2f}", other_delay, note))
-    return _table(rows, 8)
+    return text_table(rows, 8)
 
 
 # comparison
@@ -851,23 +851,13 @@ def compare(corner, sta, direct, bound=BOUND):
     return figures
 
 
-def _table(rows, left):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    lines = []
-    for row in rows:
-        cells = [cell.ljust(width) if column < left else cell.rjust(width)
-                 for column, (cell, width) in enumerate(zip(row[:-1], widths))]
-        lines.append("  ".join(cells + [row[-1]]).rstrip())
-    return lines
-
-
 def format_figures(figures):
     rows = [("corner", "input", "opensta_ps", "ngspice_ps", "error_%", "bound_%", "")]
     for figure in figures:
         rows.append((figure.corner, figure.edge, f"{figure.sta * PICO:.2f}", f"{figure.spice * PICO:.2f}",
                      f"{figure.error * 100:+.2f}", f"{figure.bound * 100:g}",
                      "" if figure.met else "out of tolerance"))
-    return _table(rows, 2)
+    return text_table(rows, 2)
 
 
 def format_stages(chain, sta, direct):
@@ -885,7 +875,7 @@ def format_stages(chain, sta, direct):
                          f"{at_sta * PICO:.2f}", f"{at_spice * PICO:.2f}", f"{own_sta * PICO:.2f}",
                          f"{own_spice * PICO:.2f}", error))
             before_sta, before_spice = at_sta, at_spice
-    return _table([row + ("",) for row in rows], 6)
+    return text_table([row + ("",) for row in rows], 6)
 
 
 def describe(chain):
