@@ -19,7 +19,8 @@ Arcs and side states
 For each output and each input of its function, the Boolean difference gives the side-input states that sensitise the
 input. The cofactor pair at each state gives the sense. An input that drives the output in both senses gets one timing
 group per sense, each with its own states. Every table entry is the worst over the arc's states, the largest delay
-and separately the largest transition, because the timing groups carry no ``when``.
+and separately the largest transition, because the timing groups carry no ``when``. The arcs of a three-state output
+are described under Three-state arcs.
 
 Decks
 -----
@@ -50,7 +51,94 @@ Pin capacitance
 
 The charge that the input source delivers over each edge, divided by the supply, gives the rise and fall capacitance.
 It is taken at the middle slew of the template's index and its smallest load, and averaged over the pin's side states.
-``capacitance`` is the mean of rise and fall.
+``capacitance`` is the mean of rise and fall. An enable pin that drives no combinational arc takes its rise and its
+fall from the three-state arcs in which it rises and falls, and a three-state output takes its capacitance with the
+driver off, as described under Three-state arcs.
+
+Three-state arcs
+----------------
+
+A three-state output is characterised when its ``three_state`` names one enable pin, or that pin inverted, and the
+written library gives it in that form, such as ``three_state : "TE_B"``. An expression of more than one pin stops
+char with a one-line message before any simulation. So does a template that lacks the enable pin's
+three_state_enable or three_state_disable timing group, or writes either with another timing_sense than the cell's
+``three_state`` gives. The data arcs are characterised with the output enabled. The enable pin gets a
+three_state_enable arc and a three_state_disable arc, negative_unate and positive_unate for ebufn_2's active-low
+TE_B, as the kit writes them.
+
+Both output edges of a three-state arc follow one edge of the enable pin, and the data input decides which output edge
+it is. A point of a three-state arc therefore runs a pair of side states, one for each output edge. For ebufn_2 the
+pair is A = 0 for the output edge toward 0 or from 0, and A = 1 for the other. A cell with more states for one edge
+than for the other repeats the shorter list, so that every state runs and each point still holds one rising and one
+falling output edge. As in OpenSTA, a rising enable edge is Z to 1 and a rising disable edge is 0 to Z.
+
+Enable
+~~~~~~
+
+The deck ``enable.sp`` holds two instances of the cell, one for each output edge, and each instance's output starts at
+the other rail by an initial condition on its load node. There is no resistor. Each edge is a transient of its own
+from the operating point, in which the enable pin of one instance ramps to its active level by the driver waveform
+while the other instance stays disabled. Delay runs from the enable pin's input threshold to the output threshold,
+and transition is the time between the slew thresholds divided by ``slew_derate_from_library``, as for a
+combinational arc. A point is complete when the output is within 2 % of its new rail at the end of its window.
+
+Disable
+~~~~~~~
+
+In the deck ``disable.sp`` the data input drives the output at a rail, and the load is the index capacitor with a
+resistor of 10 MΩ to the other rail. The enable pin ramps to its inactive level, and the delay runs from its input
+threshold to the output moving 10 % of the swing away from its rail. A released output is a node that nothing
+drives, so it has no edge of its own to time. The 10 % point marks the driver letting go while the resistor has
+moved the node only a little, and it keeps the window short. The resistor was chosen for two reasons. It must be
+large against the driver's on-resistance, because the driven level sits off the rail by the divider of the two, and
+an offset of a share a of the swing moves the 10 % point's time by the factor ln((1 - a) / 0.9) / ln(1 / 0.9), about
+10 % for each 1 % of offset. It must be small enough that the 10 % point comes within a bounded window at the
+largest index load, where the time is R C ln(1 / 0.9). No reference document on the machine gives a value, so 10 MΩ
+rests on the char runs below, in which the driven level stayed within 0.1 % of its rail.
+
+============  ==========================  ===========================  ==============================
+corner        driven low, offset          driven high, offset          R C ln(1 / 0.9) at last load
+============  ==========================  ===========================  ==============================
+tt_025C_1v80  0.25 mV, 0.014 %            0.78 mV, 0.043 %             135.1 ns at 128.2 fF
+tt_n40C_1v30  0.23 mV, 0.018 %            1.22 mV, 0.094 %             60.5 ns at 57.4 fF
+============  ==========================  ===========================  ==============================
+
+The offsets correspond to on-resistances of 1.4 and 4.3 kΩ at ``tt_025C_1v80`` and 1.8 and 9.4 kΩ at ``tt_n40C_1v30``,
+pull-down and pull-up. In a DC run at ``tt_n40C_1v30`` with 1 MΩ the pull-up sat 12 mV, about 1 %, off its rail, which
+would have shortened its delays by about 9 %.
+
+The delay is mostly the resistor charging the load and the output's own capacitance, so it describes the test load as
+much as the cell. At ``tt_025C_1v80`` the table runs from 10.9 ns for 0 to Z at the smallest slew and load to 145 ns
+at the largest load.
+
+A disable point is complete when the output sat within 0.2 % of the swing of its driven rail just before the enable
+pin moved, and has passed the 10 % point at the end of its window. The output never reaches the other rail within the
+window, so the test of the other decks does not apply. A window that ends too early is run again with twice the
+time, as for the other decks. A driven level further off stops char with a message that names the resistor, since a
+longer window cannot mend it. The 0.2 % limit moves the 10 % point's time by 2 % at most. The first window of a
+disable point is the ramp, three times the time for the resistor to bring the load and 10 fF of the output's own to
+the 10 % point, and char's allowance for the driver.
+
+The kit writes the disable group's ``rise_transition`` and ``fall_transition`` as scalar tables of 0. jeweller writes
+the disable group with ``cell_rise`` and ``cell_fall`` only. The output's own movement after release is set by the
+test resistor, and its time between the slew thresholds would be 1.4 times R C, about 0.14 to 1.9 µs at
+``tt_025C_1v80``. OpenSTA takes the largest slew of all arcs into a pin, so such a table would become Z's slew on
+every path. The time over which the driver's output current falls between the slew thresholds, with the output held at
+the 10 % point, was also tried. At ``tt_n40C_1v30`` the pull-up's value jumped from 32.9 to 14.4 ps between enable
+slews of 0.0123 and 0.0135 ns when taken at the first crossings, and from 33.7 to 15.8 ps between 0.020 and 0.025 ns
+at the last crossings, because a second bump of the current after turn-off peaks near the lower threshold. A char run
+with it left the disable arc out at that corner, with a 30 % error after refinement. OpenSTA reads a disable group
+without transition tables with warning 1210, once for each edge, and then takes the disable arc's slew as 0, as the
+kit's tables give.
+
+The output's capacitance is measured in the disable deck with the driver off. For four extra transients of each
+disable point the enable pin is held at its inactive level, the load capacitor is set to 1e-18 F, and the resistor is
+set to 1 mΩ, so the resistor's source drives the output by the driver waveform at the point's slew. Each state of the
+pair runs a rising and a falling ramp. The charge that the source delivers up to 1 ns after the ramp ends, divided by
+the supply, gives the rise and fall capacitance, which are averaged over the states as for an input. The window is
+fixed after the ramp because a node behind the disabled driver goes on charging below threshold. In a run at
+``tt_025C_1v80`` and slew 0.122 ns with A = 0, the rising charge grew by 1.1 % when the window was extended from 1 to
+3 ns and by 2.6 % when it was extended to 20 ns.
 
 Runs and cache
 --------------
@@ -130,11 +218,12 @@ library in the named folders, by default every corner folder under ``build/lib``
 come from the library's operating_conditions, and the template header, the arcs and each arc's index come from the
 kit as they do for char. The direct run takes the slew index point just above the middle and the second load of the
 index, where char took the middle slew and the first load. It averages over the same side states, since char uses all
-of them, and it renders the same arc deck, so both runs share one definition. Rise is compared with rise and fall with
+of them, and it renders the same decks, so both runs share one definition. Rise is compared with rise and fall with
 fall, each within 1 % of the direct value of that pin. The check prints one line per pin and edge with the written
 and direct values in fF, the error and the bound, and writes the same to ``build/check/capacitance.txt``. A missing
-input pin or capacitance, a library that cannot be read and a failed run each fail the check. A three-state output has
-no written capacitance yet, so only inputs are checked.
+input pin or capacitance, a library that cannot be read and a failed run each fail the check. A three-state output
+is checked as an input is, with its driver-off capacitance from the disable deck at the same slews and loads, and an
+enable pin takes its rise from the disable arc's points and its fall from the enable arc's.
 
 The bound is relative to each pin, because one absolute bound set by the 15 to 18 fF input of clkinv_8 would pass the
 1.7 to 2.1 fF inputs of a221oi_1 at half their value. The check also runs char's slew and load and the two mixed
@@ -158,6 +247,39 @@ The charge of a whole edge is the charge between two settled states, and the ris
 same two states, so rise and fall differ only by what has not settled when the window ends. On the sample they differ
 by 0.84 % at most, inside the bound, so rise and fall written the wrong way round are not caught, and the check says
 so in its output. Such a swap moves no written value by more than that difference.
+
+On ebufn_2 at both corners of the three-state build the written and direct values agreed within 0.23 %. The
+driver-off capacitance of Z moved by 0.23 % at most over the four slews and loads, and by up to 24 % between A = 0 and
+A = 1.
+
+Disable check
+-------------
+
+``jeweller check disable`` compares every three_state_disable delay table of the named libraries with direct runs
+of the disable deck, because signoff does not simulate these arcs. Each table is checked at two points of its written
+index, one at 35 % of a middle interval in both axes and one at 65 % of the last interval in both axes. Neither is
+char's centre of a grid cell, so no point repeats a run that refinement compared already. Each direct value is the
+worst over the arc's state pairs, as char takes it, and the table value is the bilinear interpolation that OpenSTA
+makes. They must agree within 5 % or 2 ps, whichever is larger, the bound of the specification. The check prints
+every point with both values, the error and the bound, and writes the same to ``build/check/disable.txt``. A library
+that cannot be read, a three-state output without disable tables, a failed run and a set of libraries without any
+three-state output each fail the check.
+
+The libraries of the three-state build passed with the following largest errors.
+
+============  =========  ========================  ===========
+corner        table      direct (ns)               error (%)
+============  =========  ========================  ===========
+tt_025C_1v80  cell_rise  16.12 and 115.80          -0.13
+tt_025C_1v80  cell_fall  17.79 and 115.97          +0.03
+tt_n40C_1v30  cell_rise  14.68 and 58.08           +0.41
+tt_n40C_1v30  cell_fall  15.33 and 55.60           +0.11
+============  =========  ========================  ===========
+
+A test compares a disable delay at the largest index load of ``tt_025C_1v80`` with R C ln(1 / 0.9) added to the
+delay at a load of 0.01 fF, which holds the driver's turn-off and the output's own capacitance. At the middle slew
+the sum is 142.15 ns for 0 to Z and 143.55 ns for 1 to Z, and the deck gave 143.98 and 144.86 ns, 1.3 and 0.9 %
+more. The test allows 3 %, so a resistor or a 10 % point wrong by a factor of 2 fails it.
 
 Paths check
 -----------
@@ -238,7 +360,7 @@ Mapping check
 ``jeweller check mapping`` maps a small design onto the written cells of each corner with Yosys and abc, and links
 and times the result in OpenSTA. The design in ``synth/mapping.v`` holds a five-input AND-OR-invert, an inverting
 multiplexer, an OR of two inputs gated by a NAND of two others, and an inverter, for abc to map, and an instance of
-fa_1 by name, since abc does not map a full adder. ebufn_2 is not characterised yet and is left out. The corners are
+fa_1 by name, since abc does not map a full adder. ebufn_2 is not in the design yet. The corners are
 the folders under ``build/lib``, or the folders named by ``--lib``. Files from several folders are grouped by the
 corner of their operating_conditions, one file a cell, and a cell found in two folders is taken from the folder named
 first.

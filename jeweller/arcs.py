@@ -215,22 +215,50 @@ def _data_arcs(cell, output, pin, sides):
 
 def _enable_arcs(cell, output, pin, sides):
     # A pin whose high level disables the output enables it on a falling edge, so that enable arc is negative_unate.
-    states = {sense: [] for sense in SENSES}
+    sense = None
+    driven = {0: [], 1: []}
     for assignment in _assignments(sides):
         disabled_low = evaluate(output.three_state, {**assignment, pin: 0})
         disabled_high = evaluate(output.three_state, {**assignment, pin: 1})
         if disabled_low == disabled_high:
             continue
         sense = "negative_unate" if disabled_high else "positive_unate"
-        states[sense].append(_state(assignment))
-    arcs = []
-    for sense in SENSES:
-        if not states[sense]:
-            continue
-        opposite = SENSES[1 - SENSES.index(sense)]
-        arcs.append(Arc(cell.name, pin, output.name, sense, "three_state_enable", tuple(states[sense])))
-        arcs.append(Arc(cell.name, pin, output.name, opposite, "three_state_disable", tuple(states[sense])))
-    return arcs
+        active = {**assignment, pin: 1 - disabled_high}
+        driven[evaluate(output.function, active)].append(_state(assignment))
+    if sense is None:
+        return []
+    for level in (0, 1):
+        if not driven[level]:
+            raise ValueError(f"{cell.name} pin {output.name}: no state of the other inputs drives {level} while "
+                             f"{pin} enables the output, so its three-state arcs have no {level} edge")
+    opposite = SENSES[1 - SENSES.index(sense)]
+    return [Arc(cell.name, pin, output.name, sense, "three_state_enable", _edge_pairs(sense, driven, 1)),
+            Arc(cell.name, pin, output.name, opposite, "three_state_disable", _edge_pairs(opposite, driven, 0))]
+
+
+def _edge_pairs(sense, driven, rising_level):
+    """Side states of a three-state arc as pairs, one state for each output edge in the order of the arc's edges.
+
+    An enable edge rises where the enabled output drives 1, and a disable edge rises (0 to Z) where it drove 0. The
+    shorter list is repeated, so that every state is run and each point still holds one rising and one falling
+    edge."""
+    by_edge = {"rise": driven[rising_level], "fall": driven[1 - rising_level]}
+    first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    count = max(len(by_edge[first]), len(by_edge[second]))
+    return tuple((by_edge[first][number % len(by_edge[first])], by_edge[second][number % len(by_edge[second])])
+                 for number in range(count))
+
+
+def enable_text(cell, output):
+    """The three_state of an output as its one enable pin, or that pin inverted."""
+    tree = parse(output.three_state)
+    inverted = tree[0] == "not"
+    if inverted:
+        tree = tree[1]
+    if tree[0] != "name":
+        raise ValueError(f"{cell.name} pin {output.name}: three_state {output.three_state!r} is not a single "
+                         "enable pin, and char characterises only an output enabled by one pin")
+    return f"!{tree[1]}" if inverted else tree[1]
 
 
 def arcs_for(cell) -> list[Arc]:
@@ -243,6 +271,7 @@ def arcs_for(cell) -> list[Arc]:
         enables = set()
         if output.three_state:
             enables = set(_checked_variables(cell, output, "three_state", output.three_state, inputs))
+            enable_text(cell, output)
         ordered = [name for name in inputs if name in used | enables]
 
         for input_index, pin in enumerate(ordered):

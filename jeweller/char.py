@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import resource
 import sys
@@ -22,6 +23,14 @@ DECK_POINTS = 100
 # ten time constants. It is generous on purpose: a window too short costs a rerun with a model load of its own.
 DRIVE_OHMS = 20e3
 NOMINAL_SUPPLY = 1.8
+
+# The disable window allows three times the time to the release point, with the pull resistor against the load and
+# ten femtofarads of the output's own.
+RELEASE_SPANS = 3
+
+# A driven level further than this from its rail before a disable edge means the pull resistor is not large
+# against the driver, which a longer window cannot mend.
+LEVEL_SHARE = 0.002
 
 
 class CharError(RuntimeError):
@@ -64,6 +73,10 @@ def template_index(view, arc):
     if not matched:
         raise CharError(f"{view.name}: the template has no {arc.timing_type} timing group from "
                         f"{arc.related_pin} to {arc.output}, so {arc.key} has no index")
+    if arc.timing_type != "combinational" and matched[0].timing_sense != arc.timing_sense:
+        raise CharError(f"{view.name}: the template writes {arc.related_pin} to {arc.output} "
+                        f"{arc.timing_type} as {matched[0].timing_sense}, where the cell's three_state gives "
+                        f"{arc.timing_sense}")
     slews, loads = set(), set()
     for table in matched[0].tables.values():
         slews.update(table.index_1)
@@ -81,6 +94,23 @@ def first_window(job, slew, load):
     return full + 10 * DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
 
 
+def release_window(job, slew, load):
+    """The first window of a disable point: the ramp, the pull resistor charging the load and the output's own
+    capacitance to the release point RELEASE_SPANS times over, and char's allowance for the turn-off."""
+    seconds = decks.time_scale(job.header)
+    farads = decks.capacitance_scale(job.header)
+    full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
+    slowdown = (NOMINAL_SUPPLY / job.corner.vdd) ** 3
+    release = decks.PULL_OHMS * (load * farads + 10e-15) * math.log(1 / (1 - decks.RELEASE_SHARE))
+    return full + RELEASE_SPANS * release + 200e-12 * slowdown
+
+
+def window_for(job, arc, slew, load):
+    if decks.kind_of(arc) == "three_state_disable":
+        return release_window(job, slew, load)
+    return first_window(job, slew, load)
+
+
 def _spans(job, arc_number, slew):
     known = job.samples.get(arc_number, {})
     slews = sorted({s for s, _, _ in known})
@@ -89,8 +119,8 @@ def _spans(job, arc_number, slew):
     spans = {}
     for (s, l, _), sample in known.items():
         if s == nearest:
-            span = max(max(sample["delay_first"], 0) + sample["transition_first"],
-                       max(sample["delay_second"], 0) + sample["transition_second"])
+            span = max(max(sample["delay_first"], 0) + sample.get("transition_first", 0.0),
+                       max(sample["delay_second"], 0) + sample.get("transition_second", 0.0))
             spans[l] = max(spans.get(l, 0.0), span)
     return spans
 
@@ -137,7 +167,7 @@ def wanted_points(job, grid_only):
                 continue
             window = later_window(job, number, slew, load)
             if window is None and load <= loads[1]:
-                window = first_window(job, slew, load)
+                window = window_for(job, arc, slew, load)
             if window is None:
                 continue
             points += [decks.Point(number, state, slew, load, window) for state in missing]
@@ -153,10 +183,33 @@ def measure_all(executor, work, cache, active, grid_only):
 
 
 def settled(job, arc, sample):
+    if decks.kind_of(arc) == "three_state_disable":
+        return released(job, arc, sample)
+    return at_rail(job, arc, sample)
+
+
+def at_rail(job, arc, sample):
+    """Combinational and enable points: the output has reached its new rail at the end of each window."""
     vdd = job.corner.vdd
     for edge, name in zip(arc.edges, ("settled_first", "settled_second")):
         target = vdd if edge == "rise" else 0.0
         if abs(sample[name] - target) > SETTLE_SHARE * vdd:
+            return False
+    return True
+
+
+def released(job, arc, sample):
+    """Disable points: the output sat at its driven rail before the edge and has passed the release point at the end
+    of each window. It never reaches the other rail in the window, by design."""
+    vdd = job.corner.vdd
+    for edge, order in zip(arc.edges, ("first", "second")):
+        driven = 0.0 if edge == "rise" else vdd
+        level = sample[f"level_{order}"]
+        if abs(level - driven) > LEVEL_SHARE * vdd:
+            raise CharError(f"{job.name}: {arc.key} {edge}: the output sat at {level:.6g} V before the disable edge, "
+                            f"{abs(level - driven) / vdd * 100:.2f} % of the swing from its rail, so the pull "
+                            f"resistor of {decks.PULL_OHMS:g} ohm is not large against the driver")
+        if abs(sample[f"settled_{order}"] - driven) < decks.RELEASE_SHARE * vdd:
             return False
     return True
 
@@ -172,12 +225,7 @@ def measure(executor, work, cache, batches):
     while pending:
         decks_out = []
         for job, points in pending:
-            for start in range(0, len(points), DECK_POINTS):
-                chunk = points[start:start + DECK_POINTS]
-                name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{start // DECK_POINTS}"
-                deck = decks.render_arcs(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
-                                         job.corner, job.models)
-                decks_out.append((job, chunk, deck))
+            decks_out += [(job, chunk, deck) for chunk, deck in decks_of(job, points, attempt)]
         futures = [(job, chunk, deck, executor.submit(_run, deck, cache, work)) for job, chunk, deck in decks_out]
         again = {}
         for job, chunk, deck, future in futures:
@@ -185,7 +233,7 @@ def measure(executor, work, cache, batches):
                 result = future.result()
             except spice.RunError as error:
                 raise CharError(str(error)) from None
-            job.runs += 0 if result.cached else decks.TRANSIENTS_PER_POINT * len(chunk)
+            job.runs += 0 if result.cached else deck.transients
             for number, point in enumerate(chunk):
                 sample = result.values.get(number)
                 arc = job.arcs[point.arc]
@@ -204,6 +252,23 @@ def measure(executor, work, cache, batches):
         attempt += 1
 
 
+def decks_of(job, points, attempt):
+    """(points, deck) of one job, DECK_POINTS points a deck and one deck kind each. Combinational decks keep their
+    names, and so their texts and cache entries, whatever other kinds the cell has."""
+    kinds = {}
+    for point in points:
+        kinds.setdefault(decks.kind_of(job.arcs[point.arc]), []).append(point)
+    out = []
+    for kind, group in kinds.items():
+        label = "" if kind == "combinational" else kind.removeprefix("three_state_") + "."
+        for start in range(0, len(group), DECK_POINTS):
+            chunk = group[start:start + DECK_POINTS]
+            name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{label}{start // DECK_POINTS}"
+            out.append((chunk, decks.render(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
+                                            job.corner, job.models)))
+    return out
+
+
 def worst_tables(job, number, where):
     arc = job.arcs[number]
     seconds = decks.time_scale(job.header)
@@ -212,6 +277,8 @@ def worst_tables(job, number, where):
     out = {}
     for order, (delay_kind, transition_kind) in tables.kinds_of(arc.edges).items():
         measured = ((delay_kind, f"delay_{order}", 1.0), (transition_kind, f"transition_{order}", derate))
+        if not decks.writes_transition(arc):
+            measured = measured[:1]
         for kind, name, scale in measured:
             table = out.setdefault(kind, {})
             for slew, load in where:
@@ -235,7 +302,8 @@ def check_centres(job):
         simulated = worst_tables(job, number, fresh)
         found = []
         for kind in tables.KINDS:
-            found += tables.misses_at(grid, kind, simulated[kind], seconds)
+            if kind in simulated:
+                found += tables.misses_at(grid, kind, simulated[kind], seconds)
         job.tested.setdefault(number, set()).update(fresh)
         checked.append(number)
         if found:
@@ -296,26 +364,52 @@ def narrow_states(job):
         job.states[number] = [state for state in job.states[number] if state in kept]
 
 
+def pin_charges(arc, state, sample, vdd):
+    """(pin, edge, farads, side state) from one point's charges over the swing. A source that drives a rising pin
+    delivers its charge as a negative current. A disable point also gives the driver-off charges of its output."""
+    kind = decks.kind_of(arc)
+    if kind == "combinational":
+        return [(arc.related_pin, "rise", -sample["charge_first"] / vdd, state),
+                (arc.related_pin, "fall", sample["charge_second"] / vdd, state)]
+    edge = decks.enable_edge(arc)
+    sign = -1 if edge == "rise" else 1
+    found = [(arc.related_pin, edge, sign * sample[f"charge_{order}"] / vdd, side)
+             for order, side in zip(("first", "second"), state)]
+    if kind == "three_state_disable":
+        for order, side in zip(("first", "second"), state):
+            found += [(arc.output, "rise", -sample[f"off_rise_{order}"] / vdd, side),
+                      (arc.output, "fall", sample[f"off_fall_{order}"] / vdd, side)]
+    return found
+
+
 def capacitances(job):
-    """Pin rise and fall capacitance, charge over swing, averaged over side states at the middle slew and first load."""
+    """Pin rise and fall capacitance, charge over swing, averaged over side states at the middle slew and first load.
+    An enable pin takes its rise from one three-state arc and its fall from the other, and a three-state output its
+    driver-off values from the disable arc."""
     farads = decks.capacitance_scale(job.header)
     vdd = job.corner.vdd
     found = {}
     for number, arc in enumerate(job.arcs):
-        if arc.timing_type != "combinational":
-            continue
         slews, loads = template_index(job.view, arc)
         slew, load = slews[len(slews) // 2], loads[0]
         for state in arc.side_states:
             sample = job.samples[number][(slew, load, state)]
-            rise = -sample["charge_first"] / vdd / farads
-            fall = sample["charge_second"] / vdd / farads
-            if rise <= 0 or fall <= 0:
-                raise CharError(f"{job.name}: {arc.related_pin} drew a charge of the wrong sign "
-                                f"({sample['charge_first']:g}, {sample['charge_second']:g} C)")
-            found.setdefault(arc.related_pin, []).append((rise, fall))
-    return {pin: (sum(r for r, _ in values) / len(values), sum(f for _, f in values) / len(values))
-            for pin, values in found.items()}
+            for pin, edge, value, side in pin_charges(arc, state, sample, vdd):
+                if value <= 0:
+                    raise CharError(f"{job.name}: {pin} drew a charge of the wrong sign on its {edge} edge "
+                                    f"({value * vdd:g} C) in {arc.key}")
+
+                # a state repeated to fill a three-state pair counts once
+                found.setdefault(pin, {}).setdefault(edge, {}).setdefault((number, side), value / farads)
+    out = {}
+    for pin, edges in found.items():
+        missing = [edge for edge in ("rise", "fall") if edge not in edges]
+        if missing:
+            raise CharError(f"{job.name}: no arc drives {pin} on a {missing[0]} edge, so it has no "
+                            f"{missing[0]}_capacitance")
+        rise, fall = (list(edges[edge].values()) for edge in ("rise", "fall"))
+        out[pin] = (sum(rise) / len(rise), sum(fall) / len(fall))
+    return out
 
 
 def write_corner(out, corner, corner_jobs, command):

@@ -8,15 +8,35 @@ from jeweller.spice import Deck
 
 MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second",
             "settled_first", "settled_second", "charge_first", "charge_second"]
+ENABLE_MEASURES = MEASURES
+DISABLE_MEASURES = ["delay_first", "delay_second", "level_first", "level_second", "settled_first", "settled_second",
+                    "charge_first", "charge_second", "off_rise_first", "off_fall_first", "off_rise_second",
+                    "off_fall_second"]
+TEMPLATES = {"combinational": "arc.sp", "three_state_enable": "enable.sp", "three_state_disable": "disable.sp"}
+
+# a disable point runs its two edges and four driver-off transients
+TRANSIENTS = {"combinational": 2, "three_state_enable": 2, "three_state_disable": 6}
 
 START = 20e-12
-TRANSIENTS_PER_POINT = 2
+TRANSIENTS_PER_POINT = TRANSIENTS["combinational"]
 RELTOL = 1e-3
 
 # The default charge tolerance of 1e-14 C lets the step grow across edges of a few femtofarads and moved a 30 ps
 # transition by 5 ps. These two settings bring it within 0.5 ps of a run at a 0.1 ps step.
 CHGTOL = 1e-16
 TRTOL = 0.5
+
+# The disable deck's pull resistor and the share of the swing at which the released output counts as moved. Both
+# are chosen, not taken from a reference, and doc/method.rst (Three-state arcs) gives the reasons.
+PULL_OHMS = 10e6
+RELEASE_SHARE = 0.1
+
+# The driver-off transients drive the output through the pull resistor set to this value, a short against the cell,
+# and take the charge up to OFF_TAIL after the ramp ends, since a node behind the disabled driver keeps charging
+# below threshold.
+SHORT_OHMS = 1e-3
+OFF_TAIL = 1e-9
+OFF_LOAD = 1e-18
 
 PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -75,33 +95,50 @@ def _wave(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def _point_context(number, point, arc, header, corner, outputs):
+def _steps(full, window):
+    span = max((window - full) / 3, full)
+    return max(min(full / 5, span / 25), span / 400, 0.1e-12)
+
+
+def _timing(point, header, corner):
     seconds = time_scale(header)
-    farads = capacitance_scale(header)
     vdd = corner.vdd
     rise = [(START + t * seconds, v * vdd) for t, v in ramp(header, point.slew, True)]
     fall = [(START + t * seconds, (1 - v) * vdd) for t, v in ramp(header, point.slew, False)]
     stop = START + point.window
     full = max(rise[-1][0] - rise[0][0], fall[-1][0] - fall[0][0])
-    span = max((point.window - full) / 3, full)
-    step = max(min(full / 5, span / 25), span / 400, 0.1e-12)
+    return rise, fall, stop, full, _steps(full, point.window)
 
-    sides = [(pin, _wave([(0, level * vdd), (stop * 2, level * vdd)])) for pin, level in point.state]
+
+def _held(level, stop):
+    return _wave([(0, level), (stop * 2, level)])
+
+
+def _output_levels(header, vdd, edge):
     pct = header.thresholds
+    at = pct[f"output_threshold_pct_{edge}"] / 100 * vdd
+    lower = pct[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
+    upper = pct[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
+    return (at, lower, upper) if edge == "rise" else (at, upper, lower)
+
+
+def _input_at(header, vdd, edge):
+    return f"{header.thresholds[f'input_threshold_pct_{edge}'] / 100 * vdd:.6g}"
+
+
+def _point_context(number, point, arc, header, corner, outputs):
+    farads = capacitance_scale(header)
+    vdd = corner.vdd
+    rise, fall, stop, full, step = _timing(point, header, corner)
+
+    sides = [(pin, _held(level * vdd, stop)) for pin, level in point.state]
     first_edge, second_edge = arc.edges
 
-    def output_levels(edge):
-        at = pct[f"output_threshold_pct_{edge}"] / 100 * vdd
-        lower = pct[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
-        upper = pct[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
-        return (at, lower, upper) if edge == "rise" else (at, upper, lower)
-
     def edge(name, wave, input_edge, output_edge):
-        at, slew_start, slew_end = output_levels(output_edge)
-        threshold = pct[f"input_threshold_pct_{input_edge}"] / 100 * vdd
+        at, slew_start, slew_end = _output_levels(header, vdd, output_edge)
         return {"name": name, "wave": _wave(wave), "input_edge": input_edge, "output_edge": output_edge,
-                "input_at": f"{threshold:.6g}", "output_at": f"{at:.6g}", "slew_start": f"{slew_start:.6g}",
-                "slew_end": f"{slew_end:.6g}"}
+                "input_at": _input_at(header, vdd, input_edge), "output_at": f"{at:.6g}",
+                "slew_start": f"{slew_start:.6g}", "slew_end": f"{slew_end:.6g}"}
 
     loads = {pin: "1e-18" for pin in outputs}
     loads[arc.output] = f"{point.load * farads:.6g}"
@@ -134,4 +171,145 @@ def render_arcs(name, cell, ports, subckt, arcs, points, header, corner, models)
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
         outputs=outputs, ports=ports, points=contexts, reltol=RELTOL,
         chgtol=CHGTOL, trtol=TRTOL)
-    return Deck(name, text, {number: list(MEASURES) for number in range(len(points))}, description)
+    return Deck(name, text, {number: list(MEASURES) for number in range(len(points))}, description,
+                TRANSIENTS_PER_POINT * len(points))
+
+
+# three-state decks
+
+def kind_of(arc):
+    if arc.timing_type not in TEMPLATES:
+        raise ValueError(f"{arc.cell} {arc.key}: no deck measures a {arc.timing_type} arc")
+    return arc.timing_type
+
+
+def measures_of(arc):
+    return {"combinational": MEASURES, "three_state_enable": ENABLE_MEASURES,
+            "three_state_disable": DISABLE_MEASURES}[kind_of(arc)]
+
+
+def writes_transition(arc):
+    """A released output makes no edge of its own, so a disable arc has delay tables only."""
+    return kind_of(arc) != "three_state_disable"
+
+
+def enable_edge(arc):
+    """The edge of the enable pin in a three-state arc: a positive_unate enable or disable arc acts on a rise."""
+    return "rise" if arc.timing_sense == "positive_unate" else "fall"
+
+
+def pairs_text(arc, state):
+    return ", ".join(f"{edge} with {' '.join(f'{pin}={level}' for pin, level in side) or 'no side input'}"
+                     for edge, side in zip(arc.edges, state))
+
+
+def _enable_wave(arc, rise, fall, stop, vdd):
+    """The enable pin's ramp, and its levels before and after."""
+    if enable_edge(arc) == "rise":
+        return _wave([(0, 0)] + rise + [(stop * 2, vdd)]), 0.0, vdd
+    return _wave([(0, vdd)] + fall + [(stop * 2, 0)]), vdd, 0.0
+
+
+def _instance_ports(ports, cell, instance):
+    signals = {pin.lower() for pin in cell.pins}
+    return [f"{instance}_{port.lower()}" if port.lower() in signals else port.lower() for port in ports]
+
+
+def _loads(point, arc, header, outputs):
+    loads = {pin: "1e-18" for pin in outputs}
+    loads[arc.output] = f"{point.load * capacitance_scale(header):.6g}"
+    return loads
+
+
+def _enable_context(number, point, arc, header, corner, outputs):
+    vdd = corner.vdd
+    rise, fall, stop, _, step = _timing(point, header, corner)
+    wave, before, _ = _enable_wave(arc, rise, fall, stop, vdd)
+    input_edge = enable_edge(arc)
+
+    edges = []
+    for name, output_edge, state in zip(("first", "second"), arc.edges, point.state):
+        at, slew_start, slew_end = _output_levels(header, vdd, output_edge)
+        edges.append({
+            "name": name, "instance": output_edge, "idle": "fall" if output_edge == "rise" else "rise",
+            "wave": wave, "held": _held(before, stop),
+            "sides": [(side, _held(level * vdd, stop)) for side, level in state], "input_edge": input_edge,
+            "output_edge": output_edge, "input_at": _input_at(header, vdd, input_edge), "output_at": f"{at:.6g}",
+            "slew_start": f"{slew_start:.6g}", "slew_end": f"{slew_end:.6g}"})
+    return {"id": number, "loads": _loads(point, arc, header, outputs), "step": f"{step:.4g}",
+            "stop": f"{stop:.6g}", "end": f"{stop - step:.6g}", "input": arc.related_pin.lower(),
+            "output": arc.output.lower(), "edges": edges}
+
+
+def _disable_context(number, point, arc, header, corner, outputs):
+    vdd = corner.vdd
+    rise, fall, stop, full, step = _timing(point, header, corner)
+    wave, _, after = _enable_wave(arc, rise, fall, stop, vdd)
+    input_edge = enable_edge(arc)
+
+    edges = []
+    for name, output_edge, state in zip(("first", "second"), arc.edges, point.state):
+        driven = 0.0 if output_edge == "rise" else vdd
+        moved = driven + RELEASE_SHARE * vdd if output_edge == "rise" else driven - RELEASE_SHARE * vdd
+        edges.append({
+            "name": name, "wave": wave, "pull": _held(vdd - driven, stop),
+            "sides": [(side, _held(level * vdd, stop)) for side, level in state], "input_edge": input_edge,
+            "output_edge": output_edge, "input_at": _input_at(header, vdd, input_edge), "moved": f"{moved:.6g}"})
+
+    # driver-off charge of the output, both edges at each state of the pair
+    off_stop = START + full + OFF_TAIL
+    off = []
+    for name, state in zip(("first", "second"), point.state):
+        for edge, ramp_points, start_level in (("rise", rise, 0.0), ("fall", fall, vdd)):
+            off.append({"name": f"off_{edge}_{name}",
+                        "sides": [(side, _held(level * vdd, off_stop)) for side, level in state],
+                        "pull": _wave([(0, start_level)] + ramp_points + [(off_stop * 2, vdd - start_level)])})
+    return {"id": number, "loads": _loads(point, arc, header, outputs), "step": f"{step:.4g}",
+            "stop": f"{stop:.6g}", "end": f"{stop - step:.6g}", "input": arc.related_pin.lower(),
+            "output": arc.output.lower(), "edges": edges, "level_at": f"{START:.6g}",
+            "held": _held(after, off_stop), "off": off, "off_step": f"{_steps(full, full + OFF_TAIL):.4g}",
+            "off_stop": f"{off_stop:.6g}"}
+
+
+def _render_three_state(template, context, name, cell, ports, subckt, arcs, points, header, corner, models):
+    inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
+    outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
+    three_state = [pin for pin, view in cell.pins.items() if view.direction == "output" and view.three_state]
+    contexts = []
+    description = {}
+    for number, point in enumerate(points):
+        arc = arcs[point.arc]
+        contexts.append(context(number, point, arc, header, corner, outputs))
+        description[number] = (f"{arc.key} at slew {point.slew:g}, load {point.load:g}, "
+                               f"{pairs_text(arc, point.state)}")
+    instances = [{"name": edge, "ports": _instance_ports(ports, cell, edge),
+                  "start": f"{0.0 if edge == 'rise' else corner.vdd:g}"} for edge in ("rise", "fall")]
+    text = _environment.get_template(template).render(
+        deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
+        outputs=outputs, three_state=three_state, ports=ports, instances=instances, points=contexts,
+        reltol=RELTOL, chgtol=CHGTOL, trtol=TRTOL, pull_ohms=f"{PULL_OHMS:g}", short_ohms=f"{SHORT_OHMS:g}",
+        off_load=f"{OFF_LOAD:g}")
+    arc = arcs[points[0].arc]
+    return Deck(name, text, {number: list(measures_of(arc)) for number in range(len(points))}, description,
+                TRANSIENTS[kind_of(arc)] * len(points))
+
+
+def render_enable(name, cell, ports, subckt, arcs, points, header, corner, models):
+    return _render_three_state("enable.sp", _enable_context, name, cell, ports, subckt, arcs, points, header,
+                               corner, models)
+
+
+def render_disable(name, cell, ports, subckt, arcs, points, header, corner, models):
+    return _render_three_state("disable.sp", _disable_context, name, cell, ports, subckt, arcs, points, header,
+                               corner, models)
+
+
+def render(name, cell, ports, subckt, arcs, points, header, corner, models):
+    """The deck of one kind for points that all share it."""
+    kinds = {kind_of(arcs[point.arc]) for point in points}
+    if len(kinds) != 1:
+        raise ValueError(f"deck {name} mixes {', '.join(sorted(kinds))} points")
+    renderer = {"combinational": render_arcs, "three_state_enable": render_enable,
+                "three_state_disable": render_disable}[kinds.pop()]
+    return renderer(name, cell, ports, subckt, arcs, points, header, corner, models)

@@ -25,6 +25,7 @@ class Deck:
     text: str
     points: dict[int, list[str]]
     description: dict[int, str] = field(default_factory=dict)
+    transients: int = 0
 
     def describe(self, point):
         return self.description.get(point, f"point {point}")

@@ -179,18 +179,43 @@ def test_o2bb2a_1():
 
 def test_ebufn_2():
     arcs = arcs_for(cell("ebufn_2", ["A", "TE_B"], [("Z", "(A)", "(TE_B)")]))
-    assert [(arc.related_pin, arc.timing_sense, arc.timing_type, arc.side_states) for arc in arcs] == [
-        ("A", "positive_unate", "combinational", ((("TE_B", 0),),)),
-        ("TE_B", "positive_unate", "three_state_disable", ((("A", 0),), (("A", 1),))),
-        ("TE_B", "negative_unate", "three_state_enable", ((("A", 0),), (("A", 1),))),
+
+    # a three-state arc's states are pairs in the order of its edges: the disable arc's rise (0 to Z) starts from
+    # Z driven low and the enable arc's fall (Z to 0) ends there, so both pairs hold A = 0 first
+    assert [(arc.related_pin, arc.timing_sense, arc.timing_type, arc.edges, arc.side_states) for arc in arcs] == [
+        ("A", "positive_unate", "combinational", ("rise", "fall"), ((("TE_B", 0),),)),
+        ("TE_B", "positive_unate", "three_state_disable", ("rise", "fall"), (((("A", 0),), (("A", 1),)),)),
+        ("TE_B", "negative_unate", "three_state_enable", ("fall", "rise"), (((("A", 0),), (("A", 1),)),)),
     ]
 
 
 def test_active_high_enable_gives_positive_enable_arc():
     arcs = by_key(arcs_for(cell("ebuf_case", ["A", "TE"], [("Z", "(A)", "(!TE)")])))
     assert arcs["A-Z/positive_unate/combinational"].side_states == ((("TE", 1),),)
-    assert "TE-Z/positive_unate/three_state_enable" in arcs
-    assert "TE-Z/negative_unate/three_state_disable" in arcs
+
+    # rise first for the positive enable (Z to 1 with A = 1), fall first for the negative disable (1 to Z, A = 1)
+    assert arcs["TE-Z/positive_unate/three_state_enable"].side_states == (((("A", 1),), (("A", 0),)),)
+    assert arcs["TE-Z/negative_unate/three_state_disable"].side_states == (((("A", 1),), (("A", 0),)),)
+
+
+def test_three_state_pairs_repeat_the_shorter_side():
+    arcs = by_key(arcs_for(cell("and_case", ["A", "B", "TE_B"], [("Z", "(A&B)", "(TE_B)")])))
+    high = (("A", 1), ("B", 1))
+    assert arcs["TE_B-Z/negative_unate/three_state_enable"].side_states == (
+        ((("A", 0), ("B", 0)), high), ((("A", 0), ("B", 1)), high), ((("A", 1), ("B", 0)), high))
+    assert arcs["TE_B-Z/positive_unate/three_state_disable"].side_states == (
+        ((("A", 0), ("B", 0)), high), ((("A", 0), ("B", 1)), high), ((("A", 1), ("B", 0)), high))
+
+
+@pytest.mark.parametrize("three_state", ["(TE_B|EN)", "(TE_B&!EN)", "(TE_B^EN)", "!(TE_B&EN)"])
+def test_enable_of_more_than_one_pin_raises(three_state):
+    with pytest.raises(ValueError, match="not a single enable pin"):
+        arcs_for(cell("bad_case", ["A", "TE_B", "EN"], [("Z", "(A)", three_state)]))
+
+
+def test_three_state_output_that_never_drives_one_raises():
+    with pytest.raises(ValueError, match="no state of the other inputs drives 1"):
+        arcs_for(cell("bad_case", ["A", "TE_B"], [("Z", "(A&!A)", "(TE_B)")]))
 
 
 def test_unused_pin_gets_no_side_state():

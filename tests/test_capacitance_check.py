@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from jeweller import kit as kits
+from jeweller.arcs import Arc
 from jeweller.checks import CheckFailed
 from jeweller.checks import capacitance as check
 from jeweller.cli import main
@@ -97,9 +98,9 @@ def test_spread_over_steps_and_states():
 
 def test_missing_pin_in_the_comparison_fails():
     direct = {"A1": (2.0 * FEMTO, 2.0 * FEMTO), "A2": (1.7 * FEMTO, 1.7 * FEMTO)}
-    with pytest.raises(CheckFailed, match="no written capacitance for input A2"):
+    with pytest.raises(CheckFailed, match="no written capacitance for pin A2"):
         check.compare(CELL, CORNER, {"A1": direct["A1"]}, direct)
-    with pytest.raises(CheckFailed, match="no direct value for input A2"):
+    with pytest.raises(CheckFailed, match="no direct value for pin A2"):
         check.compare(CELL, CORNER, direct, {"A1": direct["A1"]})
 
 
@@ -115,10 +116,30 @@ def test_no_figure_fails():
 
 
 def test_charge_over_swing_and_its_sign():
-    rise, fall = check.edge_capacitances({"charge_first": -3.6e-15, "charge_second": 3.0e-15}, 1.8)
-    assert (rise, fall) == (pytest.approx(2.0e-15), pytest.approx(3.0e-15 / 1.8))
-    with pytest.raises(CheckFailed, match="wrong sign"):
-        check.edge_capacitances({"charge_first": 3.6e-15, "charge_second": 3.0e-15}, 1.8)
+    arc = Arc("inv_case", "A", "Y", "negative_unate", "combinational", ((),))
+    found = check.checked_charges(arc, (), {"charge_first": -3.6e-15, "charge_second": 3.0e-15}, 1.8)
+    assert [(pin, edge, value) for pin, edge, value, _ in found] == [
+        ("A", "rise", pytest.approx(2.0e-15)), ("A", "fall", pytest.approx(3.0e-15 / 1.8))]
+    with pytest.raises(CheckFailed, match="A drew a charge of the wrong sign on its rise edge"):
+        check.checked_charges(arc, (), {"charge_first": 3.6e-15, "charge_second": 3.0e-15}, 1.8)
+
+
+def test_enable_pin_and_three_state_output_charges():
+    pair = ((("A", 0),), (("A", 1),))
+    disable = Arc("ebufn_case", "TE_B", "Z", "positive_unate", "three_state_disable", (pair,))
+    enable = Arc("ebufn_case", "TE_B", "Z", "negative_unate", "three_state_enable", (pair,))
+    sample = {"charge_first": -5.4e-15, "charge_second": -7.2e-15, "off_rise_first": -3.6e-15,
+              "off_fall_first": 4.5e-15, "off_rise_second": -5.4e-15, "off_fall_second": 6.3e-15}
+    found = {(pin, edge, side): value for pin, edge, value, side in check.checked_charges(disable, pair, sample, 1.8)}
+    assert found == {("TE_B", "rise", pair[0]): pytest.approx(3e-15), ("TE_B", "rise", pair[1]): pytest.approx(4e-15),
+                     ("Z", "rise", pair[0]): pytest.approx(2e-15), ("Z", "fall", pair[0]): pytest.approx(2.5e-15),
+                     ("Z", "rise", pair[1]): pytest.approx(3e-15), ("Z", "fall", pair[1]): pytest.approx(3.5e-15)}
+
+    # the enable pin falls to enable, so its source takes charge back
+    found = check.checked_charges(enable, pair, {"charge_first": 5.4e-15, "charge_second": 7.2e-15}, 1.8)
+    assert [(pin, edge) for pin, edge, _, _ in found] == [("TE_B", "fall"), ("TE_B", "fall")]
+    with pytest.raises(CheckFailed, match="TE_B drew a charge of the wrong sign on its fall edge"):
+        check.checked_charges(enable, pair, {"charge_first": -5.4e-15, "charge_second": 7.2e-15}, 1.8)
 
 
 # written libraries

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -10,7 +11,9 @@ from jeweller import char, decks, tables
 from jeweller.corners import Corner
 from jeweller import kit as kits
 from jeweller.cli import main, read_sample
-from jeweller.liberty.read import read
+from jeweller.arcs import Arc
+from jeweller.char import CharError
+from jeweller.liberty.read import CellView, Pin, Table, Timing, read
 
 CASES = Path(__file__).parent / "cases"
 MODELS = CASES / "char_models.spice"
@@ -239,3 +242,135 @@ def test_a_miss_is_kept_while_another_arc_refines(monkeypatch):
 
     assert job.misses == {0: [far]}
     assert job.passes == 1
+
+
+# three-state cells
+
+PAIR = ((("A", 0),), (("A", 1),))
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+
+
+def three_state_view(timings=("combinational", "three_state_enable", "three_state_disable"),
+                     three_state="(TE_B)", disable_sense="positive_unate"):
+    table = {"cell_rise": Table("del_1_7_7", [0.01, 0.1, 1.5], [0.003, 0.02, 0.13])}
+    senses = {"combinational": "positive_unate", "three_state_enable": "negative_unate",
+              "three_state_disable": disable_sense}
+    related = {"combinational": "A", "three_state_enable": "TE_B", "three_state_disable": "TE_B"}
+    return CellView(EBUFN, 11.26, {"VGND": ("primary_ground", "VGND"), "VPWR": ("primary_power", "VPWR")},
+                    {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
+                     "Z": Pin("Z", "output", function="(A)", three_state=three_state,
+                              timings=[Timing(related[kind], senses[kind], kind, table) for kind in timings])})
+
+
+@pytest.fixture
+def hand_written_ebufn(monkeypatch, tmp_path):
+    """char on a hand-written ebufn_2 view; returns a function that sets the view and runs char, failing on any
+    simulation."""
+    header, _ = read(kits.find_kit(KIT).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])
+
+    def no_run(*arguments):
+        raise AssertionError("char simulated before it stopped")
+
+    monkeypatch.setattr(char.spice, "run", no_run)
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"{EBUFN}\n")
+
+    def run(view):
+        monkeypatch.setattr(char.liberty_read, "read", lambda path, names: (header, {EBUFN: view}))
+        return char_main(tmp_path, "--cells", str(cells), "--corner", CORNER, "--pdk", KIT)
+    return run
+
+
+def test_enable_of_two_pins_stops_char_before_any_simulation(hand_written_ebufn, capsys):
+    assert hand_written_ebufn(three_state_view(three_state="(TE_B|A)")) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "is not a single enable pin" in error[0]
+
+
+@pytest.mark.parametrize("missing", ["three_state_enable", "three_state_disable"])
+def test_template_without_the_enable_groups_stops_char_before_any_simulation(hand_written_ebufn, capsys, missing):
+    kinds = [kind for kind in ("combinational", "three_state_enable", "three_state_disable") if kind != missing]
+    assert hand_written_ebufn(three_state_view(timings=kinds)) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and f"the template has no {missing} timing group from TE_B to Z" in error[0]
+
+
+def test_template_of_another_three_state_sense_stops_char(hand_written_ebufn, capsys):
+    assert hand_written_ebufn(three_state_view(disable_sense="negative_unate")) == 1
+    assert "writes TE_B to Z three_state_disable as negative_unate" in capsys.readouterr().err
+
+
+def disable_job(vdd=1.8):
+    arc = Arc(EBUFN, "TE_B", "Z", "positive_unate", "three_state_disable", (PAIR,))
+    return char.CellJob(Corner("tt", 25.0, vdd), SimpleNamespace(time_unit="1ns"), SimpleNamespace(name=EBUFN), [arc],
+                        [], "", "t", "m"), arc
+
+
+def released_sample(level_first=0.0002, level_second=1.7992, settled_first=0.9, settled_second=0.9):
+    return {"level_first": level_first, "level_second": level_second, "settled_first": settled_first,
+            "settled_second": settled_second}
+
+
+def test_a_disable_point_is_complete_past_the_release_point():
+    job, arc = disable_job()
+    assert char.settled(job, arc, released_sample())
+
+    # 10 % of 1.8 V is 0.18 V from the driven rail, on either edge
+    assert char.settled(job, arc, released_sample(settled_first=0.181, settled_second=1.619))
+    assert not char.settled(job, arc, released_sample(settled_first=0.179))
+    assert not char.settled(job, arc, released_sample(settled_second=1.621))
+
+
+@pytest.mark.parametrize("levels", [(0.0037, 1.7992), (0.0002, 1.7963)])
+def test_a_driven_level_off_its_rail_stops_char(levels):
+    job, arc = disable_job()
+    assert char.settled(job, arc, released_sample(0.0035, 1.7965))
+    with pytest.raises(CharError, match="not large against the driver"):
+        char.settled(job, arc, released_sample(*levels))
+
+
+def test_disable_window_covers_the_pull_resistor_charging_the_load():
+    job, arc = disable_job()
+    job.header = read(kits.find_kit(KIT).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])[0]
+    window = char.window_for(job, arc, 0.01, 0.1)
+    release = decks.PULL_OHMS * 110e-15 * math.log(1 / 0.9)
+    assert window == pytest.approx(char.RELEASE_SPANS * release + 200e-12, rel=0.01)
+    assert window > 10 * char.first_window(job, 0.01, 0.1)
+
+
+def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names():
+    view = read(kits.find_kit(KIT).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [EBUFN])[1][EBUFN]
+    kit = kits.find_kit(KIT)
+    subckt, ports = kits.netlist_subckt(kit, EBUFN)
+    arcs = char.arcs_for(view)
+    header = read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])[0]
+    job = char.CellJob(Corner("tt", 25.0, 1.8), header, view, arcs, ports, subckt, "t", str(MODELS))
+    points = [decks.Point(number, arc.side_states[0], 0.01, 0.005, 1e-9) for number, arc in enumerate(arcs)]
+    built = char.decks_of(job, points * 2, 0)
+    assert [deck.name for _, deck in built] == [f"{EBUFN}.{CORNER}.p0.r0.0", f"{EBUFN}.{CORNER}.p0.r0.disable.0",
+                                                f"{EBUFN}.{CORNER}.p0.r0.enable.0"]
+    assert [[point.arc for point in chunk] for chunk, _ in built] == [[0, 0], [1, 1], [2, 2]]
+    assert [deck.transients for _, deck in built] == [4, 12, 4]
+
+
+def test_capacitances_of_an_enable_pin_and_a_three_state_output():
+    view = three_state_view()
+    arcs = char.arcs_for(view)
+    header = SimpleNamespace(capacitive_load_unit=(1.0, "pf"))
+    job = char.CellJob(Corner("tt", 25.0, 1.8), header, view, arcs, [], "", "t", "m")
+    slew, load = 0.1, 0.003
+    charges = {
+        "combinational": {"charge_first": -2.7e-15, "charge_second": 2.52e-15},
+        "three_state_disable": {"charge_first": -5.4e-15, "charge_second": -5.76e-15,
+                                "off_rise_first": -4.5e-15, "off_fall_first": 4.86e-15,
+                                "off_rise_second": -5.76e-15, "off_fall_second": 5.4e-15},
+        "three_state_enable": {"charge_first": 5.58e-15, "charge_second": 5.94e-15},
+    }
+    for number, arc in enumerate(arcs):
+        job.samples[number] = {(slew, load, arc.side_states[0]): charges[arc.timing_type]}
+    found = char.capacitances(job)
+
+    # TE_B rises in the disable arc and falls in the enable arc; Z's driver-off values average over A
+    assert found["A"] == (pytest.approx(1.5e-3), pytest.approx(1.4e-3))
+    assert found["TE_B"] == (pytest.approx(3.1e-3), pytest.approx(3.2e-3))
+    assert found["Z"] == (pytest.approx(2.85e-3), pytest.approx(2.85e-3))

@@ -4,7 +4,8 @@ import pytest
 
 from jeweller.arcs import Arc
 from jeweller.corners import Corner
-from jeweller.decks import MEASURES, Point, capacitance_scale, ramp, render_arcs, time_scale
+from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, MEASURES, OFF_TAIL, PULL_OHMS, SHORT_OHMS, Point,
+                             capacitance_scale, ramp, render, render_arcs, time_scale)
 from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin
 
 MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -161,3 +162,100 @@ def test_deck_stimulus_and_load(deck):
     assert falling.startswith("alter @v_a[pwl] = [ 0 1.3 2e-11 1.3 8.53333e-10 0 ")
     assert [line.split()[:1] for line in lines].count(["tran"]) == 2
     assert deck.points == {0: MEASURES}
+
+
+# three-state decks
+
+BUFFER = CellView(
+    name="ebufn_made_up",
+    area=11.26,
+    pg_pins=INVERTER.pg_pins,
+    pins={"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
+          "Z": Pin("Z", "output", function="(A)", three_state="(TE_B)")},
+)
+BUFFER_PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+BUFFER_SUBCKT = """.subckt ebufn_made_up A TE_B VGND VNB VPB VPWR Z
+m1 Z A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+"""
+PAIR = ((("A", 0),), (("A", 1),))
+DISABLE = Arc("ebufn_made_up", "TE_B", "Z", "positive_unate", "three_state_disable", (PAIR,))
+ENABLE = Arc("ebufn_made_up", "TE_B", "Z", "negative_unate", "three_state_enable", (PAIR,))
+CORNER = Corner("tt", -40.0, 1.3)
+
+
+def three_state_deck(arc):
+    point = Point(arc=0, state=PAIR, slew=0.5, load=0.01, window=2e-8)
+    return render(f"ebufn_made_up.{arc.timing_type}", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [arc], [point], HEADER,
+                  CORNER, MODELS)
+
+
+def measure_lines(deck):
+    return [line for line in deck.text.splitlines() if line.startswith("meas tran ")]
+
+
+def test_enable_deck_starts_each_output_at_the_other_rail():
+    deck = three_state_deck(ENABLE)
+    lines = deck.text.splitlines()
+
+    # one instance per output edge, each from the operating point with its load node held by an initial condition
+    assert "x_rise rise_a rise_te_b vgnd vnb vpb vpwr rise_z ebufn_made_up" in lines
+    assert "x_fall fall_a fall_te_b vgnd vnb vpb vpwr fall_z ebufn_made_up" in lines
+    assert ".ic v(rise_z)=0" in lines and ".ic v(fall_z)=1.3" in lines
+    assert not any(line.startswith("r") for line in lines)
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 2
+
+    # the first edge of a negative_unate enable is Z falling with A = 0, TE_B falling to its active level
+    first = lines.index("alter @v_fall_a[pwl] = [ 0 0 4.004e-08 0 ]")
+    assert lines[first + 1] == "alter @v_rise_te_b[pwl] = [ 0 1.3 4.004e-08 1.3 ]"
+    assert lines[first + 2].startswith("alter @v_fall_te_b[pwl] = [ 0 1.3 2e-11 1.3 ")
+    assert "alter @v_rise_a[pwl] = [ 0 1.3 4.004e-08 1.3 ]" in lines
+    measures = measure_lines(deck)
+    assert ("meas tran delay_first trig v(fall_te_b) val=0.65 fall=1 targ v(fall_z) val=0.65 fall=1"
+            in measures)
+    assert ("meas tran transition_second trig v(rise_z) val=0.26 rise=1 targ v(rise_z) val=1.04 rise=1"
+            in measures)
+    assert deck.points == {0: ENABLE_MEASURES} and deck.transients == 2
+
+
+def test_disable_deck_pulls_the_released_output_to_the_other_rail():
+    deck = three_state_deck(DISABLE)
+    lines = deck.text.splitlines()
+    assert f"r_pull_z z pull_z {PULL_OHMS:g}" in lines
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 6
+
+    # 0 to Z: Z driven low by A = 0, pulled up, released when it has moved 10 % of 1.3 V
+    first = lines.index("alter @v_a[pwl] = [ 0 0 4.004e-08 0 ]")
+    assert lines[first + 1] == "alter @v_pull_z[pwl] = [ 0 1.3 4.004e-08 1.3 ]"
+    assert lines[first + 2].startswith("alter @v_te_b[pwl] = [ 0 0 2e-11 0 ")
+    measures = measure_lines(deck)
+    assert "meas tran level_first find v(z) at=2e-11" in measures
+    assert "meas tran delay_first trig v(te_b) val=0.65 rise=1 targ v(z) val=0.13 rise=1" in measures
+    assert "meas tran delay_second trig v(te_b) val=0.65 rise=1 targ v(z) val=1.17 fall=1" in measures
+    assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 6
+
+
+def test_disable_deck_measures_driver_off_charge_through_a_short():
+    lines = three_state_deck(DISABLE).text.splitlines()
+    short = lines.index(f"alter r_pull_z = {SHORT_OHMS:g}")
+    assert lines[short + 1] == "alter c_z = 1e-18"
+    off = short + 2
+    assert lines[off].startswith("alter @v_te_b[pwl] = [ 0 1.3 ")
+    ramps = [line for line in lines[off:] if line.startswith("alter @v_pull_z[pwl]")]
+    assert [ramp.split()[5] for ramp in ramps] == ["0", "1.3", "0", "1.3"]
+    measures = measure_lines_of(lines[off:])
+    assert [line.split()[2] for line in measures] == [
+        "off_rise_first", "off_fall_first", "off_rise_second", "off_fall_second"]
+
+    # the window ends OFF_TAIL after a ramp of 0.5 / 0.6 ns that starts at 20 ps
+    assert all(line.endswith(f"to={2e-11 + 0.5e-9 / 0.6 + OFF_TAIL:.6g}") for line in measures)
+
+
+def measure_lines_of(lines):
+    return [line for line in lines if line.startswith("meas tran ")]
+
+
+def test_a_deck_of_two_kinds_fails():
+    points = [Point(0, PAIR, 0.5, 0.01, 2e-8), Point(1, PAIR, 0.5, 0.01, 2e-8)]
+    with pytest.raises(ValueError, match="mixes"):
+        render("mixed", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE, ENABLE], points, HEADER, CORNER, MODELS)

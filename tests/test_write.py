@@ -149,3 +149,70 @@ def test_a_table_of_another_size_names_a_template_of_its_own():
     assert grown == ("input_net_transition", "total_output_net_capacitance", [0.1, 0.15, 0.2, 0.3], [0.01, 0.02])
 
     assert sized_template("delay", template, [0.1, 0.2], [0.01, 0.02])[0] == "delay_2_2"
+
+
+# three-state output
+
+def three_state_view(three_state="(TE_B)"):
+    table = {kind: Table(TEMPLATE, [0.01, 0.2, 1.0], [0.001, 0.01, 0.1]) for kind in KINDS}
+    return CellView(
+        name="ebufn_made_up",
+        area=11.26,
+        pg_pins=INVERTER.pg_pins,
+        pins={
+            "A": Pin("A", "input", related_power_pin="VPWR", related_ground_pin="VGND"),
+            "TE_B": Pin("TE_B", "input", related_power_pin="VPWR", related_ground_pin="VGND"),
+            "Z": Pin("Z", "output", function="(A)", three_state=three_state, related_power_pin="VPWR",
+                     related_ground_pin="VGND",
+                     timings=[Timing("A", "positive_unate", "combinational", table),
+                              Timing("TE_B", "negative_unate", "three_state_enable", table),
+                              Timing("TE_B", "positive_unate", "three_state_disable", table)]),
+        },
+    )
+
+
+PAIR = ((("A", 0),), (("A", 1),))
+THREE_STATE_ARCS = [Arc("ebufn_made_up", "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),)),
+                    Arc("ebufn_made_up", "TE_B", "Z", "positive_unate", "three_state_disable", (PAIR,)),
+                    Arc("ebufn_made_up", "TE_B", "Z", "negative_unate", "three_state_enable", (PAIR,))]
+THREE_STATE_CAPACITANCES = {"A": (0.0018, 0.0017), "TE_B": (0.0032, 0.0031), "Z": (0.0029, 0.0028)}
+
+
+def three_state_tables():
+    full = arc_tables()
+    delays = ArcTables(full.index_1, full.index_2, {kind: full.entries[kind] for kind in ("cell_rise", "cell_fall")})
+    return [(THREE_STATE_ARCS[0], full), (THREE_STATE_ARCS[1], delays), (THREE_STATE_ARCS[2], arc_tables())]
+
+
+def test_three_state_output_reads_back(tmp_path):
+    path = tmp_path / "ebufn_made_up.lib"
+    path.write_text(library(HEADER, CORNER, three_state_view(), three_state_tables(), THREE_STATE_CAPACITANCES,
+                            "jeweller char test"))
+    _, views = read(path, ["ebufn_made_up"])
+    pin = views["ebufn_made_up"].pins["Z"]
+    assert pin.three_state == "TE_B"
+    assert close(pin.rise_capacitance, 0.0029)
+    assert close(pin.fall_capacitance, 0.0028)
+    assert close(pin.capacitance, 0.00285)
+    assert [(t.related_pin, t.timing_sense, t.timing_type, sorted(t.tables)) for t in pin.timings] == [
+        ("A", "positive_unate", "combinational", sorted(KINDS)),
+        ("TE_B", "positive_unate", "three_state_disable", ["cell_fall", "cell_rise"]),
+        ("TE_B", "negative_unate", "three_state_enable", sorted(KINDS))]
+
+
+def test_active_high_enable_is_written_inverted():
+    text = library(HEADER, CORNER, three_state_view("(!TE_B)"), three_state_tables(), THREE_STATE_CAPACITANCES,
+                   "jeweller char test")
+    assert 'three_state : "!TE_B";' in text
+
+
+def test_enable_of_two_pins_fails():
+    with pytest.raises(WriteError, match="not a single enable pin"):
+        library(HEADER, CORNER, three_state_view("(TE_B|A)"), three_state_tables(), THREE_STATE_CAPACITANCES,
+                "jeweller char test")
+
+
+def test_three_state_output_without_capacitance_fails():
+    capacitances = {pin: value for pin, value in THREE_STATE_CAPACITANCES.items() if pin != "Z"}
+    with pytest.raises(WriteError, match="three-state output Z has no measured capacitance"):
+        library(HEADER, CORNER, three_state_view(), three_state_tables(), capacitances, "jeweller char test")

@@ -1,6 +1,6 @@
 import importlib
 
-KINDS = ("devfit", "capacitance", "paths", "mapping")
+KINDS = ("devfit", "capacitance", "paths", "mapping", "disable")
 
 
 class CheckFailed(RuntimeError):

@@ -81,7 +81,7 @@ class PinValues:
         return max(values) / min(values) - 1
 
     def state_spread(self, edge):
-        values = [pair[EDGES.index(edge)] for pair in self.states.values()]
+        values = [pair[EDGES.index(edge)] for pair in self.states.values() if pair[EDGES.index(edge)] is not None]
         return max(values) / min(values) - 1
 
     @property
@@ -158,8 +158,12 @@ def _names(text, path):
     return names[0], cells[0]
 
 
-def read_library(path):
-    """The corner and the written rise and fall capacitance, in farads, of every input of one written library."""
+def _kind(pin):
+    return "input" if pin.direction == "input" else "three-state output"
+
+
+def read_written(path):
+    """The header, the cell view and the corner of one written library, the corner from its operating_conditions."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -178,29 +182,46 @@ def read_library(path):
         raise CheckFailed(f"{path}: operating_conditions {name} gives a voltage of {header.voltage:g} V")
     if abs(corner.temp - header.temperature) > kits.TEMPERATURE_TOLERANCE:
         raise CheckFailed(f"{path}: operating_conditions {name} gives a temperature of {header.temperature:g} C")
+    return header, views[cell], corner
 
-    view = views[cell]
+
+def read_library(path):
+    """The corner and the written rise and fall capacitance, in farads, of every input and three-state output of one
+    written library."""
+    path = Path(path)
+    header, view, corner = read_written(path)
     try:
         farads = decks.capacitance_scale(header)
     except ValueError as error:
         raise CheckFailed(f"{path}: {error}") from None
     capacitances = {}
     for pin_name, pin in view.pins.items():
-        if pin.direction != "input":
+        if pin.direction != "input" and not pin.three_state:
             continue
         for edge in EDGES:
             if getattr(pin, f"{edge}_capacitance") is None:
-                raise CheckFailed(f"{path}: input {pin_name} of {view.name} has no {edge}_capacitance")
+                raise CheckFailed(f"{path}: {_kind(pin)} {pin_name} of {view.name} has no {edge}_capacitance")
         capacitances[pin_name] = (pin.rise_capacitance * farads, pin.fall_capacitance * farads)
-    if not capacitances:
+    if not any(pin.direction == "input" for pin in view.pins.values()):
         raise CheckFailed(f"{path}: {view.name} has no input pin")
     return Library(path, corner, view.name, capacitances)
 
 
 # direct runs
 
+def _edges_measured(arc):
+    """The (pin, edge) capacitances that the points of one arc give."""
+    if arc.timing_type == "combinational":
+        return [(arc.related_pin, edge) for edge in EDGES]
+    found = [(arc.related_pin, decks.enable_edge(arc))]
+    if arc.timing_type == "three_state_disable":
+        found += [(arc.output, edge) for edge in EDGES]
+    return found
+
+
 def plan_for(library, kit):
-    """The arc deck points for every input of the library's cell: both slews and both loads, every side state."""
+    """The deck points for every input and three-state output of the library's cell: both slews and both loads,
+    every side state."""
     corner = library.corner
     try:
         chosen = kits.choose_template(kit, corner)
@@ -211,21 +232,19 @@ def plan_for(library, kit):
     except (OSError, ValueError) as error:
         raise CheckFailed(f"{library.path}: {error}") from None
 
-    inputs = [pin for pin, info in view.pins.items() if info.direction == "input"]
-    missing = [pin for pin in inputs if pin not in library.capacitances]
+    measured = [pin for pin, info in view.pins.items() if info.direction == "input" or info.three_state]
+    missing = [pin for pin in measured if pin not in library.capacitances]
     if missing:
-        raise CheckFailed(f"{library.path}: {library.cell} has no written capacitance for input "
-                          f"{', '.join(missing)}")
-    extra = [pin for pin in library.capacitances if pin not in inputs]
+        raise CheckFailed(f"{library.path}: {library.cell} has no written capacitance for "
+                          f"{', '.join(f'{_kind(view.pins[pin])} {pin}' for pin in missing)}")
+    extra = [pin for pin in library.capacitances if pin not in measured]
     if extra:
-        raise CheckFailed(f"{library.path}: input {', '.join(extra)} is not an input of {library.cell} "
-                          f"in the template {chosen.name}")
+        raise CheckFailed(f"{library.path}: pin {', '.join(extra)} is neither an input nor a three-state output of "
+                          f"{library.cell} in the template {chosen.name}")
 
     job = char.CellJob(corner, header, view, arcs, ports, subckt, chosen.name, str(kit.models))
     points = []
     for number, arc in enumerate(arcs):
-        if arc.timing_type != "combinational":
-            continue
         try:
             slews, loads = char.template_index(view, arc)
         except char.CharError as error:
@@ -236,11 +255,12 @@ def plan_for(library, kit):
         for slew_step, load_step in STEPS:
             slew, load = slews[middle + slew_step], loads[load_step]
             for state in arc.side_states:
-                points.append(decks.Point(number, state, slew, load, char.first_window(job, slew, load)))
-    covered = {job.arcs[point.arc].related_pin for point in points}
-    uncovered = [pin for pin in inputs if pin not in covered]
+                points.append(decks.Point(number, state, slew, load, char.window_for(job, arc, slew, load)))
+    covered = {found for point in points for found in _edges_measured(job.arcs[point.arc])}
+    uncovered = [(pin, edge) for pin in measured for edge in EDGES if (pin, edge) not in covered]
     if uncovered:
-        raise CheckFailed(f"{library.cell}: input {', '.join(uncovered)} drives no combinational arc, "
+        pin, edge = uncovered[0]
+        raise CheckFailed(f"{library.cell}: no arc gives a {edge} edge of {_kind(view.pins[pin])} {pin}, "
                           "so no direct run measures it")
     return Plan(library, job, points)
 
@@ -261,20 +281,21 @@ def measure(plans, build="build", jobs=None):
     return plans
 
 
-def edge_capacitances(sample, vdd):
-    """Rise and fall capacitance in farads from one point's charges: the rising edge draws charge from the source."""
-    rise = -sample["charge_first"] / vdd
-    fall = sample["charge_second"] / vdd
-    if not (rise > 0 and fall > 0):
-        raise CheckFailed(f"the input drew a charge of the wrong sign ({sample['charge_first']:g} C rising, "
-                          f"{sample['charge_second']:g} C falling)")
-    return rise, fall
+def checked_charges(arc, state, sample, vdd):
+    """char's (pin, edge, farads, side state) of one point, each of the right sign: a source that drives a rising
+    pin delivers its charge as a negative current."""
+    found = char.pin_charges(arc, state, sample, vdd)
+    for pin, edge, value, _ in found:
+        if not value > 0:
+            raise CheckFailed(f"{pin} drew a charge of the wrong sign on its {edge} edge ({value * vdd:g} C)")
+    return found
 
 
 def pin_values(plan):
-    """Per input, the rise and fall capacitance averaged over side states at each step, and per state at the
-    check's point."""
+    """Per pin, the rise and fall capacitance averaged over side states at each step, and per state at the check's
+    point."""
     job = plan.job
+    vdd = job.corner.vdd
     found = {}
     states = {}
     for point, sample in plan.samples.items():
@@ -283,22 +304,28 @@ def pin_values(plan):
         middle = len(slews) // 2
         step = (slews.index(point.slew) - middle, loads.index(point.load))
         try:
-            pair = edge_capacitances(sample, job.corner.vdd)
+            charges = checked_charges(arc, point.state, sample, vdd)
         except CheckFailed as error:
-            raise CheckFailed(f"{job.name}: {arc.related_pin} at slew {point.slew:g}, load {point.load:g}: "
-                              f"{error}") from None
-        found.setdefault(arc.related_pin, {}).setdefault(step, []).append(pair)
-        if step == CHECK_STEP:
-            label = " ".join(f"{pin}={level}" for pin, level in point.state) or "no side input"
-            states.setdefault(arc.related_pin, {})[f"{arc.output} {label}"] = pair
+            raise CheckFailed(f"{job.name}: {arc.key} at slew {point.slew:g}, load {point.load:g}: {error}") from None
+        for pin, edge, value, side in charges:
+            # a state repeated to fill a three-state pair counts once
+            found.setdefault(pin, {}).setdefault(step, {}).setdefault(edge, {}).setdefault((point.arc, side), value)
+            if step == CHECK_STEP:
+                label = " ".join(f"{name}={level}" for name, level in side) or "no side input"
+                pair = states.setdefault(pin, {}).setdefault(f"{arc.output} {label}", [None, None])
+                pair[EDGES.index(edge)] = value
     values = {}
     for pin, by_step in found.items():
         lacking = [step for step in STEPS if step not in by_step]
         if lacking:
             raise CheckFailed(f"{job.name}: {pin} has no direct value at slew and load step {lacking[0]}")
-        means = {step: tuple(sum(pair[side] for pair in pairs) / len(pairs) for side in (0, 1))
-                 for step, pairs in by_step.items()}
-        values[pin] = PinValues(job.view.name, job.corner.name, pin, means, states[pin])
+        means = {}
+        for step, edges in by_step.items():
+            if any(edge not in edges for edge in EDGES):
+                raise CheckFailed(f"{job.name}: {pin} has no direct value of both edges at step {step}")
+            means[step] = tuple(sum(edges[edge].values()) / len(edges[edge]) for edge in EDGES)
+        values[pin] = PinValues(job.view.name, job.corner.name, pin, means,
+                                {label: tuple(pair) for label, pair in states[pin].items()})
     return values
 
 
@@ -308,10 +335,10 @@ def compare(cell, corner, written, direct, bound=BOUND):
     """One figure per pin and edge, rise with rise and fall with fall; written and direct map pins to (rise, fall)."""
     missing = [pin for pin in direct if pin not in written]
     if missing:
-        raise CheckFailed(f"{cell} at {corner}: no written capacitance for input {', '.join(missing)}")
+        raise CheckFailed(f"{cell} at {corner}: no written capacitance for pin {', '.join(missing)}")
     unmeasured = [pin for pin in written if pin not in direct]
     if unmeasured:
-        raise CheckFailed(f"{cell} at {corner}: no direct value for input {', '.join(unmeasured)}")
+        raise CheckFailed(f"{cell} at {corner}: no direct value for pin {', '.join(unmeasured)}")
     figures = []
     for pin in direct:
         for side, edge in enumerate(EDGES):
@@ -390,8 +417,6 @@ def _describe_points(plans):
     for plan in plans:
         job = plan.job
         for arc in job.arcs:
-            if arc.timing_type != "combinational":
-                continue
             slews, loads = char.template_index(job.view, arc)
             middle = len(slews) // 2
             seen.setdefault(job.corner.name, set()).add(

@@ -1,5 +1,6 @@
 import re
 
+from jeweller import arcs as arc_math
 from jeweller import tables as table_math
 
 THRESHOLDS = (
@@ -39,6 +40,15 @@ def _template_of(view, arc):
         if timing.related_pin == arc.related_pin and timing.timing_type == arc.timing_type and timing.tables:
             return next(iter(timing.tables.values())).template
     raise WriteError(f"{view.name}: no template table for {arc.key}")
+
+
+def _capacitance_lines(view, pin_name, capacitances, what):
+    if pin_name not in capacitances:
+        raise WriteError(f"{view.name}: {what} {pin_name} has no measured capacitance")
+    rise, fall = capacitances[pin_name]
+    return [f"      capacitance : {number((rise + fall) / 2)};",
+            f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};"]
 
 
 def _driver_template(header):
@@ -185,18 +195,18 @@ def library(header, corner, view, written, capacitances, command):
         if pin.related_ground_pin:
             lines.append(f'      related_ground_pin : "{pin.related_ground_pin}";')
         if pin.direction == "input":
-            if pin_name not in capacitances:
-                raise WriteError(f"{view.name}: input {pin_name} has no measured capacitance")
-            rise, fall = capacitances[pin_name]
-            lines += [f"      capacitance : {number((rise + fall) / 2)};",
-                      f"      rise_capacitance : {number(rise)};",
-                      f"      fall_capacitance : {number(fall)};",
-                      f"      max_transition : {number(limit)};"]
+            lines += _capacitance_lines(view, pin_name, capacitances, "input")
+            lines.append(f"      max_transition : {number(limit)};")
         else:
             if pin.function:
                 lines.append(f'      function : "{pin.function}";')
             if pin.three_state:
-                lines.append(f'      three_state : "{pin.three_state}";')
+                try:
+                    enable = arc_math.enable_text(view, pin)
+                except ValueError as error:
+                    raise WriteError(str(error)) from None
+                lines.append(f'      three_state : "{enable}";')
+                lines += _capacitance_lines(view, pin_name, capacitances, "three-state output")
             lines.append(f"      max_transition : {number(limit)};")
             arcs_here = [(arc, arc_tables) for arc, arc_tables in written if arc.output == pin_name]
             if arcs_here:

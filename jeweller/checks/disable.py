@@ -1,0 +1,264 @@
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jeweller import char, decks, tables
+from jeweller import kit as kits
+from jeweller.arcs import arcs_for
+from jeweller.checks import CheckFailed, text_table
+from jeweller.checks.capacitance import library_paths, read_written
+from jeweller.liberty import read as liberty_read
+
+REPORT = Path("check") / "disable.txt"
+DELAY_KINDS = ("cell_rise", "cell_fall")
+PICO = 1e12
+
+# Where in an interval of the written index the check's points lie. Neither is char's centre, so no point repeats
+# a run that refinement already compared.
+MIDDLE_SHARE = 0.35
+LAST_SHARE = 0.65
+
+
+@dataclass(frozen=True)
+class Written:
+    """One three_state_disable table of a written library, in library units."""
+    path: Path
+    corner: object
+    cell: str
+    output: str
+    related_pin: str
+    timing_sense: str
+    kind: str
+    index_1: list
+    index_2: list
+    values: list
+    seconds: float
+
+    @property
+    def arc(self):
+        return f"{self.related_pin}-{self.output}/{self.timing_sense}/three_state_disable"
+
+
+@dataclass(frozen=True)
+class Figure:
+    corner: str
+    cell: str
+    arc: str
+    kind: str
+    slew: float
+    load: float
+    written: float
+    direct: float
+    seconds: float
+
+    @property
+    def bound(self):
+        return tables.allowed(self.direct, self.seconds)
+
+    @property
+    def error(self):
+        return self.written - self.direct
+
+    @property
+    def met(self):
+        return abs(self.error) <= self.bound
+
+
+@dataclass
+class Plan:
+    job: object
+    tables: list
+    points: list
+    checked: dict = field(default_factory=dict)
+
+
+# points
+
+def _inside(index, position, share):
+    return index[position] + share * (index[position + 1] - index[position])
+
+
+def check_points(index_1, index_2):
+    """A point inside a middle interval of both axes and one inside the last interval of both."""
+    for index in (index_1, index_2):
+        if len(index) < 2 or any(high <= low for low, high in zip(index, index[1:])):
+            raise CheckFailed(f"index {index} does not rise over at least two points")
+    middle_1 = (len(index_1) - 2) // 2
+    middle_2 = (len(index_2) - 2) // 2
+    return [(_inside(index_1, middle_1, MIDDLE_SHARE), _inside(index_2, middle_2, MIDDLE_SHARE)),
+            (_inside(index_1, len(index_1) - 2, LAST_SHARE), _inside(index_2, len(index_2) - 2, LAST_SHARE))]
+
+
+# written libraries
+
+def read_tables(path):
+    """Every three_state_disable delay table of one written library, and the names of its three-state outputs."""
+    header, view, corner = read_written(path)
+    try:
+        seconds = decks.time_scale(header)
+        values = liberty_read.read_values(path, view.name)
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{path} cannot be read: {error}") from None
+    found = []
+    for (pin, related_pin, timing_type, timing_sense, kind), (index_1, index_2, rows) in sorted(values.items()):
+        if timing_type != "three_state_disable" or kind not in DELAY_KINDS:
+            continue
+        if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+            raise CheckFailed(f"{path}: {kind} of {related_pin} to {pin} three_state_disable is not "
+                              f"{len(index_1)} rows of {len(index_2)}")
+        found.append(Written(Path(path), corner, view.name, pin, related_pin, timing_sense, kind, index_1, index_2,
+                             rows, seconds))
+    outputs = [name for name, pin in view.pins.items() if pin.direction == "output" and pin.three_state]
+    for output in outputs:
+        for kind in DELAY_KINDS:
+            if not any(table.output == output and table.kind == kind for table in found):
+                raise CheckFailed(f"{path}: three-state output {output} of {view.name} has no three_state_disable "
+                                  f"{kind} table")
+    return found, outputs
+
+
+# direct runs
+
+def plan_for(written, kit):
+    """The disable deck points of one written library's tables, every side state pair at each check point."""
+    first = written[0]
+    corner = first.corner
+    try:
+        chosen = kits.choose_template(kit, corner)
+        header, views = liberty_read.read(chosen.path, [first.cell])
+        view = views[first.cell]
+        subckt, ports = kits.netlist_subckt(kit, first.cell)
+        arcs = arcs_for(view)
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{first.path}: {error}") from None
+
+    job = char.CellJob(corner, header, view, arcs, ports, subckt, chosen.name, str(kit.models))
+    points = []
+    checked = {}
+    for table in written:
+        numbers = [number for number, arc in enumerate(arcs) if arc.timing_type == "three_state_disable"
+                   and arc.key == table.arc]
+        if not numbers:
+            raise CheckFailed(f"{table.path}: the template {chosen.name} gives {first.cell} no arc {table.arc}")
+        number = numbers[0]
+        for slew, load in check_points(table.index_1, table.index_2):
+            checked.setdefault(table.arc, (number, []))[1].append((slew, load))
+    for number, where in checked.values():
+        for slew, load in sorted(set(where)):
+            points += [decks.Point(number, state, slew, load, char.release_window(job, slew, load))
+                       for state in arcs[number].side_states]
+    return Plan(job, written, points, checked)
+
+
+def measure(plans, build="build", jobs=None):
+    """Runs every plan's points through char's own batching, reruns and completion test."""
+    cache = Path(build) / "cache"
+    work = Path(build) / "runs"
+    with ProcessPoolExecutor(max_workers=jobs) as executor:
+        try:
+            char.measure(executor, work, cache, [(plan.job, plan.points) for plan in plans])
+        except char.CharError as error:
+            raise CheckFailed(str(error)) from None
+    return plans
+
+
+def worst_direct(arc, samples, kind, seconds):
+    """The largest direct delay of one table kind over the state pairs, in library units, with its pair, as char
+    takes it. samples maps each pair to its point's measurements."""
+    orders = {delay_kind: order for order, (delay_kind, _) in tables.kinds_of(arc.edges).items()}
+    if kind not in orders:
+        raise CheckFailed(f"{arc.key} has no {kind} table")
+    if not samples:
+        raise CheckFailed(f"{arc.key}: no direct run for {kind}")
+    return tables.worst((sample[f"delay_{orders[kind]}"] / seconds, state) for state, sample in samples.items())
+
+
+def figures_of(plan):
+    job = plan.job
+    found = []
+    for table in plan.tables:
+        number, _ = plan.checked[table.arc]
+        arc = job.arcs[number]
+        done = job.samples.get(number, {})
+        for slew, load in check_points(table.index_1, table.index_2):
+            missing = [state for state in arc.side_states if (slew, load, state) not in done]
+            if missing:
+                raise CheckFailed(f"{table.path}: no direct run of {table.arc} at slew {slew:g}, load {load:g}")
+            direct = worst_direct(arc, {state: done[(slew, load, state)] for state in arc.side_states}, table.kind,
+                                  table.seconds)
+            written = tables.interpolate(table.index_1, table.index_2, table.values, slew, load)
+            found.append(Figure(table.corner.name, table.cell, table.arc, table.kind, slew, load, written,
+                                direct.value, table.seconds))
+    return found
+
+
+# report
+
+def format_figures(figures):
+    rows = [("corner", "cell", "arc", "table", "slew", "load", "written_ns", "direct_ns", "error_ps", "error_%",
+             "bound_ps", "")]
+    for figure in figures:
+        scale = figure.seconds * PICO
+        rows.append((figure.corner, figure.cell, figure.arc, figure.kind, f"{figure.slew:.6g}", f"{figure.load:.6g}",
+                     f"{figure.written * figure.seconds * 1e9:.5g}", f"{figure.direct * figure.seconds * 1e9:.5g}",
+                     f"{figure.error * scale:+.1f}", f"{figure.error / figure.direct * 100:+.2f}",
+                     f"{figure.bound * scale:.1f}", "" if figure.met else "out of tolerance"))
+    return text_table(rows, 4)
+
+
+def judge(figures, stream=None, report=None, preamble=()):
+    """Prints every figure with its bound, writes the report, and raises on a miss."""
+    stream = sys.stdout if stream is None else stream
+    if not figures:
+        raise CheckFailed("no three_state_disable delay was compared")
+    lines = list(preamble) + [f"bound: {tables.BOUND_PCT:g} % or {tables.BOUND_TIME * PICO:g} ps of the direct "
+                              "value, the larger, set in doc/method.rst (Disable check)", ""]
+    lines += format_figures(figures)
+    misses = [figure for figure in figures if not figure.met]
+    verdict = "out of tolerance: " + "; ".join(
+        f"{figure.cell} {figure.arc} {figure.kind} at {figure.corner}, slew {figure.slew:.6g}, load "
+        f"{figure.load:.6g}: {figure.error * figure.seconds * PICO:+.1f} ps against "
+        f"{figure.bound * figure.seconds * PICO:.1f} ps" for figure in misses)
+    if misses:
+        lines.append(f"check disable: {verdict}")
+    else:
+        lines.append(f"check disable: {len(figures)} delays within the bound")
+    text = "\n".join(lines) + "\n"
+    print(text, end="", file=stream)
+    if report is not None:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)
+    if misses:
+        raise CheckFailed(verdict)
+    return figures
+
+
+def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
+    stream = sys.stdout if stream is None else stream
+    report = Path(build) / REPORT
+    lines = []
+    try:
+        kit = kits.find_kit(pdk)
+        plans = []
+        for path in library_paths(folders, build):
+            written, outputs = read_tables(path)
+            if not outputs:
+                lines.append(f"{path}: no three-state output")
+                continue
+            plans.append(plan_for(written, kit))
+        if not plans:
+            raise CheckFailed("no named library has a three-state output, so there is no disable table to check")
+        print(f"check disable: {len(plans)} libraries, {sum(len(plan.points) for plan in plans)} points",
+              file=sys.stderr)
+        measure(plans, build, jobs)
+        figures = [figure for plan in plans for figure in figures_of(plan)]
+    except (CheckFailed, kits.KitError) as error:
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text("\n".join(lines + [f"check disable failed: {error}"]) + "\n")
+        raise CheckFailed(str(error)) from None
+    return judge(figures, stream, report, lines)
+
+
+def run(arguments):
+    check(arguments.lib, arguments.build, arguments.jobs, arguments.pdk)

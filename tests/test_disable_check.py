@@ -1,0 +1,251 @@
+import io
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jeweller import char, decks, tables
+from jeweller import kit as kits
+from jeweller.arcs import Arc, arcs_for
+from jeweller.checks import CheckFailed
+from jeweller.checks import disable as check
+from jeweller.cli import main
+from jeweller.corners import Corner
+from jeweller.liberty import read as liberty_read
+from jeweller.liberty.read import CellView, Header, Pin, Table, Timing
+from jeweller.liberty.write import library
+from jeweller.tables import KINDS, ArcTables, Entry
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__ebufn_2"
+CORNER = Corner("tt", 25.0, 1.8)
+NANO = 1e-9
+PAIR = ((("A", 0),), (("A", 1),))
+DISABLE = Arc(CELL, "TE_B", "Z", "positive_unate", "three_state_disable", (PAIR,))
+
+SLEWS = [0.01, 0.1, 1.5]
+LOADS = [0.003, 0.02, 0.13]
+
+# every corner of every table differs
+VALUES = {
+    "cell_rise": [[10.9, 24.7, 143.6], [11.3, 25.2, 144.1], [12.8, 26.9, 146.0]],
+    "cell_fall": [[14.2, 27.9, 143.5], [14.5, 28.3, 144.2], [15.9, 29.8, 145.7]],
+    "rise_transition": [[0.008, 0.0081, 0.0083], [0.017, 0.0172, 0.0175], [0.078, 0.079, 0.081]],
+    "fall_transition": [[0.0081, 0.0082, 0.0084], [0.043, 0.0432, 0.0435], [0.599, 0.601, 0.604]],
+}
+
+THRESHOLDS = {f"{kind}_threshold_pct_{edge}": value for kind, value in
+              (("input", 50.0), ("output", 50.0), ("slew_lower", 20.0), ("slew_upper", 80.0))
+              for edge in ("rise", "fall")}
+TEMPLATE = "del_1_3_3"
+HEADER = Header(
+    library="made_up", time_unit="1ns", voltage_unit="1V", current_unit="1mA", leakage_power_unit="1nW",
+    pulling_resistance_unit="1kohm", capacitive_load_unit=(1.0, "pf"), thresholds=THRESHOLDS,
+    slew_derate_from_library=1.0, default_max_transition=1.5, driver_waveform=None,
+    templates={TEMPLATE: ("input_net_transition", "total_output_net_capacitance", SLEWS, LOADS)},
+    voltage=1.8, temperature=25.0, process=1.0)
+
+
+def view(with_disable=True):
+    table = {kind: Table(TEMPLATE, SLEWS, LOADS) for kind in KINDS}
+    timings = [Timing("A", "positive_unate", "combinational", table),
+               Timing("TE_B", "negative_unate", "three_state_enable", table)]
+    if with_disable:
+        timings.append(Timing("TE_B", "positive_unate", "three_state_disable", table))
+    return CellView(CELL, 11.26, {"VGND": ("primary_ground", "VGND"), "VPWR": ("primary_power", "VPWR")},
+                    {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
+                     "Z": Pin("Z", "output", function="(A)", three_state="(TE_B)", timings=timings)})
+
+
+def arc_tables(values):
+    return ArcTables(SLEWS, LOADS, {kind: {(slew, load): Entry(value, ()) for slew, row in zip(SLEWS, rows)
+                                           for load, value in zip(LOADS, row)} for kind, rows in values.items()})
+
+
+def written_library(folder, with_disable=True):
+    # the enable arc reuses the transition rows, which stay within max_transition
+    arcs = [(Arc(CELL, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),)), arc_tables(VALUES)),
+            (Arc(CELL, "TE_B", "Z", "negative_unate", "three_state_enable", (PAIR,)), arc_tables(VALUES))]
+    if with_disable:
+        arcs.append((DISABLE, arc_tables({kind: VALUES[kind] for kind in check.DELAY_KINDS})))
+    path = Path(folder) / f"{CELL}.lib"
+    path.write_text(library(HEADER, CORNER, view(with_disable), arcs,
+                            {"A": (0.0013, 0.0013), "TE_B": (0.0032, 0.0033), "Z": (0.0029, 0.0028)}, "test"))
+    return path
+
+
+def figure(written, direct):
+    return check.Figure("tt_025C_1v80", CELL, DISABLE.key, "cell_rise", 0.05, 0.01, written, direct, NANO)
+
+
+# points and interpolation
+
+def test_check_points_lie_off_the_grid_in_both_axes_and_in_the_last_interval():
+    index_1 = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
+    index_2 = [0.0033, 0.004, 0.0059, 0.0107, 0.0226, 0.0527, 0.1282]
+    middle, last = check.check_points(index_1, index_2)
+    assert middle == (pytest.approx(0.053 + 0.35 * 0.069), pytest.approx(0.0059 + 0.35 * 0.0048))
+    assert last == (pytest.approx(0.651 + 0.65 * 0.849), pytest.approx(0.0527 + 0.65 * 0.0755))
+    for slew, load in (middle, last):
+        assert slew not in index_1 and load not in index_2
+    assert index_1[-2] < last[0] < index_1[-1] and index_2[-2] < last[1] < index_2[-1]
+
+
+def test_interpolation_at_the_check_points():
+    rows = VALUES["cell_rise"]
+    middle, last = check.check_points(SLEWS, LOADS)
+
+    # middle: 35 % of the first interval in both axes; last: 65 % of the last interval in both axes
+    u = v = 0.35
+    expected_middle = ((1 - u) * (1 - v) * rows[0][0] + u * (1 - v) * rows[1][0] + (1 - u) * v * rows[0][1]
+                       + u * v * rows[1][1])
+    u = v = 0.65
+    expected_last = ((1 - u) * (1 - v) * rows[1][1] + u * (1 - v) * rows[2][1] + (1 - u) * v * rows[1][2]
+                     + u * v * rows[2][2])
+    assert tables.interpolate(SLEWS, LOADS, rows, *middle) == pytest.approx(expected_middle)
+    assert tables.interpolate(SLEWS, LOADS, rows, *last) == pytest.approx(expected_last)
+    assert expected_middle == pytest.approx(0.4225 * 10.9 + 0.2275 * 11.3 + 0.2275 * 24.7 + 0.1225 * 25.2)
+
+
+@pytest.mark.parametrize("index", [[0.1], [0.1, 0.1, 0.2], [0.3, 0.2]])
+def test_an_index_that_does_not_rise_fails(index):
+    with pytest.raises(CheckFailed, match="does not rise"):
+        check.check_points(index, LOADS)
+
+
+# bound
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_past_five_percent_fails_and_just_inside_passes(sign):
+    direct = 100.0
+    assert figure(direct * (1 + sign * 0.0499), direct).met
+    assert not figure(direct * (1 + sign * 0.0501), direct).met
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_past_two_picoseconds_fails_and_just_inside_passes(sign):
+    # 5 % of 20 ps is 1 ps, so the 2 ps floor applies
+    direct = 0.020
+    assert figure(direct + sign * 0.00199, direct).met
+    assert not figure(direct + sign * 0.00201, direct).met
+
+
+def test_judge_prints_every_figure_and_fails_on_a_miss(tmp_path):
+    good, bad = figure(101.0, 100.0), figure(106.0, 100.0)
+    stream = io.StringIO()
+    assert check.judge([good], stream) == [good]
+    assert "1 delays within the bound" in stream.getvalue()
+
+    stream = io.StringIO()
+    report = tmp_path / "disable.txt"
+    with pytest.raises(CheckFailed, match="out of tolerance"):
+        check.judge([good, bad], stream, report)
+    assert [line.endswith("out of tolerance") for line in stream.getvalue().splitlines()
+            if line.startswith("tt_025C_1v80")] == [False, True]
+    assert "+6000.0 ps against 5000.0 ps" in report.read_text()
+
+
+def test_no_figure_fails():
+    with pytest.raises(CheckFailed, match="no three_state_disable delay"):
+        check.judge([], io.StringIO())
+
+
+# worst over state pairs
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_over_pairs_is_the_larger_in_either_order(order):
+    other = ((("A", 1),), (("A", 0),))
+    small = {"delay_first": 10e-9, "delay_second": 15e-9}
+    large = {"delay_first": 12e-9, "delay_second": 14e-9}
+    pairs = [(PAIR, small), (other, large)]
+    samples = dict(pairs if order == 0 else reversed(pairs))
+    arc = Arc(CELL, "TE_B", "Z", "positive_unate", "three_state_disable", (PAIR, other))
+
+    rise = check.worst_direct(arc, samples, "cell_rise", NANO)
+    assert (rise.value, rise.state) == (pytest.approx(12.0), other)
+    fall = check.worst_direct(arc, samples, "cell_fall", NANO)
+    assert (fall.value, fall.state) == (pytest.approx(15.0), PAIR)
+
+
+def test_a_table_kind_that_a_disable_arc_does_not_write_fails():
+    with pytest.raises(CheckFailed, match="has no rise_transition table"):
+        check.worst_direct(DISABLE, {PAIR: {"delay_first": 1e-9, "delay_second": 1e-9}}, "rise_transition", NANO)
+
+
+def test_worst_without_a_run_fails():
+    with pytest.raises(CheckFailed, match="no direct run"):
+        check.worst_direct(DISABLE, {}, "cell_rise", NANO)
+
+
+# written libraries
+
+def test_written_tables_are_read_in_library_units(tmp_path):
+    found, outputs = check.read_tables(written_library(tmp_path))
+    assert outputs == ["Z"]
+    assert sorted(table.kind for table in found) == ["cell_fall", "cell_rise"]
+    rise = [table for table in found if table.kind == "cell_rise"][0]
+    assert rise.arc == DISABLE.key
+    assert rise.values == [pytest.approx(row) for row in VALUES["cell_rise"]]
+    assert rise.seconds == pytest.approx(NANO)
+
+
+def test_three_state_output_without_disable_tables_fails(tmp_path):
+    with pytest.raises(CheckFailed, match="has no three_state_disable cell_rise table"):
+        check.read_tables(written_library(tmp_path, with_disable=False))
+
+
+def test_garbled_library_fails():
+    with pytest.raises(CheckFailed, match="does not parse"):
+        check.read_tables(CASES / "disable_garbled.lib")
+
+
+def test_missing_folder_fails_the_command_and_writes_the_report(tmp_path, capsys):
+    assert main(["check", "disable", "--lib", str(tmp_path / "none" / "tt_025C_1v80"), "--build",
+                 str(tmp_path)]) == 1
+    assert "neither a library folder nor a library" in capsys.readouterr().err
+    assert "check disable failed" in (tmp_path / "check" / "disable.txt").read_text()
+
+
+def test_garbled_library_fails_the_command(tmp_path, capsys):
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    shutil.copy(CASES / "disable_garbled.lib", folder / f"{CELL}.lib")
+    assert main(["check", "disable", "--lib", str(folder), "--build", str(tmp_path)]) == 1
+    assert "does not parse" in capsys.readouterr().err
+
+
+def test_libraries_without_a_three_state_output_fail(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    with pytest.raises(CheckFailed, match="no named library has a three-state output"):
+        check.check([str(CASES / "capacitance_a221oi.lib")], tmp_path, 1, "sky130A", io.StringIO())
+
+
+# one disable delay against a hand calculation
+
+def test_disable_delay_at_a_large_load_is_the_pull_resistor_charging_it(tmp_path):
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
+    kit = kits.find_kit("sky130A")
+    corner = Corner("tt", 25.0, 1.8)
+    header, views = liberty_read.read(kits.choose_template(kit, corner).path, [CELL])
+    cell_view = views[CELL]
+    subckt, ports = kits.netlist_subckt(kit, CELL)
+    arcs = arcs_for(cell_view)
+    number = [arc.key for arc in arcs].index(DISABLE.key)
+    job = char.CellJob(corner, header, cell_view, arcs, ports, subckt, "tt_025C_1v80", str(kit.models))
+    slews, loads = char.template_index(cell_view, arcs[number])
+    slew, tiny, large = slews[len(slews) // 2], 1e-5, loads[-1]
+    points = [decks.Point(number, PAIR, slew, load, char.release_window(job, slew, load)) for load in (tiny, large)]
+    check.measure([check.Plan(job, [], points)], tmp_path, 2)
+    done = job.samples[number]
+
+    # with the driver off the output moves from its rail as R C: 10 % of the swing takes R C ln(1 / 0.9), after
+    # the turn-off that the run at a tiny load measures
+    farads = large * 1e-12
+    for order in ("first", "second"):
+        turn_off = done[(slew, tiny, PAIR)][f"delay_{order}"]
+        by_hand = decks.PULL_OHMS * farads * math.log(1 / 0.9) + turn_off
+        simulated = done[(slew, large, PAIR)][f"delay_{order}"]
+        assert simulated == pytest.approx(by_hand, rel=0.03)
+        assert 100e-9 < simulated < 200e-9
