@@ -1,8 +1,10 @@
 import csv
 import os
 import resource
+import shutil
+import signal
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,6 +30,53 @@ class CharError(RuntimeError):
     pass
 
 
+class Interrupted(KeyboardInterrupt):
+    def __init__(self, stopped):
+        super().__init__(f"{stopped} ngspice runs ended")
+        self.stopped = stopped
+
+
+@dataclass
+class Progress:
+    stage: str = ""
+    done: int = 0
+    total: int = 0
+    simulated: int = 0
+    cached: int = 0
+    transients: int = 0
+    seconds: float = 0.0
+    round_seconds: float = 0.0
+    round_simulated: int = 0
+    stream: object = None
+
+    def start_round(self, total):
+        self.done, self.total = 0, total
+        self.round_seconds, self.round_simulated = 0.0, 0
+
+    def deck_done(self, result, points):
+        self.done += 1
+        if result.cached:
+            self.cached += points
+        else:
+            self.simulated += points
+            self.transients += decks.TRANSIENTS_PER_POINT * points
+            self.seconds += result.seconds
+            self.round_seconds += result.seconds
+            self.round_simulated += 1
+        print(self.line(), file=self.stream or sys.stderr, flush=True)
+
+    def line(self):
+        left = self.total - self.done
+        if left == 0:
+            estimate = "none left in this round"
+        elif self.round_simulated:
+            estimate = f"about {left * self.round_seconds / self.round_simulated / 60:.1f} left in this round"
+        else:
+            estimate = "no estimate yet for this round"
+        return (f"char: {self.stage}, deck {self.done} of {self.total}, {self.transients} transients simulated, "
+                f"{self.cached} points from the cache, {self.seconds / 60:.1f} CPU-minutes in ngspice, {estimate}")
+
+
 @dataclass
 class CellJob:
     corner: object
@@ -46,6 +95,8 @@ class CellJob:
     short: dict = field(default_factory=dict)
     passes: int = 0
     runs: int = 0
+    simulated: int = 0
+    cached: int = 0
     retries: int = 0
 
     @property
@@ -144,12 +195,12 @@ def wanted_points(job, grid_only):
     return points
 
 
-def measure_all(executor, work, cache, active, grid_only):
+def measure_all(executor, work, cache, active, grid_only, progress=None):
     while True:
         batches = [(job, wanted_points(job, grid_only)) for job in active]
         if not any(points for _, points in batches):
             return
-        measure(executor, work, cache, batches)
+        measure(executor, work, cache, batches, progress)
 
 
 def settled(job, arc, sample):
@@ -165,7 +216,7 @@ def _run(deck, cache, work):
     return spice.run(deck, cache, work)
 
 
-def measure(executor, work, cache, batches):
+def measure(executor, work, cache, batches, progress=None):
     """Simulates every (job, points) batch, rerunning unsettled points with twice the time, RETRIES times at most."""
     pending = [(job, points) for job, points in batches if points]
     attempt = 0
@@ -178,14 +229,16 @@ def measure(executor, work, cache, batches):
                 deck = decks.render_arcs(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
                                          job.corner, job.models)
                 decks_out.append((job, chunk, deck))
-        futures = [(job, chunk, deck, executor.submit(_run, deck, cache, work)) for job, chunk, deck in decks_out]
+        results = run_decks(executor, work, cache, decks_out, progress)
+
+        # results are taken in deck order, so that the rerun decks are the same on every machine
         again = {}
-        for job, chunk, deck, future in futures:
-            try:
-                result = future.result()
-            except spice.RunError as error:
-                raise CharError(str(error)) from None
-            job.runs += 0 if result.cached else decks.TRANSIENTS_PER_POINT * len(chunk)
+        for (job, chunk, deck), result in zip(decks_out, results):
+            if result.cached:
+                job.cached += len(chunk)
+            else:
+                job.simulated += len(chunk)
+                job.runs += decks.TRANSIENTS_PER_POINT * len(chunk)
             for number, point in enumerate(chunk):
                 sample = result.values.get(number)
                 arc = job.arcs[point.arc]
@@ -202,6 +255,28 @@ def measure(executor, work, cache, batches):
         for job, _ in pending:
             job.retries += 1
         attempt += 1
+
+
+def run_decks(executor, work, cache, decks_out, progress=None):
+    """Runs the decks and returns their results in deck order, reporting each as it ends."""
+    futures = {executor.submit(_run, deck, cache, work): index for index, (_, _, deck) in enumerate(decks_out)}
+    if progress is not None:
+        progress.start_round(len(futures))
+    results = [None] * len(futures)
+    waiting = set(futures)
+    while waiting:
+        finished, waiting = wait(waiting, return_when=FIRST_COMPLETED)
+        for future in sorted(finished, key=futures.get):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except spice.RunError as error:
+                for other in waiting:
+                    other.cancel()
+                raise CharError(str(error)) from None
+            if progress is not None:
+                progress.deck_done(results[index], len(decks_out[index][1]))
+    return results
 
 
 def worst_tables(job, number, where):
@@ -243,22 +318,24 @@ def check_centres(job):
     return checked, missed
 
 
-def characterise(jobs_list, executor, work, cache):
+def characterise(jobs_list, executor, work, cache, progress=None):
     for job in jobs_list:
         for number, arc in enumerate(job.arcs):
             job.indices[number] = template_index(job.view, arc)
             job.states[number] = list(arc.side_states)
 
-    log("template grid, every side state")
-    measure_all(executor, work, cache, jobs_list, True)
+    if progress is not None:
+        progress.stage = "template grid, every side state"
+    measure_all(executor, work, cache, jobs_list, True, progress)
     for job in jobs_list:
         narrow_states(job)
 
     active = list(jobs_list)
     while active:
-        log(f"pass {active[0].passes}: grid of {len(active)} cell corners")
-        measure_all(executor, work, cache, active, True)
-        measure_all(executor, work, cache, active, False)
+        if progress is not None:
+            progress.stage = f"pass {active[0].passes} of {len(active)} cell corners"
+        measure_all(executor, work, cache, active, True, progress)
+        measure_all(executor, work, cache, active, False, progress)
         still = []
         for job in active:
             # an arc with no new centre this pass keeps the verdict of the pass that last checked it
@@ -318,15 +395,39 @@ def capacitances(job):
             for pin, values in found.items()}
 
 
-def write_corner(out, corner, corner_jobs, command):
-    folder = Path(out) / corner.name
+def stage_corner(out, corner, corner_jobs, command, supply_range=None):
+    """Writes the corner's new files into a staging folder that starts as a copy of the corner folder, so that the
+    other cells' libraries stay, and returns it."""
+    final = Path(out) / corner.name
+    staging = Path(out) / f".{corner.name}.partial"
+    shutil.rmtree(staging, ignore_errors=True)
+    if final.is_dir():
+        shutil.copytree(final, staging)
+    else:
+        staging.mkdir(parents=True)
+    for job in corner_jobs:
+        (staging / f"{job.view.name}.lib").unlink(missing_ok=True)
+    write_corner(staging, corner, corner_jobs, command, supply_range)
+    return staging
+
+
+def replace_folder(staging, final):
+    old = final.with_name(f".{final.name}.old")
+    shutil.rmtree(old, ignore_errors=True)
+    if final.exists():
+        os.rename(final, old)
+    os.rename(staging, final)
+    shutil.rmtree(old, ignore_errors=True)
+
+
+def write_corner(folder, corner, corner_jobs, command, supply_range=None):
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rows = []
     report = [f"corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
               f"command: {command}"]
-    extrapolating = corner_names.extrapolation_note(corner)
-    if extrapolating:
-        report.append(extrapolating)
+    for note in corner_names.extrapolation_notes(corner, supply_range):
+        report.append(note)
     for job in corner_jobs:
         written = []
         left_out = []
@@ -345,7 +446,8 @@ def write_corner(out, corner, corner_jobs, command):
         text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command)
         (folder / f"{job.view.name}.lib").write_text(text)
         report.append(f"{job.view.name}: template {job.template}, {len(job.arcs)} arcs, {len(written)} written, "
-                      f"{len(left_out)} left out, {job.passes} refinement passes, {job.runs} transients run, "
+                      f"{len(left_out)} left out, {job.passes} refinement passes, {job.simulated} points "
+                      f"simulated ({job.runs} transients), {job.cached} points from the cache, "
                       f"{job.retries} rerun rounds")
         for number, arc in enumerate(job.arcs):
             slews, loads = job.indices[number]
@@ -369,21 +471,17 @@ def write_corner(out, corner, corner_jobs, command):
     (folder / "report.txt").write_text("\n".join(report) + "\n")
 
 
-def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command=""):
-    """plan: (corner, cell names) pairs, all built in one process run."""
-    kit = kits.find_kit(pdk)
-    jobs = jobs or os.cpu_count() or 1
-    cache = Path(build) / "cache"
-    work = Path(build) / "runs"
-    for corner, cell_names in plan:
-        folder = Path(out) / corner.name
-        for name in [f"{cell}.lib" for cell in cell_names] + ["misses.csv", "report.txt"]:
-            (folder / name).unlink(missing_ok=True)
-
+def plan_jobs(plan, kit, template=None):
+    """Reads every template, cell view and netlist of the plan, so that a bad cell, corner or template stops the run
+    before anything is simulated or written."""
+    shipped = kits.shipped_corners(kit)
     planned = []
     for corner, cell_names in plan:
-        corner_names.warn_extrapolation(corner)
-        chosen = kits.choose_template(kit, corner, template)
+        absent = kits.absent_cells(kit, cell_names)
+        if absent:
+            raise CharError(f"the kit {kit.root} has no cell {', '.join(absent)} ({kit.netlist} defines no such "
+                            "subcircuit)")
+        chosen = kits.pick_template(shipped, corner, template)
         header, views = liberty_read.read(chosen.path, cell_names)
         corner_jobs = []
         for name in cell_names:
@@ -391,14 +489,77 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
             corner_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
                                        chosen.name, str(kit.models)))
         planned.append(corner_jobs)
+    return planned, kits.supply_range(shipped)
+
+
+def _ignore_interrupt():
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None):
+    """plan: (corner, cell names) pairs, all built in one process run. Each corner folder is replaced only when its
+    new contents are complete."""
+    kit = kits.find_kit(pdk)
+    if jobs is None:
+        jobs = os.cpu_count() or 1
+    if jobs < 1:
+        raise CharError(f"--jobs {jobs} is not a positive count of workers")
+    if Path(out).exists() and not Path(out).is_dir():
+        raise CharError(f"output folder {out} is a file")
+    cache = Path(build) / "cache"
+
+    # each process run takes a work folder of its own, so an interrupt ends only its own ngspice runs
+    work = Path(build) / "runs" / str(os.getpid())
+    planned, supply_range = plan_jobs(plan, kit, template)
+    for corner, _ in plan:
+        corner_names.warn_extrapolation(corner, supply_range)
 
     all_jobs = [job for corner_jobs in planned for job in corner_jobs]
     before = cpu_seconds()
-    with ProcessPoolExecutor(max_workers=jobs) as executor:
-        characterise(all_jobs, executor, work, cache)
-    for (corner, _), corner_jobs in zip(plan, planned):
-        write_corner(out, corner, corner_jobs, command)
+    executor = ProcessPoolExecutor(max_workers=jobs, initializer=_ignore_interrupt)
+    try:
+        characterise(all_jobs, executor, work, cache, progress)
+    except KeyboardInterrupt:
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        raise Interrupted(stop_workers(executor, work)) from None
+    except BaseException:
+        executor.shutdown(wait=True, cancel_futures=True)
+        raise
+    executor.shutdown(wait=True)
+    _remove_empty(work)
+
+    staged = []
+    try:
+        for (corner, _), corner_jobs in zip(plan, planned):
+            staged.append((stage_corner(out, corner, corner_jobs, command, supply_range), Path(out) / corner.name))
+    except BaseException:
+        for staging, _ in staged:
+            shutil.rmtree(staging, ignore_errors=True)
+        shutil.rmtree(Path(out) / f".{plan[len(staged)][0].name}.partial", ignore_errors=True)
+        raise
+    for staging, final in staged:
+        replace_folder(staging, final)
     return all_jobs, cpu_seconds() - before
+
+
+def stop_workers(executor, work):
+    """Cancels the queued decks, stops new runs by a stop file that spice.run reads before it starts ngspice, and
+    ends the running ngspice processes by their ids."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / spice.STOP_FILE).write_text("interrupted\n")
+    executor.shutdown(wait=False, cancel_futures=True)
+    stopped = set(spice.stop_running(work))
+    executor.shutdown(wait=True)
+    stopped.update(spice.stop_running(work))
+    (work / spice.STOP_FILE).unlink(missing_ok=True)
+    return len(stopped)
+
+
+def _remove_empty(folder):
+    try:
+        folder.rmdir()
+    except OSError:
+        pass
 
 
 def cpu_seconds():

@@ -8,6 +8,12 @@ from jeweller import checks
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 
+ROOT = Path(__file__).resolve().parents[1]
+INTERRUPTED = 130
+
+# the cell lists lie beside the package in the project, so the default does not hang on the working folder
+DEFAULT_HOLDOUT_CELLS = ROOT / "cells" / "hd5.txt"
+
 
 def read_cells(path):
     names = []
@@ -41,13 +47,32 @@ def read_sample(path):
     return list(plan.items())
 
 
+def read_cell_lists(paths, kit):
+    """The cells of every list in order, each once; a cell the kit lacks is named with its list."""
+    cells = []
+    for path in paths:
+        listed = read_cells(path)
+        absent = kits.absent_cells(kit, listed)
+        if absent:
+            raise ValueError(f"{path} names {', '.join(absent)}, which the kit {kit.root} lacks ({kit.netlist} "
+                             "defines no such subcircuit)")
+        cells += [cell for cell in listed if cell not in cells]
+    return cells
+
+
 def command_char(arguments):
     from jeweller import char
 
+    kit = kits.find_kit(arguments.pdk)
     if arguments.sample:
         if arguments.cells or arguments.vdd or arguments.temps or arguments.corner:
             raise ValueError("--sample names its own cells and corners")
         plan = read_sample(arguments.sample)
+        for _, cells in plan:
+            absent = kits.absent_cells(kit, cells)
+            if absent:
+                raise ValueError(f"{arguments.sample} names {', '.join(absent)}, which the kit {kit.root} lacks "
+                                 f"({kit.netlist} defines no such subcircuit)")
         return run_plan(char, plan, arguments)
     if not arguments.cells:
         raise ValueError("name the cells by --cells FILE, or a whole plan by --sample FILE")
@@ -58,16 +83,29 @@ def command_char(arguments):
     corner_list = corner_names.corners_from(vdds, temps, arguments.corner or [])
     if not corner_list:
         raise ValueError("name at least one corner, by --corner or by --vdd and --temps")
-    cells = read_cells(arguments.cells)
+    cells = read_cell_lists(arguments.cells, kit)
     return run_plan(char, [(corner, cells) for corner in corner_list], arguments)
 
 
 def run_plan(char, plan, arguments):
     command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     jobs, seconds = char.run_char(plan, arguments.out, arguments.pdk, arguments.template, arguments.jobs,
-                                  arguments.build, command)
-    runs = sum(job.runs for job in jobs)
-    print(f"char: {len(jobs)} cell corners, {runs} transients run, {seconds / 60:.1f} CPU-minutes", file=sys.stderr)
+                                  arguments.build, command, char.Progress())
+    simulated = sum(job.simulated for job in jobs)
+    cached = sum(job.cached for job in jobs)
+    print(f"char: {len(jobs)} cell corners written to {arguments.out}, {simulated} points simulated, {cached} from "
+          f"the cache, {seconds / 60:.1f} CPU-minutes", file=sys.stderr)
+    left_out = 0
+    for job in jobs:
+        for number in sorted(job.misses):
+            worst = max(job.misses[number], key=lambda miss: miss.error_pct)
+            left_out += 1
+            print(f"char: left out {job.view.name} {job.arcs[number].key} at {job.corner.name}, "
+                  f"{worst.error_pct:.2f} % off at worst ({worst.kind} at slew {worst.slew:.6g}, load "
+                  f"{worst.load:.6g}), listed in {Path(arguments.out) / job.corner.name / 'misses.csv'}",
+                  file=sys.stderr)
+    if left_out:
+        print(f"char: {left_out} arcs left out of the written libraries", file=sys.stderr)
     return 0
 
 
@@ -92,8 +130,11 @@ def command_holdout(arguments):
     from jeweller import holdout
 
     command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    result = holdout.run_holdout(arguments.corner, read_cells(arguments.cells), arguments.out, arguments.pdk,
-                                 arguments.jobs, arguments.build, command)
+    kit = kits.find_kit(arguments.pdk)
+    holdout.shipped_corner(kit, arguments.corner)
+    cells = read_cell_lists(arguments.cells or [DEFAULT_HOLDOUT_CELLS], kit)
+    result = holdout.run_holdout(arguments.corner, cells, arguments.out, arguments.pdk, arguments.jobs,
+                                 arguments.build, command)
     print(holdout.format_medians(result.summaries))
     print(f"holdout: {len(result.rows)} entries compared, written to {result.folder}; char took "
           f"{result.cpu_seconds / 60:.1f} CPU-minutes", file=sys.stderr)
@@ -119,56 +160,80 @@ def command_misses(arguments):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jeweller")
-    commands = parser.add_subparsers(dest="command", required=True)
+def build_parser():
+    cores = os.cpu_count() or 1
+    parser = argparse.ArgumentParser(prog="jeweller", description="Re-characterise sky130_fd_sc_hd cells at new "
+                                     "supply and temperature corners with ngspice, and write Liberty.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
     shared = argparse.ArgumentParser(add_help=False)
-    shared.add_argument("--pdk")
-    shared.add_argument("--build", default="build")
-    shared.add_argument("--jobs", type=int, default=os.cpu_count())
+    shared.add_argument("--pdk", metavar="KIT", help="the kit folder, or a kit name under $PDK_ROOT "
+                        "(default: $PDK_ROOT/sky130A)")
+    shared.add_argument("--build", default="build", metavar="DIR",
+                        help="folder of the ngspice cache and run folders (default: %(default)s)")
+    shared.add_argument("--jobs", type=int, default=cores, metavar="N",
+                        help=f"ngspice runs at once, one thread each (default: the machine's {cores} cores)")
 
     corners = commands.add_parser("corners", help="list the kit's shipped hd corners")
-    corners.add_argument("--list", metavar="PDK", required=True)
+    corners.add_argument("--list", metavar="KIT", required=True, help="the kit folder, or a kit name under $PDK_ROOT")
     corners.set_defaults(run=command_corners)
 
     char = commands.add_parser("char", parents=[shared], help="characterise cells at new corners")
-    char.add_argument("--cells")
-    char.add_argument("--sample")
-    char.add_argument("--vdd")
-    char.add_argument("--temps")
-    char.add_argument("--corner", action="append")
-    char.add_argument("--out", default="build/lib")
-    char.add_argument("--template")
+    char.add_argument("--cells", action="append", metavar="FILE",
+                      help="a cell list, one name a line; repeat for more lists (no default)")
+    char.add_argument("--sample", metavar="FILE",
+                      help="a plan of corners and cells, one corner a line, in place of --cells and the corners")
+    char.add_argument("--vdd", metavar="V[,V]", help="supplies in volts, with --temps (no default)")
+    char.add_argument("--temps", metavar="T[,T]", help="temperatures in Celsius, with --vdd (no default)")
+    char.add_argument("--corner", action="append", metavar="NAME",
+                      help="a corner in the kit's form, such as tt_n40C_1v30; repeatable")
+    char.add_argument("--out", default="build/lib", metavar="DIR",
+                      help="folder of the corner folders written (default: %(default)s)")
+    char.add_argument("--template", metavar="CORNER",
+                      help="the shipped corner whose header and grid to use (default: the shipped corner nearest "
+                      "in supply, then in temperature to 25 C, ties to the lower supply and the slower process)")
     char.set_defaults(run=command_char)
 
     devfit = commands.add_parser("devfit", parents=[shared], help="fit the temperature model of sky130_fd_pr devices")
-    devfit.add_argument("--device", action="append")
-    devfit.add_argument("--cells")
-    devfit.add_argument("--temps", required=True)
-    devfit.add_argument("--w", type=float, default=1.0)
-    devfit.add_argument("--l", type=float, default=0.15)
-    devfit.add_argument("--out", default="build/devfit/fit.json")
+    devfit.add_argument("--device", action="append", metavar="NAME",
+                        help="a sky130_fd_pr device such as nfet_01v8; repeatable")
+    devfit.add_argument("--cells", metavar="FILE", help="also fit every device these cells' netlists use")
+    devfit.add_argument("--temps", required=True, metavar="T,T,...", help="temperatures in Celsius (required)")
+    devfit.add_argument("--w", type=float, default=1.0, help="device width in um (default: %(default)s)")
+    devfit.add_argument("--l", type=float, default=0.15, help="device length in um (default: %(default)s)")
+    devfit.add_argument("--out", default="build/devfit/fit.json", metavar="FILE",
+                        help="fit written as JSON (default: %(default)s)")
     devfit.set_defaults(run=command_devfit)
 
     holdout = commands.add_parser("holdout", parents=[shared],
                                   help="characterise a shipped corner and compare with the kit's tables")
-    holdout.add_argument("--corner", required=True)
-    holdout.add_argument("--cells", default="cells/hd5.txt")
-    holdout.add_argument("--out", default="build/holdout")
+    holdout.add_argument("--corner", required=True, metavar="NAME", help="a corner the kit ships (required)")
+    holdout.add_argument("--cells", action="append", metavar="FILE",
+                         help=f"a cell list; repeatable (default: {DEFAULT_HOLDOUT_CELLS})")
+    holdout.add_argument("--out", default="build/holdout", metavar="DIR",
+                         help="folder of the holdout results (default: %(default)s)")
     holdout.set_defaults(run=command_holdout)
 
     misses = commands.add_parser("misses", help="compare the arcs left out of written libraries with the pending list")
-    misses.add_argument("folders", nargs="+")
-    misses.add_argument("--pending", default="signoff/pending")
+    misses.add_argument("folders", nargs="+", metavar="FOLDER", help="corner folders written by char")
+    misses.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                        help="the pending list (default: %(default)s)")
     misses.set_defaults(run=command_misses)
 
     check = commands.add_parser("check", parents=[shared], help="run one of the project's own checks")
-    check.add_argument("kind", choices=checks.KINDS)
-    check.add_argument("--device", action="append")
-    check.add_argument("--lib", action="append")
-    check.add_argument("--w", type=float, default=1.0)
-    check.add_argument("--l", type=float, default=0.15)
+    check.add_argument("kind", choices=checks.KINDS, help="the check to run")
+    check.add_argument("--device", action="append", metavar="NAME",
+                       help="devfit: a device to check; repeatable (default: nfet_01v8, pfet_01v8 and pfet_01v8_hvt)")
+    check.add_argument("--lib", action="append", metavar="FOLDER",
+                       help="capacitance, paths, mapping: a folder or file of written libraries, or a corner name "
+                       "under BUILD/lib; repeatable (default: every corner folder under BUILD/lib)")
+    check.add_argument("--w", type=float, default=1.0, help="devfit: device width in um (default: %(default)s)")
+    check.add_argument("--l", type=float, default=0.15, help="devfit: device length in um (default: %(default)s)")
     check.set_defaults(run=command_check)
+    return parser
+
+
+def main(argv=None):
+    parser = build_parser()
 
     # argparse takes a list such as -40,25 for an option, so it is joined to its flag first
     words = []
@@ -183,6 +248,16 @@ def main(argv=None):
     except (ValueError, RuntimeError, OSError) as error:
         print(f"jeweller {arguments.command}: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as interrupt:
+        print(f"jeweller {arguments.command}: interrupted; {interrupt_note(interrupt, arguments)}", file=sys.stderr)
+        return INTERRUPTED
+
+
+def interrupt_note(interrupt, arguments):
+    stopped = getattr(interrupt, "stopped", None)
+    ended = f"{stopped} running ngspice processes ended, " if stopped is not None else ""
+    return (f"{ended}finished decks stay in {Path(arguments.build) / 'cache'} for a rerun, and earlier output is "
+            "left as it was")
 
 
 if __name__ == "__main__":

@@ -25,8 +25,8 @@ def parse_name(name):
     temp = int(match["temp"])
     if match["sign"]:
         temp = -temp
-    vdd = int(match["volts"]) + int(match["hundredths"]) / 100
-    corner = Corner(match["process"], float(temp), round(vdd, 2))
+    vdd = check_supply(round(int(match["volts"]) + int(match["hundredths"]) / 100, 2))
+    corner = Corner(match["process"], float(temp), vdd)
     if format_name(corner) != name:
         raise ValueError(f"corner name {name!r} is not of the kit's form; it would be {format_name(corner)}")
     return corner
@@ -48,19 +48,32 @@ def extrapolates(temp):
     return temp < low or temp > high
 
 
-def extrapolation_note(corner):
-    if not extrapolates(corner.temp):
-        return None
-    low, high = MODEL_TEMPERATURE_RANGE
-    return (f"{corner.name}: {corner.temp:g} C lies outside {low:g} to {high:g} C, "
-            "so the device models are extrapolated")
+def extrapolation_notes(corner, supply_range=None):
+    """A line for a temperature outside the models' range, and one for a supply outside the shipped corners'."""
+    notes = []
+    if extrapolates(corner.temp):
+        low, high = MODEL_TEMPERATURE_RANGE
+        notes.append(f"{corner.name}: {corner.temp:g} C lies outside {low:g} to {high:g} C, "
+                     "so the device models are extrapolated")
+    if supply_range is not None:
+        low, high = supply_range
+        if corner.vdd < low or corner.vdd > high:
+            notes.append(f"{corner.name}: {corner.vdd:.2f} V lies outside the kit's shipped corners, {low:.2f} to "
+                         f"{high:.2f} V, so the template's grid and the device models are extrapolated")
+    return notes
 
 
-def warn_extrapolation(corner, stream=sys.stderr):
-    message = extrapolation_note(corner)
-    if message:
-        print(message, file=stream)
-    return message
+def warn_extrapolation(corner, supply_range=None, stream=sys.stderr):
+    notes = extrapolation_notes(corner, supply_range)
+    for note in notes:
+        print(note, file=stream)
+    return notes
+
+
+def check_supply(vdd):
+    if not vdd > 0:
+        raise ValueError(f"supply {vdd:g} V is not positive")
+    return vdd
 
 
 def parse_list(text, kind):
@@ -77,6 +90,7 @@ def parse_list(text, kind):
 def corners_from(vdds, temps, names, process="tt"):
     corners = [parse_name(name) for name in names]
     for vdd in vdds:
+        check_supply(vdd)
         for temp in temps:
             corners.append(Corner(process, float(temp), round(float(vdd), 2)))
     seen = []

@@ -308,13 +308,27 @@ def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="bu
     kit = kits.find_kit(pdk)
     shipped = shipped_corner(kit, name)
     corner = corner_names.parse_name(name)
-    folder = Path(out) / name
+    final = Path(out) / name
+
+    # the results go to a staging folder that replaces the earlier ones only when complete
+    folder = Path(out) / f".{name}.partial"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
+    try:
+        result = _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command)
+    except BaseException:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+    char.replace_folder(folder, final)
+    result.folder = final
+    return result
 
+
+def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command):
     # the corner is its own template, so char's grid holds the kit's points
     library_out = folder / "lib"
-    cell_jobs, cpu_seconds = char.run_char([(corner, cells)], library_out, pdk, name, jobs, build, command)
+    cell_jobs, cpu_seconds = char.run_char([(corner, cells)], library_out, pdk, name, jobs, build, command,
+                                           char.Progress())
 
     rows = []
     left_out = []

@@ -12,6 +12,7 @@ LIBERTY_DIR = Path("libs.ref") / LIBRARY / "lib"
 NETLIST = Path("libs.ref") / LIBRARY / "spice" / f"{LIBRARY}.spice"
 MODELS = Path("libs.tech") / "combined" / "sky130.lib.spice"
 WRONG_KIT = "nokit"
+PROCESS_ORDER = {"ss": 0, "tt": 1, "ff": 2}
 
 # the names carry hundredths of a volt and whole degrees
 VOLTAGE_TOLERANCE = 0.005
@@ -127,15 +128,40 @@ def pick_template(rows, corner, override=None):
     if not rows:
         raise KitError(f"no shipped corner to serve as the template of {corner.name}")
 
-    # rounding keeps 1.80 and 1.8000000001 equally near
+    # rounding keeps 1.80 and 1.8000000001 equally near. Ties go to the lower supply and then to the slower process,
+    # since a slower template's grid reaches longer transitions.
     def distance(row):
-        return (round(abs(row.voltage - corner.vdd), 6), round(abs(row.temperature - 25.0), 6), row.name)
+        return (round(abs(row.voltage - corner.vdd), 6), round(abs(row.temperature - 25.0), 6),
+                round(row.voltage, 6), PROCESS_ORDER.get(row.process, len(PROCESS_ORDER)), row.name)
 
     return min(rows, key=distance)
 
 
+def supply_range(rows):
+    voltages = [row.voltage for row in rows]
+    return min(voltages), max(voltages)
+
+
+def cell_name(cell):
+    return cell if cell.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{cell}"
+
+
+def netlist_cells(kit):
+    names = set()
+    for line in kit.netlist.read_text(encoding="utf-8").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def absent_cells(kit, cells):
+    known = netlist_cells(kit)
+    return [cell for cell in cells if cell_name(cell).lower() not in known]
+
+
 def netlist_subckt(kit, cell):
-    name = cell if cell.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{cell}"
+    name = cell_name(cell)
     lines = kit.netlist.read_text(encoding="utf-8").splitlines()
 
     start = None

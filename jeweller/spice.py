@@ -2,7 +2,9 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
+import signal
 import subprocess
 import tempfile
 from dataclasses import dataclass, field
@@ -12,6 +14,8 @@ from pathlib import Path
 POINT_LINE = re.compile(r"^jeweller point (\d+)((?:\s+\w+=\S*)*)\s*$")
 FIELD = re.compile(r"(\w+)=(\S*)")
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b")
+PID_FILE = "ngspice.pid"
+STOP_FILE = "stop"
 MEASURE_ERROR = re.compile(r"^(Error: measure\s|Error: &\w+: no such variable)")
 
 
@@ -35,6 +39,7 @@ class Result:
     values: dict[int, dict[str, float]]
     failed: list[int]
     cached: bool = False
+    seconds: float = 0.0
 
 
 @lru_cache(maxsize=1)
@@ -149,15 +154,30 @@ def run(deck, cache_dir, work_dir, keep=False):
     if entry.exists():
         return Result(_read_cache(entry, deck), [], cached=True)
 
+    if (Path(work_dir) / STOP_FILE).exists():
+        raise RunError(f"{deck.name}: not started, since the run was interrupted")
     Path(work_dir).mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{deck.name}.", dir=work_dir))
     (folder / "deck.sp").write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # ngspice runs in a session of its own so that Ctrl-C reaches only the caller, which ends the runs it has
+    # started by the ids in their pid files
+    before = _child_seconds()
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                              text=True, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, errors="replace", env=environment,
+                                   start_new_session=True)
     except FileNotFoundError:
         raise RunError("ngspice is not on PATH") from None
+    pid_file = folder / PID_FILE
+    pid_file.write_text(f"{process.pid}\n")
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        pid_file.unlink(missing_ok=True)
+    seconds = _child_seconds() - before
+    done = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
     out = done.stdout + "\n" + done.stderr
     (folder / "deck.log").write_text(out)
 
@@ -175,4 +195,34 @@ def run(deck, cache_dir, work_dir, keep=False):
         os.replace(partial, entry)
     if not keep and not failed:
         shutil.rmtree(folder, ignore_errors=True)
-    return Result(values, failed)
+    return Result(values, failed, seconds=seconds)
+
+
+def _child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def running(work_dir):
+    """Ids of the ngspice processes started under work_dir that are still alive."""
+    found = []
+    for pid_file in Path(work_dir).glob(f"*/{PID_FILE}"):
+        try:
+            pid = int(pid_file.read_text().split()[0])
+            command = Path(f"/proc/{pid}/cmdline").read_bytes().split(b"\0")[0]
+        except (OSError, ValueError, IndexError):
+            continue
+        if Path(command.decode(errors="replace")).name == "ngspice":
+            found.append(pid)
+    return found
+
+
+def stop_running(work_dir):
+    stopped = []
+    for pid in running(work_dir):
+        try:
+            os.kill(pid, signal.SIGTERM)
+            stopped.append(pid)
+        except ProcessLookupError:
+            pass
+    return stopped

@@ -63,7 +63,8 @@ def cells_file(tmp_path):
 
 def char_main(tmp_path, *words):
     folders = ["--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")]
-    return main(["char", *words, *folders, "--jobs", "2"])
+    jobs = [] if "--jobs" in words else ["--jobs", "2"]
+    return main(["char", *words, *folders, *jobs])
 
 
 def corner_folder(tmp_path, corner=CORNER):
@@ -100,7 +101,10 @@ def test_char_writes_library_misses_and_report(made_up_kit, cells_file, tmp_path
     assert pin.fall_capacitance > 0
 
     report = (folder / "report.txt").read_text()
-    assert report_field(report, "transients run") > 0
+    simulated = report_field(report, "points simulated")
+    assert simulated > 0
+    assert report_field(report, "transients") == 2 * simulated
+    assert report_field(report, "points from the cache") == 0
     assert report_field(report, "rerun rounds") == 0
 
 
@@ -109,8 +113,12 @@ def test_second_run_is_served_from_cache(made_up_kit, cells_file, tmp_path):
     folder = corner_folder(tmp_path)
     first = (folder / f"{CELL}.lib").read_bytes()
 
+    simulated = report_field((folder / "report.txt").read_text(), "points simulated")
+
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
-    assert report_field((folder / "report.txt").read_text(), "transients run") == 0
+    report = (folder / "report.txt").read_text()
+    assert report_field(report, "points simulated") == 0
+    assert report_field(report, "points from the cache") == simulated
     assert (folder / f"{CELL}.lib").read_bytes() == first
 
 
@@ -126,19 +134,138 @@ def flat_output(monkeypatch):
     monkeypatch.setattr(decks, "_environment", environment)
 
 
-def test_failed_measurements_stop_char_and_remove_the_corner(made_up_kit, flat_output, cells_file, tmp_path,
-                                                             capsys):
+def earlier_output(tmp_path):
     folder = corner_folder(tmp_path)
     folder.mkdir(parents=True)
-    (folder / f"{CELL}.lib").write_text("/* an older library */\n")
-    (folder / "sky130_fd_sc_hd__other_1.lib").write_text("/* a library of a cell this run does not build */\n")
+    files = {f"{CELL}.lib": "/* an older library */\n",
+             "sky130_fd_sc_hd__other_1.lib": "/* a library of a cell this run does not build */\n",
+             "report.txt": "an earlier report\n", "misses.csv": "an earlier list\n"}
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return files
+
+
+def output_of(tmp_path):
+    return {path.name: path.read_text() for path in corner_folder(tmp_path).iterdir()}
+
+
+def test_failed_measurements_stop_char_and_leave_earlier_output(made_up_kit, flat_output, cells_file, tmp_path,
+                                                                capsys):
+    files = earlier_output(tmp_path)
 
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) != 0
 
     error = capsys.readouterr().err
     assert re.search(rf"{CELL}\.{CORNER}\.p0\.r\d+\.\d+: A-Y/negative_unate/combinational at slew [0-9.e-]+, "
                      r"load [0-9.e-]+", error), error
-    assert sorted(path.name for path in folder.iterdir()) == ["sky130_fd_sc_hd__other_1.lib"]
+    assert output_of(tmp_path) == files
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == [CORNER]
+
+
+def test_a_good_run_keeps_the_other_cells_of_the_folder(made_up_kit, cells_file, tmp_path):
+    files = earlier_output(tmp_path)
+
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+
+    written = output_of(tmp_path)
+    assert sorted(written) == sorted(files)
+    assert written["sky130_fd_sc_hd__other_1.lib"] == files["sky130_fd_sc_hd__other_1.lib"]
+    for name in (f"{CELL}.lib", "report.txt", "misses.csv"):
+        assert written[name] != files[name]
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == [CORNER]
+
+
+# bad input ends with one line, before any output is touched
+
+@pytest.mark.parametrize("words, message", [
+    (["--vdd", "0", "--temps", "25"], "supply 0 V is not positive"),
+    (["--vdd", "-1", "--temps", "25"], "supply -1 V is not positive"),
+    (["--corner", "tt_025C_0v00"], "supply 0 V is not positive"),
+    (["--corner", CORNER, "--jobs", "0"], "--jobs 0 is not a positive count"),
+    (["--corner", CORNER, "--template", "tt_025C_1v81"], "template tt_025C_1v81 is not a shipped corner"),
+    (["--corner", "tt_25C_1v80"], "not of the kit's form"),
+])
+def test_bad_options_end_in_one_line(made_up_kit, cells_file, tmp_path, capsys, words, message):
+    files = earlier_output(tmp_path)
+
+    assert char_main(tmp_path, "--cells", str(cells_file), *words) == 1
+
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and message in error[0], error
+    assert output_of(tmp_path) == files
+
+
+def test_a_cell_the_kit_lacks_is_named_with_its_list(made_up_kit, tmp_path, capsys):
+    files = earlier_output(tmp_path)
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"{CELL}\nsky130_fd_sc_hd__nocell_1\n")
+
+    assert char_main(tmp_path, "--cells", str(cells), "--corner", LOW_CORNER, "--corner", CORNER) == 1
+
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1, error
+    assert f"{cells} names sky130_fd_sc_hd__nocell_1" in error[0]
+    assert str(made_up_kit.root) in error[0]
+    assert ".lib" not in error[0]
+    assert output_of(tmp_path) == files
+
+
+def test_a_sample_naming_a_cell_the_kit_lacks_fails(made_up_kit, tmp_path, capsys):
+    sample = tmp_path / "sample.txt"
+    sample.write_text(f"{CORNER} {CELL} sky130_fd_sc_hd__nocell_1\n")
+
+    assert char_main(tmp_path, "--sample", str(sample)) == 1
+    assert f"{sample} names sky130_fd_sc_hd__nocell_1" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+# what char says while it runs and at its end
+
+def test_progress_after_each_deck(made_up_kit, cells_file, tmp_path, capsys):
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+
+    lines = [line for line in capsys.readouterr().err.splitlines() if ", deck " in line]
+    assert lines
+    first = re.match(r"^char: template grid, every side state, deck 1 of (\d+), (\d+) transients simulated, "
+                     r"0 points from the cache, [0-9.]+ CPU-minutes in ngspice, ", lines[0])
+    assert first, lines[0]
+    assert int(first.group(2)) > 0
+    assert any(line.startswith("char: pass 0 of 1 cell corners, deck ") for line in lines)
+
+    report = (corner_folder(tmp_path) / "report.txt").read_text()
+    last = re.search(r", (\d+) transients simulated, ", lines[-1])
+    assert int(last.group(1)) == report_field(report, "transients")
+
+
+def test_progress_estimate():
+    progress = char.Progress(stage="pass 1", stream=open("/dev/null", "w"))
+    progress.start_round(4)
+    assert "no estimate yet" in progress.line()
+    progress.deck_done(SimpleNamespace(cached=True, seconds=0.0), 100)
+    assert "no estimate yet" in progress.line()
+    progress.deck_done(SimpleNamespace(cached=False, seconds=120.0), 100)
+    assert progress.line().endswith("about 4.0 left in this round")
+    assert "200 transients simulated, 100 points from the cache, 2.0 CPU-minutes" in progress.line()
+    progress.deck_done(SimpleNamespace(cached=False, seconds=60.0), 50)
+    assert progress.line().endswith("about 1.5 left in this round")
+    progress.deck_done(SimpleNamespace(cached=False, seconds=60.0), 50)
+    assert progress.line().endswith("none left in this round")
+
+
+def test_left_out_arcs_are_named_at_the_end(made_up_kit, cells_file, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(char.tables, "beyond_bound", lambda found, seconds: list(found))
+    monkeypatch.setattr(char.tables, "misses_at",
+                        lambda grid, kind, simulated, seconds: [tables.Miss(kind, 0.2, 0.02, 1.3, 1.0)]
+                        if kind == "cell_fall" else [])
+
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+
+    error = capsys.readouterr().err
+    misses = corner_folder(tmp_path) / "misses.csv"
+    assert (f"char: left out {CELL} A-Y/negative_unate/combinational at {CORNER}, 30.00 % off at worst "
+            f"(cell_fall at slew 0.2, load 0.02), listed in {misses}") in error
+    assert "char: 1 arcs left out of the written libraries" in error
+    assert len(misses.read_text().splitlines()) > 1
 
 
 # reruns of points that have not settled

@@ -2,7 +2,7 @@ import io
 
 import pytest
 
-from jeweller.corners import Corner, corners_from, extrapolates, format_name, parse_name, parse_list, warn_extrapolation
+from jeweller.corners import Corner, corners_from, extrapolates, extrapolation_notes, format_name, parse_name, parse_list, warn_extrapolation
 
 
 @pytest.mark.parametrize("name", ["tt_n40C_1v30", "tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v28", "ff_n40C_1v95",
@@ -37,11 +37,40 @@ def test_extrapolation_bounds(temp, outside):
 
 def test_extrapolation_is_reported():
     stream = io.StringIO()
-    assert warn_extrapolation(Corner("tt", 150.0, 1.3), stream) is not None
+    assert len(warn_extrapolation(Corner("tt", 150.0, 1.3), stream=stream)) == 1
     assert "extrapolated" in stream.getvalue()
     quiet = io.StringIO()
-    assert warn_extrapolation(Corner("tt", 125.0, 1.3), quiet) is None
+    assert warn_extrapolation(Corner("tt", 125.0, 1.3), stream=quiet) == []
     assert quiet.getvalue() == ""
+
+
+@pytest.mark.parametrize("vdd, outside", [(1.27, True), (1.28, False), (1.95, False), (1.96, True), (1.3, False)])
+def test_supply_extrapolation_bounds(vdd, outside):
+    notes = extrapolation_notes(Corner("tt", 25.0, vdd), (1.28, 1.95))
+    assert len(notes) == int(outside)
+    if outside:
+        assert "outside the kit's shipped corners, 1.28 to 1.95 V" in notes[0]
+
+
+def test_supply_and_temperature_both_reported():
+    stream = io.StringIO()
+    assert len(warn_extrapolation(Corner("tt", -41.0, 2.0), (1.28, 1.95), stream)) == 2
+    assert stream.getvalue().count("\n") == 2
+
+
+@pytest.mark.parametrize("vdd", [0, -1, -0.01])
+def test_supply_must_be_positive(vdd):
+    with pytest.raises(ValueError, match="is not positive"):
+        corners_from([vdd], [25], [])
+
+
+def test_corner_name_with_no_supply_fails():
+    with pytest.raises(ValueError, match="is not positive"):
+        parse_name("tt_025C_0v00")
+
+
+def test_smallest_named_supply_passes():
+    assert corners_from([0.01], [25], [])[0].name == "tt_025C_0v01"
 
 
 def test_corners_from_lists_and_names():

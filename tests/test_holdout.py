@@ -249,6 +249,8 @@ def made_up_kit(tmp_path):
     root = tmp_path / "kit"
     liberty_dir = empty_kit(root)
     shutil.copy(KIT_LIBRARY, liberty_dir / f"sky130_fd_sc_hd__{CORNER}.lib")
+    netlist = root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    netlist.write_text(f".subckt {CELL} A B VGND VNB VPB VPWR Y\n.ends\n")
     return root
 
 
@@ -257,7 +259,7 @@ def stand_in(monkeypatch):
     """Stands in for char: writes the case library as the project's and marks the B arc a miss."""
     state = SimpleNamespace(calls=[], library=PROJECT_LIBRARY.read_text(), misses={1: ["a miss"]})
 
-    def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command=""):
+    def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None):
         state.calls.append(SimpleNamespace(plan=plan, out=Path(out), template=template))
         (corner, _), = plan
         folder = Path(out) / corner.name
@@ -290,7 +292,8 @@ def test_command_writes_errors_and_histograms(made_up_kit, stand_in, cells_file,
     folder = tmp_path / "out" / CORNER
     assert len(stand_in.calls) == 1
     assert stand_in.calls[0].template == CORNER
-    assert stand_in.calls[0].out == folder / "lib"
+    assert stand_in.calls[0].out == tmp_path / "out" / f".{CORNER}.partial" / "lib"
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == [CORNER]
     assert [(corner.name, cells) for corner, cells in stand_in.calls[0].plan] == [(CORNER, [CELL])]
     assert (folder / "lib" / CORNER / f"{CELL}.lib").is_file()
 
@@ -351,3 +354,27 @@ def test_every_arc_left_out_fails(made_up_kit, stand_in, cells_file, tmp_path, c
     stand_in.misses = {0: ["a miss"], 1: ["a miss"]}
     assert holdout_main(tmp_path, cells_file, CORNER, made_up_kit) == 1
     assert "no entry was compared" in capsys.readouterr().err
+
+
+# the default cell list does not hang on the working folder
+
+def test_default_cells_from_another_folder(tmp_path, monkeypatch, capsys):
+    taken = {}
+
+    def run_holdout(name, cells, *rest):
+        taken["cells"] = cells
+        raise holdout.HoldoutError("stopped after the cells were read")
+
+    monkeypatch.setattr(holdout, "run_holdout", run_holdout)
+    monkeypatch.chdir(tmp_path)
+
+    assert main(["holdout", "--corner", "tt_025C_1v80"]) == 1
+    listed = (Path(__file__).resolve().parents[1] / "cells" / "hd5.txt").read_text().split()
+    assert taken["cells"] == listed
+    assert "stopped after the cells were read" in capsys.readouterr().err
+
+
+def test_missing_cell_list_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert main(["holdout", "--corner", "tt_025C_1v80", "--cells", "absent.txt"]) == 1
+    assert "absent.txt" in capsys.readouterr().err

@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from jeweller.corners import Corner
-from jeweller.kit import (KitError, ShippedCorner, choose_template, find_kit, format_corner_table,
-                          netlist_subckt, pick_template, shipped_corners)
+from jeweller.kit import (KitError, ShippedCorner, absent_cells, choose_template, find_kit, format_corner_table,
+                          netlist_subckt, pick_template, shipped_corners, supply_range)
 from kit_tree import empty_kit
 
 CASES = Path(__file__).parent / "cases"
@@ -136,9 +136,41 @@ def test_template_then_nearest_to_25(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_template_tie_broken_by_name(order):
-    rows = [row("ss_n40C_1v76", "ss", 1.76, -40.0), row("ff_n40C_1v76", "ff", 1.76, -40.0)][::order]
-    assert pick_template(rows, Corner("tt", 25.0, 1.76)).name == "ff_n40C_1v76"
+def test_template_tie_goes_to_the_slower_process(order):
+    rows = [row("ss_n40C_1v76", "ss", 1.76, -40.0), row("ff_n40C_1v76", "ff", 1.76, -40.0),
+            row("tt_n40C_1v76", "tt", 1.76, -40.0)][::order]
+    assert pick_template(rows, Corner("tt", 25.0, 1.75)).name == "ss_n40C_1v76"
+    rows = [row("ff_n40C_1v76", "ff", 1.76, -40.0), row("tt_n40C_1v76", "tt", 1.76, -40.0)][::order]
+    assert pick_template(rows, Corner("tt", 25.0, 1.75)).name == "tt_n40C_1v76"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_template_tie_goes_to_the_lower_supply(order):
+    rows = [row("ff_n40C_1v56", "ff", 1.56, -40.0), row("ss_n40C_1v44", "ss", 1.44, -40.0)][::order]
+    assert pick_template(rows, Corner("tt", 25.0, 1.50)).name == "ss_n40C_1v44"
+    rows = [row("ss_n40C_1v56", "ss", 1.56, -40.0), row("ff_n40C_1v44", "ff", 1.44, -40.0)][::order]
+    assert pick_template(rows, Corner("tt", 25.0, 1.50)).name == "ff_n40C_1v44"
+
+
+@pytest.mark.parametrize("vdd, template", [(1.50, "ss_n40C_1v44"), (1.75, "ss_n40C_1v76")])
+def test_template_ties_in_the_kit(kit, vdd, template):
+    assert choose_template(kit, Corner("tt", 25.0, vdd)).name == template
+
+
+def test_supply_range_of_the_kit(kit):
+    assert supply_range(shipped_corners(kit)) == (1.28, 1.95)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_range_takes_least_and_greatest(order):
+    rows = [row("ss_n40C_1v28", "ss", 1.28, -40.0), row("ff_n40C_1v95", "ff", 1.95, -40.0),
+            row("tt_025C_1v80", "tt", 1.8, 25.0)][::order]
+    assert supply_range(rows) == (1.28, 1.95)
+
+
+def test_absent_cells(kit):
+    assert absent_cells(kit, ["sky130_fd_sc_hd__clkinv_8", "a221oi_1", "sky130_fd_sc_hd__nocell_1"]) == [
+        "sky130_fd_sc_hd__nocell_1"]
 
 
 def test_template_of_a_shipped_corner_is_itself():

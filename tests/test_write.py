@@ -1,3 +1,5 @@
+import re
+
 import pytest
 from liberty.parser import parse_liberty
 
@@ -145,7 +147,17 @@ def test_a_table_of_another_size_names_a_template_of_its_own():
     assert sized_template("del_1_3_2", template, [0.1, 0.2, 0.3], [0.01, 0.02]) == ("del_1_3_2", template)
 
     name, grown = sized_template("del_1_3_2", template, [0.1, 0.15, 0.2, 0.3], [0.01, 0.02])
-    assert name == "del_1_4_2"
+    assert re.fullmatch(r"del_1_4_2_[0-9a-f]{8}", name)
     assert grown == ("input_net_transition", "total_output_net_capacitance", [0.1, 0.15, 0.2, 0.3], [0.01, 0.02])
+    assert sized_template("del_1_3_2", template, [0.1, 0.15, 0.2, 0.3], [0.01, 0.02])[0] == name
 
-    assert sized_template("delay", template, [0.1, 0.2], [0.01, 0.02])[0] == "delay_2_2"
+    assert re.fullmatch(r"delay_2_2_[0-9a-f]{8}", sized_template("delay", template, [0.1, 0.2], [0.01, 0.02])[0])
+
+
+def test_tables_of_one_size_at_other_points_name_other_templates():
+    template = ("input_net_transition", "total_output_net_capacitance", [1, 2, 3], [1, 2])
+    first = sized_template("del_1_3_2", template, [0.1, 0.15, 0.2, 0.3], [0.01, 0.02])[0]
+    second = sized_template("del_1_3_2", template, [0.1, 0.2, 0.25, 0.3], [0.01, 0.02])[0]
+    third = sized_template("del_1_3_2", template, [0.1, 0.15, 0.2, 0.3], [0.01, 0.025])[0]
+    assert len({first, second, third}) == 3
+    assert {name[:len("del_1_4_2")] for name in (first, second, third)} == {"del_1_4_2"}

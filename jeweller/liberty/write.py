@@ -1,3 +1,4 @@
+import hashlib
 import re
 
 from jeweller import tables as table_math
@@ -50,13 +51,17 @@ def _driver_template(header):
 
 def sized_template(name, template, index_1, index_2):
     """The template a table of this size refers to: the header's own where the sizes agree, else one named after
-    the sizes, as abc's reader stops at a table larger than its template."""
+    the sizes and its own indices, as abc's reader stops at a table larger than its template."""
     first, second, template_1, template_2 = template
     if (len(index_1), len(index_2)) == (len(template_1), len(template_2)):
         return name, template
+
+    # Two cells of one corner may refine to the same sizes at other points, and the files of a corner are merged
+    # for abc, so the name carries a digest of the indices and one name stands for one template.
     match = re.match(r"^(.*_)\d+_\d+$", name)
     stem = match.group(1) if match else f"{name}_"
-    return f"{stem}{len(index_1)}_{len(index_2)}", (first, second, list(index_1), list(index_2))
+    digest = hashlib.sha1(f"{numbers(index_1)};{numbers(index_2)}".encode()).hexdigest()[:8]
+    return f"{stem}{len(index_1)}_{len(index_2)}_{digest}", (first, second, list(index_1), list(index_2))
 
 
 def _template_group(name, template):

@@ -14,6 +14,16 @@ The tests:
 
 Both set up a virtual environment in `.venv` with the package and its test dependencies. They need Python 3.11, ngspice and the sky130A kit under `$PDK_ROOT`.
 
+## Getting the command
+
+`make setup` creates `.venv` and installs the package into it, and `make sample` and `make test` run it first. The `jeweller` command then lies in `.venv/bin`. Activate the environment to put it on `PATH`:
+
+    make setup
+    . .venv/bin/activate
+    jeweller --help
+
+Without activation, call it as `.venv/bin/jeweller`. Every command and option has a help line with its default (`jeweller char --help`).
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges the built libraries with OpenSTA, Yosys and its own ngspice runs:
@@ -29,10 +39,10 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | command | does |
 |---|---|
 | `jeweller corners --list $PDK_ROOT/sky130A` | lists the kit's shipped hd corners with their process, supply and temperature |
-| `jeweller char --cells FILE --vdd 1.30 --temps -40,25 --out build/lib` | characterises the cells at every supply and temperature pair |
+| `jeweller char --cells FILE --vdd 1.30 --temps -40,25 --out build/lib` | characterises the cells at every supply and temperature pair; `--cells` is repeatable |
 | `jeweller char --cells FILE --corner tt_n40C_1v30 --out build/lib` | the same, by corner name (repeatable) |
 | `jeweller char --sample signoff/sample.txt --out build/lib` | builds the corners and cells that the file names, in one run |
-| `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables |
+| `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables; the cells default to the project's `cells/hd5.txt` from any working folder |
 | `jeweller devfit --device nfet_01v8 --temps -40,25,85,125` | fits the threshold drift and mobility exponent of kit devices |
 | `jeweller misses build/lib/CORNER ...` | fails when an arc left out of a written library has no row in `signoff/pending`, or a row has no miss under it |
 | `jeweller check capacitance` | compares each written pin capacitance with a second simulation at another slew and load |
@@ -40,7 +50,11 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller check paths` | times a chain of the written cells with OpenSTA and with ngspice and compares the path delays |
 | `jeweller check mapping` | maps `synth/mapping.v` with Yosys onto the written cells and links the result in OpenSTA |
 
-char writes `OUT/CORNER/CELL.lib`, `OUT/CORNER/misses.csv` and `OUT/CORNER/report.txt`. Simulations are cached in `build/cache/`, keyed by the deck text, every file it includes and the ngspice version. `--jobs N` sets the number of ngspice workers.
+char writes `OUT/CORNER/CELL.lib`, `OUT/CORNER/misses.csv` and `OUT/CORNER/report.txt`. Simulations are cached in `build/cache/`, keyed by the deck text, every file it includes and the ngspice version. `--jobs N` sets the number of ngspice workers, and defaults to the machine's cores.
+
+While it runs, char prints a line on stderr after each deck with its pass, the decks done of the round, the transients simulated, the points taken from the cache, the CPU-minutes spent in ngspice and an estimate of what is left of the round. Its last lines name each arc left out of a written library, with its error and the `misses.csv` that lists it.
+
+A corner folder is replaced only when its new contents are complete, so a run that fails or is interrupted leaves the earlier output as it was. Ctrl-C cancels the queued decks, ends the running ngspice processes, prints one line and exits with status 130. Finished decks stay in the cache, so the same command run again resumes where the first one stopped. Bad input, such as a cell that the kit lacks or a supply that is not positive, ends with one line and status 1 before anything is simulated or written. A supply outside the kit's shipped corners (1.28 to 1.95 V) or a temperature outside -40 to 125 C is reported on stderr and in the corner's report as extrapolating, and the run goes on.
 
 ## Layout
 
