@@ -2,8 +2,9 @@ Design review
 =============
 
 The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the
-test or run that covers it. R1 to R10 come from the design review of the architecture. S1 to S4 come from the second
-review of the plan, and S5 on were found by runs of the project. A part not built yet names its row in
+test or run that covers it. R1 to R10 come from the design review of the architecture, and T1 to T5 from its review
+of the temperature and three-state plan. S1 to S4 come from the second review of the plan, S5 on were found by runs of
+the project, and U1 on by a trial of the commands as a new user would meet them. A part not built yet names its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -155,3 +156,59 @@ review of the plan, and S5 on were found by runs of the project. A part not buil
      - high
      - An arc with no new centre in a pass keeps the verdict of the pass that last checked it.
      - ``tests/test_char.py::test_a_miss_is_kept_while_another_arc_refines``
+   * - U1
+     - A cell list naming a cell that the kit lacks failed with the name of the template Liberty, after char had
+       already deleted the report and misses of an earlier good run in the same folder.
+     - high
+     - char reads every cell list, corner, template and netlist before it simulates or writes, and names the list
+       and the kit that lack a cell. Each corner is written to a staging folder that starts as a copy of the old one
+       and replaces it only when complete.
+     - ``tests/test_char.py::test_a_cell_the_kit_lacks_is_named_with_its_list``,
+       ``tests/test_char.py::test_failed_measurements_stop_char_and_leave_earlier_output``
+   * - U2
+     - Ctrl-C ran every queued deck to its end and ended in a traceback.
+     - medium
+     - Workers ignore SIGINT and ngspice runs in a session of its own. On an interrupt char cancels the queued decks,
+       stops new runs by a stop file, ends the running ngspice processes by the ids in their pid files, prints one
+       line and exits with 130. The cache keeps the finished decks.
+     - ``tests/test_interrupt.py`` (Ctrl-C to the group and SIGINT to the process, then a rerun that resumes)
+   * - U3
+     - ``--vdd 0`` ended in a ZeroDivisionError, and ``--vdd -1`` simulated a corner named ``tt_025C_-1v00``.
+     - medium
+     - A supply must be positive. A supply outside the kit's shipped corners, 1.28 to 1.95 V, is reported as
+       extrapolating, as a temperature outside -40 to 125 C is.
+     - ``tests/test_corners.py`` (values just past each limit), ``tests/test_char.py::test_bad_options_end_in_one_line``
+   * - U4
+     - An arc left out by char showed only in ``report.txt`` and ``misses.csv``, with exit 0 and nothing on stderr.
+       A corner served from the cache reported 0 transients run.
+     - medium
+     - The closing lines on stderr name each left-out arc with its worst error and its ``misses.csv``. The report
+       gives the points simulated and the points taken from the cache.
+     - ``tests/test_char.py::test_left_out_arcs_are_named_at_the_end``,
+       ``tests/test_char.py::test_second_run_is_served_from_cache``
+   * - U5
+     - Found by running the mapping check with buf_1 and nand2_1. A refined table named its template by size alone,
+       so mux2i_2 and nand2_1 wrote two different ``del_1_8_12`` templates and the files of one corner could not be
+       merged for abc.
+     - high
+     - A template made for a refined size carries a digest of its indices in its name, so one name stands for one
+       template.
+     - ``tests/test_write.py::test_tables_of_one_size_at_other_points_name_other_templates``, ``jeweller check
+       mapping`` in CI
+   * - T2
+     - The two 1.80 V holdout corners have different kit load indices (clkinv_8's last load is 1381.5 fF at
+       ``tt_025C_1v80`` and 1285.4 fF at ``tt_100C_1v80``), so an index shared by supply would give the second corner
+       the first one's grid, and no entry would lie on the kit's points that holdout compares.
+     - high
+     - A holdout corner is its own template and keeps the kit's grid. ``jeweller holdout`` passes the corner as the
+       template, and no shared index is read or written by it. The shared index of a supply is not built yet.
+     - ``tests/test_holdout_grid.py`` (every committed table of both holdout corners holds that corner's kit index,
+       and the two kit indices differ), ``tests/test_holdout.py::test_command_writes_errors_and_histograms``; pending
+       ``build:refine-sign`` for the shared index
+   * - T5
+     - With six cells alone, abc had no buffer and no two-input gate, so the mapping check stopped at every corner,
+       and the locked cell list named cells that no committed build made.
+     - medium
+     - buf_1 and nand2_1 are built at every corner that has libraries (``tt_025C_1v80``, ``tt_100C_1v80`` and
+       ``tt_n40C_1v30``), and the CI sample builds them at ``tt_n40C_1v30``.
+     - ``jeweller check mapping`` in CI on the three corners, signoff's liberty check on the eight cells

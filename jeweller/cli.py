@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 INTERRUPTED = 130
 
 # the cell lists lie beside the package in the project, so the default does not hang on the working folder
-DEFAULT_HOLDOUT_CELLS = ROOT / "cells" / "hd5.txt"
+DEFAULT_HOLDOUT_CELLS = [ROOT / "cells" / "hd6.txt", ROOT / "cells" / "mapping.txt"]
 
 
 def read_cells(path):
@@ -132,7 +132,7 @@ def command_holdout(arguments):
     command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     kit = kits.find_kit(arguments.pdk)
     holdout.shipped_corner(kit, arguments.corner)
-    cells = read_cell_lists(arguments.cells or [DEFAULT_HOLDOUT_CELLS], kit)
+    cells = read_cell_lists(arguments.cells or DEFAULT_HOLDOUT_CELLS, kit)
     result = holdout.run_holdout(arguments.corner, cells, arguments.out, arguments.pdk, arguments.jobs,
                                  arguments.build, command)
     print(holdout.format_medians(result.summaries))
@@ -208,7 +208,8 @@ def build_parser():
                                   help="characterise a shipped corner and compare with the kit's tables")
     holdout.add_argument("--corner", required=True, metavar="NAME", help="a corner the kit ships (required)")
     holdout.add_argument("--cells", action="append", metavar="FILE",
-                         help=f"a cell list; repeatable (default: {DEFAULT_HOLDOUT_CELLS})")
+                         help="a cell list; repeatable (default: "
+                         f"{' and '.join(str(path) for path in DEFAULT_HOLDOUT_CELLS)})")
     holdout.add_argument("--out", default="build/holdout", metavar="DIR",
                          help="folder of the holdout results (default: %(default)s)")
     holdout.set_defaults(run=command_holdout)

@@ -61,6 +61,7 @@ class LeftOut:
     timing_type: str
     timing_sense: str
     table: str
+    reason: str = "was left out by char as a miss"
 
     @property
     def arc_class(self):
@@ -151,6 +152,12 @@ def compare_cell(cell, project_values, kit_values, missed):
     left_out = []
     for key in sorted(kit):
         output, related_pin, timing_type, timing_sense, table = key
+
+        # the kit writes the disable group's transitions as scalar tables, which have no points to compare at
+        if not kit[key][0] and not kit[key][1]:
+            left_out.append(LeftOut(cell, related_pin, output, timing_type, timing_sense, table,
+                                    "is a scalar table in the kit"))
+            continue
         if key not in project:
             if (output, related_pin, timing_type, timing_sense) in missed:
                 left_out.append(LeftOut(cell, related_pin, output, timing_type, timing_sense, table))
@@ -230,8 +237,8 @@ def format_histograms(summaries, width=BIN_PCT):
         else:
             lines.append(f"{summary.name}: no entries")
         for arc in summary.left_out:
-            lines.append(f"  {arc.cell} {arc.related_pin} to {arc.output} {arc.timing_sense} was left out by char "
-                         "as a miss and has no entries")
+            lines.append(f"  {arc.cell} {arc.related_pin} to {arc.output} {arc.timing_sense} {arc.reason} and has no "
+                         "entries")
         lines.append("")
     return "\n".join(lines)
 

@@ -369,8 +369,9 @@ def test_default_cells_from_another_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
 
     assert main(["holdout", "--corner", "tt_025C_1v80"]) == 1
-    listed = (Path(__file__).resolve().parents[1] / "cells" / "hd5.txt").read_text().split()
-    assert taken["cells"] == listed
+    cells = Path(__file__).resolve().parents[1] / "cells"
+    listed = (cells / "hd6.txt").read_text().split() + (cells / "mapping.txt").read_text().split()
+    assert taken["cells"] == listed and len(listed) == 8
     assert "stopped after the cells were read" in capsys.readouterr().err
 
 
@@ -378,3 +379,16 @@ def test_missing_cell_list_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert main(["holdout", "--corner", "tt_025C_1v80", "--cells", "absent.txt"]) == 1
     assert "absent.txt" in capsys.readouterr().err
+
+
+def test_a_scalar_kit_table_is_named_and_not_compared():
+    key = ("Z", "TE_B", "three_state_disable", "positive_unate", "rise_transition")
+    delay = ("Z", "TE_B", "three_state_disable", "positive_unate", "cell_rise")
+    kit_values = {key: ([], [], [[0.0]]), delay: ([0.1, 0.2], [0.01, 0.02], [[1.0, 2.0], [3.0, 4.0]])}
+    project_values = {key: ([0.1, 0.2], [0.01, 0.02], [[0.03, 0.04], [0.05, 0.06]]),
+                      delay: ([0.1, 0.2], [0.01, 0.02], [[1.1, 2.0], [3.0, 4.0]])}
+    rows, left_out = compare_cell("ebufn", project_values, kit_values, set())
+    assert len(rows) == 4 and {row.table for row in rows} == {"cell_rise"}
+    assert [(arc.table, arc.reason) for arc in left_out] == [("rise_transition", "is a scalar table in the kit")]
+    text = format_histograms(summarise(rows, left_out))
+    assert "ebufn TE_B to Z positive_unate is a scalar table in the kit and has no entries" in text

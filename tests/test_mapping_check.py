@@ -24,7 +24,9 @@ CELLS = {
     "o2bb2a_1": (10, ["A1_N", "A2_N", "B1", "B2"], {"X": "(!A1_N&B1) | (!A2_N&B1) | (!A1_N&B2) | (!A2_N&B2)"}),
     "fa_1": (20, ["A", "B", "CIN"], {"COUT": "(A&B) | (A&CIN) | (B&CIN)",
                                      "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"}),
+    "ebufn_2": (11, ["A", "TE_B"], {"Z": "A"}),
 }
+THREE_STATE = {"ebufn_2": "TE_B"}
 
 
 def hand_made(cell, slews="0.01, 1", voltage="1.8", template="del_1_2_2"):
@@ -68,6 +70,8 @@ def hand_made(cell, slews="0.01, 1", voltage="1.8", template="del_1_2_2"):
     for pin, function in outputs.items():
         lines += [f'        pin ("{pin}") {{', '            direction : "output";',
                   f'            function : "{function}";']
+        if cell in THREE_STATE:
+            lines.append(f'            three_state : "{THREE_STATE[cell]}";')
         for related in inputs:
             lines += ["            timing () {", f'                related_pin : "{related}";',
                       '                timing_sense : "non_unate";']
@@ -236,7 +240,7 @@ def test_template_of_one_name_and_two_forms_is_not_merged(tmp_path):
 # what abc needs
 
 def test_table_of_another_size_than_its_template_is_named(tmp_path):
-    corner = corner_of(write_cells(tmp_path, ("clkinv_8", "fa_1"), clkinv_8={"slews": "0.01, 0.1, 1"}))
+    corner = corner_of(write_cells(tmp_path, ("clkinv_8", "fa_1", "ebufn_2"), clkinv_8={"slews": "0.01, 0.1, 1"}))
     [(path, count, first)] = check.template_faults(corner)
     assert (path.name, count) == (f"{PREFIX}clkinv_8.lib", 4)
     assert first.startswith("cell_rise of Y from A has 3 by 2 points where its template del_1_2_2 has 2 by 2")
@@ -315,6 +319,7 @@ def test_hand_made_cells_map_and_time(tmp_path):
     stream = io.StringIO()
     [result] = check.check([str(folder)], tmp_path / "build", stream)
     assert result.counts[f"{PREFIX}fa_1"] == 1
+    assert result.counts[f"{PREFIX}ebufn_2"] == 1
     assert sum(1 for name in result.counts if len(CELLS[name.removeprefix(PREFIX)][2]) == 1) >= 2
     assert result.path.delay > 0
     text = stream.getvalue()
@@ -323,12 +328,11 @@ def test_hand_made_cells_map_and_time(tmp_path):
     assert (tmp_path / "build" / "check" / "mapping" / "report.txt").read_text() == text
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss, signoff/pending check:mapping: abc's mapper needs a buffer and a "
-                   "two-input gate, and the written cells have neither")
 def test_committed_libraries_map_and_time(tmp_path):
     require_tools()
     [result] = check.check([str(COMMITTED)], tmp_path, io.StringIO())
     assert result.counts[f"{PREFIX}fa_1"] == 1
+    assert result.counts[f"{PREFIX}ebufn_2"] == 1
 
 
 def test_command_fails_with_a_non_zero_exit(tmp_path, capsys, monkeypatch):
@@ -336,3 +340,16 @@ def test_command_fails_with_a_non_zero_exit(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     assert main(["check", "mapping", "--lib", str(folder), "--build", str(tmp_path / "build")]) == 1
     assert "mapping failed" in capsys.readouterr().err
+
+
+def test_named_cells_of_the_design():
+    assert check.named_cells(check.DESIGN.read_text()) == [f"{PREFIX}fa_1", f"{PREFIX}ebufn_2"]
+    assert check.named_cells("module m (a);\n  assign a = 1;\nendmodule\n") == []
+
+
+@pytest.mark.parametrize("named", [(f"{PREFIX}fa_1", f"{PREFIX}ebufn_2"), (f"{PREFIX}ebufn_2", f"{PREFIX}fa_1")])
+def test_netlist_without_a_named_cell_fails(tmp_path, named):
+    corner = corner_of(write_cells(tmp_path))
+    counts = check.netlist_cells((CASES / "mapping_two_single.v").read_text())
+    with pytest.raises(CheckFailed, match=f"does not instantiate {PREFIX}ebufn_2$"):
+        check.judge_netlist(counts, corner, named)

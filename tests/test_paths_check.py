@@ -417,3 +417,20 @@ def test_one_inverter_in_ngspice_agrees_with_its_written_table(tmp_path):
     assert [figure.edge for figure in figures] == list(check.EDGES)
     assert all(figure.met for figure in figures)
     assert "check paths: 2 path delays within 10 %" in stream.getvalue()
+
+
+# a three-state cell joins the chain on its data arc, with the output enabled
+
+def test_a_three_state_cell_is_a_stage_with_its_output_enabled():
+    ebufn = "sky130_fd_sc_hd__ebufn_2"
+    kit = kits.find_kit("/opt/pdk/sky130A")
+    _, views = liberty_read.read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [ebufn])
+    assert check.left_out(views[ebufn]) is None
+
+    ports = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    arc = Arc(ebufn, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),))
+    header, inverter = stage(1, INVERTER, "A", "Y", (), INVERTER_PORTS)
+    buffer = check.Stage("u2", ebufn, arc, inverter.library, f".subckt {ebufn} {' '.join(ports)}\n.ends\n", ports,
+                         inverter.capacitance, (("TE_B", 0),))
+    text = check.verilog(chain_of((header, inverter), (header, buffer)))
+    assert f"{ebufn} u2 (.A(n1), .TE_B(1'b0), .Z(out));" in text

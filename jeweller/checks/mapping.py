@@ -32,6 +32,7 @@ FULL_ADDER = "sky130_fd_sc_hd__fa_1"
 LEAST_SINGLE_OUTPUT = 2
 
 _PROBLEM = re.compile(r"^(Warning|Error)|ERROR|WARNING|Assertion")
+_NAMED = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+\w+\s*\(")
 _INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(\s*$")
 _KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
 _POINT = re.compile(r"^(Startpoint|Endpoint): (\S+)")
@@ -336,14 +337,26 @@ def netlist_cells(text):
     return counts
 
 
-def judge_netlist(counts, corner):
-    """Fails on a cell outside the written libraries, a missing fa_1, or too few single-output written cells."""
+def named_cells(text):
+    """The kit cells that a design instantiates by name, in the order they first appear."""
+    found = []
+    for line in text.splitlines():
+        match = _NAMED.match(line)
+        if match and match.group(1) not in found:
+            found.append(match.group(1))
+    return found
+
+
+def judge_netlist(counts, corner, named=(FULL_ADDER,)):
+    """Fails on a cell outside the written libraries, a missing cell that the design names, or too few
+    single-output written cells."""
     foreign = sorted(name for name in counts if name not in corner.cells)
     if foreign:
         raise CheckFailed(f"the mapped netlist uses {', '.join(foreign)}, which no written library of "
                           f"{corner.name} holds")
-    if FULL_ADDER not in counts:
-        raise CheckFailed(f"the mapped netlist does not instantiate {FULL_ADDER}")
+    missing = [name for name in named if name not in counts]
+    if missing:
+        raise CheckFailed(f"the mapped netlist does not instantiate {', '.join(missing)}")
     single = sorted(name for name in counts if corner.cells[name].outputs == 1)
     if len(single) < LEAST_SINGLE_OUTPUT:
         raise CheckFailed(f"the mapped netlist uses {len(single)} single-output written cells "
@@ -390,11 +403,13 @@ def time_netlist(corner, netlist, folder, script=STA_SCRIPT, tool=STA):
     return sta_path(text)
 
 
-def map_corner(corner, build="build"):
+def map_corner(corner, build="build", design=DESIGN):
     folder = Path(build) / FOLDER / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    if FULL_ADDER not in corner.cells:
-        raise CheckFailed(f"{corner.name} has no written {FULL_ADDER}, which the design instantiates")
+    named = named_cells(Path(design).read_text())
+    absent = [name for name in named if name not in corner.cells]
+    if absent:
+        raise CheckFailed(f"{corner.name} has no written {', '.join(absent)}, which the design instantiates")
     faults = []
     sized = template_faults(corner)
     if sized:
@@ -407,8 +422,8 @@ def map_corner(corner, build="build"):
                       f"of {corner.name} have {' and '.join(missing)}")
     if faults:
         raise CheckFailed("abc cannot map onto these cells: " + "; ".join(faults))
-    netlist = synthesise(corner, folder)
-    counts = judge_netlist(netlist_cells(netlist.read_text()), corner)
+    netlist = synthesise(corner, folder, design)
+    counts = judge_netlist(netlist_cells(netlist.read_text()), corner, named)
     return Mapping(corner.name, counts, time_netlist(corner, netlist, folder))
 
 

@@ -18,7 +18,8 @@ from jeweller.liberty import read as liberty_read
 # the architecture's bound on the whole path, relative to the ngspice delay
 BOUND = 0.10
 
-ORDER = tuple(f"sky130_fd_sc_hd__{name}" for name in ("clkinv_8", "a221oi_1", "mux2i_2", "fa_1", "o2bb2a_1"))
+ORDER = tuple(f"sky130_fd_sc_hd__{name}" for name in ("clkinv_8", "a221oi_1", "mux2i_2", "fa_1", "o2bb2a_1",
+                                                     "ebufn_2", "buf_1", "nand2_1"))
 EDGES = ("rise", "fall")
 MARKS = {"^": "rise", "v": "fall"}
 FLIP = {"rise": "fall", "fall": "rise"}
@@ -203,8 +204,6 @@ def left_out(view):
         return "it has no input"
     if not outputs:
         return "it has no output"
-    if any(pin.three_state for pin in outputs):
-        return "it has a three-state output"
     if any(pin.function is None for pin in outputs):
         return "an output has no function"
     if any(pin.direction not in ("input", "output") for pin in view.pins.values()):

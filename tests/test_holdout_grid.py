@@ -1,0 +1,49 @@
+from pathlib import Path
+
+import pytest
+
+from jeweller import kit as kits
+from jeweller.liberty.read import read_values
+
+LIBS = Path(__file__).resolve().parents[1] / "libs"
+HOLDOUT_CORNERS = ["tt_025C_1v80", "tt_100C_1v80"]
+PREFIX = f"{kits.LIBRARY}__"
+
+
+def kit_library(corner):
+    return kits.find_kit("/opt/pdk/sky130A").liberty_dir / f"{PREFIX}{corner}.lib"
+
+
+def committed(corner):
+    found = sorted((LIBS / corner).glob(f"{PREFIX}*.lib"))
+    assert found, f"no committed library at {corner}"
+    return found
+
+
+def test_the_two_holdout_grids_differ():
+    first, second = (read_values(kit_library(corner), f"{PREFIX}clkinv_8") for corner in HOLDOUT_CORNERS)
+    key = ("Y", "A", "combinational", "negative_unate", "cell_rise")
+    assert first[key][1][-1] != second[key][1][-1]
+
+
+@pytest.mark.parametrize("corner", HOLDOUT_CORNERS)
+def test_each_holdout_corner_keeps_its_own_kit_grid(corner):
+    """Every committed table of a holdout corner holds the kit's own index of that corner, and so no index shared
+    with the other 1.80 V corner (design review T2)."""
+    for path in committed(corner):
+        cell = path.stem
+        kit_values = read_values(kit_library(corner), cell)
+        for key, (slews, loads, _) in read_values(path, cell).items():
+            kit_slews, kit_loads, _ = kit_values[key]
+            assert holds(slews, kit_slews), (path, key)
+            assert holds(loads, kit_loads), (path, key)
+
+
+def holds(written, kit):
+    return all(any(abs(value - point) <= 1e-6 * abs(point) for value in written) for point in kit)
+
+
+def test_holds_needs_every_point():
+    assert holds([0.01, 0.02, 0.05], [0.01, 0.05])
+    assert not holds([0.01, 0.02], [0.01, 0.05])
+    assert not holds([0.01, 0.0501], [0.01, 0.05])

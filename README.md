@@ -42,7 +42,7 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller char --cells FILE --vdd 1.30 --temps -40,25 --out build/lib` | characterises the cells at every supply and temperature pair; `--cells` is repeatable |
 | `jeweller char --cells FILE --corner tt_n40C_1v30 --out build/lib` | the same, by corner name (repeatable) |
 | `jeweller char --sample signoff/sample.txt --out build/lib` | builds the corners and cells that the file names, in one run |
-| `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables; the cells default to the project's `cells/hd5.txt` from any working folder |
+| `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables; the cells default to the project's `cells/hd6.txt` and `cells/mapping.txt` from any working folder |
 | `jeweller devfit --device nfet_01v8 --temps -40,25,85,125` | fits the threshold drift and mobility exponent of kit devices |
 | `jeweller misses build/lib/CORNER ...` | fails when an arc left out of a written library has no row in `signoff/pending`, or a row has no miss under it |
 | `jeweller check capacitance` | compares each written pin capacitance with a second simulation at another slew and load |
