@@ -112,24 +112,48 @@ much as the cell. At ``tt_025C_1v80`` the table runs from 10.9 ns for 0 to Z at 
 at the largest load.
 
 A disable point is complete when the output sat within 0.2 % of the swing of its driven rail just before the enable
-pin moved, and has passed the 10 % point at the end of its window. The output never reaches the other rail within the
-window, so the test of the other decks does not apply. A window that ends too early is run again with twice the
-time, as for the other decks. A driven level further off stops char with a message that names the resistor, since a
-longer window cannot mend it. The 0.2 % limit moves the 10 % point's time by 2 % at most. The first window of a
-disable point is the ramp, three times the time for the resistor to bring the load and 10 fF of the output's own to
-the 10 % point, and char's allowance for the driver.
+pin moved and has passed the 10 % point at the end of its window, and when the output stage's current has fallen
+below the lower slew threshold at the end of each release transient described below. The output never reaches the
+other rail within the window, so the test of the other decks does not apply. A window that ends too early is run
+again with twice the time, as for the other decks. A driven level further off stops char with a message that names
+the resistor, since a longer window cannot mend it. The 0.2 % limit moves the 10 % point's time by 2 % at most. The
+first window of a disable point is the ramp, three times the time for the resistor to bring the load and 10 fF of
+the output's own to the 10 % point, and char's allowance for the driver.
 
-The kit writes the disable group's ``rise_transition`` and ``fall_transition`` as scalar tables of 0. jeweller writes
-the disable group with ``cell_rise`` and ``cell_fall`` only. The output's own movement after release is set by the
-test resistor, and its time between the slew thresholds would be 1.4 times R C, about 0.14 to 1.9 µs at
-``tt_025C_1v80``. OpenSTA takes the largest slew of all arcs into a pin, so such a table would become Z's slew on
-every path. The time over which the driver's output current falls between the slew thresholds, with the output held at
-the 10 % point, was also tried. At ``tt_n40C_1v30`` the pull-up's value jumped from 32.9 to 14.4 ps between enable
-slews of 0.0123 and 0.0135 ns when taken at the first crossings, and from 33.7 to 15.8 ps between 0.020 and 0.025 ns
-at the last crossings, because a second bump of the current after turn-off peaks near the lower threshold. A char run
-with it left the disable arc out at that corner, with a 30 % error after refinement. OpenSTA reads a disable group
-without transition tables with warning 1210, once for each edge, and then takes the disable arc's slew as 0, as the
-kit's tables give.
+The disable group's ``rise_transition`` and ``fall_transition`` give the time the driver takes to let go, where the
+kit writes scalar tables of 0. For two more transients of each disable point the resistor is set to 1 mΩ, so that its
+source holds the output at the 10 % point, and the enable pin ramps as for the delay. The deck sums the drain currents
+of the transistors that have their drain or source on the output. The transition is the time from the last fall of
+that sum through the output edge's ``slew_upper_threshold_pct`` of its value before the edge to its last fall through
+``slew_lower_threshold_pct``, divided by ``slew_derate_from_library``. With the output held, it does not depend on
+the load.
+
+The output's own movement after release is set by the test resistor, and its time between the slew thresholds would
+be 1.4 times R C, 0.14 to 1.9 µs at ``tt_025C_1v80``. OpenSTA takes the largest slew of the arcs into a pin, so that
+would be Z's slew on every path. The current at the output pin was also tried and is not used. It carries in addition
+the charge that the idle transistors on the output couple in while the enable's inverter pulls their inner node below
+ground. At ``tt_n40C_1v30`` that second bump peaks near 20 % of the pull-up's on-current. The pull-up's time at the
+pin jumped from 32.9 to 14.4 ps between enable slews of 0.0123 and 0.0135 ns at the first crossings, and from 33.8 to
+15.8 ps between 0.020 and 0.025 ns at the last crossings. The drain currents carry none of that charge and fall once,
+and gave 16.4 and 16.3 ps at the first two slews. Taking the last crossings keeps the time defined should a current
+fall through a threshold more than once.
+
+The release transient ends 0.5 ns after the ramp, twice that on each rerun, and its step is a 400th of the ramp but
+not below 0.25 ps. A 25th of the ramp, the step of the other transients at the largest slews, moved the pull-down's
+time by up to 8 %, and a 400th stayed within 0.4 % of a run at a 0.1 ps step. The written tables span the following.
+
+============  ==========================  ==========================
+corner        rise_transition, 0 to Z     fall_transition, 1 to Z
+============  ==========================  ==========================
+tt_025C_1v80  7.97 to 75.6 ps             6.20 to 597 ps
+tt_n40C_1v30  16.3 to 261 ps              16.2 to 1094 ps
+============  ==========================  ==========================
+
+The times are not straight in the slew. The pull-up's bends near 0.021 ns at ``tt_n40C_1v30``, where its upper
+crossing moves from after the enable ramp into it. Refinement took the disable arc's index at that corner from 7 by 7
+to 11 by 13 points in two passes, and at ``tt_025C_1v80`` the template grid met the refinement target. The pull-up's
+time grows with the enable's slew. At the largest slew of each index it is above every other fall transition into Z,
+so OpenSTA takes it for Z's fall slew where the enable pin is that slow.
 
 The output's capacitance is measured in the disable deck with the driver off. For four extra transients of each
 disable point the enable pin is held at its inactive level, the load capacitor is set to 1e-18 F, and the resistor is
@@ -255,31 +279,38 @@ A = 1.
 Disable check
 -------------
 
-``jeweller check disable`` compares every three_state_disable delay table of the named libraries with direct runs
-of the disable deck, because signoff does not simulate these arcs. Each table is checked at two points of its written
-index, one at 35 % of a middle interval in both axes and one at 65 % of the last interval in both axes. Neither is
-char's centre of a grid cell, so no point repeats a run that refinement compared already. Each direct value is the
-worst over the arc's state pairs, as char takes it, and the table value is the bilinear interpolation that OpenSTA
-makes. They must agree within 5 % or 2 ps, whichever is larger, the bound of the specification. The check prints
-every point with both values, the error and the bound, and writes the same to ``build/check/disable.txt``. A library
-that cannot be read, a three-state output without disable tables, a failed run and a set of libraries without any
-three-state output each fail the check.
+``jeweller check disable`` compares every three_state_disable delay and transition table of the named libraries with
+direct runs of the disable deck, because signoff does not simulate these arcs. Each table is checked at two points of
+its written index, one at 35 % of a middle interval in both axes and one at 65 % of the last interval in both axes.
+Neither is char's centre of a grid cell, so no point repeats a run that refinement compared already. The four tables
+of an arc share their index, so one run at each point gives all four direct values. Each direct value is the worst
+over the arc's state pairs, as char takes it, and a transition is divided by ``slew_derate_from_library``. The table
+value is the bilinear interpolation that OpenSTA makes. They must agree within 5 % or 2 ps, whichever is larger, the
+bound of the specification. The check prints every point with both values, the error and the bound, and writes the
+same to ``build/check/disable.txt``. A library that cannot be read, a three-state output without any of the four
+disable tables, a failed run and a set of libraries without any three-state output each fail the check.
 
-The libraries of the three-state build passed with the following largest errors.
+The libraries of the three-state build passed. The table gives, for each table kind, the point nearest its bound.
 
-============  =========  ========================  ===========
-corner        table      direct (ns)               error (%)
-============  =========  ========================  ===========
-tt_025C_1v80  cell_rise  16.12 and 115.80          -0.13
-tt_025C_1v80  cell_fall  17.79 and 115.97          +0.03
-tt_n40C_1v30  cell_rise  14.68 and 58.08           +0.41
-tt_n40C_1v30  cell_fall  15.33 and 55.60           +0.11
-============  =========  ========================  ===========
+============  ===============  ==============  ==========  =========  ==========
+corner        table            direct (ns)     error (ps)  error (%)  bound (ps)
+============  ===============  ==============  ==========  =========  ==========
+tt_025C_1v80  cell_rise        16.123          -21.1       -0.13      806.2
+tt_025C_1v80  cell_fall        17.792          +4.8        +0.03      889.6
+tt_025C_1v80  rise_transition  0.0137          -0.9        -6.65      2.0
+tt_025C_1v80  fall_transition  0.02848         +0.3        +1.17      2.0
+tt_n40C_1v30  cell_rise        63.625          +31.0       +0.05      3181.2
+tt_n40C_1v30  cell_fall        61.094          +53.7       +0.09      3054.7
+tt_n40C_1v30  rise_transition  0.2078          -1.6        -0.76      10.4
+tt_n40C_1v30  fall_transition  0.046547        +0.9        +2.00      2.3
+============  ===============  ==============  ==========  =========  ==========
 
 A test compares a disable delay at the largest index load of ``tt_025C_1v80`` with R C ln(1 / 0.9) added to the
 delay at a load of 0.01 fF, which holds the driver's turn-off and the output's own capacitance. At the middle slew
 the sum is 142.15 ns for 0 to Z and 143.55 ns for 1 to Z, and the deck gave 143.98 and 144.86 ns, 1.3 and 0.9 %
-more. The test allows 3 %, so a resistor or a 10 % point wrong by a factor of 2 fails it.
+more. The test allows 3 %, so a resistor or a 10 % point wrong by a factor of 2 fails it. Another test runs the
+releases at ``tt_n40C_1v30`` at enable slews of 0.0123 and 0.0135 ns, where the time at the pin jumped, and requires
+each edge's two times to agree within 1 ps.
 
 Paths check
 -----------

@@ -251,7 +251,8 @@ def at_rail(job, arc, sample):
 
 def released(job, arc, sample):
     """Disable points: the output sat at its driven rail before the edge and has passed the release point at the end
-    of each window. It never reaches the other rail in the window, by design."""
+    of each window, which it does long before it reaches the other rail. With the output held at the release point,
+    the output stage's current has fallen below the lower slew threshold at the end of the release transient."""
     vdd = job.corner.vdd
     for edge, order in zip(arc.edges, ("first", "second")):
         driven = 0.0 if edge == "rise" else vdd
@@ -261,6 +262,8 @@ def released(job, arc, sample):
                             f"{abs(level - driven) / vdd * 100:.2f} % of the swing from its rail, so the pull "
                             f"resistor of {decks.PULL_OHMS:g} ohm is not large against the driver")
         if abs(sample[f"settled_{order}"] - driven) < decks.RELEASE_SHARE * vdd:
+            return False
+        if sample[f"released_{order}"] >= job.header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100:
             return False
     return True
 
@@ -318,7 +321,7 @@ def decks_of(job, points, attempt):
             chunk = group[start:start + DECK_POINTS]
             name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{label}{start // DECK_POINTS}"
             out.append((chunk, decks.render(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
-                                            job.corner, job.models)))
+                                            job.corner, job.models, attempt)))
     return out
 
 
@@ -352,8 +355,6 @@ def worst_tables(job, number, where):
     out = {}
     for order, (delay_kind, transition_kind) in tables.kinds_of(arc.edges).items():
         measured = ((delay_kind, f"delay_{order}", 1.0), (transition_kind, f"transition_{order}", derate))
-        if not decks.writes_transition(arc):
-            measured = measured[:1]
         for kind, name, scale in measured:
             table = out.setdefault(kind, {})
             for slew, load in where:

@@ -1,21 +1,23 @@
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import jinja2
 
+from jeweller import spice
 from jeweller.spice import Deck
 
 MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second",
             "settled_first", "settled_second", "charge_first", "charge_second"]
 ENABLE_MEASURES = MEASURES
 DISABLE_MEASURES = ["delay_first", "delay_second", "level_first", "level_second", "settled_first", "settled_second",
-                    "charge_first", "charge_second", "off_rise_first", "off_fall_first", "off_rise_second",
-                    "off_fall_second"]
+                    "charge_first", "charge_second", "transition_first", "transition_second", "released_first",
+                    "released_second", "off_rise_first", "off_fall_first", "off_rise_second", "off_fall_second"]
 TEMPLATES = {"combinational": "arc.sp", "three_state_enable": "enable.sp", "three_state_disable": "disable.sp"}
 
-# a disable point runs its two edges and four driver-off transients
-TRANSIENTS = {"combinational": 2, "three_state_enable": 2, "three_state_disable": 6}
+# a disable point runs its two edges, two releases with the output held and four driver-off transients
+TRANSIENTS = {"combinational": 2, "three_state_enable": 2, "three_state_disable": 8}
 
 START = 20e-12
 TRANSIENTS_PER_POINT = TRANSIENTS["combinational"]
@@ -37,6 +39,13 @@ RELEASE_SHARE = 0.1
 SHORT_OHMS = 1e-3
 OFF_TAIL = 1e-9
 OFF_LOAD = 1e-18
+
+# The release transient holds the output at the release point and ends RELEASE_TAIL after the enable ramp, twice
+# that on each rerun. Its step resolves the ramp in RELEASE_STEPS steps, because the pull-down lets go within a few
+# percent of a slow ramp, and a step of a 25th of the ramp moved its time by up to 8 %.
+RELEASE_TAIL = 0.5e-9
+RELEASE_STEPS = 400
+RELEASE_STEP_FLOOR = 0.25e-12
 
 PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -188,11 +197,6 @@ def measures_of(arc):
             "three_state_disable": DISABLE_MEASURES}[kind_of(arc)]
 
 
-def writes_transition(arc):
-    """A released output makes no edge of its own, so a disable arc has delay tables only."""
-    return kind_of(arc) != "three_state_disable"
-
-
 def enable_edge(arc):
     """The edge of the enable pin in a three-state arc: a positive_unate enable or disable arc acts on a rise."""
     return "rise" if arc.timing_sense == "positive_unate" else "fall"
@@ -241,7 +245,50 @@ def _enable_context(number, point, arc, header, corner, outputs):
             "output": arc.output.lower(), "edges": edges}
 
 
-def _disable_context(number, point, arc, header, corner, outputs):
+def model_transistor(models, process, model):
+    """The MOSFET inside a device subcircuit of the model library, such as msky130_fd_pr__nfet_01v8."""
+    return _model_transistor(str(models), process, model.lower())
+
+
+@lru_cache(maxsize=None)
+def _model_transistor(models, process, model):
+    for path in spice.reached_files(f".lib {models} {process}"):
+        inside = False
+        for line in path.read_text(errors="replace").splitlines():
+            words = line.split()
+            if not words:
+                continue
+            first = words[0].lower()
+            if first == ".subckt" and len(words) > 1 and words[1].lower() == model:
+                inside = True
+            elif inside and first.startswith(".ends"):
+                break
+            elif inside and first.startswith("m"):
+                return first
+    raise ValueError(f"the model library {models} ({process}) has no subcircuit {model} with a MOSFET in it")
+
+
+def stage_currents(subckt, output, models, process):
+    """The ngspice vectors of the drain current of each transistor with its drain or source on the output."""
+    vectors = []
+    for line in subckt.splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() not in "mx":
+            continue
+        name, drain, _, source = (word.lower() for word in words[:4])
+        if output.lower() not in (drain, source):
+            continue
+        if name.startswith("m"):
+            vectors.append(f"@m.x_dut.{name}[id]")
+        else:
+            vectors.append(f"@m.x_dut.{name}.{model_transistor(models, process, words[5])}[id]")
+    if not vectors:
+        raise ValueError(f"no transistor of the netlist has its drain or source on {output}, so the output stage's "
+                         "current cannot be read")
+    return vectors
+
+
+def _disable_context(number, point, arc, header, corner, outputs, attempt=0):
     vdd = corner.vdd
     rise, fall, stop, full, step = _timing(point, header, corner)
     wave, _, after = _enable_wave(arc, rise, fall, stop, vdd)
@@ -252,9 +299,15 @@ def _disable_context(number, point, arc, header, corner, outputs):
         driven = 0.0 if output_edge == "rise" else vdd
         moved = driven + RELEASE_SHARE * vdd if output_edge == "rise" else driven - RELEASE_SHARE * vdd
         edges.append({
-            "name": name, "wave": wave, "pull": _held(vdd - driven, stop),
+            "name": name, "wave": wave, "pull": _held(vdd - driven, stop), "hold": _held(moved, stop),
             "sides": [(side, _held(level * vdd, stop)) for side, level in state], "input_edge": input_edge,
-            "output_edge": output_edge, "input_at": _input_at(header, vdd, input_edge), "moved": f"{moved:.6g}"})
+            "output_edge": output_edge, "input_at": _input_at(header, vdd, input_edge), "moved": f"{moved:.6g}",
+            "upper": f"{header.thresholds[f'slew_upper_threshold_pct_{output_edge}'] / 100:.6g}",
+            "lower": f"{header.thresholds[f'slew_lower_threshold_pct_{output_edge}'] / 100:.6g}"})
+
+    # release with the output held at the release point
+    release_stop = START + full + RELEASE_TAIL * 2 ** attempt
+    release_step = max(full / RELEASE_STEPS, RELEASE_STEP_FLOOR)
 
     # driver-off charge of the output, both edges at each state of the pair
     off_stop = START + full + OFF_TAIL
@@ -267,11 +320,14 @@ def _disable_context(number, point, arc, header, corner, outputs):
     return {"id": number, "loads": _loads(point, arc, header, outputs), "step": f"{step:.4g}",
             "stop": f"{stop:.6g}", "end": f"{stop - step:.6g}", "input": arc.related_pin.lower(),
             "output": arc.output.lower(), "edges": edges, "level_at": f"{START:.6g}",
+            "release_step": f"{release_step:.4g}", "release_stop": f"{release_stop:.6g}",
+            "release_end": f"{release_stop - release_step:.6g}",
             "held": _held(after, off_stop), "off": off, "off_step": f"{_steps(full, full + OFF_TAIL):.4g}",
             "off_stop": f"{off_stop:.6g}"}
 
 
-def _render_three_state(template, context, name, cell, ports, subckt, arcs, points, header, corner, models):
+def _render_three_state(template, context, name, cell, ports, subckt, arcs, points, header, corner, models,
+                        stage=()):
     inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
     outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
     three_state = [pin for pin, view in cell.pins.items() if view.direction == "output" and view.three_state]
@@ -289,7 +345,7 @@ def _render_three_state(template, context, name, cell, ports, subckt, arcs, poin
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
         outputs=outputs, three_state=three_state, ports=ports, instances=instances, points=contexts,
         reltol=RELTOL, chgtol=CHGTOL, trtol=TRTOL, pull_ohms=f"{PULL_OHMS:g}", short_ohms=f"{SHORT_OHMS:g}",
-        off_load=f"{OFF_LOAD:g}")
+        off_load=f"{OFF_LOAD:g}", stage=list(stage))
     arc = arcs[points[0].arc]
     return Deck(name, text, {number: list(measures_of(arc)) for number in range(len(points))}, description,
                 TRANSIENTS[kind_of(arc)] * len(points))
@@ -300,16 +356,29 @@ def render_enable(name, cell, ports, subckt, arcs, points, header, corner, model
                                corner, models)
 
 
-def render_disable(name, cell, ports, subckt, arcs, points, header, corner, models):
-    return _render_three_state("disable.sp", _disable_context, name, cell, ports, subckt, arcs, points, header,
-                               corner, models)
+def render_disable(name, cell, ports, subckt, arcs, points, header, corner, models, attempt=0):
+    stages = {output: stage_currents(subckt, output, models, corner.process)
+              for output in sorted({arcs[point.arc].output for point in points})}
+
+    # Sum magnitudes, because two fingers of one transistor may name the output as drain in one and source in the
+    # other.
+    def context(number, point, arc, *rest):
+        found = _disable_context(number, point, arc, *rest, attempt=attempt)
+        found["stage"] = " + ".join(f"abs({vector})" for vector in stages[arc.output])
+        return found
+
+    return _render_three_state("disable.sp", context, name, cell, ports, subckt, arcs, points, header, corner,
+                               models, [vector for vectors in stages.values() for vector in vectors])
 
 
-def render(name, cell, ports, subckt, arcs, points, header, corner, models):
-    """The deck of one kind for points that all share it."""
+def render(name, cell, ports, subckt, arcs, points, header, corner, models, attempt=0):
+    """The deck of one kind for points that all share it. attempt counts the reruns, which lengthen the disable
+    deck's release transients."""
     kinds = {kind_of(arcs[point.arc]) for point in points}
     if len(kinds) != 1:
         raise ValueError(f"deck {name} mixes {', '.join(sorted(kinds))} points")
-    renderer = {"combinational": render_arcs, "three_state_enable": render_enable,
-                "three_state_disable": render_disable}[kinds.pop()]
+    kind = kinds.pop()
+    if kind == "three_state_disable":
+        return render_disable(name, cell, ports, subckt, arcs, points, header, corner, models, attempt)
+    renderer = {"combinational": render_arcs, "three_state_enable": render_enable}[kind]
     return renderer(name, cell, ports, subckt, arcs, points, header, corner, models)

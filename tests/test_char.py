@@ -429,13 +429,15 @@ def test_template_of_another_three_state_sense_stops_char(hand_written_ebufn, ca
 
 def disable_job(vdd=1.8):
     arc = Arc(EBUFN, "TE_B", "Z", "positive_unate", "three_state_disable", (PAIR,))
-    return char.CellJob(Corner("tt", 25.0, vdd), SimpleNamespace(time_unit="1ns"), SimpleNamespace(name=EBUFN), [arc],
-                        [], "", "t", "m"), arc
+    thresholds = {"slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 30.0}
+    return char.CellJob(Corner("tt", 25.0, vdd), SimpleNamespace(time_unit="1ns", thresholds=thresholds),
+                        SimpleNamespace(name=EBUFN), [arc], [], "", "t", "m"), arc
 
 
-def released_sample(level_first=0.0002, level_second=1.7992, settled_first=0.9, settled_second=0.9):
+def released_sample(level_first=0.0002, level_second=1.7992, settled_first=0.9, settled_second=0.9,
+                    released_first=1e-4, released_second=1e-4):
     return {"level_first": level_first, "level_second": level_second, "settled_first": settled_first,
-            "settled_second": settled_second}
+            "settled_second": settled_second, "released_first": released_first, "released_second": released_second}
 
 
 def test_a_disable_point_is_complete_past_the_release_point():
@@ -446,6 +448,15 @@ def test_a_disable_point_is_complete_past_the_release_point():
     assert char.settled(job, arc, released_sample(settled_first=0.181, settled_second=1.619))
     assert not char.settled(job, arc, released_sample(settled_first=0.179))
     assert not char.settled(job, arc, released_sample(settled_second=1.621))
+
+
+def test_a_disable_point_is_complete_when_the_output_stage_has_let_go():
+    job, arc = disable_job()
+
+    # the release transient must end with the stage current below the lower slew threshold of its own edge
+    assert char.settled(job, arc, released_sample(released_first=0.199, released_second=0.299))
+    assert not char.settled(job, arc, released_sample(released_first=0.201))
+    assert not char.settled(job, arc, released_sample(released_second=0.301))
 
 
 @pytest.mark.parametrize("levels", [(0.0037, 1.7992), (0.0002, 1.7963)])
@@ -477,7 +488,7 @@ def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names():
     assert [deck.name for _, deck in built] == [f"{EBUFN}.{CORNER}.p0.r0.0", f"{EBUFN}.{CORNER}.p0.r0.disable.0",
                                                 f"{EBUFN}.{CORNER}.p0.r0.enable.0"]
     assert [[point.arc for point in chunk] for chunk, _ in built] == [[0, 0], [1, 1], [2, 2]]
-    assert [deck.transients for _, deck in built] == [4, 12, 4]
+    assert [deck.transients for _, deck in built] == [4, 16, 4]
 
 
 def test_capacitances_of_an_enable_pin_and_a_three_state_output():

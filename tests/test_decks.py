@@ -1,11 +1,13 @@
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from jeweller.arcs import Arc
 from jeweller.corners import Corner
-from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, MEASURES, OFF_TAIL, PULL_OHMS, SHORT_OHMS, Point,
-                             capacitance_scale, ramp, render, render_arcs, time_scale)
+from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, MEASURES, OFF_TAIL, PULL_OHMS, RELEASE_STEP_FLOOR,
+                             RELEASE_TAIL, SHORT_OHMS, Point, capacitance_scale, model_transistor, ramp, render,
+                             render_arcs, stage_currents, time_scale)
 from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin
 
 MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -222,7 +224,7 @@ def test_disable_deck_pulls_the_released_output_to_the_other_rail():
     deck = three_state_deck(DISABLE)
     lines = deck.text.splitlines()
     assert f"r_pull_z z pull_z {PULL_OHMS:g}" in lines
-    assert [line.split()[:1] for line in lines].count(["tran"]) == 6
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 8
 
     # 0 to Z: Z driven low by A = 0, pulled up, released when it has moved 10 % of 1.3 V
     first = lines.index("alter @v_a[pwl] = [ 0 0 4.004e-08 0 ]")
@@ -232,15 +234,74 @@ def test_disable_deck_pulls_the_released_output_to_the_other_rail():
     assert "meas tran level_first find v(z) at=2e-11" in measures
     assert "meas tran delay_first trig v(te_b) val=0.65 rise=1 targ v(z) val=0.13 rise=1" in measures
     assert "meas tran delay_second trig v(te_b) val=0.65 rise=1 targ v(z) val=1.17 fall=1" in measures
-    assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 6
+    assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 8
+
+
+def test_disable_deck_times_the_release_with_the_output_held_at_the_release_point():
+    lines = three_state_deck(DISABLE).text.splitlines()
+    assert "save all @m.x_dut.m1[id]" in lines
+    short = lines.index(f"alter r_pull_z = {SHORT_OHMS:g}")
+    holds = [line for line in lines[short:] if line.startswith("alter @v_pull_z[pwl] = [ 0 0.13 ")
+             or line.startswith("alter @v_pull_z[pwl] = [ 0 1.17 ")]
+    assert [hold.split()[5] for hold in holds] == ["0.13", "1.17"]
+
+    # each release ends RELEASE_TAIL after a ramp of 0.5 / 0.6 ns, in steps of a 400th of the ramp
+    stop = 2e-11 + 0.5e-9 / 0.6 + RELEASE_TAIL
+    step = 0.5e-9 / 0.6 / 400
+    assert [line for line in lines if line.startswith("tran ")][2:4] == [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"] * 2
+    assert "let stage = abs(@m.x_dut.m1[id])" in lines and "let share = stage / stage[0]" in lines
+    measures = measure_lines(three_state_deck(DISABLE))
+    assert "meas tran transition_first trig share val=0.8 fall=last targ share val=0.2 fall=last" in measures
+    assert f"meas tran released_second find share at={stop - step:.6g}" in measures
+
+
+def test_a_rerun_doubles_the_release_transient_and_keeps_its_step():
+    point = Point(arc=0, state=PAIR, slew=0.01, load=0.01, window=2e-8)
+    first, second = (render("ebufn_made_up.disable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE], [point], HEADER,
+                            CORNER, MODELS, attempt) for attempt in (0, 1))
+    stop = 2e-11 + 0.01e-9 / 0.6
+
+    # a ramp of 16.7 ps would take steps of 0.04 ps, so the floor applies
+    assert f"tran {RELEASE_STEP_FLOOR:.4g} {stop + RELEASE_TAIL:.6g} 0 {RELEASE_STEP_FLOOR:.4g}" in first.text
+    assert f"tran {RELEASE_STEP_FLOOR:.4g} {stop + 2 * RELEASE_TAIL:.6g} 0 {RELEASE_STEP_FLOOR:.4g}" in second.text
+
+
+KIT_SUBCKT = """.subckt ebufn_made_up A TE_B VGND VNB VPB VPWR Z
+X0 VGND TE_B a_214_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 a_392_47# a_27_47# Z VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 Z a_27_47# a_320_309# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+def test_output_stage_currents_are_read_inside_the_kit_device_subcircuits():
+    assert stage_currents(KIT_SUBCKT, "Z", MODELS, "tt") == [
+        "@m.x_dut.x1.msky130_fd_pr__nfet_01v8[id]", "@m.x_dut.x4.msky130_fd_pr__pfet_01v8_hvt[id]"]
+
+
+def test_output_stage_currents_follow_the_model_library():
+    made_up = Path(__file__).parent / "cases" / "char_models.spice"
+    assert model_transistor(made_up, "tt", "sky130_fd_pr__nfet_01v8") == "m0"
+    assert stage_currents(KIT_SUBCKT, "Z", made_up, "tt") == ["@m.x_dut.x1.m0[id]", "@m.x_dut.x4.m0[id]"]
+
+
+def test_a_device_the_model_library_lacks_fails():
+    made_up = Path(__file__).parent / "cases" / "char_models.spice"
+    with pytest.raises(ValueError, match="no subcircuit sky130_fd_pr__nfet_nokit"):
+        model_transistor(made_up, "tt", "sky130_fd_pr__nfet_nokit")
+
+
+def test_an_output_without_a_transistor_on_it_fails():
+    with pytest.raises(ValueError, match="no transistor of the netlist has its drain or source on A"):
+        stage_currents(BUFFER_SUBCKT, "A", MODELS, "tt")
 
 
 def test_disable_deck_measures_driver_off_charge_through_a_short():
     lines = three_state_deck(DISABLE).text.splitlines()
     short = lines.index(f"alter r_pull_z = {SHORT_OHMS:g}")
     assert lines[short + 1] == "alter c_z = 1e-18"
-    off = short + 2
-    assert lines[off].startswith("alter @v_te_b[pwl] = [ 0 1.3 ")
+    off = lines.index("alter @v_te_b[pwl] = [ 0 1.3 3.70667e-09 1.3 ]")
+    assert off > short
     ramps = [line for line in lines[off:] if line.startswith("alter @v_pull_z[pwl]")]
     assert [ramp.split()[5] for ramp in ramps] == ["0", "1.3", "0", "1.3"]
     measures = measure_lines_of(lines[off:])

@@ -2,6 +2,7 @@ import io
 import math
 import os
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -64,20 +65,20 @@ def arc_tables(values):
                                            for load, value in zip(LOADS, row)} for kind, rows in values.items()})
 
 
-def written_library(folder, with_disable=True):
+def written_library(folder, with_disable=True, disable_kinds=KINDS, header=HEADER):
     # the enable arc reuses the transition rows, which stay within max_transition
     arcs = [(Arc(CELL, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),)), arc_tables(VALUES)),
             (Arc(CELL, "TE_B", "Z", "negative_unate", "three_state_enable", (PAIR,)), arc_tables(VALUES))]
     if with_disable:
-        arcs.append((DISABLE, arc_tables({kind: VALUES[kind] for kind in check.DELAY_KINDS})))
+        arcs.append((DISABLE, arc_tables({kind: VALUES[kind] for kind in disable_kinds})))
     path = Path(folder) / f"{CELL}.lib"
-    path.write_text(library(HEADER, CORNER, view(with_disable), arcs,
+    path.write_text(library(header, CORNER, view(with_disable), arcs,
                             {"A": (0.0013, 0.0013), "TE_B": (0.0032, 0.0033), "Z": (0.0029, 0.0028)}, "test"))
     return path
 
 
-def figure(written, direct):
-    return check.Figure("tt_025C_1v80", CELL, DISABLE.key, "cell_rise", 0.05, 0.01, written, direct, NANO)
+def figure(written, direct, kind="cell_rise"):
+    return check.Figure("tt_025C_1v80", CELL, DISABLE.key, kind, 0.05, 0.01, written, direct, NANO)
 
 
 # points and interpolation
@@ -93,8 +94,9 @@ def test_check_points_lie_off_the_grid_in_both_axes_and_in_the_last_interval():
     assert index_1[-2] < last[0] < index_1[-1] and index_2[-2] < last[1] < index_2[-1]
 
 
-def test_interpolation_at_the_check_points():
-    rows = VALUES["cell_rise"]
+@pytest.mark.parametrize("kind", KINDS)
+def test_interpolation_at_the_check_points(kind):
+    rows = VALUES[kind]
     middle, last = check.check_points(SLEWS, LOADS)
 
     # middle: 35 % of the first interval in both axes; last: 65 % of the last interval in both axes
@@ -106,7 +108,8 @@ def test_interpolation_at_the_check_points():
                      + u * v * rows[2][2])
     assert tables.interpolate(SLEWS, LOADS, rows, *middle) == pytest.approx(expected_middle)
     assert tables.interpolate(SLEWS, LOADS, rows, *last) == pytest.approx(expected_last)
-    assert expected_middle == pytest.approx(0.4225 * 10.9 + 0.2275 * 11.3 + 0.2275 * 24.7 + 0.1225 * 25.2)
+    assert expected_middle == pytest.approx(0.4225 * rows[0][0] + 0.2275 * rows[1][0] + 0.2275 * rows[0][1]
+                                            + 0.1225 * rows[1][1])
 
 
 @pytest.mark.parametrize("index", [[0.1], [0.1, 0.1, 0.2], [0.3, 0.2]])
@@ -117,26 +120,28 @@ def test_an_index_that_does_not_rise_fails(index):
 
 # bound
 
+@pytest.mark.parametrize("kind", ["cell_rise", "fall_transition"])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_just_past_five_percent_fails_and_just_inside_passes(sign):
+def test_just_past_five_percent_fails_and_just_inside_passes(sign, kind):
     direct = 100.0
-    assert figure(direct * (1 + sign * 0.0499), direct).met
-    assert not figure(direct * (1 + sign * 0.0501), direct).met
+    assert figure(direct * (1 + sign * 0.0499), direct, kind).met
+    assert not figure(direct * (1 + sign * 0.0501), direct, kind).met
 
 
+@pytest.mark.parametrize("kind", ["cell_fall", "rise_transition"])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_just_past_two_picoseconds_fails_and_just_inside_passes(sign):
+def test_just_past_two_picoseconds_fails_and_just_inside_passes(sign, kind):
     # 5 % of 20 ps is 1 ps, so the 2 ps floor applies
     direct = 0.020
-    assert figure(direct + sign * 0.00199, direct).met
-    assert not figure(direct + sign * 0.00201, direct).met
+    assert figure(direct + sign * 0.00199, direct, kind).met
+    assert not figure(direct + sign * 0.00201, direct, kind).met
 
 
 def test_judge_prints_every_figure_and_fails_on_a_miss(tmp_path):
     good, bad = figure(101.0, 100.0), figure(106.0, 100.0)
     stream = io.StringIO()
     assert check.judge([good], stream) == [good]
-    assert "1 delays within the bound" in stream.getvalue()
+    assert "1 delays and transitions within the bound" in stream.getvalue()
 
     stream = io.StringIO()
     report = tmp_path / "disable.txt"
@@ -148,7 +153,7 @@ def test_judge_prints_every_figure_and_fails_on_a_miss(tmp_path):
 
 
 def test_no_figure_fails():
-    with pytest.raises(CheckFailed, match="no three_state_disable delay"):
+    with pytest.raises(CheckFailed, match="no three_state_disable table"):
         check.judge([], io.StringIO())
 
 
@@ -169,9 +174,25 @@ def test_worst_over_pairs_is_the_larger_in_either_order(order):
     assert (fall.value, fall.state) == (pytest.approx(15.0), PAIR)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_transition_over_pairs_is_the_larger_in_either_order_and_is_derated(order):
+    other = ((("A", 1),), (("A", 0),))
+    small = {"transition_first": 16e-12, "transition_second": 21e-12}
+    large = {"transition_first": 18e-12, "transition_second": 20e-12}
+    pairs = [(PAIR, small), (other, large)]
+    samples = dict(pairs if order == 0 else reversed(pairs))
+    arc = Arc(CELL, "TE_B", "Z", "positive_unate", "three_state_disable", (PAIR, other))
+
+    # a derate of 0.5 makes a 20 to 80 % time of 18 ps a slew of 36 ps
+    rise = check.worst_direct(arc, samples, "rise_transition", NANO, 0.5)
+    assert (rise.value, rise.state) == (pytest.approx(0.036), other)
+    fall = check.worst_direct(arc, samples, "fall_transition", NANO, 0.5)
+    assert (fall.value, fall.state) == (pytest.approx(0.042), PAIR)
+
+
 def test_a_table_kind_that_a_disable_arc_does_not_write_fails():
-    with pytest.raises(CheckFailed, match="has no rise_transition table"):
-        check.worst_direct(DISABLE, {PAIR: {"delay_first": 1e-9, "delay_second": 1e-9}}, "rise_transition", NANO)
+    with pytest.raises(CheckFailed, match="has no rise_power table"):
+        check.worst_direct(DISABLE, {PAIR: {"delay_first": 1e-9, "delay_second": 1e-9}}, "rise_power", NANO)
 
 
 def test_worst_without_a_run_fails():
@@ -184,16 +205,31 @@ def test_worst_without_a_run_fails():
 def test_written_tables_are_read_in_library_units(tmp_path):
     found, outputs = check.read_tables(written_library(tmp_path))
     assert outputs == ["Z"]
-    assert sorted(table.kind for table in found) == ["cell_fall", "cell_rise"]
+    assert sorted(table.kind for table in found) == sorted(KINDS)
     rise = [table for table in found if table.kind == "cell_rise"][0]
     assert rise.arc == DISABLE.key
     assert rise.values == [pytest.approx(row) for row in VALUES["cell_rise"]]
     assert rise.seconds == pytest.approx(NANO)
+    fall = [table for table in found if table.kind == "fall_transition"][0]
+    assert fall.values == [pytest.approx(row) for row in VALUES["fall_transition"]]
+    assert fall.derate == pytest.approx(1.0)
 
 
 def test_three_state_output_without_disable_tables_fails(tmp_path):
     with pytest.raises(CheckFailed, match="has no three_state_disable cell_rise table"):
         check.read_tables(written_library(tmp_path, with_disable=False))
+
+
+@pytest.mark.parametrize("missing", ["rise_transition", "fall_transition"])
+def test_disable_group_without_a_transition_table_fails(tmp_path, missing):
+    kinds = [kind for kind in KINDS if kind != missing]
+    with pytest.raises(CheckFailed, match=f"has no three_state_disable {missing} table"):
+        check.read_tables(written_library(tmp_path, disable_kinds=kinds))
+
+
+def test_library_without_a_positive_slew_derate_fails(tmp_path):
+    with pytest.raises(CheckFailed, match="slew_derate_from_library is 0"):
+        check.read_tables(written_library(tmp_path, header=replace(HEADER, slew_derate_from_library=0.0)))
 
 
 def test_garbled_library_fails():
@@ -249,3 +285,30 @@ def test_disable_delay_at_a_large_load_is_the_pull_resistor_charging_it(tmp_path
         simulated = done[(slew, large, PAIR)][f"delay_{order}"]
         assert simulated == pytest.approx(by_hand, rel=0.03)
         assert 100e-9 < simulated < 200e-9
+
+
+# the release time where the pin current jumped
+
+def test_release_time_is_continuous_where_the_pin_current_jumped(tmp_path):
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
+    kit = kits.find_kit("sky130A")
+    corner = Corner("tt", -40.0, 1.3)
+    chosen = kits.choose_template(kit, corner)
+    header, views = liberty_read.read(chosen.path, [CELL])
+    cell_view = views[CELL]
+    subckt, ports = kits.netlist_subckt(kit, CELL)
+    arcs = arcs_for(cell_view)
+    number = [arc.key for arc in arcs].index(DISABLE.key)
+    job = char.CellJob(corner, header, cell_view, arcs, ports, subckt, chosen.name, str(kit.models))
+    load = char.template_index(cell_view, arcs[number])[1][0]
+    slews = (0.0123, 0.0135)
+    points = [decks.Point(number, PAIR, slew, load, char.release_window(job, slew, load)) for slew in slews]
+    check.measure([check.Plan(job, [], points)], tmp_path, 2)
+
+    # at the pin, the pull-up's 20 to 80 % time read 32.9 ps at the first slew and 14.4 ps at the second, because
+    # a second bump of the current peaks near the lower threshold
+    done = job.samples[number]
+    for order in ("first", "second"):
+        first, second = (done[(slew, load, PAIR)][f"transition_{order}"] for slew in slews)
+        assert abs(first - second) < 1e-12
+        assert 10e-12 < first < 25e-12

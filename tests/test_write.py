@@ -191,9 +191,7 @@ THREE_STATE_CAPACITANCES = {"A": (0.0018, 0.0017), "TE_B": (0.0032, 0.0031), "Z"
 
 
 def three_state_tables():
-    full = arc_tables()
-    delays = ArcTables(full.index_1, full.index_2, {kind: full.entries[kind] for kind in ("cell_rise", "cell_fall")})
-    return [(THREE_STATE_ARCS[0], full), (THREE_STATE_ARCS[1], delays), (THREE_STATE_ARCS[2], arc_tables())]
+    return [(arc, arc_tables()) for arc in THREE_STATE_ARCS]
 
 
 def test_three_state_output_reads_back(tmp_path):
@@ -208,7 +206,7 @@ def test_three_state_output_reads_back(tmp_path):
     assert close(pin.capacitance, 0.00285)
     assert [(t.related_pin, t.timing_sense, t.timing_type, sorted(t.tables)) for t in pin.timings] == [
         ("A", "positive_unate", "combinational", sorted(KINDS)),
-        ("TE_B", "positive_unate", "three_state_disable", ["cell_fall", "cell_rise"]),
+        ("TE_B", "positive_unate", "three_state_disable", sorted(KINDS)),
         ("TE_B", "negative_unate", "three_state_enable", sorted(KINDS))]
 
 

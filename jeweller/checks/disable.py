@@ -11,7 +11,7 @@ from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
 
 REPORT = Path("check") / "disable.txt"
-DELAY_KINDS = ("cell_rise", "cell_fall")
+KINDS = tables.KINDS
 PICO = 1e12
 
 # Where in an interval of the written index the check's points lie. Neither is char's centre, so no point repeats
@@ -22,7 +22,7 @@ LAST_SHARE = 0.65
 
 @dataclass(frozen=True)
 class Written:
-    """One three_state_disable table of a written library, in library units."""
+    """One three_state_disable table of a written library, in library units, with the library's slew derate."""
     path: Path
     corner: object
     cell: str
@@ -34,6 +34,7 @@ class Written:
     index_2: list
     values: list
     seconds: float
+    derate: float = 1.0
 
     @property
     def arc(self):
@@ -93,25 +94,29 @@ def check_points(index_1, index_2):
 # written libraries
 
 def read_tables(path):
-    """Every three_state_disable delay table of one written library, and the names of its three-state outputs."""
+    """Every three_state_disable delay and transition table of one written library, and the names of its three-state
+    outputs."""
     header, view, corner = read_written(path)
     try:
         seconds = decks.time_scale(header)
         values = liberty_read.read_values(path, view.name)
     except (OSError, ValueError) as error:
         raise CheckFailed(f"{path} cannot be read: {error}") from None
+    derate = header.slew_derate_from_library
+    if derate is None or not derate > 0:
+        raise CheckFailed(f"{path}: slew_derate_from_library is {derate}, not a positive number")
     found = []
     for (pin, related_pin, timing_type, timing_sense, kind), (index_1, index_2, rows) in sorted(values.items()):
-        if timing_type != "three_state_disable" or kind not in DELAY_KINDS:
+        if timing_type != "three_state_disable" or kind not in KINDS:
             continue
         if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
             raise CheckFailed(f"{path}: {kind} of {related_pin} to {pin} three_state_disable is not "
                               f"{len(index_1)} rows of {len(index_2)}")
         found.append(Written(Path(path), corner, view.name, pin, related_pin, timing_sense, kind, index_1, index_2,
-                             rows, seconds))
+                             rows, seconds, derate))
     outputs = [name for name, pin in view.pins.items() if pin.direction == "output" and pin.three_state]
     for output in outputs:
-        for kind in DELAY_KINDS:
+        for kind in KINDS:
             if not any(table.output == output and table.kind == kind for table in found):
                 raise CheckFailed(f"{path}: three-state output {output} of {view.name} has no three_state_disable "
                                   f"{kind} table")
@@ -163,15 +168,19 @@ def measure(plans, build="build", jobs=None):
     return plans
 
 
-def worst_direct(arc, samples, kind, seconds):
-    """The largest direct delay of one table kind over the state pairs, in library units, with its pair, as char
-    takes it. samples maps each pair to its point's measurements."""
-    orders = {delay_kind: order for order, (delay_kind, _) in tables.kinds_of(arc.edges).items()}
-    if kind not in orders:
+def worst_direct(arc, samples, kind, seconds, derate=1.0):
+    """The largest direct value of one table kind over the state pairs, in library units, with its pair, as char
+    takes it. A transition is divided by the slew derate. samples maps each pair to its point's measurements."""
+    measured = {}
+    for order, (delay_kind, transition_kind) in tables.kinds_of(arc.edges).items():
+        measured[delay_kind] = (f"delay_{order}", 1.0)
+        measured[transition_kind] = (f"transition_{order}", derate)
+    if kind not in measured:
         raise CheckFailed(f"{arc.key} has no {kind} table")
     if not samples:
         raise CheckFailed(f"{arc.key}: no direct run for {kind}")
-    return tables.worst((sample[f"delay_{orders[kind]}"] / seconds, state) for state, sample in samples.items())
+    name, scale = measured[kind]
+    return tables.worst((sample[name] / scale / seconds, state) for state, sample in samples.items())
 
 
 def figures_of(plan):
@@ -186,7 +195,7 @@ def figures_of(plan):
             if missing:
                 raise CheckFailed(f"{table.path}: no direct run of {table.arc} at slew {slew:g}, load {load:g}")
             direct = worst_direct(arc, {state: done[(slew, load, state)] for state in arc.side_states}, table.kind,
-                                  table.seconds)
+                                  table.seconds, table.derate)
             written = tables.interpolate(table.index_1, table.index_2, table.values, slew, load)
             found.append(Figure(table.corner.name, table.cell, table.arc, table.kind, slew, load, written,
                                 direct.value, table.seconds))
@@ -211,7 +220,7 @@ def judge(figures, stream=None, report=None, preamble=()):
     """Prints every figure with its bound, writes the report, and raises on a miss."""
     stream = sys.stdout if stream is None else stream
     if not figures:
-        raise CheckFailed("no three_state_disable delay was compared")
+        raise CheckFailed("no three_state_disable table was compared")
     lines = list(preamble) + [f"bound: {tables.BOUND_PCT:g} % or {tables.BOUND_TIME * PICO:g} ps of the direct "
                               "value, the larger, set in doc/method.rst (Disable check)", ""]
     lines += format_figures(figures)
@@ -223,7 +232,7 @@ def judge(figures, stream=None, report=None, preamble=()):
     if misses:
         lines.append(f"check disable: {verdict}")
     else:
-        lines.append(f"check disable: {len(figures)} delays within the bound")
+        lines.append(f"check disable: {len(figures)} delays and transitions within the bound")
     text = "\n".join(lines) + "\n"
     print(text, end="", file=stream)
     if report is not None:

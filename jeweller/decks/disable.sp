@@ -20,6 +20,7 @@ x_dut {{ ports | join(' ') | lower }} {{ cell }}
 .option noinit klu method=gear reltol={{ reltol }} chgtol={{ chgtol }} trtol={{ trtol }}
 .control
 set num_threads=1
+save all {{ stage | join(' ') }}
 {% for point in points %}
 alter r_pull_{{ point.output }} = {{ pull_ohms }}
 {% for pin in outputs -%}
@@ -41,6 +42,20 @@ destroy all
 {% endfor %}
 alter r_pull_{{ point.output }} = {{ short_ohms }}
 alter c_{{ point.output }} = {{ off_load }}
+{% for edge in point.edges %}
+{% for pin, wave in edge.sides -%}
+alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
+{% endfor -%}
+alter @v_pull_{{ point.output }}[pwl] = [ {{ edge.hold }} ]
+alter @v_{{ point.input }}[pwl] = [ {{ edge.wave }} ]
+tran {{ point.release_step }} {{ point.release_stop }} 0 {{ point.release_step }}
+let stage = {{ point.stage }}
+let share = stage / stage[0]
+meas tran transition_{{ edge.name }} trig share val={{ edge.upper }} fall=last targ share val={{ edge.lower }} fall=last
+meas tran released_{{ edge.name }} find share at={{ point.release_end }}
+echo "jeweller point {{ point.id }} transition_{{ edge.name }}=$&transition_{{ edge.name }} released_{{ edge.name }}=$&released_{{ edge.name }}"
+destroy all
+{% endfor %}
 alter @v_{{ point.input }}[pwl] = [ {{ point.held }} ]
 {% for off in point.off %}
 {% for pin, wave in off.sides -%}
