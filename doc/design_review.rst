@@ -212,3 +212,14 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - buf_1 and nand2_1 are built at every corner that has libraries (``tt_025C_1v80``, ``tt_100C_1v80`` and
        ``tt_n40C_1v30``), and the CI sample builds them at ``tt_n40C_1v30``.
      - ``jeweller check mapping`` in CI on the three corners, signoff's liberty check on the eight cells
+   * - S11
+     - Found by the holdout runs. The three_state_disable delay, timed to the output moving 10 % of the swing against
+       the 10 MΩ test resistor, follows the resistor and the load. At ``tt_025C_1v80`` it runs from 10.9 ns to
+       145 ns, where the kit's tables give 37 to 52 ps, and the holdout medians are +25,154 % for cell_rise and
+       +45,037 % for cell_fall. The mapping design's longest path is then the disable arc from f to t, 14.2 ns.
+     - high
+     - None yet. The definition is the architecture's, and a delay that times the driver's release instead, such as
+       the output stage's current through the output threshold with the output held as for the disable transition,
+       would replace it. Listed in ``signoff/pending`` as ``method:disable-delay``.
+     - ``tests/test_holdout_grid.py::test_disable_delays_lie_near_the_kit`` (strict xfail, the listed miss),
+       ``reports/holdout_tt_025C_1v80.txt``, ``reports/holdout_tt_100C_1v80.txt``

@@ -172,6 +172,17 @@ values. A deck that ends with an error or prints a value that is not a number ra
 measurement is not cached. The cache key hashes the deck text, every file reached through ``.lib`` and ``.include``
 and the ngspice version, so a changed model file or netlist misses the cache.
 
+char checks every cell list, corner, template and netlist before it simulates anything. The decks of one round go to
+a pool of workers, and char prints a line on stderr as each deck ends. The results are taken in deck order, so that
+the decks of a rerun are the same on every machine. Each corner is written to a staging folder that starts as a copy
+of the corner folder, and replaces it only when every file is written. A run that fails or is interrupted leaves the
+earlier folder as it was.
+
+The workers ignore SIGINT, and each ngspice process runs in a session of its own with its id in a pid file of its run
+folder. On an interrupt char writes a stop file that the workers read before they start ngspice, cancels the queued
+decks, ends the running ngspice processes by their ids and exits with 130. The cache keeps every finished deck, so a
+rerun of the same command resumes.
+
 Grid refinement and misses
 --------------------------
 
@@ -194,8 +205,10 @@ waveform and table templates, one operating_conditions group named as the corner
 corner's supply. ``max_transition`` is the template's ``default_max_transition``. ``max_capacitance`` is the largest
 load at which the worst output transition over every arc, edge and slew stays within it, capped at the largest load
 index. The writer refuses a table whose transition at max_capacitance exceeds the last slew index. A refined table
-refers to a template named after its own size, such as ``del_1_9_13`` beside the header's ``del_1_7_7``, with the
-header template's variables, since abc's reader stops at a table larger than its template. Values are printed
+refers to a template named after its own size and a digest of its indices, such as ``del_1_9_13_711fe20f`` beside
+the header's ``del_1_7_7``, with the header template's variables, since abc's reader stops at a table larger than its
+template. Two cells of one corner may refine to the same size at other points, and the mapping check merges the files
+of a corner, so the digest keeps one name for one template. Values are printed
 with seven significant digits.
 
 Device fit

@@ -186,78 +186,108 @@ means the project's table is faster than the kit's, as expected from netlists wi
 Holdout
 -------
 
-``jeweller holdout --corner tt_025C_1v80 --cells cells/hd5.txt`` characterises the corner on the kit's own grid,
-without reading its tables, and compares the entries on the kit's index. The histograms are
-``reports/holdout_tt_025C_1v80.txt`` and ``reports/holdout_tt_025C_1v80.png``. The medians per arc class:
+``jeweller holdout --corner tt_025C_1v80 --jobs 4`` and ``jeweller holdout --corner tt_100C_1v80 --jobs 4``
+characterise the eight cells of ``cells/hd6.txt`` and ``cells/mapping.txt`` at each shipped corner on the kit's own
+grid, without reading its tables, and compare the entries on the kit's index. Each corner is its own template. The
+histograms are ``reports/holdout_tt_025C_1v80.txt`` and ``reports/holdout_tt_100C_1v80.txt``, with a PNG beside each.
+The libraries of ``tt_100C_1v80`` are committed from its holdout run. The medians per arc class, where a negative
+error means the project's table is faster than the kit's:
 
 .. list-table::
    :header-rows: 1
 
    * - arc class
-     - entries
-     - median error
+     - entries at each corner
+     - tt_025C_1v80
+     - tt_100C_1v80
    * - combinational cell_rise
-     - 1,127
-     - -17.9 %
+     - 1,323
+     - -16.2 %
+     - -17.5 %
    * - combinational cell_fall
-     - 1,127
-     - -21.8 %
+     - 1,323
+     - -19.8 %
+     - -20.5 %
    * - combinational rise_transition
-     - 1,127
-     - -13.6 %
+     - 1,323
+     - -9.7 %
+     - -10.7 %
    * - combinational fall_transition
-     - 1,127
-     - -16.1 %
+     - 1,323
+     - -14.3 %
+     - -14.3 %
+   * - three_state_enable cell_rise
+     - 49
+     - -3.1 %
+     - -5.8 %
+   * - three_state_enable cell_fall
+     - 49
+     - -10.7 %
+     - -12.6 %
+   * - three_state_enable rise_transition
+     - 49
+     - +6.0 %
+     - +2.6 %
+   * - three_state_enable fall_transition
+     - 49
+     - -0.6 %
+     - +0.2 %
+   * - three_state_disable cell_rise
+     - 49
+     - +25,153.9 %
+     - +23,032.8 %
+   * - three_state_disable cell_fall
+     - 49
+     - +45,037.4 %
+     - +43,531.4 %
 
-Four cell_fall entries lie below -100 %. They sit at slew 1.5 ns and the smallest loads of clkinv_8 and a221oi_1 C1,
-where the project's output crosses its threshold before the slow input does and the delay is negative, while the
-kit's is positive. signoff's median over all tables of the five cells, 16.7 %, stands beside these class medians.
+The kit writes the disable group's rise_transition and fall_transition of ebufn_2 as scalar tables of 0, so they
+have no entries to compare. The disable delays are 230 to 450 times the kit's, because the delay to 10 % of the swing
+against the 10 MΩ test resistor follows the resistor and the load (design review S11, pending
+``method:disable-delay``). The combinational and enable classes lie between -21 % and +6 %, the project being faster
+as expected from netlists without wiring parasitics.
+
+Six combinational cell_fall entries at ``tt_025C_1v80`` and two at ``tt_100C_1v80`` lie below -100 %. They sit at the
+largest slew and the smallest loads of clkinv_8, a221oi_1 C1 and nand2_1, where the project's output crosses its
+threshold before the slow input does and the delay is negative, while the kit's is positive. Fourteen disable
+cell_fall entries at ``tt_025C_1v80`` also lie below -100 %, because the kit's own disable delay is negative there,
+-2.2 to -104 ps at enable slews of 0.65 and 1.5 ns.
 
 Pin capacitance
 ---------------
 
-``jeweller check capacitance`` on the sample's libraries compares each written rise and fall capacitance with a second
-simulation at another slew and load, within 1 % of the pin's own value. All 34 figures passed, the largest error being
-0.18 %. The full output is ``reports/capacitance_check.txt``. signoff's own comparison is within a factor of 1.35.
+``jeweller check capacitance --lib build/lib/tt_025C_1v80 --lib build/lib/tt_n40C_1v30 --lib libs/tt_025C_1v80 --lib
+libs/tt_100C_1v80``, after ``make sample``, compares each written rise and fall capacitance with a second simulation
+at another slew and load, within 1 % of the pin's own value. All 134 figures of 67 pins passed, the largest error
+being -0.26 % (o2bb2a_1 B1 fall at ``tt_n40C_1v30``). The full output is ``reports/capacitance_check.txt``. signoff's
+own comparison is within a factor of 1.35. ebufn_2's Z is measured with its driver off.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - cell
-     - input capacitance, rise and fall
-     - largest spread over side states
+     - ebufn_2 pin
+     - written rise, fall
+     - direct rise, fall
    * - tt_025C_1v80
-     - clkinv_8
-     - 17.96 to 17.97 fF, 17.93 to 17.95 fF
-     - 0.00 %
+     - TE_B
+     - 3.235 fF, 3.266 fF
+     - 3.234 fF, 3.266 fF
    * - tt_n40C_1v30
-     - clkinv_8
-     - 15.26 to 15.27 fF, 15.21 to 15.24 fF
-     - 0.00 %
+     - TE_B
+     - 2.699 fF, 2.720 fF
+     - 2.700 fF, 2.721 fF
    * - tt_n40C_1v30
-     - a221oi_1
-     - 1.68 to 1.79 fF
-     - 0.12 %
-   * - tt_n40C_1v30
-     - mux2i_2
-     - 3.57 to 5.01 fF
-     - 6.36 %
-   * - tt_n40C_1v30
-     - fa_1
-     - 2.28 to 3.39 fF
-     - 15.69 %
-   * - tt_n40C_1v30
-     - o2bb2a_1
-     - 0.90 to 0.97 fF
-     - 0.02 %
+     - Z, driver off
+     - 2.350 fF, 2.307 fF
+     - 2.354 fF, 2.312 fF
 
 Timed paths
 -----------
 
-``jeweller check paths --lib build/lib/tt_n40C_1v30 --lib build/lib/tt_025C_1v80 --lib libs/tt_025C_1v80`` times a
-chain of the five written cells with OpenSTA and simulates the same chain in ngspice, one chain for each input edge,
-each stage at the side state slowest at its slew and load. The bound is 10 % of the ngspice delay.
+``jeweller check paths`` with the same four ``--lib`` folders times a chain of the eight written cells with OpenSTA
+and simulates the same chain in ngspice, one chain for each input edge, each stage at the side state slowest at its
+slew and load. ebufn_2 is a stage on its data arc with TE_B tied to 0. The bound is 10 % of the ngspice delay.
 
 .. list-table::
    :header-rows: 1
@@ -267,30 +297,41 @@ each stage at the side state slowest at its slew and load. The bound is 10 % of 
      - OpenSTA
      - ngspice
      - error
-   * - tt_n40C_1v30
-     - rise
-     - 2689.81 ps
-     - 2613.50 ps
-     - +2.92 %
-   * - tt_n40C_1v30
-     - fall
-     - 1271.78 ps
-     - 1287.61 ps
-     - -1.23 %
    * - tt_025C_1v80
      - rise
-     - 781.72 ps
-     - 766.03 ps
-     - +2.05 %
+     - 961.93 ps
+     - 915.97 ps
+     - +5.02 %
    * - tt_025C_1v80
      - fall
-     - 463.15 ps
-     - 461.35 ps
-     - +0.39 %
+     - 683.06 ps
+     - 662.95 ps
+     - +3.03 %
+   * - tt_100C_1v80
+     - rise
+     - 949.49 ps
+     - 909.29 ps
+     - +4.42 %
+   * - tt_100C_1v80
+     - fall
+     - 681.85 ps
+     - 657.08 ps
+     - +3.77 %
+   * - tt_n40C_1v30
+     - rise
+     - 3201.89 ps
+     - 2993.93 ps
+     - +6.95 %
+   * - tt_n40C_1v30
+     - fall
+     - 1937.14 ps
+     - 1934.52 ps
+     - +0.14 %
 
-``jeweller check mapping --lib libs/tt_025C_1v80`` does not pass. abc's mapper needs a buffer and a two-input gate,
-and the five written cells have neither, so the design is not mapped and no path is timed. The row ``check:mapping``
-of ``signoff/pending`` holds it.
+``jeweller check mapping`` with the same folders maps ``synth/mapping.v`` with Yosys onto the written cells of each
+corner, with fa_1 and ebufn_2 instantiated by name, and OpenSTA links and times the result with no warning. The
+longest path is the disable arc from f to t, 14.20 ns at ``tt_025C_1v80``, 14.53 ns at ``tt_100C_1v80`` and 12.45 ns
+at ``tt_n40C_1v30``, which follows the disable delay's test resistor (design review S11).
 
 Device fit
 ----------

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -5,7 +6,9 @@ import pytest
 from jeweller import kit as kits
 from jeweller.liberty.read import read_values
 
-LIBS = Path(__file__).resolve().parents[1] / "libs"
+ROOT = Path(__file__).resolve().parents[1]
+LIBS = ROOT / "libs"
+REFERENCE_BOUND_PCT = 25
 HOLDOUT_CORNERS = ["tt_025C_1v80", "tt_100C_1v80"]
 PREFIX = f"{kits.LIBRARY}__"
 
@@ -47,3 +50,28 @@ def test_holds_needs_every_point():
     assert holds([0.01, 0.02, 0.05], [0.01, 0.05])
     assert not holds([0.01, 0.02], [0.01, 0.05])
     assert not holds([0.01, 0.0501], [0.01, 0.05])
+
+
+def disable_medians(corner):
+    text = (ROOT / "reports" / f"holdout_{corner}.txt").read_text()
+    medians = {}
+    for table in ("cell_rise", "cell_fall"):
+        found = re.search(rf"^three_state_disable {table}: \d+ entries, median (-?[0-9.]+) %$", text, re.M)
+        if found:
+            medians[table] = float(found.group(1))
+    return medians
+
+
+@pytest.mark.parametrize("corner", HOLDOUT_CORNERS)
+def test_holdout_reports_give_disable_medians(corner):
+    assert sorted(disable_medians(corner)) == ["cell_fall", "cell_rise"]
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss, signoff/pending method:disable-delay: the disable delay "
+                   "follows the 10 MOhm test resistor")
+@pytest.mark.parametrize("corner", HOLDOUT_CORNERS)
+def test_disable_delays_lie_near_the_kit(corner):
+    """The holdout medians of the disable delays lie within the reference bound for plain netlists."""
+    medians = disable_medians(corner)
+    assert len(medians) == 2
+    assert all(abs(median) <= REFERENCE_BOUND_PCT for median in medians.values())
