@@ -223,3 +223,19 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
        would replace it. Listed in ``signoff/pending`` as ``method:disable-delay``.
      - ``tests/test_holdout_grid.py::test_disable_delays_lie_near_the_kit`` (strict xfail, the listed miss),
        ``reports/holdout_tt_025C_1v80.txt``, ``reports/holdout_tt_100C_1v80.txt``
+   * - T3
+     - flip's test point moved with the supply, since each supply took the middle slew and load of its own template,
+       and at 1.50 V and 1.75 V the nearest-supply rule tied between two shipped corners and fell to file order.
+     - high
+     - Template ties go to the lower supply and then to the slower process, so 1.50 V takes ``ss_n40C_1v44`` and
+       1.75 V takes ``ss_n40C_1v76``. flip, which is to hold one slew and one load over its sweep, is not built yet.
+     - ``tests/test_kit.py::test_template_ties_in_the_kit``, ``tests/test_kit.py`` (ties in both orders); pending
+       ``build:flip``
+   * - T4
+     - A fixed batch of 100 points a deck could not share a model load over four temperatures, since a run averaged
+       45 points a deck.
+     - medium
+     - The batch counts points at one temperature, so a deck of the four temperatures of 1.30 V holds the same points
+       at each, with one model load.
+     - ``tests/test_temperatures_deck.py`` (four temperatures in one deck against four decks, within 0.01 %), the
+       figures of the four-temperature run in ``doc/results.rst``

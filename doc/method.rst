@@ -44,7 +44,15 @@ takes three times the delay plus transition extrapolated from the two loads belo
 of the input ramp or a twenty-fifth of the expected output span, whichever is smaller, but never below 1/400 of the
 span. A point whose output has not settled within 2 % of its rail at the end of each window, or whose measurement
 failed, is run again with twice the window, up to three times. Then char stops with a non-zero exit that names the
-deck and the point. The libraries of the cells it was building were removed at its start, so none is left behind.
+deck and the point, and no library of that run is written.
+
+The corners of one cell at one supply and process, such as the four temperatures of 1.30 V, form a group that shares
+its decks. A group's deck holds the same points at each temperature, each temperature's points after a control line
+``option temp=T``, and the batch of 100 points counts the points at one temperature. Each point takes the longest of
+the temperatures' windows, and a point that has not settled at any temperature is run again at all of them. A deck
+of one corner is the deck of old, with no option line, so its text and its cache entry do not change.
+``tests/test_temperatures_deck.py`` runs clkinv_8 at 1.30 V at one point in one deck over -40, 25, 85 and 125 C and
+in four decks of one temperature each, and the delays and transitions agree within 0.01 %.
 
 Pin capacitance
 ---------------
@@ -194,7 +202,18 @@ simulators' runs of one point: a centre that the arc deck put 4.6 % from its int
 signoff's own run. Refinement stops after 3 passes or at 13 points on an axis. An arc that still misses the bound
 itself is left out of the written library and written to ``misses.csv`` with the cell, arc, table, corner, point and
 error. An arc past 80 % of the bound but within it is written, and the corner's ``report.txt`` names it with its
-largest error. ``jeweller misses`` reads the ``misses.csv`` of each corner folder and fails when a missed arc has no
+largest error.
+
+A group refines one index for each arc over all its temperatures. A centre joins the index where any temperature's
+table misses it, and the side states kept for the centres are those worst somewhere on the grid at any temperature.
+char writes the index of each template and cell to ``OUT/index/TEMPLATE/CELL.json``, keyed by the template because two
+shipped corners of one supply have different grids. The committed index of 1.30 V lies in
+``libs/index/ss_n40C_1v28/`` and was written by ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd
+1.30 --temps -40,25,85,125 --refine --out libs``. A later run for a template and cell that ``libs/index/`` holds reads
+that index, checks that it holds the template's grid, runs its points and checks its centres once without refining,
+unless ``--refine`` is given. The CI sample is such a run at -40 C. A holdout corner is its own template and never reads
+or writes an index. Each corner's report says where its index came from and, for a group of several temperatures,
+gives the slowest temperature of each delay table at its middle entry and its four corner entries. ``jeweller misses`` reads the ``misses.csv`` of each corner folder and fails when a missed arc has no
 ``arc:CELL/CORNER/ARC`` row in ``signoff/pending``, or when such a row of a cell built there has no miss under it.
 
 Liberty

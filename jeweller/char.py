@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 import os
 import resource
@@ -10,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jeweller import corners as corner_names
-from jeweller import decks, kit as kits, spice, tables
+from jeweller import decks, kit as kits, slowest, spice, tables
 from jeweller.arcs import arcs_for
 from jeweller.liberty import read as liberty_read
 from jeweller.liberty import write as liberty_write
@@ -25,6 +26,9 @@ DECK_POINTS = 100
 # ten time constants. It is generous on purpose: a window too short costs a rerun with a model load of its own.
 DRIVE_OHMS = 20e3
 NOMINAL_SUPPLY = 1.8
+
+# the committed index of each template and cell, written by the run over every temperature of a supply
+INDEX_ROOT = Path(__file__).resolve().parents[1] / "libs" / "index"
 
 # The disable window allows three times the time to the release point, with the pull resistor against the load and
 # ten femtofarads of the output's own.
@@ -107,10 +111,16 @@ class CellJob:
     simulated: int = 0
     cached: int = 0
     retries: int = 0
+    group: tuple = ()
+    fixed: str = ""
 
     @property
     def name(self):
         return f"{self.view.name}@{self.corner.name}"
+
+    @property
+    def members(self):
+        return self.group or (self,)
 
 
 def log(message):
@@ -273,55 +283,78 @@ def _run(deck, cache, work):
 
 
 def measure(executor, work, cache, batches, progress=None):
-    """Simulates every (job, points) batch, rerunning unsettled points with twice the time, RETRIES times at most."""
-    pending = [(job, points) for job, points in batches if points]
+    """Simulates every (job, points) batch, rerunning unsettled points with twice the time, RETRIES times at most.
+    The jobs of one group, a cell at the temperatures of one supply, share their decks."""
+    pending = merged(batches)
     attempt = 0
     while pending:
         decks_out = []
-        for job, points in pending:
-            decks_out += [(job, chunk, deck) for chunk, deck in decks_of(job, points, attempt)]
+        for members, points in pending:
+            decks_out += [(members, chunk, deck) for chunk, deck in decks_of(members, points, attempt)]
         results = run_decks(executor, work, cache, decks_out, progress)
 
         # results are taken in deck order, so that the rerun decks are the same on every machine
         again = {}
-        for (job, chunk, deck), result in zip(decks_out, results):
-            if result.cached:
-                job.cached += len(chunk)
-            else:
-                job.simulated += len(chunk)
-                job.runs += deck.transients
+        for (members, chunk, deck), result in zip(decks_out, results):
+            for job in members:
+                if result.cached:
+                    job.cached += len(chunk)
+                else:
+                    job.simulated += len(chunk)
+                    job.runs += deck.transients // len(members)
             for number, point in enumerate(chunk):
-                sample = result.values.get(number)
-                arc = job.arcs[point.arc]
-                if sample is None or not settled(job, arc, sample):
+                arc = members[0].arcs[point.arc]
+                found = [(job, result.values.get(offset * len(chunk) + number)) for offset, job in enumerate(members)]
+                if any(sample is None or not settled(job, arc, sample) for job, sample in found):
                     if attempt == RETRIES:
                         raise CharError(f"{deck.name}: {deck.describe(number)} did not settle within "
                                         f"{point.window * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "
                                         "failed; no library is written for this corner")
-                    again.setdefault(id(job), (job, []))[1].append(
+                    again.setdefault(id(members[0]), (members, []))[1].append(
                         decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.window))
                     continue
-                job.samples.setdefault(point.arc, {})[(point.slew, point.load, point.state)] = sample
+                for job, sample in found:
+                    job.samples.setdefault(point.arc, {})[(point.slew, point.load, point.state)] = sample
         pending = list(again.values())
-        for job, _ in pending:
-            job.retries += 1
+        for members, _ in pending:
+            for job in members:
+                job.retries += 1
         attempt += 1
 
 
-def decks_of(job, points, attempt):
-    """(points, deck) of one job, DECK_POINTS points a deck and one deck kind each. Combinational decks keep their
-    names, and so their texts and cache entries, whatever other kinds the cell has."""
+def merged(batches):
+    """(members, points) per group: the points that any member wants, each once in the order first wanted, with the
+    longest of the members' windows."""
+    groups = {}
+    for job, points in batches:
+        if not points:
+            continue
+        members = job.members
+        windows = groups.setdefault(id(members[0]), (members, {}))[1]
+        for point in points:
+            key = (point.arc, point.state, point.slew, point.load)
+            windows[key] = max(windows.get(key, 0.0), point.window)
+    return [(members, [decks.Point(*key, window) for key, window in windows.items()])
+            for members, windows in groups.values()]
+
+
+def decks_of(members, points, attempt):
+    """(points, deck) of one group, DECK_POINTS points a deck at each temperature and one deck kind each. The decks
+    of a job alone keep their names, and so their texts and cache entries."""
+    job = members[0]
     kinds = {}
     for point in points:
         kinds.setdefault(decks.kind_of(job.arcs[point.arc]), []).append(point)
+    corners = [member.corner for member in members]
+    where = "+".join(corner.name for corner in corners)
     out = []
     for kind, group in kinds.items():
         label = "" if kind == "combinational" else kind.removeprefix("three_state_") + "."
         for start in range(0, len(group), DECK_POINTS):
             chunk = group[start:start + DECK_POINTS]
-            name = f"{job.view.name}.{job.corner.name}.p{job.passes}.r{attempt}.{label}{start // DECK_POINTS}"
-            out.append((chunk, decks.render(name, job.view, job.ports, job.subckt, job.arcs, chunk, job.header,
-                                            job.corner, job.models, attempt)))
+            name = f"{job.view.name}.{where}.p{job.passes}.r{attempt}.{label}{start // DECK_POINTS}"
+            out.append((chunk, decks.render_temperatures(name, job.view, job.ports, job.subckt, job.arcs, chunk,
+                                                         job.header, corners, job.models, attempt)))
     return out
 
 
@@ -388,16 +421,18 @@ def check_centres(job):
 
 
 def characterise(jobs_list, executor, work, cache, progress=None):
-    for job in jobs_list:
-        for number, arc in enumerate(job.arcs):
-            job.indices[number] = template_index(job.view, arc)
-            job.states[number] = list(arc.side_states)
+    for members in groups_of(jobs_list):
+        first = members[0]
+        for number, arc in enumerate(first.arcs):
+            if not first.fixed:
+                first.indices[number] = template_index(first.view, arc)
+            first.states[number] = list(arc.side_states)
 
     if progress is not None:
         progress.stage = "template grid, every side state"
     measure_all(executor, work, cache, jobs_list, True, progress)
-    for job in jobs_list:
-        narrow_states(job)
+    for members in groups_of(jobs_list):
+        narrow_states(members)
 
     active = list(jobs_list)
     while active:
@@ -406,40 +441,78 @@ def characterise(jobs_list, executor, work, cache, progress=None):
         measure_all(executor, work, cache, active, True, progress)
         measure_all(executor, work, cache, active, False, progress)
         still = []
-        for job in active:
-            # an arc with no new centre this pass keeps the verdict of the pass that last checked it
-            checked, missed = check_centres(job)
-            for number in checked:
-                job.short.pop(number, None)
-                job.misses.pop(number, None)
-            for number, found in missed.items():
-                job.short[number] = found
-                beyond = tables.beyond_bound(found, decks.time_scale(job.header))
-                if beyond:
-                    job.misses[number] = beyond
-            if not missed or job.passes >= tables.PASSES:
+        for members in groups_of(active):
+            found = {}
+            for job in members:
+                # an arc with no new centre this pass keeps the verdict of the pass that last checked it
+                checked, missed = check_centres(job)
+                for number in checked:
+                    job.short.pop(number, None)
+                    job.misses.pop(number, None)
+                for number, misses in missed.items():
+                    job.short[number] = misses
+                    beyond = tables.beyond_bound(misses, decks.time_scale(job.header))
+                    if beyond:
+                        job.misses[number] = beyond
+                    found.setdefault(number, []).extend(misses)
+
+            # a read index is not refined, so its run checks the centres once
+            first = members[0]
+            limit = 0 if first.fixed else tables.PASSES
+            if not found or first.passes >= limit:
                 continue
             grew = False
-            for number, found in missed.items():
-                slews, loads = job.indices[number]
-                refined = tables.refine(slews, loads, [(m.slew, m.load) for m in found])
+            for number, misses in sorted(found.items()):
+                slews, loads = first.indices[number]
+                refined = tables.refine(slews, loads, [(miss.slew, miss.load) for miss in misses])
                 if refined != (slews, loads):
-                    job.indices[number] = refined
+                    first.indices[number] = refined
                     grew = True
-            job.passes += 1
+            for job in members:
+                job.passes += 1
             if grew:
-                still.append(job)
+                still += members
         active = still
 
 
-def narrow_states(job):
-    """Keeps, per arc, the side states that gave a worst value somewhere on the template grid. Centres and refined
-    rows and columns run only these, since a state that is never worst on the grid is taken not to be worst between."""
-    for number in range(len(job.arcs)):
-        slews, loads = job.indices[number]
-        found = worst_tables(job, number, [(s, l) for s in slews for l in loads])
-        kept = {entry.state for table in found.values() for entry in table.values()}
-        job.states[number] = [state for state in job.states[number] if state in kept]
+def groups_of(jobs_list):
+    """The groups of the jobs, each once, in the order of their first job."""
+    found = {}
+    for job in jobs_list:
+        found.setdefault(id(job.members[0]), job.members)
+    return list(found.values())
+
+
+def join_groups(jobs_list):
+    """Puts the jobs of one cell and template at one supply and process into one group, the temperatures in order,
+    sharing one index and one list of side states."""
+    keyed = {}
+    for job in jobs_list:
+        key = (job.view.name, job.template, job.corner.process, job.corner.vdd)
+        keyed.setdefault(key, []).append(job)
+    for members in keyed.values():
+        members.sort(key=lambda job: job.corner.temp)
+        group = tuple(members)
+        for job in members:
+            job.group = group
+            job.indices = members[0].indices
+            job.states = members[0].states
+            job.fixed = members[0].fixed
+    return jobs_list
+
+
+def narrow_states(members):
+    """Keeps, per arc, the side states that gave a worst value somewhere on the template grid at any temperature of
+    the group. Centres and refined rows and columns run only these, since a state that is never worst on the grid is
+    taken not to be worst between."""
+    first = members[0]
+    for number in range(len(first.arcs)):
+        slews, loads = first.indices[number]
+        kept = set()
+        for job in members:
+            found = worst_tables(job, number, [(s, l) for s in slews for l in loads])
+            kept |= {entry.state for table in found.values() for entry in table.values()}
+        first.states[number] = [state for state in first.states[number] if state in kept]
 
 
 def pin_charges(arc, state, sample, vdd):
@@ -540,8 +613,12 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
             written.append((arc, tables.ArcTables(slews, loads, worst_tables(job, number, grid))))
         text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command)
         (folder / f"{job.view.name}.lib").write_text(text)
-        report.append(f"{job.view.name}: template {job.template}, {len(job.arcs)} arcs, {len(written)} written, "
-                      f"{len(left_out)} left out, {job.passes} refinement passes, {job.simulated} points "
+        if job.fixed:
+            source = f"index read from {job.fixed}"
+        else:
+            source = f"index refined from the template grid over {len(job.members)} temperatures"
+        report.append(f"{job.view.name}: template {job.template}, {source}, {len(job.arcs)} arcs, "
+                      f"{len(written)} written, {len(left_out)} left out, {job.passes} refinement passes, {job.simulated} points "
                       f"simulated ({job.runs} transients), {job.cached} points from the cache, "
                       f"{job.retries} rerun rounds")
         for number, arc in enumerate(job.arcs):
@@ -558,12 +635,44 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
             report.append(f"  {arc.key}: {len(slews)} by {len(loads)} points, {len(arc.side_states)} side states, "
                           f"{len(job.states[number])} worst somewhere on the grid, "
                           f"{state}")
+    report += slowest_lines(corner_jobs)
     with open(folder / "misses.csv", "w", newline="") as handle:
         fields = ["cell", "arc", "kind", "corner", "slew", "load", "table", "simulated", "error_pct"]
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         writer.writerows(rows)
     (folder / "report.txt").write_text("\n".join(report) + "\n")
+
+
+def slowest_lines(corner_jobs):
+    """The slowest temperature of each delay table at its middle and corner entries, for the cells whose group spans
+    more than one temperature."""
+    lines = []
+    for job in corner_jobs:
+        members = job.members
+        if len(members) < 2:
+            continue
+        if not lines:
+            lines.append("slowest temperature of the supply, per delay table at its middle entry and its four corner "
+                         "entries, as (slew, load)")
+        missed = sorted({number for member in members for number in member.misses})
+        by_temperature = {}
+        for member in members:
+            values = {}
+            for number, arc in enumerate(member.arcs):
+                if number in missed:
+                    continue
+                slews, loads = member.indices[number]
+                found = worst_tables(member, number, [(s, l) for s in slews for l in loads])
+                for kind, entries in found.items():
+                    rows = [[entries[(s, l)].value for l in loads] for s in slews]
+                    key = (arc.output, arc.related_pin, arc.timing_type, arc.timing_sense, kind)
+                    values[key] = (slews, loads, rows)
+            by_temperature[member.corner.temp] = values
+        lines += [f"  {line}" for line in slowest.format_slowest(job.view.name, slowest.slowest(by_temperature))]
+        for number in missed:
+            lines.append(f"  {job.view.name} {job.arcs[number].key}: left out at a temperature, so not compared")
+    return lines
 
 
 def plan_jobs(plan, kit, template=None):
@@ -591,9 +700,11 @@ def _ignore_interrupt():
     signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
-def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None):
+def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None, refine=False,
+             shared_index=True, index_root=None):
     """plan: (corner, cell names) pairs, all built in one process run. Each corner folder is replaced only when its
-    new contents are complete."""
+    new contents are complete. With shared_index, the corners of one template share each cell's index, which is
+    read from index_root where it holds one, unless refine is set, and written under OUT/index."""
     kit = kits.find_kit(pdk)
     if jobs is None:
         jobs = os.cpu_count() or 1
@@ -610,6 +721,11 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
         corner_names.warn_extrapolation(corner, supply_range)
 
     all_jobs = [job for corner_jobs in planned for job in corner_jobs]
+    if shared_index:
+        join_groups(all_jobs)
+        if not refine:
+            for members in groups_of(all_jobs):
+                read_index(members, INDEX_ROOT if index_root is None else Path(index_root))
     before = cpu_seconds()
     executor = ProcessPoolExecutor(max_workers=jobs, initializer=_ignore_interrupt)
     try:
@@ -634,7 +750,54 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
         raise
     for staging, final in staged:
         replace_folder(staging, final)
+    if shared_index:
+        for members in groups_of(all_jobs):
+            write_index(members, Path(out) / "index", command)
     return all_jobs, cpu_seconds() - before
+
+
+def index_path(root, job):
+    return Path(root) / job.template / f"{job.view.name}.json"
+
+
+def read_index(members, root):
+    """Takes the group's index from its file under root, where there is one, and marks the group as fixed."""
+    first = members[0]
+    path = index_path(root, first)
+    if not path.is_file():
+        return False
+    try:
+        arcs = json.loads(path.read_text())["arcs"]
+        indices = {}
+        for number, arc in enumerate(first.arcs):
+            entry = arcs[arc.key]
+            slews, loads = [float(value) for value in entry["index_1"]], [float(value) for value in entry["index_2"]]
+            if len(slews) < 2 or len(loads) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads)):
+                raise ValueError(f"the index of {arc.key} is not two rising lists of two points or more")
+            grid_slews, grid_loads = template_index(first.view, arc)
+            if not (set(grid_slews) <= set(slews) and set(grid_loads) <= set(loads)):
+                raise ValueError(f"the index of {arc.key} does not hold the template's grid")
+            indices[number] = (slews, loads)
+    except (ValueError, KeyError, TypeError) as error:
+        raise CharError(f"index {path} cannot be read: {error!r}") from None
+    first.indices.update(indices)
+    for job in members:
+        job.fixed = str(path)
+    return True
+
+
+def write_index(members, root, command):
+    first = members[0]
+    path = index_path(root, first)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    arcs = {arc.key: {"index_1": list(first.indices[number][0]), "index_2": list(first.indices[number][1])}
+            for number, arc in enumerate(first.arcs)}
+    text = json.dumps({"generated_by": f"{command}, from the project's own ngspice runs", "template": first.template,
+                       "cell": first.view.name, "arcs": arcs}, indent=1)
+    partial = path.with_suffix(f".{os.getpid()}.tmp")
+    partial.write_text(text + "\n")
+    os.replace(partial, path)
+    return path
 
 
 def stop_workers(executor, work):

@@ -90,7 +90,7 @@ def command_char(arguments):
 def run_plan(char, plan, arguments):
     command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     jobs, seconds = char.run_char(plan, arguments.out, arguments.pdk, arguments.template, arguments.jobs,
-                                  arguments.build, command, char.Progress())
+                                  arguments.build, command, char.Progress(), refine=arguments.refine)
     simulated = sum(job.simulated for job in jobs)
     cached = sum(job.cached for job in jobs)
     print(f"char: {len(jobs)} cell corners written to {arguments.out}, {simulated} points simulated, {cached} from "
@@ -191,6 +191,9 @@ def build_parser():
     char.add_argument("--template", metavar="CORNER",
                       help="the shipped corner whose header and grid to use (default: the shipped corner nearest "
                       "in supply, then in temperature to 25 C, ties to the lower supply and the slower process)")
+    char.add_argument("--refine", action="store_true",
+                      help="refine each cell's index over every temperature of its supply even where libs/index "
+                      "holds one, and write it under OUT/index (default: read the committed index where there is one)")
     char.set_defaults(run=command_char)
 
     devfit = commands.add_parser("devfit", parents=[shared], help="fit the temperature model of sky130_fd_pr devices")

@@ -47,6 +47,9 @@ RELEASE_TAIL = 0.5e-9
 RELEASE_STEPS = 400
 RELEASE_STEP_FLOOR = 0.25e-12
 
+CONTROL_START = "set num_threads=1\n"
+_POINT_ID = re.compile(r"(echo \"jeweller point )(\d+)")
+
 PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
@@ -382,3 +385,41 @@ def render(name, cell, ports, subckt, arcs, points, header, corner, models, atte
         return render_disable(name, cell, ports, subckt, arcs, points, header, corner, models, attempt)
     renderer = {"combinational": render_arcs, "three_state_enable": render_enable}[kind]
     return renderer(name, cell, ports, subckt, arcs, points, header, corner, models)
+
+
+def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners, models, attempt=0):
+    """One deck for the points at every corner of one supply, each corner's points after an option line that sets
+    its temperature; for one corner the deck of render. Point n of the corner at position k answers as
+    k * len(points) + n."""
+    if len(corners) == 1:
+        return render(name, cell, ports, subckt, arcs, points, header, corners[0], models, attempt)
+    supplies = {(corner.process, corner.vdd) for corner in corners}
+    if len(supplies) != 1:
+        raise ValueError(f"deck {name} mixes corners of more than one process or supply")
+    parts = [render(name, cell, ports, subckt, arcs, points, header, corner, models, attempt) for corner in corners]
+
+    # the netlist and models come from the first corner's deck, and each corner adds its control lines
+    head, control, tail = _split_control(parts[0].text, name)
+    blocks = []
+    measured = {}
+    description = {}
+    for position, (corner, part) in enumerate(zip(corners, parts)):
+        _, lines, _ = _split_control(part.text, name)
+        offset = position * len(points)
+        lines = _POINT_ID.sub(lambda found: f"{found.group(1)}{int(found.group(2)) + offset}", lines)
+        blocks.append(f"option temp={corner.temp:g}\n{lines}")
+        for number, names in part.points.items():
+            measured[offset + number] = names
+            description[offset + number] = f"{part.describe(number)} at {corner.temp:g} C"
+    title, rest = head.split("\n", 1)
+    title = title.replace(f" at {corners[0].name}", f" at {', '.join(corner.name for corner in corners)}")
+    text = f"{title}\n{rest}.control\n{CONTROL_START}{''.join(blocks)}.endc\n{tail}"
+    return Deck(name, text, measured, description, sum(part.transients for part in parts))
+
+
+def _split_control(text, name):
+    before, found, after = text.partition(f".control\n{CONTROL_START}")
+    lines, end, tail = after.partition(".endc\n")
+    if not found or not end:
+        raise ValueError(f"deck {name} has no control block to join")
+    return before, lines, tail

@@ -334,8 +334,9 @@ def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="bu
 def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command):
     # the corner is its own template, so char's grid holds the kit's points
     library_out = folder / "lib"
+    # a holdout corner keeps the kit's grid, so it never reads or writes a shared index (design review T2)
     cell_jobs, cpu_seconds = char.run_char([(corner, cells)], library_out, pdk, name, jobs, build, command,
-                                           char.Progress())
+                                           char.Progress(), shared_index=False)
 
     rows = []
     left_out = []

@@ -1,4 +1,5 @@
 import math
+import json
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -24,6 +25,14 @@ LOW_CORNER = "tt_n40C_1v30"
 
 # too short for the output to settle at any point of the small index
 SHORT_WINDOW = 30e-12
+
+
+@pytest.fixture(autouse=True)
+def own_index_root(tmp_path, monkeypatch):
+    """A committed index must not reach these runs, which use a small grid."""
+    root = tmp_path / "committed_index"
+    monkeypatch.setattr(char, "INDEX_ROOT", root)
+    return root
 
 
 @pytest.fixture
@@ -175,7 +184,7 @@ def test_a_good_run_keeps_the_other_cells_of_the_folder(made_up_kit, cells_file,
     assert written["sky130_fd_sc_hd__other_1.lib"] == files["sky130_fd_sc_hd__other_1.lib"]
     for name in (f"{CELL}.lib", "report.txt", "misses.csv"):
         assert written[name] != files[name]
-    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == [CORNER]
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["index", CORNER]
 
 
 # bad input ends with one line, before any output is touched
@@ -484,7 +493,7 @@ def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names():
     header = read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])[0]
     job = char.CellJob(Corner("tt", 25.0, 1.8), header, view, arcs, ports, subckt, "t", str(MODELS))
     points = [decks.Point(number, arc.side_states[0], 0.01, 0.005, 1e-9) for number, arc in enumerate(arcs)]
-    built = char.decks_of(job, points * 2, 0)
+    built = char.decks_of(job.members, points * 2, 0)
     assert [deck.name for _, deck in built] == [f"{EBUFN}.{CORNER}.p0.r0.0", f"{EBUFN}.{CORNER}.p0.r0.disable.0",
                                                 f"{EBUFN}.{CORNER}.p0.r0.enable.0"]
     assert [[point.arc for point in chunk] for chunk, _ in built] == [[0, 0], [1, 1], [2, 2]]
@@ -512,3 +521,100 @@ def test_capacitances_of_an_enable_pin_and_a_three_state_output():
     assert found["A"] == (pytest.approx(1.5e-3), pytest.approx(1.4e-3))
     assert found["TE_B"] == (pytest.approx(3.1e-3), pytest.approx(3.2e-3))
     assert found["Z"] == (pytest.approx(2.85e-3), pytest.approx(2.85e-3))
+
+
+# the temperatures of one supply share decks and an index
+
+@pytest.fixture
+def joined_texts(monkeypatch):
+    """Deck texts by deck name, as char renders them over the temperatures of a supply."""
+    texts = {}
+    render = decks.render_temperatures
+
+    def recording(name, *rest):
+        deck = render(name, *rest)
+        texts[name] = deck.text
+        return deck
+
+    monkeypatch.setattr(decks, "render_temperatures", recording)
+    return texts
+
+
+def test_two_temperatures_share_an_index_decks_and_a_report(made_up_kit, joined_texts, cells_file, tmp_path):
+    assert char_main(tmp_path, "--cells", str(cells_file), "--vdd", "1.8", "--temps", "-40,125") == 0
+
+    cold, hot = (read(corner_folder(tmp_path, name) / f"{CELL}.lib", [CELL])[1][CELL]
+                 for name in ("tt_n40C_1v80", "tt_125C_1v80"))
+    indices = [{kind: (table.index_1, table.index_2) for kind, table in view.pins["Y"].timings[0].tables.items()}
+               for view in (cold, hot)]
+    assert indices[0] == indices[1]
+    assert joined_texts
+    assert all("option temp=-40" in text and "option temp=125" in text for text in joined_texts.values())
+
+    report = (corner_folder(tmp_path, "tt_125C_1v80") / "report.txt").read_text()
+    assert "index refined from the template grid over 2 temperatures" in report
+    assert re.search(rf"^  {CELL} A-Y combinational negative_unate cell_fall: slowest (-40|125)", report, re.M)
+
+    written = json.loads((tmp_path / "out" / "index" / "tt_025C_1v80" / f"{CELL}.json").read_text())
+    assert written["arcs"]["A-Y/negative_unate/combinational"]["index_1"] == list(
+        cold.pins["Y"].timings[0].tables["cell_fall"].index_1)
+    assert written["generated_by"].startswith("jeweller ")
+
+
+def template_grid():
+    kit = kits.find_kit(KIT)
+    view = read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [CELL])[1][CELL]
+    return char.template_index(view, char.arcs_for(view)[0])
+
+
+def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_path, own_index_root, monkeypatch):
+    slews, loads = template_grid()
+    slews = sorted(slews + [(slews[0] + slews[1]) / 2])
+    path = own_index_root / "tt_025C_1v80" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"arcs": {"A-Y/negative_unate/combinational": {"index_1": slews, "index_2": loads}}}))
+    refined = []
+    monkeypatch.setattr(char.tables, "refine", lambda *arguments: refined.append(arguments) or arguments[:2])
+
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+
+    table = read(corner_folder(tmp_path) / f"{CELL}.lib", [CELL])[1][CELL].pins["Y"].timings[0].tables["cell_rise"]
+    assert (table.index_1, table.index_2) == (slews, loads)
+    assert refined == []
+    report = (corner_folder(tmp_path) / "report.txt").read_text()
+    assert f"index read from {path}" in report and "0 refinement passes" in report
+
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER, "--refine") == 0
+    assert "index refined from the template grid" in (corner_folder(tmp_path) / "report.txt").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("not json", "cannot be read"),
+    ('{"arcs": {}}', "cannot be read"),
+    ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": [0.1], "index_2": [0.01, 0.02]}}}', "two rising"),
+    ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": [0.2, 0.1], "index_2": [0.01, 0.02]}}}', "two rising"),
+    ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": [0.1, 0.2], "index_2": [0.01, 0.02]}}}',
+     "does not hold the template's grid"),
+])
+def test_a_garbled_index_fails(made_up_kit, cells_file, tmp_path, own_index_root, capsys, text, message):
+    path = own_index_root / "tt_025C_1v80" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_the_two_holdout_corners_keep_their_own_kit_grids():
+    kit = kits.find_kit(KIT)
+    indices = []
+    for corner in ("tt_025C_1v80", "tt_100C_1v80"):
+        shipped = kits.choose_template(kit, corner)
+        assert shipped.name == corner
+        view = read(shipped.path, [CELL])[1][CELL]
+        job = char.CellJob(Corner("tt", float(corner[3:6]), 1.8), None, view, char.arcs_for(view), [], "",
+                           shipped.name, "m")
+        indices.append((job, char.template_index(view, job.arcs[0])))
+        assert char.index_path("root", job).parts[-2] == corner
+    char.join_groups([job for job, _ in indices])
+    assert indices[0][0].members != indices[1][0].members
+    assert indices[0][1][1][-1] != indices[1][1][1][-1]

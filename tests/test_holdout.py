@@ -259,8 +259,9 @@ def stand_in(monkeypatch):
     """Stands in for char: writes the case library as the project's and marks the B arc a miss."""
     state = SimpleNamespace(calls=[], library=PROJECT_LIBRARY.read_text(), misses={1: ["a miss"]})
 
-    def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None):
-        state.calls.append(SimpleNamespace(plan=plan, out=Path(out), template=template))
+    def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None,
+                 refine=False, shared_index=True, index_root=None):
+        state.calls.append(SimpleNamespace(plan=plan, out=Path(out), template=template, shared_index=shared_index))
         (corner, _), = plan
         folder = Path(out) / corner.name
         folder.mkdir(parents=True)
@@ -292,6 +293,7 @@ def test_command_writes_errors_and_histograms(made_up_kit, stand_in, cells_file,
     folder = tmp_path / "out" / CORNER
     assert len(stand_in.calls) == 1
     assert stand_in.calls[0].template == CORNER
+    assert stand_in.calls[0].shared_index is False
     assert stand_in.calls[0].out == tmp_path / "out" / f".{CORNER}.partial" / "lib"
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == [CORNER]
     assert [(corner.name, cells) for corner, cells in stand_in.calls[0].plan] == [(CORNER, [CELL])]

@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import pytest
+
+from jeweller import char, decks, kit as kits, spice
+from jeweller.arcs import arcs_for
+from jeweller.corners import Corner
+from jeweller.liberty.read import read
+
+CELL = "sky130_fd_sc_hd__clkinv_8"
+TEMPERATURES = [-40.0, 25.0, 85.0, 125.0]
+SAME_SHARE = 1e-4
+
+
+def devices(subckt):
+    return {word for line in subckt.splitlines() for word in line.split() if word.startswith("sky130_fd_pr__")}
+
+
+@pytest.fixture(scope="module")
+def setting():
+    kit = kits.find_kit("/opt/pdk/sky130A")
+    header, views = read(kit.liberty_dir / "sky130_fd_sc_hd__ss_n40C_1v28.lib", [CELL])
+    view = views[CELL]
+    subckt, ports = kits.netlist_subckt(kit, CELL)
+    assert {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"} <= devices(subckt)
+    arcs = arcs_for(view)
+    slews, loads = char.template_index(view, arcs[0])
+    point = decks.Point(0, arcs[0].side_states[0], slews[3], loads[3], 20e-9)
+    corners = [Corner("tt", temperature, 1.3) for temperature in TEMPERATURES]
+    return kit, header, view, subckt, ports, arcs, point, corners
+
+
+def test_a_deck_of_four_temperatures_equals_four_decks(setting, tmp_path):
+    kit, header, view, subckt, ports, arcs, point, corners = setting
+    joined = decks.render_temperatures("joined", view, ports, subckt, arcs, [point], header, corners, str(kit.models))
+    assert joined.text.count("option temp=") == 4
+    assert sorted(joined.points) == [0, 1, 2, 3]
+    together = spice.run(joined, tmp_path / "cache", tmp_path / "runs").values
+
+    for position, corner in enumerate(corners):
+        alone = decks.render_temperatures(f"alone{position}", view, ports, subckt, arcs, [point], header, [corner],
+                                          str(kit.models))
+        assert "option temp=" not in alone.text
+        single = spice.run(alone, tmp_path / "cache", tmp_path / "runs").values[0]
+        for name in ("delay_first", "delay_second", "transition_first", "transition_second"):
+            assert together[position][name] == pytest.approx(single[name], rel=SAME_SHARE), (corner.name, name)
+
+    # the temperatures must change the delay, or the comparison above shows nothing
+    delays = [together[position]["delay_second"] for position in range(4)]
+    assert len({round(delay * 1e15) for delay in delays}) == 4
+
+
+def test_one_corner_renders_as_before(setting):
+    kit, header, view, subckt, ports, arcs, point, corners = setting
+    alone = decks.render_temperatures("deck", view, ports, subckt, arcs, [point], header, corners[:1], str(kit.models))
+    before = decks.render("deck", view, ports, subckt, arcs, [point], header, corners[0], str(kit.models))
+    assert alone.text == before.text
+
+
+def test_corners_of_two_supplies_cannot_share_a_deck(setting):
+    kit, header, view, subckt, ports, arcs, point, corners = setting
+    with pytest.raises(ValueError, match="more than one process or supply"):
+        decks.render_temperatures("deck", view, ports, subckt, arcs, [point], header,
+                                  [corners[0], Corner("tt", 25.0, 1.8)], str(kit.models))
