@@ -375,6 +375,21 @@ sees the real gate, and the check measures both effects. The output lists each s
 tools and writes all of it to ``build/check/paths.txt``. The netlists, scripts and logs of OpenSTA are in
 ``build/check/paths/CORNER/first``, ``rise`` and ``fall``.
 
+Where one process and supply have libraries at two temperatures or more, the check also names the slowest corner of
+each input edge in both tools. One netlist per input edge serves every temperature, and it is the coldest corner's
+chain for that edge, with the side states picked at the coldest corner, its input slew and its output load. At a
+warmer corner another state may be slower, and OpenSTA, whose tables hold the worst state, then times a slower path
+than ngspice simulates, which shows in that corner's path error. ``sta/corners.tcl`` reads each temperature's
+libraries as an OpenSTA corner, times the netlist at every corner and prints each corner's delay and the slowest
+corner. ngspice simulates the same chain at each temperature, one deck a corner. The path error of a corner is the
+OpenSTA delay of this netlist relative to its ngspice delay at that corner. Where ngspice's slowest corner is slower
+than its second slowest by more than the larger path error of the two, relative to the second, OpenSTA must name the
+same slowest corner, or the check fails. Where the two lie closer, this is the tie band, and the output names them as
+a tie with both delays and both errors. OpenSTA may then name either of the two, but not a third corner. A supply
+with libraries at one temperature is named as having no temperature comparison. The OpenSTA delay at the coldest
+corner must also equal, to the last printed digit, that of the corner's own chain timed with its libraries alone. The
+logs are in ``build/check/paths/SUPPLY/rise`` and ``fall``, such as ``tt_1v80``.
+
 The sample libraries were checked with the following command.
 
 .. code-block:: console

@@ -434,3 +434,248 @@ def test_a_three_state_cell_is_a_stage_with_its_output_enabled():
                          inverter.capacitance, (("TE_B", 0),))
     text = check.verilog(chain_of((header, inverter), (header, buffer)))
     assert f"{ebufn} u2 (.A(n1), .TE_B(1'b0), .Z(out));" in text
+
+
+# temperatures of a supply
+
+COLD, WARM, HOT, HOTTEST = "tt_n40C_1v30", "tt_025C_1v30", "tt_085C_1v30", "tt_125C_1v30"
+SUPPLY = "tt_1v30"
+
+
+def figure(corner, spice_ps, error):
+    return check.Figure(corner, "rise", spice_ps * (1 + error) * PICO, spice_ps * PICO, check.BOUND)
+
+
+def tied_pair(slowest, share, opensta_agrees):
+    """Two corners whose ngspice delays lie share times the band apart, the band being the larger path error."""
+    band = 0.04
+    other = HOT if slowest == COLD else COLD
+    errors = {slowest: 0.03, other: -band} if opensta_agrees else {slowest: -band, other: 0.03}
+    delays = {slowest: 1000 * (1 + share * band), other: 1000}
+    figures = [figure(corner, delays[corner], errors[corner]) for corner in (COLD, HOT)]
+    sta_slowest = max(figures, key=lambda one: one.sta).corner
+    return figures, sta_slowest
+
+
+@pytest.mark.parametrize("slowest", [COLD, HOT])
+@pytest.mark.parametrize("share, tie", [(1 - 1e-3, True), (1 + 1e-3, False)])
+def test_opensta_may_name_the_other_corner_only_inside_the_tie_band(slowest, share, tie, tmp_path):
+    figures, sta_slowest = tied_pair(slowest, share, opensta_agrees=False)
+    assert sta_slowest != slowest
+    verdict = check.compare_temperatures(SUPPLY, "rise", figures, sta_slowest)
+    assert (verdict.first, verdict.tie, verdict.met) == (slowest, tie, tie)
+    assert verdict.band == pytest.approx(0.04)
+
+    stream = io.StringIO()
+    path_figures = check.compare(COLD, {"rise": 1e-9, "fall": 1e-9}, {"rise": 1e-9, "fall": 1e-9})
+    if tie:
+        check.judge(path_figures, stream, None, (), [verdict])
+        other = HOT if slowest == COLD else COLD
+        assert f"{slowest} and {other} tie at" in stream.getvalue()
+        assert "ties with it for 1 netlists" in stream.getvalue()
+    else:
+        with pytest.raises(CheckFailed, match=f"rise input at {sta_slowest} by OpenSTA and at {slowest} by ngspice"):
+            check.judge(path_figures, stream, tmp_path / "paths.txt", (), [verdict])
+        assert "slowest corner differs" in (tmp_path / "paths.txt").read_text()
+
+
+@pytest.mark.parametrize("slowest", [COLD, HOT])
+@pytest.mark.parametrize("share, tie", [(1 - 1e-3, True), (1 + 1e-3, False)])
+def test_opensta_naming_ngspice_slowest_passes_on_both_sides_of_the_band(slowest, share, tie):
+    figures, sta_slowest = tied_pair(slowest, share, opensta_agrees=True)
+    assert sta_slowest == slowest
+    verdict = check.compare_temperatures(SUPPLY, "rise", figures, sta_slowest)
+    assert (verdict.first, verdict.tie, verdict.met) == (slowest, tie, True)
+    line = check.format_temperatures([verdict])[-1]
+    assert ("tie at" in line) == tie and ("both tools name" in line) != tie
+
+
+def four_temperatures(warm_ps, sta_errors=(0.0, 0.0, 0.0, 0.0)):
+    delays = (1000, warm_ps, 1010, 1005)
+    return [figure(corner, delay, error) for corner, delay, error in zip((COLD, WARM, HOT, HOTTEST), delays,
+                                                                         sta_errors)]
+
+
+def test_a_middle_temperature_can_be_the_slowest():
+    figures = four_temperatures(1100, (0.01, 0.02, 0.01, 0.01))
+    verdict = check.compare_temperatures(SUPPLY, "rise", figures, WARM)
+    assert (verdict.first, verdict.second, verdict.tie, verdict.met) == (WARM, HOT, False, True)
+    assert verdict.apart == pytest.approx(1100 / 1010 - 1)
+    assert verdict.band == pytest.approx(0.02)
+
+
+def test_an_end_named_where_a_middle_temperature_is_slowest_fails():
+    figures = four_temperatures(1100, (0.0, -0.05, 0.06, 0.0))
+    sta_slowest = max(figures, key=lambda one: one.sta).corner
+    assert sta_slowest == HOT
+    verdict = check.compare_temperatures(SUPPLY, "rise", figures, sta_slowest)
+    assert (verdict.first, verdict.tie, verdict.met) == (WARM, False, False)
+    line = check.format_temperatures([verdict])[-1]
+    assert f"OpenSTA names {HOT} the slowest corner and ngspice names {WARM}" in line
+
+
+def test_a_third_corner_named_inside_a_tie_fails():
+    figures = four_temperatures(1012, (0.0, 0.005, 0.0, 0.02))
+    verdict = check.compare_temperatures(SUPPLY, "rise", figures, HOTTEST)
+    assert (verdict.first, verdict.second, verdict.tie, verdict.met) == (WARM, HOT, True, False)
+    assert check.format_temperatures([verdict])[-1].endswith(f"OpenSTA names {HOTTEST} the slowest, which is neither.")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_slowest_is_taken_in_either_order(order):
+    figures = [figure(COLD, 1000, 0.01), figure(HOT, 1030, -0.01)][::order]
+    assert check.longest(figures, "spice").corner == HOT
+    assert check.longest(figures, "sta").corner == HOT
+    verdict = check.compare_temperatures(SUPPLY, "rise", figures, HOT)
+    assert (verdict.first, verdict.second) == (HOT, COLD)
+    assert verdict.apart == pytest.approx(0.03)
+    with pytest.raises(CheckFailed, match=f"names {COLD} the slowest corner, but {HOT} takes longer"):
+        check.compare_temperatures(SUPPLY, "rise", figures, COLD)
+
+
+def test_one_corner_an_unknown_corner_or_no_ngspice_delay_fails():
+    with pytest.raises(CheckFailed, match="two corners or more"):
+        check.compare_temperatures(SUPPLY, "rise", [figure(COLD, 1000, 0.0)], COLD)
+    with pytest.raises(CheckFailed, match="two corners or more"):
+        check.compare_temperatures(SUPPLY, "rise", [figure(COLD, 1000, 0.0), figure(COLD, 1000, 0.0)], COLD)
+    with pytest.raises(CheckFailed, match="not one of"):
+        check.compare_temperatures(SUPPLY, "rise", [figure(COLD, 1000, 0.0), figure(HOT, 900, 0.0)], WARM)
+    zero = check.Figure(HOT, "rise", 1e-9, 0.0, check.BOUND)
+    with pytest.raises(CheckFailed, match="no relative error"):
+        check.compare_temperatures(SUPPLY, "rise", [figure(COLD, 1000, 0.0), zero], COLD)
+
+
+def test_a_supply_at_one_temperature_is_named_as_having_no_comparison():
+    stream = io.StringIO()
+    figures = check.compare(COLD, {"rise": 1e-9, "fall": 1e-9}, {"rise": 1e-9, "fall": 1e-9})
+    check.judge(figures, stream, None, (), [], [(SUPPLY, COLD)])
+    assert f"{SUPPLY}: libraries at {COLD} only, so there is no temperature comparison." in stream.getvalue()
+
+
+def test_supplies_group_by_process_and_supply_coldest_first():
+    chain = two_stages()
+    chains = [check.replace(chain, corner=parse_name(name))
+              for name in (HOT, "tt_025C_1v80", COLD, WARM, "ss_025C_1v30")]
+    groups = check.supplies(chains)
+    assert {name: [one.corner.name for one in group] for name, group in groups.items()} == {
+        SUPPLY: [COLD, WARM, HOT], "tt_1v80": ["tt_025C_1v80"], "ss_1v30": ["ss_025C_1v30"]}
+
+
+def test_the_shared_chain_keeps_the_reference_states_and_takes_the_corner_libraries(tmp_path):
+    reference = edge_chains((200e-12, 210e-12, 260e-12), (90e-12, 95e-12, 92e-12))["rise"]
+    plan = three_state_chain()
+    plan = check.replace(plan, corner=parse_name(HOT), stages=[
+        check.replace(stage, library=tmp_path / f"{stage.cell}.lib", capacitance=(1.0, 2.0)) for stage in plan.stages])
+    shared = check.shared_chain(reference, plan)
+    assert shared.corner.name == HOT and shared.label == f"{HOT}.rise.shared"
+    assert [stage.library for stage in shared.stages] == [stage.library for stage in plan.stages]
+    assert [stage.state for stage in shared.stages] == [(), THIRD]
+    assert (shared.slew, shared.load) == (reference.slew, reference.load)
+    assert check.verilog(shared) == check.verilog(reference)
+    deck = check.render_deck(shared, "paths.test", 10 * NANO).text.splitlines()
+    assert deck[0].endswith(f"at {HOT}") and ".temp 85" in deck
+
+    shorter = check.replace(plan, stages=plan.stages[:1])
+    with pytest.raises(CheckFailed, match="so one netlist cannot be timed at both"):
+        check.shared_chain(reference, shorter)
+
+
+def corners_report(delays, slowest, edge="rise"):
+    """A hand-made sta/corners.tcl output for two_stages(), each corner's path arriving at its delay in ns."""
+    text = (CASES / "paths_report_good.txt").read_text()
+    sections = {"max": text[text.index("jeweller path rise max"):text.index("jeweller path rise min")],
+                "min": text[text.index("jeweller path rise min"):text.index("jeweller path fall max")]}
+    lines = []
+    for corner, delay in delays.items():
+        for kind, section in sections.items():
+            lines.append(section.replace(f"jeweller path rise {kind}", f"jeweller path {edge} {kind} {corner}")
+                         .replace(f"Path Type: {kind}\n", f"Path Type: {kind}\nCorner: {corner}\n")
+                         .replace("1.100000", f"{delay:.6f}"))
+        lines.append(f"jeweller delay {edge} {corner} {delay:.6f}\n")
+    return "".join(lines) + f"jeweller slowest {edge} {slowest}\njeweller corners done\n"
+
+
+def corner_chains(*names):
+    chain = check.replace(two_stages(), inputs=("rise",))
+    return [check.replace(chain, corner=parse_name(name)) for name in names]
+
+
+def test_a_good_corners_report_gives_each_corner_and_the_slowest():
+    text = corners_report({COLD: 1.1, WARM: 1.25, HOT: 1.2}, WARM)
+    timings, slowest = check.corner_delays(text, corner_chains(COLD, WARM, HOT))
+    assert slowest == WARM
+    assert {name: timing.delay for name, timing in timings.items()} == pytest.approx(
+        {COLD: 1.1 * NANO, WARM: 1.25 * NANO, HOT: 1.2 * NANO})
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:text.index(f"jeweller path rise max {HOT}")] + text[text.index("jeweller slowest"):],
+     f"no max report for the rise input at {HOT}"),
+    (lambda text: text.replace(f"jeweller delay rise {HOT} 1.200000\n", ""), f"no delay for the rise input at {HOT}"),
+    (lambda text: text.replace(f"jeweller slowest rise {WARM}\n", ""), "no slowest corner"),
+    (lambda text: text.replace("jeweller corners done\n", ""), "stops before its end"),
+    (lambda text: text.replace(f"jeweller delay rise {HOT} 1.200000", f"jeweller delay rise {HOT} 1.2 ns"),
+     f"line .*: jeweller delay rise {HOT} 1.2 ns"),
+    (lambda text: text.replace("^ u2/Y (sky130_fd_sc_hd__a221oi_1)", "^ u2/Y sky130_fd_sc_hd__a221oi_1", 1),
+     "line 15: .* u2/Y sky130"),
+    (lambda text: text.replace(f"Corner: {WARM}", f"Corner: {HOT}", 1), f"at {WARM} is reported at corner {HOT}"),
+    (lambda text: text.replace(f"jeweller slowest rise {WARM}", f"jeweller slowest rise {HOT}"),
+     f"names {HOT} the slowest corner for the rise input at 1.200000 ns, but {WARM} takes 1.250000 ns"),
+    (lambda text: text.replace(f"jeweller delay rise {WARM} 1.250000", f"jeweller delay rise {WARM} 1.260000"),
+     f"delay at {WARM} is printed as 1.260000 ns, but its path arrives at 1.250000 ns"),
+    (lambda text: text.replace(f"jeweller delay rise {HOT}", f"jeweller delay rise {HOTTEST}"),
+     f"corner {HOTTEST}, which is not one of"),
+    (lambda text: text.replace(f"jeweller delay rise {HOT}", "jeweller delay fall " + HOT),
+     "a line of the fall input"),
+    (lambda text: text.replace("jeweller corners done\n", "Warning: no wire load\njeweller corners done\n"),
+     "Warning: no wire load"),
+])
+def test_corners_report_faults_fail(change, message):
+    text = change(corners_report({COLD: 1.1, WARM: 1.25, HOT: 1.2}, WARM))
+    with pytest.raises(CheckFailed, match=message):
+        check.corner_delays(text, corner_chains(COLD, WARM, HOT))
+
+
+def test_corners_script_lists_each_corner_with_its_own_libraries(tmp_path):
+    chains = corner_chains(COLD, HOT)
+    chains[1] = check.replace(chains[1], stages=[check.replace(stage, library=tmp_path / stage.library.name)
+                                                 for stage in chains[1].stages])
+    lines = check.corners_script(chains, tmp_path / "chain.v").splitlines()
+    assert lines[0] == f"set corners [list {{{COLD}}} {{{HOT}}}]"
+    cold = " ".join(f"{{{stage.library.resolve()}}}" for stage in chains[0].stages)
+    hot = " ".join(f"{{{tmp_path / stage.library.name}}}" for stage in chains[1].stages)
+    assert lines[1] == f"set libraries [list [list {cold}] [list {hot}]]"
+    assert "set edge rise" in lines
+
+
+def test_corners_of_different_netlists_are_not_compared(tmp_path):
+    chains = corner_chains(COLD, HOT)
+    chains[1] = check.replace(chains[1], load=chains[1].load * 2)
+    with pytest.raises(CheckFailed, match="not one path at every corner"):
+        check.run_corners(chains, tmp_path)
+    with pytest.raises(CheckFailed, match="two corners or more"):
+        check.run_corners(chains[:1], tmp_path)
+
+
+# OpenSTA over the committed libraries of two temperatures
+
+def test_each_corner_among_the_corners_times_as_its_libraries_alone(tmp_path):
+    kit = require_kit()
+    require_tool(check.TOOL)
+    libs = Path(__file__).parents[1] / "libs"
+    planned = [check.plan_chain(corner, cells, kit, notes) for corner, cells, notes
+               in check.corner_libraries([str(libs / "tt_025C_1v80"), str(libs / "tt_100C_1v80")], tmp_path)]
+    cold, hot = check.supplies(planned)["tt_1v80"]
+    assert (cold.corner.name, hot.corner.name) == ("tt_025C_1v80", "tt_100C_1v80")
+    for edge in check.EDGES:
+        reference = check.replace(cold, inputs=(edge,))
+        chains = [reference, check.shared_chain(reference, hot)]
+        timings, slowest = check.run_corners(chains, tmp_path / "corners" / edge)
+        alone = {chain.corner.name: check.run_sta(chain, tmp_path / chain.corner.name / edge)[edge].delay
+                 for chain in chains}
+
+        # the two temperatures' tables differ, so a corner read from the other's libraries would show
+        assert abs(alone["tt_025C_1v80"] / alone["tt_100C_1v80"] - 1) > 1e-3
+        for name, delay in alone.items():
+            assert timings[name].delay == pytest.approx(delay, abs=check.SAME_DELAY * check.STA_SECONDS)
+        assert slowest == max(alone, key=alone.get)

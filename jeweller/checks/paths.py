@@ -26,6 +26,7 @@ FLIP = {"rise": "fall", "fall": "rise"}
 
 TOOL = "sta"
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "paths.tcl"
+CORNERS_SCRIPT = SCRIPT.with_name("corners.tcl")
 REPORT = Path("check") / "paths.txt"
 WORK = Path("check") / "paths"
 TOP = "jeweller_path"
@@ -88,10 +89,12 @@ class Chain:
     load: float
     notes: list = field(default_factory=list)
     inputs: tuple = EDGES
+    tag: str = ""
 
     @property
     def label(self):
-        return self.corner.name if self.inputs == EDGES else f"{self.corner.name}.{'.'.join(self.inputs)}"
+        label = self.corner.name if self.inputs == EDGES else f"{self.corner.name}.{'.'.join(self.inputs)}"
+        return f"{label}.{self.tag}" if self.tag else label
 
     @property
     def cells(self):
@@ -136,6 +139,8 @@ class Report:
     rows: list = field(default_factory=list)
     arrival: float = None
     unconstrained: bool = False
+    corner: str = None
+    named: str = None
 
 
 @dataclass(frozen=True)
@@ -348,8 +353,9 @@ def sta_script(chain, netlist, script=SCRIPT):
     ])
 
 
-def run_sta(chain, folder, tool=TOOL, script=SCRIPT):
-    """Times the chain in OpenSTA and gives the path of each input edge of the chain."""
+def _run_script(folder, netlist, commands, name, tool, script):
+    """Writes the netlist and the commands into folder, runs OpenSTA there, and gives its output and the log's
+    description for messages."""
     found = shutil.which(tool)
     if found is None:
         raise CheckFailed(f"{tool} is not on PATH, so OpenSTA cannot time the path")
@@ -357,22 +363,28 @@ def run_sta(chain, folder, tool=TOOL, script=SCRIPT):
         raise CheckFailed(f"the OpenSTA script {script} does not exist")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "chain.v"
-    netlist.write_text(verilog(chain))
-    commands = folder / "run.tcl"
-    commands.write_text(sta_script(chain, netlist, script))
+    (folder / "chain.v").write_text(netlist)
+    (folder / "run.tcl").write_text(commands)
     try:
-        done = subprocess.run([found, "-no_init", "-no_splash", "-exit", commands.name], cwd=folder,
+        done = subprocess.run([found, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder,
                               capture_output=True, text=True, timeout=STA_TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise CheckFailed(f"{tool} did not run: {error}") from None
     text = done.stdout + ("\n" + done.stderr if done.stderr.strip() else "")
     (folder / "sta.log").write_text(text)
-    where = f"{chain.corner.name}: OpenSTA (log in {folder / 'sta.log'})"
+    where = f"{name}: OpenSTA (log in {folder / 'sta.log'})"
     if done.returncode != 0:
         problems = [line for line in text.splitlines() if line.startswith(("Error", "Warning"))]
         raise CheckFailed(f"{where} ended with status {done.returncode}: "
                           f"{problems[0] if problems else 'no error line'}")
+    return text, where
+
+
+def run_sta(chain, folder, tool=TOOL, script=SCRIPT):
+    """Times the chain in OpenSTA and gives the path of each input edge of the chain."""
+    netlist = Path(folder).resolve() / "chain.v"
+    text, where = _run_script(folder, verilog(chain), sta_script(chain, netlist, script), chain.corner.name, tool,
+                              script)
     try:
         return sta_delays(text, chain)
     except CheckFailed as error:
@@ -420,37 +432,7 @@ def parse_report(text, edges=EDGES):
             continue
         if current is None:
             raise CheckFailed(f"line {number} precedes every report: {line}")
-        if line == "No paths found.":
-            raise CheckFailed(f"OpenSTA found no path for the {current.edge} input ({current.kind})")
-        point = _POINT.match(line)
-        found_type = _TYPE.match(line)
-        row = _ROW.match(line)
-        arrival = _ARRIVAL.match(line)
-        if point:
-            setattr(current, point.group(1).lower(), (point.group(2), point.group(3)))
-        elif found_type:
-            current.path_type = found_type.group(1)
-        elif row:
-            numbers = [float(word) for word in row.group(1).split()]
-            slew = numbers[-3] if len(numbers) >= 3 else None
-            cap = numbers[-4] if len(numbers) == 4 else None
-            description = row.group(3).strip()
-            pin = _PIN.match(description)
-            if description == "input external delay":
-                name, kind = description, ""
-            elif pin:
-                name, kind = pin.group(1), pin.group(2)
-            else:
-                raise CheckFailed(f"line {number}: {line}")
-            current.rows.append(Row(name, kind, MARKS[row.group(2)], numbers[-2], numbers[-1], slew, cap))
-        elif arrival:
-            if current.arrival is not None:
-                raise CheckFailed(f"line {number}: a second data arrival time")
-            current.arrival = float(arrival.group(1))
-        elif line == _UNCONSTRAINED:
-            current.unconstrained = True
-        elif not (_GROUP.match(line) or _HEADING.match(line) or _RULE.match(line)):
-            raise CheckFailed(f"line {number}: {line}")
+        _report_line(current, line, number)
     if not done:
         raise CheckFailed("the report stops before its end")
     for edge in edges:
@@ -460,10 +442,49 @@ def parse_report(text, edges=EDGES):
     return reports
 
 
+def _report_line(current, line, number):
+    """Adds one line of a report_checks path to current, and fails on a line of another form."""
+    if line == "No paths found.":
+        raise CheckFailed(f"OpenSTA found no path for the {current.edge} input ({current.kind})")
+    point = _POINT.match(line)
+    found_type = _TYPE.match(line)
+    row = _ROW.match(line)
+    arrival = _ARRIVAL.match(line)
+    if point:
+        setattr(current, point.group(1).lower(), (point.group(2), point.group(3)))
+    elif found_type:
+        current.path_type = found_type.group(1)
+    elif row:
+        numbers = [float(word) for word in row.group(1).split()]
+        slew = numbers[-3] if len(numbers) >= 3 else None
+        cap = numbers[-4] if len(numbers) == 4 else None
+        description = row.group(3).strip()
+        pin = _PIN.match(description)
+        if description == "input external delay":
+            name, kind = description, ""
+        elif pin:
+            name, kind = pin.group(1), pin.group(2)
+        else:
+            raise CheckFailed(f"line {number}: {line}")
+        current.rows.append(Row(name, kind, MARKS[row.group(2)], numbers[-2], numbers[-1], slew, cap))
+    elif arrival:
+        if current.arrival is not None:
+            raise CheckFailed(f"line {number}: a second data arrival time")
+        current.arrival = float(arrival.group(1))
+    elif line == _UNCONSTRAINED:
+        current.unconstrained = True
+    elif not (_GROUP.match(line) or _HEADING.match(line) or _RULE.match(line)):
+        raise CheckFailed(f"line {number}: {line}")
+
+
 def path_timing(report, chain):
     """The path delay, each stage's arrival and input slew in seconds and each stage's load in farads, after the path
     is matched pin by pin and edge by edge with the chain."""
     label = f"the {report.edge} input's {report.kind} path"
+    if report.corner is not None:
+        label += f" at {report.corner}"
+        if report.named != report.corner:
+            raise CheckFailed(f"{label} is reported at corner {report.named}")
     if report.path_type != report.kind:
         raise CheckFailed(f"{label} is reported as path type {report.path_type}")
     if report.startpoint != (INPUT, "input port") or report.endpoint != (OUTPUT, "output port"):
@@ -498,17 +519,20 @@ def path_timing(report, chain):
 def sta_delays(text, chain):
     """The OpenSTA path timing of each input edge of the chain, max and min required to agree."""
     reports = parse_report(text, chain.inputs)
-    timings = {}
-    for edge in chain.inputs:
-        longest = path_timing(reports[(edge, "max")], chain)
-        shortest = path_timing(reports[(edge, "min")], chain)
-        if abs(longest.delay - shortest.delay) > SAME_DELAY * STA_SECONDS:
-            raise CheckFailed(f"the {edge} input's max path delay {longest.delay * PICO:.3f} ps and min path "
-                              f"delay {shortest.delay * PICO:.3f} ps differ, so OpenSTA sees more than one arc")
-        if not longest.delay > 0:
-            raise CheckFailed(f"the {edge} input's path delay is {longest.delay * PICO:g} ps")
-        timings[edge] = longest
-    return timings
+    return {edge: agreed(reports[(edge, "max")], reports[(edge, "min")], chain) for edge in chain.inputs}
+
+
+def agreed(longest, shortest, chain):
+    """The timing of the max path, which must equal the min path's and be positive."""
+    where = f"the {longest.edge} input's" + (f" at {longest.corner}" if longest.corner else "")
+    longest = path_timing(longest, chain)
+    shortest = path_timing(shortest, chain)
+    if abs(longest.delay - shortest.delay) > SAME_DELAY * STA_SECONDS:
+        raise CheckFailed(f"{where} max path delay {longest.delay * PICO:.3f} ps and min path delay "
+                          f"{shortest.delay * PICO:.3f} ps differ, so OpenSTA sees more than one arc")
+    if not longest.delay > 0:
+        raise CheckFailed(f"{where} path delay is {longest.delay * PICO:g} ps")
+    return longest
 
 
 # ngspice
@@ -877,6 +901,264 @@ def format_stages(chain, sta, direct):
     return text_table([row + ("",) for row in rows], 6)
 
 
+# temperatures of a supply
+
+_CORNER_MARKER = re.compile(r"^jeweller path (rise|fall) (max|min) (\S+)$")
+_CORNER_NAMED = re.compile(r"^Corner: (\S+)$")
+_CORNER_DELAY = re.compile(r"^jeweller delay (rise|fall) (\S+) (-?\d+\.\d+)$")
+_CORNER_SLOWEST = re.compile(r"^jeweller slowest (rise|fall) (\S+)$")
+_CORNERS_DONE = "jeweller corners done"
+
+
+@dataclass(frozen=True)
+class Verdict:
+    """The slowest corner of one netlist by each tool. first and second are ngspice's two slowest corners, apart is
+    how much slower first is than second relative to second, and band is the larger of their two path errors."""
+    supply: str
+    edge: str
+    figures: tuple
+    sta_slowest: str
+    first: str
+    second: str
+    apart: float
+    band: float
+
+    @property
+    def tie(self):
+        return not self.apart > self.band
+
+    @property
+    def met(self):
+        return self.sta_slowest in ((self.first, self.second) if self.tie else (self.first,))
+
+    def figure(self, corner):
+        return next(figure for figure in self.figures if figure.corner == corner)
+
+
+def supply_name(corner):
+    """The corner's name without its temperature, such as tt_1v80."""
+    process, _, volts = corner.name.split("_")
+    return f"{process}_{volts}"
+
+
+def supplies(chains):
+    """The chains grouped by process and supply, each group coldest first."""
+    groups = {}
+    for chain in chains:
+        groups.setdefault(supply_name(chain.corner), []).append(chain)
+    return {name: sorted(group, key=lambda chain: chain.corner.temp) for name, group in groups.items()}
+
+
+def shared_chain(reference, plan):
+    """The reference chain at the corner of plan, with that corner's libraries and the reference's side states,
+    input slew and output load."""
+    theirs = [(stage.cell, stage.arc.key) for stage in reference.stages]
+    ours = [(stage.cell, stage.arc.key) for stage in plan.stages]
+    if ours != theirs:
+        raise CheckFailed(f"{plan.corner.name} chains {', '.join(cell for cell, _ in ours)} and "
+                          f"{reference.corner.name} chains {', '.join(cell for cell, _ in theirs)}, so one netlist "
+                          "cannot be timed at both")
+    if _header_key(plan.header) != _header_key(reference.header):
+        raise CheckFailed(f"the units, thresholds or derate of {plan.corner.name} differ from those of "
+                          f"{reference.corner.name}, so one netlist cannot be timed at both")
+    stages = [replace(stage, library=own.library, capacitance=own.capacitance)
+              for stage, own in zip(reference.stages, plan.stages)]
+    return replace(reference, corner=plan.corner, stages=stages, notes=[], tag="shared")
+
+
+def corners_script(chains, netlist, script=CORNERS_SCRIPT):
+    reference = chains[0]
+    seconds = decks.time_scale(reference.header)
+    farads = decks.capacitance_scale(reference.header)
+    corners = " ".join(_tcl_word(chain.corner.name) for chain in chains)
+    libraries = " ".join("[list " + " ".join(_tcl_word(Path(path).resolve()) for path in chain.libraries) + "]"
+                         for chain in chains)
+    return "\n".join([
+        f"set corners [list {corners}]",
+        f"set libraries [list {libraries}]",
+        f"set netlist {_tcl_word(Path(netlist).resolve())}",
+        f"set top {TOP}",
+        f"set input {INPUT}",
+        f"set output {OUTPUT}",
+        f"set slew {reference.slew * seconds / STA_SECONDS:.9g}",
+        f"set load {reference.load * farads / STA_FARADS:.9g}",
+        f"set edge {reference.inputs[0]}",
+        f"source {_tcl_word(Path(script).resolve())}",
+        "",
+    ])
+
+
+def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT):
+    """Times one netlist at the corner of each chain in one OpenSTA run, and gives the timing at each corner and the
+    corner that OpenSTA names slowest."""
+    names = [chain.corner.name for chain in chains]
+    if len(chains) < 2 or len(set(names)) != len(names):
+        raise CheckFailed(f"OpenSTA compares two corners or more, each once, and was given {', '.join(names)}")
+    if len({chain.inputs for chain in chains}) != 1 or len(chains[0].inputs) != 1:
+        raise CheckFailed(f"the chains of {', '.join(names)} do not all time the same single input edge")
+    netlists = {verilog(chain) for chain in chains}
+    if len(netlists) != 1 or len({(chain.slew, chain.load) for chain in chains}) != 1:
+        raise CheckFailed(f"the chains of {', '.join(names)} differ in their netlist, input slew or output load, "
+                          "so they are not one path at every corner")
+    netlist = Path(folder).resolve() / "chain.v"
+    text, where = _run_script(folder, netlists.pop(), corners_script(chains, netlist, script),
+                              f"{supply_name(chains[0].corner)} {chains[0].inputs[0]} input", tool, script)
+    try:
+        return corner_delays(text, chains)
+    except CheckFailed as error:
+        raise CheckFailed(f"{where}: {error}") from None
+
+
+def _known(number, edge, corner, wanted, corners):
+    if edge != wanted:
+        raise CheckFailed(f"line {number}: a line of the {edge} input, which this netlist does not time")
+    if corner not in corners:
+        raise CheckFailed(f"line {number}: corner {corner}, which is not one of {', '.join(corners)}")
+
+
+def parse_corners(text, corners, edge):
+    """The reports of sta/corners.tcl by corner and kind, the printed delay in ns by corner and the corner named
+    slowest. A warning, an error, a line of another form, a repeated line and a missing corner fail."""
+    reports = {}
+    delays = {}
+    slowest = None
+    current = None
+    done = False
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line:
+            continue
+        if done:
+            raise CheckFailed(f"line {number} follows the end of the report: {line}")
+        if line.startswith(("Warning", "Error")):
+            raise CheckFailed(f"line {number}: {line}")
+        marker = _CORNER_MARKER.match(line)
+        delay = _CORNER_DELAY.match(line)
+        named = _CORNER_SLOWEST.match(line)
+        if marker:
+            _known(number, marker.group(1), marker.group(3), edge, corners)
+            key = (marker.group(3), marker.group(2))
+            if key in reports:
+                raise CheckFailed(f"line {number}: a second {key[1]} report at {key[0]}")
+            current = reports[key] = Report(edge, key[1], corner=key[0])
+        elif delay:
+            _known(number, delay.group(1), delay.group(2), edge, corners)
+            if delay.group(2) in delays:
+                raise CheckFailed(f"line {number}: a second delay at {delay.group(2)}")
+            delays[delay.group(2)] = float(delay.group(3))
+            current = None
+        elif named:
+            _known(number, named.group(1), named.group(2), edge, corners)
+            if slowest is not None:
+                raise CheckFailed(f"line {number}: a second slowest corner")
+            slowest = named.group(2)
+            current = None
+        elif line == _CORNERS_DONE:
+            done = True
+        elif current is None:
+            raise CheckFailed(f"line {number} lies outside every report: {line}")
+        elif _CORNER_NAMED.match(line):
+            if current.named is not None:
+                raise CheckFailed(f"line {number}: a second corner in one report")
+            current.named = _CORNER_NAMED.match(line).group(1)
+        else:
+            _report_line(current, line, number)
+    if not done:
+        raise CheckFailed("the report stops before its end")
+    for corner in corners:
+        for kind in ("max", "min"):
+            if (corner, kind) not in reports:
+                raise CheckFailed(f"no {kind} report for the {edge} input at {corner}")
+        if corner not in delays:
+            raise CheckFailed(f"no delay for the {edge} input at {corner}")
+    if slowest is None:
+        raise CheckFailed(f"no slowest corner for the {edge} input")
+    return reports, delays, slowest
+
+
+def corner_delays(text, chains):
+    """The OpenSTA timing of the chains' one netlist at each chain's corner, each checked against its printed delay,
+    and the corner named slowest, checked against the printed delays."""
+    edge = chains[0].inputs[0]
+    corners = [chain.corner.name for chain in chains]
+    reports, delays, slowest = parse_corners(text, corners, edge)
+    timings = {}
+    for chain, corner in zip(chains, corners):
+        timing = agreed(reports[(corner, "max")], reports[(corner, "min")], chain)
+        if abs(delays[corner] * STA_SECONDS - timing.delay) > SAME_DELAY * STA_SECONDS:
+            raise CheckFailed(f"the {edge} input's delay at {corner} is printed as {delays[corner]:.6f} ns, but its "
+                              f"path arrives at {timing.delay / STA_SECONDS:.6f} ns")
+        timings[corner] = timing
+    longest = max(delays.values())
+    if delays[slowest] != longest:
+        other = next(corner for corner in corners if delays[corner] == longest)
+        raise CheckFailed(f"OpenSTA names {slowest} the slowest corner for the {edge} input at "
+                          f"{delays[slowest]:.6f} ns, but {other} takes {longest:.6f} ns")
+    return timings, slowest
+
+
+def longest(figures, tool):
+    """The figure with the longest delay by tool, sta or spice, and the first of exactly equal ones."""
+    return max(figures, key=lambda figure: getattr(figure, tool))
+
+
+def compare_temperatures(supply, edge, figures, sta_slowest):
+    """The verdict on the slowest corner of one netlist, from one figure per corner and the corner that OpenSTA
+    names slowest."""
+    figures = tuple(figures)
+    names = [figure.corner for figure in figures]
+    where = f"{supply} {edge} input"
+    if len(figures) < 2 or len(set(names)) != len(names):
+        raise CheckFailed(f"{where}: the slowest corner needs two corners or more, each once, and has "
+                          f"{', '.join(names) or 'none'}")
+    errors = {figure.corner: figure.error for figure in figures}
+    if sta_slowest not in names:
+        raise CheckFailed(f"{where}: OpenSTA names {sta_slowest} the slowest corner, which is not one of "
+                          f"{', '.join(names)}")
+    top = longest(figures, "sta")
+    if figures[names.index(sta_slowest)].sta != top.sta:
+        raise CheckFailed(f"{where}: OpenSTA names {sta_slowest} the slowest corner, but {top.corner} takes longer")
+    first = longest(figures, "spice")
+    second = longest([figure for figure in figures if figure.corner != first.corner], "spice")
+    band = max(abs(errors[first.corner]), abs(errors[second.corner]))
+    return Verdict(supply, edge, figures, sta_slowest, first.corner, second.corner, first.spice / second.spice - 1,
+                   band)
+
+
+def format_temperatures(verdicts, alone=()):
+    """The delay of each shared netlist at each corner in both tools, and a sentence on each netlist's slowest
+    corner."""
+    lines = []
+    if verdicts:
+        rows = [("supply", "input", "corner", "opensta_ps", "ngspice_ps", "error_%", "opensta", "ngspice")]
+        for verdict in verdicts:
+            for figure in verdict.figures:
+                rows.append((verdict.supply, verdict.edge, figure.corner, f"{figure.sta * PICO:.2f}",
+                             f"{figure.spice * PICO:.2f}", f"{figure.error * 100:+.2f}",
+                             "slowest" if figure.corner == verdict.sta_slowest else "",
+                             "slowest" if figure.corner == verdict.first else ""))
+        lines += text_table(rows, 3) + [""]
+    for verdict in verdicts:
+        first, second = verdict.figure(verdict.first), verdict.figure(verdict.second)
+        where = f"{verdict.supply} {verdict.edge} input"
+        apart = f"{verdict.apart * 100:.2f} % slower than {second.corner} in ngspice"
+        band = (f"the band of {verdict.band * 100:.2f} %, the larger path error of the two "
+                f"({first.error * 100:+.2f} and {second.error * 100:+.2f} %)")
+        if verdict.tie:
+            lines.append(f"{where}: {first.corner} and {second.corner} tie at {first.spice * PICO:.2f} and "
+                         f"{second.spice * PICO:.2f} ps in ngspice, {verdict.apart * 100:.2f} % apart, within {band}. "
+                         f"OpenSTA names {verdict.sta_slowest} the slowest"
+                         + ("." if verdict.met else ", which is neither."))
+        elif verdict.met:
+            lines.append(f"{where}: both tools name {first.corner} the slowest corner, {apart}, past {band}.")
+        else:
+            lines.append(f"{where}: OpenSTA names {verdict.sta_slowest} the slowest corner and ngspice names "
+                         f"{first.corner}, {apart}, past {band}.")
+    for supply, corner in alone:
+        lines.append(f"{supply}: libraries at {corner} only, so there is no temperature comparison.")
+    return lines
+
+
 def describe(chain):
     farads = decks.capacitance_scale(chain.header)
     seconds = decks.time_scale(chain.header)
@@ -890,29 +1172,41 @@ def describe(chain):
     return lines
 
 
-def judge(figures, stream=None, report=None, preamble=()):
-    """Prints every figure with its bound, writes the report, and raises on a miss."""
+def judge(figures, stream=None, report=None, preamble=(), verdicts=(), alone=()):
+    """Prints every figure with its bound and every slowest corner, writes the report, and raises on a miss of
+    either."""
     stream = sys.stdout if stream is None else stream
     if not figures:
         raise CheckFailed("no path delay was compared")
     lines = list(preamble) + ["", f"bound: {BOUND * 100:g} % of the ngspice path delay, set in doc/method.rst "
                               "(Paths check)", ""]
     lines += format_figures(figures)
+    if verdicts or alone:
+        lines += [""] + format_temperatures(verdicts, alone) + [""]
     misses = [figure for figure in figures if not figure.met]
-    verdict = "out of tolerance: " + "; ".join(
-        f"{figure.corner} {figure.edge} input {figure.error * 100:+.2f} % against {figure.bound * 100:g} %"
-        for figure in misses)
+    wrong = [verdict for verdict in verdicts if not verdict.met]
+    failures = []
     if misses:
-        lines.append(f"check paths: {verdict}")
+        failures.append("out of tolerance: " + "; ".join(
+            f"{figure.corner} {figure.edge} input {figure.error * 100:+.2f} % against {figure.bound * 100:g} %"
+            for figure in misses))
+    if wrong:
+        failures.append("slowest corner differs: " + "; ".join(
+            f"{verdict.supply} {verdict.edge} input at {verdict.sta_slowest} by OpenSTA and at {verdict.first} by "
+            "ngspice" for verdict in wrong))
+    if failures:
+        lines += [f"check paths: {failure}" for failure in failures]
     else:
-        lines.append(f"check paths: {len(figures)} path delays within {BOUND * 100:g} %")
+        agreed_corners = (f", and OpenSTA's slowest corner agrees with ngspice's or ties with it for "
+                          f"{len(verdicts)} netlists" if verdicts else "")
+        lines.append(f"check paths: {len(figures)} path delays within {BOUND * 100:g} %{agreed_corners}")
     text = "\n".join(lines) + "\n"
     print(text, end="", file=stream)
     if report is not None:
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text(text)
-    if misses:
-        raise CheckFailed(verdict)
+    if failures:
+        raise CheckFailed(". ".join(failures))
     return figures
 
 
@@ -937,12 +1231,28 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         chains = pick_states(planned, first, build, jobs)
         lines += [""] + format_choices(chains)
 
+        # the coldest corner's chains at every temperature of its supply
+        groups = supplies(planned)
+        alone = [(name, group[0].corner.name) for name, group in groups.items() if len(group) == 1]
+        shared = {}
+        for name, group in groups.items():
+            if len(group) == 1:
+                continue
+            reference = group[0].corner.name
+            for edge in EDGES:
+                own = next(chain for chain in chains if chain.corner.name == reference and chain.inputs == (edge,))
+                shared[(name, edge)] = [own] + [shared_chain(own, plan) for plan in group[1:]]
+            lines += ["", f"{name}: the chains of {reference}, the coldest corner, with its side states, input slew "
+                      f"and output load, are timed and simulated at "
+                      f"{', '.join(plan.corner.name for plan in group)}"]
+
         # one chain per input edge
         timed = {}
         for chain in chains:
             timed[chain.label] = run_sta(chain, Path(build) / WORK / chain.corner.name / chain.inputs[0], tool)
             held_to_choices(chain, timed[chain.label])
-        simulated = spice_delays(chains, build, jobs)
+        others = [chain for group in shared.values() for chain in group[1:]]
+        simulated = spice_delays(chains + others, build, jobs)
         figures = []
         for plan in planned:
             name = plan.corner.name
@@ -951,11 +1261,25 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
                 lines += [""] + format_stages(chain, timed[chain.label], simulated[chain.label])
             figures += compare(name, {chain.inputs[0]: timed[chain.label][chain.inputs[0]].delay for chain in own},
                                {chain.inputs[0]: simulated[chain.label][chain.inputs[0]].delay for chain in own})
+
+        # slowest corner of each shared netlist
+        verdicts = []
+        for (name, edge), group in shared.items():
+            timings, slowest = run_corners(group, Path(build) / WORK / name / edge, tool)
+            reference = group[0]
+            alone_delay = timed[reference.label][edge].delay
+            if abs(timings[reference.corner.name].delay - alone_delay) > SAME_DELAY * STA_SECONDS:
+                raise CheckFailed(f"{name} {edge} input: OpenSTA times the chain of {reference.corner.name} at "
+                                  f"{alone_delay * PICO:.3f} ps with its own libraries alone and at "
+                                  f"{timings[reference.corner.name].delay * PICO:.3f} ps among the corners")
+            verdicts.append(compare_temperatures(
+                name, edge, [Figure(chain.corner.name, edge, timings[chain.corner.name].delay,
+                                    simulated[chain.label][edge].delay, BOUND) for chain in group], slowest))
     except (CheckFailed, kits.KitError) as error:
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text("\n".join(lines + [f"check paths failed: {error}"]) + "\n")
         raise CheckFailed(str(error)) from None
-    return judge(figures, stream, report, lines)
+    return judge(figures, stream, report, lines, verdicts, alone)
 
 
 def run(arguments):
