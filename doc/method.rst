@@ -353,8 +353,9 @@ simulates the same chain in ngspice. The libraries of a corner may lie in severa
 name, and a cell written in more than one folder is taken from the first named, which the output says. Without
 ``--lib`` each corner folder under ``build/lib`` is one corner.
 
-Every written combinational cell of the corner is one stage, in the order clkinv_8, a221oi_1, mux2i_2, fa_1,
-o2bb2a_1, then any other cell by name. A cell with a three-state output is left out and named. Each stage uses the
+Every written cell of the corner is one stage, in the order clkinv_8, a221oi_1, mux2i_2, fa_1, o2bb2a_1, ebufn_2,
+buf_1, nand2_1, then any other cell by name. ebufn_2 is a stage on its data arc, with TE_B tied to its enabling level
+as the arc's side state. Each stage uses the
 first combinational arc of its template cell that the written library holds. The output of each stage drives the
 arc's input of the next, through COUT for fa_1. The first input is the library's driver waveform at the middle slew
 of the first arc's template index, and the last output is loaded by a capacitor at the middle load of the last arc's
