@@ -239,3 +239,13 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
        at each, with one model load.
      - ``tests/test_temperatures_deck.py`` (four temperatures in one deck against four decks, within 0.01 %), the
        figures of the four-temperature run in ``doc/results.rst``
+   * - S12
+     - Found by signoff's rebuilt check. A point's time step grows with its window, and a deck shared by the four
+       temperatures of 1.30 V gives each point the longest window of the four. The -40 C tables of the
+       four-temperature run then differed from the sample's own run on the same index in three fall_transition
+       entries, by 1.20 % (clkinv_8), 1.09 % and 1.03 % (nand2_1), past the 1 % that ``[[rebuilt]]`` allows.
+     - medium
+     - The committed ``tt_n40C_1v30`` libraries are the sample's, built on the committed index, so ``[[rebuilt]]``
+       compares like runs. A time step set by the point's own slew and expected transition rather than its window is
+       not built yet, and stands in ``signoff/pending`` as ``method:shared-window``.
+     - signoff rebuilt in CI

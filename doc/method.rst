@@ -211,7 +211,8 @@ shipped corners of one supply have different grids. The committed index of 1.30 
 ``libs/index/ss_n40C_1v28/`` and was written by ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd
 1.30 --temps -40,25,85,125 --refine --out libs``. A later run for a template and cell that ``libs/index/`` holds reads
 that index, checks that it holds the template's grid, runs its points and checks its centres once without refining,
-unless ``--refine`` is given. The CI sample is such a run at -40 C. A holdout corner is its own template and never reads
+unless ``--refine`` is given. The CI sample is such a run at -40 C, and the committed ``tt_n40C_1v30`` libraries are
+its output. A holdout corner is its own template and never reads
 or writes an index. Each corner's report says where its index came from and, for a group of several temperatures,
 gives the slowest temperature of each delay table at its middle entry and its four corner entries. ``jeweller misses`` reads the ``misses.csv`` of each corner folder and fails when a missed arc has no
 ``arc:CELL/CORNER/ARC`` row in ``signoff/pending``, or when such a row of a cell built there has no miss under it.

@@ -1,11 +1,12 @@
 Results
 =======
 
-Each figure names the run that made it. The sample run is ``make sample JOBS=8`` on an 8-core machine, which runs
-``jeweller char --sample signoff/sample.txt --out build/lib --jobs 8``. The committed libraries of ``tt_n40C_1v30``
-come from it. Those of ``tt_025C_1v80`` come from ``jeweller char --cells cells/hd5.txt --corner tt_025C_1v80``. The
-signoff run is ``signoff run signoff/jeweller.toml`` on the sample's libraries and the committed ones of
-``tt_025C_1v80``, and it ended SIGNOFF OPEN with only the rows of ``signoff/pending`` failing.
+Each figure names the run that made it. The sample run is ``make sample``, which runs ``jeweller char --sample
+signoff/sample.txt --out build/lib``. The committed libraries of ``tt_025C_1v80`` come from ``jeweller char --cells
+cells/hd6.txt --cells cells/mapping.txt --corner tt_025C_1v80 --out libs --jobs 4``, those of ``tt_100C_1v80`` from
+``jeweller holdout --corner tt_100C_1v80 --jobs 4``, and those of the four 1.30 V temperatures from the run over the
+four temperatures below. The signoff run is ``signoff run signoff/jeweller.toml`` on the sample's libraries and the
+committed ones, and it ended SIGNOFF OPEN with only the rows of ``signoff/pending`` failing.
 
 Cost of characterisation
 ------------------------
@@ -40,7 +41,10 @@ loads.
 Continuous integration
 ----------------------
 
-``bash .ci/run`` on a clean clone of commit 9d70b66, limited to two cores by ``taskset -c 0,1``, with an empty HOME.
+``bash .ci/run`` on a clean clone of commit f97493a, limited to two cores by ``taskset -c 0,1``, with an empty HOME
+and a read-only copy of the shared folder beside it. That commit's sample is clkinv_8 at ``tt_025C_1v80`` and the
+eight cells at ``tt_n40C_1v30``, refined from the template grid, and its signoff corners are ``tt_025C_1v80``,
+``tt_100C_1v80`` and ``tt_n40C_1v30``.
 
 .. list-table::
    :header-rows: 1
@@ -48,140 +52,135 @@ Continuous integration
    * - step
      - figure
    * - tests
-     - 275 passed in 32 s
+     - 489 passed and 2 strict xfails in 114 s
    * - sample, ``--jobs 2``
-     - 14,310 transients, 41.3 CPU-minutes
+     - 8,253 points, 49.2 CPU-minutes
+   * - the project's own checks
+     - misses, capacitance (134 figures), disable (24), devfit (6), paths (6 path delays) and mapping (3 corners)
+       passed
    * - signoff, with its three faults
-     - SIGNOFF OPEN, only pending rows failing, faults 3 of 3 caught
+     - SIGNOFF OPEN, only pending rows failing, faults 3 of 3 caught in 486 s
    * - whole run
-     - 1,973 s
+     - 2,780 s
 
+The later commits add the three other temperatures of 1.30 V as signoff corners on committed libraries, and the
+sample then reads the committed index of 1.30 V. The elapsed time of their CI run is printed at its end.
 
 Agreement with ngspice
 ----------------------
 
 signoff's arcs check re-simulates each delay and slew table at one grid point, one point between grid points and at
-sharp bends, for every side state. Every one of 400 items passed. The distance below is from the table to signoff's
-slowest side state, which the table must hold.
+sharp bends, for every side state. In ``signoff run signoff/jeweller.toml`` on the sample's libraries and the committed
+ones, every one of 1,476 items passed, 126 of them pin capacitances. signoff does not simulate three_state_disable
+tables, which ``jeweller check disable`` covers. The distance below is from the table to signoff's slowest side state,
+which the table must hold, and the largest at each corner is named with its cell.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - cell
      - delay items passed
      - largest delay distance
      - slew items passed
      - largest slew distance
    * - tt_025C_1v80
-     - clkinv_8
-     - 4 of 4
-     - 1.74 ps, 0.99 %
-     - 4 of 4
-     - 0.21 ps, 0.51 %
-   * - tt_025C_1v80
-     - a221oi_1
-     - 20 of 20
-     - 5.58 ps, 2.14 %
-     - 20 of 20
-     - 3.88 ps, 1.80 %
-   * - tt_025C_1v80
-     - mux2i_2
-     - 16 of 16
-     - 7.90 ps, 1.47 %
-     - 16 of 16
-     - 3.45 ps, 2.44 %
-   * - tt_025C_1v80
-     - fa_1
-     - 36 of 36
-     - 14.50 ps, 3.53 %
-     - 36 of 36
-     - 2.38 ps, 1.99 %
-   * - tt_025C_1v80
-     - o2bb2a_1
-     - 16 of 16
-     - 5.99 ps, 2.76 %
-     - 16 of 16
-     - 0.78 ps, 2.10 %
+     - 112 of 112
+     - 8.73 ps, 3.53 % (fa_1)
+     - 112 of 112
+     - 1.11 ps, 3.80 % (ebufn_2)
+   * - tt_100C_1v80
+     - 112 of 112
+     - 8.37 ps, 3.71 % (fa_1)
+     - 112 of 112
+     - 22.77 ps, 2.79 % (a221oi_1)
    * - tt_n40C_1v30
-     - clkinv_8
-     - 4 of 4
-     - 1.86 ps, 0.20 %
-     - 4 of 4
-     - 2.32 ps, 1.30 %
-   * - tt_n40C_1v30
-     - a221oi_1
-     - 20 of 20
-     - 28.64 ps, 2.95 %
-     - 20 of 20
-     - 22.18 ps, 2.30 %
-   * - tt_n40C_1v30
-     - mux2i_2
-     - 16 of 16
-     - 28.76 ps, 2.17 %
-     - 16 of 16
-     - 2.36 ps, 0.86 %
-   * - tt_n40C_1v30
-     - fa_1
-     - 36 of 36
-     - 68.14 ps, 3.53 %
-     - 36 of 36
-     - 6.15 ps, 1.10 %
-   * - tt_n40C_1v30
-     - o2bb2a_1
-     - 16 of 16
-     - 10.98 ps, 1.47 %
-     - 16 of 16
-     - 7.20 ps, 0.65 %
+     - 112 of 112
+     - 44.18 ps, 3.53 % (fa_1)
+     - 112 of 112
+     - 3.44 ps, 3.18 % (clkinv_8)
+   * - tt_025C_1v30
+     - 112 of 112
+     - 32.36 ps, 3.49 % (fa_1)
+     - 112 of 112
+     - 20.03 ps, 5.23 % (ebufn_2)
+   * - tt_085C_1v30
+     - 112 of 112
+     - 31.90 ps, 3.55 % (mux2i_2)
+     - 112 of 112
+     - 12.82 ps, 3.37 % (a221oi_1)
+   * - tt_125C_1v30
+     - 115 of 115
+     - 14.04 ps, 3.94 % (a221oi_1)
+     - 115 of 115
+     - 9.75 ps, 4.27 % (a221oi_1)
 
 Median against the kit
 ----------------------
 
-signoff's reference check compares every delay and slew entry of the project's ``tt_025C_1v80`` tables with the kit's
-tables at the same corner. The median error over 6,908 compared entries is 16.7 %, below the 25 % bound for plain
-netlists and below the 22 % at which the design review (R10) would move to the kit's extracted layouts. The table
-breaks the same comparison down by cell and table, from signoff's ``reference.tt_025C_1v80.csv``. A negative error
-means the project's table is faster than the kit's, as expected from netlists without wiring parasitics.
+signoff's reference check compares the delay and slew entries of the project's tables with the kit's tables at the
+two shipped corners, in the signoff run above. The median error is 14.8 % over 8,500 entries at ``tt_025C_1v80`` and
+15.3 % over 8,228 entries at ``tt_100C_1v80``, below the 25 % bound for plain netlists and below the 22 % at which
+the design review (R10) would move to the kit's extracted layouts. The table breaks the ``tt_025C_1v80`` comparison
+down by cell and table, as signed medians from signoff's ``reference.tt_025C_1v80.csv``. A negative error means the
+project's table is faster than the kit's, as expected from netlists without wiring parasitics.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - entries a table
+     - entries
      - cell_rise
      - cell_fall
      - rise_transition
      - fall_transition
    * - clkinv_8
-     - 143
+     - 572
      - -16.3 %
      - -16.9 %
      - -18.3 %
      - -17.3 %
    * - a221oi_1
-     - 530
+     - 2120
      - -7.6 %
      - -16.4 %
      - -13.4 %
      - -9.4 %
    * - mux2i_2
-     - 379
+     - 1516
      - -21.9 %
      - -18.8 %
      - -21.4 %
      - -13.9 %
    * - fa_1
-     - 456
+     - 1824
      - -17.4 %
      - -23.6 %
      - -1.8 %
      - -17.4 %
    * - o2bb2a_1
-     - 219
+     - 876
      - -23.0 %
      - -23.1 %
      - -1.3 %
      - -19.3 %
+   * - ebufn_2
+     - 392
+     - -6.3 %
+     - -7.3 %
+     - +5.9 %
+     - -0.0 %
+   * - buf_1
+     - 288
+     - -16.5 %
+     - -7.6 %
+     - -2.8 %
+     - -16.1 %
+   * - nand2_1
+     - 912
+     - +10.3 %
+     - -4.1 %
+     - +3.9 %
+     - +0.3 %
 
 Holdout
 -------
@@ -392,6 +391,156 @@ at W 1 um and L 0.15 um, process tt.
 The nfet's threshold is not a straight line in temperature, so the line fitted from -40 to 85 C overstates the drop to
 125 C by 16.7 %, inside the bound but with little room. With the mobility exponent's sign flipped, the planted fault,
 the current errors become +99.6 %, +48.1 % and +49.4 %.
+
+The four temperatures of 1.30 V
+-------------------------------
+
+``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out
+libs --jobs 5`` characterised the eight cells at the four temperatures in shared decks, from an empty cache for those
+decks. It simulated 45,992 points over the four temperatures in 155.4 CPU-minutes, 38.9 a temperature, past the
+budget of 30 (pending ``budget:char-temperature``). It wrote the committed libraries of ``tt_025C_1v30``,
+``tt_085C_1v30`` and ``tt_125C_1v30`` and the shared index in ``libs/index/ss_n40C_1v28/``. The committed
+``tt_n40C_1v30`` libraries come from ``make sample JOBS=6`` on that index, because the run's own -40 C tables differed
+from the sample's in three fall_transition entries by up to 1.20 % (design review S12). The sample took 61.0
+CPU-minutes for clkinv_8 at ``tt_025C_1v80`` and the eight cells at ``tt_n40C_1v30``, with 375 of its 11,360 points
+taken from the cache.
+
+Every arc was written at every temperature except ebufn_2's disable arc at ``tt_025C_1v30`` and ``tt_085C_1v30``,
+whose fall_transition lay 7.34 % and 6.00 % from its direct run at an enable slew of 0.047 ns, where the pull-up's
+release time bends. Both are listed in ``signoff/pending``.
+
+The report of each corner gives the slowest of the four temperatures for each delay table at the middle entry and
+at the four corner entries. The table below copies it from ``libs/tt_125C_1v30/report.txt``. Each cell gives the
+middle entry, then the entries at (smallest slew, smallest load), (smallest slew, largest load), (largest slew,
+smallest load) and (largest slew, largest load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - cell_rise slowest at
+     - cell_fall slowest at
+   * - clkinv_8
+     - A-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+   * - a221oi_1
+     - A1-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - 125 C; 125, 125, -40, -40
+   * - a221oi_1
+     - A2-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+   * - a221oi_1
+     - B1-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - 125 C; 125, 125, -40, -40
+   * - a221oi_1
+     - B2-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - 125 C; 125, 125, -40, -40
+   * - a221oi_1
+     - C1-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+   * - mux2i_2
+     - A0-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+   * - mux2i_2
+     - A1-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+   * - mux2i_2
+     - S-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+   * - mux2i_2
+     - S-Y positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - A-COUT positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - B-COUT positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - CIN-COUT positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - A-SUM negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - A-SUM positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - B-SUM negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - B-SUM positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - CIN-SUM negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - fa_1
+     - CIN-SUM positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - o2bb2a_1
+     - A1_N-X negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - o2bb2a_1
+     - A2_N-X negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - o2bb2a_1
+     - B1-X positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - o2bb2a_1
+     - B2-X positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - ebufn_2
+     - A-Z positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - ebufn_2
+     - TE_B-Z negative_unate three_state_enable
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, -40, -40, -40
+   * - buf_1
+     - A-X positive_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; -40, 125, -40, -40
+   * - nand2_1
+     - A-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+   * - nand2_1
+     - B-Y negative_unate
+     - -40 C; -40, -40, -40, -40
+     - -40 C; 125, 125, -40, -40
+
+At 1.30 V the cold corner is slow for most entries. Every rising output is slowest at -40 C at all five entries. The
+falling outputs of the single-stage inverting cells, clkinv_8, a221oi_1, mux2i_2 from its negative-unate inputs and
+nand2_1, pulled down by ``nfet_01v8``, are slowest at 125 C at the smallest slew, and at the middle entry too for
+a221oi_1's A1, B1 and B2, while at the largest slew -40 C is slowest again. buf_1's falling output is slowest at
+125 C only at the smallest slew and largest load. No
+middle temperature was slowest at any of these entries. ebufn_2's disable arc is left out at two temperatures, so
+the report does not compare it.
 
 Temperature order at low supply
 -------------------------------

@@ -781,8 +781,10 @@ def read_index(members, root):
     except (ValueError, KeyError, TypeError) as error:
         raise CharError(f"index {path} cannot be read: {error!r}") from None
     first.indices.update(indices)
+    root = INDEX_ROOT.parents[1]
+    shown = path.relative_to(root) if path.is_relative_to(root) else path
     for job in members:
-        job.fixed = str(path)
+        job.fixed = str(shown)
     return True
 
 

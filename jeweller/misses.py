@@ -40,7 +40,7 @@ def wanted_rows(folders):
             error = float(row["error_pct"])
             if key(row) not in worst or error > worst[key(row)][0]:
                 worst[key(row)] = (error, row)
-    return {name: (f"{name}    left out of the library: {row['kind']} misses the bound by {error:.2f} % at slew "
+    return {name: (f"{name}    left out of the library: {row['kind']} lies {error:.2f} % from its direct run, past the bound, at slew "
                    f"{row['slew']}, load {row['load']}")
             for name, (error, row) in sorted(worst.items())}
 

@@ -582,7 +582,8 @@ def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_
     assert (table.index_1, table.index_2) == (slews, loads)
     assert refined == []
     report = (corner_folder(tmp_path) / "report.txt").read_text()
-    assert f"index read from {path}" in report and "0 refinement passes" in report
+    shown = path.relative_to(own_index_root.parents[1])
+    assert f"index read from {shown}," in report and "0 refinement passes" in report
 
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER, "--refine") == 0
     assert "index refined from the template grid" in (corner_folder(tmp_path) / "report.txt").read_text()

@@ -203,8 +203,8 @@ def test_worst_without_a_run_fails():
 # written libraries
 
 def test_written_tables_are_read_in_library_units(tmp_path):
-    found, outputs = check.read_tables(written_library(tmp_path))
-    assert outputs == ["Z"]
+    found, outputs, listed = check.read_tables(written_library(tmp_path))
+    assert outputs == ["Z"] and listed == []
     assert sorted(table.kind for table in found) == sorted(KINDS)
     rise = [table for table in found if table.kind == "cell_rise"][0]
     assert rise.arc == DISABLE.key
@@ -218,6 +218,36 @@ def test_written_tables_are_read_in_library_units(tmp_path):
 def test_three_state_output_without_disable_tables_fails(tmp_path):
     with pytest.raises(CheckFailed, match="has no three_state_disable cell_rise table"):
         check.read_tables(written_library(tmp_path, with_disable=False))
+
+
+MISSES_HEADER = "cell,arc,kind,corner,slew,load,table,simulated,error_pct\n"
+
+
+def write_misses(folder, arc):
+    (folder / "misses.csv").write_text(MISSES_HEADER + f"{CELL},{arc},fall_transition,{CORNER},0.05,0.003,"
+                                       "0.035,0.038,7.34\n")
+
+
+def test_a_disable_arc_left_out_and_listed_is_named_not_failed(tmp_path):
+    path = written_library(tmp_path, with_disable=False)
+    write_misses(path.parent, DISABLE.key)
+    found, outputs, listed = check.read_tables(path)
+    assert (found, outputs, listed) == ([], [], ["Z"])
+
+
+@pytest.mark.parametrize("arc", ["A-Z/positive_unate/combinational", "TE_B-Y/positive_unate/three_state_disable"])
+def test_a_disable_arc_missing_but_listed_under_another_arc_fails(tmp_path, arc):
+    path = written_library(tmp_path, with_disable=False)
+    write_misses(path.parent, arc)
+    with pytest.raises(CheckFailed, match="has no three_state_disable cell_rise table"):
+        check.read_tables(path)
+
+
+def test_a_garbled_misses_list_fails(tmp_path):
+    path = written_library(tmp_path, with_disable=False)
+    (path.parent / "misses.csv").write_text("cell,arc\n")
+    with pytest.raises(CheckFailed, match="the header is"):
+        check.read_tables(path)
 
 
 @pytest.mark.parametrize("missing", ["rise_transition", "fall_transition"])

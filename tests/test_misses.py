@@ -21,7 +21,7 @@ def corner(tmp_path, text=None):
 def test_one_row_per_arc_with_its_largest_error(tmp_path):
     rows = wanted_rows([corner(tmp_path)])
     assert list(rows) == [KEY]
-    assert "cell_fall misses the bound by 6.40 %" in rows[KEY]
+    assert "cell_fall lies 6.40 % from its direct run, past the bound," in rows[KEY]
 
 
 def test_largest_error_in_either_order(tmp_path):

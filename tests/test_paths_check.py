@@ -679,3 +679,42 @@ def test_each_corner_among_the_corners_times_as_its_libraries_alone(tmp_path):
         for name, delay in alone.items():
             assert timings[name].delay == pytest.approx(delay, abs=check.SAME_DELAY * check.STA_SECONDS)
         assert slowest == max(alone, key=alone.get)
+
+
+# a disable arc that char left out at one temperature
+
+WARNING_1111 = ("Warning 1111: cell jeweller_hd__tt_n40C_1v30__sky130_fd_sc_hd__ebufn_2/sky130_fd_sc_hd__ebufn_2 "
+                "TE_B -> Z timing group tristate disable not found in cell "
+                "jeweller_hd__tt_025C_1v30__sky130_fd_sc_hd__ebufn_2/sky130_fd_sc_hd__ebufn_2.")
+MISSES = "cell,arc,kind,corner,slew,load,table,simulated,error_pct\n"
+
+
+def ebufn_chain(tmp_path, listed):
+    folder = tmp_path / "tt_025C_1v30"
+    folder.mkdir()
+    library = folder / "sky130_fd_sc_hd__ebufn_2.lib"
+    library.write_text("/* stands in for a written library */\n")
+    arc = "TE_B-Z/positive_unate/three_state_disable" if listed else "A-Z/positive_unate/combinational"
+    (folder / "misses.csv").write_text(MISSES + f"sky130_fd_sc_hd__ebufn_2,{arc},fall_transition,tt_025C_1v30,"
+                                       "0.047,0.003,0.035,0.038,7.34\n")
+    return check.Chain(parse_name("tt_025C_1v30"), None, "ss_n40C_1v28", "/models.spice",
+                       [check.Stage("u1", "sky130_fd_sc_hd__ebufn_2", None, library, "", [], (0, 0), ())],
+                       0.2, 0.005, [])
+
+
+def test_a_listed_left_out_disable_arc_drops_its_warning(tmp_path):
+    text, notes = check.drop_listed_disable_warnings(f"{WARNING_1111}\nother line", [ebufn_chain(tmp_path, True)])
+    assert text == "other line"
+    assert notes == ["tt_025C_1v30: sky130_fd_sc_hd__ebufn_2's disable arc from TE_B to Z is left out and listed in "
+                     "misses.csv, so OpenSTA found no such group there"]
+
+
+def test_an_unlisted_missing_disable_arc_keeps_its_warning(tmp_path):
+    text, notes = check.drop_listed_disable_warnings(WARNING_1111, [ebufn_chain(tmp_path, False)])
+    assert text == WARNING_1111 and notes == []
+
+
+def test_another_warning_is_kept(tmp_path):
+    other = WARNING_1111.replace("tristate disable", "combinational")
+    text, notes = check.drop_listed_disable_warnings(other, [ebufn_chain(tmp_path, True)])
+    assert text == other and notes == []

@@ -9,6 +9,7 @@ from jeweller.arcs import arcs_for
 from jeweller.checks import CheckFailed, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
+from jeweller.misses import MissError, read_misses
 
 REPORT = Path("check") / "disable.txt"
 KINDS = tables.KINDS
@@ -115,12 +116,30 @@ def read_tables(path):
         found.append(Written(Path(path), corner, view.name, pin, related_pin, timing_sense, kind, index_1, index_2,
                              rows, seconds, derate))
     outputs = [name for name, pin in view.pins.items() if pin.direction == "output" and pin.three_state]
+    listed = []
     for output in outputs:
+        kinds = {table.kind for table in found if table.output == output}
+        if not kinds and listed_miss(path, view.name, output):
+            listed.append(output)
+            continue
         for kind in KINDS:
-            if not any(table.output == output and table.kind == kind for table in found):
+            if kind not in kinds:
                 raise CheckFailed(f"{path}: three-state output {output} of {view.name} has no three_state_disable "
                                   f"{kind} table")
-    return found, outputs
+    return found, [output for output in outputs if output not in listed], listed
+
+
+def listed_miss(path, cell, output):
+    """Whether the misses.csv beside a library lists the disable arc of the output as left out by char."""
+    misses = Path(path).parent / "misses.csv"
+    if not misses.is_file():
+        return False
+    try:
+        rows = read_misses(misses)
+    except MissError as error:
+        raise CheckFailed(str(error)) from None
+    return any(row["cell"] == cell and row["arc"].split("/")[0].endswith(f"-{output}")
+               and row["arc"].endswith("/three_state_disable") for row in rows)
 
 
 # direct runs
@@ -251,9 +270,12 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
         kit = kits.find_kit(pdk)
         plans = []
         for path in library_paths(folders, build):
-            written, outputs = read_tables(path)
+            written, outputs, listed = read_tables(path)
+            for output in listed:
+                lines.append(f"{path}: the disable arc of {output} was left out by char and is listed in misses.csv")
             if not outputs:
-                lines.append(f"{path}: no three-state output")
+                if not listed:
+                    lines.append(f"{path}: no three-state output")
                 continue
             plans.append(plan_for(written, kit))
         if not plans:

@@ -13,6 +13,7 @@ from jeweller import kit as kits
 from jeweller.arcs import arcs_for
 from jeweller.checks import CheckFailed, text_table
 from jeweller.checks import capacitance
+from jeweller.checks.disable import listed_miss
 from jeweller.liberty import read as liberty_read
 
 # the architecture's bound on the whole path, relative to the ngspice delay
@@ -988,7 +989,7 @@ def corners_script(chains, netlist, script=CORNERS_SCRIPT):
     ])
 
 
-def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT):
+def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT, notes=None):
     """Times one netlist at the corner of each chain in one OpenSTA run, and gives the timing at each corner and the
     corner that OpenSTA names slowest."""
     names = [chain.corner.name for chain in chains]
@@ -1003,10 +1004,36 @@ def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT):
     netlist = Path(folder).resolve() / "chain.v"
     text, where = _run_script(folder, netlists.pop(), corners_script(chains, netlist, script),
                               f"{supply_name(chains[0].corner)} {chains[0].inputs[0]} input", tool, script)
+    text, dropped = drop_listed_disable_warnings(text, chains)
+    if notes is not None:
+        notes += dropped
     try:
         return corner_delays(text, chains)
     except CheckFailed as error:
         raise CheckFailed(f"{where}: {error}") from None
+
+
+def drop_listed_disable_warnings(text, chains):
+    """Takes out OpenSTA's warning that a corner lacks a disable timing group where char left that arc out at that
+    corner and its misses.csv lists it, since the chain does not use the arc; any other warning stays and fails."""
+    kept = []
+    notes = []
+    for line in text.splitlines():
+        found = _MISSING_DISABLE.match(line.strip())
+        if found:
+            related, output, corner, cell = found.groups()
+            chain = next((chain for chain in chains if chain.corner.name == corner), None)
+            paths = [Path(path) for path in (chain.libraries if chain else []) if Path(path).stem == cell]
+            if paths and listed_miss(paths[0], cell, output):
+                notes.append(f"{corner}: {cell}'s disable arc from {related} to {output} is left out and listed in "
+                             "misses.csv, so OpenSTA found no such group there")
+                continue
+        kept.append(line)
+    return "\n".join(kept), notes
+
+
+_MISSING_DISABLE = re.compile(r"^Warning 1111: cell \S+ (\S+) -> (\S+) timing group tristate disable not found in "
+                              r"cell jeweller_hd__(\w+?)__(\w+)/\w+\.$")
 
 
 def _known(number, edge, corner, wanted, corners):
@@ -1265,7 +1292,9 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         # slowest corner of each shared netlist
         verdicts = []
         for (name, edge), group in shared.items():
-            timings, slowest = run_corners(group, Path(build) / WORK / name / edge, tool)
+            notes = []
+            timings, slowest = run_corners(group, Path(build) / WORK / name / edge, tool, notes=notes)
+            lines += [f"{name} {edge} input: {note}" for note in notes]
             reference = group[0]
             alone_delay = timed[reference.label][edge].delay
             if abs(timings[reference.corner.name].delay - alone_delay) > SAME_DELAY * STA_SECONDS:
