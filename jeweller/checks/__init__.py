@@ -1,4 +1,5 @@
 import importlib
+from pathlib import Path
 
 KINDS = ("devfit", "capacitance", "paths", "mapping", "disable")
 
@@ -22,3 +23,12 @@ def text_table(rows, left):
                  for column, (cell, width) in enumerate(zip(row[:-1], widths))]
         lines.append("  ".join(cells + [row[-1]]).rstrip())
     return lines
+
+
+def publish(lines, stream, report=None):
+    """Prints a check's lines and writes the same text to its report file."""
+    text = "\n".join(lines) + "\n"
+    print(text, end="", file=stream)
+    if report is not None:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)

@@ -10,7 +10,7 @@ from jeweller import char, decks
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, text_table
+from jeweller.checks import CheckFailed, publish, text_table
 from jeweller.liberty import read as liberty_read
 
 # The sample's values move by at most 0.18 % between char's slew and load and the check's, and 1 % leaves room for
@@ -402,11 +402,7 @@ def judge(figures, values, stream=None, report=None, preamble=()):
         lines.append(f"check capacitance: {verdict}")
     else:
         lines.append(f"check capacitance: {len(figures)} capacitances within {BOUND * 100:g} %")
-    text = "\n".join(lines) + "\n"
-    print(text, end="", file=stream)
-    if report is not None:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text(text)
+    publish(lines, stream, report)
     if misses:
         raise CheckFailed(verdict)
     return figures

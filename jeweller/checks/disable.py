@@ -6,7 +6,7 @@ from pathlib import Path
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, text_table
+from jeweller.checks import CheckFailed, publish, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
 from jeweller.misses import MissError, read_misses
@@ -252,11 +252,7 @@ def judge(figures, stream=None, report=None, preamble=()):
         lines.append(f"check disable: {verdict}")
     else:
         lines.append(f"check disable: {len(figures)} delays and transitions within the bound")
-    text = "\n".join(lines) + "\n"
-    print(text, end="", file=stream)
-    if report is not None:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text(text)
+    publish(lines, stream, report)
     if misses:
         raise CheckFailed(verdict)
     return figures

@@ -11,7 +11,7 @@ import jinja2
 from jeweller import char, decks, spice
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, text_table
+from jeweller.checks import CheckFailed, publish, text_table
 from jeweller.checks import capacitance
 from jeweller.checks.disable import listed_miss
 from jeweller.liberty import read as liberty_read
@@ -1227,11 +1227,7 @@ def judge(figures, stream=None, report=None, preamble=(), verdicts=(), alone=())
         agreed_corners = (f", and OpenSTA's slowest corner agrees with ngspice's or ties with it for "
                           f"{len(verdicts)} netlists" if verdicts else "")
         lines.append(f"check paths: {len(figures)} path delays within {BOUND * 100:g} %{agreed_corners}")
-    text = "\n".join(lines) + "\n"
-    print(text, end="", file=stream)
-    if report is not None:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text(text)
+    publish(lines, stream, report)
     if failures:
         raise CheckFailed(". ".join(failures))
     return figures
