@@ -34,8 +34,10 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
    * - R3
      - The slope check's flat band was narrower than the error the tables may carry.
      - high
-     - Not built yet. The shared refined index per supply and the sign rule come with the other 1.30 V temperatures.
-     - pending ``build:refine-sign`` and ``check:slope``
+     - The band of the sign rule and of ``jeweller check slope`` holds only the direct runs' own time-step
+       sensitivity, measured by precise reruns, and the check compares the written difference with direct runs at
+       the middle entry and off the grid (T1).
+     - ``tests/test_sign_rule.py``, ``tests/test_slope_check.py``, ``jeweller check slope`` in CI
    * - R4
      - The devfit tolerance grew with the planted fault.
      - high
@@ -73,8 +75,10 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - devfit and flip used different pfets.
      - medium
      - ``devfit --cells FILE`` also fits every device of the cells' netlists, which gives pfet_01v8_hvt for the
-       sample cells. flip, which is to fail on a missing device, is not built yet.
-     - ``tests/test_devfit.py`` (devices of cells/first.txt); pending ``build:flip``
+       sample cells. flip reads the driving nfet and pfet from each cell's netlist and fails, before any run, with
+       the name of a device that ``fit.json`` lacks.
+     - ``tests/test_devfit.py`` (devices of cells/first.txt),
+       ``tests/test_flip.py::test_a_fit_without_the_driving_pfet_fails_with_its_name``
    * - R10
      - The median against the kit was not measured before it gated.
      - medium
@@ -84,10 +88,11 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - The committed 1.30 V library cannot be rebuilt by CI once its index depends on the other temperatures, since
        the sample builds -40 C alone.
      - high
-     - Not built yet. The rule for the shared index is that one run over all temperatures of a supply writes the
-       refined index per cell as a generated, committed file, and every later char run and the CI sample read it
-       and do not refine again.
-     - pending ``build:refine-sign``
+     - One run over the four temperatures of 1.30 V writes the refined index per cell to
+       ``libs/index/ss_n40C_1v28/``, a generated, committed file. Every later char run, the CI sample among them,
+       reads it and does not refine again unless ``--refine`` is given.
+     - ``tests/test_char.py::test_a_committed_index_is_read_and_not_refined``,
+       ``tests/test_char.py::test_a_garbled_index_fails``, signoff rebuilt in CI
    * - S2
      - A devfit check at one point passes a kappa wrong by a factor of 2, since halving kappa moved the 125 C current
        by only 4 %.
@@ -99,10 +104,11 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - Near the flip supply the slowest temperature could lie between -40 and 125 C, where a comparison of the two
        ends never names it.
      - high
-     - Run at four temperatures for both sample cells from 1.30 to 1.75 V, the slowest was an end in every row. Near
-       clkinv_8's crossing the delay has a shallow minimum between the ends, not a maximum. ``slowest`` and flip are
-       still to take every characterised temperature of a supply.
-     - ``reports/temperature_order.txt``; pending ``build:slowest`` and ``build:flip``
+     - ``slowest`` takes every characterised temperature of a supply, and flip names the slowest of -40, 25, 85 and
+       125 C at every supply of its sweep. Over 1.30 to 1.80 V a middle temperature was slowest only near a flip,
+       for o2bb2a_1's A1_N-X cell_fall at 1.78 and 1.79 V and fa_1's CIN-SUM cell_fall at 1.80 V, each at 25 C.
+     - ``reports/temperature_order.txt``, ``reports/flip.txt``, ``tests/test_slowest.py``,
+       ``tests/test_flip.py::test_a_middle_temperature_can_be_slowest``
    * - S4
      - One absolute capacitance bound for every input lets a small pin be wrong by a factor of 2.
      - high
@@ -201,10 +207,11 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
        the first one's grid, and no entry would lie on the kit's points that holdout compares.
      - high
      - A holdout corner is its own template and keeps the kit's grid. ``jeweller holdout`` passes the corner as the
-       template, and no shared index is read or written by it. The shared index of a supply is not built yet.
+       template, and no shared index is read or written by it. The shared index of 1.30 V is keyed by its template,
+       ``ss_n40C_1v28``.
      - ``tests/test_holdout_grid.py`` (every committed table of both holdout corners holds that corner's kit index,
-       and the two kit indices differ), ``tests/test_holdout.py::test_command_writes_errors_and_histograms``; pending
-       ``build:refine-sign`` for the shared index
+       and the two kit indices differ), ``tests/test_holdout.py::test_command_writes_errors_and_histograms``,
+       ``tests/test_char.py::test_the_two_holdout_corners_keep_their_own_kit_grids``
    * - T5
      - With six cells alone, abc had no buffer and no two-input gate, so the mapping check stopped at every corner,
        and the locked cell list named cells that no committed build made.
@@ -228,9 +235,10 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
        and at 1.50 V and 1.75 V the nearest-supply rule tied between two shipped corners and fell to file order.
      - high
      - Template ties go to the lower supply and then to the slower process, so 1.50 V takes ``ss_n40C_1v44`` and
-       1.75 V takes ``ss_n40C_1v76``. flip, which is to hold one slew and one load over its sweep, is not built yet.
-     - ``tests/test_kit.py::test_template_ties_in_the_kit``, ``tests/test_kit.py`` (ties in both orders); pending
-       ``build:flip``
+       1.75 V takes ``ss_n40C_1v76``. flip holds one slew and one load in absolute units over its whole sweep, on the
+       header of the lowest supply's template, and prints them.
+     - ``tests/test_kit.py::test_template_ties_in_the_kit``, ``tests/test_kit.py`` (ties in both orders),
+       ``tests/test_flip.py::test_the_decks_hold_one_slew_and_load_at_two_supplies``
    * - T4
      - A fixed batch of 100 points a deck could not share a model load over four temperatures, since a run averaged
        45 points a deck.
@@ -249,3 +257,16 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
        compares like runs. A time step set by the point's own slew and expected transition rather than its window is
        not built yet, and stands in ``signoff/pending`` as ``method:shared-window``.
      - signoff rebuilt in CI
+   * - T1
+     - The slope band exempted every centre whose sign was wrong. For a221oi_1 C1 to Y fall at 1.30 V the direct
+       difference from -40 to 125 C was +1.2 ps and the written one -2.0 ps, and a band of the time-step sensitivity
+       plus the two interpolation residuals, 3.7 ps, called the arc flat.
+     - high
+     - The band holds only the direct runs' own uncertainty, the moves of the two worst values when rerun at half the
+       time step with tolerances ten times tighter. char's sign rule adds a centre whose simulated difference is wider
+       than the band and whose interpolated difference has the other sign, and an arc still wrong after refinement is
+       a slope miss, left out and listed with both differences. ``jeweller check slope`` compares the written and
+       direct differences at the middle entry and off the grid. On the committed 1.30 V run the rule added one centre
+       of a221oi_1 B1 to Y fall, +1.251 ps simulated against a band of 1.242 ps.
+     - ``tests/test_slope_check.py::test_the_case_of_t1_fails``,
+       ``tests/test_sign_rule.py::test_the_sign_rule_adds_the_centre_to_the_index``, ``jeweller check slope`` in CI

@@ -214,7 +214,18 @@ that index, checks that it holds the template's grid, runs its points and checks
 unless ``--refine`` is given. The CI sample is such a run at -40 C, and the committed ``tt_n40C_1v30`` libraries are
 its output. A holdout corner is its own template and never reads
 or writes an index. Each corner's report says where its index came from and, for a group of several temperatures,
-gives the slowest temperature of each delay table at its middle entry and its four corner entries. ``jeweller misses`` reads the ``misses.csv`` of each corner folder and fails when a missed arc has no
+gives the slowest temperature of each delay table at its middle entry and its four corner entries.
+
+A group of several temperatures also applies the sign rule at each new centre. For each delay table it compares the
+interpolated difference between the hottest and coldest table with the simulated one. Where the two have opposite
+signs, the worst side state of the centre at each of the two temperatures is run again as a precise point, at half
+the time step and with relative and charge tolerances ten times tighter. The band is the sum of the two moves between
+the plain and precise runs, so it holds the direct runs' own uncertainty and never the interpolation residual. A centre
+whose simulated difference is wider than the band joins the index as a miss does. One still wrong after the last pass,
+or on a run that reads its index, is a slope miss. The arc is then left out of the libraries of every temperature of
+the supply and written to ``misses.csv`` with the kind ``cell_rise slope`` or ``cell_fall slope``, the interpolated
+difference as the table value and the simulated one as the direct value. A centre inside the band is flat and is
+named in the report with both differences and the band. ``jeweller misses`` reads the ``misses.csv`` of each corner folder and fails when a missed arc has no
 ``arc:CELL/CORNER/ARC`` row in ``signoff/pending``, or when such a row of a cell built there has no miss under it.
 
 Liberty
@@ -266,6 +277,29 @@ direct run, whose V_T is extracted the same way. They must agree within a fixed 
 curvature of V_T in temperature, which a straight line fitted from -40 to 85 C does not follow at 125 C. A kappa off
 by a factor of 2 still lies 40 % or more from the direct change for each of the three devices. A failed run, a missing
 point or a value that is not a number fails the check.
+
+Flip
+----
+
+``jeweller flip`` sweeps the supply over ``--vdd-range`` and runs each arc at -40, 25, 85 and 125 C, with the four
+temperatures switched in the control block of one deck per cell and supply. Every deck uses the header of the lowest
+supply's template, and each arc is held at one slew and one load in absolute units over the whole sweep, by default
+the middle slew and middle load of its index in that template. The first supply runs every side state of each arc.
+Each arc then keeps the side states that were worst at some temperature for either of its delay tables, and the rest
+of the sweep runs those alone. The delay of a table at a supply and temperature is the worst over the states run, as
+the written tables take it. Disable arcs are left out, because their delay follows the test resistor.
+
+The slope at a supply is the sign of the 125 C delay minus the -40 C delay. Where it changes sign between two supplies
+of the sweep, flip estimates the crossing by linear interpolation and runs the two whole hundredths of a volt on
+either side of the estimate. It narrows the bracket so until it is 10 mV wide, four rounds at most, and gives the
+crossing by linear interpolation inside it. A zero difference takes no sign. At each supply flip also names the slowest
+of the four temperatures and reports where that is 25 or 85 C.
+
+Beside each crossing stands devfit's predicted inversion supply for the device that drives the output edge, taken
+from ``build/devfit/fit.json``. That is ``nfet_01v8`` for a falling output and ``pfet_01v8_hvt`` for a rising one,
+read from the cell's netlist, and the prediction is abs(V_T) plus 2 abs(kappa) T / 1.5 at the fit's reference of
+25 C. flip fails with the device's name when the fit lacks it. flip writes ``flip.csv``, with the four delays of every
+table at every supply, ``flip.txt`` and a plot per cell under ``build/flip``.
 
 Capacitance check
 -----------------
@@ -344,6 +378,20 @@ the sum is 142.15 ns for 0 to Z and 143.55 ns for 1 to Z, and the deck gave 143.
 more. The test allows 3 %, so a resistor or a 10 % point wrong by a factor of 2 fails it. Another test runs the
 releases at ``tt_n40C_1v30`` at enable slews of 0.0123 and 0.0135 ns, where the time at the pin jumped, and requires
 each edge's two times to agree within 1 ps.
+
+Slope check
+-----------
+
+``jeweller check slope`` takes the named libraries, groups them by supply, and compares the coldest and hottest
+temperature of each. For every cell and delay table it takes the difference of the two written tables, hot minus
+cold, by bilinear interpolation at two points. One is the middle entry. The other lies at 35 % of the middle interval
+in both axes, off the grid and away from char's centres. The direct difference comes from runs of every side state at
+both temperatures in one deck, each the worst over the side states. Each of those runs is repeated as a precise point,
+and the band is the sum of the moves of the two worst values. Inside the band the table is flat, and the check names
+it with both differences. Outside it the two differences must have the same sign, and a wrong sign fails the check.
+An arc that one library lacks must be listed in that library's ``misses.csv``, and is then named and not compared.
+The check writes its table to ``build/check/slope.txt``. A library that cannot be read, a supply with one temperature,
+two temperatures on different indices and a failed run each fail it.
 
 Paths check
 -----------

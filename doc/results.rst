@@ -542,6 +542,291 @@ a221oi_1's A1, B1 and B2, while at the largest slew -40 C is slowest again. buf_
 middle temperature was slowest at any of these entries. ebufn_2's disable arc is left out at two temperatures, so
 the report does not compare it.
 
+Sign rule
+---------
+
+The committed 1.30 V libraries and index were written again with the sign rule by ``jeweller char --cells
+cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs --jobs 3``, on the cache
+of the earlier run. It simulated 500 points in 3.9 CPU-minutes, the precise reruns and the points of one new centre.
+The rule found 11 centres whose interpolated difference from -40 to 125 C had the other sign from the simulated one.
+One lay outside the band of the direct runs and joined the index. The rest were flat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc and table
+     - interpolated (ps)
+     - simulated (ps)
+     - band (ps)
+     - verdict
+   * - a221oi_1
+     - B1-Y cell_fall at (0.4268, 0.005766)
+     - -0.029
+     - +1.251
+     - 1.242
+     - outside, added to the index
+   * - a221oi_1
+     - C1-Y cell_fall at (0.1875, 0.008016)
+     - -0.035
+     - +0.138
+     - 0.489
+     - flat
+   * - a221oi_1
+     - B1-Y cell_fall at (0.3252, 0.002216)
+     - -0.135
+     - +0.298
+     - 0.961
+     - flat
+   * - nand2_1
+     - A-Y cell_fall at (0.4268, 0.01168)
+     - -1.040
+     - +0.477
+     - 1.514
+     - flat
+   * - nand2_1
+     - B-Y cell_fall at (0.1154, 0.001616)
+     - -0.008
+     - +0.110
+     - 0.152
+     - flat
+   * - ebufn_2
+     - TE_B-Z three_state_disable cell_fall, six centres
+     - +7.5 to +74.8
+     - -0.5 to -22.0
+     - 23.1 to 72.1
+     - flat
+
+Only a221oi_1's index changed. Its libraries at the three committed temperatures were rewritten by that run, and those
+of ``tt_n40C_1v30`` by ``make sample JOBS=3`` on the new index. The disable arc's bands are wide because its delay is
+timed against the 10 MOhm test resistor (pending ``method:disable-delay``).
+
+Temperature slope at 1.30 V
+---------------------------
+
+``jeweller check slope --lib libs/tt_n40C_1v30 --lib libs/tt_025C_1v30 --lib libs/tt_085C_1v30 --lib
+libs/tt_125C_1v30`` compared 116 differences, every delay table of the eight cells at two points, with direct runs.
+Every one had the sign of the direct runs, and none was flat. The table gives the difference from -40 to 125 C at the
+middle entry, written and direct. A negative difference means that -40 C is slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - cell_rise, written and direct (ps)
+     - cell_fall, written and direct (ps)
+   * - clkinv_8
+     - A-Y negative_unate
+     - -158.7, -159.2
+     - -36.0, -36.4
+   * - a221oi_1
+     - A1-Y negative_unate
+     - -529.4, -529.4
+     - +10.3, +10.3
+   * - a221oi_1
+     - A2-Y negative_unate
+     - -592.2, -592.2
+     - -17.1, -17.1
+   * - a221oi_1
+     - B1-Y negative_unate
+     - -506.5, -506.6
+     - -3.9, -3.9
+   * - a221oi_1
+     - B2-Y negative_unate
+     - -468.8, -468.9
+     - +5.0, +5.0
+   * - a221oi_1
+     - C1-Y negative_unate
+     - -510.2, -510.1
+     - -27.1, -27.2
+   * - mux2i_2
+     - A0-Y negative_unate
+     - -311.8, -312.1
+     - -24.6, -25.0
+   * - mux2i_2
+     - A1-Y negative_unate
+     - -312.1, -312.3
+     - -24.6, -25.0
+   * - mux2i_2
+     - S-Y negative_unate
+     - -349.3, -349.3
+     - -35.8, -35.8
+   * - mux2i_2
+     - S-Y positive_unate
+     - -255.9, -255.8
+     - -199.6, -199.6
+   * - fa_1
+     - A-COUT positive_unate
+     - -111.3, -111.2
+     - -461.4, -461.6
+   * - fa_1
+     - B-COUT positive_unate
+     - -133.1, -133.2
+     - -448.8, -449.5
+   * - fa_1
+     - CIN-COUT positive_unate
+     - -150.5, -150.7
+     - -461.6, -461.9
+   * - fa_1
+     - A-SUM negative_unate
+     - -556.3, -556.3
+     - -261.9, -261.9
+   * - fa_1
+     - A-SUM positive_unate
+     - -108.6, -108.6
+     - -598.6, -598.7
+   * - fa_1
+     - B-SUM negative_unate
+     - -563.0, -562.8
+     - -292.8, -292.7
+   * - fa_1
+     - B-SUM positive_unate
+     - -106.7, -106.7
+     - -562.2, -562.6
+   * - fa_1
+     - CIN-SUM negative_unate
+     - -523.4, -523.5
+     - -283.7, -283.7
+   * - fa_1
+     - CIN-SUM positive_unate
+     - -125.0, -125.3
+     - -562.2, -562.1
+   * - o2bb2a_1
+     - A1_N-X negative_unate
+     - -209.3, -209.3
+     - -86.8, -86.8
+   * - o2bb2a_1
+     - A2_N-X negative_unate
+     - -195.8, -195.7
+     - -86.6, -86.6
+   * - o2bb2a_1
+     - B1-X positive_unate
+     - -141.8, -141.7
+     - -371.3, -371.8
+   * - o2bb2a_1
+     - B2-X positive_unate
+     - -153.7, -153.7
+     - -383.3, -383.4
+   * - ebufn_2
+     - A-Z positive_unate
+     - -201.8, -202.4
+     - -158.8, -159.2
+   * - ebufn_2
+     - TE_B-Z positive_unate three_state_disable
+     - -956.2, -956.2
+     - +254.3, +254.3
+   * - ebufn_2
+     - TE_B-Z negative_unate three_state_enable
+     - -340.0, -340.1
+     - -213.4, -213.3
+   * - buf_1
+     - A-X positive_unate
+     - -147.1, -147.1
+     - -211.8, -212.0
+   * - nand2_1
+     - A-Y negative_unate
+     - -183.4, -183.5
+     - -11.5, -11.7
+   * - nand2_1
+     - B-Y negative_unate
+     - -193.2, -193.2
+     - -17.6, -17.4
+
+Every rising output is slow at -40 C. Among the falling outputs, a221oi_1 from A1 and B2 is slow at 125 C at the
+middle entry, and ebufn_2's disable arc too. The disable delay follows the test resistor and is not a figure of the
+driver. All other falling outputs are slow at -40 C at the middle entry, several by only a few picoseconds.
+
+Flip supply
+-----------
+
+``jeweller devfit --cells cells/hd6.txt --temps -40,25,85,125`` fitted the two devices of the six cells, and
+``jeweller flip --cells cells/hd6.txt --jobs 3`` swept 1.30 to 1.80 V in 50 mV steps on the header of
+``ss_n40C_1v28``, each arc at the middle slew and load of its index there, 0.2236 ns and 3.4 to 18.5 fF. Its output is
+``reports/flip.txt``, with ``reports/flip_clkinv_8.png``. Five of the 50 delay tables change sign in the range. In
+every one the change goes from cold slow below to hot slow above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc and table
+     - flip (V)
+     - driving device
+     - devfit's prediction (V)
+     - flip minus prediction (mV)
+   * - clkinv_8
+     - A-Y cell_fall
+     - 1.790
+     - nfet_01v8
+     - 1.009
+     - +781
+   * - a221oi_1
+     - C1-Y cell_fall
+     - 1.717
+     - nfet_01v8
+     - 1.009
+     - +708
+   * - fa_1
+     - CIN-SUM positive_unate cell_rise
+     - 1.755
+     - pfet_01v8_hvt
+     - 1.619
+     - +136
+   * - o2bb2a_1
+     - A1_N-X cell_fall
+     - 1.782
+     - nfet_01v8
+     - 1.009
+     - +773
+   * - o2bb2a_1
+     - A2_N-X cell_fall
+     - 1.716
+     - nfet_01v8
+     - 1.009
+     - +707
+
+The falling outputs of a221oi_1 from A1, A2, B1 and B2, and of mux2i_2 from A0, A1 and S negative-unate, are hot slow
+over the whole range. Every other table is cold slow over the whole range. The slope check's middle entries lie on
+the refined index at other slews and loads, so some signs there differ, such as mux2i_2's A0-Y cell_fall. The
+first-order model places the nfet's inversion 0.7 to 0.8 V below the cells' falling flips, and the hvt pfet's 136 mV
+below the one rising flip. The prediction is compared and not gated. It comes from one device at V_DS = 50 mV, while
+a cell's output edge is driven through a stack from the full supply.
+
+The slowest temperature is an end of the range at every supply up to 1.75 V. Near the flip a middle temperature can be
+slowest, because there the delay is nearly flat in temperature. o2bb2a_1's A1_N-X cell_fall is slowest at 25 C at
+1.78 and 1.79 V, by 0.2 to 0.4 ps, and fa_1's CIN-SUM negative-unate cell_fall at 25 C at 1.80 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply (V)
+     - tables slowest at -40 C
+     - at 25 C
+     - at 85 C
+     - at 125 C
+   * - 1.30 to 1.70
+     - 43
+     - 0
+     - 0
+     - 7
+   * - 1.75
+     - 41
+     - 0
+     - 0
+     - 9
+   * - 1.80
+     - 37
+     - 1
+     - 0
+     - 12
+
+``reports/temperature_order.txt`` placed clkinv_8's falling crossing between 1.55 and 1.65 V, with the slew and load
+of each supply's own template. Held at one slew and load, the crossing lies at 1.790 V. A direct run of
+``tests/test_flip.py`` at the hundredths at least 10 mV on either side of it gives opposite signs in that order.
+
+``python bench/flip.py --jobs 3`` ran the same sweep from an empty cache in 18.2 CPU-minutes, within the budget of 20.
+
 Temperature order at low supply
 -------------------------------
 

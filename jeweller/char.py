@@ -7,6 +7,7 @@ import shutil
 import signal
 import sys
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -61,6 +62,7 @@ class Progress:
     round_seconds: float = 0.0
     round_simulated: int = 0
     stream: object = None
+    command: str = "char"
 
     def start_round(self, total):
         self.done, self.total = 0, total
@@ -86,8 +88,9 @@ class Progress:
             estimate = f"about {left * self.round_seconds / self.round_simulated / 60:.1f} left in this round"
         else:
             estimate = "no estimate yet for this round"
-        return (f"char: {self.stage}, deck {self.done} of {self.total}, {self.transients} transients simulated, "
-                f"{self.cached} points from the cache, {self.seconds / 60:.1f} CPU-minutes in ngspice, {estimate}")
+        return (f"{self.command}: {self.stage}, deck {self.done} of {self.total}, {self.transients} transients "
+                f"simulated, {self.cached} points from the cache, {self.seconds / 60:.1f} CPU-minutes in ngspice, "
+                f"{estimate}")
 
 
 @dataclass
@@ -103,9 +106,13 @@ class CellJob:
     indices: dict = field(default_factory=dict)
     states: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
+    precise: dict = field(default_factory=dict)
+    windows: dict = field(default_factory=dict)
     tested: dict = field(default_factory=dict)
     misses: dict = field(default_factory=dict)
     short: dict = field(default_factory=dict)
+    slopes: dict = field(default_factory=dict)
+    signs: list = field(default_factory=list)
     passes: int = 0
     runs: int = 0
     simulated: int = 0
@@ -311,10 +318,15 @@ def measure(executor, work, cache, batches, progress=None):
                                         f"{point.window * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "
                                         "failed; no library is written for this corner")
                     again.setdefault(id(members[0]), (members, []))[1].append(
-                        decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.window))
+                        decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.window, point.precise))
                     continue
+                where = (point.slew, point.load, point.state)
                 for job, sample in found:
-                    job.samples.setdefault(point.arc, {})[(point.slew, point.load, point.state)] = sample
+                    if point.precise:
+                        job.precise.setdefault(point.arc, {})[where] = sample
+                    else:
+                        job.samples.setdefault(point.arc, {})[where] = sample
+                        job.windows[(point.arc, *where)] = point.window
         pending = list(again.values())
         for members, _ in pending:
             for job in members:
@@ -332,9 +344,9 @@ def merged(batches):
         members = job.members
         windows = groups.setdefault(id(members[0]), (members, {}))[1]
         for point in points:
-            key = (point.arc, point.state, point.slew, point.load)
+            key = (point.arc, point.state, point.slew, point.load, point.precise)
             windows[key] = max(windows.get(key, 0.0), point.window)
-    return [(members, [decks.Point(*key, window) for key, window in windows.items()])
+    return [(members, [decks.Point(*key[:4], window, key[4]) for key, window in windows.items()])
             for members, windows in groups.values()]
 
 
@@ -344,12 +356,14 @@ def decks_of(members, points, attempt):
     job = members[0]
     kinds = {}
     for point in points:
-        kinds.setdefault(decks.kind_of(job.arcs[point.arc]), []).append(point)
+        kinds.setdefault((decks.kind_of(job.arcs[point.arc]), point.precise), []).append(point)
     corners = [member.corner for member in members]
     where = "+".join(corner.name for corner in corners)
     out = []
-    for kind, group in kinds.items():
+    for (kind, precise), group in kinds.items():
         label = "" if kind == "combinational" else kind.removeprefix("three_state_") + "."
+        if precise:
+            label = f"precise.{label}"
         for start in range(0, len(group), DECK_POINTS):
             chunk = group[start:start + DECK_POINTS]
             name = f"{job.view.name}.{where}.p{job.passes}.r{attempt}.{label}{start // DECK_POINTS}"
@@ -441,8 +455,10 @@ def characterise(jobs_list, executor, work, cache, progress=None):
         measure_all(executor, work, cache, active, True, progress)
         measure_all(executor, work, cache, active, False, progress)
         still = []
+        found_by_group = []
         for members in groups_of(active):
             found = {}
+            fresh = fresh_centres(members[0])
             for job in members:
                 # an arc with no new centre this pass keeps the verdict of the pass that last checked it
                 checked, missed = check_centres(job)
@@ -455,6 +471,22 @@ def characterise(jobs_list, executor, work, cache, progress=None):
                     if beyond:
                         job.misses[number] = beyond
                     found.setdefault(number, []).extend(misses)
+            found_by_group.append((members, found, fresh, sign_centres(members, fresh)))
+
+        # sign rule
+        if progress is not None:
+            progress.stage = "precise reruns of the centres whose sign is wrong"
+        measure_bands(executor, work, cache, [sign for *_, signs in found_by_group for sign in signs], progress)
+        for members, found, fresh, signs in found_by_group:
+            for number in fresh:
+                for job in members:
+                    job.slopes.pop(number, None)
+            for sign in signs:
+                members[0].signs.append(sign)
+                if sign.outside:
+                    for job in members:
+                        job.slopes.setdefault(sign.number, []).append(sign)
+                    found.setdefault(sign.number, []).append(sign)
 
             # a read index is not refined, so its run checks the centres once
             first = members[0]
@@ -473,6 +505,103 @@ def characterise(jobs_list, executor, work, cache, progress=None):
             if grew:
                 still += members
         active = still
+
+
+@dataclass
+class Sign:
+    """A centre where the interpolated difference between the hottest and the coldest table has the other sign from
+    the simulated one, in library units. band is the time-step sensitivity of the two simulated values."""
+    members: tuple
+    number: int
+    kind: str
+    slew: float
+    load: float
+    simulated: float
+    interpolated: float
+    states: tuple
+    band: float = None
+
+    @property
+    def error_pct(self):
+        return 100 * abs(self.interpolated - self.simulated) / abs(self.simulated)
+
+    @property
+    def outside(self):
+        if self.band is None:
+            raise CharError(f"{self.members[0].view.name}: the band of {self.kind} at slew {self.slew:g}, load "
+                            f"{self.load:g} was not measured")
+        return abs(self.simulated) > self.band
+
+
+def fresh_centres(job):
+    """Per arc, the centres of its index not checked yet."""
+    found = {}
+    for number in range(len(job.arcs)):
+        slews, loads = job.indices[number]
+        centres = [c for c in tables.centres(slews, loads) if c not in job.tested.get(number, set())]
+        if centres:
+            found[number] = centres
+    return found
+
+
+def sign_centres(members, fresh):
+    """The centres of a group of several temperatures whose interpolated difference between the hottest and coldest
+    tables has the other sign from the simulated one."""
+    if len(members) < 2:
+        return []
+    cold, hot = members[0], members[-1]
+    found = []
+    for number, centres in sorted(fresh.items()):
+        slews, loads = cold.indices[number]
+        grid = [(s, l) for s in slews for l in loads]
+        around = [tables.ArcTables(slews, loads, worst_tables(job, number, grid)) for job in (cold, hot)]
+        at = [worst_tables(job, number, centres) for job in (cold, hot)]
+        for kind in slowest.DELAY_KINDS:
+            if kind not in at[0]:
+                continue
+            for slew, load in centres:
+                simulated = at[1][kind][(slew, load)].value - at[0][kind][(slew, load)].value
+                interpolated = (tables.interpolate(slews, loads, around[1].values(kind), slew, load)
+                                - tables.interpolate(slews, loads, around[0].values(kind), slew, load))
+                if simulated * interpolated < 0:
+                    found.append(Sign(members, number, kind, slew, load, simulated, interpolated,
+                                      (at[0][kind][(slew, load)].state, at[1][kind][(slew, load)].state)))
+    return found
+
+
+def measure_bands(executor, work, cache, signs, progress=None):
+    """Reruns the coldest and hottest simulated values of each sign centre as precise points and sets its band to
+    the sum of the two moves."""
+    batches = {}
+    for sign in signs:
+        cold = sign.members[0]
+        points = batches.setdefault(id(cold), (cold, {}))[1]
+        for state in sign.states:
+            window = cold.windows[(sign.number, sign.slew, sign.load, state)]
+            point = decks.Point(sign.number, state, sign.slew, sign.load, window, True)
+            points[(sign.number, state, sign.slew, sign.load)] = point
+    batches = [(job, list(points.values())) for job, points in batches.values()
+               if any((p.slew, p.load, p.state) not in job.precise.get(p.arc, {}) for p in points.values())]
+    if batches:
+        measure(executor, work, cache, batches, progress)
+    for sign in signs:
+        band = 0.0
+        for job, state in zip((sign.members[0], sign.members[-1]), sign.states):
+            name = measure_name(job.arcs[sign.number], sign.kind)
+            where = (sign.slew, sign.load, state)
+            precise = job.precise.get(sign.number, {}).get(where, {}).get(name)
+            if precise is None or not math.isfinite(precise):
+                raise CharError(f"{job.name}: the precise rerun of {job.arcs[sign.number].key} at slew {sign.slew:g}, "
+                                f"load {sign.load:g} gave no {name}")
+            band += abs(precise - job.samples[sign.number][where][name]) / decks.time_scale(job.header)
+        sign.band = band
+
+
+def measure_name(arc, kind):
+    for order, (delay_kind, _) in tables.kinds_of(arc.edges).items():
+        if delay_kind == kind:
+            return f"delay_{order}"
+    raise CharError(f"{arc.key} has no {kind} table")
 
 
 def groups_of(jobs_list):
@@ -600,13 +729,18 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
         written = []
         left_out = []
         for number, arc in enumerate(job.arcs):
-            if number in job.misses:
+            if number in job.misses or number in job.slopes:
                 left_out.append(number)
-                for miss in job.misses[number]:
+                for miss in job.misses.get(number, []):
                     rows.append({"cell": job.view.name, "arc": arc.key, "kind": miss.kind, "corner": corner.name,
                                  "slew": f"{miss.slew:.6g}", "load": f"{miss.load:.6g}",
                                  "table": f"{miss.table:.6g}", "simulated": f"{miss.simulated:.6g}",
                                  "error_pct": f"{miss.error_pct:.2f}"})
+                for sign in job.slopes.get(number, []):
+                    rows.append({"cell": job.view.name, "arc": arc.key, "kind": f"{sign.kind} slope",
+                                 "corner": corner.name, "slew": f"{sign.slew:.6g}", "load": f"{sign.load:.6g}",
+                                 "table": f"{sign.interpolated:.6g}", "simulated": f"{sign.simulated:.6g}",
+                                 "error_pct": f"{sign.error_pct:.2f}"})
                 continue
             slews, loads = job.indices[number]
             grid = [(s, l) for s in slews for l in loads]
@@ -618,12 +752,20 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
         else:
             source = f"index refined from the template grid over {len(job.members)} temperatures"
         report.append(f"{job.view.name}: template {job.template}, {source}, {len(job.arcs)} arcs, "
-                      f"{len(written)} written, {len(left_out)} left out, {job.passes} refinement passes, {job.simulated} points "
-                      f"simulated ({job.runs} transients), {job.cached} points from the cache, "
+                      f"{len(written)} written, {len(left_out)} left out, {job.passes} refinement passes, "
+                      f"{job.simulated} points simulated ({job.runs} transients), {job.cached} points from the cache, "
                       f"{job.retries} rerun rounds")
+        report += sign_lines(job)
         for number, arc in enumerate(job.arcs):
             slews, loads = job.indices[number]
-            if number in left_out:
+            if number in job.slopes:
+                worst = max(job.slopes[number], key=lambda sign: abs(sign.simulated))
+                pico = decks.time_scale(job.header) * 1e12
+                state = (f"missed, the {worst.kind} difference from {job.members[0].corner.temp:g} to "
+                         f"{job.members[-1].corner.temp:g} C is {worst.interpolated * pico:+.2f} ps written and "
+                         f"{worst.simulated * pico:+.2f} ps simulated at slew {worst.slew:.6g}, load "
+                         f"{worst.load:.6g}, band {worst.band * pico:.2f} ps")
+            elif number in left_out:
                 state = "missed"
             elif number in job.short:
                 worst = max(job.short[number], key=lambda miss: miss.error_pct)
@@ -644,6 +786,24 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
     (folder / "report.txt").write_text("\n".join(report) + "\n")
 
 
+def sign_lines(job):
+    """The sign rule's centres of the job's group, which the group's first job keeps."""
+    members = job.members
+    if len(members) < 2:
+        return []
+    signs = members[0].signs
+    outside = [sign for sign in signs if sign.outside]
+    pico = decks.time_scale(job.header) * 1e12
+    lines = [f"  sign rule from {members[0].corner.temp:g} to {members[-1].corner.temp:g} C: {len(signs)} "
+             f"centres written with the other sign, {len(outside)} outside the band of the direct runs"]
+    for sign in signs:
+        verdict = "outside the band" if sign.outside else "flat, inside the band"
+        lines.append(f"    {job.arcs[sign.number].key} {sign.kind} at slew {sign.slew:.6g}, load {sign.load:.6g}: "
+                     f"{sign.interpolated * pico:+.3f} ps interpolated, {sign.simulated * pico:+.3f} ps simulated, "
+                     f"band {sign.band * pico:.3f} ps, {verdict}")
+    return lines
+
+
 def slowest_lines(corner_jobs):
     """The slowest temperature of each delay table at its middle and corner entries, for the cells whose group spans
     more than one temperature."""
@@ -655,7 +815,7 @@ def slowest_lines(corner_jobs):
         if not lines:
             lines.append("slowest temperature of the supply, per delay table at its middle entry and its four corner "
                          "entries, as (slew, load)")
-        missed = sorted({number for member in members for number in member.misses})
+        missed = sorted({number for member in members for number in (*member.misses, *member.slopes)})
         by_temperature = {}
         for member in members:
             values = {}
@@ -700,6 +860,22 @@ def _ignore_interrupt():
     signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
+@contextmanager
+def workers(jobs, work):
+    """A pool of ngspice workers that ignore SIGINT. An interrupt of the body stops the queued and running decks and
+    raises Interrupted."""
+    executor = ProcessPoolExecutor(max_workers=jobs, initializer=_ignore_interrupt)
+    try:
+        yield executor
+    except KeyboardInterrupt:
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        raise Interrupted(stop_workers(executor, work)) from None
+    except BaseException:
+        executor.shutdown(wait=True, cancel_futures=True)
+        raise
+    executor.shutdown(wait=True)
+
+
 def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None, refine=False,
              shared_index=True, index_root=None):
     """plan: (corner, cell names) pairs, all built in one process run. Each corner folder is replaced only when its
@@ -727,16 +903,8 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
             for members in groups_of(all_jobs):
                 read_index(members, INDEX_ROOT if index_root is None else Path(index_root))
     before = cpu_seconds()
-    executor = ProcessPoolExecutor(max_workers=jobs, initializer=_ignore_interrupt)
-    try:
+    with workers(jobs, work) as executor:
         characterise(all_jobs, executor, work, cache, progress)
-    except KeyboardInterrupt:
-        signal.signal(signal.SIGINT, signal.SIG_IGN)
-        raise Interrupted(stop_workers(executor, work)) from None
-    except BaseException:
-        executor.shutdown(wait=True, cancel_futures=True)
-        raise
-    executor.shutdown(wait=True)
     _remove_empty(work)
 
     staged = []

@@ -104,6 +104,13 @@ def run_plan(char, plan, arguments):
                   f"{worst.error_pct:.2f} % off at worst ({worst.kind} at slew {worst.slew:.6g}, load "
                   f"{worst.load:.6g}), listed in {Path(arguments.out) / job.corner.name / 'misses.csv'}",
                   file=sys.stderr)
+        for number in sorted(set(job.slopes) - set(job.misses)):
+            worst = max(job.slopes[number], key=lambda sign: abs(sign.simulated))
+            left_out += 1
+            print(f"char: left out {job.view.name} {job.arcs[number].key} at {job.corner.name}, its {worst.kind} "
+                  f"difference over temperature written with the other sign from the direct runs (at slew "
+                  f"{worst.slew:.6g}, load {worst.load:.6g}), listed in "
+                  f"{Path(arguments.out) / job.corner.name / 'misses.csv'}", file=sys.stderr)
     if left_out:
         print(f"char: {left_out} arcs left out of the written libraries", file=sys.stderr)
     return 0
@@ -137,6 +144,26 @@ def command_holdout(arguments):
                                  arguments.build, command)
     print(holdout.format_medians(result.summaries))
     print(f"holdout: {len(result.rows)} entries compared, written to {result.folder}; char took "
+          f"{result.cpu_seconds / 60:.1f} CPU-minutes", file=sys.stderr)
+    return 0
+
+
+def command_flip(arguments):
+    from jeweller import char, flip
+
+    kit = kits.find_kit(arguments.pdk)
+    supplies = flip.parse_range(arguments.vdd_range)
+    cells = read_cell_lists(arguments.cells, kit)
+    result = flip.run_flip(cells, supplies, arguments.fit, arguments.slew, arguments.load, arguments.pdk,
+                           arguments.jobs, arguments.build, char.Progress(command="flip"))
+    text = flip.format_summary(result)
+    print(text)
+    out = Path(arguments.out)
+    flip.write_csv(result, out / "flip.csv")
+    command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    (out / "flip.txt").write_text(f"# made by: {command}\n{text}\n")
+    flip.plot_cells(result, out)
+    print(f"flip: {len(result.sweeps)} delay tables over {len(supplies)} supplies written to {out}, "
           f"{result.cpu_seconds / 60:.1f} CPU-minutes", file=sys.stderr)
     return 0
 
@@ -217,6 +244,24 @@ def build_parser():
                          help="folder of the holdout results (default: %(default)s)")
     holdout.set_defaults(run=command_holdout)
 
+    flip = commands.add_parser("flip", parents=[shared],
+                               help="find the supply at which each arc's delay stops rising with temperature")
+    flip.add_argument("--cells", action="append", required=True, metavar="FILE",
+                      help="a cell list; repeatable (required)")
+    flip.add_argument("--vdd-range", default="1.30:1.80:0.05", metavar="LO:HI:STEP",
+                      help="the supply sweep in volts, each a whole hundredth (default: %(default)s)")
+    flip.add_argument("--slew", type=float, metavar="NS",
+                      help="input slew held over the sweep (default: the middle slew of each arc's index in the "
+                      "lowest supply's template)")
+    flip.add_argument("--load", type=float, metavar="PF",
+                      help="load held over the sweep (default: the middle load of each arc's index in the lowest "
+                      "supply's template)")
+    flip.add_argument("--fit", default="build/devfit/fit.json", metavar="FILE",
+                      help="devfit's result, with every driving device of the cells (default: %(default)s)")
+    flip.add_argument("--out", default="build/flip", metavar="DIR",
+                      help="folder of flip.csv, flip.txt and a plot per cell (default: %(default)s)")
+    flip.set_defaults(run=command_flip)
+
     misses = commands.add_parser("misses", help="compare the arcs left out of written libraries with the pending list")
     misses.add_argument("folders", nargs="+", metavar="FOLDER", help="corner folders written by char")
     misses.add_argument("--pending", default="signoff/pending", metavar="FILE",
@@ -228,8 +273,8 @@ def build_parser():
     check.add_argument("--device", action="append", metavar="NAME",
                        help="devfit: a device to check; repeatable (default: nfet_01v8, pfet_01v8 and pfet_01v8_hvt)")
     check.add_argument("--lib", action="append", metavar="FOLDER",
-                       help="capacitance, paths, mapping: a folder or file of written libraries, or a corner name "
-                       "under BUILD/lib; repeatable (default: every corner folder under BUILD/lib)")
+                       help="capacitance, disable, paths, mapping, slope: a folder or file of written libraries, or a "
+                       "corner name under BUILD/lib; repeatable (default: every corner folder under BUILD/lib)")
     check.add_argument("--w", type=float, default=1.0, help="devfit: device width in um (default: %(default)s)")
     check.add_argument("--l", type=float, default=0.15, help="devfit: device length in um (default: %(default)s)")
     check.set_defaults(run=command_check)

@@ -23,6 +23,11 @@ START = 20e-12
 TRANSIENTS_PER_POINT = TRANSIENTS["combinational"]
 RELTOL = 1e-3
 
+# A precise point reruns a point at half its time step with relative and charge tolerances ten times tighter. The
+# move between the two runs is the direct run's own uncertainty, the band of the slope rule.
+PRECISE_STEP_SHARE = 0.5
+PRECISE_TOLERANCE_SHARE = 0.1
+
 # The default charge tolerance of 1e-14 C lets the step grow across edges of a few femtofarads and moved a 30 ps
 # transition by 5 ps. These two settings bring it within 0.5 ps of a run at a 0.1 ps step.
 CHGTOL = 1e-16
@@ -63,6 +68,20 @@ class Point:
     slew: float
     load: float
     window: float
+    precise: bool = False
+
+
+def precise_of(points, name):
+    """Whether the points of one deck are precise; a deck takes one set of tolerances, so it never mixes them."""
+    found = {point.precise for point in points}
+    if len(found) != 1:
+        raise ValueError(f"deck {name} mixes precise and plain points")
+    return found.pop()
+
+
+def tolerances(precise):
+    share = PRECISE_TOLERANCE_SHARE if precise else 1.0
+    return {"reltol": RELTOL * share, "chgtol": CHGTOL * share, "trtol": TRTOL}
 
 
 def time_scale(header):
@@ -119,7 +138,8 @@ def _timing(point, header, corner):
     fall = [(START + t * seconds, (1 - v) * vdd) for t, v in ramp(header, point.slew, False)]
     stop = START + point.window
     full = max(rise[-1][0] - rise[0][0], fall[-1][0] - fall[0][0])
-    return rise, fall, stop, full, _steps(full, point.window)
+    step = _steps(full, point.window) * (PRECISE_STEP_SHARE if point.precise else 1.0)
+    return rise, fall, stop, full, step
 
 
 def _held(level, stop):
@@ -181,8 +201,7 @@ def render_arcs(name, cell, ports, subckt, arcs, points, header, corner, models)
     text = _environment.get_template("arc.sp").render(
         deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
-        outputs=outputs, ports=ports, points=contexts, reltol=RELTOL,
-        chgtol=CHGTOL, trtol=TRTOL)
+        outputs=outputs, ports=ports, points=contexts, **tolerances(precise_of(points, name)))
     return Deck(name, text, {number: list(MEASURES) for number in range(len(points))}, description,
                 TRANSIENTS_PER_POINT * len(points))
 
@@ -311,6 +330,10 @@ def _disable_context(number, point, arc, header, corner, outputs, attempt=0):
     # release with the output held at the release point
     release_stop = START + full + RELEASE_TAIL * 2 ** attempt
     release_step = max(full / RELEASE_STEPS, RELEASE_STEP_FLOOR)
+    off_step = _steps(full, full + OFF_TAIL)
+    if point.precise:
+        release_step *= PRECISE_STEP_SHARE
+        off_step *= PRECISE_STEP_SHARE
 
     # driver-off charge of the output, both edges at each state of the pair
     off_stop = START + full + OFF_TAIL
@@ -325,7 +348,7 @@ def _disable_context(number, point, arc, header, corner, outputs, attempt=0):
             "output": arc.output.lower(), "edges": edges, "level_at": f"{START:.6g}",
             "release_step": f"{release_step:.4g}", "release_stop": f"{release_stop:.6g}",
             "release_end": f"{release_stop - release_step:.6g}",
-            "held": _held(after, off_stop), "off": off, "off_step": f"{_steps(full, full + OFF_TAIL):.4g}",
+            "held": _held(after, off_stop), "off": off, "off_step": f"{off_step:.4g}",
             "off_stop": f"{off_stop:.6g}"}
 
 
@@ -347,7 +370,7 @@ def _render_three_state(template, context, name, cell, ports, subckt, arcs, poin
         deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
         outputs=outputs, three_state=three_state, ports=ports, instances=instances, points=contexts,
-        reltol=RELTOL, chgtol=CHGTOL, trtol=TRTOL, pull_ohms=f"{PULL_OHMS:g}", short_ohms=f"{SHORT_OHMS:g}",
+        **tolerances(precise_of(points, name)), pull_ohms=f"{PULL_OHMS:g}", short_ohms=f"{SHORT_OHMS:g}",
         off_load=f"{OFF_LOAD:g}", stage=list(stage))
     arc = arcs[points[0].arc]
     return Deck(name, text, {number: list(measures_of(arc)) for number in range(len(points))}, description,

@@ -1,7 +1,7 @@
 import importlib
 from pathlib import Path
 
-KINDS = ("devfit", "capacitance", "paths", "mapping", "disable")
+KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope")
 
 
 class CheckFailed(RuntimeError):

@@ -45,12 +45,15 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller char --sample signoff/sample.txt --out build/lib` | builds the corners and cells that the file names, in one run |
 | `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables; the cells default to the project's `cells/hd6.txt` and `cells/mapping.txt` from any working folder |
 | `jeweller devfit --device nfet_01v8 --temps -40,25,85,125` | fits the threshold drift and mobility exponent of kit devices |
+| `jeweller devfit --cells cells/hd6.txt --temps -40,25,85,125` | fits every device that the cells' netlists use, as flip needs |
+| `jeweller flip --cells cells/hd6.txt --vdd-range 1.30:1.80:0.05` | finds, per arc and delay table, the supply at which the delay stops rising with temperature, beside devfit's prediction, and names the slowest temperature at each supply |
 | `jeweller misses build/lib/CORNER ...` | fails when an arc left out of a written library has no row in `signoff/pending`, or a row has no miss under it |
 | `jeweller check capacitance` | compares each written pin capacitance, the three-state output's with its driver off, with a second simulation at another slew and load |
 | `jeweller check disable` | compares the three_state_disable tables with direct runs off the grid, since signoff does not simulate them |
 | `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
 | `jeweller check paths` | times a chain of the written cells with OpenSTA and with ngspice and compares the path delays |
 | `jeweller check mapping` | maps `synth/mapping.v` with Yosys onto the written cells and links the result in OpenSTA |
+| `jeweller check slope` | compares, per supply, the sign of each delay table's change from the coldest to the hottest library with direct runs |
 
 char writes `OUT/CORNER/CELL.lib`, `OUT/CORNER/misses.csv` and `OUT/CORNER/report.txt`. Simulations are cached in `build/cache/`, keyed by the deck text, every file it includes and the ngspice version. `--jobs N` sets the number of ngspice workers, and defaults to the machine's cores. The corners of one cell at one supply share their decks and one index, and a run reads the committed index under `libs/index/` where there is one, unless `--refine` is given.
 
@@ -70,5 +73,5 @@ A corner folder is replaced only when its new contents are complete, so a run th
 | `tests/` | pytest modules, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` |
 | `doc/` | `method.rst`, `results.rst`, `design_review.rst` |
 | `reports/` | short reports, each naming the command that made it |
-| `bench/` | the char benchmark against one point a deck |
+| `bench/` | the char benchmarks against one point a deck and one temperature a deck, and the flip benchmark |
 | `synth/`, `sta/` | the design and Yosys script of the mapping check, and the Tcl of the OpenSTA runs |
