@@ -284,9 +284,10 @@ Flip
 ``jeweller flip`` sweeps the supply over ``--vdd-range`` and runs each arc at -40, 25, 85 and 125 C, with the four
 temperatures switched in the control block of one deck per cell and supply. Every deck uses the header of the lowest
 supply's template, and each arc is held at one slew and one load in absolute units over the whole sweep, by default
-the middle slew and middle load of its index in that template. The first supply runs every side state of each arc.
-Each arc then keeps the side states that were worst at some temperature for either of its delay tables, and the rest
-of the sweep runs those alone. The delay of a table at a supply and temperature is the worst over the states run, as
+the middle slew and middle load of its index in that template. The lowest and highest supplies run every side state
+of each arc. Each arc then keeps the side states that were worst at some temperature for either of its delay tables at
+either end, and the rest of the sweep runs those alone. Run from the lowest supply alone, this missed a state of
+fa_1's CIN-COUT cell_rise that was worst at 1.80 V, by 1.1 % at 125 C. The delay of a table at a supply and temperature is the worst over the states run, as
 the written tables take it. Disable arcs are left out, because their delay follows the test resistor.
 
 The slope at a supply is the sign of the 125 C delay minus the -40 C delay. Where it changes sign between two supplies

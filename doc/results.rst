@@ -825,7 +825,7 @@ slowest, because there the delay is nearly flat in temperature. o2bb2a_1's A1_N-
 of each supply's own template. Held at one slew and load, the crossing lies at 1.790 V. A direct run of
 ``tests/test_flip.py`` at the hundredths at least 10 mV on either side of it gives opposite signs in that order.
 
-``python bench/flip.py --jobs 3`` ran the same sweep from an empty cache in 18.2 CPU-minutes, within the budget of 20.
+``python bench/flip.py --jobs 3`` ran the same sweep from an empty cache in 17.6 CPU-minutes, within the budget of 20.
 
 Temperature order at low supply
 -------------------------------

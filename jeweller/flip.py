@@ -230,12 +230,13 @@ def by_cell_and_supply(sweeps, supplies):
     return wanted
 
 
-def worst_states(sweeps, supply):
-    """Each arc's side states that were worst at some temperature for either of its delay tables at the supply, in
-    the order of the arc's states. The rest of the sweep runs these alone."""
+def worst_states(sweeps, supplies):
+    """Each arc's side states that were worst at some temperature for either of its delay tables at one of the
+    supplies, in the order of the arc's states. The rest of the sweep runs these alone."""
     chosen = {}
     for sweep in sweeps:
-        chosen.setdefault((sweep.cell, sweep.number), set()).update(sweep.states[supply].values())
+        for supply in supplies:
+            chosen.setdefault((sweep.cell, sweep.number), set()).update(sweep.states[supply].values())
     for sweep in sweeps:
         found = chosen[(sweep.cell, sweep.number)]
         sweep.runs = tuple(state for state in sweep.arc.side_states if state in found)
@@ -272,18 +273,19 @@ def run_flip(cells, supplies, fit_path, slew=None, load=None, pdk=None, jobs=Non
     work = Path(build) / "runs" / str(os.getpid())
     before = char.cpu_seconds()
     with char.workers(jobs, work) as executor:
-        # every side state at the lowest supply
+        # every side state at both ends
+        ends = [supplies[0], supplies[-1]]
         if progress is not None:
-            progress.stage = f"every side state at {supplies[0]:.2f} V"
-        measure_sweeps(executor, work, cache, kit, header, views, template,
-                       by_cell_and_supply(sweeps, supplies[:1]), progress)
-        worst_states(sweeps, supplies[0])
+            progress.stage = f"every side state at {ends[0]:.2f} and {ends[1]:.2f} V"
+        measure_sweeps(executor, work, cache, kit, header, views, template, by_cell_and_supply(sweeps, ends),
+                       progress)
+        worst_states(sweeps, ends)
 
         # the worst states over the rest of the sweep
         if progress is not None:
             progress.stage = "sweep"
         measure_sweeps(executor, work, cache, kit, header, views, template,
-                       by_cell_and_supply(sweeps, supplies[1:]), progress)
+                       by_cell_and_supply(sweeps, supplies[1:-1]), progress)
 
         # finer sweep inside each bracket
         for round_number in range(FINE_ROUNDS):

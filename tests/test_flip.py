@@ -2,6 +2,7 @@ import json
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -89,6 +90,18 @@ def test_the_finer_sweep_stays_inside_the_bracket():
 
 def test_a_bracket_of_one_step_needs_no_finer_sweep():
     assert flip.fine_supplies(flip.crossings([(1.53, -0.001), (1.54, 0.001)])) == set()
+
+
+# the side states run over the sweep
+
+def test_the_sweep_runs_the_states_worst_at_either_end():
+    arc = SimpleNamespace(side_states=[("a",), ("b",), ("c",), ("d",)], edges=("fall", "rise"))
+    rising = flip.ArcSweep("cell", arc, 0, "first", 0.2, 0.02)
+    falling = flip.ArcSweep("cell", arc, 0, "second", 0.2, 0.02)
+    rising.states = {1.30: {-40.0: ("c",), 125.0: ("c",)}, 1.80: {-40.0: ("c",), 125.0: ("a",)}}
+    falling.states = {1.30: {-40.0: ("b",), 125.0: ("b",)}, 1.80: {-40.0: ("b",), 125.0: ("b",)}}
+    flip.worst_states([rising, falling], [1.30, 1.80])
+    assert rising.runs == falling.runs == (("a",), ("b",), ("c",))
 
 
 # the slowest temperature

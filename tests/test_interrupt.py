@@ -37,7 +37,15 @@ def start(kit, tmp_path):
     cells.write_text(f"{CELL}\n")
     command = [sys.executable, "-m", "jeweller.cli", "char", "--pdk", str(kit), "--cells", str(cells),
                "--corner", CORNER, "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"), "--jobs", "1"]
-    return subprocess.Popen(command, cwd=ROOT, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    return subprocess.Popen(command, cwd=ROOT, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                            preexec_fn=default_interrupt)
+
+
+def default_interrupt():
+    """A shell without job control starts its background commands with SIGINT ignored, and Python then keeps it
+    ignored. The test restores the default, so that it sends its interrupt to a process that a terminal would
+    have started."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
 
 
 def ngspice_under(folder):
