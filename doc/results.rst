@@ -38,6 +38,37 @@ model load took in a separate run, their loads come to about 20.5 of its 41.3 CP
 column at a time so that each window can be estimated from the column below it, and each column's batch pays its own
 loads.
 
+``python bench/char_temperatures.py --jobs 5`` characterises the eight cells over the four temperatures of 1.30 V
+three ways, each from an empty cache of its own and refining as the committed run does. The first run shares each
+deck among the four temperatures. The second builds each temperature in a run of its own. The third runs clkinv_8
+alone at ``tt_n40C_1v30`` with one point a deck, and its cost is multiplied by four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - transients
+     - CPU-minutes
+     - CPU-minutes a temperature
+   * - eight cells, four temperatures a deck
+     - 100,360
+     - 164.4
+     - 41.1
+   * - eight cells, one temperature a deck
+     - 74,706
+     - 215.2
+     - 53.8
+   * - clkinv_8 alone, one point a deck, times four
+     - 512
+     - 187.4
+     - 46.8
+
+Shared decks cost 24 % less than one temperature a deck, although they run more transients. The index refined over
+every temperature holds more points, and each point runs at all four. The shared run is still past the budget of 30
+CPU-minutes a temperature (pending ``budget:char-temperature``). clkinv_8 alone at one point a deck costs more than
+the eight cells in shared decks. The bench ran beside other work on the other cores of the machine. The CI sample's own
+cost is given below.
+
 Continuous integration
 ----------------------
 

@@ -156,8 +156,7 @@ def read_pair(cell, cold_path, hot_path, notes):
 # direct runs
 
 def plan_for(supply, cold_corner, hot_corner, cell, written, kit):
-    """Every side state of each arc at its check points, plain and precise, at the coldest and hottest temperature
-    in one deck."""
+    """Every side state of each arc at its check points, at the coldest and hottest temperature in one deck."""
     try:
         chosen = kits.choose_template(kit, cold_corner)
         header, views = liberty_read.read(chosen.path, [cell])
@@ -179,18 +178,31 @@ def plan_for(supply, cold_corner, hot_corner, cell, written, kit):
         for slew, load in check_points(table.index_1, table.index_2):
             window = max(char.window_for(job, arcs[number], slew, load) for job in members)
             for state in arcs[number].side_states:
-                for precise in (False, True):
-                    points[(number, state, slew, load, precise)] = decks.Point(number, state, slew, load, window,
-                                                                               precise)
+                points[(number, state, slew, load)] = decks.Point(number, state, slew, load, window)
     return Plan(supply, members, [(table, numbers[(table.arc, table.kind)]) for table in written], points)
 
 
+def precise_points(plan):
+    """The worst side state of each table at each check point and temperature, again as a precise point."""
+    found = {}
+    for table, number in plan.tables:
+        arc = plan.members[0].arcs[number]
+        for slew, load in check_points(table.index_1, table.index_2):
+            for job in plan.members:
+                state = worst(job, arc, number, table.kind, slew, load).state
+                window = job.windows[(number, slew, load, state)]
+                found[(number, state, slew, load)] = decks.Point(number, state, slew, load, window, True)
+    return list(found.values())
+
+
 def measure(plans, build="build", jobs=None):
+    """Runs the plans' points, and then the worst of them again as precise points."""
     cache = Path(build) / "cache"
     work = Path(build) / "runs"
     with ProcessPoolExecutor(max_workers=jobs) as executor:
         try:
             char.measure(executor, work, cache, [(plan.members[0], list(plan.points.values())) for plan in plans])
+            char.measure(executor, work, cache, [(plan.members[0], precise_points(plan)) for plan in plans])
         except char.CharError as error:
             raise CheckFailed(str(error)) from None
     return plans
