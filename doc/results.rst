@@ -6,7 +6,8 @@ signoff/sample.txt --out build/lib``. The committed libraries of ``tt_025C_1v80`
 cells/hd6.txt --cells cells/mapping.txt --corner tt_025C_1v80 --out libs --jobs 4``, those of ``tt_100C_1v80`` from
 ``jeweller holdout --corner tt_100C_1v80 --jobs 4``, and those of the four 1.30 V temperatures from the run over the
 four temperatures below. The signoff run is ``signoff run signoff/jeweller.toml`` on the sample's libraries and the
-committed ones, and it ended SIGNOFF OPEN with only the rows of ``signoff/pending`` failing.
+committed ones, and it ended SIGNOFF PASS. ``signoff/pending`` still holds the project's own rows, so no release is
+cut.
 
 Cost of characterisation
 ------------------------
@@ -72,10 +73,10 @@ cost is given below.
 Continuous integration
 ----------------------
 
-``bash .ci/run`` on a clean clone of commit f97493a, limited to two cores by ``taskset -c 0,1``, with an empty HOME
+``bash .ci/run`` on a clean clone of commit 78f775a, limited to two cores by ``taskset -c 0,1``, with an empty HOME
 and a read-only copy of the shared folder beside it. That commit's sample is clkinv_8 at ``tt_025C_1v80`` and the
-eight cells at ``tt_n40C_1v30``, refined from the template grid, and its signoff corners are ``tt_025C_1v80``,
-``tt_100C_1v80`` and ``tt_n40C_1v30``.
+eight cells at ``tt_n40C_1v30`` on the committed index of 1.30 V. Its signoff corners are ``tt_025C_1v80``,
+``tt_100C_1v80`` and the four temperatures of 1.30 V. The tests run beside the sample.
 
 .. list-table::
    :header-rows: 1
@@ -83,19 +84,16 @@ eight cells at ``tt_n40C_1v30``, refined from the template grid, and its signoff
    * - step
      - figure
    * - tests
-     - 489 passed and 2 strict xfails in 114 s
+     - 610 passed and 2 strict xfails in 414 s, beside the sample
    * - sample, ``--jobs 2``
-     - 8,253 points, 49.2 CPU-minutes
+     - 11,411 points, 46.5 CPU-minutes
    * - the project's own checks
-     - misses, capacitance (134 figures), disable (24), devfit (6), paths (6 path delays) and mapping (3 corners)
-       passed
+     - misses (7 corner folders), capacitance (46 figures), disable (32), devfit (6), paths (12 path delays, and the
+       slowest corner of 4 netlists), mapping (6 corners) and slope (116 differences) passed
    * - signoff, with its three faults
-     - SIGNOFF OPEN, only pending rows failing, faults 3 of 3 caught in 486 s
+     - SIGNOFF PASS, every item passed, faults 3 of 3 caught in 389 s
    * - whole run
-     - 2,780 s
-
-The later commits add the three other temperatures of 1.30 V as signoff corners on committed libraries, and the
-sample then reads the committed index of 1.30 V. The elapsed time of their CI run is printed at its end.
+     - 2,747 s
 
 Agreement with ngspice
 ----------------------

@@ -1,5 +1,8 @@
 import importlib
+from contextlib import contextmanager
 from pathlib import Path
+
+from jeweller.kit import KitError
 
 KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope")
 
@@ -32,3 +35,15 @@ def publish(lines, stream, report=None):
     if report is not None:
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text(text)
+
+
+@contextmanager
+def reporting_failure(kind, report, lines):
+    """Writes the lines gathered so far and the failure to the check's report when the body fails, and raises
+    CheckFailed."""
+    try:
+        yield
+    except (CheckFailed, KitError) as error:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text("\n".join(lines + [f"check {kind} failed: {error}"]) + "\n")
+        raise CheckFailed(str(error)) from None

@@ -10,7 +10,7 @@ from jeweller import char, decks
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, publish, text_table
+from jeweller.checks import CheckFailed, publish, reporting_failure, text_table
 from jeweller.liberty import read as liberty_read
 
 # The sample's values move by at most 0.18 % between char's slew and load and the check's, and 1 % leaves room for
@@ -429,11 +429,11 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
     stream = sys.stdout if stream is None else stream
     report = Path(build) / REPORT
     lines = []
-    try:
+    with reporting_failure("capacitance", report, lines):
         kit = kits.find_kit(pdk)
         libraries = [read_library(path) for path in library_paths(folders, build)]
         plans = [plan_for(library, kit) for library in libraries]
-        lines = _describe_points(plans)
+        lines += _describe_points(plans)
         print(f"check capacitance: {len(plans)} libraries, {sum(len(plan.points) for plan in plans)} points",
               file=sys.stderr)
         measure(plans, build, jobs)
@@ -445,10 +445,6 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
             library = plan.library
             figures += compare(library.cell, library.corner.name, library.capacitances, direct)
             values += list(found.values())
-    except (CheckFailed, kits.KitError) as error:
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text("\n".join(lines + [f"check capacitance failed: {error}"]) + "\n")
-        raise CheckFailed(str(error)) from None
     return judge(figures, values, stream, report, lines)
 
 

@@ -11,7 +11,7 @@ import jinja2
 from jeweller import char, decks, spice
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, publish, text_table
+from jeweller.checks import CheckFailed, publish, reporting_failure, text_table
 from jeweller.checks import capacitance
 from jeweller.checks.disable import listed_miss
 from jeweller.liberty import read as liberty_read
@@ -1237,7 +1237,7 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
     stream = sys.stdout if stream is None else stream
     report = Path(build) / REPORT
     lines = []
-    try:
+    with reporting_failure("paths", report, lines):
         if shutil.which(tool) is None:
             raise CheckFailed(f"{tool} is not on PATH, so OpenSTA cannot time the path")
         kit = kits.find_kit(pdk)
@@ -1300,10 +1300,6 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
             verdicts.append(compare_temperatures(
                 name, edge, [Figure(chain.corner.name, edge, timings[chain.corner.name].delay,
                                     simulated[chain.label][edge].delay, BOUND) for chain in group], slowest))
-    except (CheckFailed, kits.KitError) as error:
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text("\n".join(lines + [f"check paths failed: {error}"]) + "\n")
-        raise CheckFailed(str(error)) from None
     return judge(figures, stream, report, lines, verdicts, alone)
 
 

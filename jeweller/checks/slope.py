@@ -7,7 +7,7 @@ from pathlib import Path
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, publish, text_table
+from jeweller.checks import CheckFailed, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
 from jeweller.misses import MissError, read_misses
@@ -296,7 +296,7 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
     stream = sys.stdout if stream is None else stream
     report = Path(build) / REPORT
     lines = []
-    try:
+    with reporting_failure("slope", report, lines):
         kit = kits.find_kit(pdk)
         plans = []
         for (process, vdd), (cold, hot, cold_paths, hot_paths) in supplies_of(library_paths(folders, build)).items():
@@ -317,10 +317,6 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
               "temperatures", file=sys.stderr)
         measure(plans, build, jobs)
         figures = [figure for plan in plans for figure in figures_of(plan)]
-    except (CheckFailed, kits.KitError) as error:
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text("\n".join(lines + [f"check slope failed: {error}"]) + "\n")
-        raise CheckFailed(str(error)) from None
     return judge(figures, stream, report, lines)
 
 
