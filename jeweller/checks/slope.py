@@ -208,17 +208,16 @@ def measure(plans, build="build", jobs=None):
     return plans
 
 
-def worst(job, arc, number, kind, slew, load, precise=False):
+def worst(job, arc, number, kind, slew, load):
     """The largest delay of one table kind over the side states at a point, in library units, with its state."""
-    samples = (job.precise if precise else job.samples).get(number, {})
+    samples = job.samples.get(number, {})
     name = char.measure_name(arc, kind)
     seconds = decks.time_scale(job.header)
     found = []
     for state in arc.side_states:
         sample = samples.get((slew, load, state))
         if sample is None or name not in sample or not math.isfinite(sample[name]):
-            raise CheckFailed(f"{job.name}: no {'precise ' if precise else ''}direct run of {arc.key} at slew "
-                              f"{slew:g}, load {load:g}")
+            raise CheckFailed(f"{job.name}: no direct run of {arc.key} at slew {slew:g}, load {load:g}")
         found.append((sample[name] / seconds, state))
     return tables.worst(found)
 
