@@ -93,79 +93,45 @@ combinational arc. A point is complete when the output is within 2 % of its new 
 Disable
 ~~~~~~~
 
-In the deck ``disable.sp`` the data input drives the output at a rail, and the load is the index capacitor with a
-resistor of 10 MΩ to the other rail. The enable pin ramps to its inactive level, and the delay runs from its input
-threshold to the output moving 10 % of the swing away from its rail. A released output is a node that nothing
-drives, so it has no edge of its own to time. The 10 % point marks the driver letting go while the resistor has
-moved the node only a little, and it keeps the window short. The resistor was chosen for two reasons. It must be
-large against the driver's on-resistance, because the driven level sits off the rail by the divider of the two, and
-an offset of a share a of the swing moves the 10 % point's time by the factor ln((1 - a) / 0.9) / ln(1 / 0.9), about
-10 % for each 1 % of offset. It must be small enough that the 10 % point comes within a bounded window at the
-largest index load, where the time is R C ln(1 / 0.9). No reference document on the machine gives a value, so 10 MΩ
-rests on the char runs below, in which the driven level stayed within 0.1 % of its rail.
+A released output is a node that nothing drives, so it has no edge of its own to time. The disable arc times the
+driver letting go instead. In the deck ``disable.sp`` the data input sets the state that drives the output toward
+one rail, and a source holds the output at 10 % of the swing from that rail through 1 mΩ, so that the driver
+conducts. The enable pin ramps to its inactive level by the driver waveform. The deck sums the magnitudes of the
+drain currents of the transistors that have their drain or source on the output, which is the output stage's
+current. The delay runs from the enable pin's input threshold to the last fall of that sum through the output edge's
+``slew_lower_threshold_pct`` of its value before the edge. That is the end of the release that the disable transition
+measures. An output counts as disabled once its driver has let go. At the output threshold the driver would still
+give half its current, and a second driver turned on then would fight it. As in OpenSTA, a rising disable edge is 0
+to Z, the pull-down letting go, and a falling one is 1 to Z, the pull-up letting go.
 
-============  ==========================  ===========================  ==============================
-corner        driven low, offset          driven high, offset          R C ln(1 / 0.9) at last load
-============  ==========================  ===========================  ==============================
-tt_025C_1v80  0.25 mV, 0.014 %            0.78 mV, 0.043 %             135.1 ns at 128.2 fF
-tt_n40C_1v30  0.23 mV, 0.018 %            1.22 mV, 0.094 %             60.5 ns at 57.4 fF
-============  ==========================  ===========================  ==============================
+The transition is the time from the last fall of the sum through ``slew_upper_threshold_pct`` of its value before the
+edge to its last fall through ``slew_lower_threshold_pct``, divided by ``slew_derate_from_library``. The kit writes
+scalar tables of 0 there. Taking the last crossings keeps both times defined should the current fall through a
+threshold more than once.
 
-The offsets correspond to on-resistances of 1.4 and 4.3 kΩ at ``tt_025C_1v80`` and 1.8 and 9.4 kΩ at ``tt_n40C_1v30``,
-pull-down and pull-up. In a DC run at ``tt_n40C_1v30`` with 1 MΩ the pull-up sat 12 mV, about 1 %, off its rail, which
-would have shortened its delays by about 9 %.
+With the output held, neither time depends on the load, so every row of the disable tables is flat in load, as the
+kit's delay rows are. The load capacitor stays at 1e-18 F in every disable transient, and a disable point needs no
+window for the load. Its window is the enable ramp and a tail of 0.5 ns, and a rerun doubles it. A point is complete
+when the stage current has fallen below its lower slew threshold at the end of each release transient.
 
-The delay is mostly the resistor charging the load and the output's own capacitance, so it describes the test load as
-much as the cell. At ``tt_025C_1v80`` the table runs from 10.9 ns for 0 to Z at the smallest slew and load to 145 ns
-at the largest load.
+The current at the output pin was tried first and is not used. It carries in addition the charge that the idle
+transistors on the output couple in while the enable's inverter pulls their inner node below ground. At
+``tt_n40C_1v30`` that second bump peaks near 20 % of the pull-up's on-current. The pull-up's time at the pin jumped
+from 32.9 to 14.4 ps between enable slews of 0.0123 and 0.0135 ns at the first crossings, and from 33.8 to 15.8 ps
+between 0.020 and 0.025 ns at the last crossings. The drain currents carry none of that charge and fall once, and
+gave 16.4 and 16.3 ps at the first two slews.
 
-A disable point is complete when the output sat within 0.2 % of the swing of its driven rail just before the enable
-pin moved and has passed the 10 % point at the end of its window, and when the output stage's current has fallen
-below the lower slew threshold at the end of each release transient described below. The output never reaches the
-other rail within the window, so the test of the other decks does not apply. A window that ends too early is run
-again with twice the time, as for the other decks. A driven level further off stops char with a message that names
-the resistor, since a longer window cannot mend it. The 0.2 % limit moves the 10 % point's time by 2 % at most. The
-first window of a disable point is the ramp, three times the time for the resistor to bring the load and 10 fF of
-the output's own to the 10 % point, and char's allowance for the driver.
+The release transient's step is a 400th of the ramp but not below 0.25 ps. A 25th of the ramp, the step of the other
+transients at the largest slews, moved the pull-down's time by up to 8 %, and a 400th stayed within 0.4 % of a run
+at a 0.1 ps step.
 
-The disable group's ``rise_transition`` and ``fall_transition`` give the time the driver takes to let go, where the
-kit writes scalar tables of 0. For two more transients of each disable point the resistor is set to 1 mΩ, so that its
-source holds the output at the 10 % point, and the enable pin ramps as for the delay. The deck sums the drain currents
-of the transistors that have their drain or source on the output. The transition is the time from the last fall of
-that sum through the output edge's ``slew_upper_threshold_pct`` of its value before the edge to its last fall through
-``slew_lower_threshold_pct``, divided by ``slew_derate_from_library``. With the output held, it does not depend on
-the load.
+The times are not straight in the slew, and the refinement of the disable arc's index follows their bends. The 1 to
+Z delay turns negative at the larger slews, as the kit's does, because the driver lets go before the enable pin
+reaches its input threshold. Results, Three-state disable, gives the ranges of the written tables.
 
-The output's own movement after release is set by the test resistor, and its time between the slew thresholds would
-be 1.4 times R C, 0.14 to 1.9 µs at ``tt_025C_1v80``. OpenSTA takes the largest slew of the arcs into a pin, so that
-would be Z's slew on every path. The current at the output pin was also tried and is not used. It carries in addition
-the charge that the idle transistors on the output couple in while the enable's inverter pulls their inner node below
-ground. At ``tt_n40C_1v30`` that second bump peaks near 20 % of the pull-up's on-current. The pull-up's time at the
-pin jumped from 32.9 to 14.4 ps between enable slews of 0.0123 and 0.0135 ns at the first crossings, and from 33.8 to
-15.8 ps between 0.020 and 0.025 ns at the last crossings. The drain currents carry none of that charge and fall once,
-and gave 16.4 and 16.3 ps at the first two slews. Taking the last crossings keeps the time defined should a current
-fall through a threshold more than once.
-
-The release transient ends 0.5 ns after the ramp, twice that on each rerun, and its step is a 400th of the ramp but
-not below 0.25 ps. A 25th of the ramp, the step of the other transients at the largest slews, moved the pull-down's
-time by up to 8 %, and a 400th stayed within 0.4 % of a run at a 0.1 ps step. The written tables span the following.
-
-============  ==========================  ==========================
-corner        rise_transition, 0 to Z     fall_transition, 1 to Z
-============  ==========================  ==========================
-tt_025C_1v80  7.97 to 75.6 ps             6.20 to 597 ps
-tt_n40C_1v30  16.3 to 261 ps              16.2 to 1094 ps
-============  ==========================  ==========================
-
-The times are not straight in the slew. The pull-up's bends near 0.021 ns at ``tt_n40C_1v30``, where its upper
-crossing moves from after the enable ramp into it. Refinement took the disable arc's index at that corner from 7 by 7
-to 11 by 13 points in two passes, and at ``tt_025C_1v80`` the template grid met the refinement target. The pull-up's
-time grows with the enable's slew. At the largest slew of each index it is above every other fall transition into Z,
-so OpenSTA takes it for Z's fall slew where the enable pin is that slow.
-
-The output's capacitance is measured in the disable deck with the driver off. For four extra transients of each
-disable point the enable pin is held at its inactive level, the load capacitor is set to 1e-18 F, and the resistor is
-set to 1 mΩ, so the resistor's source drives the output by the driver waveform at the point's slew. Each state of the
+The output's capacitance is measured in the disable deck with the driver off. For four more transients of each
+disable point the enable pin is held at its inactive level, and the hold source drives the output by the driver
+waveform at the point's slew. Each state of the
 pair runs a rising and a falling ramp. The charge that the source delivers up to 1 ns after the ramp ends, divided by
 the supply, gives the rise and fall capacitance, which are averaged over the states as for an input. The window is
 fixed after the ramp because a node behind the disabled driver goes on charging below threshold. In a run at
@@ -288,7 +254,8 @@ the middle slew and middle load of its index in that template. The lowest and hi
 of each arc. Each arc then keeps the side states that were worst at some temperature for either of its delay tables at
 either end, and the rest of the sweep runs those alone. Run from the lowest supply alone, this missed a state of
 fa_1's CIN-COUT cell_rise that was worst at 1.80 V, by 1.1 % at 125 C. The delay of a table at a supply and temperature is the worst over the states run, as
-the written tables take it. Disable arcs are left out, because their delay follows the test resistor.
+the written tables take it. A disable arc is compared with the device that lets go, ``nfet_01v8`` for 0 to Z and
+``pfet_01v8_hvt`` for 1 to Z.
 
 The slope at a supply is the sign of the 125 C delay minus the -40 C delay. Where it changes sign between two supplies
 of the sweep, flip estimates the crossing by linear interpolation and runs the two whole hundredths of a volt on
@@ -373,12 +340,15 @@ tt_n40C_1v30  rise_transition  0.2078          -1.6        -0.76      10.4
 tt_n40C_1v30  fall_transition  0.046547        +0.9        +2.00      2.3
 ============  ===============  ==============  ==========  =========  ==========
 
-A test compares a disable delay at the largest index load of ``tt_025C_1v80`` with R C ln(1 / 0.9) added to the
-delay at a load of 0.01 fF, which holds the driver's turn-off and the output's own capacitance. At the middle slew
-the sum is 142.15 ns for 0 to Z and 143.55 ns for 1 to Z, and the deck gave 143.98 and 144.86 ns, 1.3 and 0.9 %
-more. The test allows 3 %, so a resistor or a 10 % point wrong by a factor of 2 fails it. Another test runs the
-releases at ``tt_n40C_1v30`` at enable slews of 0.0123 and 0.0135 ns, where the time at the pin jumped, and requires
-each edge's two times to agree within 1 ps.
+A test runs one disable point at the middle slew of ``tt_025C_1v80`` twice, once with the deck's measurements and
+once with the deck writing the enable pin's voltage and the stage current's share of its starting value as
+waveforms. The delay found from the waveforms in Python, from the enable pin's rise through 0.9 V to the last fall of
+the share through 0.2, must equal the measured one within 0.2 %. A wrong threshold or edge moves it by far more.
+Another test plants ``tests/faults/disable_swap.patch`` in a copy of the package, which files each edge's
+measurements under the other edge, and requires the copy's check to fail ``tt_025C_1v80``, where the 0 to Z and 1 to
+Z delays at the first check point lie further apart than the bound. A third test runs the releases at
+``tt_n40C_1v30`` at enable slews of 0.0123 and 0.0135 ns, where the time at the pin jumped, and requires each edge's
+two transitions to agree within 1 ps.
 
 Slope check
 -----------

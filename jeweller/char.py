@@ -31,14 +31,6 @@ NOMINAL_SUPPLY = 1.8
 # the committed index of each template and cell, written by the run over every temperature of a supply
 INDEX_ROOT = Path(__file__).resolve().parents[1] / "libs" / "index"
 
-# The disable window allows three times the time to the release point, with the pull resistor against the load and
-# ten femtofarads of the output's own.
-RELEASE_SPANS = 3
-
-# A driven level further than this from its rail before a disable edge means the pull resistor is not large
-# against the driver, which a longer window cannot mend.
-LEVEL_SHARE = 0.002
-
 
 class CharError(RuntimeError):
     pass
@@ -162,20 +154,17 @@ def first_window(job, slew, load):
     return full + 10 * DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
 
 
-def release_window(job, slew, load):
-    """The first window of a disable point: the ramp, the pull resistor charging the load and the output's own
-    capacitance to the release point RELEASE_SPANS times over, and char's allowance for the turn-off."""
+def release_window(job, slew):
+    """The first window of a disable point: the enable ramp and a tail for the driver to let go. The output is held,
+    so the load plays no part."""
     seconds = decks.time_scale(job.header)
-    farads = decks.capacitance_scale(job.header)
     full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
-    slowdown = (NOMINAL_SUPPLY / job.corner.vdd) ** 3
-    release = decks.PULL_OHMS * (load * farads + 10e-15) * math.log(1 / (1 - decks.RELEASE_SHARE))
-    return full + RELEASE_SPANS * release + 200e-12 * slowdown
+    return full + decks.RELEASE_TAIL
 
 
 def window_for(job, arc, slew, load):
     if decks.kind_of(arc) == "three_state_disable":
-        return release_window(job, slew, load)
+        return release_window(job, slew)
     return first_window(job, slew, load)
 
 
@@ -218,6 +207,7 @@ def wanted_points(job, grid_only):
         slews, loads = job.indices[number]
         done = job.samples.get(number, {})
         states = job.states[number]
+        held = decks.kind_of(arc) == "three_state_disable"
         if grid_only:
             where = []
             for slew in slews:
@@ -225,7 +215,7 @@ def wanted_points(job, grid_only):
                     if all((slew, load, state) in done for state in states):
                         continue
                     where.append((slew, load))
-                    if position >= 1:
+                    if position >= 1 and not held:
                         break
         else:
             where = [c for c in tables.centres(slews, loads) if c not in job.tested.get(number, set())]
@@ -233,8 +223,8 @@ def wanted_points(job, grid_only):
             missing = [state for state in states if (slew, load, state) not in done]
             if not missing:
                 continue
-            window = later_window(job, number, slew, load)
-            if window is None and load <= loads[1]:
+            window = None if held else later_window(job, number, slew, load)
+            if window is None and (held or load <= loads[1]):
                 window = window_for(job, arc, slew, load)
             if window is None:
                 continue
@@ -267,22 +257,10 @@ def at_rail(job, arc, sample):
 
 
 def released(job, arc, sample):
-    """Disable points: the output sat at its driven rail before the edge and has passed the release point at the end
-    of each window, which it does long before it reaches the other rail. With the output held at the release point,
-    the output stage's current has fallen below the lower slew threshold at the end of the release transient."""
-    vdd = job.corner.vdd
-    for edge, order in zip(arc.edges, ("first", "second")):
-        driven = 0.0 if edge == "rise" else vdd
-        level = sample[f"level_{order}"]
-        if abs(level - driven) > LEVEL_SHARE * vdd:
-            raise CharError(f"{job.name}: {arc.key} {edge}: the output sat at {level:.6g} V before the disable edge, "
-                            f"{abs(level - driven) / vdd * 100:.2f} % of the swing from its rail, so the pull "
-                            f"resistor of {decks.PULL_OHMS:g} ohm is not large against the driver")
-        if abs(sample[f"settled_{order}"] - driven) < decks.RELEASE_SHARE * vdd:
-            return False
-        if sample[f"released_{order}"] >= job.header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100:
-            return False
-    return True
+    """Disable points: with the output held near its driven rail, the output stage's current has fallen below the
+    lower slew threshold by the end of each release transient."""
+    return all(sample[f"released_{order}"] < job.header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
+               for edge, order in zip(arc.edges, ("first", "second")))
 
 
 def _run(deck, cache, work):
@@ -368,7 +346,7 @@ def decks_of(members, points, attempt):
             chunk = group[start:start + DECK_POINTS]
             name = f"{job.view.name}.{where}.p{job.passes}.r{attempt}.{label}{start // DECK_POINTS}"
             out.append((chunk, decks.render_temperatures(name, job.view, job.ports, job.subckt, job.arcs, chunk,
-                                                         job.header, corners, job.models, attempt)))
+                                                         job.header, corners, job.models)))
     return out
 
 

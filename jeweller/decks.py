@@ -11,13 +11,13 @@ from jeweller.spice import Deck
 MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second",
             "settled_first", "settled_second", "charge_first", "charge_second"]
 ENABLE_MEASURES = MEASURES
-DISABLE_MEASURES = ["delay_first", "delay_second", "level_first", "level_second", "settled_first", "settled_second",
-                    "charge_first", "charge_second", "transition_first", "transition_second", "released_first",
-                    "released_second", "off_rise_first", "off_fall_first", "off_rise_second", "off_fall_second"]
+DISABLE_MEASURES = ["delay_first", "transition_first", "released_first", "charge_first", "delay_second",
+                    "transition_second", "released_second", "charge_second", "off_rise_first", "off_fall_first",
+                    "off_rise_second", "off_fall_second"]
 TEMPLATES = {"combinational": "arc.sp", "three_state_enable": "enable.sp", "three_state_disable": "disable.sp"}
 
-# a disable point runs its two edges, two releases with the output held and four driver-off transients
-TRANSIENTS = {"combinational": 2, "three_state_enable": 2, "three_state_disable": 8}
+# a disable point runs two releases with the output held and four driver-off transients
+TRANSIENTS = {"combinational": 2, "three_state_enable": 2, "three_state_disable": 6}
 
 START = 20e-12
 TRANSIENTS_PER_POINT = TRANSIENTS["combinational"]
@@ -33,21 +33,17 @@ PRECISE_TOLERANCE_SHARE = 0.1
 CHGTOL = 1e-16
 TRTOL = 0.5
 
-# The disable deck's pull resistor and the share of the swing at which the released output counts as moved. Both
-# are chosen, not taken from a reference, and doc/method.rst (Three-state arcs) gives the reasons.
-PULL_OHMS = 10e6
+# A disable point holds its output RELEASE_SHARE of the swing from the driven rail, so that the driver conducts,
+# through HOLD_OHMS from a source, a short against the cell. The driver-off transients drive the output through the
+# same source and take the charge up to OFF_TAIL after the ramp ends, since a node behind the disabled driver keeps
+# charging below threshold.
 RELEASE_SHARE = 0.1
-
-# The driver-off transients drive the output through the pull resistor set to this value, a short against the cell,
-# and take the charge up to OFF_TAIL after the ramp ends, since a node behind the disabled driver keeps charging
-# below threshold.
-SHORT_OHMS = 1e-3
+HOLD_OHMS = 1e-3
 OFF_TAIL = 1e-9
-OFF_LOAD = 1e-18
 
-# The release transient holds the output at the release point and ends RELEASE_TAIL after the enable ramp, twice
-# that on each rerun. Its step resolves the ramp in RELEASE_STEPS steps, because the pull-down lets go within a few
-# percent of a slow ramp, and a step of a 25th of the ramp moved its time by up to 8 %.
+# The release transient ends RELEASE_TAIL after the enable ramp, and a rerun doubles its window. Its step resolves
+# the ramp in RELEASE_STEPS steps, because the pull-down lets go within a few percent of a slow ramp, and a step of a
+# 25th of the ramp moved its time by up to 8 %.
 RELEASE_TAIL = 0.5e-9
 RELEASE_STEPS = 400
 RELEASE_STEP_FLOOR = 0.25e-12
@@ -310,25 +306,23 @@ def stage_currents(subckt, output, models, process):
     return vectors
 
 
-def _disable_context(number, point, arc, header, corner, outputs, attempt=0):
+def _disable_context(number, point, arc, header, corner, outputs):
     vdd = corner.vdd
-    rise, fall, stop, full, step = _timing(point, header, corner)
+    rise, fall, stop, full, _ = _timing(point, header, corner)
     wave, _, after = _enable_wave(arc, rise, fall, stop, vdd)
     input_edge = enable_edge(arc)
 
+    # release with the output held near its driven rail
     edges = []
     for name, output_edge, state in zip(("first", "second"), arc.edges, point.state):
         driven = 0.0 if output_edge == "rise" else vdd
-        moved = driven + RELEASE_SHARE * vdd if output_edge == "rise" else driven - RELEASE_SHARE * vdd
+        held = driven + RELEASE_SHARE * vdd if output_edge == "rise" else driven - RELEASE_SHARE * vdd
         edges.append({
-            "name": name, "wave": wave, "pull": _held(vdd - driven, stop), "hold": _held(moved, stop),
+            "name": name, "wave": wave, "hold": _held(held, stop),
             "sides": [(side, _held(level * vdd, stop)) for side, level in state], "input_edge": input_edge,
-            "output_edge": output_edge, "input_at": _input_at(header, vdd, input_edge), "moved": f"{moved:.6g}",
+            "input_at": _input_at(header, vdd, input_edge),
             "upper": f"{header.thresholds[f'slew_upper_threshold_pct_{output_edge}'] / 100:.6g}",
             "lower": f"{header.thresholds[f'slew_lower_threshold_pct_{output_edge}'] / 100:.6g}"})
-
-    # release with the output held at the release point
-    release_stop = START + full + RELEASE_TAIL * 2 ** attempt
     release_step = max(full / RELEASE_STEPS, RELEASE_STEP_FLOOR)
     off_step = _steps(full, full + OFF_TAIL)
     if point.precise:
@@ -342,14 +336,11 @@ def _disable_context(number, point, arc, header, corner, outputs, attempt=0):
         for edge, ramp_points, start_level in (("rise", rise, 0.0), ("fall", fall, vdd)):
             off.append({"name": f"off_{edge}_{name}",
                         "sides": [(side, _held(level * vdd, off_stop)) for side, level in state],
-                        "pull": _wave([(0, start_level)] + ramp_points + [(off_stop * 2, vdd - start_level)])})
-    return {"id": number, "loads": _loads(point, arc, header, outputs), "step": f"{step:.4g}",
-            "stop": f"{stop:.6g}", "end": f"{stop - step:.6g}", "input": arc.related_pin.lower(),
-            "output": arc.output.lower(), "edges": edges, "level_at": f"{START:.6g}",
-            "release_step": f"{release_step:.4g}", "release_stop": f"{release_stop:.6g}",
-            "release_end": f"{release_stop - release_step:.6g}",
-            "held": _held(after, off_stop), "off": off, "off_step": f"{off_step:.4g}",
-            "off_stop": f"{off_stop:.6g}"}
+                        "drive": _wave([(0, start_level)] + ramp_points + [(off_stop * 2, vdd - start_level)])})
+    return {"id": number, "input": arc.related_pin.lower(), "output": arc.output.lower(), "edges": edges,
+            "release_step": f"{release_step:.4g}", "release_stop": f"{stop:.6g}",
+            "release_end": f"{stop - release_step:.6g}", "held": _held(after, off_stop), "off": off,
+            "off_step": f"{off_step:.4g}", "off_stop": f"{off_stop:.6g}"}
 
 
 def _render_three_state(template, context, name, cell, ports, subckt, arcs, points, header, corner, models,
@@ -370,8 +361,7 @@ def _render_three_state(template, context, name, cell, ports, subckt, arcs, poin
         deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
         outputs=outputs, three_state=three_state, ports=ports, instances=instances, points=contexts,
-        **tolerances(precise_of(points, name)), pull_ohms=f"{PULL_OHMS:g}", short_ohms=f"{SHORT_OHMS:g}",
-        off_load=f"{OFF_LOAD:g}", stage=list(stage))
+        **tolerances(precise_of(points, name)), hold_ohms=f"{HOLD_OHMS:g}", stage=list(stage))
     arc = arcs[points[0].arc]
     return Deck(name, text, {number: list(measures_of(arc)) for number in range(len(points))}, description,
                 TRANSIENTS[kind_of(arc)] * len(points))
@@ -382,14 +372,14 @@ def render_enable(name, cell, ports, subckt, arcs, points, header, corner, model
                                corner, models)
 
 
-def render_disable(name, cell, ports, subckt, arcs, points, header, corner, models, attempt=0):
+def render_disable(name, cell, ports, subckt, arcs, points, header, corner, models):
     stages = {output: stage_currents(subckt, output, models, corner.process)
               for output in sorted({arcs[point.arc].output for point in points})}
 
     # Sum magnitudes, because two fingers of one transistor may name the output as drain in one and source in the
     # other.
     def context(number, point, arc, *rest):
-        found = _disable_context(number, point, arc, *rest, attempt=attempt)
+        found = _disable_context(number, point, arc, *rest)
         found["stage"] = " + ".join(f"abs({vector})" for vector in stages[arc.output])
         return found
 
@@ -397,29 +387,28 @@ def render_disable(name, cell, ports, subckt, arcs, points, header, corner, mode
                                models, [vector for vectors in stages.values() for vector in vectors])
 
 
-def render(name, cell, ports, subckt, arcs, points, header, corner, models, attempt=0):
-    """The deck of one kind for points that all share it. attempt counts the reruns, which lengthen the disable
-    deck's release transients."""
+def render(name, cell, ports, subckt, arcs, points, header, corner, models):
+    """The deck of one kind for points that all share it."""
     kinds = {kind_of(arcs[point.arc]) for point in points}
     if len(kinds) != 1:
         raise ValueError(f"deck {name} mixes {', '.join(sorted(kinds))} points")
     kind = kinds.pop()
     if kind == "three_state_disable":
-        return render_disable(name, cell, ports, subckt, arcs, points, header, corner, models, attempt)
+        return render_disable(name, cell, ports, subckt, arcs, points, header, corner, models)
     renderer = {"combinational": render_arcs, "three_state_enable": render_enable}[kind]
     return renderer(name, cell, ports, subckt, arcs, points, header, corner, models)
 
 
-def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners, models, attempt=0):
+def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners, models):
     """One deck for the points at every corner of one supply, each corner's points after an option line that sets
     its temperature; for one corner the deck of render. Point n of the corner at position k answers as
     k * len(points) + n."""
     if len(corners) == 1:
-        return render(name, cell, ports, subckt, arcs, points, header, corners[0], models, attempt)
+        return render(name, cell, ports, subckt, arcs, points, header, corners[0], models)
     supplies = {(corner.process, corner.vdd) for corner in corners}
     if len(supplies) != 1:
         raise ValueError(f"deck {name} mixes corners of more than one process or supply")
-    parts = [render(name, cell, ports, subckt, arcs, points, header, corner, models, attempt) for corner in corners]
+    parts = [render(name, cell, ports, subckt, arcs, points, header, corner, models) for corner in corners]
 
     # the netlist and models come from the first corner's deck, and each corner adds its control lines
     head, control, tail = _split_control(parts[0].text, name)

@@ -22,6 +22,9 @@ FINE_ROUNDS = 4
 # the output edge names the polarity of the device that drives it
 DRIVING_POLARITY = {"fall": "n", "rise": "p"}
 
+# A disable edge is timed by the device that lets go: 0 to Z by the pull-down, 1 to Z by the pull-up.
+RELEASING_POLARITY = {"rise": "n", "fall": "p"}
+
 
 class FlipError(RuntimeError):
     pass
@@ -164,20 +167,19 @@ def read_fit(path, devices):
 
 def sweeps_of(kit, cells, template, slew=None, load=None):
     """An ArcSweep per cell, arc and delay table, at the middle slew and load of the arc's template index unless
-    given. Disable arcs are left out, since their delay follows the test resistor."""
+    given."""
     shipped = kits.shipped_corners(kit)
     header, views = liberty_read.read(kits.pick_template(shipped, template).path, cells)
     found = []
     for cell in cells:
         devices = driving_devices(kit, cell)
         for number, arc in enumerate(arcs_for(views[cell])):
-            if decks.kind_of(arc) == "three_state_disable":
-                continue
+            polarity = RELEASING_POLARITY if decks.kind_of(arc) == "three_state_disable" else DRIVING_POLARITY
             slews, loads = char.template_index(views[cell], arc)
             at = (slews[len(slews) // 2] if slew is None else slew, loads[len(loads) // 2] if load is None else load)
             for order in ("first", "second"):
                 sweep = ArcSweep(cell, arc, number, order, *at)
-                sweep.device = devices[DRIVING_POLARITY[sweep.edge]]
+                sweep.device = devices[polarity[sweep.edge]]
                 found.append(sweep)
     return header, views, found
 
@@ -205,7 +207,7 @@ def measure_sweeps(executor, work, cache, kit, header, views, template, wanted, 
         for sweep in sweeps:
             for state in sweep.runs or sweep.arc.side_states:
                 key = (sweep.number, state, sweep.slew, sweep.load)
-                points.setdefault(key, decks.Point(*key, char.first_window(first, sweep.slew, sweep.load)))
+                points.setdefault(key, decks.Point(*key, char.window_for(first, sweep.arc, sweep.slew, sweep.load)))
         batches.append((first, list(points.values())))
         placed.append((members, supply, sweeps))
     char.measure(executor, work, cache, batches, progress)

@@ -1,4 +1,3 @@
-import math
 import json
 import re
 from dataclasses import replace
@@ -443,24 +442,13 @@ def disable_job(vdd=1.8):
                         SimpleNamespace(name=EBUFN), [arc], [], "", "t", "m"), arc
 
 
-def released_sample(level_first=0.0002, level_second=1.7992, settled_first=0.9, settled_second=0.9,
-                    released_first=1e-4, released_second=1e-4):
-    return {"level_first": level_first, "level_second": level_second, "settled_first": settled_first,
-            "settled_second": settled_second, "released_first": released_first, "released_second": released_second}
-
-
-def test_a_disable_point_is_complete_past_the_release_point():
-    job, arc = disable_job()
-    assert char.settled(job, arc, released_sample())
-
-    # 10 % of 1.8 V is 0.18 V from the driven rail, on either edge
-    assert char.settled(job, arc, released_sample(settled_first=0.181, settled_second=1.619))
-    assert not char.settled(job, arc, released_sample(settled_first=0.179))
-    assert not char.settled(job, arc, released_sample(settled_second=1.621))
+def released_sample(released_first=1e-4, released_second=1e-4):
+    return {"released_first": released_first, "released_second": released_second}
 
 
 def test_a_disable_point_is_complete_when_the_output_stage_has_let_go():
     job, arc = disable_job()
+    assert char.settled(job, arc, released_sample())
 
     # the release transient must end with the stage current below the lower slew threshold of its own edge
     assert char.settled(job, arc, released_sample(released_first=0.199, released_second=0.299))
@@ -468,21 +456,19 @@ def test_a_disable_point_is_complete_when_the_output_stage_has_let_go():
     assert not char.settled(job, arc, released_sample(released_second=0.301))
 
 
-@pytest.mark.parametrize("levels", [(0.0037, 1.7992), (0.0002, 1.7963)])
-def test_a_driven_level_off_its_rail_stops_char(levels):
+def test_a_disable_sample_without_its_release_fails():
     job, arc = disable_job()
-    assert char.settled(job, arc, released_sample(0.0035, 1.7965))
-    with pytest.raises(CharError, match="not large against the driver"):
-        char.settled(job, arc, released_sample(*levels))
+    with pytest.raises(KeyError):
+        char.settled(job, arc, {"released_first": 1e-4})
 
 
-def test_disable_window_covers_the_pull_resistor_charging_the_load():
+def test_disable_window_is_the_enable_ramp_and_a_tail_whatever_the_load():
     job, arc = disable_job()
     job.header = read(kits.find_kit(KIT).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])[0]
-    window = char.window_for(job, arc, 0.01, 0.1)
-    release = decks.PULL_OHMS * 110e-15 * math.log(1 / 0.9)
-    assert window == pytest.approx(char.RELEASE_SPANS * release + 200e-12, rel=0.01)
-    assert window > 10 * char.first_window(job, 0.01, 0.1)
+
+    # the kit's ramp of slew 0.6 ns swings fully in 1 ns
+    for load in (0.0005, 0.1):
+        assert char.window_for(job, arc, 0.6, load) == pytest.approx(1e-9 + decks.RELEASE_TAIL)
 
 
 def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names():
@@ -497,7 +483,7 @@ def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names():
     assert [deck.name for _, deck in built] == [f"{EBUFN}.{CORNER}.p0.r0.0", f"{EBUFN}.{CORNER}.p0.r0.disable.0",
                                                 f"{EBUFN}.{CORNER}.p0.r0.enable.0"]
     assert [[point.arc for point in chunk] for chunk, _ in built] == [[0, 0], [1, 1], [2, 2]]
-    assert [deck.transients for _, deck in built] == [4, 16, 4]
+    assert [deck.transients for _, deck in built] == [4, 12, 4]
 
 
 def test_capacitances_of_an_enable_pin_and_a_three_state_output():

@@ -5,8 +5,8 @@ import pytest
 
 from jeweller.arcs import Arc
 from jeweller.corners import Corner
-from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, MEASURES, OFF_TAIL, PULL_OHMS, RELEASE_STEP_FLOOR,
-                             RELEASE_TAIL, SHORT_OHMS, Point, capacitance_scale, model_transistor, ramp, render,
+from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, HOLD_OHMS, MEASURES, OFF_TAIL, RELEASE_STEP_FLOOR,
+                             RELEASE_TAIL, Point, capacitance_scale, model_transistor, ramp, render,
                              render_arcs, stage_currents, time_scale)
 from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin
 
@@ -220,50 +220,53 @@ def test_enable_deck_starts_each_output_at_the_other_rail():
     assert deck.points == {0: ENABLE_MEASURES} and deck.transients == 2
 
 
-def test_disable_deck_pulls_the_released_output_to_the_other_rail():
-    deck = three_state_deck(DISABLE)
+def disable_deck(slew=0.5, window=None):
+    window = slew * 1e-9 / 0.6 + RELEASE_TAIL if window is None else window
+    point = Point(arc=0, state=PAIR, slew=slew, load=0.01, window=window)
+    return render("ebufn_made_up.disable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE], [point], HEADER, CORNER,
+                  MODELS)
+
+
+def test_disable_deck_holds_the_output_near_its_driven_rail():
+    deck = disable_deck()
     lines = deck.text.splitlines()
-    assert f"r_pull_z z pull_z {PULL_OHMS:g}" in lines
-    assert [line.split()[:1] for line in lines].count(["tran"]) == 8
+    assert f"r_hold_z z hold_z {HOLD_OHMS:g}" in lines
+    assert not any(line.startswith("alter c_z") for line in lines)
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 6
 
-    # 0 to Z: Z driven low by A = 0, pulled up, released when it has moved 10 % of 1.3 V
-    first = lines.index("alter @v_a[pwl] = [ 0 0 4.004e-08 0 ]")
-    assert lines[first + 1] == "alter @v_pull_z[pwl] = [ 0 1.3 4.004e-08 1.3 ]"
+    # 0 to Z: Z driven low by A = 0 and held at 10 % of 1.3 V, so the pull-down conducts until it lets go
+    first = lines.index("alter @v_a[pwl] = [ 0 0 2.70667e-09 0 ]")
+    assert lines[first + 1] == "alter @v_hold_z[pwl] = [ 0 0.13 2.70667e-09 0.13 ]"
     assert lines[first + 2].startswith("alter @v_te_b[pwl] = [ 0 0 2e-11 0 ")
-    measures = measure_lines(deck)
-    assert "meas tran level_first find v(z) at=2e-11" in measures
-    assert "meas tran delay_first trig v(te_b) val=0.65 rise=1 targ v(z) val=0.13 rise=1" in measures
-    assert "meas tran delay_second trig v(te_b) val=0.65 rise=1 targ v(z) val=1.17 fall=1" in measures
-    assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 8
+    second = lines.index("alter @v_a[pwl] = [ 0 1.3 2.70667e-09 1.3 ]")
+    assert lines[second + 1] == "alter @v_hold_z[pwl] = [ 0 1.17 2.70667e-09 1.17 ]"
+    assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 6
 
 
-def test_disable_deck_times_the_release_with_the_output_held_at_the_release_point():
-    lines = three_state_deck(DISABLE).text.splitlines()
+def test_disable_delay_runs_to_the_last_fall_of_the_stage_current_through_the_lower_threshold():
+    lines = disable_deck().text.splitlines()
     assert "save all @m.x_dut.m1[id]" in lines
-    short = lines.index(f"alter r_pull_z = {SHORT_OHMS:g}")
-    holds = [line for line in lines[short:] if line.startswith("alter @v_pull_z[pwl] = [ 0 0.13 ")
-             or line.startswith("alter @v_pull_z[pwl] = [ 0 1.17 ")]
-    assert [hold.split()[5] for hold in holds] == ["0.13", "1.17"]
+    assert "let stage = abs(@m.x_dut.m1[id])" in lines and "let share = stage / stage[0]" in lines
+    measures = measure_lines(disable_deck())
+    assert "meas tran delay_first trig v(te_b) val=0.65 rise=1 targ share val=0.2 fall=last" in measures
+    assert "meas tran delay_second trig v(te_b) val=0.65 rise=1 targ share val=0.2 fall=last" in measures
+    assert "meas tran transition_first trig share val=0.8 fall=last targ share val=0.2 fall=last" in measures
+    assert "meas tran transition_second trig share val=0.8 fall=last targ share val=0.2 fall=last" in measures
 
     # each release ends RELEASE_TAIL after a ramp of 0.5 / 0.6 ns, in steps of a 400th of the ramp
     stop = 2e-11 + 0.5e-9 / 0.6 + RELEASE_TAIL
     step = 0.5e-9 / 0.6 / 400
-    assert [line for line in lines if line.startswith("tran ")][2:4] == [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"] * 2
-    assert "let stage = abs(@m.x_dut.m1[id])" in lines and "let share = stage / stage[0]" in lines
-    measures = measure_lines(three_state_deck(DISABLE))
-    assert "meas tran transition_first trig share val=0.8 fall=last targ share val=0.2 fall=last" in measures
+    assert [line for line in lines if line.startswith("tran ")][:2] == [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"] * 2
     assert f"meas tran released_second find share at={stop - step:.6g}" in measures
+    assert f"meas tran charge_first integ i(v_te_b) from=0 to={stop:.6g}" in measures
 
 
-def test_a_rerun_doubles_the_release_transient_and_keeps_its_step():
-    point = Point(arc=0, state=PAIR, slew=0.01, load=0.01, window=2e-8)
-    first, second = (render("ebufn_made_up.disable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE], [point], HEADER,
-                            CORNER, MODELS, attempt) for attempt in (0, 1))
-    stop = 2e-11 + 0.01e-9 / 0.6
+def test_the_disable_window_sets_the_release_stop_and_not_its_step():
+    short, long = (disable_deck(0.01, window) for window in (0.6e-9, 1.2e-9))
 
     # a ramp of 16.7 ps would take steps of 0.04 ps, so the floor applies
-    assert f"tran {RELEASE_STEP_FLOOR:.4g} {stop + RELEASE_TAIL:.6g} 0 {RELEASE_STEP_FLOOR:.4g}" in first.text
-    assert f"tran {RELEASE_STEP_FLOOR:.4g} {stop + 2 * RELEASE_TAIL:.6g} 0 {RELEASE_STEP_FLOOR:.4g}" in second.text
+    assert f"tran {RELEASE_STEP_FLOOR:.4g} {2e-11 + 0.6e-9:.6g} 0 {RELEASE_STEP_FLOOR:.4g}" in short.text
+    assert f"tran {RELEASE_STEP_FLOOR:.4g} {2e-11 + 1.2e-9:.6g} 0 {RELEASE_STEP_FLOOR:.4g}" in long.text
 
 
 KIT_SUBCKT = """.subckt ebufn_made_up A TE_B VGND VNB VPB VPWR Z
@@ -296,13 +299,11 @@ def test_an_output_without_a_transistor_on_it_fails():
         stage_currents(BUFFER_SUBCKT, "A", MODELS, "tt")
 
 
-def test_disable_deck_measures_driver_off_charge_through_a_short():
-    lines = three_state_deck(DISABLE).text.splitlines()
-    short = lines.index(f"alter r_pull_z = {SHORT_OHMS:g}")
-    assert lines[short + 1] == "alter c_z = 1e-18"
+def test_disable_deck_measures_driver_off_charge_through_the_hold_source():
+    lines = disable_deck().text.splitlines()
     off = lines.index("alter @v_te_b[pwl] = [ 0 1.3 3.70667e-09 1.3 ]")
-    assert off > short
-    ramps = [line for line in lines[off:] if line.startswith("alter @v_pull_z[pwl]")]
+    assert off > max(number for number, line in enumerate(lines) if line.startswith("meas tran released_"))
+    ramps = [line for line in lines[off:] if line.startswith("alter @v_hold_z[pwl]")]
     assert [ramp.split()[5] for ramp in ramps] == ["0", "1.3", "0", "1.3"]
     measures = measure_lines_of(lines[off:])
     assert [line.split()[2] for line in measures] == [

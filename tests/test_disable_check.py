@@ -1,7 +1,8 @@
 import io
-import math
 import os
 import shutil
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -19,7 +20,8 @@ from jeweller.liberty.read import CellView, Header, Pin, Table, Timing
 from jeweller.liberty.write import library
 from jeweller.tables import KINDS, ArcTables, Entry
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 CELL = "sky130_fd_sc_hd__ebufn_2"
 CORNER = Corner("tt", 25.0, 1.8)
 NANO = 1e-9
@@ -288,33 +290,72 @@ def test_libraries_without_a_three_state_output_fail(tmp_path):
         check.check([str(CASES / "capacitance_a221oi.lib")], tmp_path, 1, "sky130A", io.StringIO())
 
 
-# one disable delay against a hand calculation
+# one disable delay against the waveform read back
 
-def test_disable_delay_at_a_large_load_is_the_pull_resistor_charging_it(tmp_path):
+def crossing(times, values, level, rising, last=False):
+    found = [times[k] + (level - values[k]) / (values[k + 1] - values[k]) * (times[k + 1] - times[k])
+             for k in range(len(times) - 1)
+             if (values[k] < level <= values[k + 1] if rising else values[k] > level >= values[k + 1])]
+    assert found, f"nothing crosses {level}"
+    return found[-1] if last else found[0]
+
+
+def test_disable_delay_agrees_with_the_stage_current_read_from_the_waveform(tmp_path):
     assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
     kit = kits.find_kit("sky130A")
     corner = Corner("tt", 25.0, 1.8)
     header, views = liberty_read.read(kits.choose_template(kit, corner).path, [CELL])
-    cell_view = views[CELL]
     subckt, ports = kits.netlist_subckt(kit, CELL)
-    arcs = arcs_for(cell_view)
+    arcs = arcs_for(views[CELL])
     number = [arc.key for arc in arcs].index(DISABLE.key)
-    job = char.CellJob(corner, header, cell_view, arcs, ports, subckt, "tt_025C_1v80", str(kit.models))
-    slews, loads = char.template_index(cell_view, arcs[number])
-    slew, tiny, large = slews[len(slews) // 2], 1e-5, loads[-1]
-    points = [decks.Point(number, PAIR, slew, load, char.release_window(job, slew, load)) for load in (tiny, large)]
-    check.measure([check.Plan(job, [], points)], tmp_path, 2)
-    done = job.samples[number]
+    job = char.CellJob(corner, header, views[CELL], arcs, ports, subckt, "tt_025C_1v80", str(kit.models))
+    slews, loads = char.template_index(views[CELL], arcs[number])
+    slew = slews[len(slews) // 2]
+    point = decks.Point(number, PAIR, slew, loads[0], char.release_window(job, slew))
+    check.measure([check.Plan(job, [], [point])], tmp_path, 1)
+    sample = job.samples[number][(slew, loads[0], PAIR)]
 
-    # with the driver off the output moves from its rail as R C: 10 % of the swing takes R C ln(1 / 0.9), after
-    # the turn-off that the run at a tiny load measures
-    farads = large * 1e-12
+    # the same deck, writing the enable pin and the stage current's share in place of the measurements
+    deck = decks.render("waveform", views[CELL], ports, subckt, arcs, [point], header, corner, str(kit.models))
+    lines = []
+    for line in deck.text.splitlines():
+        lines.append(line)
+        if line.startswith("meas tran delay_"):
+            order = line.split()[2].removeprefix("delay_")
+            lines[-1] = f"wrdata {tmp_path}/{order}.txt v(te_b) share"
+    (tmp_path / "waveform.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "waveform.sp"], cwd=tmp_path, check=True, capture_output=True)
+
+    # TE_B rises through 50 % of 1.8 V; the stage current falls through 20 % of its value before the edge, last
     for order in ("first", "second"):
-        turn_off = done[(slew, tiny, PAIR)][f"delay_{order}"]
-        by_hand = decks.PULL_OHMS * farads * math.log(1 / 0.9) + turn_off
-        simulated = done[(slew, large, PAIR)][f"delay_{order}"]
-        assert simulated == pytest.approx(by_hand, rel=0.03)
-        assert 100e-9 < simulated < 200e-9
+        rows = [[float(word) for word in row.split()] for row in (tmp_path / f"{order}.txt").read_text().splitlines()]
+        times, enable, share = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+        by_hand = crossing(times, share, 0.2, False, last=True) - crossing(times, enable, 0.9, True)
+        assert sample[f"delay_{order}"] == pytest.approx(by_hand, rel=2e-3, abs=0.05e-12)
+
+
+# swapped edges
+
+def test_swapped_disable_edges_fail_the_check(tmp_path):
+    library = ROOT / "libs" / "tt_025C_1v80" / f"{CELL}.lib"
+    written, _, _ = check.read_tables(library)
+    cell_tables = {table.kind: table for table in written}
+    rise, fall = cell_tables["cell_rise"], cell_tables["cell_fall"]
+
+    # at the check slew of the middle interval the two edges lie further apart than the bound of either
+    slew, load = check.check_points(rise.index_1, rise.index_2)[0]
+    at = [tables.interpolate(table.index_1, table.index_2, table.values, slew, load) for table in (rise, fall)]
+    assert abs(at[0] - at[1]) > max(tables.allowed(value, rise.seconds) for value in at)
+
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "jeweller", copy / "jeweller", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "disable_swap.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    run = subprocess.run([sys.executable, "-m", "jeweller.cli", "check", "disable", "--lib", str(library), "--build",
+                          str(tmp_path / "build")], cwd=copy, capture_output=True, text=True)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "out of tolerance" in run.stdout
+    assert "cell_rise" in run.stdout.split("out of tolerance")[-1]
 
 
 # the release time where the pin current jumped
@@ -332,7 +373,7 @@ def test_release_time_is_continuous_where_the_pin_current_jumped(tmp_path):
     job = char.CellJob(corner, header, cell_view, arcs, ports, subckt, chosen.name, str(kit.models))
     load = char.template_index(cell_view, arcs[number])[1][0]
     slews = (0.0123, 0.0135)
-    points = [decks.Point(number, PAIR, slew, load, char.release_window(job, slew, load)) for slew in slews]
+    points = [decks.Point(number, PAIR, slew, load, char.release_window(job, slew)) for slew in slews]
     check.measure([check.Plan(job, [], points)], tmp_path, 2)
 
     # at the pin, the pull-up's 20 to 80 % time read 32.9 ps at the first slew and 14.4 ps at the second, because

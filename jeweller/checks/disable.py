@@ -170,7 +170,7 @@ def plan_for(written, kit):
             checked.setdefault(table.arc, (number, []))[1].append((slew, load))
     for number, where in checked.values():
         for slew, load in sorted(set(where)):
-            points += [decks.Point(number, state, slew, load, char.release_window(job, slew, load))
+            points += [decks.Point(number, state, slew, load, char.release_window(job, slew))
                        for state in arcs[number].side_states]
     return Plan(job, written, points, checked)
 

@@ -13,8 +13,8 @@ v_{{ pin | lower }} {{ pin | lower }} 0 pwl(0 0 1 0)
 c_{{ pin | lower }} {{ pin | lower }} 0 1e-18
 {% endfor -%}
 {% for pin in three_state -%}
-r_pull_{{ pin | lower }} {{ pin | lower }} pull_{{ pin | lower }} {{ pull_ohms }}
-v_pull_{{ pin | lower }} pull_{{ pin | lower }} 0 pwl(0 0 1 0)
+r_hold_{{ pin | lower }} {{ pin | lower }} hold_{{ pin | lower }} {{ hold_ohms }}
+v_hold_{{ pin | lower }} hold_{{ pin | lower }} 0 pwl(0 0 1 0)
 {% endfor -%}
 x_dut {{ ports | join(' ') | lower }} {{ cell }}
 .option noinit klu method=gear reltol={{ reltol }} chgtol={{ chgtol }} trtol={{ trtol }}
@@ -22,38 +22,20 @@ x_dut {{ ports | join(' ') | lower }} {{ cell }}
 set num_threads=1
 save all {{ stage | join(' ') }}
 {% for point in points %}
-alter r_pull_{{ point.output }} = {{ pull_ohms }}
-{% for pin in outputs -%}
-alter c_{{ pin | lower }} = {{ point.loads[pin] }}
-{% endfor -%}
 {% for edge in point.edges %}
 {% for pin, wave in edge.sides -%}
 alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
 {% endfor -%}
-alter @v_pull_{{ point.output }}[pwl] = [ {{ edge.pull }} ]
-alter @v_{{ point.input }}[pwl] = [ {{ edge.wave }} ]
-tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-meas tran level_{{ edge.name }} find v({{ point.output }}) at={{ point.level_at }}
-meas tran delay_{{ edge.name }} trig v({{ point.input }}) val={{ edge.input_at }} {{ edge.input_edge }}=1 targ v({{ point.output }}) val={{ edge.moved }} {{ edge.output_edge }}=1
-meas tran settled_{{ edge.name }} find v({{ point.output }}) at={{ point.end }}
-meas tran charge_{{ edge.name }} integ i(v_{{ point.input }}) from=0 to={{ point.stop }}
-echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} level_{{ edge.name }}=$&level_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }}"
-destroy all
-{% endfor %}
-alter r_pull_{{ point.output }} = {{ short_ohms }}
-alter c_{{ point.output }} = {{ off_load }}
-{% for edge in point.edges %}
-{% for pin, wave in edge.sides -%}
-alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
-{% endfor -%}
-alter @v_pull_{{ point.output }}[pwl] = [ {{ edge.hold }} ]
+alter @v_hold_{{ point.output }}[pwl] = [ {{ edge.hold }} ]
 alter @v_{{ point.input }}[pwl] = [ {{ edge.wave }} ]
 tran {{ point.release_step }} {{ point.release_stop }} 0 {{ point.release_step }}
 let stage = {{ point.stage }}
 let share = stage / stage[0]
+meas tran delay_{{ edge.name }} trig v({{ point.input }}) val={{ edge.input_at }} {{ edge.input_edge }}=1 targ share val={{ edge.lower }} fall=last
 meas tran transition_{{ edge.name }} trig share val={{ edge.upper }} fall=last targ share val={{ edge.lower }} fall=last
 meas tran released_{{ edge.name }} find share at={{ point.release_end }}
-echo "jeweller point {{ point.id }} transition_{{ edge.name }}=$&transition_{{ edge.name }} released_{{ edge.name }}=$&released_{{ edge.name }}"
+meas tran charge_{{ edge.name }} integ i(v_{{ point.input }}) from=0 to={{ point.release_stop }}
+echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} released_{{ edge.name }}=$&released_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }}"
 destroy all
 {% endfor %}
 alter @v_{{ point.input }}[pwl] = [ {{ point.held }} ]
@@ -61,9 +43,9 @@ alter @v_{{ point.input }}[pwl] = [ {{ point.held }} ]
 {% for pin, wave in off.sides -%}
 alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
 {% endfor -%}
-alter @v_pull_{{ point.output }}[pwl] = [ {{ off.pull }} ]
+alter @v_hold_{{ point.output }}[pwl] = [ {{ off.drive }} ]
 tran {{ point.off_step }} {{ point.off_stop }} 0 {{ point.off_step }}
-meas tran {{ off.name }} integ i(v_pull_{{ point.output }}) from=0 to={{ point.off_stop }}
+meas tran {{ off.name }} integ i(v_hold_{{ point.output }}) from=0 to={{ point.off_stop }}
 echo "jeweller point {{ point.id }} {{ off.name }}=$&{{ off.name }}"
 destroy all
 {% endfor %}
