@@ -39,18 +39,28 @@ slew / 0.6. The output load is an ideal capacitor of the index value. Delay runs
 ``input_threshold_pct`` to the output crossing its ``output_threshold_pct``. Transition is the time between the
 output's slew thresholds divided by ``slew_derate_from_library``.
 
-Each edge is given a time window. The first two loads of an index take a generous first guess, and each further load
-takes three times the delay plus transition extrapolated from the two loads below it. The maximum time step is a fifth
-of the input ramp or a twenty-fifth of the expected output span, whichever is smaller, but never below 1/400 of the
-span. A point whose output has not settled within 2 % of its rail at the end of each window, or whose measurement
-failed, is run again with twice the window, up to three times. Then char stops with a non-zero exit that names the
-deck and the point, and no library of that run is written.
+A point's maximum time step follows from the point alone, its corner, slew, load and cell, and never from its
+window or from the points run before it. The expected output span is the last slew of the arc's template index,
+reached at the last load of that index as the kit sizes its indices, taken 1.5 times over and scaled to the point's
+load, plus 50 ps at 1.8 V. The first part grows with the cube of the template's supply over the point's, and the
+second with the cube of 1.8 V over the point's supply.
+The step is a fifth of the input ramp or a twenty-fifth of the larger of the expected span and the ramp, whichever is
+smaller, but never below 1/400 of that span. One point so gives one number in a refining run, in a run on the
+committed index, in a deck of four temperatures and in a deck of its own.
+
+Each edge is given a time window of the input ramp and four expected spans. Every point of a grid runs in the same
+round, because no window waits for another point. A point whose output has not settled within 2 % of its rail at the
+end of each window, or whose measurement failed, is run again with twice the window, up to three times. Then char
+stops with a non-zero exit that names the deck and the point, and no library of that run is written. The window
+decides only when a transient stops. ``tests/test_temperatures_deck.py`` runs one clkinv_8 point at 1.30 V alone at
+its window, after two other points at twice that window, and both ways in a deck of four temperatures, and requires
+the four delays and transitions to agree within 0.01 %.
 
 The corners of one cell at one supply and process, such as the four temperatures of 1.30 V, form a group that shares
 its decks. A group's deck holds the same points at each temperature, each temperature's points after a control line
 ``option temp=T``, and the batch of 100 points counts the points at one temperature. Each point takes the longest of
 the temperatures' windows, and a point that has not settled at any temperature is run again at all of them. A deck
-of one corner is the deck of old, with no option line, so its text and its cache entry do not change.
+of one corner is the same deck with no option line.
 ``tests/test_temperatures_deck.py`` runs clkinv_8 at 1.30 V at one point in one deck over -40, 25, 85 and 125 C and
 in four decks of one temperature each, and the delays and transitions agree within 0.01 %.
 

@@ -32,6 +32,27 @@ class Arc:
         return f"{self.related_pin}-{self.output}/{self.timing_sense}/{self.timing_type}"
 
 
+def template_index(view, arc):
+    """The sorted slews and loads of the template's timing group for the arc."""
+    pin = view.pins[arc.output]
+    timings = [t for t in pin.timings if t.related_pin == arc.related_pin and t.timing_type == arc.timing_type]
+    matched = [t for t in timings if t.timing_sense == arc.timing_sense] or timings
+    if not matched:
+        raise ValueError(f"{view.name}: the template has no {arc.timing_type} timing group from "
+                         f"{arc.related_pin} to {arc.output}, so {arc.key} has no index")
+    if arc.timing_type != "combinational" and matched[0].timing_sense != arc.timing_sense:
+        raise ValueError(f"{view.name}: the template writes {arc.related_pin} to {arc.output} "
+                         f"{arc.timing_type} as {matched[0].timing_sense}, where the cell's three_state gives "
+                         f"{arc.timing_sense}")
+    slews, loads = set(), set()
+    for table in matched[0].tables.values():
+        slews.update(table.index_1)
+        loads.update(table.index_2)
+    if len(slews) < 2 or len(loads) < 2:
+        raise ValueError(f"{view.name}: the template's index for {arc.key} has fewer than two points on an axis")
+    return sorted(slews), sorted(loads)
+
+
 # parser
 
 def _tokens(text):

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from jeweller import corners as corner_names
 from jeweller import decks, kit as kits, slowest, spice, tables
-from jeweller.arcs import arcs_for
+from jeweller.arcs import arcs_for, template_index as arc_index
 from jeweller.liberty import read as liberty_read
 from jeweller.liberty import write as liberty_write
 
@@ -23,10 +23,11 @@ RETRIES = 3
 # the committed libraries rely on. A model load costs about as much as 40 points.
 DECK_POINTS = 100
 
-# The first window of a point assumes a drive of 20 kohm at 1.8 V, weakening with the cube of the supply's fall, and
-# ten time constants. It is generous on purpose: a window too short costs a rerun with a model load of its own.
-DRIVE_OHMS = 20e3
-NOMINAL_SUPPLY = 1.8
+# A point's window is its ramp and WINDOW_SPANS expected output spans, the span that sets its time step, so that
+# every point of a grid can run at once. Multi-stage cells at the smallest loads need more and are rerun with twice
+# the window. A window too short costs a rerun with a model load of its own, and a window too long costs steps in the
+# settled tail.
+WINDOW_SPANS = 4
 
 # the committed index of each template and cell, written by the run over every temperature of a supply
 INDEX_ROOT = Path(__file__).resolve().parents[1] / "libs" / "index"
@@ -105,6 +106,8 @@ class CellJob:
     short: dict = field(default_factory=dict)
     slopes: dict = field(default_factory=dict)
     signs: list = field(default_factory=list)
+    costs: list = field(default_factory=list)
+    kept: dict = field(default_factory=dict)
     passes: int = 0
     runs: int = 0
     simulated: int = 0
@@ -127,117 +130,57 @@ def log(message):
 
 
 def template_index(view, arc):
-    pin = view.pins[arc.output]
-    timings = [t for t in pin.timings if t.related_pin == arc.related_pin and t.timing_type == arc.timing_type]
-    matched = [t for t in timings if t.timing_sense == arc.timing_sense] or timings
-    if not matched:
-        raise CharError(f"{view.name}: the template has no {arc.timing_type} timing group from "
-                        f"{arc.related_pin} to {arc.output}, so {arc.key} has no index")
-    if arc.timing_type != "combinational" and matched[0].timing_sense != arc.timing_sense:
-        raise CharError(f"{view.name}: the template writes {arc.related_pin} to {arc.output} "
-                        f"{arc.timing_type} as {matched[0].timing_sense}, where the cell's three_state gives "
-                        f"{arc.timing_sense}")
-    slews, loads = set(), set()
-    for table in matched[0].tables.values():
-        slews.update(table.index_1)
-        loads.update(table.index_2)
-    if len(slews) < 2 or len(loads) < 2:
-        raise CharError(f"{view.name}: the template's index for {arc.key} has fewer than two points on an axis")
-    return sorted(slews), sorted(loads)
+    try:
+        return arc_index(view, arc)
+    except ValueError as error:
+        raise CharError(str(error)) from None
 
 
-def first_window(job, slew, load):
-    seconds = decks.time_scale(job.header)
-    farads = decks.capacitance_scale(job.header)
-    full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
-    slowdown = (NOMINAL_SUPPLY / job.corner.vdd) ** 3
-    return full + 10 * DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
+def ramp_seconds(job, slew):
+    return max(t for t, _ in decks.ramp(job.header, slew, True)) * decks.time_scale(job.header)
+
+
+def first_window(job, arc, slew, load):
+    """The first window of a combinational or enable point, from the point alone."""
+    return ramp_seconds(job, slew) + WINDOW_SPANS * decks.expected_span(job.view, arc, job.header, job.corner, load)
 
 
 def release_window(job, slew):
     """The first window of a disable point: the enable ramp and a tail for the driver to let go. The output is held,
     so the load plays no part."""
-    seconds = decks.time_scale(job.header)
-    full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
-    return full + decks.RELEASE_TAIL
+    return ramp_seconds(job, slew) + decks.RELEASE_TAIL
 
 
 def window_for(job, arc, slew, load):
     if decks.kind_of(arc) == "three_state_disable":
         return release_window(job, slew)
-    return first_window(job, slew, load)
-
-
-def _spans(job, arc_number, slew):
-    known = job.samples.get(arc_number, {})
-    slews = sorted({s for s, _, _ in known})
-    larger = [s for s in slews if s >= slew]
-    nearest = larger[0] if larger else (slews[-1] if slews else None)
-    spans = {}
-    for (s, l, _), sample in known.items():
-        if s == nearest:
-            span = max(max(sample["delay_first"], 0) + sample.get("transition_first", 0.0),
-                       max(sample["delay_second"], 0) + sample.get("transition_second", 0.0))
-            spans[l] = max(spans.get(l, 0.0), span)
-    return spans
-
-
-def later_window(job, arc_number, slew, load):
-    """Time allowed for one edge, extrapolated in load from points already run at the nearest slew not below it."""
-    spans = _spans(job, arc_number, slew)
-    below = sorted(l for l in spans if l <= load)
-    above = sorted(l for l in spans if l > load)
-    if above:
-        span = spans[above[0]]
-    elif len(below) >= 2:
-        low, high = below[-2], below[-1]
-        span = spans[high] + (spans[high] - spans[low]) / (high - low) * (load - high)
-    else:
-        return None
-    seconds = decks.time_scale(job.header)
-    full = max(t for t, _ in decks.ramp(job.header, slew, True)) * seconds
-    return full + 3 * max(span, 0.0) + 50e-12
+    return first_window(job, arc, slew, load)
 
 
 def wanted_points(job, grid_only):
-    """Points not run yet whose time can be estimated: on the grid, the first two loads take the generous guess
-    and each further load waits for the one below it."""
+    """Points not run yet, of the grid or of the centres not compared yet, each at its first window."""
     points = []
     for number, arc in enumerate(job.arcs):
         slews, loads = job.indices[number]
         done = job.samples.get(number, {})
-        states = job.states[number]
-        held = decks.kind_of(arc) == "three_state_disable"
         if grid_only:
-            where = []
-            for slew in slews:
-                for position, load in enumerate(loads):
-                    if all((slew, load, state) in done for state in states):
-                        continue
-                    where.append((slew, load))
-                    if position >= 1 and not held:
-                        break
+            where = [(slew, load) for slew in slews for load in loads]
         else:
             where = [c for c in tables.centres(slews, loads) if c not in job.tested.get(number, set())]
         for slew, load in where:
-            missing = [state for state in states if (slew, load, state) not in done]
-            if not missing:
-                continue
-            window = None if held else later_window(job, number, slew, load)
-            if window is None and (held or load <= loads[1]):
+            missing = [state for state in job.states[number] if (slew, load, state) not in done]
+            if missing:
                 window = window_for(job, arc, slew, load)
-            if window is None:
-                continue
-            points += [decks.Point(number, state, slew, load, window) for state in missing]
+                points += [decks.Point(number, state, slew, load, window) for state in missing]
     return points
 
 
-def measure_all(executor, work, cache, active, grid_only, progress=None):
+def measure_all(executor, work, cache, active, grid_only, progress=None, stage=""):
     while True:
         batches = [(job, wanted_points(job, grid_only)) for job in active]
         if not any(points for _, points in batches):
             return
-        measure(executor, work, cache, batches, progress)
+        measure(executor, work, cache, batches, progress, stage)
 
 
 def settled(job, arc, sample):
@@ -267,9 +210,19 @@ def _run(deck, cache, work):
     return spice.run(deck, cache, work)
 
 
-def measure(executor, work, cache, batches, progress=None):
+@dataclass(frozen=True)
+class Cost:
+    """One simulated deck: the stage of the run that asked for it, its kind, transients and CPU seconds."""
+    stage: str
+    kind: str
+    transients: int
+    seconds: float
+
+
+def measure(executor, work, cache, batches, progress=None, stage=""):
     """Simulates every (job, points) batch, rerunning unsettled points with twice the time, RETRIES times at most.
-    The jobs of one group, a cell at the temperatures of one supply, share their decks."""
+    The jobs of one group, a cell at the temperatures of one supply, share their decks, and the group's first job
+    keeps the cost of each deck simulated, under stage."""
     pending = merged(batches)
     attempt = 0
     while pending:
@@ -281,6 +234,10 @@ def measure(executor, work, cache, batches, progress=None):
         # results are taken in deck order, so that the rerun decks are the same on every machine
         again = {}
         for (members, chunk, deck), result in zip(decks_out, results):
+            if not result.cached:
+                kind = decks.kind_of(members[0].arcs[chunk[0].arc]) + (", precise" if chunk[0].precise else "")
+                members[0].costs.append(Cost(f"{stage}, rerun" if attempt else stage, kind, deck.transients,
+                                             result.seconds))
             for job in members:
                 if result.cached:
                     job.cached += len(chunk)
@@ -422,7 +379,7 @@ def characterise(jobs_list, executor, work, cache, progress=None):
 
     if progress is not None:
         progress.stage = "template grid, every side state"
-    measure_all(executor, work, cache, jobs_list, True, progress)
+    measure_all(executor, work, cache, jobs_list, True, progress, "template grid")
     for members in groups_of(jobs_list):
         narrow_states(members)
 
@@ -430,8 +387,8 @@ def characterise(jobs_list, executor, work, cache, progress=None):
     while active:
         if progress is not None:
             progress.stage = f"pass {active[0].passes} of {len(active)} cell corners"
-        measure_all(executor, work, cache, active, True, progress)
-        measure_all(executor, work, cache, active, False, progress)
+        measure_all(executor, work, cache, active, True, progress, "refined grid")
+        measure_all(executor, work, cache, active, False, progress, "centres")
         still = []
         found_by_group = []
         for members in groups_of(active):
@@ -561,18 +518,21 @@ def measure_bands(executor, work, cache, signs, progress=None):
     batches = [(job, list(points.values())) for job, points in batches.values()
                if any((p.slew, p.load, p.state) not in job.precise.get(p.arc, {}) for p in points.values())]
     if batches:
-        measure(executor, work, cache, batches, progress)
+        measure(executor, work, cache, batches, progress, "sign rule")
     for sign in signs:
-        band = 0.0
-        for job, state in zip((sign.members[0], sign.members[-1]), sign.states):
-            name = measure_name(job.arcs[sign.number], sign.kind)
-            where = (sign.slew, sign.load, state)
-            precise = job.precise.get(sign.number, {}).get(where, {}).get(name)
-            if precise is None or not math.isfinite(precise):
-                raise CharError(f"{job.name}: the precise rerun of {job.arcs[sign.number].key} at slew {sign.slew:g}, "
-                                f"load {sign.load:g} gave no {name}")
-            band += abs(precise - job.samples[sign.number][where][name]) / decks.time_scale(job.header)
-        sign.band = band
+        sign.band = sum(precise_move(job, sign.number, sign.kind, sign.slew, sign.load, state)
+                        for job, state in zip((sign.members[0], sign.members[-1]), sign.states))
+
+
+def precise_move(job, number, kind, slew, load, state):
+    """How far the precise rerun of one state at one point moved a delay table's value, in library units."""
+    name = measure_name(job.arcs[number], kind)
+    where = (slew, load, state)
+    precise = job.precise.get(number, {}).get(where, {}).get(name)
+    if precise is None or not math.isfinite(precise):
+        raise CharError(f"{job.name}: the precise rerun of {job.arcs[number].key} at slew {slew:g}, load {load:g} "
+                        f"gave no {name}, so there is no precise direct run to take a band from")
+    return abs(precise - job.samples[number][where][name]) / decks.time_scale(job.header)
 
 
 def measure_name(arc, kind):
@@ -605,14 +565,20 @@ def join_groups(jobs_list):
             job.indices = members[0].indices
             job.states = members[0].states
             job.fixed = members[0].fixed
+            job.kept = members[0].kept
     return jobs_list
 
 
 def narrow_states(members):
     """Keeps, per arc, the side states that gave a worst value somewhere on the template grid at any temperature of
     the group. Centres and refined rows and columns run only these, since a state that is never worst on the grid is
-    taken not to be worst between."""
+    taken not to be worst between. A group on a read index keeps the states of the run that wrote it, so that a run
+    of fewer temperatures simulates every point as that run did."""
     first = members[0]
+    if first.fixed:
+        for number in range(len(first.arcs)):
+            first.states[number] = [state for state in first.states[number] if state in first.kept[number]]
+        return
     for number in range(len(first.arcs)):
         slews, loads = first.indices[number]
         kept = set()
@@ -915,6 +881,7 @@ def read_index(members, root):
     try:
         arcs = json.loads(path.read_text())["arcs"]
         indices = {}
+        kept = {}
         for number, arc in enumerate(first.arcs):
             entry = arcs[arc.key]
             slews, loads = [float(value) for value in entry["index_1"]], [float(value) for value in entry["index_2"]]
@@ -924,9 +891,13 @@ def read_index(members, root):
             if not (set(grid_slews) <= set(slews) and set(grid_loads) <= set(loads)):
                 raise ValueError(f"the index of {arc.key} does not hold the template's grid")
             indices[number] = (slews, loads)
+            kept[number] = [_tupled(state) for state in entry["states"]]
+            if not kept[number] or not set(kept[number]) <= set(arc.side_states):
+                raise ValueError(f"the states of {arc.key} are none, or not all side states of the arc")
     except (ValueError, KeyError, TypeError) as error:
         raise CharError(f"index {path} cannot be read: {error!r}") from None
     first.indices.update(indices)
+    first.kept.update(kept)
     root = INDEX_ROOT.parents[1]
     shown = path.relative_to(root) if path.is_relative_to(root) else path
     for job in members:
@@ -938,14 +909,21 @@ def write_index(members, root, command):
     first = members[0]
     path = index_path(root, first)
     path.parent.mkdir(parents=True, exist_ok=True)
-    arcs = {arc.key: {"index_1": list(first.indices[number][0]), "index_2": list(first.indices[number][1])}
-            for number, arc in enumerate(first.arcs)}
+    arcs = {arc.key: {"index_1": list(first.indices[number][0]), "index_2": list(first.indices[number][1]),
+                      "states": first.states[number]} for number, arc in enumerate(first.arcs)}
     text = json.dumps({"generated_by": f"{command}, from the project's own ngspice runs", "template": first.template,
                        "cell": first.view.name, "arcs": arcs}, indent=1)
     partial = path.with_suffix(f".{os.getpid()}.tmp")
     partial.write_text(text + "\n")
     os.replace(partial, path)
     return path
+
+
+def _tupled(value):
+    """A side state read back from JSON, its lists made tuples again."""
+    if isinstance(value, list):
+        return tuple(_tupled(item) for item in value)
+    return value
 
 
 def stop_workers(executor, work):

@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from jeweller import spice
+from jeweller.arcs import template_index
 from jeweller.spice import Deck
 
 MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second",
@@ -47,6 +48,13 @@ OFF_TAIL = 1e-9
 RELEASE_TAIL = 0.5e-9
 RELEASE_STEPS = 400
 RELEASE_STEP_FLOOR = 0.25e-12
+
+# A point's maximum time step follows from the point alone, never from its window or the run before it, so that a
+# point gives one number in any deck. The expected output span is the arc's last template slew reached at its last
+# template load, SPAN_SHARE times over, and INTRINSIC_SPAN at NOMINAL_SUPPLY, both slowed with the cube of the supply.
+SPAN_SHARE = 1.5
+INTRINSIC_SPAN = 50e-12
+NOMINAL_SUPPLY = 1.8
 
 CONTROL_START = "set num_threads=1\n"
 _POINT_ID = re.compile(r"(echo \"jeweller point )(\d+)")
@@ -122,19 +130,28 @@ def _wave(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def _steps(full, window):
-    span = max((window - full) / 3, full)
+def _steps(full, span):
+    span = max(span, full)
     return max(min(full / 5, span / 25), span / 400, 0.1e-12)
 
 
-def _timing(point, header, corner):
+def expected_span(cell, arc, header, corner, load):
+    """The time an output edge is expected to take, in seconds, from the arc's template index and the corner's supply
+    alone: the kit sizes each index so that the last load takes about the last slew to switch."""
+    slews, loads = template_index(cell, arc)
+    slowdown = (header.voltage / corner.vdd) ** 3
+    swing = SPAN_SHARE * slews[-1] * time_scale(header) * load / loads[-1] * slowdown
+    return swing + INTRINSIC_SPAN * (NOMINAL_SUPPLY / corner.vdd) ** 3
+
+
+def _timing(point, header, corner, span):
     seconds = time_scale(header)
     vdd = corner.vdd
     rise = [(START + t * seconds, v * vdd) for t, v in ramp(header, point.slew, True)]
     fall = [(START + t * seconds, (1 - v) * vdd) for t, v in ramp(header, point.slew, False)]
     stop = START + point.window
     full = max(rise[-1][0] - rise[0][0], fall[-1][0] - fall[0][0])
-    step = _steps(full, point.window) * (PRECISE_STEP_SHARE if point.precise else 1.0)
+    step = _steps(full, span) * (PRECISE_STEP_SHARE if point.precise else 1.0)
     return rise, fall, stop, full, step
 
 
@@ -154,10 +171,10 @@ def _input_at(header, vdd, edge):
     return f"{header.thresholds[f'input_threshold_pct_{edge}'] / 100 * vdd:.6g}"
 
 
-def _point_context(number, point, arc, header, corner, outputs):
+def _point_context(number, point, arc, header, corner, outputs, span):
     farads = capacitance_scale(header)
     vdd = corner.vdd
-    rise, fall, stop, full, step = _timing(point, header, corner)
+    rise, fall, stop, full, step = _timing(point, header, corner, span)
 
     sides = [(pin, _held(level * vdd, stop)) for pin, level in point.state]
     first_edge, second_edge = arc.edges
@@ -191,7 +208,8 @@ def render_arcs(name, cell, ports, subckt, arcs, points, header, corner, models)
     description = {}
     for number, point in enumerate(points):
         arc = arcs[point.arc]
-        contexts.append(_point_context(number, point, arc, header, corner, outputs))
+        span = expected_span(cell, arc, header, corner, point.load)
+        contexts.append(_point_context(number, point, arc, header, corner, outputs, span))
         state = " ".join(f"{pin}={level}" for pin, level in point.state) or "no side input"
         description[number] = (f"{arc.key} at slew {point.slew:g}, load {point.load:g}, {state}")
     text = _environment.get_template("arc.sp").render(
@@ -243,21 +261,27 @@ def _loads(point, arc, header, outputs):
     return loads
 
 
-def _enable_context(number, point, arc, header, corner, outputs):
-    vdd = corner.vdd
-    rise, fall, stop, _, step = _timing(point, header, corner)
-    wave, before, _ = _enable_wave(arc, rise, fall, stop, vdd)
+def _three_state_edge(name, output_edge, state, arc, header, vdd, stop):
+    """What the enable and disable decks share of one output edge: its side inputs held and the enable pin's edge."""
     input_edge = enable_edge(arc)
+    sides = [(side, _held(level * vdd, stop)) for side, level in state]
+    return {"name": name, "output_edge": output_edge, "sides": sides, "input_edge": input_edge,
+            "input_at": _input_at(header, vdd, input_edge)}
+
+
+def _enable_context(number, point, arc, header, corner, outputs, span):
+    vdd = corner.vdd
+    rise, fall, stop, _, step = _timing(point, header, corner, span)
+    wave, before, _ = _enable_wave(arc, rise, fall, stop, vdd)
 
     edges = []
     for name, output_edge, state in zip(("first", "second"), arc.edges, point.state):
         at, slew_start, slew_end = _output_levels(header, vdd, output_edge)
-        edges.append({
-            "name": name, "instance": output_edge, "idle": "fall" if output_edge == "rise" else "rise",
-            "wave": wave, "held": _held(before, stop),
-            "sides": [(side, _held(level * vdd, stop)) for side, level in state], "input_edge": input_edge,
-            "output_edge": output_edge, "input_at": _input_at(header, vdd, input_edge), "output_at": f"{at:.6g}",
-            "slew_start": f"{slew_start:.6g}", "slew_end": f"{slew_end:.6g}"})
+        edge = _three_state_edge(name, output_edge, state, arc, header, vdd, stop)
+        edge.update({"instance": output_edge, "idle": "fall" if output_edge == "rise" else "rise", "wave": wave,
+                     "held": _held(before, stop), "output_at": f"{at:.6g}", "slew_start": f"{slew_start:.6g}",
+                     "slew_end": f"{slew_end:.6g}"})
+        edges.append(edge)
     return {"id": number, "loads": _loads(point, arc, header, outputs), "step": f"{step:.4g}",
             "stop": f"{stop:.6g}", "end": f"{stop - step:.6g}", "input": arc.related_pin.lower(),
             "output": arc.output.lower(), "edges": edges}
@@ -306,25 +330,26 @@ def stage_currents(subckt, output, models, process):
     return vectors
 
 
-def _disable_context(number, point, arc, header, corner, outputs):
+def _disable_context(number, point, arc, header, corner, outputs, span):
     vdd = corner.vdd
-    rise, fall, stop, full, _ = _timing(point, header, corner)
+    rise, fall, stop, full, _ = _timing(point, header, corner, span)
     wave, _, after = _enable_wave(arc, rise, fall, stop, vdd)
-    input_edge = enable_edge(arc)
 
     # release with the output held near its driven rail
     edges = []
     for name, output_edge, state in zip(("first", "second"), arc.edges, point.state):
         driven = 0.0 if output_edge == "rise" else vdd
         held = driven + RELEASE_SHARE * vdd if output_edge == "rise" else driven - RELEASE_SHARE * vdd
-        edges.append({
-            "name": name, "wave": wave, "hold": _held(held, stop),
-            "sides": [(side, _held(level * vdd, stop)) for side, level in state], "input_edge": input_edge,
-            "input_at": _input_at(header, vdd, input_edge),
-            "upper": f"{header.thresholds[f'slew_upper_threshold_pct_{output_edge}'] / 100:.6g}",
-            "lower": f"{header.thresholds[f'slew_lower_threshold_pct_{output_edge}'] / 100:.6g}"})
+        edge = _three_state_edge(name, output_edge, state, arc, header, vdd, stop)
+        edge.update({"wave": wave, "hold": _held(held, stop),
+                     "upper": f"{header.thresholds[f'slew_upper_threshold_pct_{output_edge}'] / 100:.6g}",
+                     "lower": f"{header.thresholds[f'slew_lower_threshold_pct_{output_edge}'] / 100:.6g}"})
+        edges.append(edge)
     release_step = max(full / RELEASE_STEPS, RELEASE_STEP_FLOOR)
-    off_step = _steps(full, full + OFF_TAIL)
+
+    # The driver-off transients take a third of their tail as the output's span, as they did when steps followed the
+    # window, so their charges stay as they were.
+    off_step = _steps(full, OFF_TAIL / 3)
     if point.precise:
         release_step *= PRECISE_STEP_SHARE
         off_step *= PRECISE_STEP_SHARE
@@ -348,13 +373,19 @@ def _render_three_state(template, context, name, cell, ports, subckt, arcs, poin
     inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
     outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
     three_state = [pin for pin, view in cell.pins.items() if view.direction == "output" and view.three_state]
-    contexts = []
+    # Points whose transients would be the same text run once and answer for each other, such as disable points at
+    # other loads, whose output is held whatever the load.
+    contexts = {}
     description = {}
     for number, point in enumerate(points):
         arc = arcs[point.arc]
-        contexts.append(context(number, point, arc, header, corner, outputs))
+        span = expected_span(cell, arc, header, corner, point.load)
+        found = context(number, point, arc, header, corner, outputs, span)
+        same = repr({key: value for key, value in found.items() if key != "id"})
+        contexts.setdefault(same, dict(found, ids=[]))["ids"].append(number)
         description[number] = (f"{arc.key} at slew {point.slew:g}, load {point.load:g}, "
                                f"{pairs_text(arc, point.state)}")
+    contexts = list(contexts.values())
     instances = [{"name": edge, "ports": _instance_ports(ports, cell, edge),
                   "start": f"{0.0 if edge == 'rise' else corner.vdd:g}"} for edge in ("rise", "fall")]
     text = _environment.get_template(template).render(
@@ -364,7 +395,7 @@ def _render_three_state(template, context, name, cell, ports, subckt, arcs, poin
         **tolerances(precise_of(points, name)), hold_ohms=f"{HOLD_OHMS:g}", stage=list(stage))
     arc = arcs[points[0].arc]
     return Deck(name, text, {number: list(measures_of(arc)) for number in range(len(points))}, description,
-                TRANSIENTS[kind_of(arc)] * len(points))
+                TRANSIENTS[kind_of(arc)] * len(contexts))
 
 
 def render_enable(name, cell, ports, subckt, arcs, points, header, corner, models):

@@ -25,6 +25,12 @@ def read_misses(path):
     return rows
 
 
+def rows_beside(library):
+    """The rows of the misses.csv in a library's folder, or none when the folder has no misses.csv."""
+    path = Path(library).parent / "misses.csv"
+    return read_misses(path) if path.is_file() else []
+
+
 def key(row):
     return f"{PREFIX}{row['cell']}/{row['corner']}/{row['arc']}"
 

@@ -2,17 +2,7 @@
 # output, slew (ns), load (pF) and edge before sourcing this script. The side inputs are tied by constants in the
 # netlist, as in paths.tcl.
 
-define_corners {*}$corners
-foreach corner $corners files $libraries {
-  foreach library $files {
-    read_liberty -corner $corner $library
-  }
-}
-read_verilog $netlist
-link_design $top
-
-# units of the values passed in and of the report
-set_cmd_units -time ns -capacitance pF
+source [file join [file dirname [info script]] read_design.tcl]
 
 set_input_delay 0 [get_ports $input]
 set_input_transition $slew [get_ports $input]

@@ -1,12 +1,7 @@
 # The caller sets libraries, netlist and top before sourcing this script.
 
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog $netlist
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 
-set_cmd_units -time ns -capacitance pF
 set_input_delay 0 [all_inputs]
 
 puts "jeweller mapping path"

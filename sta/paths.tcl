@@ -2,14 +2,7 @@
 # script. The side inputs are tied by constants in the netlist, because set_case_analysis on ports left the slews of
 # the disabled arcs merged into the output's slew.
 
-foreach library $libraries {
-  read_liberty $library
-}
-read_verilog $netlist
-link_design $top
-
-# units of the values passed in and of the report
-set_cmd_units -time ns -capacitance pF
+source [file join [file dirname [info script]] read_design.tcl]
 
 set_input_delay 0 [get_ports $input]
 set_input_transition $slew [get_ports $input]

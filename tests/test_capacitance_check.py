@@ -1,6 +1,5 @@
 import io
 import json
-import os
 import shutil
 from pathlib import Path
 
@@ -19,9 +18,9 @@ CELL = "sky130_fd_sc_hd__a221oi_1"
 CORNER = "tt_n40C_1v30"
 
 
-def require_kit():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return kits.find_kit("sky130A")
+@pytest.fixture(scope="module")
+def kit(pdk):
+    return kits.find_kit(pdk)
 
 
 def pin_values(pin, steps, states=None):
@@ -162,15 +161,13 @@ def test_garbled_library_fails():
         check.read_library(CASES / "capacitance_garbled.lib")
 
 
-def test_missing_pin_fails():
-    kit = require_kit()
+def test_missing_pin_fails(kit):
     library = check.read_library(CASES / "capacitance_missing_pin.lib")
     with pytest.raises(CheckFailed, match="no written capacitance for input B2"):
         check.plan_for(library, kit)
 
 
-def test_plan_runs_two_slews_and_two_loads_for_every_side_state():
-    kit = require_kit()
+def test_plan_runs_two_slews_and_two_loads_for_every_side_state(kit):
     plan = check.plan_for(check.read_library(CASES / "capacitance_a221oi.lib"), kit)
     arcs = plan.job.arcs
     assert plan.job.template == "ss_n40C_1v28"
@@ -190,8 +187,8 @@ def test_empty_and_missing_folders_fail(tmp_path):
         check.library_paths([str(tmp_path / "none" / "tt_025C_1v80")])
 
 
+@pytest.mark.usefixtures("kit")
 def test_garbled_library_fails_the_command_and_writes_the_report(tmp_path, capsys):
-    require_kit()
     folder = tmp_path / "lib" / CORNER
     folder.mkdir(parents=True)
     shutil.copy(CASES / "capacitance_a221oi.lib", folder / f"{CELL}.lib")
@@ -203,8 +200,7 @@ def test_garbled_library_fails_the_command_and_writes_the_report(tmp_path, capsy
 
 # one real run
 
-def test_direct_value_equals_charge_over_swing_by_hand(tmp_path):
-    kit = require_kit()
+def test_direct_value_equals_charge_over_swing_by_hand(tmp_path, kit):
     assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
     cell = "sky130_fd_sc_hd__clkinv_8"
     library = check.Library(tmp_path / "x.lib", parse_name("tt_025C_1v80"), cell, {"A": (FEMTO, FEMTO)})

@@ -17,7 +17,6 @@ from jeweller.liberty.read import CellView, Pin, Table, Timing, read
 
 CASES = Path(__file__).parent / "cases"
 MODELS = CASES / "char_models.spice"
-KIT = "/opt/pdk/sky130A"
 CELL = "sky130_fd_sc_hd__clkinv_8"
 CORNER = "tt_025C_1v80"
 LOW_CORNER = "tt_n40C_1v30"
@@ -35,9 +34,9 @@ def own_index_root(tmp_path, monkeypatch):
 
 
 @pytest.fixture
-def made_up_kit(monkeypatch):
+def made_up_kit(monkeypatch, pdk):
     """The real kit's Liberty and netlist with made-up level 1 devices, on the first three slews and loads."""
-    kit = replace(kits.find_kit(KIT), models=MODELS)
+    kit = replace(kits.find_kit(pdk), models=MODELS)
     monkeypatch.setattr(kits, "find_kit", lambda pdk=None: kit)
 
     full_index = char.template_index
@@ -283,7 +282,7 @@ def test_left_out_arcs_are_named_at_the_end(made_up_kit, cells_file, tmp_path, c
 
 @pytest.fixture
 def short_first_window(monkeypatch):
-    monkeypatch.setattr(char, "first_window", lambda job, slew, load: SHORT_WINDOW)
+    monkeypatch.setattr(char, "first_window", lambda job, arc, slew, load: SHORT_WINDOW)
 
 
 def test_unsettled_points_are_rerun(made_up_kit, short_first_window, cells_file, tmp_path):
@@ -379,6 +378,34 @@ def test_a_miss_is_kept_while_another_arc_refines(monkeypatch):
     assert job.passes == 1
 
 
+# side states kept after the template grid
+
+def states_job(fixed=""):
+    arc = SimpleNamespace(side_states=[("a",), ("b",), ("c",)])
+    job = char.CellJob(Corner("tt", -40.0, 1.3), SimpleNamespace(time_unit="1ns"), None, [arc], [], "", "t", "m")
+    job.indices[0] = ([0.1, 0.3], [0.01, 0.03])
+    job.states[0] = list(arc.side_states)
+    job.fixed = fixed
+    return job
+
+
+def test_a_refining_run_keeps_the_states_worst_somewhere_on_the_grid(monkeypatch):
+    job = states_job()
+    worst = {"cell_rise": {(0.1, 0.01): tables.Entry(1.0, ("c",)), (0.3, 0.03): tables.Entry(2.0, ("a",))}}
+    monkeypatch.setattr(char, "worst_tables", lambda job, number, where: worst)
+    char.narrow_states((job,))
+    assert job.states[0] == [("a",), ("c",)]
+
+
+def test_a_run_on_a_read_index_keeps_the_states_that_the_index_names(monkeypatch):
+    job = states_job("libs/index/t/cell.json")
+    job.kept = {0: [("b",), ("c",)]}
+    worst = {"cell_rise": {(0.1, 0.01): tables.Entry(1.0, ("c",))}}
+    monkeypatch.setattr(char, "worst_tables", lambda job, number, where: worst)
+    char.narrow_states((job,))
+    assert job.states[0] == [("b",), ("c",)]
+
+
 # three-state cells
 
 PAIR = ((("A", 0),), (("A", 1),))
@@ -398,10 +425,10 @@ def three_state_view(timings=("combinational", "three_state_enable", "three_stat
 
 
 @pytest.fixture
-def hand_written_ebufn(monkeypatch, tmp_path):
+def hand_written_ebufn(monkeypatch, tmp_path, pdk):
     """char on a hand-written ebufn_2 view; returns a function that sets the view and runs char, failing on any
     simulation."""
-    header, _ = read(kits.find_kit(KIT).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])
+    header, _ = read(kits.find_kit(pdk).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])
 
     def no_run(*arguments):
         raise AssertionError("char simulated before it stopped")
@@ -412,7 +439,7 @@ def hand_written_ebufn(monkeypatch, tmp_path):
 
     def run(view):
         monkeypatch.setattr(char.liberty_read, "read", lambda path, names: (header, {EBUFN: view}))
-        return char_main(tmp_path, "--cells", str(cells), "--corner", CORNER, "--pdk", KIT)
+        return char_main(tmp_path, "--cells", str(cells), "--corner", CORNER, "--pdk", str(pdk))
     return run
 
 
@@ -462,18 +489,18 @@ def test_a_disable_sample_without_its_release_fails():
         char.settled(job, arc, {"released_first": 1e-4})
 
 
-def test_disable_window_is_the_enable_ramp_and_a_tail_whatever_the_load():
+def test_disable_window_is_the_enable_ramp_and_a_tail_whatever_the_load(pdk):
     job, arc = disable_job()
-    job.header = read(kits.find_kit(KIT).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])[0]
+    job.header = read(kits.find_kit(pdk).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])[0]
 
     # the kit's ramp of slew 0.6 ns swings fully in 1 ns
     for load in (0.0005, 0.1):
         assert char.window_for(job, arc, 0.6, load) == pytest.approx(1e-9 + decks.RELEASE_TAIL)
 
 
-def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names():
-    view = read(kits.find_kit(KIT).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [EBUFN])[1][EBUFN]
-    kit = kits.find_kit(KIT)
+def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names(pdk):
+    view = read(kits.find_kit(pdk).liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [EBUFN])[1][EBUFN]
+    kit = kits.find_kit(pdk)
     subckt, ports = kits.netlist_subckt(kit, EBUFN)
     arcs = char.arcs_for(view)
     header = read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [])[0]
@@ -483,7 +510,8 @@ def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names():
     assert [deck.name for _, deck in built] == [f"{EBUFN}.{CORNER}.p0.r0.0", f"{EBUFN}.{CORNER}.p0.r0.disable.0",
                                                 f"{EBUFN}.{CORNER}.p0.r0.enable.0"]
     assert [[point.arc for point in chunk] for chunk, _ in built] == [[0, 0], [1, 1], [2, 2]]
-    assert [deck.transients for _, deck in built] == [4, 12, 4]
+    # a repeated three-state point runs once and answers twice
+    assert [deck.transients for _, deck in built] == [4, 6, 2]
 
 
 def test_capacitances_of_an_enable_pin_and_a_three_state_output():
@@ -544,21 +572,24 @@ def test_two_temperatures_share_an_index_decks_and_a_report(made_up_kit, joined_
     written = json.loads((tmp_path / "out" / "index" / "tt_025C_1v80" / f"{CELL}.json").read_text())
     assert written["arcs"]["A-Y/negative_unate/combinational"]["index_1"] == list(
         cold.pins["Y"].timings[0].tables["cell_fall"].index_1)
+    assert written["arcs"]["A-Y/negative_unate/combinational"]["states"] == [[]]
     assert written["generated_by"].startswith("jeweller ")
 
 
-def template_grid():
-    kit = kits.find_kit(KIT)
+def template_grid(pdk):
+    kit = kits.find_kit(pdk)
     view = read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [CELL])[1][CELL]
     return char.template_index(view, char.arcs_for(view)[0])
 
 
-def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_path, own_index_root, monkeypatch):
-    slews, loads = template_grid()
+def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_path, own_index_root, monkeypatch,
+                                                   pdk):
+    slews, loads = template_grid(pdk)
     slews = sorted(slews + [(slews[0] + slews[1]) / 2])
     path = own_index_root / "tt_025C_1v80" / f"{CELL}.json"
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"arcs": {"A-Y/negative_unate/combinational": {"index_1": slews, "index_2": loads}}}))
+    path.write_text(json.dumps({"arcs": {"A-Y/negative_unate/combinational": {"index_1": slews, "index_2": loads,
+                                                                              "states": [[]]}}}))
     refined = []
     monkeypatch.setattr(char.tables, "refine", lambda *arguments: refined.append(arguments) or arguments[:2])
 
@@ -582,17 +613,23 @@ def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_
     ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": [0.2, 0.1], "index_2": [0.01, 0.02]}}}', "two rising"),
     ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": [0.1, 0.2], "index_2": [0.01, 0.02]}}}',
      "does not hold the template's grid"),
+    ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": GRID_SLEWS, "index_2": GRID_LOADS}}}', "states"),
+    ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": GRID_SLEWS, "index_2": GRID_LOADS, "states": []}}}',
+     "not all side states"),
+    ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": GRID_SLEWS, "index_2": GRID_LOADS, '
+     '"states": [[["A", 1]]]}}}', "not all side states"),
 ])
-def test_a_garbled_index_fails(made_up_kit, cells_file, tmp_path, own_index_root, capsys, text, message):
+def test_a_garbled_index_fails(made_up_kit, cells_file, tmp_path, own_index_root, capsys, text, message, pdk):
+    slews, loads = template_grid(pdk)
     path = own_index_root / "tt_025C_1v80" / f"{CELL}.json"
     path.parent.mkdir(parents=True)
-    path.write_text(text)
+    path.write_text(text.replace("GRID_SLEWS", json.dumps(slews)).replace("GRID_LOADS", json.dumps(loads)))
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 1
     assert message in capsys.readouterr().err
 
 
-def test_the_two_holdout_corners_keep_their_own_kit_grids():
-    kit = kits.find_kit(KIT)
+def test_the_two_holdout_corners_keep_their_own_kit_grids(pdk):
+    kit = kits.find_kit(pdk)
     indices = []
     for corner in ("tt_025C_1v80", "tt_100C_1v80"):
         shipped = kits.choose_template(kit, corner)

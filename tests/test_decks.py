@@ -6,11 +6,15 @@ import pytest
 from jeweller.arcs import Arc
 from jeweller.corners import Corner
 from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, HOLD_OHMS, MEASURES, OFF_TAIL, RELEASE_STEP_FLOOR,
-                             RELEASE_TAIL, Point, capacitance_scale, model_transistor, ramp, render,
+                             RELEASE_TAIL, Point, capacitance_scale, expected_span, model_transistor, ramp, render,
                              render_arcs, stage_currents, time_scale)
-from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin
+from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin, Table, Timing
 
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+@pytest.fixture(scope="module")
+def models(pdk):
+    return str(pdk / "libs.tech" / "combined" / "sky130.lib.spice")
+
 
 THRESHOLDS = {
     "input_threshold_pct_rise": 50.0,
@@ -108,12 +112,15 @@ def test_garbled_capacitance_unit_fails(unit):
 
 # rendered deck
 
+INDEX = Table("made_up_3x3", [0.01, 0.5, 1.5], [0.001, 0.01, 0.1])
 INVERTER = CellView(
     name="inv_made_up",
     area=3.75,
     pg_pins={"VGND": ("primary_ground", "VGND"), "VNB": ("pwell", "VNB"),
              "VPB": ("nwell", "VPB"), "VPWR": ("primary_power", "VPWR")},
-    pins={"A": Pin("A", "input"), "Y": Pin("Y", "output", function="(!A)")},
+    pins={"A": Pin("A", "input"),
+          "Y": Pin("Y", "output", function="(!A)",
+                   timings=[Timing("A", "negative_unate", "combinational", {"cell_rise": INDEX})])},
 )
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 SUBCKT = """.subckt inv_made_up A VGND VNB VPB VPWR Y
@@ -125,20 +132,43 @@ ARC = Arc("inv_made_up", "A", "Y", "negative_unate", "combinational", ((),))
 
 
 @pytest.fixture(scope="module")
-def deck():
+def deck(models):
     corner = Corner("tt", -40.0, 1.3)
     point = Point(arc=0, state=(), slew=0.5, load=0.01, window=2e-9)
-    return render_arcs("inv_made_up.test", INVERTER, PORTS, SUBCKT, [ARC], [point], HEADER, corner, MODELS)
+    return render_arcs("inv_made_up.test", INVERTER, PORTS, SUBCKT, [ARC], [point], HEADER, corner, models)
 
 
-def test_deck_corner(deck):
+def test_deck_corner(deck, models):
     lines = deck.text.splitlines()
-    assert f".lib {MODELS} tt" in lines
+    assert f".lib {models} tt" in lines
     assert ".temp -40" in lines
     assert "v_vpwr vpwr 0 1.3" in lines
     assert "v_vpb vpb 0 1.3" in lines
     assert "v_vgnd vgnd 0 0" in lines
     assert "x_dut a vgnd vnb vpb vpwr y inv_made_up" in lines
+
+
+def test_the_step_follows_the_template_index_and_the_supply(models):
+    corner = Corner("tt", -40.0, 1.3)
+    point = Point(arc=0, state=(), slew=0.1, load=0.01, window=2e-9)
+
+    # the last slew of 1.5 ns reached at the last load of 0.1 pF, 1.5 times over, a tenth of it at 0.01 pF, and
+    # 50 ps slowed by (1.8 / 1.3) cubed: 225 + 132.7 ps, a 25th of it as the step
+    assert expected_span(INVERTER, ARC, HEADER, corner, 0.01) == pytest.approx(357.7e-12, rel=1e-3)
+    text = render_arcs("inv", INVERTER, PORTS, SUBCKT, [ARC], [point], HEADER, corner, models).text
+    assert {line.split()[1] for line in text.splitlines() if line.startswith("tran ")} == {"1.431e-11"}
+
+    # a template at 1.8 V slows the load's part by (1.8 / 1.3) cubed at 1.3 V and leaves the intrinsic part alone
+    faster = replace(HEADER, voltage=1.8)
+    assert expected_span(INVERTER, ARC, faster, corner, 0.01) == pytest.approx(225e-12 * (1.8 / 1.3) ** 3 + 132.7e-12,
+                                                                            rel=1e-3)
+
+
+def test_a_point_without_a_template_index_fails(models):
+    bare = replace(INVERTER, pins={"A": Pin("A", "input"), "Y": Pin("Y", "output", function="(!A)")})
+    point = Point(arc=0, state=(), slew=0.1, load=0.01, window=2e-9)
+    with pytest.raises(ValueError, match="has no combinational timing group"):
+        render_arcs("inv", bare, PORTS, SUBCKT, [ARC], [point], HEADER, Corner("tt", -40.0, 1.3), models)
 
 
 def test_deck_thresholds(deck):
@@ -173,7 +203,9 @@ BUFFER = CellView(
     area=11.26,
     pg_pins=INVERTER.pg_pins,
     pins={"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
-          "Z": Pin("Z", "output", function="(A)", three_state="(TE_B)")},
+          "Z": Pin("Z", "output", function="(A)", three_state="(TE_B)",
+                   timings=[Timing("TE_B", sense, kind, {"cell_rise": INDEX}) for sense, kind in
+                            (("positive_unate", "three_state_disable"), ("negative_unate", "three_state_enable"))])},
 )
 BUFFER_PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
 BUFFER_SUBCKT = """.subckt ebufn_made_up A TE_B VGND VNB VPB VPWR Z
@@ -186,18 +218,18 @@ ENABLE = Arc("ebufn_made_up", "TE_B", "Z", "negative_unate", "three_state_enable
 CORNER = Corner("tt", -40.0, 1.3)
 
 
-def three_state_deck(arc):
+def three_state_deck(arc, models):
     point = Point(arc=0, state=PAIR, slew=0.5, load=0.01, window=2e-8)
     return render(f"ebufn_made_up.{arc.timing_type}", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [arc], [point], HEADER,
-                  CORNER, MODELS)
+                  CORNER, models)
 
 
 def measure_lines(deck):
     return [line for line in deck.text.splitlines() if line.startswith("meas tran ")]
 
 
-def test_enable_deck_starts_each_output_at_the_other_rail():
-    deck = three_state_deck(ENABLE)
+def test_enable_deck_starts_each_output_at_the_other_rail(models):
+    deck = three_state_deck(ENABLE, models)
     lines = deck.text.splitlines()
 
     # one instance per output edge, each from the operating point with its load node held by an initial condition
@@ -220,15 +252,15 @@ def test_enable_deck_starts_each_output_at_the_other_rail():
     assert deck.points == {0: ENABLE_MEASURES} and deck.transients == 2
 
 
-def disable_deck(slew=0.5, window=None):
+def disable_deck(models, slew=0.5, window=None):
     window = slew * 1e-9 / 0.6 + RELEASE_TAIL if window is None else window
     point = Point(arc=0, state=PAIR, slew=slew, load=0.01, window=window)
     return render("ebufn_made_up.disable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE], [point], HEADER, CORNER,
-                  MODELS)
+                  models)
 
 
-def test_disable_deck_holds_the_output_near_its_driven_rail():
-    deck = disable_deck()
+def test_disable_deck_holds_the_output_near_its_driven_rail(models):
+    deck = disable_deck(models)
     lines = deck.text.splitlines()
     assert f"r_hold_z z hold_z {HOLD_OHMS:g}" in lines
     assert not any(line.startswith("alter c_z") for line in lines)
@@ -243,11 +275,11 @@ def test_disable_deck_holds_the_output_near_its_driven_rail():
     assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 6
 
 
-def test_disable_delay_runs_to_the_last_fall_of_the_stage_current_through_the_lower_threshold():
-    lines = disable_deck().text.splitlines()
+def test_disable_delay_runs_to_the_last_fall_of_the_stage_current_through_the_lower_threshold(models):
+    lines = disable_deck(models).text.splitlines()
     assert "save all @m.x_dut.m1[id]" in lines
     assert "let stage = abs(@m.x_dut.m1[id])" in lines and "let share = stage / stage[0]" in lines
-    measures = measure_lines(disable_deck())
+    measures = measure_lines(disable_deck(models))
     assert "meas tran delay_first trig v(te_b) val=0.65 rise=1 targ share val=0.2 fall=last" in measures
     assert "meas tran delay_second trig v(te_b) val=0.65 rise=1 targ share val=0.2 fall=last" in measures
     assert "meas tran transition_first trig share val=0.8 fall=last targ share val=0.2 fall=last" in measures
@@ -261,8 +293,8 @@ def test_disable_delay_runs_to_the_last_fall_of_the_stage_current_through_the_lo
     assert f"meas tran charge_first integ i(v_te_b) from=0 to={stop:.6g}" in measures
 
 
-def test_the_disable_window_sets_the_release_stop_and_not_its_step():
-    short, long = (disable_deck(0.01, window) for window in (0.6e-9, 1.2e-9))
+def test_the_disable_window_sets_the_release_stop_and_not_its_step(models):
+    short, long = (disable_deck(models, 0.01, window) for window in (0.6e-9, 1.2e-9))
 
     # a ramp of 16.7 ps would take steps of 0.04 ps, so the floor applies
     assert f"tran {RELEASE_STEP_FLOOR:.4g} {2e-11 + 0.6e-9:.6g} 0 {RELEASE_STEP_FLOOR:.4g}" in short.text
@@ -277,8 +309,8 @@ X4 Z a_27_47# a_320_309# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 """
 
 
-def test_output_stage_currents_are_read_inside_the_kit_device_subcircuits():
-    assert stage_currents(KIT_SUBCKT, "Z", MODELS, "tt") == [
+def test_output_stage_currents_are_read_inside_the_kit_device_subcircuits(models):
+    assert stage_currents(KIT_SUBCKT, "Z", models, "tt") == [
         "@m.x_dut.x1.msky130_fd_pr__nfet_01v8[id]", "@m.x_dut.x4.msky130_fd_pr__pfet_01v8_hvt[id]"]
 
 
@@ -294,13 +326,13 @@ def test_a_device_the_model_library_lacks_fails():
         model_transistor(made_up, "tt", "sky130_fd_pr__nfet_nokit")
 
 
-def test_an_output_without_a_transistor_on_it_fails():
+def test_an_output_without_a_transistor_on_it_fails(models):
     with pytest.raises(ValueError, match="no transistor of the netlist has its drain or source on A"):
-        stage_currents(BUFFER_SUBCKT, "A", MODELS, "tt")
+        stage_currents(BUFFER_SUBCKT, "A", models, "tt")
 
 
-def test_disable_deck_measures_driver_off_charge_through_the_hold_source():
-    lines = disable_deck().text.splitlines()
+def test_disable_deck_measures_driver_off_charge_through_the_hold_source(models):
+    lines = disable_deck(models).text.splitlines()
     off = lines.index("alter @v_te_b[pwl] = [ 0 1.3 3.70667e-09 1.3 ]")
     assert off > max(number for number, line in enumerate(lines) if line.startswith("meas tran released_"))
     ramps = [line for line in lines[off:] if line.startswith("alter @v_hold_z[pwl]")]
@@ -317,7 +349,30 @@ def measure_lines_of(lines):
     return [line for line in lines if line.startswith("meas tran ")]
 
 
-def test_a_deck_of_two_kinds_fails():
+def test_a_deck_of_two_kinds_fails(models):
     points = [Point(0, PAIR, 0.5, 0.01, 2e-8), Point(1, PAIR, 0.5, 0.01, 2e-8)]
     with pytest.raises(ValueError, match="mixes"):
-        render("mixed", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE, ENABLE], points, HEADER, CORNER, MODELS)
+        render("mixed", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE, ENABLE], points, HEADER, CORNER, models)
+
+
+def test_disable_points_at_other_loads_share_their_transients(models):
+    points = [Point(arc=0, state=PAIR, slew=0.5, load=load, window=1e-9) for load in (0.001, 0.01, 0.1)]
+    points.append(Point(arc=0, state=PAIR, slew=0.1, load=0.01, window=1e-9))
+    deck = render("ebufn_made_up.disable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE], points, HEADER, CORNER,
+                  models)
+    lines = deck.text.splitlines()
+
+    # two slews, six transients each, and every point answers
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 12 and deck.transients == 12
+    echoes = [line for line in lines if line.startswith("echo \"jeweller point ")]
+    assert sorted({int(line.split()[3]) for line in echoes}) == [0, 1, 2, 3]
+    assert sum(line.split()[3] == "1" for line in echoes) == 6
+    assert sorted(deck.points) == [0, 1, 2, 3]
+
+
+def test_enable_points_at_other_loads_keep_their_own_transients(models):
+    points = [Point(arc=0, state=PAIR, slew=0.5, load=load, window=2e-8) for load in (0.001, 0.01)]
+    deck = render("ebufn_made_up.enable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [ENABLE], points, HEADER, CORNER,
+                  models)
+    assert deck.transients == 4
+    assert [line.split()[:1] for line in deck.text.splitlines()].count(["tran"]) == 4

@@ -1,5 +1,4 @@
 import io
-import os
 import shutil
 import subprocess
 import sys
@@ -284,10 +283,9 @@ def test_garbled_library_fails_the_command(tmp_path, capsys):
     assert "does not parse" in capsys.readouterr().err
 
 
-def test_libraries_without_a_three_state_output_fail(tmp_path):
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+def test_libraries_without_a_three_state_output_fail(tmp_path, pdk):
     with pytest.raises(CheckFailed, match="no named library has a three-state output"):
-        check.check([str(CASES / "capacitance_a221oi.lib")], tmp_path, 1, "sky130A", io.StringIO())
+        check.check([str(CASES / "capacitance_a221oi.lib")], tmp_path, 1, pdk, io.StringIO())
 
 
 # one disable delay against the waveform read back
@@ -300,9 +298,9 @@ def crossing(times, values, level, rising, last=False):
     return found[-1] if last else found[0]
 
 
-def test_disable_delay_agrees_with_the_stage_current_read_from_the_waveform(tmp_path):
+def test_disable_delay_agrees_with_the_stage_current_read_from_the_waveform(tmp_path, pdk):
     assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
-    kit = kits.find_kit("sky130A")
+    kit = kits.find_kit(pdk)
     corner = Corner("tt", 25.0, 1.8)
     header, views = liberty_read.read(kits.choose_template(kit, corner).path, [CELL])
     subckt, ports = kits.netlist_subckt(kit, CELL)
@@ -360,9 +358,9 @@ def test_swapped_disable_edges_fail_the_check(tmp_path):
 
 # the release time where the pin current jumped
 
-def test_release_time_is_continuous_where_the_pin_current_jumped(tmp_path):
+def test_release_time_is_continuous_where_the_pin_current_jumped(tmp_path, pdk):
     assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
-    kit = kits.find_kit("sky130A")
+    kit = kits.find_kit(pdk)
     corner = Corner("tt", -40.0, 1.3)
     chosen = kits.choose_template(kit, corner)
     header, views = liberty_read.read(chosen.path, [CELL])

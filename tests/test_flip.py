@@ -11,7 +11,6 @@ from jeweller.arcs import arcs_for
 from jeweller.corners import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK = "/opt/pdk/sky130A"
 CELL = "sky130_fd_sc_hd__clkinv_8"
 REPORT = ROOT / "reports" / "flip.txt"
 
@@ -132,15 +131,15 @@ def test_a_missing_temperature_fails():
 
 # the driving device and devfit's fit
 
-def test_the_cells_drive_with_nfet_01v8_and_pfet_01v8_hvt():
-    kit = kits.find_kit(PDK)
+def test_the_cells_drive_with_nfet_01v8_and_pfet_01v8_hvt(pdk):
+    kit = kits.find_kit(pdk)
     assert flip.driving_devices(kit, CELL) == {"n": "nfet_01v8", "p": "pfet_01v8_hvt"}
 
 
-def test_a_fit_without_the_driving_pfet_fails_with_its_name(tmp_path):
+def test_a_fit_without_the_driving_pfet_fails_with_its_name(tmp_path, pdk):
     path = fit_file(tmp_path, ["nfet_01v8", "pfet_01v8"])
     with pytest.raises(flip.FlipError, match="pfet_01v8_hvt"):
-        flip.run_flip([CELL], [1.30, 1.35], path, pdk=PDK, jobs=1, build=tmp_path)
+        flip.run_flip([CELL], [1.30, 1.35], path, pdk=pdk, jobs=1, build=tmp_path)
     assert not (tmp_path / "cache").exists()
 
 
@@ -170,8 +169,8 @@ def _load_and_ramp(text):
     return loads, [wave[1:-1] for wave in times]
 
 
-def test_the_decks_hold_one_slew_and_load_at_two_supplies(monkeypatch, tmp_path):
-    kit = kits.find_kit(PDK)
+def test_the_decks_hold_one_slew_and_load_at_two_supplies(monkeypatch, tmp_path, pdk):
+    kit = kits.find_kit(pdk)
     header, views, sweeps = flip.sweeps_of(kit, [CELL], "ss_n40C_1v28")
     seen = {}
 
@@ -210,9 +209,8 @@ def _direct_difference(kit, header, views, sweep, supply, tmp_path):
     for temp in (-40.0, 125.0):
         corner = Corner("tt", temp, supply)
         job = char.CellJob(corner, header, views[CELL], arcs, ports, subckt, "ss_n40C_1v28", str(kit.models))
-        points = [decks.Point(sweep.number, state, sweep.slew, sweep.load, 2 * char.first_window(job, sweep.slew,
-                                                                                                  sweep.load))
-                  for state in sweep.arc.side_states]
+        window = 2 * char.window_for(job, sweep.arc, sweep.slew, sweep.load)
+        points = [decks.Point(sweep.number, state, sweep.slew, sweep.load, window) for state in sweep.arc.side_states]
         deck = decks.render(f"direct.{temp:g}.{supply:.2f}", views[CELL], ports, subckt, arcs, points, header, corner,
                             str(kit.models))
         values = spice.run(deck, tmp_path / "cache", tmp_path / "runs").values
@@ -220,11 +218,11 @@ def _direct_difference(kit, header, views, sweep, supply, tmp_path):
     return worst[125.0] - worst[-40.0]
 
 
-def test_direct_runs_either_side_of_a_reported_flip_have_opposite_signs(tmp_path):
+def test_direct_runs_either_side_of_a_reported_flip_have_opposite_signs(tmp_path, pdk):
     """Corner names hold whole hundredths of a volt, so the direct runs lie at the nearest hundredths at least 10 mV
     below and above the reported supply."""
     arc, table, supply = _reported_flip()
-    kit = kits.find_kit(PDK)
+    kit = kits.find_kit(pdk)
     header, views, sweeps = flip.sweeps_of(kit, [CELL], "ss_n40C_1v28")
     sweep = next(sweep for sweep in sweeps if sweep.arc.key == arc and sweep.kind == table)
     low = math.floor(round((supply - 0.01) * 100, 6)) / 100

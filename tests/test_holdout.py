@@ -17,7 +17,6 @@ from kit_tree import empty_kit
 CASES = Path(__file__).parent / "cases"
 KIT_LIBRARY = CASES / "holdout_kit.lib"
 PROJECT_LIBRARY = CASES / "holdout_project.lib"
-KIT = "/opt/pdk/sky130A"
 CELL = "sky130_fd_sc_hd__made_up_1"
 CORNER = "tt_025C_1v80"
 UNSHIPPED = "tt_n40C_1v30"
@@ -320,16 +319,16 @@ def test_nokit_fails_before_char(stand_in, cells_file, tmp_path, capsys):
     assert stand_in.calls == []
 
 
-def test_corner_the_kit_does_not_ship_fails_before_char(stand_in, cells_file, tmp_path, capsys):
-    assert holdout_main(tmp_path, cells_file, UNSHIPPED, KIT) == 1
+def test_corner_the_kit_does_not_ship_fails_before_char(stand_in, cells_file, tmp_path, capsys, pdk):
+    assert holdout_main(tmp_path, cells_file, UNSHIPPED, pdk) == 1
     error = capsys.readouterr().err
     assert f"ships no sky130_fd_sc_hd Liberty at {UNSHIPPED}" in error
     assert "tt_025C_1v80" in error
     assert stand_in.calls == []
 
 
-def test_garbled_corner_name_fails_before_char(stand_in, cells_file, tmp_path, capsys):
-    assert holdout_main(tmp_path, cells_file, "tt_25C_1v8", KIT) == 1
+def test_garbled_corner_name_fails_before_char(stand_in, cells_file, tmp_path, capsys, pdk):
+    assert holdout_main(tmp_path, cells_file, "tt_25C_1v8", pdk) == 1
     assert "is not of the kit's form" in capsys.readouterr().err
     assert stand_in.calls == []
 

@@ -13,8 +13,8 @@ HOLDOUT_CORNERS = ["tt_025C_1v80", "tt_100C_1v80"]
 PREFIX = f"{kits.LIBRARY}__"
 
 
-def kit_library(corner):
-    return kits.find_kit("/opt/pdk/sky130A").liberty_dir / f"{PREFIX}{corner}.lib"
+def kit_library(pdk, corner):
+    return kits.find_kit(pdk).liberty_dir / f"{PREFIX}{corner}.lib"
 
 
 def committed(corner):
@@ -23,19 +23,19 @@ def committed(corner):
     return found
 
 
-def test_the_two_holdout_grids_differ():
-    first, second = (read_values(kit_library(corner), f"{PREFIX}clkinv_8") for corner in HOLDOUT_CORNERS)
+def test_the_two_holdout_grids_differ(pdk):
+    first, second = (read_values(kit_library(pdk, corner), f"{PREFIX}clkinv_8") for corner in HOLDOUT_CORNERS)
     key = ("Y", "A", "combinational", "negative_unate", "cell_rise")
     assert first[key][1][-1] != second[key][1][-1]
 
 
 @pytest.mark.parametrize("corner", HOLDOUT_CORNERS)
-def test_each_holdout_corner_keeps_its_own_kit_grid(corner):
+def test_each_holdout_corner_keeps_its_own_kit_grid(pdk, corner):
     """Every committed table of a holdout corner holds the kit's own index of that corner, and so no index shared
     with the other 1.80 V corner (design review T2)."""
     for path in committed(corner):
         cell = path.stem
-        kit_values = read_values(kit_library(corner), cell)
+        kit_values = read_values(kit_library(pdk, corner), cell)
         for key, (slews, loads, _) in read_values(path, cell).items():
             kit_slews, kit_loads, _ = kit_values[key]
             assert holds(slews, kit_slews), (path, key)

@@ -19,9 +19,9 @@ TIMEOUT = 300
 
 
 @pytest.fixture
-def level_one_kit(tmp_path):
+def level_one_kit(tmp_path, pdk):
     """The real kit's Liberty and netlist beside the made-up level 1 models, so that a char process runs fast."""
-    real = kits.find_kit("/opt/pdk/sky130A")
+    real = kits.find_kit(pdk)
     root = tmp_path / "kit"
     for link, target in ((root / kits.LIBERTY_DIR, real.liberty_dir), (root / kits.NETLIST, real.netlist)):
         link.parent.mkdir(parents=True, exist_ok=True)

@@ -8,12 +8,11 @@ from jeweller.kit import (KitError, ShippedCorner, absent_cells, choose_template
 from kit_tree import empty_kit
 
 CASES = Path(__file__).parent / "cases"
-KIT = "/opt/pdk/sky130A"
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return find_kit(KIT)
+def kit(pdk):
+    return find_kit(pdk)
 
 
 def fake_kit(root, voltage="1.8000000000", temperature="25.000000000"):
@@ -39,14 +38,14 @@ def test_find_kit_paths(kit):
     assert kit.models.name == "sky130.lib.spice"
 
 
-def test_find_kit_from_pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    assert find_kit(None).root == Path(KIT)
+def test_find_kit_from_pdk_root(monkeypatch, pdk):
+    monkeypatch.setenv("PDK_ROOT", str(pdk.parent))
+    assert find_kit(None).root == pdk
 
 
-def test_nokit_fails():
+def test_nokit_fails(pdk):
     with pytest.raises(KitError, match="nokit"):
-        find_kit("/opt/pdk/nokit")
+        find_kit(pdk.parent / "nokit")
 
 
 def test_missing_path_fails(tmp_path):

@@ -1,5 +1,4 @@
 import io
-import os
 import shutil
 from bisect import bisect_right
 from pathlib import Path
@@ -28,9 +27,9 @@ AOI_STATE = (("A2", 1), ("B1", 0), ("B2", 0), ("C1", 0))
 AOI_STATES = (AOI_STATE, (("A2", 1), ("B1", 0), ("B2", 1), ("C1", 0)), (("A2", 1), ("B1", 1), ("B2", 0), ("C1", 0)))
 
 
-def require_kit():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return kits.find_kit("sky130A")
+@pytest.fixture(scope="module")
+def kit(pdk):
+    return kits.find_kit(pdk)
 
 
 def require_tool(tool):
@@ -380,10 +379,10 @@ def test_missing_script_fails(tmp_path):
         check.run_sta(two_stages(), tmp_path / "work", script=tmp_path / "paths.tcl")
 
 
-def test_missing_library_folder_fails(tmp_path):
+def test_missing_library_folder_fails(tmp_path, pdk):
     require_tool(check.TOOL)
     with pytest.raises(CheckFailed, match="lib does not exist, so there is no written library"):
-        check.check(None, tmp_path, 1, "sky130A", io.StringIO())
+        check.check(None, tmp_path, 1, pdk, io.StringIO())
 
 
 def test_paths_is_a_check_kind(tmp_path, capsys):
@@ -395,8 +394,7 @@ def test_paths_is_a_check_kind(tmp_path, capsys):
 
 # one real ngspice run
 
-def test_one_inverter_in_ngspice_agrees_with_its_written_table(tmp_path):
-    kit = require_kit()
+def test_one_inverter_in_ngspice_agrees_with_its_written_table(tmp_path, pdk, kit):
     require_tool("ngspice")
     require_tool(check.TOOL)
     (corner, cells, notes), = check.corner_libraries([str(CASES / "paths_clkinv_8.lib")], tmp_path)
@@ -413,7 +411,7 @@ def test_one_inverter_in_ngspice_agrees_with_its_written_table(tmp_path):
         assert simulated[edge].delay == pytest.approx(written, rel=0.01)
 
     stream = io.StringIO()
-    figures = check.check([str(CASES / "paths_clkinv_8.lib")], tmp_path, 1, "sky130A", stream)
+    figures = check.check([str(CASES / "paths_clkinv_8.lib")], tmp_path, 1, pdk, stream)
     assert [figure.edge for figure in figures] == list(check.EDGES)
     assert all(figure.met for figure in figures)
     assert "check paths: 2 path delays within 10 %" in stream.getvalue()
@@ -421,9 +419,8 @@ def test_one_inverter_in_ngspice_agrees_with_its_written_table(tmp_path):
 
 # a three-state cell joins the chain on its data arc, with the output enabled
 
-def test_a_three_state_cell_is_a_stage_with_its_output_enabled():
+def test_a_three_state_cell_is_a_stage_with_its_output_enabled(kit):
     ebufn = "sky130_fd_sc_hd__ebufn_2"
-    kit = kits.find_kit("/opt/pdk/sky130A")
     _, views = liberty_read.read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [ebufn])
     assert check.left_out(views[ebufn]) is None
 
@@ -659,8 +656,7 @@ def test_corners_of_different_netlists_are_not_compared(tmp_path):
 
 # OpenSTA over the committed libraries of two temperatures
 
-def test_each_corner_among_the_corners_times_as_its_libraries_alone(tmp_path):
-    kit = require_kit()
+def test_each_corner_among_the_corners_times_as_its_libraries_alone(tmp_path, kit):
     require_tool(check.TOOL)
     libs = Path(__file__).parents[1] / "libs"
     planned = [check.plan_chain(corner, cells, kit, notes) for corner, cells, notes

@@ -6,20 +6,28 @@ import pytest
 from jeweller.liberty.read import THRESHOLDS, read, read_header, read_values
 
 CASES = Path(__file__).parent / "cases"
-LIBERTY = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib")
-TT = LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-SS = LIBERTY / "sky130_fd_sc_hd__ss_n40C_1v28.lib"
+LIBERTY = Path("libs.ref") / "sky130_fd_sc_hd" / "lib"
 
 
 @pytest.fixture(scope="module")
-def tt_cells():
-    return read(TT, ["clkinv_8", "a221oi_1", "ebufn_2"])
+def tt(pdk):
+    return pdk / LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.fixture(scope="module")
+def ss(pdk):
+    return pdk / LIBERTY / "sky130_fd_sc_hd__ss_n40C_1v28.lib"
+
+
+@pytest.fixture(scope="module")
+def tt_cells(tt):
+    return read(tt, ["clkinv_8", "a221oi_1", "ebufn_2"])
 
 
 # header
 
-def test_header_of_ss_n40C_1v28():
-    header, cells = read(SS, [])
+def test_header_of_ss_n40C_1v28(ss):
+    header, cells = read(ss, [])
     assert cells == {}
     assert header.library == "sky130_fd_sc_hd__ss_n40C_1v28"
     assert (header.time_unit, header.voltage_unit, header.current_unit) == ("1ns", "1V", "1mA")
@@ -34,11 +42,11 @@ def test_header_of_ss_n40C_1v28():
     assert (header.voltage, header.temperature, header.process) == (1.28, -40.0, 1.0)
     assert header.templates["del_1_7_7"][:2] == ("input_net_transition", "total_output_net_capacitance")
     assert header.templates["power_inputs_1"][1] is None
-    assert read_header(SS) == header
+    assert read_header(ss) == header
 
 
-def test_driver_waveform_of_ss_n40C_1v28():
-    waveform = read_header(SS).driver_waveform
+def test_driver_waveform_of_ss_n40C_1v28(ss):
+    waveform = read_header(ss).driver_waveform
     assert waveform.name == "ramp"
     assert waveform.slews[-1] == 5.0
     assert waveform.voltages == [0.0, 0.5, 1.0]
@@ -98,9 +106,9 @@ def test_garbled_cell_fails(tmp_path):
 
 # cells
 
-def test_read_is_quick():
+def test_read_is_quick(tt):
     start = time.perf_counter()
-    read(TT, ["clkinv_8", "a221oi_1"])
+    read(tt, ["clkinv_8", "a221oi_1"])
     assert time.perf_counter() - start < 3.0
 
 
@@ -155,21 +163,21 @@ def test_ebufn_2_three_state(tt_cells):
     assert (scalar.template, scalar.index_1, scalar.index_2) == ("scalar", [], [])
 
 
-def test_missing_cell_fails():
+def test_missing_cell_fails(tt):
     with pytest.raises(ValueError, match="nand9_1"):
-        read(TT, ["clkinv_8", "nand9_1"])
+        read(tt, ["clkinv_8", "nand9_1"])
 
 
 # values for comparison
 
-def test_read_values():
-    values = read_values(TT, "clkinv_8")
+def test_read_values(tt):
+    values = read_values(tt, "clkinv_8")
     index_1, index_2, rows = values[("Y", "A", "combinational", "negative_unate", "cell_rise")]
     assert len(values) == 4
     assert len(rows) == len(index_1) == 7
     assert all(len(row) == len(index_2) for row in rows)
 
 
-def test_read_values_missing_cell_fails():
+def test_read_values_missing_cell_fails(tt):
     with pytest.raises(ValueError, match="nand9_1"):
-        read_values(TT, "nand9_1")
+        read_values(tt, "nand9_1")

@@ -46,7 +46,7 @@ def group(cold_centre=COLD_CENTRE, hot_centre=HOT_CENTRE, cold_grid=COLD_GRID, h
 
 def precise_moves(cold_move, hot_move):
     """A stand-in for char.measure that gives each precise rerun its plain value moved by a fixed amount."""
-    def measure(executor, work, cache, batches, progress=None):
+    def measure(executor, work, cache, batches, progress=None, stage=""):
         for first, points in batches:
             for job, move in zip((first.members[0], first.members[-1]), (cold_move, hot_move)):
                 for point in points:
@@ -118,8 +118,9 @@ def test_a_band_that_was_not_measured_fails():
 def run_characterise(members, fill, monkeypatch, fixed=""):
     for job in members:
         job.fixed = fixed
+        job.kept = {0: list(job.arcs[0].side_states)} if fixed else {}
     monkeypatch.setattr(char, "template_index", lambda view, arc: GRID)
-    monkeypatch.setattr(char, "measure_all", lambda executor, work, cache, active, grid_only, progress=None:
+    monkeypatch.setattr(char, "measure_all", lambda executor, work, cache, active, grid_only, progress=None, stage="":
                         [fill(job) for job in active])
     monkeypatch.setattr(char, "measure", precise_moves(0.00025, -0.00025))
     char.characterise(list(members), None, None, None)

@@ -13,7 +13,6 @@ from jeweller.corners import Corner
 from jeweller.tables import Entry
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK = "/opt/pdk/sky130A"
 CELL = "sky130_fd_sc_hd__clkinv_8"
 COLD = ROOT / "libs" / "tt_n40C_1v30" / f"{CELL}.lib"
 HOT = ROOT / "libs" / "tt_125C_1v30" / f"{CELL}.lib"
@@ -105,9 +104,9 @@ def test_a_missing_direct_run_fails():
 
 def test_a_missing_precise_run_fails():
     job, arc = job_with({("a",): 0.3, ("b",): 0.2}, {("b",): 0.2})
-    assert check.band_of(job, arc, 0, "cell_fall", 0.2, 0.02, ("b",)) == 0.0
+    assert check.band_of(job, 0, "cell_fall", 0.2, 0.02, ("b",)) == 0.0
     with pytest.raises(CheckFailed, match="no precise direct run"):
-        check.band_of(job, arc, 0, "cell_fall", 0.2, 0.02, ("a",))
+        check.band_of(job, 0, "cell_fall", 0.2, 0.02, ("a",))
 
 
 # written libraries
@@ -178,8 +177,8 @@ def single_temperature_difference(plan, number, kind, slew, load, tmp_path):
     return worst[1] - worst[0]
 
 
-def test_a_reported_difference_equals_a_second_simulation(tmp_path):
-    kit = kits.find_kit(PDK)
+def test_a_reported_difference_equals_a_second_simulation(tmp_path, pdk):
+    kit = kits.find_kit(pdk)
     notes = []
     written = check.read_pair(CELL, COLD, HOT, notes)
     _, _, cold = check.read_written(COLD)

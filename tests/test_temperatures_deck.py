@@ -1,4 +1,6 @@
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -17,8 +19,8 @@ def devices(subckt):
 
 
 @pytest.fixture(scope="module")
-def setting():
-    kit = kits.find_kit("/opt/pdk/sky130A")
+def setting(pdk):
+    kit = kits.find_kit(pdk)
     header, views = read(kit.liberty_dir / "sky130_fd_sc_hd__ss_n40C_1v28.lib", [CELL])
     view = views[CELL]
     subckt, ports = kits.netlist_subckt(kit, CELL)
@@ -62,3 +64,42 @@ def test_corners_of_two_supplies_cannot_share_a_deck(setting):
     with pytest.raises(ValueError, match="more than one process or supply"):
         decks.render_temperatures("deck", view, ports, subckt, arcs, [point], header,
                                   [corners[0], Corner("tt", 25.0, 1.8)], str(kit.models))
+
+
+# one point, one number, whatever its window or the points run before it
+
+def settings(setting):
+    """The point alone at its first window and in a deck after two other points at twice that window, each as a deck
+    of -40 C alone and as a deck of the four temperatures."""
+    kit, header, view, subckt, ports, arcs, point, corners = setting
+    job = SimpleNamespace(header=header, view=view, corner=corners[0])
+    window = char.first_window(job, arcs[point.arc], point.slew, point.load)
+    longer = replace(point, window=2 * window)
+    before = [replace(longer, slew=slew) for slew in (0.01, 0.1)]
+    return {"own deck": ([replace(point, window=window)], [corners[0]], 0),
+            "refining run": (before + [longer], [corners[0]], 2),
+            "four temperatures": ([replace(point, window=window)], corners, 0),
+            "committed index, four temperatures": (before + [longer], corners, 2)}
+
+
+def test_one_point_gives_one_number_in_any_deck(setting, tmp_path):
+    kit, header, view, subckt, ports, arcs, point, corners = setting
+    found = {}
+    for name, (points, group, at) in settings(setting).items():
+        deck = decks.render_temperatures(name.replace(" ", "_").replace(",", ""), view, ports, subckt, arcs, points,
+                                         header, group, str(kit.models))
+        found[name] = spice.run(deck, tmp_path / "cache", tmp_path / "runs").values[at]
+    first = found["own deck"]
+    for name, values in found.items():
+        for measure in ("delay_first", "delay_second", "transition_first", "transition_second"):
+            assert values[measure] == pytest.approx(first[measure], rel=SAME_SHARE), (name, measure)
+
+
+def test_the_step_does_not_follow_the_window(setting):
+    kit, header, view, subckt, ports, arcs, point, corners = setting
+    texts = [decks.render("deck", view, ports, subckt, arcs, [replace(point, window=window)], header, corners[0],
+                          str(kit.models)).text for window in (2e-9, 4e-9)]
+    steps = [{line.split()[1] for line in text.splitlines() if line.startswith("tran ")} for text in texts]
+    stops = [{line.split()[2] for line in text.splitlines() if line.startswith("tran ")} for text in texts]
+    assert steps[0] == steps[1] and len(steps[0]) == 1
+    assert stops[0] != stops[1]

@@ -3,6 +3,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from jeweller.kit import KitError
+from jeweller.misses import MissError, rows_beside
 
 KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope")
 
@@ -15,6 +16,14 @@ def load(kind):
     if kind not in KINDS:
         raise ValueError(f"no check {kind!r}; the checks are {', '.join(KINDS)}")
     return importlib.import_module(f"jeweller.checks.{kind}")
+
+
+def missed_rows(library):
+    """The rows of the misses.csv beside a library, failing the check on a garbled file."""
+    try:
+        return rows_beside(library)
+    except MissError as error:
+        raise CheckFailed(str(error)) from None
 
 
 def text_table(rows, left):

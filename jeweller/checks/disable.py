@@ -6,10 +6,9 @@ from pathlib import Path
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, publish, reporting_failure, text_table
+from jeweller.checks import CheckFailed, missed_rows, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
-from jeweller.misses import MissError, read_misses
 
 REPORT = Path("check") / "disable.txt"
 KINDS = tables.KINDS
@@ -131,15 +130,8 @@ def read_tables(path):
 
 def listed_miss(path, cell, output):
     """Whether the misses.csv beside a library lists the disable arc of the output as left out by char."""
-    misses = Path(path).parent / "misses.csv"
-    if not misses.is_file():
-        return False
-    try:
-        rows = read_misses(misses)
-    except MissError as error:
-        raise CheckFailed(str(error)) from None
     return any(row["cell"] == cell and row["arc"].split("/")[0].endswith(f"-{output}")
-               and row["arc"].endswith("/three_state_disable") for row in rows)
+               and row["arc"].endswith("/three_state_disable") for row in missed_rows(path))
 
 
 # direct runs

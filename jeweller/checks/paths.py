@@ -22,6 +22,7 @@ BOUND = 0.10
 ORDER = tuple(f"sky130_fd_sc_hd__{name}" for name in ("clkinv_8", "a221oi_1", "mux2i_2", "fa_1", "o2bb2a_1",
                                                      "ebufn_2", "buf_1", "nand2_1"))
 EDGES = ("rise", "fall")
+PATH_TYPES = ("max", "min")
 MARKS = {"^": "rise", "v": "fall"}
 FLIP = {"rise": "fall", "fall": "rise"}
 
@@ -35,7 +36,7 @@ INPUT = "in"
 OUTPUT = "out"
 STA_TIMEOUT = 600
 
-# sta/paths.tcl fixes the command and report units at ns and pF
+# sta/read_design.tcl fixes the command and report units at ns and pF
 STA_SECONDS = 1e-9
 STA_FARADS = 1e-12
 
@@ -48,10 +49,13 @@ FEMTO = 1e15
 # side states whose one-stage delays lie within this share of the slowest tie, and the first in the arc's order wins
 TIE = 1e-3
 
-# The first window gives each stage char's generous first guess for one point, at the stage's real load, and the
-# maximum step follows arc.sp with the window shared among the stages. A quarter of this step moved no arrival of the
+# The first window gives each stage a generous guess, a drive of 20 kohm at 1.8 V weakening with the cube of the
+# supply's fall and ten time constants at the stage's real load. The maximum step follows arc.sp with the first window
+# shared among the stages, so a rerun's longer window keeps the step. A quarter of this step moved no arrival of the
 # tt_n40C_1v30 chain by more than 0.25 ps.
 SLOWDOWN_POWER = 3
+DRIVE_OHMS = 20e3
+NOMINAL_SUPPLY = 1.8
 STAGE_SPAN_SHARE = 3
 STEPS_PER_SPAN = 25
 STEPS_PER_RAMP = 5
@@ -392,7 +396,7 @@ def run_sta(chain, folder, tool=TOOL, script=SCRIPT):
         raise CheckFailed(f"{where}: {error}") from None
 
 
-_MARKER = re.compile(r"^jeweller path (rise|fall) (max|min)$")
+_MARKER = re.compile(r"^jeweller path (rise|fall) (max|min)(?: (\S+))?$")
 _DONE = "jeweller paths done"
 _POINT = re.compile(r"^(Startpoint|Endpoint): (\S+) \((.+)\)$")
 _GROUP = re.compile(r"^Path Group: \S+$")
@@ -405,11 +409,9 @@ _ARRIVAL = re.compile(r"^(-?\d+\.\d+)\s+data arrival time$")
 _UNCONSTRAINED = "(Path is unconstrained)"
 
 
-def parse_report(text, edges=EDGES):
-    """Every path report of sta/paths.tcl by edge and kind. A warning, an error, a line of another form or a report
-    of an edge not in edges fails."""
-    reports = {}
-    current = None
+def _lines(text, end):
+    """The numbered lines of an OpenSTA run before the end line that its script prints last, blank lines left out. A
+    warning, an error, a line after the end and a missing end fail."""
     done = False
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
@@ -419,27 +421,55 @@ def parse_report(text, edges=EDGES):
             raise CheckFailed(f"line {number} follows the end of the report: {line}")
         if line.startswith(("Warning", "Error")):
             raise CheckFailed(f"line {number}: {line}")
-        marker = _MARKER.match(line)
-        if marker:
-            key = (marker.group(1), marker.group(2))
-            if key[0] not in edges:
-                raise CheckFailed(f"line {number}: a report of the {key[0]} input, which this chain does not time")
-            if key in reports:
-                raise CheckFailed(f"line {number}: a second {key[0]} {key[1]} report")
-            current = reports[key] = Report(*key)
-            continue
-        if line == _DONE:
+        if line == end:
             done = True
-            continue
-        if current is None:
-            raise CheckFailed(f"line {number} precedes every report: {line}")
-        _report_line(current, line, number)
+        else:
+            yield number, line
     if not done:
         raise CheckFailed("the report stops before its end")
+
+
+def _marker(line, named):
+    """The edge, kind and corner of the line that opens a report, or None for another line. The reports of
+    sta/corners.tcl name their corner and those of sta/paths.tcl do not."""
+    found = _MARKER.match(line)
+    if found is None or (found.group(3) is not None) != named:
+        return None
+    return found.groups()
+
+
+def _once(found, key, value, number, what):
+    """Keeps value under key in found, and fails on a second line of the same key."""
+    if key in found:
+        raise CheckFailed(f"line {number}: a second {what}")
+    found[key] = value
+    return value
+
+
+def _require(found, key, message):
+    if key not in found:
+        raise CheckFailed(message)
+
+
+def parse_report(text, edges=EDGES):
+    """Every path report of sta/paths.tcl by edge and kind. A warning, an error, a line of another form or a report
+    of an edge not in edges fails."""
+    reports = {}
+    current = None
+    for number, line in _lines(text, _DONE):
+        marker = _marker(line, named=False)
+        if marker:
+            edge, kind, _ = marker
+            if edge not in edges:
+                raise CheckFailed(f"line {number}: a report of the {edge} input, which this chain does not time")
+            current = _once(reports, (edge, kind), Report(edge, kind), number, f"{edge} {kind} report")
+        elif current is None:
+            raise CheckFailed(f"line {number} precedes every report: {line}")
+        else:
+            _report_line(current, line, number)
     for edge in edges:
-        for kind in ("max", "min"):
-            if (edge, kind) not in reports:
-                raise CheckFailed(f"no {kind} report for the {edge} input")
+        for kind in PATH_TYPES:
+            _require(reports, (edge, kind), f"no {kind} report for the {edge} input")
     return reports
 
 
@@ -551,10 +581,10 @@ def stage_loads(chain):
 
 
 def first_window(chain):
-    slowdown = (char.NOMINAL_SUPPLY / chain.corner.vdd) ** SLOWDOWN_POWER
+    slowdown = (NOMINAL_SUPPLY / chain.corner.vdd) ** SLOWDOWN_POWER
     window = _ramp_seconds(chain)
     for load in stage_loads(chain):
-        window += 10 * char.DRIVE_OHMS * slowdown * (load + 10e-15) + 200e-12 * slowdown
+        window += 10 * DRIVE_OHMS * slowdown * (load + 10e-15) + 200e-12 * slowdown
     return window
 
 
@@ -573,7 +603,7 @@ def render_deck(chain, name, window):
     pct = chain.header.thresholds
     full = _ramp_seconds(chain)
     stop = decks.START + window
-    span = max((window - full) / (STAGE_SPAN_SHARE * len(chain.stages)), full)
+    span = max((first_window(chain) - full) / (STAGE_SPAN_SHARE * len(chain.stages)), full)
     step = max(min(full / STEPS_PER_RAMP, span / STEPS_PER_SPAN), LEAST_STEP)
 
     nets = chain.nets()
@@ -719,9 +749,9 @@ def edge_chain(chain, edge, choices):
 def stage_window(chain, slew, load):
     seconds = decks.time_scale(chain.header)
     farads = decks.capacitance_scale(chain.header)
-    slowdown = (char.NOMINAL_SUPPLY / chain.corner.vdd) ** SLOWDOWN_POWER
+    slowdown = (NOMINAL_SUPPLY / chain.corner.vdd) ** SLOWDOWN_POWER
     full = max(time for time, _ in decks.ramp(chain.header, slew, True)) * seconds
-    return full + 10 * char.DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
+    return full + 10 * DRIVE_OHMS * slowdown * (load * farads + 10e-15) + 200e-12 * slowdown
 
 
 def state_points(chain, timings):
@@ -904,7 +934,6 @@ def format_stages(chain, sta, direct):
 
 # temperatures of a supply
 
-_CORNER_MARKER = re.compile(r"^jeweller path (rise|fall) (max|min) (\S+)$")
 _CORNER_NAMED = re.compile(r"^Corner: (\S+)$")
 _CORNER_DELAY = re.compile(r"^jeweller delay (rise|fall) (\S+) (-?\d+\.\d+)$")
 _CORNER_SLOWEST = re.compile(r"^jeweller slowest (rise|fall) (\S+)$")
@@ -1048,40 +1077,25 @@ def parse_corners(text, corners, edge):
     slowest. A warning, an error, a line of another form, a repeated line and a missing corner fail."""
     reports = {}
     delays = {}
-    slowest = None
+    slowest = {}
     current = None
-    done = False
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line:
-            continue
-        if done:
-            raise CheckFailed(f"line {number} follows the end of the report: {line}")
-        if line.startswith(("Warning", "Error")):
-            raise CheckFailed(f"line {number}: {line}")
-        marker = _CORNER_MARKER.match(line)
+    for number, line in _lines(text, _CORNERS_DONE):
+        marker = _marker(line, named=True)
         delay = _CORNER_DELAY.match(line)
         named = _CORNER_SLOWEST.match(line)
         if marker:
-            _known(number, marker.group(1), marker.group(3), edge, corners)
-            key = (marker.group(3), marker.group(2))
-            if key in reports:
-                raise CheckFailed(f"line {number}: a second {key[1]} report at {key[0]}")
-            current = reports[key] = Report(edge, key[1], corner=key[0])
+            marked, kind, corner = marker
+            _known(number, marked, corner, edge, corners)
+            current = _once(reports, (corner, kind), Report(edge, kind, corner=corner), number,
+                            f"{kind} report at {corner}")
         elif delay:
             _known(number, delay.group(1), delay.group(2), edge, corners)
-            if delay.group(2) in delays:
-                raise CheckFailed(f"line {number}: a second delay at {delay.group(2)}")
-            delays[delay.group(2)] = float(delay.group(3))
+            _once(delays, delay.group(2), float(delay.group(3)), number, f"delay at {delay.group(2)}")
             current = None
         elif named:
             _known(number, named.group(1), named.group(2), edge, corners)
-            if slowest is not None:
-                raise CheckFailed(f"line {number}: a second slowest corner")
-            slowest = named.group(2)
+            _once(slowest, edge, named.group(2), number, "slowest corner")
             current = None
-        elif line == _CORNERS_DONE:
-            done = True
         elif current is None:
             raise CheckFailed(f"line {number} lies outside every report: {line}")
         elif _CORNER_NAMED.match(line):
@@ -1090,17 +1104,12 @@ def parse_corners(text, corners, edge):
             current.named = _CORNER_NAMED.match(line).group(1)
         else:
             _report_line(current, line, number)
-    if not done:
-        raise CheckFailed("the report stops before its end")
     for corner in corners:
-        for kind in ("max", "min"):
-            if (corner, kind) not in reports:
-                raise CheckFailed(f"no {kind} report for the {edge} input at {corner}")
-        if corner not in delays:
-            raise CheckFailed(f"no delay for the {edge} input at {corner}")
-    if slowest is None:
-        raise CheckFailed(f"no slowest corner for the {edge} input")
-    return reports, delays, slowest
+        for kind in PATH_TYPES:
+            _require(reports, (corner, kind), f"no {kind} report for the {edge} input at {corner}")
+        _require(delays, corner, f"no delay for the {edge} input at {corner}")
+    _require(slowest, edge, f"no slowest corner for the {edge} input")
+    return reports, delays, slowest[edge]
 
 
 def corner_delays(text, chains):

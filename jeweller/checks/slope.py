@@ -7,10 +7,9 @@ from pathlib import Path
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, publish, reporting_failure, text_table
+from jeweller.checks import CheckFailed, missed_rows, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
-from jeweller.misses import MissError, read_misses
 from jeweller.slowest import DELAY_KINDS
 
 REPORT = Path("check") / "slope.txt"
@@ -102,14 +101,7 @@ def supplies_of(paths):
 
 def listed(path, cell, arc):
     """Whether the misses.csv beside a library lists the arc as left out by char."""
-    misses = Path(path).parent / "misses.csv"
-    if not misses.is_file():
-        return False
-    try:
-        rows = read_misses(misses)
-    except MissError as error:
-        raise CheckFailed(str(error)) from None
-    return any(row["cell"] == cell and row["arc"] == arc for row in rows)
+    return any(row["cell"] == cell and row["arc"] == arc for row in missed_rows(path))
 
 
 def arc_key(key):
@@ -222,13 +214,11 @@ def worst(job, arc, number, kind, slew, load):
     return tables.worst(found)
 
 
-def band_of(job, arc, number, kind, slew, load, state):
-    precise = job.precise.get(number, {}).get((slew, load, state))
-    plain = job.samples[number][(slew, load, state)]
-    name = char.measure_name(arc, kind)
-    if precise is None or name not in precise or not math.isfinite(precise[name]):
-        raise CheckFailed(f"{job.name}: no precise direct run of {arc.key} at slew {slew:g}, load {load:g}")
-    return abs(precise[name] - plain[name]) / decks.time_scale(job.header)
+def band_of(job, number, kind, slew, load, state):
+    try:
+        return char.precise_move(job, number, kind, slew, load, state)
+    except char.CharError as error:
+        raise CheckFailed(str(error)) from None
 
 
 def figures_of(plan):
@@ -239,8 +229,8 @@ def figures_of(plan):
         for slew, load in check_points(table.index_1, table.index_2):
             cold_worst = worst(cold, arc, number, table.kind, slew, load)
             hot_worst = worst(hot, arc, number, table.kind, slew, load)
-            band = (band_of(cold, arc, number, table.kind, slew, load, cold_worst.state)
-                    + band_of(hot, arc, number, table.kind, slew, load, hot_worst.state))
+            band = (band_of(cold, number, table.kind, slew, load, cold_worst.state)
+                    + band_of(hot, number, table.kind, slew, load, hot_worst.state))
             written = (tables.interpolate(table.index_1, table.index_2, table.hot, slew, load)
                        - tables.interpolate(table.index_1, table.index_2, table.cold, slew, load))
             found.append(Figure(plan.supply, table.cell, table.arc, table.kind, slew, load, written,

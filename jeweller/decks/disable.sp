@@ -35,7 +35,9 @@ meas tran delay_{{ edge.name }} trig v({{ point.input }}) val={{ edge.input_at }
 meas tran transition_{{ edge.name }} trig share val={{ edge.upper }} fall=last targ share val={{ edge.lower }} fall=last
 meas tran released_{{ edge.name }} find share at={{ point.release_end }}
 meas tran charge_{{ edge.name }} integ i(v_{{ point.input }}) from=0 to={{ point.release_stop }}
-echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} released_{{ edge.name }}=$&released_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }}"
+{% for id in point.ids -%}
+echo "jeweller point {{ id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} released_{{ edge.name }}=$&released_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }}"
+{% endfor -%}
 destroy all
 {% endfor %}
 alter @v_{{ point.input }}[pwl] = [ {{ point.held }} ]
@@ -46,7 +48,9 @@ alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
 alter @v_hold_{{ point.output }}[pwl] = [ {{ off.drive }} ]
 tran {{ point.off_step }} {{ point.off_stop }} 0 {{ point.off_step }}
 meas tran {{ off.name }} integ i(v_hold_{{ point.output }}) from=0 to={{ point.off_stop }}
-echo "jeweller point {{ point.id }} {{ off.name }}=$&{{ off.name }}"
+{% for id in point.ids -%}
+echo "jeweller point {{ id }} {{ off.name }}=$&{{ off.name }}"
+{% endfor -%}
 destroy all
 {% endfor %}
 {% endfor %}
