@@ -3,7 +3,10 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test sample signoff clean
+EXTRACTED_CELLS := $(shell awk '$$2 == "extracted" {print $$1}' cells/netlists.txt)
+CELLS ?= $(EXTRACTED_CELLS)
+
+.PHONY: setup test sample signoff extracted clean
 
 $(BIN)/jeweller: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +21,13 @@ test: setup
 
 sample: setup
 	$(BIN)/jeweller char --sample signoff/sample.txt --out build/lib --jobs $(JOBS)
+
+# The kit's layouts extracted by signoff, the netlists that it simulates. Only the netlists are kept, since the GDS
+# beside them is the kit's own.
+extracted:
+	signoff extract signoff/jeweller.toml $(CELLS) --to build/extracted
+	mkdir -p netlists/extracted
+	for cell in $(CELLS); do cp build/extracted/$$cell.spice netlists/extracted/; done
 
 signoff: sample
 	signoff run signoff/jeweller.toml

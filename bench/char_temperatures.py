@@ -13,24 +13,24 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ("shared", "apart", "baseline")
 
 
-def run(plan, build, jobs, deck_points=char.DECK_POINTS):
+def run(plan, build, jobs, deck_points=char.DECK_POINTS, netlist=None):
     """The jobs and CPU-minutes of one char run from an empty cache, refining as the committed run does."""
     saved = char.DECK_POINTS
     char.DECK_POINTS = deck_points
     try:
         with tempfile.TemporaryDirectory(dir=build) as folder:
             done, seconds = char.run_char(plan, Path(folder) / "lib", jobs=jobs, build=folder,
-                                          command="bench/char_temperatures.py", refine=True)
+                                          command="bench/char_temperatures.py", refine=True, netlist=netlist)
     finally:
         char.DECK_POINTS = saved
     return done, seconds / 60
 
 
-def load_seconds(cell, corner, build):
+def load_seconds(cell, corner, build, source):
     """CPU seconds of a deck that loads the models and the cell and runs one operating point with every port at
     ground, since ngspice's batch mode fails a deck that runs nothing."""
     kit = kits.find_kit(None)
-    subckt, ports = kits.netlist_subckt(kit, cell)
+    subckt, ports = kits.netlist(kit, cell, source)
     text = (f"* jeweller load deck: {cell}\n.lib {kit.models} {corner.process}\n{subckt.strip()}\n"
             f"x_dut {' '.join('0' for _ in ports)} {cell}\n.control\n"
             f"{char.decks.CONTROL_START}op\necho \"jeweller point 0 loaded=1\"\n.endc\n.end\n")
@@ -73,6 +73,8 @@ def main():
     parser.add_argument("--runs", default=",".join(RUNS),
                         help="which runs, of shared (the temperatures of a supply in one deck), apart (one "
                              "temperature a deck) and baseline (one point a deck)")
+    parser.add_argument("--netlist", choices=kits.SOURCES,
+                        help="every cell's netlist source (default: each cell's source in cells/netlists.txt)")
     parser.add_argument("--build", default="build/bench")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     words = []
@@ -96,20 +98,24 @@ def main():
     rows = []
     shared = None
     if "shared" in wanted:
-        shared, minutes = run([(corner, cells) for corner in corner_list], arguments.build, arguments.jobs)
+        shared, minutes = run([(corner, cells) for corner in corner_list], arguments.build, arguments.jobs,
+                              netlist=arguments.netlist)
         rows.append((f"{len(cells)} cells, {len(temps)} temperatures a deck", sum(job.runs for job in shared),
                      minutes))
     if "apart" in wanted:
-        apart = [run([(corner, cells)], arguments.build, arguments.jobs) for corner in corner_list]
+        apart = [run([(corner, cells)], arguments.build, arguments.jobs, netlist=arguments.netlist)
+                 for corner in corner_list]
         rows.append((f"{len(cells)} cells, 1 temperature a deck", sum(job.runs for done, _ in apart for job in done),
                      sum(minutes for _, minutes in apart)))
     if "baseline" in wanted:
         baseline = [(corner, [arguments.baseline_cell]) for corner in corner_list[:1]]
-        done, minutes = run(baseline, arguments.build, arguments.jobs, 1)
+        done, minutes = run(baseline, arguments.build, arguments.jobs, 1, arguments.netlist)
         rows.append((f"{arguments.baseline_cell}, 1 point a deck, {corner_list[0].name}",
                      sum(job.runs for job in done), minutes * len(temps)))
 
-    print(f"supply {arguments.vdd:.2f} V, {len(temps)} temperatures, {arguments.jobs} workers, empty caches")
+    source = arguments.netlist or "each cell's listed"
+    print(f"supply {arguments.vdd:.2f} V, {len(temps)} temperatures, {arguments.jobs} workers, empty caches, "
+          f"{source} netlists")
     print(f"{'run':<52} {'transients':>10} {'CPU-minutes':>12} {'a temperature':>14}")
     for name, runs, minutes in rows:
         print(f"{name:<52} {runs:>10} {minutes:>12.1f} {minutes / len(temps):>14.1f}")
@@ -118,7 +124,8 @@ def main():
 
     # where the shared run's CPU goes
     if shared is not None:
-        loads = {cell: load_seconds(cell, corner_list[0], arguments.build) for cell in cells}
+        sources = kits.sources(cells, arguments.netlist)
+        loads = {cell: load_seconds(cell, corner_list[0], arguments.build, sources[cell]) for cell in cells}
         by_stage, by_cell = split(shared, loads)
         print()
         print_split("shared run by stage and deck kind; model loads at each cell's measured load time", by_stage,

@@ -1,4 +1,5 @@
 import csv
+import hashlib
 import json
 import math
 import os
@@ -108,6 +109,8 @@ class CellJob:
     signs: list = field(default_factory=list)
     costs: list = field(default_factory=list)
     kept: dict = field(default_factory=dict)
+    source: str = ""
+    refused: str = ""
     passes: int = 0
     runs: int = 0
     simulated: int = 0
@@ -689,13 +692,15 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
             slews, loads = job.indices[number]
             grid = [(s, l) for s in slews for l in loads]
             written.append((arc, tables.ArcTables(slews, loads, worst_tables(job, number, grid))))
-        text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command)
+        text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command, job.source)
         (folder / f"{job.view.name}.lib").write_text(text)
         if job.fixed:
-            source = f"index read from {job.fixed}"
+            index = f"index read from {job.fixed}"
         else:
-            source = f"index refined from the template grid over {len(job.members)} temperatures"
-        report.append(f"{job.view.name}: template {job.template}, {source}, {len(job.arcs)} arcs, "
+            index = f"index refined from the template grid over {len(job.members)} temperatures"
+        if job.refused:
+            index += f", since {job.refused} was refined on another subcircuit"
+        report.append(f"{job.view.name}: template {job.template}, netlist {job.source}, {index}, {len(job.arcs)} arcs, "
                       f"{len(written)} written, {len(left_out)} left out, {job.passes} refinement passes, "
                       f"{job.simulated} points simulated ({job.runs} transients), {job.cached} points from the cache, "
                       f"{job.retries} rerun rounds")
@@ -756,6 +761,10 @@ def slowest_lines(corner_jobs):
         members = job.members
         if len(members) < 2:
             continue
+        if len({member.source for member in members}) != 1:
+            raise CharError(f"{job.view.name}: the temperatures of {job.corner.vdd:g} V were simulated on the "
+                            f"{' and '.join(sorted({member.source for member in members}))} netlists, so the netlist "
+                            "and not the temperature would decide the slowest")
         if not lines:
             lines.append("slowest temperature of the supply, per delay table at its middle entry and its four corner "
                          "entries, as (slew, load)")
@@ -779,9 +788,9 @@ def slowest_lines(corner_jobs):
     return lines
 
 
-def plan_jobs(plan, kit, template=None):
-    """Reads every template, cell view and netlist of the plan, so that a bad cell, corner or template stops the run
-    before anything is simulated or written."""
+def plan_jobs(plan, kit, template=None, netlist=None):
+    """Reads every template, cell view and netlist of the plan, so that a bad cell, corner, template or netlist stops
+    the run before anything is simulated or written. netlist overrides the source that cells/netlists.txt names."""
     shipped = kits.shipped_corners(kit)
     planned = []
     for corner, cell_names in plan:
@@ -791,11 +800,12 @@ def plan_jobs(plan, kit, template=None):
                             "subcircuit)")
         chosen = kits.pick_template(shipped, corner, template)
         header, views = liberty_read.read(chosen.path, cell_names)
+        sources = kits.sources(cell_names, netlist)
         corner_jobs = []
         for name in cell_names:
-            subckt, ports = kits.netlist_subckt(kit, name)
+            subckt, ports = kits.netlist(kit, name, sources[name])
             corner_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
-                                       chosen.name, str(kit.models)))
+                                       chosen.name, str(kit.models), source=sources[name]))
         planned.append(corner_jobs)
     return planned, kits.supply_range(shipped)
 
@@ -821,7 +831,7 @@ def workers(jobs, work):
 
 
 def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None, refine=False,
-             shared_index=True, index_root=None):
+             shared_index=True, index_root=None, netlist=None):
     """plan: (corner, cell names) pairs, all built in one process run. Each corner folder is replaced only when its
     new contents are complete. With shared_index, the corners of one template share each cell's index, which is
     read from index_root where it holds one, unless refine is set, and written under OUT/index."""
@@ -836,7 +846,7 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
 
     # each process run takes a work folder of its own, so an interrupt ends only its own ngspice runs
     work = Path(build) / "runs" / str(os.getpid())
-    planned, supply_range = plan_jobs(plan, kit, template)
+    planned, supply_range = plan_jobs(plan, kit, template, netlist)
     for corner, _ in plan:
         corner_names.warn_extrapolation(corner, supply_range)
 
@@ -869,17 +879,30 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
 
 
 def index_path(root, job):
-    return Path(root) / job.template / f"{job.view.name}.json"
+    return Path(root) / job.template / job.source / f"{job.view.name}.json"
+
+
+def subckt_hash(job):
+    return hashlib.sha256(job.subckt.encode()).hexdigest()
 
 
 def read_index(members, root):
-    """Takes the group's index from its file under root, where there is one, and marks the group as fixed."""
+    """Takes the group's index from its file under root, where there is one, and marks the group as fixed. An index
+    refined on another subcircuit is refused, and the group refines afresh, since a grid refined on one netlist's
+    delay surface does not fit another's."""
     first = members[0]
     path = index_path(root, first)
     if not path.is_file():
         return False
+    root = INDEX_ROOT.parents[1]
+    shown = path.relative_to(root) if path.is_relative_to(root) else path
     try:
-        arcs = json.loads(path.read_text())["arcs"]
+        written = json.loads(path.read_text())
+        if written["subckt_sha256"] != subckt_hash(first):
+            for job in members:
+                job.refused = str(shown)
+            return False
+        arcs = written["arcs"]
         indices = {}
         kept = {}
         for number, arc in enumerate(first.arcs):
@@ -898,8 +921,6 @@ def read_index(members, root):
         raise CharError(f"index {path} cannot be read: {error!r}") from None
     first.indices.update(indices)
     first.kept.update(kept)
-    root = INDEX_ROOT.parents[1]
-    shown = path.relative_to(root) if path.is_relative_to(root) else path
     for job in members:
         job.fixed = str(shown)
     return True
@@ -912,7 +933,8 @@ def write_index(members, root, command):
     arcs = {arc.key: {"index_1": list(first.indices[number][0]), "index_2": list(first.indices[number][1]),
                       "states": first.states[number]} for number, arc in enumerate(first.arcs)}
     text = json.dumps({"generated_by": f"{command}, from the project's own ngspice runs", "template": first.template,
-                       "cell": first.view.name, "arcs": arcs}, indent=1)
+                       "cell": first.view.name, "source": first.source, "subckt_sha256": subckt_hash(first),
+                       "arcs": arcs}, indent=1)
     partial = path.with_suffix(f".{os.getpid()}.tmp")
     partial.write_text(text + "\n")
     os.replace(partial, path)

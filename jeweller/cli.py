@@ -90,7 +90,8 @@ def command_char(arguments):
 def run_plan(char, plan, arguments):
     command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     jobs, seconds = char.run_char(plan, arguments.out, arguments.pdk, arguments.template, arguments.jobs,
-                                  arguments.build, command, char.Progress(), refine=arguments.refine)
+                                  arguments.build, command, char.Progress(), refine=arguments.refine,
+                                  netlist=arguments.netlist)
     simulated = sum(job.simulated for job in jobs)
     cached = sum(job.cached for job in jobs)
     print(f"char: {len(jobs)} cell corners written to {arguments.out}, {simulated} points simulated, {cached} from "
@@ -141,8 +142,10 @@ def command_holdout(arguments):
     holdout.shipped_corner(kit, arguments.corner)
     cells = read_cell_lists(arguments.cells or DEFAULT_HOLDOUT_CELLS, kit)
     result = holdout.run_holdout(arguments.corner, cells, arguments.out, arguments.pdk, arguments.jobs,
-                                 arguments.build, command)
+                                 arguments.build, command, arguments.netlist)
     print(holdout.format_medians(result.summaries))
+    print()
+    print(holdout.format_cell_medians(result.rows))
     print(f"holdout: {len(result.rows)} entries compared, written to {result.folder}; char took "
           f"{result.cpu_seconds / 60:.1f} CPU-minutes", file=sys.stderr)
     return 0
@@ -155,7 +158,7 @@ def command_flip(arguments):
     supplies = flip.parse_range(arguments.vdd_range)
     cells = read_cell_lists(arguments.cells, kit)
     result = flip.run_flip(cells, supplies, arguments.fit, arguments.slew, arguments.load, arguments.pdk,
-                           arguments.jobs, arguments.build, char.Progress(command="flip"))
+                           arguments.jobs, arguments.build, char.Progress(command="flip"), arguments.netlist)
     text = flip.format_summary(result)
     print(text)
     out = Path(arguments.out)
@@ -221,6 +224,9 @@ def build_parser():
     char.add_argument("--refine", action="store_true",
                       help="refine each cell's index over every temperature of its supply even where libs/index "
                       "holds one, and write it under OUT/index (default: read the committed index where there is one)")
+    char.add_argument("--netlist", choices=kits.SOURCES,
+                      help="simulate every cell on this netlist source, for a run that is not committed (default: "
+                      "each cell's source in cells/netlists.txt, extracted where it names none)")
     char.set_defaults(run=command_char)
 
     devfit = commands.add_parser("devfit", parents=[shared], help="fit the temperature model of sky130_fd_pr devices")
@@ -242,6 +248,9 @@ def build_parser():
                          f"{' and '.join(str(path) for path in DEFAULT_HOLDOUT_CELLS)})")
     holdout.add_argument("--out", default="build/holdout", metavar="DIR",
                          help="folder of the holdout results (default: %(default)s)")
+    holdout.add_argument("--netlist", choices=kits.SOURCES,
+                         help="simulate every cell on this netlist source (default: each cell's source in "
+                         "cells/netlists.txt)")
     holdout.set_defaults(run=command_holdout)
 
     flip = commands.add_parser("flip", parents=[shared],
@@ -260,6 +269,9 @@ def build_parser():
                       help="devfit's result, with every driving device of the cells (default: %(default)s)")
     flip.add_argument("--out", default="build/flip", metavar="DIR",
                       help="folder of flip.csv, flip.txt and a plot per cell (default: %(default)s)")
+    flip.add_argument("--netlist", choices=kits.SOURCES,
+                      help="simulate every cell on this netlist source (default: each cell's source in "
+                      "cells/netlists.txt)")
     flip.set_defaults(run=command_flip)
 
     misses = commands.add_parser("misses", help="compare the arcs left out of written libraries with the pending list")

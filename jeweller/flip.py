@@ -184,24 +184,24 @@ def sweeps_of(kit, cells, template, slew=None, load=None):
     return header, views, found
 
 
-def group_jobs(kit, header, views, cell, supply, template):
-    subckt, ports = kits.netlist_subckt(kit, cell)
+def group_jobs(kit, header, views, cell, supply, template, source):
+    subckt, ports = kits.netlist(kit, cell, source)
     members = tuple(char.CellJob(corner_names.Corner("tt", temp, supply), header, views[cell],
-                                 arcs_for(views[cell]), ports, subckt, template, str(kit.models))
+                                 arcs_for(views[cell]), ports, subckt, template, str(kit.models), source=source)
                     for temp in TEMPERATURES)
     for job in members:
         job.group = members
     return members
 
 
-def measure_sweeps(executor, work, cache, kit, header, views, template, wanted, progress=None):
+def measure_sweeps(executor, work, cache, kit, header, views, template, wanted, sources, progress=None):
     """wanted: (cell, supply) to the sweeps to run there. Fills each sweep's delays at that supply, the worst over
     every side state at each temperature."""
     seconds = decks.time_scale(header)
     batches = []
     placed = []
     for (cell, supply), sweeps in wanted.items():
-        members = group_jobs(kit, header, views, cell, supply, template)
+        members = group_jobs(kit, header, views, cell, supply, template, sources[cell])
         first = members[0]
         points = {}
         for sweep in sweeps:
@@ -257,12 +257,18 @@ def fine_supplies(crossing_list):
     return found
 
 
-def run_flip(cells, supplies, fit_path, slew=None, load=None, pdk=None, jobs=None, build="build", progress=None):
+def run_flip(cells, supplies, fit_path, slew=None, load=None, pdk=None, jobs=None, build="build", progress=None,
+             netlist=None):
     kit = kits.find_kit(pdk)
     shipped = kits.shipped_corners(kit)
     template = kits.pick_template(shipped, corner_names.Corner("tt", 25.0, supplies[0])).name
     header, views, sweeps = sweeps_of(kit, cells, template, slew, load)
     predicted = read_fit(fit_path, sorted({sweep.device for sweep in sweeps}))
+
+    # every netlist, before anything is simulated
+    sources = kits.sources(cells, netlist)
+    for cell in cells:
+        kits.netlist(kit, cell, sources[cell])
     for supply in supplies:
         for temp in TEMPERATURES:
             corner_names.warn_extrapolation(corner_names.Corner("tt", temp, supply), kits.supply_range(shipped))
@@ -280,14 +286,14 @@ def run_flip(cells, supplies, fit_path, slew=None, load=None, pdk=None, jobs=Non
         if progress is not None:
             progress.stage = f"every side state at {ends[0]:.2f} and {ends[1]:.2f} V"
         measure_sweeps(executor, work, cache, kit, header, views, template, by_cell_and_supply(sweeps, ends),
-                       progress)
+                       sources, progress)
         worst_states(sweeps, ends)
 
         # the worst states over the rest of the sweep
         if progress is not None:
             progress.stage = "sweep"
         measure_sweeps(executor, work, cache, kit, header, views, template,
-                       by_cell_and_supply(sweeps, supplies[1:-1]), progress)
+                       by_cell_and_supply(sweeps, supplies[1:-1]), sources, progress)
 
         # finer sweep inside each bracket
         for round_number in range(FINE_ROUNDS):
@@ -300,7 +306,7 @@ def run_flip(cells, supplies, fit_path, slew=None, load=None, pdk=None, jobs=Non
                 break
             if progress is not None:
                 progress.stage = f"finer sweep inside the brackets, round {round_number + 1}"
-            measure_sweeps(executor, work, cache, kit, header, views, template, wanted, progress)
+            measure_sweeps(executor, work, cache, kit, header, views, template, wanted, sources, progress)
     return Result(template, supplies, sweeps, predicted, char.cpu_seconds() - before)
 
 

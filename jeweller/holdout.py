@@ -243,6 +243,29 @@ def format_histograms(summaries, width=BIN_PCT):
     return "\n".join(lines)
 
 
+def cell_medians(rows):
+    """Per cell and for the whole corner, the count, the median of the absolute errors and the median of the signed
+    errors of its entries, in percent."""
+    timed = [row for row in rows if row.table in KINDS]
+    by_cell = {}
+    for row in timed:
+        by_cell.setdefault(row.cell, []).append(row.entry.error_pct)
+    found = [(cell, len(errors), median([abs(error) for error in errors]), median(errors))
+             for cell, errors in sorted(by_cell.items())]
+    every = [row.entry.error_pct for row in timed]
+    found.append(("all cells", len(every), median([abs(error) for error in every]), median(every)))
+    return found
+
+
+def format_cell_medians(rows):
+    table = [("cell", "entries", "median_abs_pct", "median_pct")]
+    for cell, count, absolute, signed in cell_medians(rows):
+        table.append((cell.removeprefix(f"{kits.LIBRARY}__"), str(count), f"{absolute:.2f}", f"{signed:.2f}"))
+    widths = [max(len(line[column]) for line in table) for column in range(4)]
+    return "\n".join("  ".join([line[0].ljust(widths[0])] + [word.rjust(width) for word, width in
+                                                             zip(line[1:], widths[1:])]) for line in table)
+
+
 def format_medians(summaries):
     table = [("class", "entries", "median_pct")]
     for summary in summaries:
@@ -311,7 +334,7 @@ def shipped_corner(kit, name):
     return shipped[name]
 
 
-def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="build", command=""):
+def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="build", command="", netlist=None):
     kit = kits.find_kit(pdk)
     shipped = shipped_corner(kit, name)
     corner = corner_names.parse_name(name)
@@ -322,7 +345,7 @@ def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="bu
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     try:
-        result = _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command)
+        result = _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command, netlist)
     except BaseException:
         shutil.rmtree(folder, ignore_errors=True)
         raise
@@ -331,12 +354,12 @@ def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="bu
     return result
 
 
-def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command):
+def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command, netlist):
     # the corner is its own template, so char's grid holds the kit's points
     library_out = folder / "lib"
     # a holdout corner keeps the kit's grid, so it never reads or writes a shared index (design review T2)
     cell_jobs, cpu_seconds = char.run_char([(corner, cells)], library_out, pdk, name, jobs, build, command,
-                                           char.Progress(), shared_index=False)
+                                           char.Progress(), shared_index=False, netlist=netlist)
 
     rows = []
     left_out = []
@@ -356,6 +379,7 @@ def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, comman
     write_errors(folder / "errors.csv", rows)
     heading = [f"holdout {name} against {shipped.path}", f"command: {command}",
                f"bins of {BIN_PCT:g} %, with the errors beyond {RANGE_PCT:g} % in two open bins", ""]
-    (folder / "histograms.txt").write_text("\n".join(heading) + "\n" + format_histograms(summaries))
+    cells_text = "medians per cell over its delay and transition entries\n" + format_cell_medians(rows) + "\n\n"
+    (folder / "histograms.txt").write_text("\n".join(heading) + "\n" + cells_text + format_histograms(summaries))
     plot_histograms(summaries, folder / "histograms.png")
     return Result(folder, rows, summaries, cell_jobs, cpu_seconds)

@@ -12,6 +12,15 @@ LIBERTY_DIR = Path("libs.ref") / LIBRARY / "lib"
 NETLIST = Path("libs.ref") / LIBRARY / "spice" / f"{LIBRARY}.spice"
 MODELS = Path("libs.tech") / "combined" / "sky130.lib.spice"
 WRONG_KIT = "nokit"
+
+# Each cell's netlist source: its layout extracted by signoff's Magic run, committed under netlists/extracted, or the
+# kit's plain SPICE netlist, for a cell without a layout. cells/netlists.txt names each cell's source.
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "netlists" / "extracted"
+SOURCE_LIST = ROOT / "cells" / "netlists.txt"
+SOURCES = ("extracted", "plain")
+DEFAULT_SOURCE = "extracted"
+EXTRACT_COMMAND = "make extracted CELLS={cell}"
 PROCESS_ORDER = {"ss": 0, "tt": 1, "ff": 2}
 
 # the names carry hundredths of a volt and whole degrees
@@ -161,18 +170,65 @@ def absent_cells(kit, cells):
 
 
 def netlist_subckt(kit, cell):
+    """The kit's plain SPICE subcircuit of the cell and its ports."""
+    return subckt_of(kit.netlist, cell)
+
+
+def read_sources(path=SOURCE_LIST):
+    """Each named cell's netlist source from the list, a cell and its source a line, # for comments."""
+    found = {}
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except OSError as error:
+        raise KitError(f"{path} cannot be read: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2 or words[1] not in SOURCES:
+            raise KitError(f"{path} line {number}: {line.strip()!r} is not a cell and one of {', '.join(SOURCES)}")
+        cell = cell_name(words[0])
+        if cell in found:
+            raise KitError(f"{path} line {number}: {cell} is named twice")
+        found[cell] = words[1]
+    return found
+
+
+def sources(cells, override=None, path=SOURCE_LIST):
+    """The netlist source of each cell: the override where one is given, else the list's, else extracted."""
+    if override is not None and override not in SOURCES:
+        raise KitError(f"netlist source {override!r} is not one of {', '.join(SOURCES)}")
+    listed = read_sources(path)
+    return {cell: override or listed.get(cell_name(cell), DEFAULT_SOURCE) for cell in cells}
+
+
+def netlist(kit, cell, source, extracted=None):
+    """The subcircuit of the cell from its source and its ports: the committed extraction of its layout, or the kit's
+    plain netlist."""
+    if source == "plain":
+        return netlist_subckt(kit, cell)
+    if source != "extracted":
+        raise KitError(f"netlist source {source!r} is not one of {', '.join(SOURCES)}")
     name = cell_name(cell)
-    lines = kit.netlist.read_text(encoding="utf-8").splitlines()
+    path = Path(EXTRACTED if extracted is None else extracted) / f"{name}.spice"
+    if not path.is_file():
+        raise KitError(f"{name} has no extracted netlist {path}; {EXTRACT_COMMAND.format(cell=name)} makes it")
+    return subckt_of(path, cell)
+
+
+def subckt_of(path, cell):
+    name = cell_name(cell)
+    lines = Path(path).read_text(encoding="utf-8").splitlines()
 
     start = None
     for number, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             if start is not None:
-                raise KitError(f"{kit.netlist}: {name} is defined twice")
+                raise KitError(f"{path}: {name} is defined twice")
             start = number
     if start is None:
-        raise KitError(f"{kit.netlist}: no subcircuit {name}")
+        raise KitError(f"{path}: no subcircuit {name}")
 
     end = None
     for number in range(start + 1, len(lines)):
@@ -183,7 +239,7 @@ def netlist_subckt(kit, cell):
             end = number
             break
     if end is None:
-        raise KitError(f"{kit.netlist}: subcircuit {name} has no .ends")
+        raise KitError(f"{path}: subcircuit {name} has no .ends")
 
     # the port list may go on over continuation lines
     header = lines[start].split()[2:]

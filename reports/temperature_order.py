@@ -21,7 +21,7 @@ def run_corner(cell, vdd, temp, build):
     template = kits.choose_template(kit, corner)
     header, views = read.read(template.path, [cell])
     view = views[cell]
-    subckt, ports = kits.netlist_subckt(kit, cell)
+    subckt, ports = kits.netlist(kit, cell, kits.sources([cell])[cell])
     arcs = arcs_for(view)
     points = []
     for number, arc in enumerate(arcs):
@@ -56,7 +56,9 @@ def main():
     with ProcessPoolExecutor(max_workers=arguments.jobs) as executor:
         results = dict(zip(jobs, executor.map(run_corner, *zip(*jobs), [arguments.build] * len(jobs))))
 
-    print("worst delay over side states at the template's middle slew and load, in ps")
+    sources = kits.sources(cells)
+    print("worst delay over side states at the template's middle slew and load, in ps, on the "
+          f"{' and '.join(sorted(set(sources.values())))} netlists")
     print(f"{'cell':<28} {'vdd':>5} {'arc':<10} {'edge':<5} " + " ".join(f"{t:>8g}C" for t in TEMPS) + "  slowest")
     for cell in cells:
         for vdd in supplies:

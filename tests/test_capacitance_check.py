@@ -1,5 +1,6 @@
 import io
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -171,11 +172,33 @@ def test_plan_runs_two_slews_and_two_loads_for_every_side_state(kit):
     plan = check.plan_for(check.read_library(CASES / "capacitance_a221oi.lib"), kit)
     arcs = plan.job.arcs
     assert plan.job.template == "ss_n40C_1v28"
+    assert plan.job.source == "plain"
     assert len(plan.points) == 4 * sum(len(arc.side_states) for arc in arcs)
     slews = sorted({point.slew for point in plan.points})
     loads = sorted({point.load for point in plan.points})
     assert slews == [0.223607, 0.629961]
     assert loads == [0.0005, 0.000950928]
+
+
+def with_source(tmp_path, source):
+    """The hand-made library with its netlist line naming source, or with no netlist line where source is None."""
+    text = (CASES / "capacitance_a221oi.lib").read_text()
+    path = tmp_path / f"{CELL}.lib"
+    path.write_text(text.replace("/* netlist: plain */\n", "" if source is None else f"/* netlist: {source} */\n"))
+    return path
+
+
+def test_library_that_names_no_netlist_source_fails(tmp_path):
+    path = with_source(tmp_path, None)
+    with pytest.raises(CheckFailed, match=f"{re.escape(str(path))} names no netlist source"):
+        check.read_library(path)
+
+
+@pytest.mark.parametrize("source", kits.SOURCES)
+def test_plan_simulates_the_netlist_source_that_the_library_names(tmp_path, kit, source):
+    plan = check.plan_for(check.read_library(with_source(tmp_path, source)), kit)
+    assert plan.job.source == source
+    assert (plan.job.subckt, plan.job.ports) == kits.netlist(kit, CELL, source)
 
 
 def test_empty_and_missing_folders_fail(tmp_path):
@@ -203,7 +226,7 @@ def test_garbled_library_fails_the_command_and_writes_the_report(tmp_path, capsy
 def test_direct_value_equals_charge_over_swing_by_hand(tmp_path, kit):
     assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
     cell = "sky130_fd_sc_hd__clkinv_8"
-    library = check.Library(tmp_path / "x.lib", parse_name("tt_025C_1v80"), cell, {"A": (FEMTO, FEMTO)})
+    library = check.Library(tmp_path / "x.lib", parse_name("tt_025C_1v80"), cell, {"A": (FEMTO, FEMTO)}, "plain")
     plan = check.plan_for(library, kit)
     assert len(plan.points) == 4
     check.measure([plan], tmp_path, 1)

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import re
 from dataclasses import replace
@@ -569,7 +570,7 @@ def test_two_temperatures_share_an_index_decks_and_a_report(made_up_kit, joined_
     assert "index refined from the template grid over 2 temperatures" in report
     assert re.search(rf"^  {CELL} A-Y combinational negative_unate cell_fall: slowest (-40|125)", report, re.M)
 
-    written = json.loads((tmp_path / "out" / "index" / "tt_025C_1v80" / f"{CELL}.json").read_text())
+    written = json.loads((tmp_path / "out" / "index" / "tt_025C_1v80" / "extracted" / f"{CELL}.json").read_text())
     assert written["arcs"]["A-Y/negative_unate/combinational"]["index_1"] == list(
         cold.pins["Y"].timings[0].tables["cell_fall"].index_1)
     assert written["arcs"]["A-Y/negative_unate/combinational"]["states"] == [[]]
@@ -582,14 +583,26 @@ def template_grid(pdk):
     return char.template_index(view, char.arcs_for(view)[0])
 
 
+def subckt_hash(pdk, change=None):
+    subckt, _ = kits.netlist(kits.find_kit(pdk), CELL, "extracted")
+    if change:
+        subckt = subckt.replace(*change)
+    return hashlib.sha256(subckt.encode()).hexdigest()
+
+
+def committed_index(own_index_root, pdk, slews, loads, change=None):
+    path = own_index_root / "tt_025C_1v80" / "extracted" / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"subckt_sha256": subckt_hash(pdk, change), "arcs": {
+        "A-Y/negative_unate/combinational": {"index_1": slews, "index_2": loads, "states": [[]]}}}))
+    return path
+
+
 def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_path, own_index_root, monkeypatch,
                                                    pdk):
     slews, loads = template_grid(pdk)
     slews = sorted(slews + [(slews[0] + slews[1]) / 2])
-    path = own_index_root / "tt_025C_1v80" / f"{CELL}.json"
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"arcs": {"A-Y/negative_unate/combinational": {"index_1": slews, "index_2": loads,
-                                                                              "states": [[]]}}}))
+    path = committed_index(own_index_root, pdk, slews, loads)
     refined = []
     monkeypatch.setattr(char.tables, "refine", lambda *arguments: refined.append(arguments) or arguments[:2])
 
@@ -606,8 +619,28 @@ def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_
     assert "index refined from the template grid" in (corner_folder(tmp_path) / "report.txt").read_text()
 
 
+def test_an_index_of_another_subcircuit_is_refused_and_refined_afresh(made_up_kit, cells_file, tmp_path,
+                                                                       own_index_root, monkeypatch, pdk):
+    slews, loads = template_grid(pdk)
+    slews = sorted(slews + [(slews[0] + slews[1]) / 2])
+
+    # one wiring capacitor of the extracted subcircuit changed
+    path = committed_index(own_index_root, pdk, slews, loads, ("Cw0 A VGND 1.8315e-16", "Cw0 A VGND 1.9e-16"))
+    assert subckt_hash(pdk, ("Cw0 A VGND 1.8315e-16", "Cw0 A VGND 1.9e-16")) != subckt_hash(pdk)
+    assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
+
+    table = read(corner_folder(tmp_path) / f"{CELL}.lib", [CELL])[1][CELL].pins["Y"].timings[0].tables["cell_rise"]
+    assert table.index_1 != slews
+    report = (corner_folder(tmp_path) / "report.txt").read_text()
+    shown = path.relative_to(own_index_root.parents[1])
+    assert f"index refined from the template grid over 1 temperatures, since {shown} was refined on another " \
+           "subcircuit" in report
+    assert "netlist extracted" in report
+
+
 @pytest.mark.parametrize("text, message", [
     ("not json", "cannot be read"),
+    ('{"index without a hash": {}}', "cannot be read"),
     ('{"arcs": {}}', "cannot be read"),
     ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": [0.1], "index_2": [0.01, 0.02]}}}', "two rising"),
     ('{"arcs": {"A-Y/negative_unate/combinational": {"index_1": [0.2, 0.1], "index_2": [0.01, 0.02]}}}', "two rising"),
@@ -621,8 +654,9 @@ def test_a_committed_index_is_read_and_not_refined(made_up_kit, cells_file, tmp_
 ])
 def test_a_garbled_index_fails(made_up_kit, cells_file, tmp_path, own_index_root, capsys, text, message, pdk):
     slews, loads = template_grid(pdk)
-    path = own_index_root / "tt_025C_1v80" / f"{CELL}.json"
+    path = own_index_root / "tt_025C_1v80" / "extracted" / f"{CELL}.json"
     path.parent.mkdir(parents=True)
+    text = text.replace('{"arcs"', f'{{"subckt_sha256": "{subckt_hash(pdk)}", "arcs"')
     path.write_text(text.replace("GRID_SLEWS", json.dumps(slews)).replace("GRID_LOADS", json.dumps(loads)))
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 1
     assert message in capsys.readouterr().err

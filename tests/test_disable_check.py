@@ -1,4 +1,5 @@
 import io
+import re
 import shutil
 import subprocess
 import sys
@@ -10,7 +11,7 @@ import pytest
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import Arc, arcs_for
-from jeweller.checks import CheckFailed
+from jeweller.checks import CheckFailed, netlist_source
 from jeweller.checks import disable as check
 from jeweller.cli import main
 from jeweller.corners import Corner
@@ -66,7 +67,7 @@ def arc_tables(values):
                                            for load, value in zip(LOADS, row)} for kind, rows in values.items()})
 
 
-def written_library(folder, with_disable=True, disable_kinds=KINDS, header=HEADER):
+def written_library(folder, with_disable=True, disable_kinds=KINDS, header=HEADER, source="plain"):
     # the enable arc reuses the transition rows, which stay within max_transition
     arcs = [(Arc(CELL, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),)), arc_tables(VALUES)),
             (Arc(CELL, "TE_B", "Z", "negative_unate", "three_state_enable", (PAIR,)), arc_tables(VALUES))]
@@ -74,7 +75,7 @@ def written_library(folder, with_disable=True, disable_kinds=KINDS, header=HEADE
         arcs.append((DISABLE, arc_tables({kind: VALUES[kind] for kind in disable_kinds})))
     path = Path(folder) / f"{CELL}.lib"
     path.write_text(library(header, CORNER, view(with_disable), arcs,
-                            {"A": (0.0013, 0.0013), "TE_B": (0.0032, 0.0033), "Z": (0.0029, 0.0028)}, "test"))
+                            {"A": (0.0013, 0.0013), "TE_B": (0.0032, 0.0033), "Z": (0.0029, 0.0028)}, "test", source))
     return path
 
 
@@ -283,6 +284,24 @@ def test_garbled_library_fails_the_command(tmp_path, capsys):
     assert "does not parse" in capsys.readouterr().err
 
 
+def test_a_library_that_names_no_netlist_source_fails(tmp_path, pdk):
+    path = written_library(tmp_path)
+    path.write_text(path.read_text().replace("/* netlist: plain */\n", ""))
+    with pytest.raises(CheckFailed, match=f"{re.escape(str(path))} names no netlist source"):
+        check.check([str(path)], tmp_path, 1, pdk, io.StringIO())
+    assert "names no netlist source" in (tmp_path / check.REPORT).read_text()
+
+
+@pytest.mark.parametrize("source", kits.SOURCES)
+def test_the_plan_simulates_the_netlist_source_that_the_library_names(tmp_path, pdk, source):
+    kit = kits.find_kit(pdk)
+    path = written_library(tmp_path, source=source)
+    found, _, _ = check.read_tables(path)
+    plan = check.plan_for(found, kit, netlist_source(path))
+    assert plan.job.source == source
+    assert (plan.job.subckt, plan.job.ports) == kits.netlist(kit, CELL, source)
+
+
 def test_libraries_without_a_three_state_output_fail(tmp_path, pdk):
     with pytest.raises(CheckFailed, match="no named library has a three-state output"):
         check.check([str(CASES / "capacitance_a221oi.lib")], tmp_path, 1, pdk, io.StringIO())
@@ -347,6 +366,9 @@ def test_swapped_disable_edges_fail_the_check(tmp_path):
 
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "jeweller", copy / "jeweller", ignore=shutil.ignore_patterns("__pycache__"))
+
+    # the kit reads the extracted netlists beside the package, so the copy takes them too
+    shutil.copytree(ROOT / "netlists", copy / "netlists")
     patch = ROOT / "tests" / "faults" / "disable_swap.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
     run = subprocess.run([sys.executable, "-m", "jeweller.cli", "check", "disable", "--lib", str(library), "--build",

@@ -186,6 +186,32 @@ def test_median(errors, middle):
     assert median(errors) == middle
 
 
+def row_of(cell, table, error):
+    return Row(cell, "A", "Y", "combinational", "negative_unate", table, Entry(0.1, 0.01, 1.0, 1.0, error))
+
+
+def test_cell_medians_by_hand():
+    rows = [row_of("sky130_fd_sc_hd__first_1", "cell_rise", error) for error in (-12.0, 3.0, 5.0)]
+    rows += [row_of("sky130_fd_sc_hd__second_1", "fall_transition", error) for error in (2.0, -4.0)]
+
+    # first: |errors| 12, 3, 5 give 5 and the signed ones 3; second: 2 and 4 give 3, signed -1; all five: |errors|
+    # 2, 3, 4, 5, 12 give 4, signed -12, -4, 2, 3, 5 give 2
+    assert holdout.cell_medians(rows) == [("sky130_fd_sc_hd__first_1", 3, 5.0, 3.0),
+                                          ("sky130_fd_sc_hd__second_1", 2, 3.0, -1.0), ("all cells", 5, 4.0, 2.0)]
+    text = holdout.format_cell_medians(rows)
+    assert "first_1" in text and "all cells" in text
+
+
+def test_cell_medians_take_delays_and_transitions_alone():
+    rows = [row_of("sky130_fd_sc_hd__first_1", "cell_rise", 10.0), row_of("sky130_fd_sc_hd__first_1", "energy", 90.0)]
+    assert holdout.cell_medians(rows)[0] == ("sky130_fd_sc_hd__first_1", 1, 10.0, 10.0)
+
+
+def test_cell_medians_of_nothing_fail():
+    with pytest.raises(HoldoutError):
+        holdout.cell_medians([])
+
+
 def test_median_of_nothing_fails():
     with pytest.raises(HoldoutError, match="no error"):
         median([])
@@ -259,8 +285,9 @@ def stand_in(monkeypatch):
     state = SimpleNamespace(calls=[], library=PROJECT_LIBRARY.read_text(), misses={1: ["a miss"]})
 
     def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", command="", progress=None,
-                 refine=False, shared_index=True, index_root=None):
-        state.calls.append(SimpleNamespace(plan=plan, out=Path(out), template=template, shared_index=shared_index))
+                 refine=False, shared_index=True, index_root=None, netlist=None):
+        state.calls.append(SimpleNamespace(plan=plan, out=Path(out), template=template, shared_index=shared_index,
+                                           netlist=netlist))
         (corner, _), = plan
         folder = Path(out) / corner.name
         folder.mkdir(parents=True)
@@ -306,11 +333,19 @@ def test_command_writes_errors_and_histograms(made_up_kit, stand_in, cells_file,
     text = (folder / "histograms.txt").read_text()
     assert "combinational cell_rise: 6 entries, median -8.50 %" in text
     assert f"{CELL} B to Y negative_unate was left out by char as a miss" in text
+    assert "medians per cell over its delay and transition entries" in text
+    assert stand_in.calls[0].netlist is None
     assert (folder / "histograms.png").read_bytes()[:4] == b"\x89PNG"
 
     out = capsys.readouterr().out.splitlines()
     assert out[0].split() == ["class", "entries", "median_pct"]
     assert out[1].split() == ["combinational", "cell_rise", "6", "-8.50"]
+
+
+def test_the_netlist_source_reaches_char(made_up_kit, stand_in, cells_file, tmp_path):
+    assert main(["holdout", "--corner", CORNER, "--pdk", str(made_up_kit), "--cells", str(cells_file), "--out",
+                 str(tmp_path / "out"), "--build", str(tmp_path / "build"), "--jobs", "1", "--netlist", "plain"]) == 0
+    assert stand_in.calls[0].netlist == "plain"
 
 
 def test_nokit_fails_before_char(stand_in, cells_file, tmp_path, capsys):

@@ -1,4 +1,5 @@
 import io
+import re
 import shutil
 from pathlib import Path
 
@@ -29,11 +30,13 @@ CELLS = {
 THREE_STATE = {"ebufn_2": "TE_B"}
 
 
-def hand_made(cell, slews="0.01, 1", voltage="1.8", template="del_1_2_2"):
-    """A written library of one cell in the writer's form, with round numbers that are not results."""
+def hand_made(cell, slews="0.01, 1", voltage="1.8", template="del_1_2_2", source="plain"):
+    """A written library of one cell in the writer's form, with round numbers that are not results. A source of None
+    leaves out the netlist line."""
     area, inputs, outputs = CELLS[cell]
     lines = [
         "/* hand-made written library for the mapping check tests; the values are round numbers, not results */",
+        *([f"/* netlist: {source} */"] if source is not None else []),
         f'library ("jeweller_hd__{CORNER}__{PREFIX}{cell}") {{',
         '    delay_model : "table_lookup";',
         '    time_unit : "1ns";',
@@ -235,6 +238,21 @@ def test_template_of_one_name_and_two_forms_is_not_merged(tmp_path):
     path.write_text(path.read_text().replace('        index_2 ("1, 2");\n    }', '        index_2 ("1, 3");\n    }'))
     with pytest.raises(CheckFailed, match="defines template del_1_2_2 unlike"):
         check.merge(corner_of(folder))
+
+
+def test_a_library_that_names_no_netlist_source_fails(tmp_path):
+    folder = write_cells(tmp_path / "lib" / CORNER, fa_1={"source": None})
+    with pytest.raises(CheckFailed, match=f"{re.escape(str(folder / f'{PREFIX}fa_1.lib'))} names no netlist source"):
+        check.map_corner(corner_of(folder), tmp_path / "build")
+
+
+def test_a_corner_of_two_netlist_sources_fails(tmp_path):
+    folder = write_cells(tmp_path / "lib" / CORNER, fa_1={"source": "extracted"})
+    with pytest.raises(CheckFailed, match=f"the libraries of {CORNER} name different netlist sources, extracted in "
+                       f"{re.escape(str(folder / f'{PREFIX}fa_1.lib'))} and plain in "):
+        check.map_corner(corner_of(folder), tmp_path / "build")
+    with pytest.raises(CheckFailed, match=f"mapping failed at {CORNER}: the libraries of {CORNER} name different"):
+        check.check([str(folder)], tmp_path / "build", io.StringIO())
 
 
 # what abc needs

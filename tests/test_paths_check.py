@@ -1,4 +1,5 @@
 import io
+import re
 import shutil
 from bisect import bisect_right
 from pathlib import Path
@@ -317,6 +318,43 @@ def test_repeated_cell_takes_the_first_folder(tmp_path):
     assert corner.name == CORNER
     assert cells == {INVERTER: first / f"{INVERTER}.lib", AOI: second / f"{AOI}.lib"}
     assert notes == [f"{INVERTER}: {first / f'{INVERTER}.lib'} is used and {second / f'{INVERTER}.lib'} is not"]
+
+
+def with_source(origin, path, source):
+    """Writes the library at origin to path with its netlist line naming source, or with none where source is None."""
+    lines = [line for line in Path(origin).read_text().splitlines(keepends=True) if not line.startswith("/* netlist:")]
+    if source is not None:
+        lines.insert(1, f"/* netlist: {source} */\n")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(lines))
+    return path
+
+
+def test_a_library_that_names_no_netlist_source_fails(tmp_path):
+    path = with_source(CASES / "paths_clkinv_8.lib", tmp_path / CORNER / f"{INVERTER}.lib", None)
+    with pytest.raises(CheckFailed, match=f"{re.escape(str(path))} names no netlist source"):
+        check.corner_libraries([str(path.parent)], tmp_path)
+
+
+def test_a_chain_of_two_netlist_sources_fails(tmp_path, kit):
+    inverter = with_source(CASES / "paths_clkinv_8.lib", tmp_path / CORNER / f"{INVERTER}.lib", "plain")
+    aoi = with_source(CASES / "paths_a221oi_1.lib", tmp_path / CORNER / f"{AOI}.lib", "extracted")
+    (corner, cells, notes), = check.corner_libraries([str(tmp_path / CORNER)], tmp_path)
+    with pytest.raises(CheckFailed, match=f"the libraries of the {CORNER} chain name different netlist sources, "
+                       f"extracted in {re.escape(str(aoi))} and plain in {re.escape(str(inverter))}"):
+        check.plan_chain(corner, cells, kit, notes)
+
+
+def test_the_temperatures_of_a_supply_of_two_netlist_sources_fail(tmp_path, pdk):
+    require_tool(check.TOOL)
+    libs = Path(__file__).parents[1] / "libs"
+    cold = with_source(libs / CORNER / f"{INVERTER}.lib", tmp_path / "lib" / CORNER / f"{INVERTER}.lib", "plain")
+    hot = with_source(libs / "tt_125C_1v30" / f"{INVERTER}.lib", tmp_path / "lib" / "tt_125C_1v30" / f"{INVERTER}.lib",
+                      "extracted")
+    with pytest.raises(CheckFailed, match=f"the libraries of tt_1v30 name different netlist sources, extracted in "
+                       f"{re.escape(str(hot))} and plain in {re.escape(str(cold))}"):
+        check.check([str(cold.parent), str(hot.parent)], tmp_path, 1, pdk, io.StringIO())
+    assert "name different netlist sources" in (tmp_path / check.REPORT).read_text()
 
 
 def test_ordered_puts_the_fixed_cells_first():

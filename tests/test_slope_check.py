@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from jeweller import char, decks, kit as kits, spice
-from jeweller.checks import CheckFailed
+from jeweller.checks import CheckFailed, one_source
 from jeweller.checks import slope as check
 from jeweller.corners import Corner
 from jeweller.tables import Entry
@@ -156,6 +156,31 @@ def test_a_garbled_library_fails(tmp_path):
         check.read_pair(CELL, cold, hot, [])
 
 
+def name_source(path, source):
+    """Rewrites the library's netlist line to name source, or leaves none where source is None."""
+    lines = [line for line in path.read_text().splitlines(keepends=True) if not line.startswith("/* netlist:")]
+    if source is not None:
+        lines.insert(1, f"/* netlist: {source} */\n")
+    path.write_text("".join(lines))
+
+
+def test_a_library_that_names_no_netlist_source_fails(tmp_path, pdk):
+    cold, hot = pair(tmp_path)
+    name_source(cold, "plain")
+    name_source(hot, None)
+    with pytest.raises(CheckFailed, match=f"{re.escape(str(hot))} names no netlist source"):
+        check.check([str(cold.parent), str(hot.parent)], tmp_path / "build", 1, pdk, io.StringIO())
+
+
+def test_the_two_temperatures_of_two_netlist_sources_fail(tmp_path, pdk):
+    cold, hot = pair(tmp_path)
+    name_source(cold, "plain")
+    name_source(hot, "extracted")
+    with pytest.raises(CheckFailed, match=f"the libraries of {CELL} at tt 1.30 V name different netlist sources, "
+                       f"extracted in {re.escape(str(hot))} and plain in {re.escape(str(cold))}"):
+        check.check([str(cold.parent), str(hot.parent)], tmp_path / "build", 1, pdk, io.StringIO())
+
+
 def test_one_temperature_alone_fails(tmp_path):
     with pytest.raises(CheckFailed, match="alone"):
         check.supplies_of([COLD])
@@ -183,7 +208,7 @@ def test_a_reported_difference_equals_a_second_simulation(tmp_path, pdk):
     written = check.read_pair(CELL, COLD, HOT, notes)
     _, _, cold = check.read_written(COLD)
     _, _, hot = check.read_written(HOT)
-    plan = check.plan_for("tt 1.30 V", cold, hot, CELL, written, kit)
+    plan = check.plan_for("tt 1.30 V", cold, hot, CELL, written, kit, one_source([COLD, HOT], CELL))
     check.measure([plan], tmp_path, 2)
     figures = check.figures_of(plan)
     chosen = next(figure for figure in figures if figure.kind == "cell_fall")

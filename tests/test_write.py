@@ -5,7 +5,8 @@ from liberty.parser import parse_liberty
 
 from jeweller.arcs import Arc
 from jeweller.corners import Corner
-from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin, Table, Timing, read, read_values
+from jeweller.kit import SOURCES
+from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin, Table, Timing, netlist_source, read, read_values
 from jeweller.liberty.write import WriteError, library, sized_template
 from jeweller.tables import KINDS, ArcTables, Entry
 
@@ -79,7 +80,8 @@ def arc_tables(index_1=SLEWS, index_2=LOADS):
 @pytest.fixture
 def written(tmp_path):
     path = tmp_path / "inv_made_up.lib"
-    path.write_text(library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], CAPACITANCES, "jeweller char test"))
+    path.write_text(library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], CAPACITANCES, "jeweller char test",
+                            "plain"))
     return path
 
 
@@ -129,17 +131,17 @@ def test_transition_past_last_slew_fails():
     # the same values with the last slew index at 1.4, below the 1.5 reached at max_capacitance
     tables = arc_tables(index_1=[0.01, 0.5, 1.4])
     with pytest.raises(WriteError, match="last slew index"):
-        library(HEADER, CORNER, INVERTER, [(ARC, tables)], CAPACITANCES, "jeweller char test")
+        library(HEADER, CORNER, INVERTER, [(ARC, tables)], CAPACITANCES, "jeweller char test", "plain")
 
 
 def test_transition_at_last_slew_passes():
-    text = library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], CAPACITANCES, "jeweller char test")
+    text = library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], CAPACITANCES, "jeweller char test", "plain")
     assert "max_capacitance : 0.03;" in text
 
 
 def test_input_without_capacitance_fails():
     with pytest.raises(WriteError, match="input A"):
-        library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], {}, "jeweller char test")
+        library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], {}, "jeweller char test", "plain")
 
 
 def test_a_table_of_another_size_names_a_template_of_its_own():
@@ -197,7 +199,7 @@ def three_state_tables():
 def test_three_state_output_reads_back(tmp_path):
     path = tmp_path / "ebufn_made_up.lib"
     path.write_text(library(HEADER, CORNER, three_state_view(), three_state_tables(), THREE_STATE_CAPACITANCES,
-                            "jeweller char test"))
+                            "jeweller char test", "plain"))
     _, views = read(path, ["ebufn_made_up"])
     pin = views["ebufn_made_up"].pins["Z"]
     assert pin.three_state == "TE_B"
@@ -212,17 +214,47 @@ def test_three_state_output_reads_back(tmp_path):
 
 def test_active_high_enable_is_written_inverted():
     text = library(HEADER, CORNER, three_state_view("(!TE_B)"), three_state_tables(), THREE_STATE_CAPACITANCES,
-                   "jeweller char test")
+                   "jeweller char test", "plain")
     assert 'three_state : "!TE_B";' in text
 
 
 def test_enable_of_two_pins_fails():
     with pytest.raises(WriteError, match="not a single enable pin"):
         library(HEADER, CORNER, three_state_view("(TE_B|A)"), three_state_tables(), THREE_STATE_CAPACITANCES,
-                "jeweller char test")
+                "jeweller char test", "plain")
 
 
 def test_three_state_output_without_capacitance_fails():
     capacitances = {pin: value for pin, value in THREE_STATE_CAPACITANCES.items() if pin != "Z"}
     with pytest.raises(WriteError, match="three-state output Z has no measured capacitance"):
-        library(HEADER, CORNER, three_state_view(), three_state_tables(), capacitances, "jeweller char test")
+        library(HEADER, CORNER, three_state_view(), three_state_tables(), capacitances, "jeweller char test",
+                "plain")
+
+
+# the netlist source in the header comment
+
+@pytest.mark.parametrize("source", ["extracted", "plain"])
+def test_the_library_names_its_netlist_source(tmp_path, source):
+    path = tmp_path / "cell.lib"
+    path.write_text(library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], CAPACITANCES, "jeweller char test",
+                            source))
+    assert f"/* netlist: {source} */" in path.read_text().splitlines()[:3]
+    assert netlist_source(path, SOURCES) == source
+
+
+def test_a_library_of_another_source_is_refused():
+    with pytest.raises(WriteError, match="netlist source 'layout'"):
+        library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], CAPACITANCES, "jeweller char test", "layout")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("/* netlist: plain */\n", ""),
+    lambda text: text.replace("/* netlist: plain */", "/* netlist: plain */\n/* netlist: extracted */"),
+    lambda text: text.replace("/* netlist: plain */", "/* netlist: layout */"),
+])
+def test_a_library_naming_no_source_or_two_fails(tmp_path, change):
+    path = tmp_path / "cell.lib"
+    path.write_text(change(library(HEADER, CORNER, INVERTER, [(ARC, arc_tables())], CAPACITANCES,
+                                   "jeweller char test", "plain")))
+    with pytest.raises(ValueError, match="netlist source in its header comment"):
+        netlist_source(path, SOURCES)

@@ -2,7 +2,8 @@ import importlib
 from contextlib import contextmanager
 from pathlib import Path
 
-from jeweller.kit import KitError
+from jeweller.kit import SOURCES, KitError
+from jeweller.liberty import read as liberty_read
 from jeweller.misses import MissError, rows_beside
 
 KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope")
@@ -24,6 +25,29 @@ def missed_rows(library):
         return rows_beside(library)
     except MissError as error:
         raise CheckFailed(str(error)) from None
+
+
+def netlist_source(path):
+    """The netlist source that a written library names, failing the check on a library that names none."""
+    try:
+        return liberty_read.netlist_source(path, SOURCES)
+    except OSError as error:
+        raise CheckFailed(f"{path} cannot be read: {error.strerror}") from None
+    except ValueError as error:
+        raise CheckFailed(str(error)) from None
+
+
+def one_source(paths, where):
+    """The one netlist source that a group of written libraries names. Libraries of two sources fail the check, since
+    the netlist would then decide which corner is slow."""
+    named = {}
+    for path in paths:
+        named.setdefault(netlist_source(path), []).append(str(path))
+    if len(named) > 1:
+        parts = [f"{source} in {', '.join(found)}" for source, found in sorted(named.items())]
+        raise CheckFailed(f"the libraries of {where} name different netlist sources, {' and '.join(parts)}, so the "
+                          "netlist would decide which corner is slow")
+    return next(iter(named))
 
 
 def text_table(rows, left):

@@ -10,7 +10,7 @@ from jeweller import char, decks
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, publish, reporting_failure, text_table
+from jeweller.checks import CheckFailed, netlist_source, publish, reporting_failure, text_table
 from jeweller.liberty import read as liberty_read
 
 # The sample's values move by at most 0.18 % between char's slew and load and the check's, and 1 % leaves room for
@@ -32,6 +32,7 @@ class Library:
     corner: object
     cell: str
     capacitances: dict
+    source: str
 
 
 @dataclass(frozen=True)
@@ -186,8 +187,8 @@ def read_written(path):
 
 
 def read_library(path):
-    """The corner and the written rise and fall capacitance, in farads, of every input and three-state output of one
-    written library."""
+    """The corner, the written rise and fall capacitance, in farads, of every input and three-state output, and the
+    netlist source of one written library."""
     path = Path(path)
     header, view, corner = read_written(path)
     try:
@@ -204,7 +205,7 @@ def read_library(path):
         capacitances[pin_name] = (pin.rise_capacitance * farads, pin.fall_capacitance * farads)
     if not any(pin.direction == "input" for pin in view.pins.values()):
         raise CheckFailed(f"{path}: {view.name} has no input pin")
-    return Library(path, corner, view.name, capacitances)
+    return Library(path, corner, view.name, capacitances, netlist_source(path))
 
 
 # direct runs
@@ -227,7 +228,7 @@ def plan_for(library, kit):
         chosen = kits.choose_template(kit, corner)
         header, views = liberty_read.read(chosen.path, [library.cell])
         view = views[library.cell]
-        subckt, ports = kits.netlist_subckt(kit, library.cell)
+        subckt, ports = kits.netlist(kit, library.cell, library.source)
         arcs = arcs_for(view)
     except (OSError, ValueError) as error:
         raise CheckFailed(f"{library.path}: {error}") from None
@@ -242,7 +243,8 @@ def plan_for(library, kit):
         raise CheckFailed(f"{library.path}: pin {', '.join(extra)} is neither an input nor a three-state output of "
                           f"{library.cell} in the template {chosen.name}")
 
-    job = char.CellJob(corner, header, view, arcs, ports, subckt, chosen.name, str(kit.models))
+    job = char.CellJob(corner, header, view, arcs, ports, subckt, chosen.name, str(kit.models),
+                       source=library.source)
     points = []
     for number, arc in enumerate(arcs):
         try:
@@ -416,12 +418,12 @@ def _describe_points(plans):
             slews, loads = char.template_index(job.view, arc)
             middle = len(slews) // 2
             seen.setdefault(job.corner.name, set()).add(
-                (job.template, slews[middle], loads[0], slews[middle + 1], loads[1]))
+                (job.template, job.source, slews[middle], loads[0], slews[middle + 1], loads[1]))
     lines = []
     for corner, found in sorted(seen.items()):
-        for template, char_slew, char_load, slew, load in sorted(found):
-            lines.append(f"{corner}: template {template}, char at slew {char_slew:g} and load {char_load:g}, "
-                         f"direct run at slew {slew:g} and load {load:g}")
+        for template, source, char_slew, char_load, slew, load in sorted(found):
+            lines.append(f"{corner}: template {template}, netlist {source}, char at slew {char_slew:g} and load "
+                         f"{char_load:g}, direct run at slew {slew:g} and load {load:g}")
     return lines
 
 

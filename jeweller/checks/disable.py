@@ -6,7 +6,7 @@ from pathlib import Path
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, missed_rows, publish, reporting_failure, text_table
+from jeweller.checks import CheckFailed, missed_rows, netlist_source, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
 
@@ -136,20 +136,21 @@ def listed_miss(path, cell, output):
 
 # direct runs
 
-def plan_for(written, kit):
-    """The disable deck points of one written library's tables, every side state pair at each check point."""
+def plan_for(written, kit, source):
+    """The disable deck points of one written library's tables, every side state pair at each check point, on the
+    netlist source that the library names."""
     first = written[0]
     corner = first.corner
     try:
         chosen = kits.choose_template(kit, corner)
         header, views = liberty_read.read(chosen.path, [first.cell])
         view = views[first.cell]
-        subckt, ports = kits.netlist_subckt(kit, first.cell)
+        subckt, ports = kits.netlist(kit, first.cell, source)
         arcs = arcs_for(view)
     except (OSError, ValueError) as error:
         raise CheckFailed(f"{first.path}: {error}") from None
 
-    job = char.CellJob(corner, header, view, arcs, ports, subckt, chosen.name, str(kit.models))
+    job = char.CellJob(corner, header, view, arcs, ports, subckt, chosen.name, str(kit.models), source=source)
     points = []
     checked = {}
     for table in written:
@@ -259,13 +260,14 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
         plans = []
         for path in library_paths(folders, build):
             written, outputs, listed = read_tables(path)
+            source = netlist_source(path)
             for output in listed:
                 lines.append(f"{path}: the disable arc of {output} was left out by char and is listed in misses.csv")
             if not outputs:
                 if not listed:
                     lines.append(f"{path}: no three-state output")
                 continue
-            plans.append(plan_for(written, kit))
+            plans.append(plan_for(written, kit, source))
         if not plans:
             raise CheckFailed("no named library has a three-state output, so there is no disable table to check")
         print(f"check disable: {len(plans)} libraries, {sum(len(plan.points) for plan in plans)} points",

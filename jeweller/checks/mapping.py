@@ -12,7 +12,7 @@ import jinja2
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
-from jeweller.checks import CheckFailed
+from jeweller.checks import CheckFailed, one_source
 from jeweller.checks.capacitance import library_paths
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -404,6 +404,8 @@ def time_netlist(corner, netlist, folder, script=STA_SCRIPT, tool=STA):
 
 
 def map_corner(corner, build="build", design=DESIGN):
+    one_source([cell.path for cell in corner.cells.values()], corner.name)
+
     folder = Path(build) / FOLDER / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     named = named_cells(Path(design).read_text())

@@ -11,7 +11,7 @@ import jinja2
 from jeweller import char, decks, spice
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, publish, reporting_failure, text_table
+from jeweller.checks import CheckFailed, one_source, publish, reporting_failure, text_table
 from jeweller.checks import capacitance
 from jeweller.checks.disable import listed_miss
 from jeweller.liberty import read as liberty_read
@@ -95,6 +95,7 @@ class Chain:
     notes: list = field(default_factory=list)
     inputs: tuple = EDGES
     tag: str = ""
+    source: str = ""
 
     @property
     def label(self):
@@ -244,7 +245,7 @@ def _header_key(header):
 
 def plan_chain(corner, cells, kit, notes=()):
     """The chain of a corner's written combinational cells, each on the first template arc its library writes and
-    at that arc's first side state until pick_states runs."""
+    at that arc's first side state until pick_states runs, on the one netlist source that their libraries name."""
     try:
         chosen = kits.choose_template(kit, corner)
     except kits.KitError as error:
@@ -265,6 +266,7 @@ def plan_chain(corner, cells, kit, notes=()):
         raise CheckFailed(f"{corner.name}: no written library holds a combinational cell, so there is no chain")
 
     names = ordered(written)
+    source = one_source([written[cell][0] for cell in names], f"the {corner.name} chain")
     first_header = written[names[0]][1]
     for cell in names[1:]:
         if _header_key(written[cell][1]) != _header_key(first_header):
@@ -289,7 +291,7 @@ def plan_chain(corner, cells, kit, notes=()):
                               "cannot be a stage of the chain")
         arc = arcs[0]
         try:
-            subckt, ports = kits.netlist_subckt(kit, cell)
+            subckt, ports = kits.netlist(kit, cell, source)
             indices.append(char.template_index(template_views[cell], arc))
         except (kits.KitError, char.CharError) as error:
             raise CheckFailed(str(error)) from None
@@ -302,7 +304,7 @@ def plan_chain(corner, cells, kit, notes=()):
     slews = indices[0][0]
     loads = indices[-1][1]
     return Chain(corner, first_header, chosen.name, str(kit.models), stages, slews[len(slews) // 2],
-                 loads[len(loads) // 2], notes)
+                 loads[len(loads) // 2], notes, source=source)
 
 
 # OpenSTA
@@ -1198,8 +1200,8 @@ def format_temperatures(verdicts, alone=()):
 def describe(chain):
     farads = decks.capacitance_scale(chain.header)
     seconds = decks.time_scale(chain.header)
-    lines = [f"{chain.corner.name}: template {chain.template}, input slew {chain.slew * seconds * PICO:.4g} ps, "
-             f"output load {chain.load * farads * 1e15:.4g} fF"]
+    lines = [f"{chain.corner.name}: template {chain.template}, netlist {chain.source}, input slew "
+             f"{chain.slew * seconds * PICO:.4g} ps, output load {chain.load * farads * 1e15:.4g} fF"]
     for stage in chain.stages:
         count = len(stage.arc.side_states)
         lines.append(f"  {stage.name} {stage.cell} {stage.arc.key}, {count} side state{'' if count == 1 else 's'}, "
@@ -1255,6 +1257,11 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         for chain in planned:
             lines += describe(chain)
 
+        # one netlist source over the temperatures of each supply
+        groups = supplies(planned)
+        for name, group in groups.items():
+            one_source([path for chain in group for path in chain.libraries], name)
+
         # slews and loads at the first side states
         first = {chain.label: run_sta(chain, Path(build) / WORK / chain.corner.name / "first", tool)
                  for chain in planned}
@@ -1264,7 +1271,6 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         lines += [""] + format_choices(chains)
 
         # the coldest corner's chains at every temperature of its supply
-        groups = supplies(planned)
         alone = [(name, group[0].corner.name) for name, group in groups.items() if len(group) == 1]
         shared = {}
         for name, group in groups.items():

@@ -7,7 +7,7 @@ from pathlib import Path
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for
-from jeweller.checks import CheckFailed, missed_rows, publish, reporting_failure, text_table
+from jeweller.checks import CheckFailed, missed_rows, one_source, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
 from jeweller.slowest import DELAY_KINDS
@@ -147,16 +147,18 @@ def read_pair(cell, cold_path, hot_path, notes):
 
 # direct runs
 
-def plan_for(supply, cold_corner, hot_corner, cell, written, kit):
-    """Every side state of each arc at its check points, at the coldest and hottest temperature in one deck."""
+def plan_for(supply, cold_corner, hot_corner, cell, written, kit, source):
+    """Every side state of each arc at its check points, at the coldest and hottest temperature in one deck, on the
+    netlist source that both libraries name."""
     try:
         chosen = kits.choose_template(kit, cold_corner)
         header, views = liberty_read.read(chosen.path, [cell])
-        subckt, ports = kits.netlist_subckt(kit, cell)
+        subckt, ports = kits.netlist(kit, cell, source)
     except (OSError, ValueError) as error:
         raise CheckFailed(f"{cell} at {supply}: {error}") from None
     arcs = arcs_for(views[cell])
-    members = tuple(char.CellJob(corner, header, views[cell], arcs, ports, subckt, chosen.name, str(kit.models))
+    members = tuple(char.CellJob(corner, header, views[cell], arcs, ports, subckt, chosen.name, str(kit.models),
+                                 source=source)
                     for corner in (cold_corner, hot_corner))
     for job in members:
         job.group = members
@@ -295,11 +297,12 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
                 if cell not in cold_paths or cell not in hot_paths:
                     raise CheckFailed(f"{supply}: {cell} has a library at one of {cold:g} and {hot:g} C only")
                 written = read_pair(cell, cold_paths[cell], hot_paths[cell], lines)
+                source = one_source([cold_paths[cell], hot_paths[cell]], f"{cell} at {supply}")
                 if not written:
                     continue
                 _, _, cold_corner = read_written(cold_paths[cell])
                 _, _, hot_corner = read_written(hot_paths[cell])
-                plans.append(plan_for(supply, cold_corner, hot_corner, cell, written, kit))
+                plans.append(plan_for(supply, cold_corner, hot_corner, cell, written, kit, source))
         if not plans:
             raise CheckFailed("no delay table was found at two temperatures of a supply")
         print(f"check slope: {len(plans)} cells, {sum(len(plan.points) for plan in plans)} points at two "

@@ -21,6 +21,13 @@ class Timing:
 
 
 @dataclass
+class Power:
+    related_pin: str | None
+    when: str | None
+    tables: dict[str, Table] = field(default_factory=dict)
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -34,6 +41,7 @@ class Pin:
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
     timings: list[Timing] = field(default_factory=list)
+    powers: list[Power] = field(default_factory=list)
 
 
 @dataclass
@@ -83,6 +91,7 @@ THRESHOLDS = (
 )
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_KINDS = ("rise_power", "fall_power")
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
 
 _CELL = re.compile(r"^(?:    |\t)cell\s*\(\s*\"?([^\"()\s]+)\"?\s*\)", re.M)
@@ -115,6 +124,25 @@ def read_header(path):
                 head = _library_body(text, path)
                 break
     return _header(_parse(head + "\n}\n", path, "the library header"), path)
+
+
+_SOURCE = re.compile(r"^/\* netlist: (\S+) \*/$")
+
+
+def netlist_source(path, sources):
+    """The netlist source that a written library names in its header comment."""
+    text = _text_of(path)
+    found = []
+    for line in text.splitlines():
+        if line.strip().startswith("library"):
+            break
+        named = _SOURCE.match(line.strip())
+        if named:
+            found.append(named.group(1))
+    if len(found) != 1 or found[0] not in sources:
+        raise ValueError(f"{path} names {' and '.join(found) or 'no'} netlist source in its header comment, where it "
+                         f"must name one of {', '.join(sources)}")
+    return found[0]
 
 
 def read_values(path, cell):
@@ -342,6 +370,18 @@ def _pin(group, pin_name, cell, templates, path):
                               timing_type=_optional_text(timing, "timing_type", path),
                               tables=tables))
 
+    powers = []
+    for power in group.get_groups("internal_power"):
+        tables = {}
+        for kind in POWER_KINDS:
+            found = power.get_groups(kind)
+            if len(found) > 1:
+                raise ValueError(f"{path}: {where} has two {kind} tables in one internal_power group")
+            if found:
+                tables[kind] = _table(found[0], templates, path)
+        powers.append(Power(related_pin=_optional_text(power, "related_pin", path),
+                            when=_optional_text(power, "when", path), tables=tables))
+
     return Pin(
         name=pin_name,
         direction=_required_text(group, "direction", where, path),
@@ -355,6 +395,7 @@ def _pin(group, pin_name, cell, templates, path):
         related_power_pin=_optional_text(group, "related_power_pin", path),
         related_ground_pin=_optional_text(group, "related_ground_pin", path),
         timings=timings,
+        powers=powers,
     )
 
 

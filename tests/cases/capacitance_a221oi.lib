@@ -1,4 +1,5 @@
 /* hand-made written library for the capacitance check tests; the values are round numbers, not results */
+/* netlist: plain */
 library ("jeweller_hd__tt_n40C_1v30__sky130_fd_sc_hd__a221oi_1") {
     technology ("cmos");
     delay_model : "table_lookup";
