@@ -308,3 +308,43 @@ def arcs_for(cell) -> list[Arc]:
                 arcs.append((order, arc))
 
     return [arc for _, arc in sorted(arcs, key=lambda pair: pair[0])]
+
+
+# power states
+
+def input_states(cell):
+    """Every state of the cell's inputs, each a tuple of (pin, level) in pin order, the first pin the most
+    significant."""
+    inputs = [name for name, pin in cell.pins.items() if pin.direction == "input"]
+    return [tuple(assignment.items()) for assignment in _assignments(inputs)]
+
+
+def _output_level(output, assignment):
+    """An output's level under an assignment of every input, None where its three_state disables it."""
+    if output.three_state and evaluate(output.three_state, assignment):
+        return None
+    return evaluate(output.function, assignment)
+
+
+def quiet_states(cell, pin):
+    """The states of the other inputs in which the pin can rise and fall while no output switches: every output keeps
+    its level, or stays disabled."""
+    inputs = [name for name, found in cell.pins.items() if found.direction == "input"]
+    outputs = [found for found in cell.pins.values() if found.direction == "output" and found.function is not None]
+    sides = [name for name in inputs if name != pin]
+    states = []
+    for assignment in _assignments(sides):
+        low, high = {**assignment, pin: 0}, {**assignment, pin: 1}
+        if all(_output_level(output, low) == _output_level(output, high) for output in outputs):
+            states.append(_state(assignment))
+    return states
+
+
+def when_text(states):
+    """A Liberty when condition that holds in the given states, each a tuple of (pin, level)."""
+    terms = ["&".join(pin if level else f"!{pin}" for pin, level in state) for state in states]
+    if not terms or any(not term for term in terms):
+        raise ValueError(f"states {states} make no condition")
+    if len(terms) == 1:
+        return terms[0]
+    return "|".join(f"({term})" if "&" in term else term for term in terms)

@@ -9,12 +9,12 @@ import signal
 import sys
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from jeweller import corners as corner_names
 from jeweller import decks, kit as kits, slowest, spice, tables
-from jeweller.arcs import arcs_for, template_index as arc_index
+from jeweller.arcs import arcs_for, input_states as arc_states, template_index as arc_index
 from jeweller.liberty import read as liberty_read
 from jeweller.liberty import write as liberty_write
 
@@ -32,6 +32,12 @@ WINDOW_SPANS = 4
 
 # the committed index of each template and cell, written by the run over every temperature of a supply
 INDEX_ROOT = Path(__file__).resolve().parents[1] / "libs" / "index"
+
+
+# An input-power point is complete when its supply current moved by less than 1 % of the edge's mean power, or
+# 1 nW, over the last tenth of the window. Switching currents run to microwatts and leakage stays below a nanowatt.
+QUIET_SHARE = 0.01
+QUIET_WATTS = 1e-9
 
 
 class CharError(RuntimeError):
@@ -111,6 +117,8 @@ class CellJob:
     kept: dict = field(default_factory=dict)
     source: str = ""
     refused: str = ""
+    leakage: dict = field(default_factory=dict)
+    inputs: dict = field(default_factory=dict)
     passes: int = 0
     runs: int = 0
     simulated: int = 0
@@ -154,9 +162,18 @@ def release_window(job, slew):
     return ramp_seconds(job, slew) + decks.RELEASE_TAIL
 
 
+def input_window(job, slew):
+    """The first window of an input-power point: the ramp and WINDOW_SPANS of the intrinsic span, since no output
+    moves."""
+    return ramp_seconds(job, slew) + WINDOW_SPANS * decks.intrinsic_span(job.corner)
+
+
 def window_for(job, arc, slew, load):
-    if decks.kind_of(arc) == "three_state_disable":
+    kind = decks.kind_of(arc)
+    if kind == "three_state_disable":
         return release_window(job, slew)
+    if kind == "input_power":
+        return input_window(job, slew)
     return first_window(job, arc, slew, load)
 
 
@@ -187,9 +204,23 @@ def measure_all(executor, work, cache, active, grid_only, progress=None, stage="
 
 
 def settled(job, arc, sample):
-    if decks.kind_of(arc) == "three_state_disable":
+    kind = decks.kind_of(arc)
+    if kind == "three_state_disable":
         return released(job, arc, sample)
+    if kind == "input_power":
+        return quiet(job, arc, sample)
     return at_rail(job, arc, sample)
+
+
+def quiet(job, arc, sample):
+    """Input-power points: the supply current has stopped moving over the last tenth of each window, to within a
+    share of the edge's mean power or QUIET_WATTS."""
+    for order in ("first", "second"):
+        moved = abs(sample[f"residual_{order}"] - sample[f"late_{order}"])
+        mean = abs(sample[f"energy_{order}"]) / sample[f"stop_{order}"]
+        if moved > max(QUIET_SHARE * mean, QUIET_WATTS):
+            return False
+    return True
 
 
 def at_rail(job, arc, sample):
@@ -345,7 +376,27 @@ def worst_tables(job, number, where):
             for slew, load in where:
                 table[(slew, load)] = tables.worst(
                     (samples[(slew, load, state)][name] / scale / seconds, state) for state in job.states[number])
+    for order, kind in tables.energy_kinds_of(arc.edges).items():
+        table = out.setdefault(kind, {})
+        for slew, load in where:
+            table[(slew, load)] = tables.worst_energy(edge_energy(job, number, order, slew, load, state)
+                                                      for state in job.states[number])
     return out
+
+
+def edge_energy(job, number, order, slew, load, state):
+    """(net, state, supply) of one edge in library energy units. The supply energy is what VPWR and VPB deliver over
+    the window; the net energy takes away the leakage of the state before the edge over the window and, on an edge
+    that moves the output from rail to rail, half the load's C V squared."""
+    arc = job.arcs[number]
+    sample = job.samples[number][(slew, load, state)]
+    joules = decks.energy_scale(job.header)
+    window = decks.START + job.windows[(number, slew, load, state)]
+    supply = sample[f"energy_{order}"]
+    net = supply - sample[f"static_{order}"] * window
+    if decks.moves_load(arc):
+        net -= 0.5 * load * decks.capacitance_scale(job.header) * job.corner.vdd ** 2
+    return net / joules, state, supply / joules
 
 
 def check_centres(job):
@@ -362,9 +413,10 @@ def check_centres(job):
             continue
         simulated = worst_tables(job, number, fresh)
         found = []
-        for kind in tables.KINDS:
+        for kind in tables.KINDS + tables.ENERGY_KINDS:
             if kind in simulated:
-                found += tables.misses_at(grid, kind, simulated[kind], seconds)
+                found += tables.misses_at(grid, kind, simulated[kind], seconds,
+                                          energy_scale=decks.energy_scale(job.header))
         job.tested.setdefault(number, set()).update(fresh)
         checked.append(number)
         if found:
@@ -405,7 +457,7 @@ def characterise(jobs_list, executor, work, cache, progress=None):
                     job.misses.pop(number, None)
                 for number, misses in missed.items():
                     job.short[number] = misses
-                    beyond = tables.beyond_bound(misses, decks.time_scale(job.header))
+                    beyond = tables.beyond_bound(misses)
                     if beyond:
                         job.misses[number] = beyond
                     found.setdefault(number, []).extend(misses)
@@ -443,6 +495,80 @@ def characterise(jobs_list, executor, work, cache, progress=None):
             if grew:
                 still += members
         active = still
+
+
+# power at the states
+
+def measure_leakage(executor, work, cache, jobs_list, progress=None):
+    """The leakage of every input state of each group, in watts, from one deck over the group's temperatures."""
+    decks_out = []
+    for members in groups_of(jobs_list):
+        first = members[0]
+        states = arc_states(first.view)
+        name = f"{first.view.name}.{'+'.join(member.corner.name for member in members)}.leakage"
+        deck = decks.render_leakage_temperatures(name, first.view, first.ports, first.subckt, states, first.header,
+                                                 [member.corner for member in members], first.models)
+        decks_out.append((members, states, deck))
+    if progress is not None:
+        progress.stage = "leakage at every input state"
+    results = run_decks(executor, work, cache, decks_out, progress)
+    for (members, states, deck), result in zip(decks_out, results):
+        if not result.cached:
+            members[0].costs.append(Cost("leakage", "leakage", deck.transients, result.seconds))
+        for position, member in enumerate(members):
+            for number, state in enumerate(states):
+                member.leakage[state] = result.values[position * len(states) + number]["leakage"]
+
+
+def measure_inputs(executor, work, cache, jobs_list, progress=None):
+    """The internal energy of each input pin that some state leaves every output still, at each slew of its
+    template's input-power index: the largest over those states of the supply energy less the leakage of the state
+    before the edge, for the pin rising and falling."""
+    batches = []
+    placed = []
+    for members in groups_of(jobs_list):
+        first = members[0]
+        pins = decks.input_arcs(first.view)
+        if not pins:
+            continue
+        group = tuple(replace(member, arcs=pins, group=(), samples={}, windows={}, precise={}, costs=[])
+                      for member in members)
+        for job in group:
+            job.group = group
+        points = []
+        for number, arc in enumerate(pins):
+            for slew in decks.input_index(first.view, arc):
+                window = input_window(first, slew)
+                points += [decks.Point(number, state, slew, 0.0, window) for state in arc.side_states]
+        batches.append((group[0], points))
+        placed.append((members, group))
+    if not batches:
+        return
+    measure(executor, work, cache, batches, progress, "input power")
+    for members, group in placed:
+        members[0].costs += group[0].costs
+        for member, job in zip(members, group):
+            member.simulated += job.simulated
+            member.cached += job.cached
+            member.runs += job.runs
+            for number, arc in enumerate(job.arcs):
+                slews = decks.input_index(job.view, arc)
+                energies = {}
+                for order, edge in zip(("first", "second"), ("rise", "fall")):
+                    energies[f"{edge}_power"] = [
+                        tables.worst_energy(input_energy(job, number, order, slew, state)
+                                            for state in arc.side_states)
+                        for slew in slews]
+                member.inputs[arc.related_pin] = (slews, energies)
+
+
+def input_energy(job, number, order, slew, state):
+    """(net, state, supply) of one input edge in library energy units, with no load to take away."""
+    sample = job.samples[number][(slew, 0.0, state)]
+    joules = decks.energy_scale(job.header)
+    window = decks.START + job.windows[(number, slew, 0.0, state)]
+    supply = sample[f"energy_{order}"]
+    return (supply - sample[f"static_{order}"] * window) / joules, state, supply / joules
 
 
 @dataclass
@@ -692,7 +818,8 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
             slews, loads = job.indices[number]
             grid = [(s, l) for s in slews for l in loads]
             written.append((arc, tables.ArcTables(slews, loads, worst_tables(job, number, grid))))
-        text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command, job.source)
+        text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command, job.source,
+                                     job.leakage, job.inputs, decks.power_scale(job.header))
         (folder / f"{job.view.name}.lib").write_text(text)
         if job.fixed:
             index = f"index read from {job.fixed}"
@@ -859,6 +986,8 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
     before = cpu_seconds()
     with workers(jobs, work) as executor:
         characterise(all_jobs, executor, work, cache, progress)
+        measure_leakage(executor, work, cache, all_jobs, progress)
+        measure_inputs(executor, work, cache, all_jobs, progress)
     _remove_empty(work)
 
     staged = []

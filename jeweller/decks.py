@@ -6,19 +6,28 @@ from pathlib import Path
 import jinja2
 
 from jeweller import spice
-from jeweller.arcs import template_index
+from jeweller.arcs import Arc, quiet_states, template_index
 from jeweller.spice import Deck
 
-MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second",
+MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second", "energy_first", "energy_second",
+            "static_first", "static_second",
             "settled_first", "settled_second", "charge_first", "charge_second"]
 ENABLE_MEASURES = MEASURES
-DISABLE_MEASURES = ["delay_first", "transition_first", "released_first", "charge_first", "delay_second",
+DISABLE_MEASURES = ["energy_first", "static_first", "energy_second", "static_second",
+                    "delay_first", "transition_first", "released_first", "charge_first", "delay_second",
                     "transition_second", "released_second", "charge_second", "off_rise_first", "off_fall_first",
                     "off_rise_second", "off_fall_second"]
-TEMPLATES = {"combinational": "arc.sp", "three_state_enable": "enable.sp", "three_state_disable": "disable.sp"}
+INPUT_MEASURES = ["energy_first", "static_first", "late_first", "residual_first", "stop_first", "energy_second",
+                  "static_second", "late_second", "residual_second", "stop_second"]
+TEMPLATES = {"combinational": "arc.sp", "three_state_enable": "enable.sp", "three_state_disable": "disable.sp",
+             "input_power": "input.sp"}
 
 # a disable point runs two releases with the output held and four driver-off transients
-TRANSIENTS = {"combinational": 2, "three_state_enable": 2, "three_state_disable": 6}
+TRANSIENTS = {"combinational": 2, "three_state_enable": 2, "three_state_disable": 6, "input_power": 2}
+
+# A disable point also runs, at its own load, one transient an edge with the released output left floating, which
+# gives its energy.
+FLOATING_TRANSIENTS = 2
 
 START = 20e-12
 TRANSIENTS_PER_POINT = TRANSIENTS["combinational"]
@@ -40,6 +49,10 @@ TRTOL = 0.5
 # charging below threshold.
 RELEASE_SHARE = 0.1
 HOLD_OHMS = 1e-3
+
+# The floating transients disconnect the hold source by this resistance, and set the source to the driven rail, so
+# that not even this resistance carries current while the output stays where the driver left it.
+FLOAT_OHMS = 1e15
 OFF_TAIL = 1e-9
 
 # The release transient ends RELEASE_TAIL after the enable ramp, and a rerun doubles its window. Its step resolves
@@ -55,6 +68,17 @@ RELEASE_STEP_FLOOR = 0.25e-12
 SPAN_SHARE = 1.5
 INTRINSIC_SPAN = 50e-12
 NOMINAL_SUPPLY = 1.8
+
+# The leakage deck's operating points. ngspice's defaults, 1e-12 S beside every junction and 1 pA, would swamp the
+# femtowatts that a cell leaks at -40 C. With gmin this low, the inner nodes of a stack of off transistors float at
+# -40 C and the operating point of fa_1, a221oi_1 and mux2i_2 fails, so every node also takes a shunt of 1e-17 S to
+# ground. An operating point that ngspice reaches only by its transient fallback, after gmin and source stepping
+# failed, is refused, since its currents are not a settled state.
+LEAKAGE_GMIN = 1e-17
+LEAKAGE_ABSTOL = 1e-17
+LEAKAGE_RSHUNT = 1e17
+LEAKAGE_MEASURES = ["leakage"]
+LEAKAGE_REFUSED = ("source stepping failed",)
 
 CONTROL_START = "set num_threads=1\n"
 _POINT_ID = re.compile(r"(echo \"jeweller point )(\d+)")
@@ -93,6 +117,26 @@ def time_scale(header):
     match = re.match(r"^\s*([0-9.]+)\s*([munpf]?)s\s*$", text)
     if not match:
         raise ValueError(f"time_unit {header.time_unit!r} is not of the form 1ns")
+    return float(match.group(1)) * PREFIX[match.group(2)]
+
+
+def voltage_scale(header):
+    match = re.match(r"^\s*([0-9.]+)\s*([munpf]?)V\s*$", header.voltage_unit.strip('"'))
+    if not match:
+        raise ValueError(f"voltage_unit {header.voltage_unit!r} is not of the form 1V")
+    return float(match.group(1)) * PREFIX[match.group(2)]
+
+
+def energy_scale(header):
+    """Joules of the library's energy unit, its voltage unit times its capacitance unit."""
+    return voltage_scale(header) * capacitance_scale(header)
+
+
+def power_scale(header):
+    """Watts of the library's leakage_power_unit."""
+    match = re.match(r"^\s*([0-9.]+)\s*([munpf]?)W\s*$", header.leakage_power_unit.strip('"'))
+    if not match:
+        raise ValueError(f"leakage_power_unit {header.leakage_power_unit!r} is not of the form 1nW")
     return float(match.group(1)) * PREFIX[match.group(2)]
 
 
@@ -141,7 +185,11 @@ def expected_span(cell, arc, header, corner, load):
     slews, loads = template_index(cell, arc)
     slowdown = (header.voltage / corner.vdd) ** 3
     swing = SPAN_SHARE * slews[-1] * time_scale(header) * load / loads[-1] * slowdown
-    return swing + INTRINSIC_SPAN * (NOMINAL_SUPPLY / corner.vdd) ** 3
+    return swing + intrinsic_span(corner)
+
+
+def intrinsic_span(corner):
+    return INTRINSIC_SPAN * (NOMINAL_SUPPLY / corner.vdd) ** 3
 
 
 def _timing(point, header, corner, span):
@@ -230,7 +278,12 @@ def kind_of(arc):
 
 def measures_of(arc):
     return {"combinational": MEASURES, "three_state_enable": ENABLE_MEASURES,
-            "three_state_disable": DISABLE_MEASURES}[kind_of(arc)]
+            "three_state_disable": DISABLE_MEASURES, "input_power": INPUT_MEASURES}[kind_of(arc)]
+
+
+def moves_load(arc):
+    """Whether an arc's edges move the output from rail to rail, and so charge or discharge its load."""
+    return kind_of(arc) in ("combinational", "three_state_enable")
 
 
 def enable_edge(arc):
@@ -341,7 +394,7 @@ def _disable_context(number, point, arc, header, corner, outputs, span):
         driven = 0.0 if output_edge == "rise" else vdd
         held = driven + RELEASE_SHARE * vdd if output_edge == "rise" else driven - RELEASE_SHARE * vdd
         edge = _three_state_edge(name, output_edge, state, arc, header, vdd, stop)
-        edge.update({"wave": wave, "hold": _held(held, stop),
+        edge.update({"wave": wave, "hold": _held(held, stop), "rail": _held(driven, stop),
                      "upper": f"{header.thresholds[f'slew_upper_threshold_pct_{output_edge}'] / 100:.6g}",
                      "lower": f"{header.thresholds[f'slew_lower_threshold_pct_{output_edge}'] / 100:.6g}"})
         edges.append(edge)
@@ -363,39 +416,46 @@ def _disable_context(number, point, arc, header, corner, outputs, span):
                         "sides": [(side, _held(level * vdd, off_stop)) for side, level in state],
                         "drive": _wave([(0, start_level)] + ramp_points + [(off_stop * 2, vdd - start_level)])})
     return {"id": number, "input": arc.related_pin.lower(), "output": arc.output.lower(), "edges": edges,
-            "release_step": f"{release_step:.4g}", "release_stop": f"{stop:.6g}",
+            "loads": _loads(point, arc, header, outputs), "release_step": f"{release_step:.4g}",
+            "release_stop": f"{stop:.6g}",
             "release_end": f"{stop - release_step:.6g}", "held": _held(after, off_stop), "off": off,
             "off_step": f"{off_step:.4g}", "off_stop": f"{off_stop:.6g}"}
 
 
 def _render_three_state(template, context, name, cell, ports, subckt, arcs, points, header, corner, models,
-                        stage=()):
+                        stage=(), private=("id",)):
     inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
     outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
     three_state = [pin for pin, view in cell.pins.items() if view.direction == "output" and view.three_state]
-    # Points whose transients would be the same text run once and answer for each other, such as disable points at
-    # other loads, whose output is held whatever the load.
-    contexts = {}
+
+    # Points whose shared transients would be the same text run them once and answer for each other, such as disable
+    # points at other loads, whose output is held whatever the load. The keys in private belong to each point.
+    contexts = []
+    first = {}
     description = {}
     for number, point in enumerate(points):
         arc = arcs[point.arc]
         span = expected_span(cell, arc, header, corner, point.load)
-        found = context(number, point, arc, header, corner, outputs, span)
-        same = repr({key: value for key, value in found.items() if key != "id"})
-        contexts.setdefault(same, dict(found, ids=[]))["ids"].append(number)
+        found = dict(context(number, point, arc, header, corner, outputs, span), ids=[])
+        same = repr({key: value for key, value in found.items() if key not in private})
+        first.setdefault(same, found)["ids"].append(number)
+        contexts.append(found)
         description[number] = (f"{arc.key} at slew {point.slew:g}, load {point.load:g}, "
                                f"{pairs_text(arc, point.state)}")
-    contexts = list(contexts.values())
     instances = [{"name": edge, "ports": _instance_ports(ports, cell, edge),
                   "start": f"{0.0 if edge == 'rise' else corner.vdd:g}"} for edge in ("rise", "fall")]
     text = _environment.get_template(template).render(
         deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
         outputs=outputs, three_state=three_state, ports=ports, instances=instances, points=contexts,
-        **tolerances(precise_of(points, name)), hold_ohms=f"{HOLD_OHMS:g}", stage=list(stage))
+        **tolerances(precise_of(points, name)), hold_ohms=f"{HOLD_OHMS:g}", float_ohms=f"{FLOAT_OHMS:g}",
+        stage=list(stage))
     arc = arcs[points[0].arc]
+    transients = TRANSIENTS[kind_of(arc)] * len(first)
+    if kind_of(arc) == "three_state_disable":
+        transients += FLOATING_TRANSIENTS * len(points)
     return Deck(name, text, {number: list(measures_of(arc)) for number in range(len(points))}, description,
-                TRANSIENTS[kind_of(arc)] * len(contexts))
+                transients)
 
 
 def render_enable(name, cell, ports, subckt, arcs, points, header, corner, models):
@@ -415,7 +475,57 @@ def render_disable(name, cell, ports, subckt, arcs, points, header, corner, mode
         return found
 
     return _render_three_state("disable.sp", context, name, cell, ports, subckt, arcs, points, header, corner,
-                               models, [vector for vectors in stages.values() for vector in vectors])
+                               models, [vector for vectors in stages.values() for vector in vectors], ("id", "loads"))
+
+
+# input pins
+
+def input_arcs(cell):
+    """An input-power arc for each input that can rise and fall in some state while no output switches: the pin as
+    its related pin, no output, and those states as its side states. Its first edge is the pin rising."""
+    found = []
+    for pin, view in cell.pins.items():
+        if view.direction != "input":
+            continue
+        states = quiet_states(cell, pin)
+        if states:
+            found.append(Arc(cell.name, pin, "", "positive_unate", "input_power", tuple(states)))
+    return found
+
+
+def input_index(cell, arc):
+    """The slews of the template's input-power table of the arc's pin."""
+    groups = [power for power in cell.pins[arc.related_pin].powers if power.related_pin is None]
+    slews = sorted({slew for power in groups for table in power.tables.values() for slew in table.index_1})
+    if len(slews) < 2:
+        raise ValueError(f"{cell.name}: the template gives input {arc.related_pin} no input-power index of two slews "
+                         "or more")
+    return slews
+
+
+def render_input(name, cell, ports, subckt, arcs, points, header, corner, models):
+    inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
+    outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
+    contexts = []
+    description = {}
+    for number, point in enumerate(points):
+        arc = arcs[point.arc]
+        vdd = corner.vdd
+        rise, fall, stop, _, step = _timing(point, header, corner, intrinsic_span(corner))
+        edges = [{"name": "first", "wave": _wave([(0, 0)] + rise + [(stop * 2, vdd)])},
+                 {"name": "second", "wave": _wave([(0, vdd)] + fall + [(stop * 2, 0)])}]
+        contexts.append({"id": number, "input": arc.related_pin.lower(),
+                         "sides": [(pin, _held(level * vdd, stop)) for pin, level in point.state],
+                         "edges": edges, "step": f"{step:.4g}", "stop": f"{stop:.6g}",
+                         "late": f"{START + 0.9 * (stop - START):.6g}", "end": f"{stop - step:.6g}"})
+        state = " ".join(f"{pin}={level}" for pin, level in point.state) or "no side input"
+        description[number] = f"{arc.related_pin} input power at slew {point.slew:g}, {state}"
+    text = _environment.get_template("input.sp").render(
+        deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs, outputs=outputs,
+        ports=ports, points=contexts, **tolerances(precise_of(points, name)))
+    return Deck(name, text, {number: list(INPUT_MEASURES) for number in range(len(points))}, description,
+                TRANSIENTS["input_power"] * len(points))
 
 
 def render(name, cell, ports, subckt, arcs, points, header, corner, models):
@@ -426,7 +536,7 @@ def render(name, cell, ports, subckt, arcs, points, header, corner, models):
     kind = kinds.pop()
     if kind == "three_state_disable":
         return render_disable(name, cell, ports, subckt, arcs, points, header, corner, models)
-    renderer = {"combinational": render_arcs, "three_state_enable": render_enable}[kind]
+    renderer = {"combinational": render_arcs, "three_state_enable": render_enable, "input_power": render_input}[kind]
     return renderer(name, cell, ports, subckt, arcs, points, header, corner, models)
 
 
@@ -434,12 +544,24 @@ def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners
     """One deck for the points at every corner of one supply, each corner's points after an option line that sets
     its temperature; for one corner the deck of render. Point n of the corner at position k answers as
     k * len(points) + n."""
+    return _over_temperatures(name, corners, lambda corner: render(name, cell, ports, subckt, arcs, points, header,
+                                                                   corner, models))
+
+
+def render_leakage_temperatures(name, cell, ports, subckt, states, header, corners, models, gmin=LEAKAGE_GMIN,
+                                abstol=LEAKAGE_ABSTOL, rshunt=LEAKAGE_RSHUNT):
+    """The leakage deck of the states at every corner of one supply, numbered as in render_temperatures."""
+    return _over_temperatures(name, corners, lambda corner: render_leakage(name, cell, ports, subckt, states, header,
+                                                                           corner, models, gmin, abstol, rshunt))
+
+
+def _over_temperatures(name, corners, render_one):
     if len(corners) == 1:
-        return render(name, cell, ports, subckt, arcs, points, header, corners[0], models)
+        return render_one(corners[0])
     supplies = {(corner.process, corner.vdd) for corner in corners}
     if len(supplies) != 1:
         raise ValueError(f"deck {name} mixes corners of more than one process or supply")
-    parts = [render(name, cell, ports, subckt, arcs, points, header, corner, models) for corner in corners]
+    parts = [render_one(corner) for corner in corners]
 
     # the netlist and models come from the first corner's deck, and each corner adds its control lines
     head, control, tail = _split_control(parts[0].text, name)
@@ -448,7 +570,7 @@ def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners
     description = {}
     for position, (corner, part) in enumerate(zip(corners, parts)):
         _, lines, _ = _split_control(part.text, name)
-        offset = position * len(points)
+        offset = position * len(part.points)
         lines = _POINT_ID.sub(lambda found: f"{found.group(1)}{int(found.group(2)) + offset}", lines)
         blocks.append(f"option temp={corner.temp:g}\n{lines}")
         for number, names in part.points.items():
@@ -457,7 +579,29 @@ def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners
     title, rest = head.split("\n", 1)
     title = title.replace(f" at {corners[0].name}", f" at {', '.join(corner.name for corner in corners)}")
     text = f"{title}\n{rest}.control\n{CONTROL_START}{''.join(blocks)}.endc\n{tail}"
-    return Deck(name, text, measured, description, sum(part.transients for part in parts))
+    return Deck(name, text, measured, description, sum(part.transients for part in parts), parts[0].refused)
+
+
+# leakage
+
+def render_leakage(name, cell, ports, subckt, states, header, corner, models, gmin=LEAKAGE_GMIN,
+                   abstol=LEAKAGE_ABSTOL, rshunt=LEAKAGE_RSHUNT):
+    """An operating point at each input state, states being tuples of (pin, level) over every input."""
+    inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
+    outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
+    points = []
+    description = {}
+    for number, state in enumerate(states):
+        if sorted(pin for pin, _ in state) != sorted(inputs):
+            raise ValueError(f"{cell.name}: the leakage state {state} does not set every input once")
+        points.append({"id": number, "levels": [(pin, f"{level * corner.vdd:g}") for pin, level in state]})
+        description[number] = " ".join(f"{pin}={level}" for pin, level in state) + " at the operating point"
+    text = _environment.get_template("leakage.sp").render(
+        deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs, outputs=outputs,
+        ports=ports, points=points, gmin=f"{gmin:g}", abstol=f"{abstol:g}", rshunt=f"{rshunt:g}")
+    return Deck(name, text, {number: list(LEAKAGE_MEASURES) for number in range(len(states))}, description, 0,
+                LEAKAGE_REFUSED)
 
 
 def _split_control(text, name):

@@ -30,6 +30,7 @@ class Deck:
     points: dict[int, list[str]]
     description: dict[int, str] = field(default_factory=dict)
     transients: int = 0
+    refused: tuple[str, ...] = ()
 
     def describe(self, point):
         return self.description.get(point, f"point {point}")
@@ -183,7 +184,8 @@ def run(deck, cache_dir, work_dir, keep=False):
     (folder / "deck.log").write_text(out)
 
     errors = [line for line in out.splitlines()
-              if ERROR_LINE.match(line) and not MEASURE_ERROR.match(line.strip())]
+              if (ERROR_LINE.match(line) and not MEASURE_ERROR.match(line.strip()))
+              or any(warning in line for warning in deck.refused)]
     if done.returncode != 0 or errors:
         first = errors[0] if errors else f"exit status {done.returncode}"
         raise RunError(f"{deck.name}: ngspice failed ({first.strip()}); deck and log in {folder}")

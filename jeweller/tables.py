@@ -2,9 +2,15 @@ from bisect import bisect_right
 from dataclasses import dataclass, field
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_KINDS = ("rise_power", "fall_power")
 
 BOUND_PCT = 5.0
 BOUND_TIME = 2e-12
+
+# The energy bound is on the supply energy, the integral before leakage and the load's share are taken away, since a
+# bound on the difference would be a bound on a number that crosses zero.
+ENERGY_BOUND_PCT = 5.0
+ENERGY_BOUND = 1e-15
 
 # Refinement aims at 80 % of the bound. A centre that the project's deck put 4.6 % from its interpolation was 5.1 %
 # from it in signoff's own run of the same point, so a centre just inside the bound is not taken as met.
@@ -17,6 +23,7 @@ AXIS_POINTS = 13
 class Entry:
     value: float
     state: tuple
+    supply: float = 0.0
 
 
 @dataclass
@@ -37,6 +44,8 @@ class Miss:
     load: float
     table: float
     simulated: float
+    bound: float = 0.0
+    reference: float = None
 
     @property
     def error(self):
@@ -44,7 +53,15 @@ class Miss:
 
     @property
     def error_pct(self):
-        return 100 * self.error / abs(self.simulated)
+        """The error as a share of the simulated value, or of the supply energy for an energy table."""
+        reference = self.simulated if self.reference is None else self.reference
+        return 100 * self.error / abs(reference)
+
+
+def energy_kinds_of(edges):
+    """The energy table of each output edge of an arc, named by that edge."""
+    first, second = edges
+    return {"first": f"{first}_power", "second": f"{second}_power"}
 
 
 def kinds_of(edges):
@@ -61,6 +78,17 @@ def worst(samples):
     for value, state in samples:
         if best is None or value > best.value:
             best = Entry(value, state)
+    if best is None:
+        raise ValueError("no sample to take the worst of")
+    return best
+
+
+def worst_energy(samples):
+    """The largest net energy of (net, state, supply) samples, with its state and its supply energy."""
+    best = None
+    for value, state, supply in samples:
+        if best is None or value > best.value:
+            best = Entry(value, state, supply)
     if best is None:
         raise ValueError("no sample to take the worst of")
     return best
@@ -84,25 +112,38 @@ def allowed(simulated, scale=1.0, share=1.0):
     return share * max(BOUND_PCT / 100 * abs(simulated), BOUND_TIME / scale)
 
 
+def energy_allowed(supply, scale=1.0, share=1.0):
+    """The energy bound of an entry whose supply energy is supply, in library units of scale joules."""
+    return share * max(ENERGY_BOUND_PCT / 100 * abs(supply), ENERGY_BOUND / scale)
+
+
+def bound_of(kind, entry, time_scale, energy_scale):
+    if kind in ENERGY_KINDS:
+        return energy_allowed(entry.supply, energy_scale)
+    return allowed(entry.value, time_scale)
+
+
 def centres(index_1, index_2):
     return [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)
             for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
 
 
-def misses_at(tables, kind, simulated, time_scale, share=TARGET_SHARE):
-    """Misses of bilinear interpolation against simulated worst values at points off the grid."""
+def misses_at(tables, kind, simulated, time_scale, share=TARGET_SHARE, energy_scale=1.0):
+    """Misses of bilinear interpolation against simulated worst values at points off the grid, each with its bound."""
     values = tables.values(kind)
     found = []
     for (slew, load), entry in sorted(simulated.items()):
         table = interpolate(tables.index_1, tables.index_2, values, slew, load)
-        if abs(table - entry.value) > allowed(entry.value, time_scale, share):
-            found.append(Miss(kind, slew, load, table, entry.value))
+        bound = bound_of(kind, entry, time_scale, energy_scale)
+        if abs(table - entry.value) > share * bound:
+            reference = entry.supply if kind in ENERGY_KINDS else None
+            found.append(Miss(kind, slew, load, table, entry.value, bound, reference))
     return found
 
 
-def beyond_bound(found, time_scale):
+def beyond_bound(found):
     """The misses past the bound itself, out of those past the refinement target."""
-    return [miss for miss in found if miss.error > allowed(miss.simulated, time_scale)]
+    return [miss for miss in found if miss.error > miss.bound]
 
 
 def refine(index_1, index_2, missed_points):

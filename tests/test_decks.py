@@ -5,7 +5,7 @@ import pytest
 
 from jeweller.arcs import Arc
 from jeweller.corners import Corner
-from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, HOLD_OHMS, MEASURES, OFF_TAIL, RELEASE_STEP_FLOOR,
+from jeweller.decks import (DISABLE_MEASURES, ENABLE_MEASURES, FLOAT_OHMS, HOLD_OHMS, MEASURES, OFF_TAIL, RELEASE_STEP_FLOOR,
                              RELEASE_TAIL, Point, capacitance_scale, expected_span, model_transistor, ramp, render,
                              render_arcs, stage_currents, time_scale)
 from jeweller.liberty.read import CellView, DriverWaveform, Header, Pin, Table, Timing
@@ -263,8 +263,12 @@ def test_disable_deck_holds_the_output_near_its_driven_rail(models):
     deck = disable_deck(models)
     lines = deck.text.splitlines()
     assert f"r_hold_z z hold_z {HOLD_OHMS:g}" in lines
-    assert not any(line.startswith("alter c_z") for line in lines)
-    assert [line.split()[:1] for line in lines].count(["tran"]) == 6
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 8
+
+    # the held transients see no load, and only the floating ones the point's own
+    floating = lines.index(f"alter r_hold_z = {FLOAT_OHMS:g}")
+    assert [line for line in lines[:floating] if line.startswith("alter c_z")] == ["alter c_z = 1e-18"]
+    assert [line for line in lines[floating:] if line.startswith("alter c_z")] == ["alter c_z = 1e-14"]
 
     # 0 to Z: Z driven low by A = 0 and held at 10 % of 1.3 V, so the pull-down conducts until it lets go
     first = lines.index("alter @v_a[pwl] = [ 0 0 2.70667e-09 0 ]")
@@ -272,7 +276,19 @@ def test_disable_deck_holds_the_output_near_its_driven_rail(models):
     assert lines[first + 2].startswith("alter @v_te_b[pwl] = [ 0 0 2e-11 0 ")
     second = lines.index("alter @v_a[pwl] = [ 0 1.3 2.70667e-09 1.3 ]")
     assert lines[second + 1] == "alter @v_hold_z[pwl] = [ 0 1.17 2.70667e-09 1.17 ]"
-    assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 6
+    assert deck.points == {0: DISABLE_MEASURES} and deck.transients == 8
+
+
+def test_the_floating_transients_leave_the_output_at_its_driven_rail(models):
+    lines = disable_deck(models).text.splitlines()
+    floating = lines.index(f"alter r_hold_z = {FLOAT_OHMS:g}")
+    holds = [line for line in lines[floating:] if line.startswith("alter @v_hold_z[pwl]")]
+    assert holds == ["alter @v_hold_z[pwl] = [ 0 0 2.70667e-09 0 ]", "alter @v_hold_z[pwl] = [ 0 1.3 2.70667e-09 1.3 ]"]
+    measures = measure_lines_of(lines[floating:])
+    stop = 2e-11 + 0.5e-9 / 0.6 + RELEASE_TAIL
+    assert f"meas tran energy_first integ drawn from=0 to={stop:.6g}" in measures
+    assert "meas tran static_second find drawn at=0" in measures
+    assert "let drawn = -(i(v_vpwr) + i(v_vpb)) * 1.3" in lines[floating:]
 
 
 def test_disable_delay_runs_to_the_last_fall_of_the_stage_current_through_the_lower_threshold(models):
@@ -335,9 +351,10 @@ def test_disable_deck_measures_driver_off_charge_through_the_hold_source(models)
     lines = disable_deck(models).text.splitlines()
     off = lines.index("alter @v_te_b[pwl] = [ 0 1.3 3.70667e-09 1.3 ]")
     assert off > max(number for number, line in enumerate(lines) if line.startswith("meas tran released_"))
-    ramps = [line for line in lines[off:] if line.startswith("alter @v_hold_z[pwl]")]
+    floating = lines.index(f"alter r_hold_z = {FLOAT_OHMS:g}")
+    ramps = [line for line in lines[off:floating] if line.startswith("alter @v_hold_z[pwl]")]
     assert [ramp.split()[5] for ramp in ramps] == ["0", "1.3", "0", "1.3"]
-    measures = measure_lines_of(lines[off:])
+    measures = measure_lines_of(lines[off:floating])
     assert [line.split()[2] for line in measures] == [
         "off_rise_first", "off_fall_first", "off_rise_second", "off_fall_second"]
 
@@ -362,11 +379,11 @@ def test_disable_points_at_other_loads_share_their_transients(models):
                   models)
     lines = deck.text.splitlines()
 
-    # two slews, six transients each, and every point answers
-    assert [line.split()[:1] for line in lines].count(["tran"]) == 12 and deck.transients == 12
+    # two slews, six held transients each, and two floating transients a point, and every point answers
+    assert [line.split()[:1] for line in lines].count(["tran"]) == 20 and deck.transients == 20
     echoes = [line for line in lines if line.startswith("echo \"jeweller point ")]
     assert sorted({int(line.split()[3]) for line in echoes}) == [0, 1, 2, 3]
-    assert sum(line.split()[3] == "1" for line in echoes) == 6
+    assert sum(line.split()[3] == "1" for line in echoes) == 8
     assert sorted(deck.points) == [0, 1, 2, 3]
 
 

@@ -22,6 +22,11 @@ x_dut {{ ports | join(' ') | lower }} {{ cell }}
 set num_threads=1
 save all {{ stage | join(' ') }}
 {% for point in points %}
+{% if point.ids %}
+alter r_hold_{{ point.output }} = {{ hold_ohms }}
+{% for pin in outputs -%}
+alter c_{{ pin | lower }} = 1e-18
+{% endfor -%}
 {% for edge in point.edges %}
 {% for pin, wave in edge.sides -%}
 alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
@@ -51,6 +56,24 @@ meas tran {{ off.name }} integ i(v_hold_{{ point.output }}) from=0 to={{ point.o
 {% for id in point.ids -%}
 echo "jeweller point {{ id }} {{ off.name }}=$&{{ off.name }}"
 {% endfor -%}
+destroy all
+{% endfor %}
+{% endif %}
+alter r_hold_{{ point.output }} = {{ float_ohms }}
+{% for pin in outputs -%}
+alter c_{{ pin | lower }} = {{ point.loads[pin] }}
+{% endfor -%}
+{% for edge in point.edges %}
+{% for pin, wave in edge.sides -%}
+alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
+{% endfor -%}
+alter @v_hold_{{ point.output }}[pwl] = [ {{ edge.rail }} ]
+alter @v_{{ point.input }}[pwl] = [ {{ edge.wave }} ]
+tran {{ point.release_step }} {{ point.release_stop }} 0 {{ point.release_step }}
+let drawn = -(i(v_vpwr) + i(v_vpb)) * {{ vdd }}
+meas tran energy_{{ edge.name }} integ drawn from=0 to={{ point.release_stop }}
+meas tran static_{{ edge.name }} find drawn at=0
+echo "jeweller point {{ point.id }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }}"
 destroy all
 {% endfor %}
 {% endfor %}

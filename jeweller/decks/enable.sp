@@ -21,7 +21,7 @@ x_{{ instance.name }} {{ instance.ports | join(' ') }} {{ cell }}
 .option noinit klu method=gear reltol={{ reltol }} chgtol={{ chgtol }} trtol={{ trtol }}
 .control
 set num_threads=1
-{% for point in points %}
+{% for point in points if point.ids %}
 {% for instance in instances -%}
 {% for pin in outputs -%}
 alter c_{{ instance.name }}_{{ pin | lower }} = {{ point.loads[pin] }}
@@ -38,7 +38,12 @@ meas tran delay_{{ edge.name }} trig v({{ edge.instance }}_{{ point.input }}) va
 meas tran transition_{{ edge.name }} trig v({{ edge.instance }}_{{ point.output }}) val={{ edge.slew_start }} {{ edge.output_edge }}=1 targ v({{ edge.instance }}_{{ point.output }}) val={{ edge.slew_end }} {{ edge.output_edge }}=1
 meas tran settled_{{ edge.name }} find v({{ edge.instance }}_{{ point.output }}) at={{ point.end }}
 meas tran charge_{{ edge.name }} integ i(v_{{ edge.instance }}_{{ point.input }}) from=0 to={{ point.stop }}
-echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }}"
+let drawn = -(i(v_vpwr) + i(v_vpb)) * {{ vdd }}
+meas tran energy_{{ edge.name }} integ drawn from=0 to={{ point.stop }}
+meas tran static_{{ edge.name }} find drawn at=0
+{% for id in point.ids -%}
+echo "jeweller point {{ id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }}"
+{% endfor -%}
 destroy all
 {% endfor %}
 {% endfor %}

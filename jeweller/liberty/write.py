@@ -116,7 +116,68 @@ def check_slew_reach(view, arc, arc_tables, max_capacitance):
                                  f"{slew:g} is {reached:g}, past the last slew index {last:g}")
 
 
-def library(header, corner, view, written, capacitances, command, source):
+def _power_template_of(view, pin_name, related_pin):
+    """The template of the template cell's internal_power tables on a pin, for a related pin or none."""
+    for power in view.pins[pin_name].powers:
+        if power.related_pin == related_pin and power.tables:
+            return next(iter(power.tables.values())).template
+    for power in view.pins[pin_name].powers:
+        if power.tables and (power.related_pin is None) == (related_pin is None):
+            return next(iter(power.tables.values())).template
+    raise WriteError(f"{view.name}: the template has no internal_power table on {pin_name} to take a template from")
+
+
+def _energy_table(kind, template, index_1, index_2, rows, indent):
+    pad = " " * indent
+    lines = [f'{pad}{kind} ("{template}") {{', f'{pad}  index_1 ("{numbers(index_1)}");']
+    if index_2:
+        lines.append(f'{pad}  index_2 ("{numbers(index_2)}");')
+    lines.append(f"{pad}  values ( \\")
+    for number_, row in enumerate(rows):
+        end = ", \\" if number_ < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{numbers(row)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def output_power_groups(written):
+    """(related pin, when, {kind: (arc, arc_tables)}) of every internal_power group on each output: one a
+    combinational arc, with a when of its side states where another arc shares its related pin, and for an enable
+    pin one a data state, holding the enable and disable edges of that state, as the kit writes them."""
+    found = {}
+    for arc, arc_tables in written:
+        energies = table_math.energy_kinds_of(arc.edges)
+        if arc.timing_type == "combinational":
+            twins = [other for other, _ in written if other.timing_type == "combinational"
+                     and other.output == arc.output and other.related_pin == arc.related_pin]
+            when = arc_math.when_text(arc.side_states) if len(twins) > 1 else None
+            group = found.setdefault((arc.output, arc.related_pin, when), {})
+            for kind in energies.values():
+                group[kind] = (arc, arc_tables)
+            continue
+        for position, (order, kind) in enumerate(energies.items()):
+            states = sorted({pair[position] for pair in arc.side_states})
+            when = arc_math.when_text(states)
+            group = found.setdefault((arc.output, arc.related_pin, when), {})
+            if kind in group:
+                raise WriteError(f"{arc.cell}: two {kind} tables from {arc.related_pin} to {arc.output} when {when}")
+            group[kind] = (arc, arc_tables)
+    return [(output, related, when, group) for (output, related, when), group in found.items()]
+
+
+def _leakage_lines(leakage, scale):
+    if not leakage:
+        raise WriteError("no leakage state to write")
+    lines = []
+    for state, watts in leakage.items():
+        lines += ["    leakage_power () {", f"      value : {number(watts / scale)};",
+                  f'      when : "{arc_math.when_text([state])}";', "    }"]
+    mean = sum(leakage.values()) / len(leakage) / scale
+    return lines + [f"    cell_leakage_power : {number(mean)};"]
+
+
+def library(header, corner, view, written, capacitances, command, source, leakage=None, inputs=None,
+            leakage_scale=1e-9):
     if source not in SOURCES:
         raise WriteError(f"{view.name}: netlist source {source!r} is not one of {', '.join(SOURCES)}")
     limit = _max_transition(header)
@@ -134,6 +195,17 @@ def library(header, corner, view, written, capacitances, command, source):
         base = _template_of(view, arc)
         table_templates[arc] = sized_template(base, header.templates[base], arc_tables.index_1, arc_tables.index_2)
         used_templates.setdefault(*table_templates[arc])
+    power_templates = {}
+    for output, related, when, group in output_power_groups(written) if leakage is not None else []:
+        base = _power_template_of(view, output, related)
+        for kind, (arc, arc_tables) in group.items():
+            power_templates[(output, related, when, kind)] = sized_template(base, header.templates[base],
+                                                                             arc_tables.index_1, arc_tables.index_2)
+            used_templates.setdefault(*power_templates[(output, related, when, kind)])
+    for pin_name, (slews, _) in (inputs or {}).items():
+        base = _power_template_of(view, pin_name, None)
+        power_templates[(pin_name, None, None, None)] = sized_template(base, header.templates[base], slews, [])
+        used_templates.setdefault(*power_templates[(pin_name, None, None, None)])
 
     cap_value, cap_unit = header.capacitive_load_unit
     lines = [
@@ -190,7 +262,10 @@ def library(header, corner, view, written, capacitances, command, source):
             lines.append(f'      "{numbers(row)}"{end}')
         lines += ["    );", "  }"]
 
-    lines += [f'  cell ("{view.name}") {{', f"    area : {number(view.area)};"]
+    lines += [f'  cell ("{view.name}") {{']
+    if leakage is not None:
+        lines += _leakage_lines(leakage, leakage_scale)
+    lines.append(f"    area : {number(view.area)};")
     if header.driver_waveform is not None:
         lines += [f'    driver_waveform_rise : "{header.driver_waveform.name}";',
                   f'    driver_waveform_fall : "{header.driver_waveform.name}";']
@@ -206,6 +281,13 @@ def library(header, corner, view, written, capacitances, command, source):
         if pin.direction == "input":
             lines += _capacitance_lines(view, pin_name, capacitances, "input")
             lines.append(f"      max_transition : {number(limit)};")
+            if inputs and pin_name in inputs:
+                slews, energies = inputs[pin_name]
+                template = power_templates[(pin_name, None, None, None)][0]
+                lines.append("      internal_power () {")
+                for kind in table_math.ENERGY_KINDS:
+                    lines += _energy_table(kind, template, slews, [], [[entry.value for entry in energies[kind]]], 8)
+                lines.append("      }")
         else:
             if pin.function:
                 lines.append(f'      function : "{pin.function}";')
@@ -231,6 +313,18 @@ def library(header, corner, view, written, capacitances, command, source):
                 for kind in table_math.KINDS:
                     if kind in arc_tables.entries:
                         lines += _table_group(kind, template, arc_tables, 8)
+                lines.append("      }")
+            groups = output_power_groups(arcs_here) if leakage is not None else []
+            for output, related, when, group in groups:
+                lines += ["      internal_power () {", f'        related_pin : "{related}";']
+                if when:
+                    lines.append(f'        when : "{when}";')
+                for kind in table_math.ENERGY_KINDS:
+                    if kind in group:
+                        arc, arc_tables = group[kind]
+                        template = power_templates[(output, related, when, kind)][0]
+                        lines += _energy_table(kind, template, arc_tables.index_1, arc_tables.index_2,
+                                               arc_tables.values(kind), 8)
                 lines.append("      }")
         lines.append("    }")
     lines += ["  }", "}"]
