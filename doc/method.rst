@@ -218,6 +218,37 @@ template. Two cells of one corner may refine to the same size at other points, a
 of a corner, so the digest keeps one name for one template. Values are printed
 with seven significant digits.
 
+Holdout comparison
+------------------
+
+``jeweller holdout`` compares every table of the kit with the project's table of the same arc at the kit's points,
+each found in the project's index by value, since refinement adds points between them. The error of an entry is the
+project's value less the kit's, over the kit's. An entry where the kit's value is zero or not finite fails the run, as
+does a kit table that the project library lacks where char left no arc out as a miss. The results are the median per
+class, ``errors.csv`` with one row per entry, and ``histograms.txt`` and ``histograms.png``. The medians per cell are
+over the delay and transition entries alone.
+
+Beside the timing classes, four classes compare power.
+
+=======================  =========================================================================================
+class                    entries
+=======================  =========================================================================================
+leakage state            one per ``when`` state of the kit's leakage_power, against the project's of the same state
+input energy rise_power  each input pin's rise_power at the kit's slews
+input energy fall_power  each input pin's fall_power at the kit's slews
+output energy rise+fall  rise_power plus fall_power of each output group at the kit's slew and load
+=======================  =========================================================================================
+
+An output group is matched by its output, related pin and ``when``, with the terms and literals of ``when`` in any
+order. A group without ``when`` holds in every state, so the kit's group of an arc without one stands against each of
+the project's state groups of that arc, as for fa_1 and mux2i_2, where char writes one group per sense. The error of a
+sum is taken against the kit's sum. The kit prints its power index to seven significant digits and its delay index to
+six, and char writes energy on the delay index, so power points are matched within 1e-5 of their value. The kit
+writes the energy of ebufn_2 on loads of its own, from 0.5 fF where its delays start at 3.25 fF. A kit group off its
+own delay index is named in ``histograms.txt`` and has no entries. A project library without power, a missing or
+garbled power group and a group that the kit lacks fail the run. In ``errors.csv`` a leakage row has no slew or load
+and an input row no load, and the ``when`` column holds the state.
+
 Device fit
 ----------
 
@@ -506,3 +537,26 @@ tt_025C_1v80  ``build/lib/tt_025C_1v80`` and ``libs/tt_025C_1v80``     44 in 5 o
 
 Both corners fail on both faults, so no mapped netlist is timed. The refined grids give tables of up to 11 by 13
 points under the 7 by 7 template ``del_1_7_7``.
+
+Power report
+------------
+
+``jeweller power --lib FOLDER`` maps ``synth/mapping.v`` onto each corner's written cells with the mapping check's
+Yosys flow and its checks, and links the mapped netlist in OpenSTA with ``sta/power.tcl``, which prints
+``report_power``. OpenSTA takes an activity only against a clock, so the script sets a virtual clock of 10 ns that
+drives no pin. Every net toggles once in ten cycles with a duty of one half, the inputs have a slew of 0.1 ns and the
+outputs carry no load. The command prints the totals of internal, switching and leakage power per corner in a table
+and writes it to ``build/power/report.txt``. The runs are in ``build/power/CORNER/``.
+
+OpenSTA reads the written files of the corner, which must each hold leakage_power and internal_power on every output.
+``--liberty FILE`` reads one Liberty in their place, such as the kit's own library of the corner, which must lie at
+the corner's supply and temperature. The cells are still mapped onto the written files.
+
+An output of a written file may lack internal_power where the ``misses.csv`` beside the file lists an arc to it. The
+report names every arc of the corner's ``misses.csv``, since the totals do not count the internal power of an arc
+left out.
+
+The command fails on a missing tool or script, on a warning or error line of either tool, on a report that lacks its
+heading, its Combinational group, its Total row or its shares line, on a line of the report it does not read, on totals
+that differ from the sum of their parts by more than the printed digits allow, and on a total internal, switching or
+leakage power that is not above zero.

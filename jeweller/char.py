@@ -224,11 +224,15 @@ def quiet(job, arc, sample):
 
 
 def at_rail(job, arc, sample):
-    """Combinational and enable points: the output has reached its new rail at the end of each window."""
+    """Combinational and enable points: the output has reached its new rail at the end of each window, and every
+    other output of the cell sits at a rail, since the energy of the edge holds their switching too."""
     vdd = job.corner.vdd
     for edge, name in zip(arc.edges, ("settled_first", "settled_second")):
         target = vdd if edge == "rise" else 0.0
         if abs(sample[name] - target) > SETTLE_SHARE * vdd:
+            return False
+    for name, value in sample.items():
+        if name.startswith("rest_") and min(abs(value), abs(value - vdd)) > SETTLE_SHARE * vdd:
             return False
     return True
 
@@ -513,6 +517,8 @@ def measure_leakage(executor, work, cache, jobs_list, progress=None):
         progress.stage = "leakage at every input state"
     results = run_decks(executor, work, cache, decks_out, progress)
     for (members, states, deck), result in zip(decks_out, results):
+        if result.failed:
+            raise CharError(f"{deck.name}: {deck.describe(result.failed[0])} gave no leakage; no library is written")
         if not result.cached:
             members[0].costs.append(Cost("leakage", "leakage", deck.transients, result.seconds))
         for position, member in enumerate(members):

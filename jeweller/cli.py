@@ -176,6 +176,13 @@ def command_check(arguments):
     return 0
 
 
+def command_power(arguments):
+    from jeweller import power
+
+    power.run_power(arguments.lib, arguments.build, arguments.liberty)
+    return 0
+
+
 def command_misses(arguments):
     from jeweller import misses
 
@@ -280,13 +287,26 @@ def build_parser():
                         help="the pending list (default: %(default)s)")
     misses.set_defaults(run=command_misses)
 
+    power = commands.add_parser("power", help="map the mapping design onto each corner's written cells and report "
+                                "its power with OpenSTA")
+    power.add_argument("--lib", action="append", metavar="FOLDER",
+                       help="a folder or file of written libraries, or a corner name under BUILD/lib; repeatable "
+                       "(default: every corner folder under BUILD/lib)")
+    power.add_argument("--liberty", metavar="FILE",
+                       help="read this Liberty in OpenSTA in place of the written files, such as the kit's own library "
+                       "of the corner (default: the written files)")
+    power.add_argument("--build", default="build", metavar="DIR",
+                       help="folder of the runs, under BUILD/power (default: %(default)s)")
+    power.set_defaults(run=command_power)
+
     check = commands.add_parser("check", parents=[shared], help="run one of the project's own checks")
     check.add_argument("kind", choices=checks.KINDS, help="the check to run")
     check.add_argument("--device", action="append", metavar="NAME",
                        help="devfit: a device to check; repeatable (default: nfet_01v8, pfet_01v8 and pfet_01v8_hvt)")
     check.add_argument("--lib", action="append", metavar="FOLDER",
-                       help="capacitance, disable, paths, mapping, slope: a folder or file of written libraries, or a "
-                       "corner name under BUILD/lib; repeatable (default: every corner folder under BUILD/lib)")
+                       help="capacitance, disable, energy, leakage, paths, mapping, slope: a folder or file of "
+                       "written libraries, or a corner name under BUILD/lib; repeatable (default: every corner folder "
+                       "under BUILD/lib)")
     check.add_argument("--w", type=float, default=1.0, help="devfit: device width in um (default: %(default)s)")
     check.add_argument("--l", type=float, default=0.15, help="devfit: device length in um (default: %(default)s)")
     check.set_defaults(run=command_check)

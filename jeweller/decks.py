@@ -239,6 +239,7 @@ def _point_context(number, point, arc, header, corner, outputs, span):
         "id": number,
         "sides": sides,
         "loads": loads,
+        "others": [pin.lower() for pin in outputs if pin != arc.output],
         "step": f"{step:.4g}",
         "stop": f"{stop:.6g}",
         "end": f"{stop - step:.6g}",
@@ -264,11 +265,17 @@ def render_arcs(name, cell, ports, subckt, arcs, points, header, corner, models)
         deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs,
         outputs=outputs, ports=ports, points=contexts, **tolerances(precise_of(points, name)))
-    return Deck(name, text, {number: list(MEASURES) for number in range(len(points))}, description,
-                TRANSIENTS_PER_POINT * len(points))
+    measured = {number: list(MEASURES) + others_of(arcs[point.arc], outputs) for number, point in enumerate(points)}
+    return Deck(name, text, measured, description, TRANSIENTS_PER_POINT * len(points))
 
 
 # three-state decks
+
+def others_of(arc, outputs):
+    """The measures of the outputs an arc does not time, which must settle at a rail too, since their switching is
+    in the edge's energy."""
+    return [f"rest_{pin.lower()}_{order}" for pin in outputs if pin != arc.output for order in ("first", "second")]
+
 
 def kind_of(arc):
     if arc.timing_type not in TEMPLATES:

@@ -9,11 +9,11 @@ from jeweller import char
 from jeweller import corners as corner_names
 from jeweller import kit as kits
 from jeweller.arcs import TIMING_TYPES
-from jeweller.liberty.read import read_values
-from jeweller.tables import KINDS
+from jeweller.liberty.read import read_power, read_values
+from jeweller.tables import ENERGY_KINDS, KINDS
 
-FIELDS = ("cell", "related_pin", "output", "timing_type", "timing_sense", "table", "slew", "load", "project", "kit",
-          "error_pct")
+FIELDS = ("cell", "related_pin", "output", "timing_type", "timing_sense", "when", "table", "slew", "load", "project",
+          "kit", "error_pct")
 BIN_PCT = 5.0
 # Errors past this go into two open bins, since a few entries far out, such as a negative delay against a positive
 # one, would stretch the bins.
@@ -23,6 +23,17 @@ BAR_WIDTH = 50
 # The writer prints seven significant digits, so a kit point comes back within 5e-7 of itself. A refined point lies
 # halfway between two kit points and is never this close to either.
 MATCH_SHARE = 1e-6
+
+# The kit prints its power index to seven significant digits and its delay index to six, and char writes energy on the
+# delay index, so a kit power point lies up to 5e-6 from the project's. Neighbouring points of a grid differ by far
+# more.
+ENERGY_MATCH_SHARE = 1e-5
+
+# the power classes, each (kind, table), after the timing classes
+LEAKAGE = ("leakage", "state")
+INPUT_ENERGY = tuple(("input energy", kind) for kind in ENERGY_KINDS)
+OUTPUT_ENERGY = ("output energy", "rise+fall")
+POWER_CLASSES = (LEAKAGE, *INPUT_ENERGY, OUTPUT_ENERGY)
 
 
 class HoldoutError(ValueError):
@@ -47,6 +58,7 @@ class Row:
     timing_sense: str
     table: str
     entry: Entry
+    when: str = ""
 
     @property
     def arc_class(self):
@@ -62,10 +74,17 @@ class LeftOut:
     timing_sense: str
     table: str
     reason: str = "was left out by char as a miss"
+    when: str = ""
 
     @property
     def arc_class(self):
         return (self.timing_type, self.table)
+
+    @property
+    def label(self):
+        when = f"when {self.when}" if self.when else ""
+        return " ".join(part for part in (self.cell, self.related_pin, "to", self.output, self.timing_sense, when)
+                        if part)
 
 
 @dataclass
@@ -107,11 +126,19 @@ def _checked(table, what):
     return index_1, index_2, values
 
 
-def _position(index, point, what):
-    found = [number for number, value in enumerate(index) if abs(value - point) <= MATCH_SHARE * abs(point)]
+def _position(index, point, what, share=MATCH_SHARE, owner="the project's"):
+    found = [number for number, value in enumerate(index) if abs(value - point) <= share * abs(point)]
     if not found:
-        raise HoldoutError(f"the project's {what} has no point at the kit's {point:g}")
+        raise HoldoutError(f"{owner} {what} has no point at the kit's {point:g}")
     return found[0]
+
+
+def _error_pct(project_value, kit_value, where):
+    if kit_value == 0 or not math.isfinite(kit_value):
+        raise HoldoutError(f"the kit's {where} is {kit_value:g}, so it has no relative error")
+    if not math.isfinite(project_value):
+        raise HoldoutError(f"the project's {where} is {project_value:g}")
+    return 100 * (project_value - kit_value) / kit_value
 
 
 def compare(project, kit):
@@ -125,13 +152,8 @@ def compare(project, kit):
         for j, load in enumerate(kit_2):
             column = _position(project_2, load, "index_2")
             kit_value = kit_values[i][j]
-            if kit_value == 0 or not math.isfinite(kit_value):
-                raise HoldoutError(f"the kit's entry at slew {slew:g}, load {load:g} is {kit_value:g}, "
-                                   "so it has no relative error")
             project_value = project_values[row][column]
-            if not math.isfinite(project_value):
-                raise HoldoutError(f"the project's entry at slew {slew:g}, load {load:g} is {project_value:g}")
-            error_pct = 100 * (project_value - kit_value) / kit_value
+            error_pct = _error_pct(project_value, kit_value, f"entry at slew {slew:g}, load {load:g}")
             entries.append(Entry(slew, load, project_value, kit_value, error_pct))
     return entries
 
@@ -177,6 +199,223 @@ def compare_cell(cell, project_values, kit_values, missed):
     return rows, left_out
 
 
+# power
+
+def state_key(when):
+    """A when condition as a set of product terms, each a set of literals, so that two orders of one sum of products
+    match. A condition of other operators is kept as its text and matches only itself."""
+    if when is None:
+        return None
+    text = when.replace(" ", "")
+    terms = []
+    for term in text.split("|"):
+        if term.startswith("(") and term.endswith(")"):
+            term = term[1:-1]
+        if not term or "(" in term or ")" in term:
+            return text
+        terms.append(frozenset(term.split("&")))
+    return frozenset(terms)
+
+
+def _checked_slews(table, what):
+    index_1, index_2, values = table
+    if len(index_1) < 1:
+        raise HoldoutError(f"the {what} table has an empty index")
+    if index_2 or len(values) != 1 or len(values[0]) != len(index_1):
+        raise HoldoutError(f"the {what} table is not one row of {len(index_1)} values over slew alone")
+    if any(later <= earlier for earlier, later in zip(index_1, index_1[1:])):
+        raise HoldoutError(f"the {what} table's index_1 does not rise")
+    return index_1, values[0]
+
+
+def compare_slews(project, kit):
+    """Entries of a table over slew alone at the kit's slews, each found in the project's index by value."""
+    project_1, project_values = _checked_slews(project, "project")
+    kit_1, kit_values = _checked_slews(kit, "kit")
+    entries = []
+    for slew, kit_value in zip(kit_1, kit_values):
+        project_value = project_values[_position(project_1, slew, "index_1", ENERGY_MATCH_SHARE)]
+        entries.append(Entry(slew, None, project_value, kit_value,
+                             _error_pct(project_value, kit_value, f"entry at slew {slew:g}")))
+    return entries
+
+
+def _value_at(table, slew, load, owner):
+    index_1, index_2, values = table
+    row = _position(index_1, slew, "index_1", ENERGY_MATCH_SHARE, owner)
+    column = _position(index_2, load, "index_2", ENERGY_MATCH_SHARE, owner)
+    return values[row][column]
+
+
+def compare_sums(project, kit):
+    """Entries of rise_power plus fall_power at the points of the kit's rise_power table. Each of the other three
+    tables is read at the same slew and load by value, since the two tables of a group may lie on different indices."""
+    for tables, owner in ((project, "project"), (kit, "kit")):
+        absent = [kind for kind in ENERGY_KINDS if kind not in tables]
+        if absent:
+            raise HoldoutError(f"the {owner}'s group has no {' and no '.join(absent)}")
+    checked = {(owner, kind): _checked(tables[kind], f"{owner} {kind}")
+               for tables, owner in ((project, "project"), (kit, "kit")) for kind in ENERGY_KINDS}
+    kit_1, kit_2, kit_rise = checked[("kit", "rise_power")]
+    entries = []
+    for i, slew in enumerate(kit_1):
+        for j, load in enumerate(kit_2):
+            kit_sum = kit_rise[i][j] + _value_at(checked[("kit", "fall_power")], slew, load, "the kit's fall_power")
+            project_sum = sum(_value_at(checked[("project", kind)], slew, load, f"the project's {kind}")
+                              for kind in ENERGY_KINDS)
+            error_pct = _error_pct(project_sum, kit_sum, f"rise plus fall at slew {slew:g}, load {load:g}")
+            entries.append(Entry(slew, load, project_sum, kit_sum, error_pct))
+    return entries
+
+
+def _within(index, points):
+    return all(any(abs(value - point) <= ENERGY_MATCH_SHARE * abs(point) for value in index) for point in points)
+
+
+def _lies_in(table, other):
+    """Whether every point of a table lies in the other table's index."""
+    return _within(other[0], table[0]) and _within(other[1], table[1])
+
+
+def _grouped(tables):
+    """{(pin, related_pin, state key): (when, {kind: table})} of read_power's tables."""
+    groups = {}
+    for (pin, related_pin, when, kind), table in tables.items():
+        key = (pin, related_pin, state_key(when))
+        if key in groups and groups[key][0] != when:
+            raise HoldoutError(f"two internal_power groups of {pin} from {related_pin} hold one state as {when} and "
+                               f"{groups[key][0]}")
+        groups.setdefault(key, (when, {}))[1][kind] = table
+    return groups
+
+
+def _compare_leakage(cell, project, kit):
+    project_states = {state_key(when): (when, value) for when, value in project.items()}
+    kit_states = {state_key(when): (when, value) for when, value in kit.items()}
+    rows = []
+    for key, (when, kit_value) in kit_states.items():
+        if key not in project_states:
+            raise HoldoutError(f"{cell}: the project library has no leakage_power when {when}")
+        project_value = project_states[key][1]
+        try:
+            error_pct = _error_pct(project_value, kit_value, f"leakage when {when}")
+        except HoldoutError as error:
+            raise HoldoutError(f"{cell}: {error}") from None
+        entry = Entry(None, None, project_value, kit_value, error_pct)
+        rows.append(Row(cell, "", "", LEAKAGE[0], "", LEAKAGE[1], entry, when))
+    extra = [when for key, (when, _) in project_states.items() if key not in kit_states]
+    if extra:
+        raise HoldoutError(f"{cell}: the kit has no leakage_power when {extra[0]}, which the project library writes")
+    return rows
+
+
+def _compare_inputs(cell, project, kit):
+    project_groups = _grouped(project)
+    kit_groups = _grouped(kit)
+    rows = []
+    for key, (when, kit_tables) in kit_groups.items():
+        pin = key[0]
+        if key not in project_groups:
+            raise HoldoutError(f"{cell}: the project library has no internal_power on input {pin}")
+        project_tables = project_groups[key][1]
+        for kind, kit_table in kit_tables.items():
+            if kind not in project_tables:
+                raise HoldoutError(f"{cell}: the project library has no {kind} on input {pin}")
+            try:
+                entries = compare_slews(project_tables[kind], kit_table)
+            except HoldoutError as error:
+                raise HoldoutError(f"{cell} input {pin} {kind}: {error}") from None
+            rows += [Row(cell, pin, "", "input energy", "", kind, entry, when or "") for entry in entries]
+        extra = sorted(set(project_tables) - set(kit_tables))
+        if extra:
+            raise HoldoutError(f"{cell}: the kit has no {extra[0]} on input {pin}, which the project library writes")
+    extra = [key for key in project_groups if key not in kit_groups]
+    if extra:
+        raise HoldoutError(f"{cell}: the kit has no internal_power on input {extra[0][0]}, which the project library "
+                           "writes")
+    return rows
+
+
+def _compare_outputs(cell, project, kit, missed, kit_values):
+    project_groups = _grouped(project)
+    kit_groups = _grouped(kit)
+    missed_pairs = {(output, related_pin) for output, related_pin, _, _ in missed}
+    rows = []
+    left_out = [LeftOut(cell, related_pin, output, OUTPUT_ENERGY[0], timing_sense, OUTPUT_ENERGY[1])
+                for output, related_pin, timing_type, timing_sense in sorted(missed)
+                if any(key[:2] == (output, related_pin) for key in kit_groups)]
+    used = set()
+    for key, (when, kit_tables) in kit_groups.items():
+        output, related_pin, state = key
+        where = f"internal_power from {related_pin} to {output}" + (f" when {when}" if when else "")
+
+        # A group without when holds in every state, so it stands against each state group of the other library.
+        if key in project_groups:
+            matched = [key]
+        elif state is not None and (output, related_pin, None) in project_groups:
+            matched = [(output, related_pin, None)]
+        elif state is None:
+            states = {other[2] for other in kit_groups if other[:2] == (output, related_pin)}
+            matched = [other for other in project_groups if other[:2] == (output, related_pin)
+                       and other[2] not in states]
+        else:
+            matched = []
+        if not matched:
+            if (output, related_pin) in missed_pairs:
+                continue
+            raise HoldoutError(f"{cell}: the project library has no {where}, and char did not leave an arc from "
+                               f"{related_pin} to {output} out as a miss")
+
+        delay_tables = [table for (pin, related, _, _, _), table in (kit_values or {}).items()
+                        if (pin, related) == (output, related_pin) and table[0] and table[1]]
+        for other in matched:
+            used.add(other)
+            project_when, project_tables = project_groups[other]
+            complete = set(project_tables) == set(ENERGY_KINDS)
+            if not complete and (output, related_pin) in missed_pairs:
+                continue
+
+            # The kit writes some groups, such as ebufn_2's, on loads of its own, which char cannot hold since it
+            # writes energy on the arc's delay index. Such a group is named and left out, and any other point the
+            # project lacks fails.
+            held = complete and all(_lies_in(table, project_tables[kind]) for kind, table in kit_tables.items())
+            off_delays = any(not any(_lies_in(table, delay) for delay in delay_tables) for table in kit_tables.values())
+            if not held and complete and delay_tables and off_delays:
+                left_out.append(LeftOut(cell, related_pin, output, OUTPUT_ENERGY[0], "", OUTPUT_ENERGY[1],
+                                        "lies off the kit's own delay index, on which char writes energy,",
+                                        project_when or when or ""))
+                continue
+            try:
+                entries = compare_sums(project_tables, kit_tables)
+            except HoldoutError as error:
+                raise HoldoutError(f"{cell} {where}: {error}") from None
+            rows += [Row(cell, related_pin, output, OUTPUT_ENERGY[0], "", OUTPUT_ENERGY[1], entry, project_when or "")
+                     for entry in entries]
+    extra = [key for key in project_groups if key not in used]
+    if extra:
+        output, related_pin, _ = extra[0]
+        when = project_groups[extra[0]][0]
+        raise HoldoutError(f"{cell}: the kit has no internal_power from {related_pin} to {output}"
+                           + (f" when {when}" if when else "") + ", which the project library writes")
+    return rows, left_out
+
+
+def compare_power(cell, project, kit, missed, kit_values=None):
+    """Rows of leakage per state, input energy per pin and edge, and output energy as rise plus fall per group, and the
+    output groups left out.
+
+    project and kit are read_power values, missed is as for compare_cell and kit_values are the kit's read_values,
+    which name the groups that the kit writes on another index than its delays."""
+    groups = len(kit.leakage) + len(kit.inputs) + len(kit.outputs)
+    if groups and not (project.leakage or project.inputs or project.outputs):
+        raise HoldoutError(f"{cell}: the project library has no leakage_power or internal_power group, where the kit "
+                           f"has {groups} power values and tables")
+    rows = _compare_leakage(cell, project.leakage, kit.leakage)
+    rows += _compare_inputs(cell, project.inputs, kit.inputs)
+    output_rows, left_out = _compare_outputs(cell, project.outputs, kit.outputs, missed, kit_values)
+    return rows + output_rows, left_out
+
+
 # histograms
 
 def median(errors):
@@ -210,6 +449,8 @@ def histogram(errors, width=BIN_PCT, limit=RANGE_PCT):
 
 
 def _class_order(arc_class):
+    if arc_class in POWER_CLASSES:
+        return (len(TIMING_TYPES) + 1, "", POWER_CLASSES.index(arc_class), "")
     timing_type, table = arc_class
     type_rank = TIMING_TYPES.index(timing_type) if timing_type in TIMING_TYPES else len(TIMING_TYPES)
     return (type_rank, timing_type, KINDS.index(table) if table in KINDS else len(KINDS), table)
@@ -237,8 +478,7 @@ def format_histograms(summaries, width=BIN_PCT):
         else:
             lines.append(f"{summary.name}: no entries")
         for arc in summary.left_out:
-            lines.append(f"  {arc.cell} {arc.related_pin} to {arc.output} {arc.timing_sense} {arc.reason} and has no "
-                         "entries")
+            lines.append(f"  {arc.label} {arc.reason} and has no entries")
         lines.append("")
     return "\n".join(lines)
 
@@ -319,8 +559,10 @@ def write_errors(path, rows):
         writer.writerow(FIELDS)
         for row in rows:
             entry = row.entry
-            writer.writerow([row.cell, row.related_pin, row.output, row.timing_type, row.timing_sense, row.table,
-                             f"{entry.slew:.7g}", f"{entry.load:.7g}", f"{entry.project:.7g}", f"{entry.kit:.7g}",
+            slew = "" if entry.slew is None else f"{entry.slew:.7g}"
+            load = "" if entry.load is None else f"{entry.load:.7g}"
+            writer.writerow([row.cell, row.related_pin, row.output, row.timing_type, row.timing_sense, row.when,
+                             row.table, slew, load, f"{entry.project:.7g}", f"{entry.kit:.7g}",
                              f"{entry.error_pct:.4f}"])
 
 
@@ -367,13 +609,19 @@ def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, comman
         cell = job.view.name
         missed = {(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense)
                   for number, arc in enumerate(job.arcs) if number in job.misses}
-        project_values = read_values(library_out / name / f"{cell}.lib", cell)
+        project_path = library_out / name / f"{cell}.lib"
+        project_values = read_values(project_path, cell)
         kit_values = read_values(shipped.path, cell)
         cell_rows, cell_left_out = compare_cell(cell, project_values, kit_values, missed)
         rows += cell_rows
         left_out += cell_left_out
-    if not rows:
-        raise HoldoutError(f"{name}: char left out every arc, so no entry was compared with the kit")
+        cell_rows, cell_left_out = compare_power(cell, read_power(project_path, cell), read_power(shipped.path, cell),
+                                                 missed, kit_values)
+        rows += cell_rows
+        left_out += cell_left_out
+    if not any(row.table in KINDS for row in rows):
+        raise HoldoutError(f"{name}: char left out every arc, so no entry was compared with the kit's delay and "
+                           "transition tables")
 
     summaries = summarise(rows, left_out)
     write_errors(folder / "errors.csv", rows)

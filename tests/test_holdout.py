@@ -10,8 +10,9 @@ from jeweller import char, holdout
 from jeweller.arcs import Arc
 from jeweller.cli import main
 from jeweller.holdout import (FIELDS, Entry, HoldoutError, LeftOut, Row, Summary, compare, compare_cell,
-                              format_histograms, histogram, median, summarise, write_errors)
-from jeweller.liberty.read import read_values
+                              compare_power, compare_sums, format_histograms, histogram, median, state_key, summarise,
+                              write_errors)
+from jeweller.liberty.read import PowerValues, read_power, read_values
 from kit_tree import empty_kit
 
 CASES = Path(__file__).parent / "cases"
@@ -26,6 +27,15 @@ B_ARC = ("Y", "B", "combinational", "negative_unate")
 
 def case_values(path):
     return read_values(path, CELL)
+
+
+def case_power(path):
+    return read_power(path, CELL)
+
+
+def power_rows(missed=frozenset({B_ARC})):
+    return compare_power(CELL, case_power(PROJECT_LIBRARY), case_power(KIT_LIBRARY), set(missed),
+                         case_values(KIT_LIBRARY))
 
 
 def entry_at(entries, slew, load):
@@ -263,8 +273,19 @@ def test_errors_csv(tmp_path):
         read_back = list(csv.DictReader(handle))
     assert tuple(read_back[0]) == FIELDS
     assert read_back == [{"cell": CELL, "related_pin": "A", "output": "Y", "timing_type": "combinational",
-                          "timing_sense": "negative_unate", "table": "cell_rise", "slew": "0.1", "load": "0.01",
-                          "project": "0.046", "kit": "0.05", "error_pct": "-8.0000"}]
+                          "timing_sense": "negative_unate", "when": "", "table": "cell_rise", "slew": "0.1",
+                          "load": "0.01", "project": "0.046", "kit": "0.05", "error_pct": "-8.0000"}]
+
+
+def test_errors_csv_of_a_leakage_state_has_no_slew_or_load(tmp_path):
+    entry = Entry(None, None, 0.021, 0.02, 5.0)
+    path = tmp_path / "errors.csv"
+    write_errors(path, [Row(CELL, "", "", "leakage", "", "state", entry, "!A&!B")])
+    with open(path, newline="") as handle:
+        read_back = list(csv.DictReader(handle))
+    assert read_back == [{"cell": CELL, "related_pin": "", "output": "", "timing_type": "leakage", "timing_sense": "",
+                          "when": "!A&!B", "table": "state", "slew": "", "load": "", "project": "0.021",
+                          "kit": "0.02", "error_pct": "5.0000"}]
 
 
 # the command, with char replaced by a copy of the case library
@@ -327,11 +348,24 @@ def test_command_writes_errors_and_histograms(made_up_kit, stand_in, cells_file,
 
     with open(folder / "errors.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 4 * 6
-    assert {row["related_pin"] for row in rows} == {"A"}
+    timed = [row for row in rows if row["timing_type"] == "combinational"]
+    assert len(timed) == 4 * 6
+    assert {row["related_pin"] for row in timed} == {"A"}
+
+    # 4 leakage states, 2 slews of 2 edges on each of 2 inputs, and the 6 kit points of the one output group kept
+    counts = {}
+    for row in rows:
+        counts[(row["timing_type"], row["table"])] = counts.get((row["timing_type"], row["table"]), 0) + 1
+    assert {key: count for key, count in counts.items() if key[0] != "combinational"} == {
+        ("leakage", "state"): 4, ("input energy", "rise_power"): 4, ("input energy", "fall_power"): 4,
+        ("output energy", "rise+fall"): 6}
+    assert [row["when"] for row in rows if row["timing_type"] == "leakage"] == ["!A&!B", "!A&B", "A&!B", "A&B"]
 
     text = (folder / "histograms.txt").read_text()
     assert "combinational cell_rise: 6 entries, median -8.50 %" in text
+    assert "leakage state: 4 entries, median 2.50 %" in text
+    assert "output energy rise+fall: 6 entries, median 4.64 %" in text
+    assert f"{CELL} B to Y negative_unate was left out by char as a miss and has no entries" in text
     assert f"{CELL} B to Y negative_unate was left out by char as a miss" in text
     assert "medians per cell over its delay and transition entries" in text
     assert stand_in.calls[0].netlist is None
@@ -340,6 +374,12 @@ def test_command_writes_errors_and_histograms(made_up_kit, stand_in, cells_file,
     out = capsys.readouterr().out.splitlines()
     assert out[0].split() == ["class", "entries", "median_pct"]
     assert out[1].split() == ["combinational", "cell_rise", "6", "-8.50"]
+    assert [line.split() for line in out[5:9]] == [
+        ["leakage", "state", "4", "2.50"], ["input", "energy", "rise_power", "4", "2.50"],
+        ["input", "energy", "fall_power", "4", "5.00"], ["output", "energy", "rise+fall", "6", "4.64"]]
+
+    # the per-cell medians stay over the 24 delay and transition entries
+    assert out[-1].split()[:3] == ["all", "cells", "24"]
 
 
 def test_the_netlist_source_reaches_char(made_up_kit, stand_in, cells_file, tmp_path):
@@ -428,3 +468,188 @@ def test_a_scalar_kit_table_is_named_and_not_compared():
     assert [(arc.table, arc.reason) for arc in left_out] == [("rise_transition", "is a scalar table in the kit")]
     text = format_histograms(summarise(rows, left_out))
     assert "ebufn TE_B to Z positive_unate is a scalar table in the kit and has no entries" in text
+
+
+# power: leakage per state, input energy per edge and output energy as rise plus fall
+
+def test_leakage_median_recomputed_by_hand():
+    rows, _ = power_rows()
+    leakage = [row for row in rows if row.arc_class == ("leakage", "state")]
+
+    # the kit's states hold 0.02, 0.05, 0.04 and 0.08 nW and the project's 0.021, 0.045, 0.048 and 0.08, so the
+    # errors are +5, -10, +20 and 0 % and the middle two of -10, 0, 5, 20 give 2.5 %
+    assert [(row.when, row.entry.project, row.entry.kit) for row in leakage] == [
+        ("!A&!B", 0.021, 0.02), ("!A&B", 0.045, 0.05), ("A&!B", 0.048, 0.04), ("A&B", 0.08, 0.08)]
+    assert [row.entry.error_pct for row in leakage] == pytest.approx([5.0, -10.0, 20.0, 0.0])
+    assert summarise(leakage, [])[0].median == pytest.approx(2.5)
+
+
+def test_output_energy_is_rise_plus_fall_recomputed_by_hand():
+    rows, _ = power_rows()
+    found = [row for row in rows if row.arc_class == ("output energy", "rise+fall")
+             and (row.entry.slew, row.entry.load) == (0.1, 0.01)]
+    assert len(found) == 1
+
+    # at slew 0.1 and load 0.01 the kit holds 0.013 rising and -0.001 falling, and the project 0.0138 and -0.0012 at
+    # its third row and third column; alone they would be +6.2 % and +20 %, the sums 0.0126 against 0.012 are +5 %
+    assert found[0].entry.kit == pytest.approx(0.013 - 0.001)
+    assert found[0].entry.project == pytest.approx(0.0138 - 0.0012)
+    assert found[0].entry.error_pct == pytest.approx(100 * (0.0126 - 0.012) / 0.012)
+    assert found[0].entry.error_pct == pytest.approx(5.0)
+
+
+def test_energy_entries_lie_at_the_kits_points_only():
+    rows, _ = power_rows()
+    inputs = [row for row in rows if row.timing_type == "input energy"]
+    assert {row.entry.slew for row in inputs} == {0.01, 0.1}
+    assert all(row.entry.load is None and row.entry.project != 9 for row in inputs)
+    outputs = [row for row in rows if row.timing_type == "output energy"]
+    assert len(outputs) == 6 and all(abs(row.entry.project) < 1 for row in outputs)
+
+
+def test_a_missed_arc_leaves_its_output_group_out_by_name():
+    _, left_out = power_rows()
+    assert [(arc.related_pin, arc.output, arc.arc_class) for arc in left_out] == [
+        ("B", "Y", ("output energy", "rise+fall"))]
+    assert f"{CELL} B to Y negative_unate was left out by char as a miss" in format_histograms(summarise([], left_out))
+
+
+def test_a_kit_group_without_a_project_group_fails_where_char_wrote_power():
+    with pytest.raises(HoldoutError, match="no internal_power from B to Y, and char did not leave an arc"):
+        power_rows(missed=set())
+
+
+def test_a_project_library_without_power_fails():
+    with pytest.raises(HoldoutError, match="has no leakage_power or internal_power group, where the kit has"):
+        compare_power(CELL, PowerValues(), case_power(KIT_LIBRARY), {B_ARC})
+
+
+@pytest.mark.parametrize("part, message", [
+    ("leakage", "no leakage_power when A&B"),
+    ("inputs", "no internal_power on input B"),
+    ("outputs", "no internal_power from A to Y"),
+])
+def test_a_missing_power_group_fails(part, message):
+    project = case_power(PROJECT_LIBRARY)
+    held = getattr(project, part)
+    for key in [key for key in held if key == "A&B" or "B" == key[0] or key[:2] == ("Y", "A")]:
+        del held[key]
+    with pytest.raises(HoldoutError, match=message):
+        compare_power(CELL, project, case_power(KIT_LIBRARY), {B_ARC}, case_values(KIT_LIBRARY))
+
+
+def test_a_group_with_one_edge_fails():
+    project = case_power(PROJECT_LIBRARY)
+    del project.outputs[("Y", "A", None, "fall_power")]
+    with pytest.raises(HoldoutError, match="internal_power from A to Y: the project's group has no fall_power"):
+        compare_power(CELL, project, case_power(KIT_LIBRARY), {B_ARC}, case_values(KIT_LIBRARY))
+
+
+@pytest.mark.parametrize("part, key, message", [
+    ("leakage", "!A", "the kit has no leakage_power when !A"),
+    ("inputs", ("Y", None, None, "rise_power"), "the kit has no internal_power on input Y"),
+    ("outputs", ("Y", "C", None, "rise_power"), "the kit has no internal_power from C to Y"),
+])
+def test_a_power_group_the_kit_lacks_fails(part, key, message):
+    project = case_power(PROJECT_LIBRARY)
+    getattr(project, part)[key] = 0.03 if part == "leakage" else ([0.01, 0.1], [], [[1.0, 2.0]])
+    with pytest.raises(HoldoutError, match=message):
+        compare_power(CELL, project, case_power(KIT_LIBRARY), {B_ARC}, case_values(KIT_LIBRARY))
+
+
+def test_a_zero_kit_leakage_fails():
+    kit = case_power(KIT_LIBRARY)
+    kit.leakage["A&B"] = 0.0
+    with pytest.raises(HoldoutError, match="leakage when A&B is 0, so it has no relative error"):
+        compare_power(CELL, case_power(PROJECT_LIBRARY), kit, {B_ARC}, case_values(KIT_LIBRARY))
+
+
+def test_a_zero_kit_sum_fails():
+    kit = {"rise_power": ([0.1], [0.01], [[0.002]]), "fall_power": ([0.1], [0.01], [[-0.002]])}
+    with pytest.raises(HoldoutError, match="rise plus fall at slew 0.1, load 0.01 is 0, so it has no relative error"):
+        compare_sums(kit, kit)
+
+
+def test_sums_are_taken_where_the_two_tables_lie_on_different_indices():
+    project = {"rise_power": ([0.01, 0.1], [0.01], [[1.0], [2.0]]), "fall_power": ([0.1], [0.001, 0.01], [[5.0, 3.0]])}
+    kit = {"rise_power": ([0.1], [0.01], [[4.0]]), "fall_power": ([0.1, 1.0], [0.01], [[1.0], [7.0]])}
+    entries = compare_sums(project, kit)
+    assert [(entry.slew, entry.load, entry.project, entry.kit) for entry in entries] == [(0.1, 0.01, 5.0, 5.0)]
+
+
+def test_a_power_point_printed_to_fewer_digits_is_matched():
+    # the kit prints nand2_1's power load 0.001316547 and its delay load 0.00131655, on which char writes energy
+    project = {kind: ([0.01], [0.00131655], [[1.0]]) for kind in ("rise_power", "fall_power")}
+    kit = {kind: ([0.01], [0.001316547], [[1.0]]) for kind in ("rise_power", "fall_power")}
+    assert compare_sums(project, kit)[0].error_pct == 0.0
+    project = {kind: ([0.01], [0.0013166], [[1.0]]) for kind in ("rise_power", "fall_power")}
+    with pytest.raises(HoldoutError, match="index_2 has no point at the kit's 0.00131655"):
+        compare_sums(project, kit)
+
+
+def test_garbled_power_table_fails():
+    project = case_power(PROJECT_LIBRARY)
+    project.inputs[("A", None, None, "rise_power")] = ([0.01, 0.055, 0.1], [], [[0.0042, 9.0]])
+    with pytest.raises(HoldoutError, match="input A rise_power: the project table is not one row of 3 values"):
+        compare_power(CELL, project, case_power(KIT_LIBRARY), {B_ARC}, case_values(KIT_LIBRARY))
+
+
+@pytest.mark.parametrize("first, second", [
+    ("!A&B", "B&!A"),
+    ("(A&!B)|(!A&B)", "(B&!A)|(A&!B)"),
+    ("A", " A "),
+])
+def test_when_states_match_in_any_order(first, second):
+    assert state_key(first) == state_key(second)
+    assert state_key(first) != state_key("A&B")
+
+
+def test_a_kit_group_without_when_stands_for_each_state_group():
+    # fa_1's SUM: the kit writes one group from A, char one group per sense, each with its states
+    table = ([0.01, 0.1], [0.001, 0.01], [[1.0, 2.0], [3.0, 4.0]])
+    doubled = ([0.01, 0.1], [0.001, 0.01], [[2.0, 4.0], [6.0, 8.0]])
+    kit = PowerValues(outputs={("SUM", "A", None, kind): table for kind in ("rise_power", "fall_power")})
+    project = PowerValues(outputs={("SUM", "A", when, kind): values for when, values in (("B&CIN", table),
+                                                                                          ("!B&CIN", doubled))
+                                   for kind in ("rise_power", "fall_power")})
+    rows, left_out = compare_power("fa_1", project, kit, set())
+    assert left_out == []
+    assert {row.when: [] for row in rows} == {"B&CIN": [], "!B&CIN": []}
+    assert sorted({row.entry.error_pct for row in rows if row.when == "!B&CIN"}) == [100.0]
+    assert {row.entry.error_pct for row in rows if row.when == "B&CIN"} == {0.0}
+
+
+def test_a_kit_group_off_its_own_delay_index_is_named_and_left_out():
+    # the kit writes ebufn_2's energy on loads from 0.5 fF where its delays start at 3.25 fF
+    delay = ([0.01, 0.1], [0.0032537, 0.0106732], [[1.0, 2.0], [3.0, 4.0]])
+    energy = ([0.01, 0.1], [0.0005, 0.0079195], [[1.0, 2.0], [3.0, 4.0]])
+    kit_values = {("Z", "A", "combinational", "positive_unate", "cell_rise"): delay}
+    kit = PowerValues(outputs={("Z", "A", None, kind): energy for kind in ("rise_power", "fall_power")})
+    project = PowerValues(outputs={("Z", "A", None, kind): delay for kind in ("rise_power", "fall_power")})
+    rows, left_out = compare_power("ebufn_2", project, kit, set(), kit_values)
+    assert rows == []
+    text = format_histograms(summarise(rows, left_out))
+    assert "ebufn_2 A to Z lies off the kit's own delay index, on which char writes energy, and has no entries" in text
+
+    # on its delay index, a kit point that the project lacks fails
+    kit = PowerValues(outputs={("Z", "A", None, kind): delay for kind in ("rise_power", "fall_power")})
+    project = PowerValues(outputs={("Z", "A", None, kind): energy for kind in ("rise_power", "fall_power")})
+    with pytest.raises(HoldoutError, match="index_2 has no point at the kit's 0.0032537"):
+        compare_power("ebufn_2", project, kit, set(), kit_values)
+
+
+def test_missing_project_power_fails_the_command(made_up_kit, stand_in, cells_file, tmp_path, capsys):
+    text = PROJECT_LIBRARY.read_text()
+    start = text.index("        leakage_power () {")
+    end = text.index("        cell_leakage_power")
+    stand_in.library = text[:start] + text[end:]
+    assert holdout_main(tmp_path, cells_file, CORNER, made_up_kit) == 1
+    assert "the project library has no leakage_power when !A&!B" in capsys.readouterr().err
+    assert not (tmp_path / "out" / CORNER / "errors.csv").exists()
+
+
+def test_garbled_project_power_fails_the_command(made_up_kit, stand_in, cells_file, tmp_path, capsys):
+    stand_in.library = PROJECT_LIBRARY.read_text().replace('"0.0021, 9, -0.0022, -0.02"', '"0.0021, 9, -0.00x2"')
+    assert holdout_main(tmp_path, cells_file, CORNER, made_up_kit) == 1
+    assert "-0.00x2" in capsys.readouterr().err
+    assert not (tmp_path / "out" / CORNER / "errors.csv").exists()

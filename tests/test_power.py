@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from jeweller import arcs, decks, tables
@@ -163,3 +165,142 @@ def test_energy_and_power_units():
     assert decks.power_scale(HEADER) == pytest.approx(1e-9)
     with pytest.raises(ValueError):
         decks.power_scale(Header(**{**HEADER.__dict__, "leakage_power_unit": "1nJ"}))
+
+
+# decks
+
+SUBCKT = """.subckt nand_made_up A B VGND VNB VPB VPWR Y
+m1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+m2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+m3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+m4 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+"""
+PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_the_input_deck_ramps_the_pin_with_its_quiet_state_held(pdk):
+    models = str(pdk / "libs.tech" / "combined" / "sky130.lib.spice")
+    arc = decks.input_arcs(nand())[0]
+    point = decks.Point(0, arc.side_states[0], 0.1, 0.0, 1e-9)
+    deck = decks.render("nand.input", nand(), PORTS, SUBCKT, [arc], [point], HEADER, Corner("tt", -40.0, 1.3),
+                        models)
+    lines = deck.text.splitlines()
+    assert "alter @v_b[pwl] = [ 0 0 2.04e-09 0 ]" in lines
+    assert [line for line in lines if line.startswith("alter @v_a[pwl]")] == [
+        "alter @v_a[pwl] = [ 0 0 2e-11 0 1.86667e-10 1.3 2.04e-09 1.3 ]",
+        "alter @v_a[pwl] = [ 0 1.3 2e-11 1.3 1.86667e-10 0 2.04e-09 0 ]"]
+    measures = [line for line in lines if line.startswith("meas tran ")]
+    assert "meas tran energy_first integ drawn from=0 to=1.02e-09" in measures
+    assert "meas tran late_second find drawn at=9.2e-10" in measures
+    assert not any(line.startswith("alter c_y") for line in lines)
+    assert deck.transients == 2 and deck.points == {0: decks.INPUT_MEASURES}
+
+
+def test_the_leakage_deck_sets_every_input_at_each_state_and_refuses_a_failed_point(pdk):
+    models = str(pdk / "libs.tech" / "combined" / "sky130.lib.spice")
+    states = arcs.input_states(nand())
+    corners = [Corner("tt", temp, 1.3) for temp in (-40.0, 125.0)]
+    deck = decks.render_leakage_temperatures("nand.leakage", nand(), PORTS, SUBCKT, states, HEADER, corners, models)
+    lines = deck.text.splitlines()
+    assert f".option noinit klu gmin={decks.LEAKAGE_GMIN:g} abstol={decks.LEAKAGE_ABSTOL:g} " \
+           f"rshunt={decks.LEAKAGE_RSHUNT:g}" in lines
+    assert lines.count("op") == 8 and sorted(deck.points) == list(range(8))
+    assert lines.index("option temp=125") > lines.index("option temp=-40")
+    assert "alter v_a dc=1.3" in lines and "alter v_b dc=0" in lines
+    assert deck.refused == decks.LEAKAGE_REFUSED
+    with pytest.raises(ValueError, match="does not set every input once"):
+        decks.render_leakage("bad", nand(), PORTS, SUBCKT, [(("A", 1),)], HEADER, corners[0], models)
+
+
+def test_a_refused_warning_fails_the_run(tmp_path, monkeypatch):
+    from jeweller import spice
+
+    # a stand-in ngspice that prints a value after ngspice's last fallback warned
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    stand_in = folder / "ngspice"
+    stand_in.write_text("#!/bin/sh\n[ \"$1\" = -v ] && { echo '** ngspice-45 stand-in'; exit 0; }\n"
+                        "echo 'Warning: source stepping failed' >&2\necho 'jeweller point 0 leakage=1e-15'\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    deck = spice.Deck("leak", "* leak\n.end\n", {0: ["leakage"]}, {0: "state"}, 0, ("source stepping failed",))
+    with pytest.raises(spice.RunError, match="source stepping failed"):
+        spice.run(deck, tmp_path / "cache", tmp_path / "runs")
+    plain = spice.Deck("leak", "* plain\n.end\n", {0: ["leakage"]}, {0: "state"}, 0)
+    assert spice.run(plain, tmp_path / "cache", tmp_path / "runs").values[0]["leakage"] == 1e-15
+
+
+# written power groups
+
+def written_nand(tmp_path, inputs=True):
+    from jeweller.liberty.write import library
+
+    header = Header(**{**HEADER.__dict__, "templates": {
+        "made_up_3x3": ("input_net_transition", "total_output_net_capacitance", [1, 2, 3], [1, 2, 3]),
+        "power_outputs_1": ("input_transition_time", "total_output_net_capacitance", [1, 2, 3], [1, 2, 3]),
+        "power_inputs_1": ("input_transition_time", None, [1, 2, 3], [])}})
+    view = nand()
+    view.pins["Y"].powers = [Power(pin, None, {"rise_power": Table("power_outputs_1", [], [])}) for pin in "AB"]
+    written = []
+    for number, pin in enumerate("AB"):
+        arc = Arc(view.name, pin, "Y", "negative_unate", "combinational", ((("B" if pin == "A" else "A", 1),),))
+        grid = ArcTables(INDEX.index_1, INDEX.index_2)
+        for kind, base in (("cell_rise", 0.1), ("cell_fall", 0.1), ("rise_transition", 0.2), ("fall_transition", 0.2),
+                           ("rise_power", 0.01 * (number + 1)), ("fall_power", -0.002)):
+            grid.entries[kind] = {(slew, load): Entry(base + slew / 100 + load / 10, ()) for slew in grid.index_1
+                                  for load in grid.index_2}
+        written.append((arc, grid))
+    leakage = {state: 1e-12 * (position + 1) for position, state in enumerate(arcs.input_states(view))}
+    energies = {"rise_power": [Entry(0.003, ()), Entry(0.004, ()), Entry(0.005, ())],
+                "fall_power": [Entry(0.006, ()), Entry(0.007, ()), Entry(0.008, ())]}
+    found = {"A": ([0.01, 0.1, 1.5], energies)} if inputs else {}
+    path = tmp_path / "nand.lib"
+    path.write_text(library(header, Corner("tt", -40.0, 1.3), view, written, {"A": (1e-3, 1e-3), "B": (1e-3, 1e-3)},
+                            "test", "plain", leakage, found, 1e-9))
+    return path
+
+
+def test_leakage_groups_and_their_mean(tmp_path):
+    from liberty.parser import parse_liberty
+
+    cell = parse_liberty(written_nand(tmp_path).read_text()).get_groups("cell")[0]
+    states = {str(group["when"]).strip('"'): float(group["value"]) for group in cell.get_groups("leakage_power")}
+
+    # 1, 2, 3 and 4 pW in nW, and their mean
+    assert states == {"!A&!B": 0.001, "!A&B": 0.002, "A&!B": 0.003, "A&B": 0.004}
+    assert float(cell["cell_leakage_power"]) == pytest.approx(0.0025)
+
+
+def test_output_groups_per_related_pin_and_input_groups_on_their_pins(tmp_path):
+    from jeweller.liberty.read import read
+
+    header, views = read(written_nand(tmp_path), ["nand_made_up"])
+    pins = views["nand_made_up"].pins
+    assert [(power.related_pin, power.when) for power in pins["Y"].powers] == [("A", None), ("B", None)]
+    assert sorted(pins["Y"].powers[0].tables) == ["fall_power", "rise_power"]
+    assert pins["Y"].powers[0].tables["rise_power"].index_2 == INDEX.index_2
+    assert [(power.related_pin, sorted(power.tables)) for power in pins["A"].powers] == [
+        (None, ["fall_power", "rise_power"])]
+    assert pins["A"].powers[0].tables["rise_power"].index_1 == [0.01, 0.1, 1.5]
+    assert pins["B"].powers == []
+
+
+def test_two_arcs_from_one_pin_take_a_when_each_and_three_state_groups_go_by_data_state():
+    from jeweller.liberty.write import output_power_groups
+
+    grid = ArcTables([0.1, 0.2], [0.01, 0.02])
+    positive = Arc("fa", "A", "SUM", "positive_unate", "combinational", ((("B", 0), ("C", 0)), (("B", 1), ("C", 1))))
+    negative = Arc("fa", "A", "SUM", "negative_unate", "combinational", ((("B", 0), ("C", 1)), (("B", 1), ("C", 0))))
+    found = output_power_groups([(positive, grid), (negative, grid)])
+    assert [(related, when) for _, related, when, _ in found] == [("A", "(!B&!C)|(B&C)"), ("A", "(!B&C)|(B&!C)")]
+
+    pair = ((("A", 0),), (("A", 1),))
+    enable = Arc("ebufn", "TE_B", "Z", "negative_unate", "three_state_enable", (pair,))
+    disable = Arc("ebufn", "TE_B", "Z", "positive_unate", "three_state_disable", (pair,))
+    groups = {when: {kind: arc.timing_type for kind, (arc, _) in group.items()}
+              for _, _, when, group in output_power_groups([(enable, grid), (disable, grid)])}
+
+    # with A low the enable edge falls to 0 and the disable edge rises from 0 to Z; with A high the other two
+    assert groups == {"!A": {"fall_power": "three_state_enable", "rise_power": "three_state_disable"},
+                      "A": {"rise_power": "three_state_enable", "fall_power": "three_state_disable"}}

@@ -2,11 +2,14 @@ import importlib
 from contextlib import contextmanager
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
 from jeweller.kit import SOURCES, KitError
 from jeweller.liberty import read as liberty_read
 from jeweller.misses import MissError, rows_beside
 
-KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope")
+KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope", "energy", "leakage")
 
 
 class CheckFailed(RuntimeError):
@@ -35,6 +38,31 @@ def netlist_source(path):
         raise CheckFailed(f"{path} cannot be read: {error.strerror}") from None
     except ValueError as error:
         raise CheckFailed(str(error)) from None
+
+
+def written_cell(path, name):
+    """The parsed group of one cell of a written library, failing the check on a library that cannot be read or
+    parsed."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{path} cannot be read: {error}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        first_line = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise CheckFailed(f"{path} does not parse as Liberty: {first_line}") from None
+    found = [group for group in library.get_groups("cell") if group.args and plain(group.args[0]) == name]
+    if len(found) != 1:
+        raise CheckFailed(f"{path} defines cell {name} {len(found)} times")
+    return found[0]
+
+
+def plain(value):
+    """An attribute or group name of the Liberty parser as plain text."""
+    if isinstance(value, EscapedString):
+        return value.value
+    return str(value).strip().strip('"')
 
 
 def one_source(paths, where):

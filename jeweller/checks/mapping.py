@@ -124,9 +124,12 @@ def read_corners(folders=None, build="build"):
     return corners
 
 
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+
+
 def _header(library):
     attributes = [(attribute.name, str(attribute.value)) for attribute in library.attributes]
-    groups = [str(group) for group in library.groups if group.group_name not in ("cell", "lu_table_template")]
+    groups = [str(group) for group in library.groups if group.group_name not in ("cell", *TEMPLATE_GROUPS)]
     return attributes, groups, [str(define) for define in library.defines]
 
 
@@ -143,7 +146,7 @@ def merge(corner):
         if _header(cell.library) != header:
             raise CheckFailed(f"{cell.path} and {first.path} differ outside their cells and templates, so they "
                               "cannot be merged into one library for abc")
-        for group in cell.library.get_groups("lu_table_template"):
+        for group in (found for kind in TEMPLATE_GROUPS for found in cell.library.get_groups(kind)):
             name = _plain(group.args[0])
             if name in templates and str(templates[name]) != str(group):
                 raise CheckFailed(f"{cell.path} defines template {name} unlike the other files of {corner.name}")
@@ -152,7 +155,7 @@ def merge(corner):
     groups = []
     placed = False
     for group in first.library.groups:
-        if group.group_name == "lu_table_template":
+        if group.group_name in TEMPLATE_GROUPS:
             if not placed:
                 groups += list(templates.values())
                 placed = True

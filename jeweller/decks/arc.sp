@@ -29,11 +29,14 @@ tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 meas tran delay_{{ edge.name }} trig v({{ point.input }}) val={{ edge.input_at }} {{ edge.input_edge }}=1 targ v({{ point.output }}) val={{ edge.output_at }} {{ edge.output_edge }}=1
 meas tran transition_{{ edge.name }} trig v({{ point.output }}) val={{ edge.slew_start }} {{ edge.output_edge }}=1 targ v({{ point.output }}) val={{ edge.slew_end }} {{ edge.output_edge }}=1
 meas tran settled_{{ edge.name }} find v({{ point.output }}) at={{ point.end }}
+{% for pin in point.others -%}
+meas tran rest_{{ pin }}_{{ edge.name }} find v({{ pin }}) at={{ point.end }}
+{% endfor -%}
 meas tran charge_{{ edge.name }} integ i(v_{{ point.input }}) from=0 to={{ point.stop }}
 let drawn = -(i(v_vpwr) + i(v_vpb)) * {{ vdd }}
 meas tran energy_{{ edge.name }} integ drawn from=0 to={{ point.stop }}
 meas tran static_{{ edge.name }} find drawn at=0
-echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }}"
+echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }}{% for pin in point.others %} rest_{{ pin }}_{{ edge.name }}=$&rest_{{ pin }}_{{ edge.name }}{% endfor %}"
 destroy all
 {% endfor %}
 {% endfor %}

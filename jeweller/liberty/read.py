@@ -172,6 +172,50 @@ def read_values(path, cell):
     return values
 
 
+@dataclass
+class PowerValues:
+    leakage: dict = field(default_factory=dict)
+    inputs: dict = field(default_factory=dict)
+    outputs: dict = field(default_factory=dict)
+
+
+def read_power(path, cell):
+    """The power groups of a cell: leakage_power values by when, and the internal_power tables of input and of output
+    pins, keyed (pin, related_pin, when, kind) with (index_1, index_2, rows). A one-dimensional table has an empty
+    index_2 and one row."""
+    text = _text_of(path)
+    group = _cell_group(text, _cell_spans(text, path), cell, path)
+    found = PowerValues()
+    for leakage in group.get_groups("leakage_power"):
+        when = _optional_text(leakage, "when", path)
+        if when in found.leakage:
+            raise ValueError(f"{path}: {cell} has two leakage_power groups when {when}")
+        found.leakage[when] = _required_float(leakage, "value", f"a leakage_power group of {cell}", path)
+    for pin in _pin_groups(group):
+        direction = _required_text(pin, "direction", f"a pin of {cell}", path)
+        for pin_name in _names(pin, path):
+            where = found.inputs if direction == "input" else found.outputs
+            for power in pin.get_groups("internal_power"):
+                related_pin = _optional_text(power, "related_pin", path)
+                when = _optional_text(power, "when", path)
+                for kind in POWER_KINDS:
+                    tables = power.get_groups(kind)
+                    if not tables:
+                        continue
+                    if len(tables) > 1:
+                        raise ValueError(f"{path}: pin {pin_name} of {cell} has two {kind} tables in one "
+                                         "internal_power group")
+                    key = (pin_name, related_pin, when, kind)
+                    if key in where:
+                        raise ValueError(f"{path}: {cell} has two internal_power groups keyed {key}")
+                    written = _required(tables[0], "values", f"{kind} of pin {pin_name}", path)
+                    if not isinstance(written, list):
+                        written = [written]
+                    rows = [_floats(row, path) for row in written]
+                    where[key] = (_index(tables[0], "index_1", path), _index(tables[0], "index_2", path), rows)
+    return found
+
+
 # file cutting
 
 def _text_of(path):

@@ -22,18 +22,85 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     slew_upper_threshold_pct_fall : 80.000000000;
     slew_upper_threshold_pct_rise : 80.000000000;
     cell ("sky130_fd_sc_hd__made_up_1") {
+        leakage_power () {
+            value : 0.0200000000;
+            when : "!A&!B";
+        }
+        leakage_power () {
+            value : 0.0500000000;
+            when : "!A&B";
+        }
+        leakage_power () {
+            value : 0.0400000000;
+            when : "A&!B";
+        }
+        leakage_power () {
+            value : 0.0800000000;
+            when : "A&B";
+        }
         area : 5.0000000000;
+        cell_leakage_power : 0.0475000000;
         pin ("A") {
             direction : "input";
             capacitance : 0.0020000000;
+            internal_power () {
+                fall_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    values("0.0030000000, 0.0060000000");
+                }
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    values("0.0040000000, 0.0050000000");
+                }
+            }
         }
         pin ("B") {
             direction : "input";
             capacitance : 0.0020000000;
+            internal_power () {
+                fall_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    values("-0.0010000000, 0.0020000000");
+                }
+                rise_power ("power_inputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    values("0.0020000000, 0.0040000000");
+                }
+            }
         }
         pin ("Y") {
             direction : "output";
             function : "(!A&!B)";
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    index_2("0.0010000000, 0.0100000000, 0.1000000000");
+                    values("0.0020000000, -0.0020000000, -0.0200000000", \
+                        "0.0030000000, -0.0010000000, -0.0190000000");
+                }
+                related_pin : "A";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    index_2("0.0010000000, 0.0100000000, 0.1000000000");
+                    values("0.0100000000, 0.0120000000, 0.0300000000", \
+                        "0.0110000000, 0.0130000000, 0.0310000000");
+                }
+            }
+            internal_power () {
+                fall_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    index_2("0.0010000000, 0.0100000000, 0.1000000000");
+                    values("0.0022000000, -0.0018000000, -0.0210000000", \
+                        "0.0032000000, -0.0008000000, -0.0200000000");
+                }
+                related_pin : "B";
+                rise_power ("power_outputs_1") {
+                    index_1("0.0100000000, 0.1000000000");
+                    index_2("0.0010000000, 0.0100000000, 0.1000000000");
+                    values("0.0105000000, 0.0125000000, 0.0310000000", \
+                        "0.0115000000, 0.0135000000, 0.0320000000");
+                }
+            }
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";

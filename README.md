@@ -50,9 +50,12 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller misses build/lib/CORNER ...` | fails when an arc left out of a written library has no row in `signoff/pending`, or a row has no miss under it |
 | `jeweller check capacitance` | compares each written pin capacitance, the three-state output's with its driver off, with a second simulation at another slew and load |
 | `jeweller check disable` | compares the three_state_disable tables with direct runs off the grid, since signoff does not simulate them |
+| `jeweller check energy` | compares every rise_power and fall_power table with direct runs off the grid, and checks that a rise grows and a fall falls by half of V squared times the added load between the two largest loads |
+| `jeweller check leakage` | compares each leakage state with a second operating point at ten times lower gmin and abstol, and `cell_leakage_power` with the mean of the states |
 | `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
 | `jeweller check paths` | times a chain of the written cells with OpenSTA and with ngspice and compares the path delays |
 | `jeweller check mapping` | maps `synth/mapping.v` with Yosys onto the written cells and links the result in OpenSTA |
+| `jeweller power --lib FOLDER` | maps `synth/mapping.v` as the mapping check does and prints OpenSTA's total internal, switching and leakage power per corner; `--liberty FILE` reads one Liberty, such as the kit's, in place of the written files |
 | `jeweller check slope` | compares, per supply, the sign of each delay table's change from the coldest to the hottest library with direct runs |
 
 char writes `OUT/CORNER/CELL.lib`, `OUT/CORNER/misses.csv` and `OUT/CORNER/report.txt`. Simulations are cached in `build/cache/`, keyed by the deck text, every file it includes and the ngspice version. `--jobs N` sets the number of ngspice workers, and defaults to the machine's cores. The corners of one cell at one supply share their decks and one index, and a run reads the committed index under `libs/index/` where there is one, unless `--refine` is given.
