@@ -2,8 +2,9 @@ Design review
 =============
 
 The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the
-test or run that covers it. R1 to R10 come from the design review of the architecture, and T1 to T5 from its review
-of the temperature and three-state plan. S1 to S4 come from the second review of the plan, S5 on were found by runs of
+test or run that covers it. R1 to R10 come from the design review of the architecture, T1 to T5 from its review of
+the temperature and three-state plan, P1 to P5 from its review of the repairs, power and cell families, and E1 to E5
+from its review of the extracted netlists. S1 to S4 come from the second review of the plan, S5 on were found by runs of
 the project, and U1 on by a trial of the commands as a new user would meet them. A part not built yet names its row in
 ``signoff/pending``.
 
@@ -248,15 +249,65 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - ``tests/test_temperatures_deck.py`` (four temperatures in one deck against four decks, within 0.01 %), the
        figures of the four-temperature run in ``doc/results.rst``
    * - S12
-     - Found by signoff's rebuilt check. A point's time step grows with its window, and a deck shared by the four
-       temperatures of 1.30 V gives each point the longest window of the four. The -40 C tables of the
+     - Found by signoff's rebuilt check. A point's time step grew with its window, and a deck shared by the four
+       temperatures of 1.30 V gave each point the longest window of the four. The -40 C tables of the
        four-temperature run then differed from the sample's own run on the same index in three fall_transition
        entries, by 1.20 % (clkinv_8), 1.09 % and 1.03 % (nand2_1), past the 1 % that ``[[rebuilt]]`` allows.
      - medium
-     - The committed ``tt_n40C_1v30`` libraries are the sample's, built on the committed index, so ``[[rebuilt]]``
-       compares like runs. A time step set by the point's own slew and expected transition rather than its window is
-       not built yet, and stands in ``signoff/pending`` as ``method:shared-window``.
-     - signoff rebuilt in CI
+     - A point's time step follows from its corner, slew, load and cell alone, through the expected output span of
+       its template index (Method, Decks), and its window is the ramp and four such spans, so the window decides only
+       when a transient stops. The index keeps the side states of the run that wrote it, and a run on the index
+       simulates its centres with those states. The four committed 1.30 V folders come from the one run over the four
+       temperatures, and the sample's ``tt_n40C_1v30`` is held to them.
+     - ``tests/test_temperatures_deck.py::test_one_point_gives_one_number_in_any_deck`` (within 0.01 %),
+       ``tests/test_char.py::test_a_run_on_a_read_index_keeps_the_states_that_the_index_names``, signoff rebuilt in CI
+   * - P5
+     - From the review of the repairs. ``[[rebuilt]]`` compared runs whose windows differ, since a centre added by
+       refinement was timed from the points run before it while a run on the committed index timed it from the two
+       loads below it in the final index.
+     - medium
+     - As S12. No window follows the run's history, and no step follows a window.
+     - as S12
+   * - E1
+     - From the review of the extracted netlists. The committed index did not say which netlist it was refined on,
+       so a run on extracted netlists would read a grid refined on plain ones without noticing.
+     - high
+     - The index lies at ``libs/index/TEMPLATE/SOURCE/CELL.json`` and holds a SHA-256 digest of the cell's
+       subcircuit. A run whose digest differs refines afresh and says so in the corner report. The committed index
+       was written again on the extracted netlists.
+     - ``tests/test_char.py::test_an_index_of_another_subcircuit_is_refused_and_refined_afresh`` (one wiring
+       capacitor changed), ``tests/test_netlists.py::test_the_index_is_kept_per_source``
+   * - E2
+     - signoff's ``parasitics = "c"`` covers every cell, while a run or a cell could use plain netlists.
+     - high
+     - ``cells/netlists.txt`` is the one list of each cell's source, and a cell named plain takes a ``[[cell]]``
+       entry with ``parasitics = ""``.
+     - ``tests/test_netlists.py::test_the_configuration_simulates_each_cell_on_its_listed_source``
+   * - E3
+     - Nothing compared the committed netlists with the extraction signoff simulates, so a change of Magic or its
+       technology file would move signoff's runs away from char's without a visible cause.
+     - medium
+     - ``.ci/run`` extracts the cells again into ``build/extracted/`` before the sample and fails on any difference.
+     - that step of ``.ci/run``
+   * - E4
+     - A ``--netlist`` on the checks contradicted a check simulating the source its library names, and libraries of
+       two sources joined over the temperatures of a supply would let the netlist decide the slowest corner.
+     - medium
+     - The checks have no ``--netlist``. Each reads the source from the library's header comment and fails on a
+       library that names none, and slope, paths, mapping and char's slowest temperature fail where the libraries
+       they join name different sources.
+     - ``tests/test_capacitance_check.py``, ``tests/test_disable_check.py``, ``tests/test_slope_check.py``,
+       ``tests/test_paths_check.py``, ``tests/test_mapping_check.py`` (a library naming no source, and for the last
+       three two sources), ``tests/test_write.py`` (the header comment)
+   * - E5
+     - A cell past the 10 % bound had no median of its own, so which cell left the corner would be chosen to fit the
+       gate.
+     - medium
+     - holdout writes each cell's own median, of the absolute errors and of the signed ones, over its delay and
+       transition entries beside the classes. The median belongs to the corner, and a corner that misses is left out
+       whole and listed.
+     - ``tests/test_holdout.py::test_cell_medians_by_hand``, ``reports/holdout_tt_025C_1v80.txt`` and
+       ``reports/holdout_tt_100C_1v80.txt``
    * - T1
      - The slope band exempted every centre whose sign was wrong. For a221oi_1 C1 to Y fall at 1.30 V the direct
        difference from -40 to 125 C was +1.2 ps and the written one -2.0 ps, and a band of the time-step sensitivity

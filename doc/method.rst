@@ -2,8 +2,35 @@ Method
 ======
 
 jeweller characterises sky130_fd_sc_hd combinational cells at typical-process corners that the kit does not ship. It
-simulates the kit's plain SPICE netlists with the device models of ``libs.tech/combined/sky130.lib.spice`` in ngspice,
-and writes one Liberty library per corner and cell. Every number in a written library comes from these runs.
+simulates the kit's layouts of the cells, extracted with their device areas and wiring capacitance, with the device
+models of ``libs.tech/combined/sky130.lib.spice`` in ngspice, and writes one Liberty library per corner and cell. Every
+number in a written library comes from these runs.
+
+Netlists
+--------
+
+A library team characterises what it lays out, so each cell is simulated by default on its layout extracted by
+``signoff extract``, which runs Magic on the kit's GDS and writes a flat netlist with the cell's ports, each device's
+source and drain areas and perimeters, and the wiring capacitance between nets. ``make extracted`` makes these
+netlists and copies them to ``netlists/extracted/CELL.spice``, where they are committed, so that char runs where the
+extractor is absent. ``.ci/run`` extracts the same cells again and fails on any difference, because signoff simulates
+its own extraction. The kit's plain SPICE netlists carry widths and lengths alone, so their transistors have no
+junction capacitance and their nets no wiring, and cells on them run about 15 % faster than the kit's tables.
+
+``cells/netlists.txt`` names each cell's source, ``extracted`` or ``plain``, the latter for a cell without a layout. A
+cell that the list does not name is extracted, and an extracted cell without a committed netlist stops char before
+any simulation, with the command that makes it. char, holdout and flip take ``--netlist`` to simulate every cell on one
+source for a run that is not committed. Each written library names its source in a header comment,
+``/* netlist: extracted */``, and each corner report names it per cell. The checks have no such option. Each simulates
+the source that its library names and fails on a library that names none, and the slope, paths and mapping checks and
+char's slowest temperature fail where the libraries they join name different sources, since the netlist would then
+decide which corner is slow. signoff simulates the same extraction by ``parasitics = "c"`` in ``[library]`` of
+``signoff/jeweller.toml``, and a cell listed as plain would take a ``[[cell]]`` entry with ``parasitics = ""``.
+``tests/test_netlists.py`` ties the configuration to the list.
+
+The committed index of a supply belongs to a netlist. It lies at ``libs/index/TEMPLATE/SOURCE/CELL.json`` and holds a
+SHA-256 digest of the cell's subcircuit. A run whose subcircuit has another digest refines afresh and says so in the
+corner report, because a grid refined on one netlist's delay surface does not fit another's.
 
 Template header and grid
 ------------------------
@@ -182,13 +209,16 @@ largest error.
 
 A group refines one index for each arc over all its temperatures. A centre joins the index where any temperature's
 table misses it, and the side states kept for the centres are those worst somewhere on the grid at any temperature.
-char writes the index of each template and cell to ``OUT/index/TEMPLATE/CELL.json``, keyed by the template because two
-shipped corners of one supply have different grids. The committed index of 1.30 V lies in
-``libs/index/ss_n40C_1v28/`` and was written by ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd
-1.30 --temps -40,25,85,125 --refine --out libs``. A later run for a template and cell that ``libs/index/`` holds reads
-that index, checks that it holds the template's grid, runs its points and checks its centres once without refining,
-unless ``--refine`` is given. The CI sample is such a run at -40 C, and the committed ``tt_n40C_1v30`` libraries are
-its output. A holdout corner is its own template and never reads
+char writes the index of each template, source and cell to ``OUT/index/TEMPLATE/SOURCE/CELL.json``, keyed by the
+template because two shipped corners of one supply have different grids. The index also keeps, per arc, the side
+states that the refining run kept for its centres. The committed index of 1.30 V lies in
+``libs/index/ss_n40C_1v28/extracted/`` and was written by ``jeweller char --cells cells/hd6.txt --cells
+cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs``, the run that also wrote the four committed
+1.30 V folders. A later run for a template and cell that ``libs/index/`` holds reads that index, checks that it holds
+the template's grid, runs its points with the index's side states and checks its centres once without refining,
+unless ``--refine`` is given. A run of fewer temperatures so simulates every point as the refining run did, with the
+same states and, by the time step of Decks, the same step. The CI sample is such a run at -40 C, and ``[[rebuilt]]``
+holds its ``tt_n40C_1v30`` libraries to the committed ones. A holdout corner is its own template and never reads
 or writes an index. Each corner's report says where its index came from and, for a group of several temperatures,
 gives the slowest temperature of each delay table at its middle entry and its four corner entries.
 

@@ -8,7 +8,7 @@ from jeweller.liberty.read import read_values
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = ROOT / "libs"
-REFERENCE_BOUND_PCT = 25
+REFERENCE_BOUND_PCT = 10
 HOLDOUT_CORNERS = ["tt_025C_1v80", "tt_100C_1v80"]
 PREFIX = f"{kits.LIBRARY}__"
 
@@ -67,11 +67,11 @@ def test_holdout_reports_give_disable_medians(corner):
     assert sorted(disable_medians(corner)) == ["cell_fall", "cell_rise"]
 
 
-@pytest.mark.xfail(strict=True, reason="a listed miss, signoff/pending method:disable-delay: the disable delay "
-                   "follows the 10 MOhm test resistor")
+@pytest.mark.xfail(strict=True, reason="a listed miss, signoff/pending method:disable-delay: the disable delay by "
+                   "the driver's release lies further from the kit's than the reference bound")
 @pytest.mark.parametrize("corner", HOLDOUT_CORNERS)
 def test_disable_delays_lie_near_the_kit(corner):
-    """The holdout medians of the disable delays lie within the reference bound for plain netlists."""
+    """The holdout medians of the disable delays lie within the reference bound for extracted netlists."""
     medians = disable_medians(corner)
     assert len(medians) == 2
     assert all(abs(median) <= REFERENCE_BOUND_PCT for median in medians.values())

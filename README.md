@@ -1,6 +1,6 @@
 # jeweller-corners
 
-jeweller re-characterises sky130_fd_sc_hd combinational cells at typical-process supply and temperature corners that the kit does not ship. It writes ngspice decks from templates, measures delay, transition and pin capacitance on the kit's plain SPICE netlists, and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs.
+jeweller re-characterises sky130_fd_sc_hd combinational cells at typical-process supply and temperature corners that the kit does not ship. It writes ngspice decks from templates, measures delay, transition and pin capacitance on the kit's layouts extracted with their device areas and wiring, and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs.
 
 ## Fresh machine
 
@@ -12,7 +12,7 @@ The tests:
 
     make test
 
-Both set up a virtual environment in `.venv` with the package and its test dependencies. They need Python 3.11, ngspice and the sky130A kit under `$PDK_ROOT`.
+Both set up a virtual environment in `.venv` with the package and its test dependencies. They need Python 3.11, ngspice and the sky130A kit under `$PDK_ROOT`, and the tests also need OpenSTA (`sta`) and Yosys.
 
 ## Getting the command
 
@@ -32,7 +32,11 @@ The project needs the `signoff` command, which judges the built libraries with O
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and of parts not built yet. No release is cut while that list holds a row.
 
-`.ci/run` installs what it uses, runs the tests, builds the sample, runs the project's own checks, prints `signoff/pending` and runs `signoff run` on what it has just built.
+`.ci/run` installs what it uses, extracts the cells' layouts again with `signoff extract` and compares them with the committed netlists, runs the tests, builds the sample, runs the project's own checks, prints `signoff/pending` and runs `signoff run` on what it has just built.
+
+## Netlists
+
+Each cell is simulated on its layout extracted by `signoff extract`, committed under `netlists/extracted/`. `make extracted` makes these files again, and `cells/netlists.txt` names each cell's source, `extracted` or `plain` (the kit's SPICE netlist, for a cell without a layout). char, holdout and flip take `--netlist extracted` or `--netlist plain` for a run that is not committed. Each written library names its source in a header comment, and each check simulates the source its library names.
 
 ## Commands
 
@@ -41,9 +45,9 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `jeweller corners --list $PDK_ROOT/sky130A` | lists the kit's shipped hd corners with their process, supply and temperature |
 | `jeweller char --cells FILE --vdd 1.30 --temps -40,25 --out build/lib` | characterises the cells at every supply and temperature pair; `--cells` is repeatable |
 | `jeweller char --cells FILE --corner tt_n40C_1v30 --out build/lib` | the same, by corner name (repeatable) |
-| `jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs` | the committed run over the four temperatures of 1.30 V, in shared decks, which writes the shared index to `libs/index/ss_n40C_1v28/` and reports the slowest temperature per arc |
+| `jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs` | the committed run over the four temperatures of 1.30 V, in shared decks, which writes the four 1.30 V folders and the shared index to `libs/index/ss_n40C_1v28/extracted/` and reports the slowest temperature per arc |
 | `jeweller char --sample signoff/sample.txt --out build/lib` | builds the corners and cells that the file names, in one run |
-| `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables; the cells default to the project's `cells/hd6.txt` and `cells/mapping.txt` from any working folder |
+| `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables, with the median per arc class and per cell; the cells default to the project's `cells/hd6.txt` and `cells/mapping.txt` from any working folder |
 | `jeweller devfit --device nfet_01v8 --temps -40,25,85,125` | fits the threshold drift and mobility exponent of kit devices |
 | `jeweller devfit --cells cells/hd6.txt --temps -40,25,85,125` | fits every device that the cells' netlists use, as flip needs |
 | `jeweller flip --cells cells/hd6.txt --vdd-range 1.30:1.80:0.05` | finds, per arc and delay table, the supply at which the delay stops rising with temperature, beside devfit's prediction, and names the slowest temperature at each supply |
@@ -66,9 +70,10 @@ A corner folder is replaced only when its new contents are complete, so a run th
 | path | holds |
 |---|---|
 | `jeweller/` | the package, with deck templates in `jeweller/decks/` |
-| `cells/` | cell lists |
+| `cells/` | cell lists, and `netlists.txt`, each cell's netlist source |
 | `libs/CORNER/` | committed Liberty, generated by `jeweller char` (`tt_100C_1v80` by `jeweller holdout`) |
-| `libs/index/TEMPLATE/` | the committed index per cell, generated by the run over the four temperatures, which later runs read |
+| `libs/index/TEMPLATE/SOURCE/` | the committed index per cell and netlist source, generated by the run over the four temperatures, which later runs read |
+| `netlists/extracted/` | the cells' layouts extracted by `make extracted`, generated |
 | `signoff/` | the sign-off configuration, the locked limits, `pending` and `sample.txt` |
 | `tests/` | pytest modules, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` |
 | `doc/` | `method.rst`, `results.rst`, `design_review.rst` |
