@@ -248,6 +248,64 @@ template. Two cells of one corner may refine to the same size at other points, a
 of a corner, so the digest keeps one name for one template. Values are printed
 with seven significant digits.
 
+Power
+-----
+
+Every library carries the power groups of its cell in the kit's form. The energy unit is the template's voltage
+unit times its capacitance unit, pJ for the kit, and leakage is in its ``leakage_power_unit``, nW.
+
+Leakage is an operating point at every state of the cell's inputs, 32 for a221oi_1, in one deck per cell and supply
+that holds every temperature of the supply, as the arc decks do. It is the power that VPWR and VPB deliver, written as
+a ``leakage_power`` group with ``value`` and ``when`` per state, and ``cell_leakage_power`` is the mean of the states.
+ngspice's defaults, a gmin of 1e-12 S beside every junction and an abstol of 1 pA, would make nand2_1's lowest state
+at ``tt_n40C_1v30`` about 1.7 pW, where it leaks 0.3 fW. The deck sets gmin and abstol to 1e-17. At that gmin the
+inner nodes of a stack of off transistors float at -40 C and the operating points of fa_1, a221oi_1 and mux2i_2 fail
+to converge, so every node also takes a shunt of 1e-17 S to ground (``rshunt``). An operating point that ngspice
+reaches only by its transient fallback, after gmin and source stepping failed, stops char.
+
+The energy of an arc comes from the transients that time it. Each integrates the power that VPWR and VPB deliver
+from time zero to the end of the window, the supply energy. The entry is the supply energy less the power drawn at
+time zero, the leakage of the state before the edge, over the same window, less half the load's C V squared on an
+edge that moves the output from rail to rail, and the largest over the side states. On a rising output the supply
+charges the load, so the rise entry holds half of C V squared and the fall entry falls below zero at large loads.
+Rise plus fall is the energy that leaves the supplies, less leakage and the load's C V squared. A point is complete
+only when every output of the cell sits at a rail at the end of its window, since a second output switching with
+the first, such as fa_1's SUM beside COUT, is in the edge's energy. A disable point adds one transient an edge in
+which the hold source is disconnected by 1e15 Ω and the released output floats at the index load. Nothing moves it,
+so nothing is taken for the load, and the rows are flat in load. Energy is written as one ``internal_power`` group on
+the output per related pin, with ``rise_power`` and ``fall_power`` on the arc's own index. Where one input drives an
+output in both senses, as fa_1's SUM, each sense takes a group of its own with a ``when`` of its side states. The
+enable pin of a three-state output takes one group per data state, with the enable edge and the disable edge of that
+state, as the kit writes them.
+
+An input pin's energy is measured at every state of the other inputs that leaves every output still, rising and
+falling at each slew of the template's input-power index, and the entry is the largest over those states of the
+supply energy less leakage. A pin that switches an output in every state, such as clkinv_8's A, every input of fa_1 and
+ebufn_2's TE_B, has no such state and no input group, as in the kit. Such a point is complete when the supply power
+moved by less than 1 % of the edge's mean power, or 1 nW, over the last tenth of its window.
+
+Refinement covers the energy tables on the arc's index. The energy bound is 5 % of the entry's supply energy or 1 fJ,
+the larger, since a bound on the entry itself would be a bound on a number that crosses zero, and a centre joins the
+index past 80 % of it, as for delays.
+
+Energy check
+~~~~~~~~~~~~
+
+``jeweller check energy`` compares every rise_power and fall_power table, of arcs and of input pins, with direct runs
+at two points off the grid, as the disable check places them, by the same window and subtraction as char, within the
+energy bound. A table with a ``when`` of one data state is simulated at that state alone. It also checks each row of
+an edge that moves the output at its two largest loads by hand: the rise entry grows by half of V squared times the
+added load and the fall entry falls by as much, within 2 %. A factor of 2 in the load's share or a swapped rise and
+fall fails this. A disable row differs between its two largest loads by less than the energy bound.
+
+Leakage check
+~~~~~~~~~~~~~
+
+``jeweller check leakage`` runs every state of the named libraries again at an operating point with gmin and abstol
+ten times lower, and requires each written value within 1 % of the second or 0.1 fW, the larger, and
+``cell_leakage_power`` equal to the mean of the states. A second operating point that does not converge fails the
+check. The shunt stays, so the check bounds the effect of gmin and abstol and not that of the shunt.
+
 Holdout comparison
 ------------------
 

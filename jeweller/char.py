@@ -34,10 +34,11 @@ WINDOW_SPANS = 4
 INDEX_ROOT = Path(__file__).resolve().parents[1] / "libs" / "index"
 
 
-# An input-power point is complete when its supply current moved by less than 1 % of the edge's mean power, or
-# 1 nW, over the last tenth of the window. Switching currents run to microwatts and leakage stays below a nanowatt.
-QUIET_SHARE = 0.01
-QUIET_WATTS = 1e-9
+# An input-power point is complete when the supply power moved so little over the last tenth of its window that the
+# same move over the whole window would change the energy by less than QUIET_JOULES, 1 % of the energy bound's floor.
+# A node behind an off stack may drift for nanoseconds after the edge at a few nanowatts, which carries no energy
+# that the tables could show.
+QUIET_JOULES = 1e-17
 
 
 class CharError(RuntimeError):
@@ -119,6 +120,7 @@ class CellJob:
     refused: str = ""
     leakage: dict = field(default_factory=dict)
     inputs: dict = field(default_factory=dict)
+    power_misses: dict = field(default_factory=dict)
     passes: int = 0
     runs: int = 0
     simulated: int = 0
@@ -213,12 +215,11 @@ def settled(job, arc, sample):
 
 
 def quiet(job, arc, sample):
-    """Input-power points: the supply current has stopped moving over the last tenth of each window, to within a
-    share of the edge's mean power or QUIET_WATTS."""
+    """Input-power points: the supply power has stopped moving over the last tenth of each window, to within
+    QUIET_JOULES over the whole window."""
     for order in ("first", "second"):
         moved = abs(sample[f"residual_{order}"] - sample[f"late_{order}"])
-        mean = abs(sample[f"energy_{order}"]) / sample[f"stop_{order}"]
-        if moved > max(QUIET_SHARE * mean, QUIET_WATTS):
+        if moved * sample[f"stop_{order}"] > QUIET_JOULES:
             return False
     return True
 
@@ -380,12 +381,24 @@ def worst_tables(job, number, where):
             for slew, load in where:
                 table[(slew, load)] = tables.worst(
                     (samples[(slew, load, state)][name] / scale / seconds, state) for state in job.states[number])
+    return out
+
+
+def worst_energies(job, number, where):
+    """The energy tables of an arc at the points, each entry the largest net energy over the side states."""
+    arc = job.arcs[number]
+    out = {}
     for order, kind in tables.energy_kinds_of(arc.edges).items():
         table = out.setdefault(kind, {})
         for slew, load in where:
             table[(slew, load)] = tables.worst_energy(edge_energy(job, number, order, slew, load, state)
                                                       for state in job.states[number])
     return out
+
+
+def all_tables(job, number, where):
+    """The delay, transition and energy tables of an arc at the points."""
+    return {**worst_tables(job, number, where), **worst_energies(job, number, where)}
 
 
 def edge_energy(job, number, order, slew, load, state):
@@ -411,11 +424,11 @@ def check_centres(job):
     missed = {}
     for number in range(len(job.arcs)):
         slews, loads = job.indices[number]
-        grid = tables.ArcTables(slews, loads, worst_tables(job, number, [(s, l) for s in slews for l in loads]))
+        grid = tables.ArcTables(slews, loads, all_tables(job, number, [(s, l) for s in slews for l in loads]))
         fresh = [c for c in tables.centres(slews, loads) if c not in job.tested.get(number, set())]
         if not fresh:
             continue
-        simulated = worst_tables(job, number, fresh)
+        simulated = all_tables(job, number, fresh)
         found = []
         for kind in tables.KINDS + tables.ENERGY_KINDS:
             if kind in simulated:
@@ -459,11 +472,17 @@ def characterise(jobs_list, executor, work, cache, progress=None):
                 for number in checked:
                     job.short.pop(number, None)
                     job.misses.pop(number, None)
+                    job.power_misses.pop(number, None)
+
+                # An arc whose energy alone misses keeps its timing, and only its energy is left out.
                 for number, misses in missed.items():
                     job.short[number] = misses
                     beyond = tables.beyond_bound(misses)
-                    if beyond:
-                        job.misses[number] = beyond
+                    timing = [miss for miss in beyond if miss.kind not in tables.ENERGY_KINDS]
+                    if timing:
+                        job.misses[number] = timing
+                    if len(timing) < len(beyond):
+                        job.power_misses[number] = [miss for miss in beyond if miss.kind in tables.ENERGY_KINDS]
                     found.setdefault(number, []).extend(misses)
             found_by_group.append((members, found, fresh, sign_centres(members, fresh)))
 
@@ -718,7 +737,7 @@ def narrow_states(members):
         slews, loads = first.indices[number]
         kept = set()
         for job in members:
-            found = worst_tables(job, number, [(s, l) for s in slews for l in loads])
+            found = all_tables(job, number, [(s, l) for s in slews for l in loads])
             kept |= {entry.state for table in found.values() for entry in table.values()}
         first.states[number] = [state for state in first.states[number] if state in kept]
 
@@ -808,13 +827,13 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
         written = []
         left_out = []
         for number, arc in enumerate(job.arcs):
+            for miss in job.misses.get(number, []) + job.power_misses.get(number, []):
+                rows.append({"cell": job.view.name, "arc": arc.key, "kind": miss.kind, "corner": corner.name,
+                             "slew": f"{miss.slew:.6g}", "load": f"{miss.load:.6g}",
+                             "table": f"{miss.table:.6g}", "simulated": f"{miss.simulated:.6g}",
+                             "error_pct": f"{miss.error_pct:.2f}"})
             if number in job.misses or number in job.slopes:
                 left_out.append(number)
-                for miss in job.misses.get(number, []):
-                    rows.append({"cell": job.view.name, "arc": arc.key, "kind": miss.kind, "corner": corner.name,
-                                 "slew": f"{miss.slew:.6g}", "load": f"{miss.load:.6g}",
-                                 "table": f"{miss.table:.6g}", "simulated": f"{miss.simulated:.6g}",
-                                 "error_pct": f"{miss.error_pct:.2f}"})
                 for sign in job.slopes.get(number, []):
                     rows.append({"cell": job.view.name, "arc": arc.key, "kind": f"{sign.kind} slope",
                                  "corner": corner.name, "slew": f"{sign.slew:.6g}", "load": f"{sign.load:.6g}",
@@ -823,7 +842,10 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
                 continue
             slews, loads = job.indices[number]
             grid = [(s, l) for s in slews for l in loads]
-            written.append((arc, tables.ArcTables(slews, loads, worst_tables(job, number, grid))))
+            found = worst_tables(job, number, grid)
+            if number not in job.power_misses:
+                found.update(worst_energies(job, number, grid))
+            written.append((arc, tables.ArcTables(slews, loads, found)))
         text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command, job.source,
                                      job.leakage, job.inputs, decks.power_scale(job.header))
         (folder / f"{job.view.name}.lib").write_text(text)
@@ -849,6 +871,10 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
                          f"{worst.load:.6g}, band {worst.band * pico:.2f} ps")
             elif number in left_out:
                 state = "missed"
+            elif number in job.power_misses:
+                worst = max(job.power_misses[number], key=lambda miss: miss.error_pct)
+                state = (f"timing written, energy left out, {worst.kind} {worst.error_pct:.2f} % of the supply energy "
+                         f"from its direct run at slew {worst.slew:.6g}, load {worst.load:.6g}")
             elif number in job.short:
                 worst = max(job.short[number], key=lambda miss: miss.error_pct)
                 state = (f"written, {len(job.short[number])} centres past the refinement target but within the "

@@ -4,6 +4,10 @@ from pathlib import Path
 FIELDS = ["cell", "arc", "kind", "corner", "slew", "load", "table", "simulated", "error_pct"]
 PREFIX = "arc:"
 
+# An arc whose energy alone misses keeps its timing in the library, so its row takes a key of its own.
+POWER_PREFIX = "power:"
+ENERGY_KINDS = ("rise_power", "fall_power")
+
 
 class MissError(ValueError):
     pass
@@ -31,8 +35,13 @@ def rows_beside(library):
     return read_misses(path) if path.is_file() else []
 
 
+def is_power(row):
+    return row["kind"] in ENERGY_KINDS
+
+
 def key(row):
-    return f"{PREFIX}{row['cell']}/{row['corner']}/{row['arc']}"
+    prefix = POWER_PREFIX if is_power(row) else PREFIX
+    return f"{prefix}{row['cell']}/{row['corner']}/{row['arc']}"
 
 
 def wanted_rows(folders):
@@ -46,18 +55,20 @@ def wanted_rows(folders):
             error = float(row["error_pct"])
             if key(row) not in worst or error > worst[key(row)][0]:
                 worst[key(row)] = (error, row)
-    return {name: (f"{name}    left out of the library: {row['kind']} lies {error:.2f} % from its direct run, past the bound, at slew "
-                   f"{row['slew']}, load {row['load']}")
+    return {name: (f"{name}    {'energy' if is_power(row) else 'arc'} left out of the library: {row['kind']} lies "
+                   f"{error:.2f} % {'of the supply energy ' if is_power(row) else ''}from its direct run, past the "
+                   f"bound, at slew {row['slew']}, load {row['load']}")
             for name, (error, row) in sorted(worst.items())}
 
 
 def listed_keys(pending_text):
     return {line.split()[0] for line in pending_text.splitlines()
-            if line.strip() and not line.startswith("#") and line.split()[0].startswith(PREFIX)}
+            if line.strip() and not line.startswith("#") and line.split()[0].startswith((PREFIX, POWER_PREFIX))}
 
 
 def built_prefixes(folders):
-    return {f"{PREFIX}{path.stem}/{Path(folder).name}/" for folder in folders for path in Path(folder).glob("*.lib")}
+    return {f"{prefix}{path.stem}/{Path(folder).name}/" for folder in folders for path in Path(folder).glob("*.lib")
+            for prefix in (PREFIX, POWER_PREFIX)}
 
 
 def compare(folders, pending_text):

@@ -264,9 +264,9 @@ def test_progress_estimate():
 
 
 def test_left_out_arcs_are_named_at_the_end(made_up_kit, cells_file, tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(char.tables, "beyond_bound", lambda found, seconds: list(found))
+    monkeypatch.setattr(char.tables, "beyond_bound", lambda found: list(found))
     monkeypatch.setattr(char.tables, "misses_at",
-                        lambda grid, kind, simulated, seconds: [tables.Miss(kind, 0.2, 0.02, 1.3, 1.0)]
+                        lambda grid, kind, simulated, seconds, energy_scale: [tables.Miss(kind, 0.2, 0.02, 1.3, 1.0)]
                         if kind == "cell_fall" else [])
 
     assert char_main(tmp_path, "--cells", str(cells_file), "--corner", CORNER) == 0
@@ -393,7 +393,7 @@ def states_job(fixed=""):
 def test_a_refining_run_keeps_the_states_worst_somewhere_on_the_grid(monkeypatch):
     job = states_job()
     worst = {"cell_rise": {(0.1, 0.01): tables.Entry(1.0, ("c",)), (0.3, 0.03): tables.Entry(2.0, ("a",))}}
-    monkeypatch.setattr(char, "worst_tables", lambda job, number, where: worst)
+    monkeypatch.setattr(char, "all_tables", lambda job, number, where: worst)
     char.narrow_states((job,))
     assert job.states[0] == [("a",), ("c",)]
 
@@ -402,7 +402,7 @@ def test_a_run_on_a_read_index_keeps_the_states_that_the_index_names(monkeypatch
     job = states_job("libs/index/t/cell.json")
     job.kept = {0: [("b",), ("c",)]}
     worst = {"cell_rise": {(0.1, 0.01): tables.Entry(1.0, ("c",))}}
-    monkeypatch.setattr(char, "worst_tables", lambda job, number, where: worst)
+    monkeypatch.setattr(char, "all_tables", lambda job, number, where: worst)
     char.narrow_states((job,))
     assert job.states[0] == [("b",), ("c",)]
 
@@ -511,8 +511,9 @@ def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names(pdk):
     assert [deck.name for _, deck in built] == [f"{EBUFN}.{CORNER}.p0.r0.0", f"{EBUFN}.{CORNER}.p0.r0.disable.0",
                                                 f"{EBUFN}.{CORNER}.p0.r0.enable.0"]
     assert [[point.arc for point in chunk] for chunk, _ in built] == [[0, 0], [1, 1], [2, 2]]
-    # a repeated three-state point runs once and answers twice
-    assert [deck.transients for _, deck in built] == [4, 6, 2]
+    # a repeated three-state point runs its shared transients once and answers twice, and a disable point runs its
+    # two floating transients each
+    assert [deck.transients for _, deck in built] == [4, 10, 2]
 
 
 def test_capacitances_of_an_enable_pin_and_a_three_state_output():

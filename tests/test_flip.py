@@ -184,7 +184,7 @@ def test_the_decks_hold_one_slew_and_load_at_two_supplies(monkeypatch, tmp_path,
     for supply in (1.30, 1.75):
         with pytest.raises(StopIteration):
             flip.measure_sweeps(None, tmp_path, tmp_path, kit, header, views, "ss_n40C_1v28",
-                                {(CELL, supply): sweeps})
+                                {(CELL, supply): sweeps}, {CELL: "extracted"})
     assert seen[1.30] == seen[1.75]
     loads, ramps = seen[1.30]
     assert loads and ramps

@@ -290,6 +290,8 @@ def test_two_arcs_from_one_pin_take_a_when_each_and_three_state_groups_go_by_dat
     from jeweller.liberty.write import output_power_groups
 
     grid = ArcTables([0.1, 0.2], [0.01, 0.02])
+    for kind in tables.ENERGY_KINDS:
+        grid.entries[kind] = {(slew, load): Entry(0.01, ()) for slew in grid.index_1 for load in grid.index_2}
     positive = Arc("fa", "A", "SUM", "positive_unate", "combinational", ((("B", 0), ("C", 0)), (("B", 1), ("C", 1))))
     negative = Arc("fa", "A", "SUM", "negative_unate", "combinational", ((("B", 0), ("C", 1)), (("B", 1), ("C", 0))))
     found = output_power_groups([(positive, grid), (negative, grid)])
@@ -304,3 +306,8 @@ def test_two_arcs_from_one_pin_take_a_when_each_and_three_state_groups_go_by_dat
     # with A low the enable edge falls to 0 and the disable edge rises from 0 to Z; with A high the other two
     assert groups == {"!A": {"fall_power": "three_state_enable", "rise_power": "three_state_disable"},
                       "A": {"rise_power": "three_state_enable", "fall_power": "three_state_disable"}}
+
+    # an arc whose energy was left out writes no group
+    bare = ArcTables([0.1, 0.2], [0.01, 0.02])
+    assert output_power_groups([(positive, bare), (negative, grid)]) == [
+        ("SUM", "A", "(!B&C)|(B&!C)", {"rise_power": (negative, grid), "fall_power": (negative, grid)})]

@@ -17,8 +17,10 @@ COLD_CENTRE, HOT_CENTRE = 0.1033, 0.1045
 
 
 def group(cold_centre=COLD_CENTRE, hot_centre=HOT_CENTRE, cold_grid=COLD_GRID, hot_grid=HOT_GRID):
-    arc = SimpleNamespace(edges=("fall", "rise"), side_states=[()], key="C1-Y/negative_unate/combinational")
-    header = SimpleNamespace(time_unit="1ns", slew_derate_from_library=1.0)
+    arc = SimpleNamespace(edges=("fall", "rise"), side_states=[()], key="C1-Y/negative_unate/combinational",
+                          timing_type="combinational")
+    header = SimpleNamespace(time_unit="1ns", slew_derate_from_library=1.0, voltage_unit="1V",
+                             capacitive_load_unit=(1.0, "pf"))
     members = tuple(char.CellJob(Corner("tt", temp, 1.3), header, SimpleNamespace(name="cell"), [arc], [], "",
                                  "template", "models") for temp in (-40.0, 125.0))
     for job in members:
@@ -36,9 +38,12 @@ def group(cold_centre=COLD_CENTRE, hot_centre=HOT_CENTRE, cold_grid=COLD_GRID, h
             if (slew, load, ()) in job.samples.get(0, {}):
                 continue
             value = centre_value if (slew, load) == CENTRE else grid_value
+            # the energies are flat in load once half the load's C V squared is taken, so they refine nothing
+            half = 0.5 * load * 1e-12 * 1.3 ** 2
             job.samples.setdefault(0, {})[(slew, load, ())] = {
                 "delay_first": value * NANO, "transition_first": 0.05 * NANO, "delay_second": 0.2 * NANO,
-                "transition_second": 0.05 * NANO}
+                "transition_second": 0.05 * NANO, "energy_first": 2e-14 + half, "static_first": 0.0,
+                "energy_second": 1e-14 + half, "static_second": 0.0}
             job.windows[(0, slew, load, ())] = 2 * NANO
 
     return members, fill

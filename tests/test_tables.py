@@ -121,15 +121,18 @@ def test_refinement_target_is_four_fifths_of_the_bound():
 
 
 def test_beyond_bound_keeps_only_misses_past_the_bound():
+    def miss(kind, table, simulated):
+        return Miss(kind, 0.2, 0.02, table, simulated, allowed(simulated, 1e-9))
+
     # 5 % of 1.0 is 0.05; 4.9 % lies past the target and within the bound, 5.1 % past both, in either order
-    near = Miss("cell_rise", 0.2, 0.02, 1.049, 1.0)
-    far = Miss("cell_fall", 0.2, 0.02, 0.949, 1.0)
-    assert beyond_bound([near, far], 1e-9) == [far]
-    assert beyond_bound([far, near], 1e-9) == [far]
+    near = miss("cell_rise", 1.049, 1.0)
+    far = miss("cell_fall", 0.949, 1.0)
+    assert beyond_bound([near, far]) == [far]
+    assert beyond_bound([far, near]) == [far]
 
     # where 2 ps is the larger bound: 1.9 ps within, 2.1 ps past
-    assert beyond_bound([Miss("rise_transition", 0.2, 0.02, 0.0119, 0.010)], 1e-9) == []
-    assert len(beyond_bound([Miss("rise_transition", 0.2, 0.02, 0.0121, 0.010)], 1e-9)) == 1
+    assert beyond_bound([miss("rise_transition", 0.0119, 0.010)]) == []
+    assert len(beyond_bound([miss("rise_transition", 0.0121, 0.010)])) == 1
 
 
 # refinement

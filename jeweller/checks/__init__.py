@@ -7,7 +7,7 @@ from liberty.types import EscapedString
 
 from jeweller.kit import SOURCES, KitError
 from jeweller.liberty import read as liberty_read
-from jeweller.misses import MissError, rows_beside
+from jeweller.misses import MissError, is_power, rows_beside
 
 KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope", "energy", "leakage")
 
@@ -22,10 +22,11 @@ def load(kind):
     return importlib.import_module(f"jeweller.checks.{kind}")
 
 
-def missed_rows(library):
-    """The rows of the misses.csv beside a library, failing the check on a garbled file."""
+def missed_rows(library, power=False):
+    """The rows of the misses.csv beside a library that left out arcs, or with power the rows that left out an arc's
+    energy alone, failing the check on a garbled file."""
     try:
-        return rows_beside(library)
+        return [row for row in rows_beside(library) if is_power(row) == power]
     except MissError as error:
         raise CheckFailed(str(error)) from None
 

@@ -6,7 +6,7 @@ from pathlib import Path
 from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import arcs_for, evaluate
-from jeweller.checks import CheckFailed, netlist_source, publish, reporting_failure, text_table
+from jeweller.checks import CheckFailed, missed_rows, netlist_source, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.checks.disable import check_points, measure
 from jeweller.liberty import read as liberty_read
@@ -225,9 +225,10 @@ def covered(view, arcs, matches, path):
     except (OSError, ValueError) as error:
         raise CheckFailed(f"{path} cannot be read: {error}") from None
     keys = {f"{related}-{pin}/{sense}/{timing_type}" for pin, related, timing_type, sense, _ in timed}
+    listed = {row["arc"] for row in missed_rows(path, power=True) if row["cell"] == view.name}
     found = {(found_match.number, found_match.order) for found_match in matches}
     for number, arc in enumerate(arcs):
-        if arc.timing_type != "input_power" and arc.key not in keys:
+        if arc.timing_type != "input_power" and (arc.key not in keys or arc.key in listed):
             continue
         for order, kind in tables.energy_kinds_of(arc.edges).items():
             if (number, order) not in found:

@@ -151,11 +151,13 @@ def output_power_groups(written):
             twins = [other for other, _ in written if other.timing_type == "combinational"
                      and other.output == arc.output and other.related_pin == arc.related_pin]
             when = arc_math.when_text(arc.side_states) if len(twins) > 1 else None
-            group = found.setdefault((arc.output, arc.related_pin, when), {})
             for kind in energies.values():
-                group[kind] = (arc, arc_tables)
+                if kind in arc_tables.entries:
+                    found.setdefault((arc.output, arc.related_pin, when), {})[kind] = (arc, arc_tables)
             continue
         for position, (order, kind) in enumerate(energies.items()):
+            if kind not in arc_tables.entries:
+                continue
             states = sorted({pair[position] for pair in arc.side_states})
             when = arc_math.when_text(states)
             group = found.setdefault((arc.output, arc.related_pin, when), {})
