@@ -469,20 +469,26 @@ def characterise(jobs_list, executor, work, cache, progress=None):
             for job in members:
                 # an arc with no new centre this pass keeps the verdict of the pass that last checked it
                 checked, missed = check_centres(job)
+                # A miss stands until refinement puts its centre on the grid, so a centre that an axis full of
+                # points could not take stays missed when the arc's later centres pass.
                 for number in checked:
-                    job.short.pop(number, None)
-                    job.misses.pop(number, None)
-                    job.power_misses.pop(number, None)
+                    slews, loads = job.indices[number]
+                    for verdicts in (job.short, job.misses, job.power_misses):
+                        kept = [miss for miss in verdicts.pop(number, [])
+                                if miss.slew not in slews or miss.load not in loads]
+                        if kept:
+                            verdicts[number] = kept
 
                 # An arc whose energy alone misses keeps its timing, and only its energy is left out.
                 for number, misses in missed.items():
-                    job.short[number] = misses
+                    job.short.setdefault(number, []).extend(misses)
                     beyond = tables.beyond_bound(misses)
                     timing = [miss for miss in beyond if miss.kind not in tables.ENERGY_KINDS]
                     if timing:
-                        job.misses[number] = timing
-                    if len(timing) < len(beyond):
-                        job.power_misses[number] = [miss for miss in beyond if miss.kind in tables.ENERGY_KINDS]
+                        job.misses.setdefault(number, []).extend(timing)
+                    energy = [miss for miss in beyond if miss.kind in tables.ENERGY_KINDS]
+                    if energy:
+                        job.power_misses.setdefault(number, []).extend(energy)
                     found.setdefault(number, []).extend(misses)
             found_by_group.append((members, found, fresh, sign_centres(members, fresh)))
 

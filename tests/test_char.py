@@ -379,6 +379,43 @@ def test_a_miss_is_kept_while_another_arc_refines(monkeypatch):
     assert job.passes == 1
 
 
+def test_a_miss_whose_centre_could_not_join_the_index_stays_when_later_centres_pass(monkeypatch):
+    arcs = [SimpleNamespace(side_states=[()])]
+    job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"), None, arcs, [], "", "t", "m")
+    far = tables.Miss("cell_rise", 0.2, 0.02, 1.2, 1.0, 0.05)
+    grid = ([0.1, 0.3], [0.01, 0.03])
+
+    # pass 0 misses at (0.2, 0.02) and the full slew axis takes only its load; pass 1's new centres pass
+    verdicts = iter([([0], {0: [far]}), ([0], {})])
+    refined = iter([([0.1, 0.3], [0.01, 0.02, 0.03])])
+    monkeypatch.setattr(char, "template_index", lambda view, arc: grid)
+    monkeypatch.setattr(char, "measure_all", lambda *arguments: None)
+    monkeypatch.setattr(char, "narrow_states", lambda job: None)
+    monkeypatch.setattr(char, "check_centres", lambda job: next(verdicts))
+    monkeypatch.setattr(char.tables, "refine", lambda slews, loads, points: next(refined))
+
+    char.characterise([job], None, None, None)
+
+    assert job.misses == {0: [far]}
+
+
+def test_a_miss_whose_centre_joined_the_index_goes(monkeypatch):
+    arcs = [SimpleNamespace(side_states=[()])]
+    job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"), None, arcs, [], "", "t", "m")
+    far = tables.Miss("cell_rise", 0.2, 0.02, 1.2, 1.0, 0.05)
+    verdicts = iter([([0], {0: [far]}), ([0], {})])
+    refined = iter([([0.1, 0.2, 0.3], [0.01, 0.02, 0.03])])
+    monkeypatch.setattr(char, "template_index", lambda view, arc: ([0.1, 0.3], [0.01, 0.03]))
+    monkeypatch.setattr(char, "measure_all", lambda *arguments: None)
+    monkeypatch.setattr(char, "narrow_states", lambda job: None)
+    monkeypatch.setattr(char, "check_centres", lambda job: next(verdicts))
+    monkeypatch.setattr(char.tables, "refine", lambda slews, loads, points: next(refined))
+
+    char.characterise([job], None, None, None)
+
+    assert job.misses == {} and job.short == {}
+
+
 # side states kept after the template grid
 
 def states_job(fixed=""):
