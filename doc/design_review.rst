@@ -268,6 +268,38 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - medium
      - As S12. No window follows the run's history, and no step follows a window.
      - as S12
+   * - P1
+     - From the review of the repairs. The disable energy took half C V squared for a load that never moves, about
+       -0.21 pJ for ebufn_2 at 128 fF where the kit's disable rows are flat in load at -5 to -8 fJ.
+     - high
+     - A disable edge's energy comes from a transient with the released output floating at the index load, and
+       nothing is taken for the load, so its rows are flat in load. Half the load's C V squared is taken only on an
+       edge that moves the output from rail to rail.
+     - ``tests/test_power.py::test_a_disable_edge_takes_away_no_load``, ``tests/test_energy_check.py`` (a disable
+       row's two largest loads within the energy bound), ``jeweller check energy`` in CI
+   * - P2
+     - Input-pin energy had no states to take for pins that always switch an output, such as clkinv_8's A, every
+       input of fa_1 and ebufn_2's TE_B.
+     - high
+     - A pin gets an input internal_power group only where some state of the other inputs leaves every output still,
+       as in the kit.
+     - ``tests/test_power.py::test_quiet_states_leave_every_output_still``,
+       ``tests/test_power.py::test_output_groups_per_related_pin_and_input_groups_on_their_pins``
+   * - P3
+     - Leakage would have been ngspice's gmin, 1.3 pA across a junction reverse-biased by 1.30 V, and a second
+       simulation with the same settings would have agreed by construction.
+     - high
+     - The leakage deck sets gmin and abstol to 1e-17, with a shunt of 1e-17 S on every node so that the operating
+       points converge at -40 C. ``jeweller check leakage`` runs each state again with gmin and abstol ten times
+       lower, within 1 % or 0.1 fW.
+     - ``tests/test_leakage_check.py`` (ngspice's defaults move nand2_1's lowest state at ``tt_n40C_1v30`` past the
+       bound), ``jeweller check leakage`` in CI
+   * - P4
+     - From the review of the repairs. The CI budget could not take the cell families as first written.
+     - high
+     - Each family is a named list, and a family joins the CI-judged libraries only within the budget. No family is
+       built yet, and ``build:cell-families`` stands in ``signoff/pending``.
+     - ``.ci/run``'s printed elapsed time
    * - E1
      - From the review of the extracted netlists. The committed index did not say which netlist it was refined on,
        so a run on extracted netlists would read a grid refined on plain ones without noticing.

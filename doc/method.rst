@@ -281,8 +281,11 @@ state, as the kit writes them.
 An input pin's energy is measured at every state of the other inputs that leaves every output still, rising and
 falling at each slew of the template's input-power index, and the entry is the largest over those states of the
 supply energy less leakage. A pin that switches an output in every state, such as clkinv_8's A, every input of fa_1 and
-ebufn_2's TE_B, has no such state and no input group, as in the kit. Such a point is complete when the supply power
-moved by less than 1 % of the edge's mean power, or 1 nW, over the last tenth of its window.
+ebufn_2's TE_B, has no such state and no input group, as in the kit. The window of such a point is the ramp and four
+intrinsic spans, and its energy is that of this window by definition, with no rerun. A node behind an off stack can
+go on drawing nanowatts for tens of nanoseconds at -40 C: a221oi_1's B1 falling with A1, A2 and B2 high at
+``tt_n40C_1v30`` still drew 18 nW at 7 ns and 5 nW at 29 ns, and its energy grew from 0.99 fJ in its window to
+1.27 fJ at 29 ns, within the energy bound's floor of 1 fJ.
 
 Refinement covers the energy tables on the arc's index. The energy bound is 5 % of the entry's supply energy or 1 fJ,
 the larger, since a bound on the entry itself would be a bound on a number that crosses zero, and a centre joins the

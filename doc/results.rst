@@ -70,6 +70,149 @@ CPU-minutes a temperature (pending ``budget:char-temperature``). clkinv_8 alone 
 the eight cells in shared decks. The bench ran beside other work on the other cores of the machine. The CI sample's own
 cost is given below.
 
+That bench ran on commit 711580e, whose time step followed each point's window and whose grid ran one load column at
+a time. The table below follows the four-temperature run through the changes since, each from an empty cache with
+refinement as the committed run does. The first row is the committed command on commit ca615b1, whose disable delay
+is the driver's release. The second is ``python bench/char_temperatures.py --runs shared --netlist plain --jobs 8``
+on commit ca658b3 with the windows and wanted points of ca615b1 put back by a wrapper outside the project and the
+disable transients not shared, so that only the time step set by the point itself is new. The third is the same bench
+on commit 3088eab, the whole change: every window from the point, every grid point in one round, and the disable
+transients shared across loads. The fourth is the committed command on the extracted netlists at 3088eab, and the
+fifth the committed command with power, at the commit named in Continuous integration. The first two shared the
+machine with up to sixteen other ngspice runs, the third with up to seven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - netlists
+     - decks
+     - transients
+     - CPU-minutes
+     - a temperature
+   * - committed command, ca615b1
+     - plain
+     - not counted
+     - 97,824
+     - 155.3
+     - 38.8
+   * - step from the point alone, old windows
+     - plain
+     - 243
+     - 94,832
+     - 167.3
+     - 41.8
+   * - step and window from the point, shared disable transients
+     - plain
+     - 146
+     - 90,600
+     - 119.1
+     - 29.8
+   * - the same, committed command, 3088eab
+     - extracted
+     - not counted
+     - about 90,000
+     - 148.4
+     - 37.1
+
+A step set by the point alone is finer than one set from a window that had grown to the measured span, by a factor
+of 2 to 3 for the multi-stage cells at small loads, and cost 12 CPU-minutes more. A window of the ramp and four
+expected spans lets every point of a grid run in one round, so that 146 decks carry the points where 243 did, and
+model loads fell from 43.9 to 23.2 CPU-minutes. On plain netlists the run meets the budget of 30 CPU-minutes a
+temperature. The extracted netlists carry each device's junction areas and the wiring capacitors, and the same run
+takes 37.1 CPU-minutes a temperature on them, past the budget (pending ``budget:char-temperature``).
+
+The split of the third run, by the stage that asked for each deck and by cell, with model loads at each cell's own
+load time measured by a deck that loads the models and runs one operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage and kind
+     - decks
+     - transients
+     - CPU-minutes
+     - of which model loads
+   * - centres, combinational
+     - 64
+     - 43,968
+     - 50.1
+     - 10.2
+   * - template grid, combinational
+     - 33
+     - 24,304
+     - 37.1
+     - 5.3
+   * - refined grid, combinational
+     - 27
+     - 16,744
+     - 18.3
+     - 4.3
+   * - reruns of short windows, every stage
+     - 7
+     - 2,968
+     - 6.0
+     - 1.1
+   * - three-state enable and disable, every stage
+     - 11
+     - 2,552
+     - 5.9
+     - 1.5
+   * - sign rule's precise reruns
+     - 4
+     - 64
+     - 0.7
+     - 0.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - decks
+     - transients
+     - CPU-minutes
+   * - fa_1
+     - 36
+     - 24,600
+     - 47.0
+   * - a221oi_1
+     - 34
+     - 24,792
+     - 23.9
+   * - mux2i_2
+     - 19
+     - 13,112
+     - 16.9
+   * - o2bb2a_1
+     - 23
+     - 15,864
+     - 15.0
+   * - ebufn_2
+     - 16
+     - 4,016
+     - 8.0
+   * - clkinv_8
+     - 5
+     - 2,352
+     - 3.2
+   * - nand2_1
+     - 9
+     - 4,576
+     - 3.1
+   * - buf_1
+     - 4
+     - 1,288
+     - 1.0
+
+What is left is the transients themselves, four fifths of the run, and fa_1 alone takes two fifths. At
+``tt_n40C_1v30`` its delay plus two and a half transitions is 2.8 times the span expected from its template index at
+the median entry, against 1.0 to 2.3 times for the other cells, so its steps are finer against its edges than theirs.
+
+The disable deck gave up its two delay transients a point against the test resistor. ebufn_2 alone at
+``tt_025C_1v80``, from an empty cache with refinement, spent 2.41 CPU-minutes in disable decks on commit 711580e,
+2.51 on ca615b1, whose refinement gave the flat-in-load disable tables more loads, and 0.93 on ca658b3, where the
+points of one slew share their transients.
+
 Continuous integration
 ----------------------
 

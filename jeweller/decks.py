@@ -17,8 +17,7 @@ DISABLE_MEASURES = ["energy_first", "static_first", "energy_second", "static_sec
                     "delay_first", "transition_first", "released_first", "charge_first", "delay_second",
                     "transition_second", "released_second", "charge_second", "off_rise_first", "off_fall_first",
                     "off_rise_second", "off_fall_second"]
-INPUT_MEASURES = ["energy_first", "static_first", "late_first", "residual_first", "stop_first", "energy_second",
-                  "static_second", "late_second", "residual_second", "stop_second"]
+INPUT_MEASURES = ["energy_first", "static_first", "energy_second", "static_second"]
 TEMPLATES = {"combinational": "arc.sp", "three_state_enable": "enable.sp", "three_state_disable": "disable.sp",
              "input_power": "input.sp"}
 
@@ -523,8 +522,7 @@ def render_input(name, cell, ports, subckt, arcs, points, header, corner, models
                  {"name": "second", "wave": _wave([(0, vdd)] + fall + [(stop * 2, 0)])}]
         contexts.append({"id": number, "input": arc.related_pin.lower(),
                          "sides": [(pin, _held(level * vdd, stop)) for pin, level in point.state],
-                         "edges": edges, "step": f"{step:.4g}", "stop": f"{stop:.6g}",
-                         "late": f"{START + 0.9 * (stop - START):.6g}", "end": f"{stop - step:.6g}"})
+                         "edges": edges, "step": f"{step:.4g}", "stop": f"{stop:.6g}"})
         state = " ".join(f"{pin}={level}" for pin, level in point.state) or "no side input"
         description[number] = f"{arc.related_pin} input power at slew {point.slew:g}, {state}"
     text = _environment.get_template("input.sp").render(

@@ -72,11 +72,7 @@ def read_until_first_deck(process):
     raise AssertionError("char ended before its first deck: " + "".join(lines))
 
 
-@pytest.mark.parametrize("target", [
-    pytest.param("group", marks=pytest.mark.xfail(strict=True, reason="a listed miss, signoff/pending "
-                                                  "test:interrupt-rerun: on the made-up level 1 devices an input-power "
-                                                  "point of a221oi_1 never settles, so the resumed run stops")),
-    "process"])
+@pytest.mark.parametrize("target", ["group", "process"])
 def test_interrupt_ends_the_runs_and_a_rerun_resumes(level_one_kit, tmp_path, target):
     earlier = tmp_path / "out" / CORNER
     earlier.mkdir(parents=True)

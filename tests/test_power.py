@@ -192,7 +192,6 @@ def test_the_input_deck_ramps_the_pin_with_its_quiet_state_held(pdk):
         "alter @v_a[pwl] = [ 0 1.3 2e-11 1.3 1.86667e-10 0 2.04e-09 0 ]"]
     measures = [line for line in lines if line.startswith("meas tran ")]
     assert "meas tran energy_first integ drawn from=0 to=1.02e-09" in measures
-    assert "meas tran late_second find drawn at=9.2e-10" in measures
     assert not any(line.startswith("alter c_y") for line in lines)
     assert deck.transients == 2 and deck.points == {0: decks.INPUT_MEASURES}
 

@@ -26,9 +26,7 @@ tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 let drawn = -(i(v_vpwr) + i(v_vpb)) * {{ vdd }}
 meas tran energy_{{ edge.name }} integ drawn from=0 to={{ point.stop }}
 meas tran static_{{ edge.name }} find drawn at=0
-meas tran late_{{ edge.name }} find drawn at={{ point.late }}
-meas tran residual_{{ edge.name }} find drawn at={{ point.end }}
-echo "jeweller point {{ point.id }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }} late_{{ edge.name }}=$&late_{{ edge.name }} residual_{{ edge.name }}=$&residual_{{ edge.name }} stop_{{ edge.name }}={{ point.stop }}"
+echo "jeweller point {{ point.id }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }}"
 destroy all
 {% endfor %}
 {% endfor %}

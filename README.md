@@ -1,6 +1,6 @@
 # jeweller-corners
 
-jeweller re-characterises sky130_fd_sc_hd combinational cells at typical-process supply and temperature corners that the kit does not ship. It writes ngspice decks from templates, measures delay, transition and pin capacitance on the kit's layouts extracted with their device areas and wiring, and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs.
+jeweller re-characterises sky130_fd_sc_hd combinational cells at typical-process supply and temperature corners that the kit does not ship. It writes ngspice decks from templates, measures delay, transition, pin capacitance, leakage and internal energy on the kit's layouts extracted with their device areas and wiring, and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs.
 
 ## Fresh machine
 
