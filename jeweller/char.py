@@ -401,18 +401,21 @@ def edge_energy(job, number, order, slew, load, state):
 
 
 def check_centres(job):
-    """Compares each new centre with the table around it; returns the arcs checked and those that missed, with
-    their points."""
+    """Compares each new centre with the table around it, and each centre that missed before with the table around
+    it now; returns the arcs checked and those that missed, with their points. A centre that missed stays missed
+    until refinement brings the table to it, so a centre that a full axis could not take is not forgotten when the
+    arc's later centres pass."""
     seconds = decks.time_scale(job.header)
     checked = []
     missed = {}
     for number in range(len(job.arcs)):
         slews, loads = job.indices[number]
-        grid = tables.ArcTables(slews, loads, all_tables(job, number, [(s, l) for s in slews for l in loads]))
         fresh = [c for c in tables.centres(slews, loads) if c not in job.tested.get(number, set())]
         if not fresh:
             continue
-        simulated = all_tables(job, number, fresh)
+        grid = tables.ArcTables(slews, loads, all_tables(job, number, [(s, l) for s in slews for l in loads]))
+        earlier = sorted({(miss.slew, miss.load) for miss in job.short.get(number, [])} - set(fresh))
+        simulated = all_tables(job, number, fresh + earlier)
         found = []
         for kind in tables.KINDS + tables.ENERGY_KINDS:
             if kind in simulated:
@@ -453,15 +456,9 @@ def characterise(jobs_list, executor, work, cache, progress=None):
             for job in members:
                 # an arc with no new centre this pass keeps the verdict of the pass that last checked it
                 checked, missed = check_centres(job)
-                # A miss stands until refinement puts its centre on the grid, so a centre that an axis full of
-                # points could not take stays missed when the arc's later centres pass.
                 for number in checked:
-                    slews, loads = job.indices[number]
                     for verdicts in (job.short, job.misses, job.power_misses):
-                        kept = [miss for miss in verdicts.pop(number, [])
-                                if miss.slew not in slews or miss.load not in loads]
-                        if kept:
-                            verdicts[number] = kept
+                        verdicts.pop(number, None)
 
                 # An arc whose energy alone misses keeps its timing, and only its energy is left out.
                 for number, misses in missed.items():

@@ -379,41 +379,47 @@ def test_a_miss_is_kept_while_another_arc_refines(monkeypatch):
     assert job.passes == 1
 
 
-def test_a_miss_whose_centre_could_not_join_the_index_stays_when_later_centres_pass(monkeypatch):
-    arcs = [SimpleNamespace(side_states=[()])]
-    job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"), None, arcs, [], "", "t", "m")
-    far = tables.Miss("cell_rise", 0.2, 0.02, 1.2, 1.0, 0.05)
-    grid = ([0.1, 0.3], [0.01, 0.03])
+def kinked_job(slews, loads):
+    """A job whose delays are flat except for a kink of 50 % at (0.2, 0.02), each point's energies flat once half
+    the load's C V squared is taken."""
+    arc = SimpleNamespace(edges=("rise", "fall"), side_states=[()], key="A-Y/positive_unate/combinational",
+                          timing_type="combinational")
+    header = SimpleNamespace(time_unit="1ns", slew_derate_from_library=1.0, voltage_unit="1V",
+                             capacitive_load_unit=(1.0, "pf"))
+    job = char.CellJob(Corner("tt", 25.0, 1.8), header, None, [arc], [], "", "t", "m")
+    job.indices[0] = (slews, loads)
+    job.states[0] = [()]
+    points = [(s, l) for s in slews for l in loads] + tables.centres(slews, loads) + [(0.2, 0.02)]
+    for slew, load in points:
+        delay = 1.5 if (slew, load) == (0.2, 0.02) else 1.0
+        half = 0.5 * load * 1e-12 * 1.8 ** 2
+        job.samples.setdefault(0, {})[(slew, load, ())] = {
+            "delay_first": delay * 1e-9, "transition_first": 1e-10, "delay_second": 1e-9,
+            "transition_second": 1e-10, "energy_first": 2e-14 + half, "static_first": 0.0,
+            "energy_second": 1e-14 + half, "static_second": 0.0}
+        job.windows[(0, slew, load, ())] = 2e-9
+    return job
 
-    # pass 0 misses at (0.2, 0.02) and the full slew axis takes only its load; pass 1's new centres pass
-    verdicts = iter([([0], {0: [far]}), ([0], {})])
-    refined = iter([([0.1, 0.3], [0.01, 0.02, 0.03])])
-    monkeypatch.setattr(char, "template_index", lambda view, arc: grid)
-    monkeypatch.setattr(char, "measure_all", lambda *arguments: None)
-    monkeypatch.setattr(char, "narrow_states", lambda job: None)
-    monkeypatch.setattr(char, "check_centres", lambda job: next(verdicts))
-    monkeypatch.setattr(char.tables, "refine", lambda slews, loads, points: next(refined))
 
-    char.characterise([job], None, None, None)
-
-    assert job.misses == {0: [far]}
+def test_a_miss_that_refinement_could_not_reach_is_checked_again_and_stays():
+    # the kink missed at the centre of the first grid, and the slew axis grew elsewhere
+    job = kinked_job([0.1, 0.3, 0.5], [0.01, 0.03])
+    job.tested[0] = {(0.2, 0.02)}
+    job.short[0] = [tables.Miss("cell_rise", 0.2, 0.02, 1.0, 1.5, 0.075)]
+    checked, missed = char.check_centres(job)
+    assert checked == [0]
+    assert [(miss.kind, miss.slew, miss.load) for miss in missed[0]] == [("cell_rise", 0.2, 0.02)]
 
 
-def test_a_miss_whose_centre_joined_the_index_goes(monkeypatch):
-    arcs = [SimpleNamespace(side_states=[()])]
-    job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"), None, arcs, [], "", "t", "m")
-    far = tables.Miss("cell_rise", 0.2, 0.02, 1.2, 1.0, 0.05)
-    verdicts = iter([([0], {0: [far]}), ([0], {})])
-    refined = iter([([0.1, 0.2, 0.3], [0.01, 0.02, 0.03])])
-    monkeypatch.setattr(char, "template_index", lambda view, arc: ([0.1, 0.3], [0.01, 0.03]))
-    monkeypatch.setattr(char, "measure_all", lambda *arguments: None)
-    monkeypatch.setattr(char, "narrow_states", lambda job: None)
-    monkeypatch.setattr(char, "check_centres", lambda job: next(verdicts))
-    monkeypatch.setattr(char.tables, "refine", lambda slews, loads, points: next(refined))
+def test_a_miss_that_refinement_put_on_the_grid_goes():
+    job = kinked_job([0.1, 0.2, 0.3], [0.01, 0.02, 0.03])
+    job.tested[0] = {(0.2, 0.02)}
+    job.short[0] = [tables.Miss("cell_rise", 0.2, 0.02, 1.0, 1.5, 0.075)]
 
-    char.characterise([job], None, None, None)
-
-    assert job.misses == {} and job.short == {}
+    # the kink is now a grid point, and the new centres around it miss by the half-way blend
+    checked, missed = char.check_centres(job)
+    assert checked == [0]
+    assert (0.2, 0.02) not in {(miss.slew, miss.load) for miss in missed.get(0, [])}
 
 
 # side states kept after the template grid
