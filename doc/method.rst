@@ -289,7 +289,9 @@ go on drawing nanowatts for tens of nanoseconds at -40 C: a221oi_1's B1 falling 
 
 Refinement covers the energy tables on the arc's index. The energy bound is 5 % of the entry's supply energy or 1 fJ,
 the larger, since a bound on the entry itself would be a bound on a number that crosses zero, and a centre joins the
-index past 80 % of it, as for delays.
+index past 80 % of it, as for delays. An arc whose energy still misses after refinement keeps its timing tables and
+is written without its ``internal_power`` group. Its miss is a row of ``misses.csv`` and a ``power:`` row of
+``signoff/pending``, apart from the ``arc:`` rows of timing misses, which leave the whole arc out.
 
 Energy check
 ~~~~~~~~~~~~

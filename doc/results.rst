@@ -77,9 +77,11 @@ is the driver's release. The second is ``python bench/char_temperatures.py --run
 on commit ca658b3 with the windows and wanted points of ca615b1 put back by a wrapper outside the project and the
 disable transients not shared, so that only the time step set by the point itself is new. The third is the same bench
 on commit 3088eab, the whole change: every window from the point, every grid point in one round, and the disable
-transients shared across loads. The fourth is the committed command on the extracted netlists at 3088eab, and the
-fifth the committed command with power, at the commit named in Continuous integration. The first two shared the
-machine with up to sixteen other ngspice runs, the third with up to seven.
+transients shared across loads. The fourth is the committed command on the extracted netlists at 3088eab. The fifth
+is the committed command with power on commit 571fcc6, which stopped in its input-pin stage after every arc, energy
+and leakage deck had run, and the leakage and input-pin decks of the eight cells at the four temperatures run alone on
+commit 1af40a1 from an empty cache. The first two shared the machine with up to sixteen other ngspice runs, the third
+with up to seven.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +116,12 @@ machine with up to sixteen other ngspice runs, the third with up to seven.
      - about 90,000
      - 148.4
      - 37.1
+   * - the same with power, 571fcc6 and 1af40a1
+     - extracted
+     - not counted
+     - not counted
+     - 179.0
+     - 44.8
 
 A step set by the point alone is finer than one set from a window that had grown to the measured span, by a factor
 of 2 to 3 for the multi-stage cells at small loads, and cost 12 CPU-minutes more. A window of the ramp and four
@@ -121,6 +129,11 @@ expected spans lets every point of a grid run in one round, so that 146 decks ca
 model loads fell from 43.9 to 23.2 CPU-minutes. On plain netlists the run meets the budget of 30 CPU-minutes a
 temperature. The extracted netlists carry each device's junction areas and the wiring capacitors, and the same run
 takes 37.1 CPU-minutes a temperature on them, past the budget (pending ``budget:char-temperature``).
+
+Power adds 30.6 CPU-minutes to the extracted run, 20.6 %, past the budget of 15 % (pending ``budget:power``). Of
+these, 26.2 come from the arc decks and 4.4 from the leakage and input-pin decks together. The arc decks gain the
+floating disable transients and the centres that the energy bound adds, while the energy and static measures ride on
+transients that timing runs anyway. The run did not split the 26.2 between the two.
 
 The split of the third run, by the stage that asked for each deck and by cell, with model loads at each cell's own
 load time measured by a deck that loads the models and runs one operating point:
@@ -568,18 +581,20 @@ The four temperatures of 1.30 V
 -------------------------------
 
 ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out
-libs --jobs 5`` characterised the eight cells at the four temperatures in shared decks, from an empty cache for those
-decks. It simulated 45,992 points over the four temperatures in 155.4 CPU-minutes, 38.9 a temperature, past the
-budget of 30 (pending ``budget:char-temperature``). It wrote the committed libraries of ``tt_025C_1v30``,
-``tt_085C_1v30`` and ``tt_125C_1v30`` and the shared index in ``libs/index/ss_n40C_1v28/``. The committed
-``tt_n40C_1v30`` libraries come from ``make sample JOBS=6`` on that index, because the run's own -40 C tables differed
-from the sample's in three fall_transition entries by up to 1.20 % (design review S12). The sample took 61.0
-CPU-minutes for clkinv_8 at ``tt_025C_1v80`` and the eight cells at ``tt_n40C_1v30``, with 375 of its 11,360 points
-taken from the cache.
+libs --jobs 8`` on commit 1af40a1 wrote the four committed 1.30 V folders and the shared index in
+``libs/index/ss_n40C_1v28/extracted/`` in one run, on the extracted netlists and with power. Its decks had been run
+by two earlier runs of the same command on commits 571fcc6 and 74ddbe9, and it took the rest from their cache. The
+first of those ran every arc, energy and leakage deck from an empty cache in 174.6 CPU-minutes, 43.7 a temperature,
+before its input-pin stage stopped it, which 74ddbe9 mended.
 
-Every arc was written at every temperature except ebufn_2's disable arc at ``tt_025C_1v30`` and ``tt_085C_1v30``,
-whose fall_transition lay 7.34 % and 6.00 % from its direct run at an enable slew of 0.047 ns, where the pull-up's
-release time bends. Both are listed in ``signoff/pending``.
+``make sample`` on the committed index then rebuilt ``tt_n40C_1v30`` in 57.3 CPU-minutes from an empty cache, and
+every one of the 22,512 numbers of its nine libraries equals the committed one within 1e-6, the last printed digit.
+The point's own time step and the index's side states make the two runs one (design review S12 and P5), and
+``[[rebuilt]]`` holds them to 1 % in CI.
+
+Every arc was written at every temperature except ebufn_2's disable arc, which is left out at all four and listed in
+``signoff/pending``. Its rise_transition lies 6.3 to 9.5 % from its direct run at enable slews of 0.19 and 0.33 ns,
+where the release of the pull-up bends in the slew.
 
 The report of each corner gives the slowest of the four temperatures for each delay table at the middle entry and
 at the four corner entries. The table below copies it from ``libs/tt_125C_1v30/report.txt``. Each cell gives the
@@ -604,7 +619,7 @@ smallest load) and (largest slew, largest load).
    * - a221oi_1
      - A2-Y negative_unate
      - -40 C; -40, -40, -40, -40
-     - -40 C; 125, 125, -40, -40
+     - 125 C; 125, 125, -40, -40
    * - a221oi_1
      - B1-Y negative_unate
      - -40 C; -40, -40, -40, -40
@@ -612,7 +627,7 @@ smallest load) and (largest slew, largest load).
    * - a221oi_1
      - B2-Y negative_unate
      - -40 C; -40, -40, -40, -40
-     - 125 C; 125, 125, -40, -40
+     - -40 C; 125, 125, -40, -40
    * - a221oi_1
      - C1-Y negative_unate
      - -40 C; -40, -40, -40, -40
@@ -696,7 +711,7 @@ smallest load) and (largest slew, largest load).
    * - buf_1
      - A-X positive_unate
      - -40 C; -40, -40, -40, -40
-     - -40 C; -40, 125, -40, -40
+     - -40 C; -40, -40, -40, -40
    * - nand2_1
      - A-Y negative_unate
      - -40 C; -40, -40, -40, -40
@@ -706,13 +721,12 @@ smallest load) and (largest slew, largest load).
      - -40 C; -40, -40, -40, -40
      - -40 C; 125, 125, -40, -40
 
+
 At 1.30 V the cold corner is slow for most entries. Every rising output is slowest at -40 C at all five entries. The
 falling outputs of the single-stage inverting cells, clkinv_8, a221oi_1, mux2i_2 from its negative-unate inputs and
 nand2_1, pulled down by ``nfet_01v8``, are slowest at 125 C at the smallest slew, and at the middle entry too for
-a221oi_1's A1, B1 and B2, while at the largest slew -40 C is slowest again. buf_1's falling output is slowest at
-125 C only at the smallest slew and largest load. No
-middle temperature was slowest at any of these entries. ebufn_2's disable arc is left out at two temperatures, so
-the report does not compare it.
+a221oi_1's A1, A2 and B1, while at the largest slew -40 C is slowest again. No middle temperature was slowest at any
+of these entries. ebufn_2's disable arc is left out at every temperature, so the report does not compare it.
 
 Sign rule
 ---------

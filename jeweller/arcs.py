@@ -319,7 +319,7 @@ def input_states(cell):
     return [tuple(assignment.items()) for assignment in _assignments(inputs)]
 
 
-def _output_level(output, assignment):
+def output_level(output, assignment):
     """An output's level under an assignment of every input, None where its three_state disables it."""
     if output.three_state and evaluate(output.three_state, assignment):
         return None
@@ -335,7 +335,7 @@ def quiet_states(cell, pin):
     states = []
     for assignment in _assignments(sides):
         low, high = {**assignment, pin: 0}, {**assignment, pin: 1}
-        if all(_output_level(output, low) == _output_level(output, high) for output in outputs):
+        if all(output_level(output, low) == output_level(output, high) for output in outputs):
             states.append(_state(assignment))
     return states
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from jeweller import corners as corner_names
 from jeweller import decks, kit as kits, slowest, spice, tables
-from jeweller.arcs import arcs_for, input_states as arc_states, template_index as arc_index
+from jeweller.arcs import arcs_for, input_states as arc_states, output_level, template_index as arc_index
 from jeweller.liberty import read as liberty_read
 from jeweller.liberty import write as liberty_write
 
@@ -199,26 +199,35 @@ def measure_all(executor, work, cache, active, grid_only, progress=None, stage="
         measure(executor, work, cache, batches, progress, stage)
 
 
-def settled(job, arc, sample):
+def settled(job, arc, sample, state=()):
     kind = decks.kind_of(arc)
     if kind == "three_state_disable":
         return released(job, arc, sample)
     if kind == "input_power":
         return True
-    return at_rail(job, arc, sample)
+    return at_rail(job, arc, sample, state)
 
 
-def at_rail(job, arc, sample):
-    """Combinational and enable points: the output has reached its new rail at the end of each window, and every
-    other output of the cell sits at a rail, since the energy of the edge holds their switching too."""
+def at_rail(job, arc, sample, state=()):
+    """Combinational and enable points: at the end of each window the output has reached its new rail, and every
+    other output of the cell the rail that its function gives after the edge, since the energy of the edge holds
+    their switching too."""
     vdd = job.corner.vdd
     for edge, name in zip(arc.edges, ("settled_first", "settled_second")):
         target = vdd if edge == "rise" else 0.0
         if abs(sample[name] - target) > SETTLE_SHARE * vdd:
             return False
-    for name, value in sample.items():
-        if name.startswith("rest_") and min(abs(value), abs(value - vdd)) > SETTLE_SHARE * vdd:
-            return False
+
+    # An output that switches late, as fa_1's SUM behind COUT, still sits at its old rail when a short window ends,
+    # so a test of either rail would pass it and cut its edge out of the energy.
+    others = [(pin, view) for pin, view in job.view.pins.items()
+              if view.direction == "output" and view.function is not None and pin != arc.output]
+    for order, level in (("first", 1), ("second", 0)):
+        after = {**dict(state), arc.related_pin: level}
+        for pin, view in others:
+            final = output_level(view, after)
+            if final is not None and abs(sample[f"rest_{pin.lower()}_{order}"] - final * vdd) > SETTLE_SHARE * vdd:
+                return False
     return True
 
 
@@ -270,7 +279,7 @@ def measure(executor, work, cache, batches, progress=None, stage=""):
             for number, point in enumerate(chunk):
                 arc = members[0].arcs[point.arc]
                 found = [(job, result.values.get(offset * len(chunk) + number)) for offset, job in enumerate(members)]
-                if any(sample is None or not settled(job, arc, sample) for job, sample in found):
+                if any(sample is None or not settled(job, arc, sample, point.state) for job, sample in found):
                     if attempt == RETRIES:
                         raise CharError(f"{deck.name}: {deck.describe(number)} did not settle within "
                                         f"{point.window * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "

@@ -72,10 +72,12 @@ NOMINAL_SUPPLY = 1.8
 # femtowatts that a cell leaks at -40 C. With gmin this low, the inner nodes of a stack of off transistors float at
 # -40 C and the operating point of fa_1, a221oi_1 and mux2i_2 fails, so every node also takes a shunt of 1e-17 S to
 # ground. An operating point that ngspice reaches only by its transient fallback, after gmin and source stepping
-# failed, is refused, since its currents are not a settled state.
-LEAKAGE_GMIN = 1e-17
-LEAKAGE_ABSTOL = 1e-17
+# failed, is refused, since its currents are not a settled state. The Newton limit is ten times ngspice's 100,
+# because fa_1's state A=B=CIN=0 at -40 C and a gmin of 1e-18 needs more and would otherwise fall back.
+LEAKAGE_GMIN = 1e-18
+LEAKAGE_ABSTOL = 1e-18
 LEAKAGE_RSHUNT = 1e17
+LEAKAGE_ITERATIONS = 1000
 LEAKAGE_MEASURES = ["leakage"]
 LEAKAGE_REFUSED = ("source stepping failed",)
 
@@ -604,7 +606,8 @@ def render_leakage(name, cell, ports, subckt, states, header, corner, models, gm
     text = _environment.get_template("leakage.sp").render(
         deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs, outputs=outputs,
-        ports=ports, points=points, gmin=f"{gmin:g}", abstol=f"{abstol:g}", rshunt=f"{rshunt:g}")
+        ports=ports, points=points, gmin=f"{gmin:g}", abstol=f"{abstol:g}", rshunt=f"{rshunt:g}",
+        iterations=LEAKAGE_ITERATIONS)
     return Deck(name, text, {number: list(LEAKAGE_MEASURES) for number in range(len(states))}, description, 0,
                 LEAKAGE_REFUSED)
 

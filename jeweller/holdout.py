@@ -596,6 +596,13 @@ def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="bu
     return result
 
 
+def missed_arcs(job, *verdicts):
+    """The arcs of a char job that any of the verdicts holds, each as (output, related_pin, timing_type,
+    timing_sense)."""
+    return {(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense)
+            for number, arc in enumerate(job.arcs) if any(number in verdict for verdict in verdicts)}
+
+
 def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command, netlist):
     # the corner is its own template, so char's grid holds the kit's points
     library_out = folder / "lib"
@@ -607,8 +614,7 @@ def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, comman
     left_out = []
     for job in cell_jobs:
         cell = job.view.name
-        missed = {(arc.output, arc.related_pin, arc.timing_type, arc.timing_sense)
-                  for number, arc in enumerate(job.arcs) if number in job.misses}
+        missed = missed_arcs(job, job.misses)
         project_path = library_out / name / f"{cell}.lib"
         project_values = read_values(project_path, cell)
         kit_values = read_values(shipped.path, cell)
@@ -616,7 +622,7 @@ def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, comman
         rows += cell_rows
         left_out += cell_left_out
         cell_rows, cell_left_out = compare_power(cell, read_power(project_path, cell), read_power(shipped.path, cell),
-                                                 missed, kit_values)
+                                                 missed_arcs(job, job.misses, job.power_misses), kit_values)
         rows += cell_rows
         left_out += cell_left_out
     if not any(row.table in KINDS for row in rows):

@@ -527,6 +527,45 @@ def test_a_disable_point_is_complete_when_the_output_stage_has_let_go():
     assert not char.settled(job, arc, released_sample(released_second=0.301))
 
 
+def adder_job():
+    pins = {"A": Pin("A", "input"), "B": Pin("B", "input"), "CIN": Pin("CIN", "input"),
+            "COUT": Pin("COUT", "output", function="(A&B) | (A&CIN) | (B&CIN)"),
+            "SUM": Pin("SUM", "output", function="(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)")}
+    arc = Arc("sky130_fd_sc_hd__fa_1", "A", "COUT", "positive_unate", "combinational", ((("B", 0), ("CIN", 1)),))
+    job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"),
+                       CellView("sky130_fd_sc_hd__fa_1", 20.0, {}, pins), [arc], [], "", "t", "m")
+    return job, arc, (("B", 0), ("CIN", 1))
+
+
+def adder_sample(sum_first=0.0, sum_second=1.8):
+    return {"settled_first": 1.8, "settled_second": 0.0, "rest_sum_first": sum_first, "rest_sum_second": sum_second}
+
+
+def test_a_second_output_must_reach_the_rail_that_its_function_gives():
+    job, arc, state = adder_job()
+
+    # with B=0 and CIN=1, SUM falls as A rises and rises as A falls
+    assert char.settled(job, arc, adder_sample(), state)
+    assert char.settled(job, arc, adder_sample(sum_first=0.0359, sum_second=1.7641), state)
+    assert not char.settled(job, arc, adder_sample(sum_first=0.0361), state)
+    assert not char.settled(job, arc, adder_sample(sum_second=1.7639), state)
+
+    # SUM still at its old rail sits at a rail, but not at its new one
+    assert not char.settled(job, arc, adder_sample(sum_second=0.013), state)
+    assert not char.settled(job, arc, adder_sample(sum_first=1.8), state)
+
+    # with B=1 and CIN=1 SUM follows A, so the same values are the wrong rails
+    other = (("B", 1), ("CIN", 1))
+    assert not char.settled(job, arc, adder_sample(), other)
+    assert char.settled(job, arc, adder_sample(sum_first=1.8, sum_second=0.0), other)
+
+
+def test_a_sample_without_the_second_output_fails():
+    job, arc, state = adder_job()
+    with pytest.raises(KeyError):
+        char.settled(job, arc, {"settled_first": 1.8, "settled_second": 0.0, "rest_sum_first": 0.0}, state)
+
+
 def test_a_disable_sample_without_its_release_fails():
     job, arc = disable_job()
     with pytest.raises(KeyError):

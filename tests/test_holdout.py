@@ -316,7 +316,8 @@ def stand_in(monkeypatch):
             (folder / f"{CELL}.lib").write_text(state.library)
         arcs = [Arc(CELL, "A", "Y", "negative_unate", "combinational", ()),
                 Arc(CELL, "B", "Y", "negative_unate", "combinational", ())]
-        return [SimpleNamespace(view=SimpleNamespace(name=CELL), arcs=arcs, misses=state.misses)], 90.0
+        return [SimpleNamespace(view=SimpleNamespace(name=CELL), arcs=arcs, misses=state.misses,
+                                power_misses={})], 90.0
 
     monkeypatch.setattr(char, "run_char", run_char)
     return state
@@ -512,6 +513,17 @@ def test_a_missed_arc_leaves_its_output_group_out_by_name():
     assert [(arc.related_pin, arc.output, arc.arc_class) for arc in left_out] == [
         ("B", "Y", ("output energy", "rise+fall"))]
     assert f"{CELL} B to Y negative_unate was left out by char as a miss" in format_histograms(summarise([], left_out))
+
+
+def test_an_energy_miss_leaves_the_power_out_and_keeps_the_timing():
+    arcs = [Arc(CELL, "A", "Y", "negative_unate", "combinational", ()),
+            Arc(CELL, "B", "Y", "negative_unate", "combinational", ())]
+    job = SimpleNamespace(arcs=arcs, misses={}, power_misses={1: ["fall_power"]})
+    assert holdout.missed_arcs(job, job.misses) == set()
+    assert holdout.missed_arcs(job, job.misses, job.power_misses) == {B_ARC}
+    timing = SimpleNamespace(arcs=arcs, misses={0: ["cell_rise"]}, power_misses={1: ["fall_power"]})
+    assert holdout.missed_arcs(timing, timing.misses) == {A_ARC}
+    assert holdout.missed_arcs(timing, timing.power_misses, timing.misses) == {A_ARC, B_ARC}
 
 
 def test_a_kit_group_without_a_project_group_fails_where_char_wrote_power():

@@ -274,3 +274,21 @@ def test_default_gmin_and_abstol_move_the_lowest_state_past_the_bound(tmp_path, 
     path = written_library(folder, [default[state] for state in STATES], header, view, corner)
     with pytest.raises(CheckFailed, match=f"{CELL} !A&!B at {corner.name}"):
         check.check([str(path)], tmp_path, 1, pdk, io.StringIO())
+
+
+def test_the_adder_at_minus_40_converges_and_holds_the_bound_at_both_settings(tmp_path, pdk):
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
+    kit = kits.find_kit(pdk)
+    corner = parse_name("tt_n40C_1v30")
+    cell = "sky130_fd_sc_hd__fa_1"
+    header, views = liberty_read.read(kits.choose_template(kit, corner).path, [cell])
+    subckt, ports = kits.netlist(kit, cell, "extracted")
+
+    # A=B=CIN=0 needed more than ngspice's 100 Newton steps at the check's gmin, and A=1, B=0, CIN=1 lay 1.7 %
+    # above its converged value at a gmin of 1e-17
+    states = [(("A", 0), ("B", 0), ("CIN", 0)), (("A", 1), ("B", 0), ("CIN", 1))]
+    plan = check.Plan(tmp_path / "made_up.lib", corner, header, views[cell], ports, subckt, str(kit.models), states)
+    [own] = check.measure([plan], tmp_path, 1, decks.LEAKAGE_GMIN, decks.LEAKAGE_ABSTOL)
+    [second] = check.measure([plan], tmp_path, 1)
+    for state in states:
+        assert check.Figure(corner.name, cell, state, own[state], second[state]).met

@@ -203,7 +203,7 @@ def test_the_leakage_deck_sets_every_input_at_each_state_and_refuses_a_failed_po
     deck = decks.render_leakage_temperatures("nand.leakage", nand(), PORTS, SUBCKT, states, HEADER, corners, models)
     lines = deck.text.splitlines()
     assert f".option noinit klu gmin={decks.LEAKAGE_GMIN:g} abstol={decks.LEAKAGE_ABSTOL:g} " \
-           f"rshunt={decks.LEAKAGE_RSHUNT:g}" in lines
+           f"rshunt={decks.LEAKAGE_RSHUNT:g} itl1={decks.LEAKAGE_ITERATIONS}" in lines
     assert lines.count("op") == 8 and sorted(deck.points) == list(range(8))
     assert lines.index("option temp=125") > lines.index("option temp=-40")
     assert "alter v_a dc=1.3" in lines and "alter v_b dc=0" in lines

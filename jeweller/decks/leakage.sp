@@ -13,7 +13,7 @@ v_{{ pin | lower }} {{ pin | lower }} 0 0
 c_{{ pin | lower }} {{ pin | lower }} 0 1e-18
 {% endfor -%}
 x_dut {{ ports | join(' ') | lower }} {{ cell }}
-.option noinit klu gmin={{ gmin }} abstol={{ abstol }} rshunt={{ rshunt }}
+.option noinit klu gmin={{ gmin }} abstol={{ abstol }} rshunt={{ rshunt }} itl1={{ iterations }}
 .control
 set num_threads=1
 {% for point in points %}
