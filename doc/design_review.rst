@@ -261,6 +261,26 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
        temperatures, and the sample's ``tt_n40C_1v30`` is held to them.
      - ``tests/test_temperatures_deck.py::test_one_point_gives_one_number_in_any_deck`` (within 0.01 %),
        ``tests/test_char.py::test_a_run_on_a_read_index_keeps_the_states_that_the_index_names``, signoff rebuilt in CI
+   * - S13
+     - Found by the run of ``tt_025C_1v80`` with power. A second output that switches late, fa_1's SUM behind COUT,
+       still sat at its old rail when a point's first window ended, and the test that every other output sits at a
+       rail passed it, so the edge's energy lost SUM's switching. Neighbouring entries of fa_1's A to COUT fall_power
+       differed by 7 to 11 fJ, 28.0 fJ at 1.10 fF and 35.8 fJ at 1.20 fF at a slew of 0.56 ns, and the energy of six
+       fa_1 arcs missed the bound by up to 36 %.
+     - high
+     - Every other output must reach the rail that its function gives after the edge, within 2 % of the supply, or
+       the point is rerun with twice the window. With twice the window the jump was gone and the energy fell by
+       0.16 fJ for each 0.1 fF, half of V squared times the added load. o2bb2a_1's B1 and B2 to X fall_power have a
+       related tail, an inner node still charging at 1.28 of 1.8 V when the window ends, with 2.1 fJ left in it.
+       No output shows it, and it stands in ``signoff/pending`` as ``method:energy-tail``.
+     - ``tests/test_char.py::test_a_second_output_must_reach_the_rail_that_its_function_gives``,
+       ``jeweller check energy`` in CI
+   * - S14
+     - Found by the holdout run of ``tt_025C_1v80``. holdout stopped on fa_1, whose energy char had left out while
+       writing its timing, because it read only the timing misses.
+     - medium
+     - holdout leaves out the power groups of every arc that char missed on timing or on energy, and names them.
+     - ``tests/test_holdout.py::test_an_energy_miss_leaves_the_power_out_and_keeps_the_timing``
    * - P5
      - From the review of the repairs. ``[[rebuilt]]`` compared runs whose windows differ, since a centre added by
        refinement was timed from the points run before it while a run on the committed index timed it from the two
@@ -289,11 +309,13 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - Leakage would have been ngspice's gmin, 1.3 pA across a junction reverse-biased by 1.30 V, and a second
        simulation with the same settings would have agreed by construction.
      - high
-     - The leakage deck sets gmin and abstol to 1e-17, with a shunt of 1e-17 S on every node so that the operating
-       points converge at -40 C. ``jeweller check leakage`` runs each state again with gmin and abstol ten times
-       lower, within 1 % or 0.1 fW.
+     - The leakage deck sets gmin and abstol to 1e-18, with a shunt of 1e-17 S on every node and a Newton limit of
+       1000 so that the operating points converge at -40 C. ``jeweller check leakage`` runs each state again with
+       gmin and abstol ten times lower, within 1 % or 0.1 fW. At 1e-17 the check failed fa_1 at ``tt_n40C_1v30`` by
+       1.7 % on the extracted netlists. The shunt's own share, 1.1 to 1.4 % of fa_1's states there, is not bounded
+       and stands in ``signoff/pending`` as ``method:leakage-shunt``.
      - ``tests/test_leakage_check.py`` (ngspice's defaults move nand2_1's lowest state at ``tt_n40C_1v30`` past the
-       bound), ``jeweller check leakage`` in CI
+       bound, and fa_1's two states converge and agree at both settings), ``jeweller check leakage`` in CI
    * - P4
      - From the review of the repairs. The CI budget could not take the cell families as first written.
      - high

@@ -258,10 +258,17 @@ Leakage is an operating point at every state of the cell's inputs, 32 for a221oi
 that holds every temperature of the supply, as the arc decks do. It is the power that VPWR and VPB deliver, written as
 a ``leakage_power`` group with ``value`` and ``when`` per state, and ``cell_leakage_power`` is the mean of the states.
 ngspice's defaults, a gmin of 1e-12 S beside every junction and an abstol of 1 pA, would make nand2_1's lowest state
-at ``tt_n40C_1v30`` about 1.7 pW, where it leaks 0.3 fW. The deck sets gmin and abstol to 1e-17. At that gmin the
-inner nodes of a stack of off transistors float at -40 C and the operating points of fa_1, a221oi_1 and mux2i_2 fail
-to converge, so every node also takes a shunt of 1e-17 S to ground (``rshunt``). An operating point that ngspice
-reaches only by its transient fallback, after gmin and source stepping failed, stops char.
+at ``tt_n40C_1v30`` about 1.7 pW, where it leaks 0.3 fW. The deck sets gmin and abstol to 1e-18. At a gmin this
+low the inner nodes of a stack of off transistors float at -40 C and the operating points of fa_1, a221oi_1 and
+mux2i_2 fail to converge, so every node also takes a shunt of 1e-17 S to ground (``rshunt``), and Newton may take
+1000 iterations (``itl1``) where ngspice's default is 100. An operating point that ngspice reaches only by its
+transient fallback, after gmin and source stepping failed, stops char.
+
+A gmin of 1e-17 was not low enough on the extracted netlists. fa_1's state A=1, B=0, CIN=1 at ``tt_n40C_1v30`` read
+60.60 fW at a gmin of 1e-17, 59.56 fW at 1e-18 and 59.56 fW at 1e-19, and the leakage check failed it. The shunt is
+not bounded the same way. Raising it to 1e18 Ω lowered fa_1's states at ``tt_n40C_1v30`` by 1.1 to 1.4 %, 47.98 to
+47.31 fW for A=B=CIN=0, but two of the eight states then reached their operating point only by the transient fallback.
+The shunt's share of each state is therefore not measured and stands in ``signoff/pending``.
 
 The energy of an arc comes from the transients that time it. Each integrates the power that VPWR and VPB deliver
 from time zero to the end of the window, the supply energy. The entry is the supply energy less the power drawn at
@@ -307,9 +314,11 @@ Leakage check
 ~~~~~~~~~~~~~
 
 ``jeweller check leakage`` runs every state of the named libraries again at an operating point with gmin and abstol
-ten times lower, and requires each written value within 1 % of the second or 0.1 fW, the larger, and
+ten times lower, 1e-19, and requires each written value within 1 % of the second or 0.1 fW, the larger, and
 ``cell_leakage_power`` equal to the mean of the states. A second operating point that does not converge fails the
-check. The shunt stays, so the check bounds the effect of gmin and abstol and not that of the shunt.
+check. The shunt stays, so the check bounds the effect of gmin and abstol and not that of the shunt. A test runs fa_1's
+two states named above at ``tt_n40C_1v30`` at both settings and requires them to converge and agree within the
+bound.
 
 Holdout comparison
 ------------------

@@ -222,6 +222,10 @@ def at_rail(job, arc, sample, state=()):
     # so a test of either rail would pass it and cut its edge out of the energy.
     others = [(pin, view) for pin, view in job.view.pins.items()
               if view.direction == "output" and view.function is not None and pin != arc.output]
+    if not others:
+        return True
+    if decks.kind_of(arc) != "combinational":
+        raise CharError(f"{arc.cell} {arc.key}: no rule places a second output of a three-state cell after the edge")
     for order, level in (("first", 1), ("second", 0)):
         after = {**dict(state), arc.related_pin: level}
         for pin, view in others:

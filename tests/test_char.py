@@ -560,6 +560,16 @@ def test_a_second_output_must_reach_the_rail_that_its_function_gives():
     assert char.settled(job, arc, adder_sample(sum_first=1.8, sum_second=0.0), other)
 
 
+def test_an_enable_point_of_a_single_output_is_judged_by_its_own_output():
+    arc = Arc(EBUFN, "TE_B", "Z", "negative_unate", "three_state_enable", (PAIR,))
+    pins = {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"), "Z": Pin("Z", "output", function="A",
+                                                                         three_state="TE_B")}
+    job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"), CellView(EBUFN, 10.0, {}, pins),
+                       [arc], [], "", "t", "m")
+    assert char.settled(job, arc, {"settled_first": 0.0, "settled_second": 1.8}, PAIR)
+    assert not char.settled(job, arc, {"settled_first": 0.0, "settled_second": 1.7}, PAIR)
+
+
 def test_a_sample_without_the_second_output_fails():
     job, arc, state = adder_job()
     with pytest.raises(KeyError):
