@@ -307,7 +307,7 @@ def run_flip(cells, supplies, fit_path, slew=None, load=None, pdk=None, jobs=Non
             if progress is not None:
                 progress.stage = f"finer sweep inside the brackets, round {round_number + 1}"
             measure_sweeps(executor, work, cache, kit, header, views, template, wanted, sources, progress)
-    return Result(template, supplies, sweeps, predicted, char.cpu_seconds() - before)
+    return Result(template, supplies, sweeps, predicted, char.cpu_seconds() - before, sources)
 
 
 @dataclass
@@ -317,6 +317,7 @@ class Result:
     sweeps: list
     predicted: dict
     cpu_seconds: float
+    sources: dict = field(default_factory=dict)
 
 
 def _volts(value):
@@ -346,10 +347,19 @@ def summary_rows(result):
     return rows
 
 
+def netlists_text(sources):
+    """The netlist sources of a sweep's cells, as its report names them."""
+    kinds = sorted(set(sources.values()))
+    if len(kinds) == 1:
+        return f"the {kinds[0]} netlists"
+    return "the netlists " + ", ".join(f"{source} for {cell}" for cell, source in sorted(sources.items()))
+
+
 def format_summary(result):
     low, high = result.supplies[0], result.supplies[-1]
     lines = [f"flip over {low:.2f} to {high:.2f} V at {', '.join(f'{temp:g}' for temp in TEMPERATURES)} C, "
-             f"on the header of {result.template}, each arc at one slew and load over the whole sweep",
+             f"on the header of {result.template} and {netlists_text(result.sources)}, each arc at one slew and "
+             "load over the whole sweep",
              "sign is that of the 125 C delay minus the -40 C delay at the lowest and highest supply; + means hot is "
              "slow",
              "predicted is devfit's inversion supply of the driving device at 25 C by the exponent 1.5"]

@@ -194,16 +194,25 @@ def test_the_decks_hold_one_slew_and_load_at_two_supplies(monkeypatch, tmp_path,
 # a reported flip supply against a second simulation
 
 def _reported_flip():
-    for line in REPORT.read_text().splitlines():
+    text = REPORT.read_text()
+    source = re.search(r"and the (\w+) netlists", text)
+    assert source, f"{REPORT} names no netlist source"
+    for line in text.splitlines():
         words = line.split()
         if len(words) > 7 and words[0] == "clkinv_8" and re.fullmatch(r"\d\.\d{3}", words[6]):
-            return words[1], words[2], float(words[6])
+            return words[1], words[2], float(words[6]), source.group(1)
     raise AssertionError(f"{REPORT} gives no flip supply for clkinv_8")
 
 
-def _direct_difference(kit, header, views, sweep, supply, tmp_path):
+def test_the_report_names_the_netlists():
+    result = flip.Result("ss_n40C_1v28", [1.30, 1.80], [], {}, 0.0, {CELL: "extracted", "other": "extracted"})
+    assert "on the header of ss_n40C_1v28 and the extracted netlists," in flip.format_summary(result)
+    assert flip.netlists_text({"b": "plain", "a": "extracted"}) == "the netlists extracted for a, plain for b"
+
+
+def _direct_difference(kit, header, views, sweep, supply, source, tmp_path):
     """The worst delay over every side state at 125 C minus that at -40 C, each from a single-temperature deck."""
-    subckt, ports = kits.netlist_subckt(kit, CELL)
+    subckt, ports = kits.netlist(kit, CELL, source)
     arcs = arcs_for(views[CELL])
     worst = {}
     for temp in (-40.0, 125.0):
@@ -221,12 +230,12 @@ def _direct_difference(kit, header, views, sweep, supply, tmp_path):
 def test_direct_runs_either_side_of_a_reported_flip_have_opposite_signs(tmp_path, pdk):
     """Corner names hold whole hundredths of a volt, so the direct runs lie at the nearest hundredths at least 10 mV
     below and above the reported supply."""
-    arc, table, supply = _reported_flip()
+    arc, table, supply, source = _reported_flip()
     kit = kits.find_kit(pdk)
     header, views, sweeps = flip.sweeps_of(kit, [CELL], "ss_n40C_1v28")
     sweep = next(sweep for sweep in sweeps if sweep.arc.key == arc and sweep.kind == table)
     low = math.floor(round((supply - 0.01) * 100, 6)) / 100
     high = math.ceil(round((supply + 0.01) * 100, 6)) / 100
-    below = _direct_difference(kit, header, views, sweep, low, tmp_path)
-    above = _direct_difference(kit, header, views, sweep, high, tmp_path)
+    below = _direct_difference(kit, header, views, sweep, low, source, tmp_path)
+    above = _direct_difference(kit, header, views, sweep, high, source, tmp_path)
     assert below < 0 < above
