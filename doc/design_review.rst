@@ -222,15 +222,23 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - ``jeweller check mapping`` in CI on the three corners, signoff's liberty check on the eight cells
    * - S11
      - Found by the holdout runs. The three_state_disable delay, timed to the output moving 10 % of the swing against
-       the 10 MΩ test resistor, follows the resistor and the load. At ``tt_025C_1v80`` it runs from 10.9 ns to
-       145 ns, where the kit's tables give 37 to 52 ps, and the holdout medians are +25,154 % for cell_rise and
-       +45,037 % for cell_fall. The mapping design's longest path is then the disable arc from f to t, 14.2 ns.
+       the 10 MΩ test resistor, followed the resistor and the load. At ``tt_025C_1v80`` it ran from 10.9 ns to
+       145 ns, where the kit's tables give -104 to 159 ps, and the holdout medians were +25,154 % for cell_rise and
+       +45,037 % for cell_fall. The mapping design's longest path was then the disable arc from f to t, 14.2 ns.
      - high
-     - None yet. The definition is the architecture's, and a delay that times the driver's release instead, such as
-       the output stage's current through the output threshold with the output held as for the disable transition,
-       would replace it. Listed in ``signoff/pending`` as ``method:disable-delay``.
-     - ``tests/test_holdout_grid.py::test_disable_delays_lie_near_the_kit`` (strict xfail, the listed miss),
-       ``reports/holdout_tt_025C_1v80.txt``, ``reports/holdout_tt_100C_1v80.txt``
+     - The delay is the driver's release, in the transient that gives the disable transition: from the enable pin's
+       input threshold to the last fall of the output stage's summed drain current through the lower slew threshold,
+       with the output held at 10 % of the swing from its driven rail. The resistor's transients are gone. At
+       ``tt_025C_1v80`` the written delays run from 42.0 to 116.7 ps for 0 to Z and from -130.3 to 25.2 ps for 1 to
+       Z. The holdout medians on the extracted netlists are -10.5 % for cell_rise and -38.6 % for cell_fall at
+       ``tt_025C_1v80``, and -9.0 % and -37.7 % at ``tt_100C_1v80``, so the definition stays and the miss is listed
+       as ``method:disable-delay``. The longest path of the mapping design runs from a to sum at every corner, 0.56 ns
+       at ``tt_025C_1v80``.
+     - ``tests/test_decks.py`` (the release deck and its measures), ``tests/test_disable_check.py`` (the delay from
+       the waveform against the deck's measure, and the swap patch failing the check),
+       ``tests/test_holdout_grid.py::test_disable_delays_lie_near_the_kit`` (strict xfail, the listed miss),
+       ``jeweller check disable`` in CI, the holdout runs of ``reports/holdout_tt_025C_1v80.txt`` and
+       ``reports/holdout_tt_100C_1v80.txt``
    * - T3
      - flip's test point moved with the supply, since each supply took the middle slew and load of its own template,
        and at 1.50 V and 1.75 V the nearest-supply rule tied between two shipped corners and fell to file order.
@@ -270,9 +278,11 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - high
      - Every other output must reach the rail that its function gives after the edge, within 2 % of the supply, or
        the point is rerun with twice the window. With twice the window the jump was gone and the energy fell by
-       0.16 fJ for each 0.1 fF, half of V squared times the added load. o2bb2a_1's B1 and B2 to X fall_power have a
-       related tail, an inner node still charging at 1.28 of 1.8 V when the window ends, with 2.1 fJ left in it.
-       No output shows it, and it stands in ``signoff/pending`` as ``method:energy-tail``.
+       0.16 fJ for each 0.1 fF, half of V squared times the added load. In the run of ``tt_025C_1v80`` that followed,
+       A to COUT met the bound and CIN to COUT fell from 31.3 % to 6.0 %. Five fa_1 arcs and o2bb2a_1's B1 and B2 to X
+       still miss by 5.2 to 10.6 % and stand in ``signoff/pending``. o2bb2a_1's have a related tail that no output
+       shows, an inner node still charging at 1.28 of 1.8 V when the window ends with 2.1 fJ left in it, and the
+       settle test that would see it, the supply current back at leakage, stands as ``method:energy-tail``.
      - ``tests/test_char.py::test_a_second_output_must_reach_the_rail_that_its_function_gives``,
        ``jeweller check energy`` in CI
    * - S14

@@ -276,8 +276,10 @@ time zero, the leakage of the state before the edge, over the same window, less 
 edge that moves the output from rail to rail, and the largest over the side states. On a rising output the supply
 charges the load, so the rise entry holds half of C V squared and the fall entry falls below zero at large loads.
 Rise plus fall is the energy that leaves the supplies, less leakage and the load's C V squared. A point is complete
-only when every output of the cell sits at a rail at the end of its window, since a second output switching with
-the first, such as fa_1's SUM beside COUT, is in the edge's energy. A disable point adds one transient an edge in
+only when every output of the cell sits within 2 % of the rail that its function gives after the edge at the end
+of its window, or it is rerun with twice the window, since a second output switching with the first, such as fa_1's
+SUM beside COUT, is in the edge's energy. A test of either rail would pass a SUM that had not yet left its old rail
+and cut its edge out of the energy (design review S13). A disable point adds one transient an edge in
 which the hold source is disconnected by 1e15 Ω and the released output floats at the index load. Nothing moves it,
 so nothing is taken for the load, and the rows are flat in load. Energy is written as one ``internal_power`` group on
 the output per related pin, with ``rise_power`` and ``fall_power`` on the arc's own index. Where one input drives an
@@ -468,19 +470,21 @@ bound of the specification. The check prints every point with both values, the e
 same to ``build/check/disable.txt``. A library that cannot be read, a three-state output without any of the four
 disable tables, a failed run and a set of libraries without any three-state output each fail the check.
 
-The libraries of the three-state build passed. The table gives, for each table kind, the point nearest its bound.
+``jeweller check disable`` on the seven folders of CI checked ebufn_2's disable tables at ``tt_025C_1v80`` and
+``tt_100C_1v80``, where they are written, and all 16 values passed. At 1.30 V the disable arc is left out and listed.
+The table gives, for each table kind, the point nearest its bound.
 
 ============  ===============  ==============  ==========  =========  ==========
 corner        table            direct (ns)     error (ps)  error (%)  bound (ps)
 ============  ===============  ==============  ==========  =========  ==========
-tt_025C_1v80  cell_rise        16.123          -21.1       -0.13      806.2
-tt_025C_1v80  cell_fall        17.792          +4.8        +0.03      889.6
-tt_025C_1v80  rise_transition  0.0137          -0.9        -6.65      2.0
-tt_025C_1v80  fall_transition  0.02848         +0.3        +1.17      2.0
-tt_n40C_1v30  cell_rise        63.625          +31.0       +0.05      3181.2
-tt_n40C_1v30  cell_fall        61.094          +53.7       +0.09      3054.7
-tt_n40C_1v30  rise_transition  0.2078          -1.6        -0.76      10.4
-tt_n40C_1v30  fall_transition  0.046547        +0.9        +2.00      2.3
+tt_025C_1v80  cell_rise        0.066282        -2.6        -3.98      3.3
+tt_025C_1v80  cell_fall        0.02017         -0.5        -2.27      2.0
+tt_025C_1v80  rise_transition  0.019002        -1.6        -8.40      2.0
+tt_025C_1v80  fall_transition  0.0306          +0.3        +0.83      2.0
+tt_100C_1v80  cell_rise        0.12022         -3.5        -2.89      6.0
+tt_100C_1v80  cell_fall        0.029459        -0.1        -0.30      2.0
+tt_100C_1v80  rise_transition  0.019977        -1.0        -4.86      2.0
+tt_100C_1v80  fall_transition  0.033398        +0.7        +2.18      2.0
 ============  ===============  ==============  ==========  =========  ==========
 
 A test runs one disable point at the middle slew of ``tt_025C_1v80`` twice, once with the deck's measurements and

@@ -1,13 +1,15 @@
 Results
 =======
 
-Each figure names the run that made it. The sample run is ``make sample``, which runs ``jeweller char --sample
-signoff/sample.txt --out build/lib``. The committed libraries of ``tt_025C_1v80`` come from ``jeweller char --cells
-cells/hd6.txt --cells cells/mapping.txt --corner tt_025C_1v80 --out libs --jobs 4``, those of ``tt_100C_1v80`` from
-``jeweller holdout --corner tt_100C_1v80 --jobs 4``, and those of the four 1.30 V temperatures from the run over the
-four temperatures below. The signoff run is ``signoff run signoff/jeweller.toml`` on the sample's libraries and the
-committed ones, and it ended SIGNOFF PASS. ``signoff/pending`` still holds the project's own rows, so no release is
-cut.
+Each figure names the run that made it. The libraries are characterised on the kit's layouts extracted with their
+device areas and wiring (``netlists/extracted/``), except where a figure names the plain netlists. The sample run is
+``make sample``, which runs ``jeweller char --sample signoff/sample.txt --out build/lib``. The committed libraries of
+``tt_025C_1v80`` come from ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --corner tt_025C_1v80 --out
+libs --jobs 8``, those of ``tt_100C_1v80`` from ``jeweller holdout --corner tt_100C_1v80 --jobs 8``, and those of the
+four 1.30 V temperatures from the run over the four temperatures below, all on commit e66f2b9. The signoff run is
+``signoff run signoff/jeweller.toml`` on the sample's libraries and the committed ones. ``signoff/pending`` holds the
+project's own rows and the signoff items that the command judges by another gmin or another start than the design's,
+so no release is cut.
 
 Cost of characterisation
 ------------------------
@@ -370,81 +372,270 @@ project's table is faster than the kit's, as expected from netlists without wiri
 Holdout
 -------
 
-``jeweller holdout --corner tt_025C_1v80 --jobs 4`` and ``jeweller holdout --corner tt_100C_1v80 --jobs 4``
-characterise the eight cells of ``cells/hd6.txt`` and ``cells/mapping.txt`` at each shipped corner on the kit's own
-grid, without reading its tables, and compare the entries on the kit's index. Each corner is its own template. The
-histograms are ``reports/holdout_tt_025C_1v80.txt`` and ``reports/holdout_tt_100C_1v80.txt``, with a PNG beside each.
-The libraries of ``tt_100C_1v80`` are committed from its holdout run. The medians per arc class, where a negative
-error means the project's table is faster than the kit's:
+``jeweller holdout --corner tt_025C_1v80 --jobs 8`` and ``jeweller holdout --corner tt_100C_1v80 --jobs 8`` on commit
+e66f2b9 characterise the eight cells of ``cells/hd6.txt`` and ``cells/mapping.txt`` at each shipped corner on the
+kit's own grid and the extracted netlists, without reading the kit's tables, and compare the entries on the kit's
+index. Each corner is its own template. The histograms are ``reports/holdout_tt_025C_1v80.txt`` and
+``reports/holdout_tt_100C_1v80.txt``, with a PNG beside each. The libraries of ``tt_100C_1v80`` are committed from
+its holdout run. The medians per arc class are signed, and a negative error means that the project's table is faster
+than the kit's. The plain columns come from the holdout runs on commit 711580e, on the kit's plain netlists, and their
+disable delays were timed against the test resistor.
 
 .. list-table::
    :header-rows: 1
 
    * - arc class
      - entries at each corner
-     - tt_025C_1v80
-     - tt_100C_1v80
+     - tt_025C_1v80, extracted
+     - tt_100C_1v80, extracted
+     - tt_025C_1v80, plain
+     - tt_100C_1v80, plain
    * - combinational cell_rise
      - 1,323
+     - +8.7 %
+     - +7.6 %
      - -16.2 %
      - -17.5 %
    * - combinational cell_fall
      - 1,323
+     - +3.3 %
+     - +2.5 %
      - -19.8 %
      - -20.5 %
    * - combinational rise_transition
      - 1,323
+     - +10.4 %
+     - +7.8 %
      - -9.7 %
      - -10.7 %
    * - combinational fall_transition
      - 1,323
+     - +4.2 %
+     - +3.3 %
      - -14.3 %
      - -14.3 %
    * - three_state_enable cell_rise
      - 49
+     - +6.6 %
+     - +3.8 %
      - -3.1 %
      - -5.8 %
    * - three_state_enable cell_fall
      - 49
+     - +14.6 %
+     - +12.5 %
      - -10.7 %
      - -12.6 %
    * - three_state_enable rise_transition
      - 49
+     - +12.0 %
+     - +9.4 %
      - +6.0 %
      - +2.6 %
    * - three_state_enable fall_transition
      - 49
+     - +17.2 %
+     - +16.9 %
      - -0.6 %
      - +0.2 %
    * - three_state_disable cell_rise
      - 49
+     - -10.5 %
+     - -9.0 %
      - +25,153.9 %
      - +23,032.8 %
    * - three_state_disable cell_fall
      - 49
+     - -38.6 %
+     - -37.7 %
      - +45,037.4 %
      - +43,531.4 %
 
-The kit writes the disable group's rise_transition and fall_transition of ebufn_2 as scalar tables of 0, so they
-have no entries to compare. The disable delays are 230 to 450 times the kit's, because the delay to 10 % of the swing
-against the 10 MΩ test resistor follows the resistor and the load (design review S11, pending
-``method:disable-delay``). The combinational and enable classes lie between -21 % and +6 %, the project being faster
-as expected from netlists without wiring parasitics.
+On the extracted netlists the project is slower than the kit, by 3 to 10 % in the combinational classes, where on the
+plain netlists it was 10 to 21 % faster. The median of each cell over its delay and transition entries, of the
+absolute errors and of the signed ones:
 
-Six combinational cell_fall entries at ``tt_025C_1v80`` and two at ``tt_100C_1v80`` lie below -100 %. They sit at the
-largest slew and the smallest loads of clkinv_8, a221oi_1 C1 and nand2_1, where the project's output crosses its
-threshold before the slow input does and the delay is negative, while the kit's is positive. Fourteen disable
-cell_fall entries at ``tt_025C_1v80`` also lie below -100 %, because the kit's own disable delay is negative there,
--2.2 to -104 ps at enable slews of 0.65 and 1.5 ns.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - entries at each corner
+     - tt_025C_1v80, absolute
+     - tt_025C_1v80, signed
+     - tt_100C_1v80, absolute
+     - tt_100C_1v80, signed
+   * - a221oi_1
+     - 980
+     - 7.31 %
+     - +7.31 %
+     - 5.65 %
+     - +5.55 %
+   * - buf_1
+     - 196
+     - 10.17 %
+     - +10.17 %
+     - 6.88 %
+     - +6.88 %
+   * - clkinv_8
+     - 196
+     - 8.45 %
+     - -8.45 %
+     - 9.06 %
+     - -9.06 %
+   * - ebufn_2
+     - 490
+     - 14.13 %
+     - +7.09 %
+     - 11.34 %
+     - +4.31 %
+   * - fa_1
+     - 1,764
+     - 9.19 %
+     - +9.19 %
+     - 7.83 %
+     - +7.83 %
+   * - mux2i_2
+     - 784
+     - 9.77 %
+     - -8.69 %
+     - 9.68 %
+     - -8.69 %
+   * - nand2_1
+     - 392
+     - 9.56 %
+     - +9.30 %
+     - 9.41 %
+     - +8.42 %
+   * - o2bb2a_1
+     - 784
+     - 4.85 %
+     - +3.79 %
+     - 4.11 %
+     - +2.15 %
+   * - all cells
+     - 5,586
+     - 8.32 %
+     - +6.31 %
+     - 7.13 %
+     - +4.97 %
+
+The median of each corner lies within the 10 % reference bound, 8.32 % at ``tt_025C_1v80`` and 7.13 % at
+``tt_100C_1v80``, so neither corner is left out. ebufn_2 and buf_1 lie past 10 % at ``tt_025C_1v80`` on their own,
+and a cell's median is not a gate.
+
+The kit writes the disable group's rise_transition and fall_transition of ebufn_2 as scalar tables of 0, so they
+have no entries to compare. The disable delay by the driver's release lies within 11 % of the kit's for 0 to Z,
+and 38 % below it for 1 to Z (pending ``method:disable-delay``). The kit's 1 to Z delay at ``tt_025C_1v80`` runs from
+-103.7 to 38.5 ps and crosses zero, so its entries near zero give large relative errors. Three-state disable below
+gives the ranges.
+
+Beside the timing classes, holdout compares the power groups. Leakage is per state, the input energy per pin and
+edge, and the output energy as rise plus fall of each group at the kit's slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - power class
+     - entries at tt_025C_1v80
+     - tt_025C_1v80
+     - entries at tt_100C_1v80
+     - tt_100C_1v80
+   * - leakage state
+     - 76
+     - -8.0 %
+     - 76
+     - -96.5 %
+   * - input energy rise_power
+     - 105
+     - -23.4 %
+     - 105
+     - -22.4 %
+   * - input energy fall_power
+     - 105
+     - -8.6 %
+     - 105
+     - -8.1 %
+   * - output energy rise+fall
+     - 931
+     - +12.4 %
+     - 882
+     - +11.6 %
+
+The output groups of the arcs whose energy missed are left out and named in each report, seven at ``tt_025C_1v80``
+and eight at ``tt_100C_1v80``, as are ebufn_2's three groups, which the kit writes on loads of its own. The kit's
+leakage grows far faster with temperature than the models give in the project's decks. clkinv_8 with A high leaks
+32.5 pW at 25 C and 161 pW at 100 C in the project's libraries, where the kit writes 9.45 pW and 4.80 nW. A direct
+operating point of ``pfet_01v8_hvt`` alone, W 1 um and L 0.15 um, off with 1.8 V across it, at gmin and abstol of
+1e-18, drew 1.51 pA at 25 C and 7.17 pA at 100 C, a factor of 4.7 where the kit's cell rises by a factor of 508.
+
+No delay or transition entry lies beyond 100 % either way except 19 disable cell_fall entries at
+``tt_025C_1v80``, at enable slews of 0.28 to 1.5 ns, where one of the two delays is near zero or both are negative.
+On the plain netlists eight combinational cell_fall entries over the two corners had lain below -100 %.
+
+Three-state disable
+-------------------
+
+The disable delay runs from the enable pin's input threshold to the last fall of the output stage's drain current
+through the lower slew threshold, with the output held near its driven rail (Method, Disable). The written tables of
+ebufn_2 and the kit's, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - table
+     - written
+     - kit
+   * - tt_025C_1v80
+     - cell_rise, 0 to Z
+     - 42.0 to 116.7
+     - 46.7 to 159.3
+   * - tt_025C_1v80
+     - cell_fall, 1 to Z
+     - -130.3 to 25.2
+     - -103.7 to 38.5
+   * - tt_025C_1v80
+     - rise_transition
+     - 14.1 to 91.7
+     - 0
+   * - tt_025C_1v80
+     - fall_transition
+     - 9.6 to 597.4
+     - 0
+   * - tt_100C_1v80
+     - cell_rise, 0 to Z
+     - 47.7 to 117.5
+     - 51.9 to 164.9
+   * - tt_100C_1v80
+     - cell_fall, 1 to Z
+     - 24.6 to 48.3
+     - 39.1 to 90.1
+   * - tt_100C_1v80
+     - rise_transition
+     - 15.7 to 96.0
+     - 0
+   * - tt_100C_1v80
+     - fall_transition
+     - 9.8 to 715.3
+     - 0
+
+Every row is flat in load, as the kit's are. The 1 to Z delay turns negative at the larger enable slews at
+``tt_025C_1v80``, as the kit's does, because the pull-up lets go before the enable pin reaches its threshold. The
+longest path of the mapping design is no longer the disable arc at any corner (Timed paths). At 1.30 V the disable arc
+is left out at all four temperatures, because its rise_transition lies 6.3 to 9.5 % from its direct run at enable
+slews of 0.19 and 0.33 ns.
 
 Pin capacitance
 ---------------
 
 ``jeweller check capacitance --lib build/lib/tt_025C_1v80 --lib build/lib/tt_n40C_1v30 --lib libs/tt_025C_1v80 --lib
 libs/tt_100C_1v80``, after ``make sample``, compares each written rise and fall capacitance with a second simulation
-at another slew and load, within 1 % of the pin's own value. All 134 figures of 67 pins passed, the largest error
-being -0.26 % (o2bb2a_1 B1 fall at ``tt_n40C_1v30``). The full output is ``reports/capacitance_check.txt``. signoff's
-own comparison is within a factor of 1.35. ebufn_2's Z is measured with its driver off.
+at another slew and load, within 1 % of the pin's own value. Of the 134 figures of 67 pins, 129 passed and five
+failed, all falling inputs of the committed 1.80 V libraries: o2bb2a_1's B1 and B2 at both corners, by up to +3.86 %,
+and fa_1's CIN at ``tt_100C_1v80``, by -1.10 %. Each stands in ``signoff/pending``. Every figure of the sample passed,
+the largest error being -0.95 % (fa_1 CIN fall at ``tt_n40C_1v30``), and CI runs the check on the sample alone. The
+full output is ``reports/capacitance_check.txt``. signoff's own comparison is within a factor of 1.35. ebufn_2's Z is
+measured with its driver off.
 
 .. list-table::
    :header-rows: 1
@@ -455,23 +646,33 @@ own comparison is within a factor of 1.35. ebufn_2's Z is measured with its driv
      - direct rise, fall
    * - tt_025C_1v80
      - TE_B
-     - 3.235 fF, 3.266 fF
-     - 3.234 fF, 3.266 fF
+     - 4.160 fF, 4.244 fF
+     - 4.161 fF, 4.241 fF
+   * - tt_025C_1v80
+     - Z, driver off
+     - 4.788 fF, 4.707 fF
+     - 4.788 fF, 4.718 fF
    * - tt_n40C_1v30
      - TE_B
-     - 2.699 fF, 2.720 fF
-     - 2.700 fF, 2.721 fF
+     - 3.629 fF, 3.692 fF
+     - 3.631 fF, 3.695 fF
    * - tt_n40C_1v30
      - Z, driver off
-     - 2.350 fF, 2.307 fF
-     - 2.354 fF, 2.312 fF
+     - 4.070 fF, 3.928 fF
+     - 4.074 fF, 3.952 fF
+
+The falling capacitances that fail are those of inputs behind which an inner node still moves when the window ends,
+the tail of ``method:energy-tail``, so the charge that the input source delivers depends on the slew and load of the
+point. The extracted netlists raise every capacitance by the device areas and wiring, ebufn_2's TE_B from 3.235 fF to
+4.160 fF at ``tt_025C_1v80``.
 
 Timed paths
 -----------
 
-``jeweller check paths`` with the same four ``--lib`` folders times a chain of the eight written cells with OpenSTA
-and simulates the same chain in ngspice, one chain for each input edge, each stage at the side state slowest at its
-slew and load. ebufn_2 is a stage on its data arc with TE_B tied to 0. The bound is 10 % of the ngspice delay.
+``jeweller check paths`` with the seven ``--lib`` folders of CI times a chain of the eight written cells with OpenSTA
+and simulates the same chain in ngspice on the extracted netlists, one chain for each input edge, each stage at the
+side state slowest at its slew and load. ebufn_2 is a stage on its data arc with TE_B tied to 0. The bound is 10 % of
+the ngspice delay.
 
 .. list-table::
    :header-rows: 1
@@ -483,39 +684,159 @@ slew and load. ebufn_2 is a stage on its data arc with TE_B tied to 0. The bound
      - error
    * - tt_025C_1v80
      - rise
-     - 961.93 ps
-     - 915.97 ps
-     - +5.02 %
+     - 1499.22 ps
+     - 1426.76 ps
+     - +5.08 %
    * - tt_025C_1v80
      - fall
-     - 683.06 ps
-     - 662.95 ps
-     - +3.03 %
+     - 1038.29 ps
+     - 1008.54 ps
+     - +2.95 %
    * - tt_100C_1v80
      - rise
-     - 949.49 ps
-     - 909.29 ps
-     - +4.42 %
+     - 1463.39 ps
+     - 1399.27 ps
+     - +4.58 %
    * - tt_100C_1v80
      - fall
-     - 681.85 ps
-     - 657.08 ps
-     - +3.77 %
+     - 1033.77 ps
+     - 999.84 ps
+     - +3.39 %
    * - tt_n40C_1v30
      - rise
-     - 3201.89 ps
-     - 2993.93 ps
-     - +6.95 %
+     - 5267.45 ps
+     - 4955.53 ps
+     - +6.29 %
    * - tt_n40C_1v30
      - fall
-     - 1937.14 ps
-     - 1934.52 ps
-     - +0.14 %
+     - 3089.72 ps
+     - 3073.13 ps
+     - +0.54 %
+   * - tt_025C_1v30
+     - rise
+     - 3935.37 ps
+     - 3729.96 ps
+     - +5.51 %
+   * - tt_025C_1v30
+     - fall
+     - 2449.97 ps
+     - 2424.89 ps
+     - +1.03 %
+   * - tt_085C_1v30
+     - rise
+     - 3303.48 ps
+     - 3147.55 ps
+     - +4.95 %
+   * - tt_085C_1v30
+     - fall
+     - 2160.20 ps
+     - 2117.37 ps
+     - +2.02 %
+   * - tt_125C_1v30
+     - rise
+     - 3015.42 ps
+     - 2887.43 ps
+     - +4.43 %
+   * - tt_125C_1v30
+     - fall
+     - 2028.40 ps
+     - 1978.01 ps
+     - +2.55 %
+
+At 1.30 V both tools name ``tt_n40C_1v30`` the slowest corner for both input edges, 32.9 % and 26.7 % slower than
+``tt_025C_1v30`` in ngspice. At 1.80 V the two corners lie within the path error of each other, 2.0 % apart for the
+rising input and 1.0 % for the falling one, and OpenSTA names ``tt_025C_1v80``, as ngspice does.
 
 ``jeweller check mapping`` with the same folders maps ``synth/mapping.v`` with Yosys onto the written cells of each
 corner, with fa_1 and ebufn_2 instantiated by name, and OpenSTA links and times the result with no warning. The
-longest path is the disable arc from f to t, 14.20 ns at ``tt_025C_1v80``, 14.53 ns at ``tt_100C_1v80`` and 12.45 ns
-at ``tt_n40C_1v30``, which follows the disable delay's test resistor (design review S11).
+longest path at every corner runs from a to sum through fa_1, as the check prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - longest path, a to sum
+   * - tt_025C_1v80
+     - 0.5606 ns
+   * - tt_100C_1v80
+     - 0.5317 ns
+   * - tt_n40C_1v30
+     - 2.0035 ns
+   * - tt_025C_1v30
+     - 1.5104 ns
+   * - tt_085C_1v30
+     - 1.2425 ns
+   * - tt_125C_1v30
+     - 1.1140 ns
+
+With the disable delay timed against the test resistor, the longest path had been the disable arc from f to t,
+14.20 ns at ``tt_025C_1v80``.
+
+Power
+-----
+
+Every written library carries leakage per state, ``cell_leakage_power`` and internal energy on every arc and input
+pin that the kit writes, except the arcs whose energy missed the energy bound. Those keep their timing and stand in
+``signoff/pending``: five of fa_1's arcs and o2bb2a_1's B1 and B2 to X at ``tt_025C_1v80``, six of fa_1's and the same
+two of o2bb2a_1 at ``tt_100C_1v80``, by 5.2 to 11.0 % of the supply energy. No energy missed at 1.30 V.
+
+``jeweller check leakage`` on the sample, as CI runs it, passed 78 states of 9 cells at a second operating point
+with gmin and abstol of 1e-19. The state nearest its bound was mux2i_2's A0&A1&!S at ``tt_n40C_1v30``, 94.33 fW
+written and 94.77 fW at the second point, -0.47 % against 1 %. The lowest was nand2_1's !A&!B there, 0.315 fW and
+0.311 fW. The same check on the committed folders passed 380 states of 40 cells, ``reports/leakage_check.txt``.
+
+``jeweller check energy`` on the sample passed 176 energies at two points off the grid of each table. The one nearest
+its bound was fa_1's CIN to SUM fall_power at ``tt_n40C_1v30``, 6.49 fJ written against 6.82 fJ direct, with a bound
+of 1 fJ. Its hand check of 514 rows of 58 tables passed, the worst being a221oi_1's A1 to Y fall_power at
+``tt_n40C_1v30``, whose step between the two largest loads was -9.357 fJ against -9.481 fJ expected, 0.12 fJ of a
+bound of 0.19 fJ. At ``tt_025C_1v80`` clkinv_8's rise_power grows by 820.93 fJ from 0.875 to 1.382 pF, where half of
+1.8 V squared times the added 0.5064 pF is 820.31 fJ.
+
+``jeweller power`` with the seven ``--lib`` folders of CI maps ``synth/mapping.v`` as the mapping check does and runs
+``sta/power.tcl``, OpenSTA's ``report_power`` with every net toggling once in ten cycles of a 10 ns virtual clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - internal (uW)
+     - switching (uW)
+     - leakage (nW)
+     - total (uW)
+   * - tt_n40C_1v30
+     - 0.8055
+     - 0.03439
+     - 0.0003704
+     - 0.8399
+   * - tt_025C_1v30
+     - 0.8369
+     - 0.03752
+     - 0.001049
+     - 0.8744
+   * - tt_085C_1v30
+     - 0.8641
+     - 0.04016
+     - 0.05529
+     - 0.9043
+   * - tt_125C_1v30
+     - 0.8852
+     - 0.04133
+     - 0.7902
+     - 0.9273
+   * - tt_025C_1v80
+     - 1.712
+     - 0.07756
+     - 0.0439
+     - 1.790
+   * - tt_100C_1v80
+     - 1.531
+     - 0.08181
+     - 0.335
+     - 1.613
+
+The internal power leaves out the arcs whose energy missed, and the command names each, so at 1.80 V it is a lower
+bound. ``tt_100C_1v80`` lacks one arc more than ``tt_025C_1v80``, fa_1's A to COUT, so the two internal figures do
+not compare the same arcs. Leakage grows by a factor of 2,100 from -40 to 125 C at 1.30 V.
 
 Device fit
 ----------
@@ -581,14 +902,14 @@ The four temperatures of 1.30 V
 -------------------------------
 
 ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out
-libs --jobs 8`` on commit 1af40a1 wrote the four committed 1.30 V folders and the shared index in
-``libs/index/ss_n40C_1v28/extracted/`` in one run, on the extracted netlists and with power. Its decks had been run
-by two earlier runs of the same command on commits 571fcc6 and 74ddbe9, and it took the rest from their cache. The
-first of those ran every arc, energy and leakage deck from an empty cache in 174.6 CPU-minutes, 43.7 a temperature,
-before its input-pin stage stopped it, which 74ddbe9 mended.
+libs --jobs 8`` on commit e66f2b9 wrote the four committed 1.30 V folders and the shared index in
+``libs/index/ss_n40C_1v28/extracted/`` in one run, on the extracted netlists and with power. It simulated 27,016
+points in 96.2 CPU-minutes and took 63,540 from the cache of earlier runs of the same command, so its cost is not a
+budget figure. The costs from an empty cache are those of Cost of characterisation.
 
-``make sample`` on the committed index then rebuilt ``tt_n40C_1v30`` in 57.3 CPU-minutes from an empty cache, and
-every one of the 22,512 numbers of its nine libraries equals the committed one within 1e-6, the last printed digit.
+``make sample`` on the committed index and the same commit then rebuilt ``tt_n40C_1v30``. Every one of the 22,512
+numbers of its eight libraries there equals the committed one within 1e-6 of its value, the last printed digit. Its
+cost from an empty cache is given in Continuous integration.
 The point's own time step and the index's side states make the two runs one (design review S12 and P5), and
 ``[[rebuilt]]`` holds them to 1 % in CI.
 
@@ -731,11 +1052,10 @@ of these entries. ebufn_2's disable arc is left out at every temperature, so the
 Sign rule
 ---------
 
-The committed 1.30 V libraries and index were written again with the sign rule by ``jeweller char --cells
-cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs --jobs 3``, on the cache
-of the earlier run. It simulated 500 points in 3.9 CPU-minutes, the precise reruns and the points of one new centre.
-The rule found 11 centres whose interpolated difference from -40 to 125 C had the other sign from the simulated one.
-One lay outside the band of the direct runs and joined the index. The rest were flat.
+The run over the four temperatures of 1.30 V applies the sign rule to every centre of every delay table. Its report
+in ``libs/tt_125C_1v30/report.txt`` names one centre whose interpolated difference from -40 to 125 C had the other
+sign from the simulated one, and that centre lay outside the band of the direct runs and joined the index. No other
+centre of the eight cells had the other sign.
 
 .. list-table::
    :header-rows: 1
@@ -747,53 +1067,20 @@ One lay outside the band of the direct runs and joined the index. The rest were 
      - band (ps)
      - verdict
    * - a221oi_1
-     - B1-Y cell_fall at (0.4268, 0.005766)
-     - -0.029
-     - +1.251
-     - 1.242
+     - B1-Y cell_fall at (0.4268, 0.001380)
+     - -0.346
+     - +1.363
+     - 0.975
      - outside, added to the index
-   * - a221oi_1
-     - C1-Y cell_fall at (0.1875, 0.008016)
-     - -0.035
-     - +0.138
-     - 0.489
-     - flat
-   * - a221oi_1
-     - B1-Y cell_fall at (0.3252, 0.002216)
-     - -0.135
-     - +0.298
-     - 0.961
-     - flat
-   * - nand2_1
-     - A-Y cell_fall at (0.4268, 0.01168)
-     - -1.040
-     - +0.477
-     - 1.514
-     - flat
-   * - nand2_1
-     - B-Y cell_fall at (0.1154, 0.001616)
-     - -0.008
-     - +0.110
-     - 0.152
-     - flat
-   * - ebufn_2
-     - TE_B-Z three_state_disable cell_fall, six centres
-     - +7.5 to +74.8
-     - -0.5 to -22.0
-     - 23.1 to 72.1
-     - flat
-
-Only a221oi_1's index changed. Its libraries at the three committed temperatures were rewritten by that run, and those
-of ``tt_n40C_1v30`` by ``make sample JOBS=3`` on the new index. The disable arc's bands are wide because its delay is
-timed against the 10 MOhm test resistor (pending ``method:disable-delay``).
 
 Temperature slope at 1.30 V
 ---------------------------
 
 ``jeweller check slope --lib libs/tt_n40C_1v30 --lib libs/tt_025C_1v30 --lib libs/tt_085C_1v30 --lib
-libs/tt_125C_1v30`` compared 116 differences, every delay table of the eight cells at two points, with direct runs.
-Every one had the sign of the direct runs, and none was flat. The table gives the difference from -40 to 125 C at the
-middle entry, written and direct. A negative difference means that -40 C is slow.
+libs/tt_125C_1v30`` compared 112 differences, every delay table of the eight cells at two points, with direct runs.
+ebufn_2's disable arc is left out at every 1.30 V temperature, so it has no table to compare. Every difference had the
+sign of the direct runs, and none was flat. The table gives the difference from -40 to 125 C at the middle entry,
+written and direct. A negative difference means that -40 C is slow.
 
 .. list-table::
    :header-rows: 1
@@ -804,133 +1091,129 @@ middle entry, written and direct. A negative difference means that -40 C is slow
      - cell_fall, written and direct (ps)
    * - clkinv_8
      - A-Y negative_unate
-     - -158.7, -159.2
-     - -36.0, -36.4
+     - -156.7, -156.7
+     - -35.0, -35.0
    * - a221oi_1
      - A1-Y negative_unate
-     - -529.4, -529.4
-     - +10.3, +10.3
+     - -652.4, -652.4
+     - +26.0, +26.0
    * - a221oi_1
      - A2-Y negative_unate
-     - -592.2, -592.2
-     - -17.1, -17.1
+     - -722.4, -722.4
+     - +25.3, +25.3
    * - a221oi_1
      - B1-Y negative_unate
-     - -506.5, -506.6
-     - -3.9, -3.9
+     - -678.2, -678.2
+     - +5.4, +5.4
    * - a221oi_1
      - B2-Y negative_unate
-     - -468.8, -468.9
-     - +5.0, +5.0
+     - -791.6, -791.6
+     - -20.8, -20.8
    * - a221oi_1
      - C1-Y negative_unate
-     - -510.2, -510.1
-     - -27.1, -27.2
+     - -666.4, -666.4
+     - -21.1, -21.1
    * - mux2i_2
      - A0-Y negative_unate
-     - -311.8, -312.1
-     - -24.6, -25.0
+     - -325.6, -325.6
+     - -1.6, -1.6
    * - mux2i_2
      - A1-Y negative_unate
-     - -312.1, -312.3
-     - -24.6, -25.0
+     - -323.1, -323.1
+     - -1.3, -1.3
    * - mux2i_2
      - S-Y negative_unate
-     - -349.3, -349.3
-     - -35.8, -35.8
+     - -402.7, -402.7
+     - -26.6, -26.6
    * - mux2i_2
      - S-Y positive_unate
-     - -255.9, -255.8
-     - -199.6, -199.6
+     - -277.3, -277.3
+     - -139.1, -139.1
    * - fa_1
      - A-COUT positive_unate
-     - -111.3, -111.2
-     - -461.4, -461.6
+     - -147.7, -147.7
+     - -826.4, -826.4
    * - fa_1
      - B-COUT positive_unate
-     - -133.1, -133.2
-     - -448.8, -449.5
+     - -112.2, -112.2
+     - -694.1, -694.1
    * - fa_1
      - CIN-COUT positive_unate
-     - -150.5, -150.7
-     - -461.6, -461.9
+     - -188.7, -188.7
+     - -785.5, -785.5
    * - fa_1
      - A-SUM negative_unate
-     - -556.3, -556.3
-     - -261.9, -261.9
+     - -982.7, -982.7
+     - -415.1, -415.1
    * - fa_1
      - A-SUM positive_unate
-     - -108.6, -108.6
-     - -598.6, -598.7
+     - -169.4, -169.4
+     - -919.0, -919.0
    * - fa_1
      - B-SUM negative_unate
-     - -563.0, -562.8
-     - -292.8, -292.7
+     - -924.2, -924.2
+     - -459.3, -459.3
    * - fa_1
      - B-SUM positive_unate
-     - -106.7, -106.7
-     - -562.2, -562.6
+     - -117.5, -117.5
+     - -871.1, -871.1
    * - fa_1
      - CIN-SUM negative_unate
-     - -523.4, -523.5
-     - -283.7, -283.7
+     - -870.9, -870.9
+     - -452.5, -452.5
    * - fa_1
      - CIN-SUM positive_unate
-     - -125.0, -125.3
-     - -562.2, -562.1
+     - -97.2, -97.2
+     - -806.5, -806.5
    * - o2bb2a_1
      - A1_N-X negative_unate
-     - -209.3, -209.3
-     - -86.8, -86.8
+     - -291.4, -291.4
+     - -151.6, -151.6
    * - o2bb2a_1
      - A2_N-X negative_unate
-     - -195.8, -195.7
-     - -86.6, -86.6
+     - -278.7, -278.7
+     - -150.7, -150.7
    * - o2bb2a_1
      - B1-X positive_unate
-     - -141.8, -141.7
-     - -371.3, -371.8
+     - -179.4, -179.4
+     - -541.5, -541.5
    * - o2bb2a_1
      - B2-X positive_unate
-     - -153.7, -153.7
-     - -383.3, -383.4
+     - -160.6, -160.6
+     - -517.0, -517.0
    * - ebufn_2
      - A-Z positive_unate
-     - -201.8, -202.4
-     - -158.8, -159.2
-   * - ebufn_2
-     - TE_B-Z positive_unate three_state_disable
-     - -956.2, -956.2
-     - +254.3, +254.3
+     - -244.0, -244.0
+     - -246.8, -246.8
    * - ebufn_2
      - TE_B-Z negative_unate three_state_enable
-     - -340.0, -340.1
-     - -213.4, -213.3
+     - -358.3, -358.3
+     - -224.9, -224.9
    * - buf_1
      - A-X positive_unate
-     - -147.1, -147.1
-     - -211.8, -212.0
+     - -166.1, -166.1
+     - -318.4, -318.4
    * - nand2_1
      - A-Y negative_unate
-     - -183.4, -183.5
-     - -11.5, -11.7
+     - -195.3, -195.3
+     - -7.8, -7.8
    * - nand2_1
      - B-Y negative_unate
-     - -193.2, -193.2
-     - -17.6, -17.4
+     - -207.5, -207.5
+     - -14.0, -14.0
 
-Every rising output is slow at -40 C. Among the falling outputs, a221oi_1 from A1 and B2 is slow at 125 C at the
-middle entry, and ebufn_2's disable arc too. The disable delay follows the test resistor and is not a figure of the
-driver. All other falling outputs are slow at -40 C at the middle entry, several by only a few picoseconds.
+Every rising output is slow at -40 C. Among the falling outputs, a221oi_1 from A1, A2 and B1 is slow at 125 C at the
+middle entry. All other falling outputs are slow at -40 C there, mux2i_2 from A0 and A1 by less than 2 ps.
 
 Flip supply
 -----------
 
 ``jeweller devfit --cells cells/hd6.txt --temps -40,25,85,125`` fitted the two devices of the six cells, and
-``jeweller flip --cells cells/hd6.txt --jobs 3`` swept 1.30 to 1.80 V in 50 mV steps on the header of
-``ss_n40C_1v28``, each arc at the middle slew and load of its index there, 0.2236 ns and 3.4 to 18.5 fF. Its output is
-``reports/flip.txt``, with ``reports/flip_clkinv_8.png``. Five of the 50 delay tables change sign in the range. In
-every one the change goes from cold slow below to hot slow above.
+``jeweller flip --cells cells/hd6.txt --jobs 2`` swept 1.30 to 1.80 V in 50 mV steps on the header of ``ss_n40C_1v28``
+and the extracted netlists, each arc at the middle slew and load of its index there, 0.2236 ns and 3.4 to 18.5 fF.
+Its output is ``reports/flip.txt``, with ``reports/flip_clkinv_8.png``. The sweep covers 52 delay tables, ebufn_2's
+disable arc among them. Eight change sign in the range, and in every one the change goes from cold slow below to hot
+slow above.
 
 .. list-table::
    :header-rows: 1
@@ -943,45 +1226,65 @@ every one the change goes from cold slow below to hot slow above.
      - flip minus prediction (mV)
    * - clkinv_8
      - A-Y cell_fall
-     - 1.790
+     - 1.779
      - nfet_01v8
      - 1.009
-     - +781
+     - +769
    * - a221oi_1
      - C1-Y cell_fall
-     - 1.717
+     - 1.573
      - nfet_01v8
      - 1.009
-     - +708
+     - +564
    * - fa_1
-     - CIN-SUM positive_unate cell_rise
-     - 1.755
+     - B-COUT cell_rise
+     - 1.739
      - pfet_01v8_hvt
      - 1.619
-     - +136
+     - +120
+   * - fa_1
+     - A-SUM positive_unate cell_rise
+     - 1.710
+     - pfet_01v8_hvt
+     - 1.619
+     - +91
+   * - fa_1
+     - B-SUM positive_unate cell_rise
+     - 1.725
+     - pfet_01v8_hvt
+     - 1.619
+     - +106
+   * - fa_1
+     - CIN-SUM positive_unate cell_rise
+     - 1.681
+     - pfet_01v8_hvt
+     - 1.619
+     - +62
    * - o2bb2a_1
      - A1_N-X cell_fall
-     - 1.782
+     - 1.769
      - nfet_01v8
      - 1.009
-     - +773
+     - +760
    * - o2bb2a_1
      - A2_N-X cell_fall
-     - 1.716
+     - 1.727
      - nfet_01v8
      - 1.009
-     - +707
+     - +718
 
-The falling outputs of a221oi_1 from A1, A2, B1 and B2, and of mux2i_2 from A0, A1 and S negative-unate, are hot slow
-over the whole range. Every other table is cold slow over the whole range. The slope check's middle entries lie on
-the refined index at other slews and loads, so some signs there differ, such as mux2i_2's A0-Y cell_fall. The
-first-order model places the nfet's inversion 0.7 to 0.8 V below the cells' falling flips, and the hvt pfet's 136 mV
-below the one rising flip. The prediction is compared and not gated. It comes from one device at V_DS = 50 mV, while
-a cell's output edge is driven through a stack from the full supply.
+The falling outputs of a221oi_1 from A1, A2, B1 and B2, of mux2i_2 from A0, A1 and S negative-unate, and both disable
+delays of ebufn_2 are hot slow over the whole range. Every other table is cold slow over the whole range. On the
+extracted netlists a221oi_1's C1 falling output flips at 1.573 V, 144 mV lower than on the plain ones, and three more
+of fa_1's rising outputs flip inside the range. The first-order model places the nfet's inversion 0.56 to 0.77 V below
+the cells' falling flips, and the hvt pfet's 62 to 120 mV below the rising ones. The prediction is compared and not
+gated. It comes from one device at V_DS = 50 mV, while a cell's output edge is driven through a stack from the full
+supply.
 
-The slowest temperature is an end of the range at every supply up to 1.75 V. Near the flip a middle temperature can be
-slowest, because there the delay is nearly flat in temperature. o2bb2a_1's A1_N-X cell_fall is slowest at 25 C at
-1.78 and 1.79 V, by 0.2 to 0.4 ps, and fa_1's CIN-SUM negative-unate cell_fall at 25 C at 1.80 V.
+The slowest temperature is an end of the range at every supply up to 1.70 V. Near a flip a middle temperature can be
+slowest, because there the delay is nearly flat in temperature: o2bb2a_1's A1_N-X cell_fall at 25 C from 1.75 to
+1.80 V except 1.79 V, its A2_N-X cell_fall at 1.72 and 1.73 V, fa_1's A-SUM positive-unate cell_rise at 1.71 and
+1.72 V, and at 1.80 V fa_1's A-COUT cell_rise and A-SUM negative-unate cell_fall.
 
 .. list-table::
    :header-rows: 1
@@ -991,34 +1294,48 @@ slowest, because there the delay is nearly flat in temperature. o2bb2a_1's A1_N-
      - at 25 C
      - at 85 C
      - at 125 C
-   * - 1.30 to 1.70
+   * - 1.30 to 1.55
      - 43
      - 0
      - 0
-     - 7
-   * - 1.75
+     - 9
+   * - 1.60 and 1.65
+     - 42
+     - 0
+     - 0
+     - 10
+   * - 1.70
      - 41
      - 0
      - 0
-     - 9
-   * - 1.80
-     - 37
+     - 11
+   * - 1.75
+     - 36
      - 1
      - 0
-     - 12
+     - 15
+   * - 1.80
+     - 33
+     - 2
+     - 1
+     - 16
 
-``reports/temperature_order.txt`` placed clkinv_8's falling crossing between 1.55 and 1.65 V, with the slew and load
-of each supply's own template. Held at one slew and load, the crossing lies at 1.790 V. A direct run of
-``tests/test_flip.py`` at the hundredths at least 10 mV on either side of it gives opposite signs in that order.
+``reports/temperature_order.txt`` placed clkinv_8's falling crossing between 1.45 and 1.55 V, with the slew and load
+of each supply's own template. Held at one slew and load, the crossing lies at 1.779 V. A direct run of
+``tests/test_flip.py`` at the hundredths at least 10 mV on either side of it, on the netlists that the report names,
+gives opposite signs in that order.
 
-``python bench/flip.py --jobs 3`` ran the same sweep from an empty cache in 17.6 CPU-minutes, within the budget of 20.
+On the plain netlists ``python bench/flip.py --jobs 3`` ran the same sweep from an empty cache in 17.6
+CPU-minutes, within the budget of 20. On the extracted netlists ``jeweller flip --cells cells/hd6.txt --jobs 8`` on
+commit 1af40a1 ran it from an empty cache in 21.9 CPU-minutes, past the budget (pending ``budget:flip``), beside
+another run of eight ngspice workers. The committed report is the same sweep from that run's cache.
 
 Temperature order at low supply
 -------------------------------
 
 ``python reports/temperature_order.py --cells sky130_fd_sc_hd__clkinv_8,sky130_fd_sc_hd__a221oi_1 --vdd
 1.30,1.45,1.55,1.65,1.75`` runs every arc and side state of both cells at the middle slew and middle load of each
-supply's template, at -40, 25, 85 and 125 C, with the project's arc deck. Its output is
+supply's template, at -40, 25, 85 and 125 C, with the project's arc deck on the extracted netlists. Its output is
 ``reports/temperature_order.txt``. This run answers the second review's case S3.
 
 .. list-table::
@@ -1033,9 +1350,9 @@ supply's template, at -40, 25, 85 and 125 C, with the project's arc deck. Its ou
    * - falling, a221oi_1 from C1
      - -40 C up to 1.45 V, 125 C from 1.55 V
    * - falling, clkinv_8
-     - -40 C up to 1.55 V, 125 C from 1.65 V
+     - -40 C up to 1.45 V, 125 C from 1.55 V
 
-Every delay of the run changes monotonically with temperature except clkinv_8's falling output at 1.55 V, which reads
-79.3, 79.1, 78.7 and 78.8 ps. There the delay has a shallow minimum between the ends, not a maximum, so the slowest of
-the four temperatures is still an end in every row. The templates differ by supply, since each supply takes its
-nearest shipped corner.
+Every delay of the run changes monotonically with temperature. a221oi_1's C1 falling output at 1.45 V reads 141.3,
+141.3, 141.2 and 141.2 ps, flat within 0.1 ps, and clkinv_8's at 1.55 V reads 85.7 to 86.2 ps. On the plain netlists
+clkinv_8's falling output turned hot slow one step later, from 1.65 V. The templates differ by supply, since each
+supply takes its nearest shipped corner.
