@@ -291,6 +291,32 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - medium
      - holdout leaves out the power groups of every arc that char missed on timing or on energy, and names them.
      - ``tests/test_holdout.py::test_an_energy_miss_leaves_the_power_out_and_keeps_the_timing``
+   * - S15
+     - Found by the signoff run. signoff starts an enabled output at the other rail by a conductance that it releases
+       shortly before the enable edge, while the design starts it by an initial condition on the load. At 1.30 V the
+       inner nodes of the disabled driver keep the difference, and ebufn_2's enable arc lay 6.3 % from signoff at one
+       centre of ``tt_n40C_1v30`` and its transition 9.3 % at one of ``tt_025C_1v30``. signoff's own deck with its
+       pull replaced by an initial condition gave 285.9 ps where the table gives 285.7 ps, and 358.0 ps where the
+       table gives 359.3 ps.
+     - medium
+     - None. The start is the architecture's, as for S6. The two items stand in ``signoff/pending`` with reasons
+       that start with 'tool:', and char's refinement, which compared the same two centres with direct runs, stands
+       in.
+     - the signoff run in CI, ``signoff/pending``
+   * - S16
+     - Found by the supply fault's build. The leakage deck's operating point of clkinv_8 with A low at -40 C and
+       1.80 V does not converge at a gmin of 1e-18 with KLU, so char stops at such a corner.
+     - medium
+     - None yet. No corner with libraries lies there, and the fault's build runs 1.30 V first. Listed as
+       ``method:leakage-convergence``.
+     - the ``supply_leak`` fault in CI
+   * - S17
+     - Found by the capacitance check of the committed 1.80 V libraries. o2bb2a_1's B1 and B2 and fa_1's CIN, falling,
+       lie 1.1 to 3.9 % from the second simulation, past the check's 1 %. o2bb2a_1's B1 and B2 are the inputs whose
+       energy has the inner-node tail of ``method:energy-tail``. The cause of the capacitance misses was not probed.
+     - medium
+     - None yet. Each pin stands in ``signoff/pending``.
+     - ``reports/capacitance_check.txt``
    * - P5
      - From the review of the repairs. ``[[rebuilt]]`` compared runs whose windows differ, since a centre added by
        refinement was timed from the points run before it while a run on the committed index timed it from the two

@@ -36,10 +36,10 @@ is two transients.
 
 The batched decks cost 26.2 times less CPU time a transient than one point a deck. The five cells took 40.4
 CPU-minutes, past the budget of 40 CPU-minutes a corner for all six cells, with ebufn_2 still to come. The run shared
-the machine with another job on two of its eight cores. The CI sample below ran 154 arc decks, and at the 8 s that one
-model load took in a separate run, their loads come to about 20.5 of its 41.3 CPU-minutes. The grid is run one load
-column at a time so that each window can be estimated from the column below it, and each column's batch pays its own
-loads.
+the machine with another job on two of its eight cores. The CI sample of that time, on plain netlists, ran 154 arc
+decks, and at the 8 s that one model load took in a separate run, their loads come to about 20.5 of its 41.3
+CPU-minutes. The grid was then run one load column at a time so that each window could be estimated from the column
+below it, and each column's batch paid its own loads.
 
 ``python bench/char_temperatures.py --jobs 5`` characterises the eight cells over the four temperatures of 1.30 V
 three ways, each from an empty cache of its own and refining as the committed run does. The first run shares each
@@ -231,36 +231,43 @@ points of one slew share their transients.
 Continuous integration
 ----------------------
 
-``bash .ci/run`` on a clean clone of commit 78f775a, limited to two cores by ``taskset -c 0,1``, with an empty HOME
-and a read-only copy of the shared folder beside it. That commit's sample is clkinv_8 at ``tt_025C_1v80`` and the
-eight cells at ``tt_n40C_1v30`` on the committed index of 1.30 V. Its signoff corners are ``tt_025C_1v80``,
-``tt_100C_1v80`` and the four temperatures of 1.30 V. The tests run beside the sample.
+``bash .ci/run`` on a clean clone of commit 5d2a537, limited to two cores by ``taskset -c 0,1``, with an empty HOME
+and a read-only copy of the shared folder beside it. Its sample is clkinv_8 at ``tt_025C_1v80`` and the eight cells at
+``tt_n40C_1v30`` on the committed index of 1.30 V, on the extracted netlists and with power. Its signoff corners are
+``tt_025C_1v80``, ``tt_100C_1v80`` and the four temperatures of 1.30 V. The tests run beside the sample.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - figure
+   * - the cells' layouts extracted again
+     - equal to ``netlists/extracted/`` for the eight cells
    * - tests
-     - 610 passed and 2 strict xfails in 414 s, beside the sample
+     - 808 passed and 2 strict xfails in 871 s, beside the sample
    * - sample, ``--jobs 2``
-     - 11,411 points, 46.5 CPU-minutes
+     - 21,440 points from an empty cache, 59.5 CPU-minutes
    * - the project's own checks
-     - misses (7 corner folders), capacitance (46 figures), disable (32), devfit (6), paths (12 path delays, and the
-       slowest corner of 4 netlists), mapping (6 corners) and slope (116 differences) passed
-   * - signoff, with its three faults
-     - SIGNOFF PASS, every item passed, faults 3 of 3 caught in 389 s
+     - misses (7 corner folders), capacitance (46 figures), energy (176 energies, 514 rows by hand), leakage (78
+       states), disable (16), devfit (6), paths (12 path delays, and the slowest corner of 4 netlists), mapping (6
+       corners), power (6 corners) and slope (112 differences) passed
+   * - signoff, with its five faults
+     - SIGNOFF OPEN, every failed item on ``signoff/pending``, faults 5 of 5 caught in 197 s
    * - whole run
-     - 2,747 s
+     - 3,508 s
 
 Agreement with ngspice
 ----------------------
 
 signoff's arcs check re-simulates each delay and slew table at one grid point, one point between grid points and at
-sharp bends, for every side state. In ``signoff run signoff/jeweller.toml`` on the sample's libraries and the committed
-ones, every one of 1,476 items passed, 126 of them pin capacitances. signoff does not simulate three_state_disable
-tables, which ``jeweller check disable`` covers. The distance below is from the table to signoff's slowest side state,
-which the table must hold, and the largest at each corner is named with its cell.
+sharp bends, for every side state, and compares pin capacitance, three leakage states a cell and each pin's rise plus
+fall energy within a factor of 1.35. In the signoff run of the CI run below, 1,772 of its 1,779 items passed: every
+energy item and every capacitance item, 161 of 166 leakage items, and all but one delay and one slew item. The seven
+others stand in ``signoff/pending``. Five are leakage states in which signoff's lowest gmin of 1e-15 dominates the
+femtowatts that the cell leaks at 1.30 V, and two are ebufn_2's enable arc at ``tt_n40C_1v30`` and ``tt_025C_1v30``,
+which signoff starts by a pull that it releases before the edge (design review S15). signoff does not simulate
+three_state_disable tables, which ``jeweller check disable`` covers. The distance below is from the table to
+signoff's slowest side state, which the table must hold, and the largest at each corner is named with its cell.
 
 .. list-table::
    :header-rows: 1
@@ -272,44 +279,44 @@ which the table must hold, and the largest at each corner is named with its cell
      - largest slew distance
    * - tt_025C_1v80
      - 112 of 112
-     - 8.73 ps, 3.53 % (fa_1)
+     - 14.36 ps, 3.61 % (a221oi_1)
      - 112 of 112
-     - 1.11 ps, 3.80 % (ebufn_2)
+     - 5.25 ps, 1.12 % (a221oi_1)
    * - tt_100C_1v80
      - 112 of 112
-     - 8.37 ps, 3.71 % (fa_1)
+     - 29.37 ps, 3.39 % (a221oi_1)
      - 112 of 112
-     - 22.77 ps, 2.79 % (a221oi_1)
+     - 22.95 ps, 2.59 % (a221oi_1)
    * - tt_n40C_1v30
+     - 111 of 112
+     - 95.13 ps, 1.80 % (fa_1)
      - 112 of 112
-     - 44.18 ps, 3.53 % (fa_1)
-     - 112 of 112
-     - 3.44 ps, 3.18 % (clkinv_8)
+     - 17.19 ps, 0.47 % (o2bb2a_1)
    * - tt_025C_1v30
      - 112 of 112
-     - 32.36 ps, 3.49 % (fa_1)
-     - 112 of 112
-     - 20.03 ps, 5.23 % (ebufn_2)
+     - 110.18 ps, 4.92 % (a221oi_1)
+     - 111 of 112
+     - 38.18 ps, 9.60 % (ebufn_2, enable)
    * - tt_085C_1v30
      - 112 of 112
-     - 31.90 ps, 3.55 % (mux2i_2)
+     - 54.65 ps, 1.63 % (fa_1)
      - 112 of 112
-     - 12.82 ps, 3.37 % (a221oi_1)
+     - 17.92 ps, 1.23 % (clkinv_8)
    * - tt_125C_1v30
-     - 115 of 115
-     - 14.04 ps, 3.94 % (a221oi_1)
-     - 115 of 115
-     - 9.75 ps, 4.27 % (a221oi_1)
+     - 112 of 112
+     - 44.19 ps, 2.25 % (fa_1)
+     - 112 of 112
+     - 44.26 ps, 5.03 % (ebufn_2)
 
 Median against the kit
 ----------------------
 
 signoff's reference check compares the delay and slew entries of the project's tables with the kit's tables at the
-two shipped corners, in the signoff run above. The median error is 14.8 % over 8,500 entries at ``tt_025C_1v80`` and
-15.3 % over 8,228 entries at ``tt_100C_1v80``, below the 25 % bound for plain netlists and below the 22 % at which
-the design review (R10) would move to the kit's extracted layouts. The table breaks the ``tt_025C_1v80`` comparison
-down by cell and table, as signed medians from signoff's ``reference.tt_025C_1v80.csv``. A negative error means the
-project's table is faster than the kit's, as expected from netlists without wiring parasitics.
+two shipped corners, in the signoff run above. The median error is 8.59 % over 11,028 entries at ``tt_025C_1v80`` and
+7.33 % over 10,824 entries at ``tt_100C_1v80``, within the 10 % bound for extracted netlists. On the plain netlists the
+same check gave 14.8 % and 15.3 % against a bound of 25 %. The table breaks the ``tt_025C_1v80`` comparison down by cell
+and table, as signed medians from signoff's ``reference.tt_025C_1v80.csv``. A negative error means the project's table
+is faster than the kit's.
 
 .. list-table::
    :header-rows: 1
@@ -322,52 +329,52 @@ project's table is faster than the kit's, as expected from netlists without wiri
      - fall_transition
    * - clkinv_8
      - 572
-     - -16.3 %
-     - -16.9 %
-     - -18.3 %
-     - -17.3 %
-   * - a221oi_1
-     - 2120
+     - -7.1 %
+     - -6.9 %
      - -7.6 %
-     - -16.4 %
-     - -13.4 %
-     - -9.4 %
+     - -5.7 %
+   * - a221oi_1
+     - 1,468
+     - +9.7 %
+     - +2.4 %
+     - +9.7 %
+     - +4.6 %
    * - mux2i_2
-     - 1516
-     - -21.9 %
-     - -18.8 %
-     - -21.4 %
-     - -13.9 %
+     - 1,516
+     - -11.4 %
+     - -4.6 %
+     - -11.8 %
+     - -4.6 %
    * - fa_1
-     - 1824
-     - -17.4 %
-     - -23.6 %
-     - -1.8 %
-     - -17.4 %
+     - 4,436
+     - +11.1 %
+     - +6.5 %
+     - +11.4 %
+     - +9.3 %
    * - o2bb2a_1
-     - 876
-     - -23.0 %
-     - -23.1 %
-     - -1.3 %
-     - -19.3 %
+     - 1,536
+     - +2.4 %
+     - +6.0 %
+     - +9.0 %
+     - +3.6 %
    * - ebufn_2
      - 392
-     - -6.3 %
-     - -7.3 %
-     - +5.9 %
-     - -0.0 %
+     - +4.0 %
+     - +14.1 %
+     - +15.2 %
+     - +17.7 %
    * - buf_1
-     - 288
-     - -16.5 %
-     - -7.6 %
-     - -2.8 %
-     - -16.1 %
+     - 196
+     - +11.8 %
+     - +9.7 %
+     - +16.2 %
+     - +2.1 %
    * - nand2_1
      - 912
-     - +10.3 %
-     - -4.1 %
-     - +3.9 %
-     - +0.3 %
+     - +17.8 %
+     - +4.8 %
+     - +14.4 %
+     - +7.1 %
 
 Holdout
 -------
@@ -661,9 +668,8 @@ measured with its driver off.
      - 4.070 fF, 3.928 fF
      - 4.074 fF, 3.952 fF
 
-The falling capacitances that fail are those of inputs behind which an inner node still moves when the window ends,
-the tail of ``method:energy-tail``, so the charge that the input source delivers depends on the slew and load of the
-point. The extracted netlists raise every capacitance by the device areas and wiring, ebufn_2's TE_B from 3.235 fF to
+o2bb2a_1's B1 and B2 are also the inputs whose energy has the inner-node tail of ``method:energy-tail``. The cause
+of the capacitance misses was not probed (design review S17). The extracted netlists raise every capacitance by the device areas and wiring, ebufn_2's TE_B from 3.235 fF to
 4.160 fF at ``tt_025C_1v80``.
 
 Timed paths
