@@ -915,13 +915,12 @@ budget figure. The costs from an empty cache are those of Cost of characterisati
 
 ``make sample`` on the committed index and the same commit then rebuilt ``tt_n40C_1v30``. Every one of the 22,512
 numbers of its eight libraries there equals the committed one within 1e-6 of its value, the last printed digit. Its
-cost from an empty cache is given in Continuous integration.
-The point's own time step and the index's side states make the two runs one (design review S12 and P5), and
-``[[rebuilt]]`` holds them to 1 % in CI.
+cost from an empty cache is given in Continuous integration. The point's own time step and the index's side states
+make the two runs one (design review S12 and P5), and ``[[rebuilt]]`` holds them to 1 % in CI.
 
 Every arc was written at every temperature except ebufn_2's disable arc, which is left out at all four and listed in
-``signoff/pending``. Its rise_transition lies 6.3 to 9.5 % from its direct run at enable slews of 0.19 and 0.33 ns,
-where the release of the pull-up bends in the slew.
+``signoff/pending``. Its rise_transition, the pull-down letting go, lies 6.3 to 9.5 % from its direct run at enable
+slews of 0.19 and 0.33 ns.
 
 The report of each corner gives the slowest of the four temperatures for each delay table at the middle entry and
 at the four corner entries. The table below copies it from ``libs/tt_125C_1v30/report.txt``. Each cell gives the
