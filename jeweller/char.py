@@ -19,7 +19,20 @@ from jeweller.liberty import read as liberty_read
 from jeweller.liberty import write as liberty_write
 
 SETTLE_SHARE = 0.02
-RETRIES = 3
+
+# A point that is not complete at the end of its window runs again with twice the window, RETRIES times at most, so
+# that a window reaches 16 times the first.
+RETRIES = 4
+
+# The energy still to come after a combinational edge must be below TAIL_SHARE of its energy bound. An inner node
+# behind an off stack drifts toward its leakage equilibrium for microseconds, its power falling about as 1/t, so no
+# window sees the end of it. Such a tail, whose log decay over its last half is at most DRIFT_ACCELERATION times that
+# over the quarter before (an exponential's is twice), is left out beyond the window while its end power carries at
+# most DRIFT_SHARE of the bound over one more tail; a window twice as long then moves an entry by a third of the bound.
+TAIL_SHARE = 0.01
+DRIFT_ACCELERATION = 1.5
+DRIFT_SHARE = 0.5
+
 # A fixed batch, not one sized by --jobs, keeps every deck text and so every result the same on any machine, which
 # the committed libraries rely on. A model load costs about as much as 40 points.
 DECK_POINTS = 100
@@ -114,6 +127,7 @@ class CellJob:
     leakage: dict = field(default_factory=dict)
     inputs: dict = field(default_factory=dict)
     power_misses: dict = field(default_factory=dict)
+    for_energy: dict = field(default_factory=dict)
     passes: int = 0
     runs: int = 0
     simulated: int = 0
@@ -199,13 +213,70 @@ def measure_all(executor, work, cache, active, grid_only, progress=None, stage="
         measure(executor, work, cache, batches, progress, stage)
 
 
-def settled(job, arc, sample, state=()):
+def settled(job, arc, sample, point):
     kind = decks.kind_of(arc)
     if kind == "three_state_disable":
         return released(job, arc, sample)
     if kind == "input_power":
         return True
-    return at_rail(job, arc, sample, state)
+    if not at_rail(job, arc, sample, point.state):
+        return False
+    return kind != "combinational" or all(tail.settled for tail in energy_tails(job, arc, point, sample))
+
+
+@dataclass(frozen=True)
+class Tail:
+    """The supply power above the new state's leakage at a quarter, a half and the end of an edge's tail, in watts,
+    the tail's span in seconds, and the edge's energy bound in joules."""
+    quarter: float
+    half: float
+    end: float
+    span: float
+    bound: float
+
+    @property
+    def left(self):
+        """The energy still to come, the decay over the last half of the tail extrapolated as an exponential."""
+        if self.half * self.end <= 0 or abs(self.end) >= abs(self.half):
+            return math.inf
+        return abs(self.end) * self.span / 2 / math.log(self.half / self.end)
+
+    @property
+    def per_efold(self):
+        """The energy of the end's power over one more span, what a drift falling as 1/t gives in an e-fold of time."""
+        return abs(self.end) * self.span
+
+    @property
+    def drift(self):
+        if self.quarter * self.half <= 0 or self.half * self.end <= 0:
+            return False
+        early, late = math.log(self.quarter / self.half), math.log(self.half / self.end)
+        return 0 < early and 0 < late <= DRIFT_ACCELERATION * early and self.per_efold <= DRIFT_SHARE * self.bound
+
+    @property
+    def negligible(self):
+        share = TAIL_SHARE * self.bound
+        return self.per_efold <= share or self.left <= share
+
+    @property
+    def settled(self):
+        return self.negligible or self.drift
+
+
+def energy_tails(job, arc, point, sample):
+    """The tail of each edge of a combinational point. An edge's new state is the state that the point's other
+    transient starts from, so its leakage is that transient's supply power at time zero."""
+    start, end = decks.point_tail(point, job.view, arc, job.header, job.corner)
+    tails = []
+    for order, other in (("first", "second"), ("second", "first")):
+        level = sample[f"static_{other}"]
+        read = [sample[f"{name}_{order}"] for name in decks.TAIL] + [level, sample[f"energy_{order}"]]
+        if not all(math.isfinite(value) for value in read):
+            raise CharError(f"{job.name}: {arc.key} at slew {point.slew:g}, load {point.load:g} read a supply power or "
+                            f"energy that is not a number on its {order} edge")
+        tails.append(Tail(*(value - level for value in read[:3]), end - start,
+                          tables.energy_allowed(sample[f"energy_{order}"])))
+    return tails
 
 
 def at_rail(job, arc, sample, state=()):
@@ -283,7 +354,7 @@ def measure(executor, work, cache, batches, progress=None, stage=""):
             for number, point in enumerate(chunk):
                 arc = members[0].arcs[point.arc]
                 found = [(job, result.values.get(offset * len(chunk) + number)) for offset, job in enumerate(members)]
-                if any(sample is None or not settled(job, arc, sample, point.state) for job, sample in found):
+                if any(sample is None or not settled(job, arc, sample, point) for job, sample in found):
                     if attempt == RETRIES:
                         raise CharError(f"{deck.name}: {deck.describe(number)} did not settle within "
                                         f"{point.window * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "
@@ -506,18 +577,30 @@ def characterise(jobs_list, executor, work, cache, progress=None):
             limit = 0 if first.fixed else tables.PASSES
             if not found or first.passes >= limit:
                 continue
-            grew = False
-            for number, misses in sorted(found.items()):
-                slews, loads = first.indices[number]
-                refined = tables.refine(slews, loads, [(miss.slew, miss.load) for miss in misses])
-                if refined != (slews, loads):
-                    first.indices[number] = refined
-                    grew = True
+            grew = grow(first, found)
             for job in members:
                 job.passes += 1
             if grew:
                 still += members
         active = still
+
+
+def grow(job, found):
+    """Adds the missed centres of each arc to its index and says whether any index grew. The points that the timing
+    tables' misses alone would not have added are counted under the arc in job.for_energy."""
+    grew = False
+    for number, misses in sorted(found.items()):
+        slews, loads = job.indices[number]
+        refined = tables.refine(slews, loads, [(miss.slew, miss.load) for miss in misses])
+        if refined == (slews, loads):
+            continue
+        job.indices[number] = refined
+        grew = True
+        timing = tables.refine(slews, loads, [(miss.slew, miss.load) for miss in misses
+                                              if miss.kind not in tables.ENERGY_KINDS])
+        added = len(refined[0]) * len(refined[1]) - len(timing[0]) * len(timing[1])
+        job.for_energy[number] = job.for_energy.get(number, 0) + added
+    return grew
 
 
 # power at the states
@@ -860,6 +943,7 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
                       f"{job.simulated} points simulated ({job.runs} transients), {job.cached} points from the cache, "
                       f"{job.retries} rerun rounds")
         report += sign_lines(job)
+        report += tail_lines(job)
         for number, arc in enumerate(job.arcs):
             slews, loads = job.indices[number]
             if number in job.slopes:
@@ -882,9 +966,10 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
                          f"load {worst.load:.6g})")
             else:
                 state = "written"
-            report.append(f"  {arc.key}: {len(slews)} by {len(loads)} points, {len(arc.side_states)} side states, "
-                          f"{len(job.states[number])} worst somewhere on the grid, "
-                          f"{state}")
+            energy = job.members[0].for_energy.get(number, 0)
+            grown = f", {energy} of them for the energy tables alone" if energy else ""
+            report.append(f"  {arc.key}: {len(slews)} by {len(loads)} points{grown}, {len(arc.side_states)} side "
+                          f"states, {len(job.states[number])} worst somewhere on the grid, {state}")
     report += slowest_lines(corner_jobs)
     with open(folder / "misses.csv", "w", newline="") as handle:
         fields = ["cell", "arc", "kind", "corner", "slew", "load", "table", "simulated", "error_pct"]
@@ -892,6 +977,30 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
         writer.writeheader()
         writer.writerows(rows)
     (folder / "report.txt").write_text("\n".join(report) + "\n")
+
+
+def tail_lines(job):
+    """How the energy of the job's combinational points ends: the edges that end on a drift, and the largest supply
+    power above the new state's leakage at a window's end, as the energy it would carry over one more tail."""
+    drifts = 0
+    largest = None
+    points = 0
+    for number, arc in enumerate(job.arcs):
+        if decks.kind_of(arc) != "combinational":
+            continue
+        for (slew, load, state), sample in sorted(job.samples.get(number, {}).items()):
+            point = decks.Point(number, state, slew, load, job.windows[(number, slew, load, state)])
+            points += 1
+            for tail in energy_tails(job, arc, point, sample):
+                drifts += not tail.negligible
+                found = (tail.per_efold / tail.bound, tail.per_efold, arc.key, slew, load)
+                largest = found if largest is None or found[0] > largest[0] else largest
+    if not points:
+        return []
+    share, joules, key, slew, load = largest
+    return [f"  energy tails: {drifts} of the {2 * points} edges of its combinational points end on a drift, whose "
+            f"energy after the window is left out; the largest end power carries {joules * 1e15:.3f} fJ over one more tail, "
+            f"{share * 100:.1f} % of its energy bound, at {key} slew {slew:.6g}, load {load:.6g}"]
 
 
 def sign_lines(job):

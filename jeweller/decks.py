@@ -9,10 +9,15 @@ from jeweller import spice
 from jeweller.arcs import Arc, quiet_states, template_index
 from jeweller.spice import Deck
 
-MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second", "energy_first", "energy_second",
-            "static_first", "static_second",
-            "settled_first", "settled_second", "charge_first", "charge_second"]
-ENABLE_MEASURES = MEASURES
+ENABLE_MEASURES = ["delay_first", "transition_first", "delay_second", "transition_second", "energy_first",
+                   "energy_second", "static_first", "static_second", "settled_first", "settled_second", "charge_first",
+                   "charge_second"]
+
+# A combinational edge also reads the supply power at a quarter, a half and the whole of its tail, the span from the
+# end of the input ramp to the end of the window, so that char can estimate the energy still to come.
+TAIL = ("tail_quarter", "tail_half", "tail_end")
+TAIL_SHARES = (0.25, 0.5, 1.0)
+MEASURES = ENABLE_MEASURES + [f"{name}_{order}" for order in ("first", "second") for name in TAIL]
 DISABLE_MEASURES = ["energy_first", "static_first", "energy_second", "static_second",
                     "delay_first", "transition_first", "released_first", "charge_first", "delay_second",
                     "transition_second", "released_second", "charge_second", "off_rise_first", "off_fall_first",
@@ -204,6 +209,19 @@ def _timing(point, header, corner, span):
     return rise, fall, stop, full, step
 
 
+def tail_span(full, stop, step):
+    """The start and end of a combinational transient's tail in seconds: the end of the input ramp, and the last
+    step before the stop time."""
+    return START + full, stop - step
+
+
+def point_tail(point, cell, arc, header, corner):
+    """The tail of a combinational point's transients, as its deck reads it."""
+    span = expected_span(cell, arc, header, corner, point.load)
+    _, _, stop, full, step = _timing(point, header, corner, span)
+    return tail_span(full, stop, step)
+
+
 def _held(level, stop):
     return _wave([(0, level), (stop * 2, level)])
 
@@ -236,6 +254,7 @@ def _point_context(number, point, arc, header, corner, outputs, span):
 
     loads = {pin: "1e-18" for pin in outputs}
     loads[arc.output] = f"{point.load * farads:.6g}"
+    start, end = tail_span(full, stop, step)
     return {
         "id": number,
         "sides": sides,
@@ -243,7 +262,8 @@ def _point_context(number, point, arc, header, corner, outputs, span):
         "others": [pin.lower() for pin in outputs if pin != arc.output],
         "step": f"{step:.4g}",
         "stop": f"{stop:.6g}",
-        "end": f"{stop - step:.6g}",
+        "end": f"{end:.6g}",
+        "tail": [(name, f"{start + share * (end - start):.6g}") for name, share in zip(TAIL, TAIL_SHARES)],
         "input": arc.related_pin.lower(),
         "output": arc.output.lower(),
         "edges": [edge("first", [(0, 0)] + rise + [(stop * 2, vdd)], "rise", first_edge),

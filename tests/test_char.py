@@ -519,12 +519,13 @@ def released_sample(released_first=1e-4, released_second=1e-4):
 
 def test_a_disable_point_is_complete_when_the_output_stage_has_let_go():
     job, arc = disable_job()
-    assert char.settled(job, arc, released_sample())
+    point = decks.Point(0, PAIR, 0.1, 0.01, 1e-9)
+    assert char.settled(job, arc, released_sample(), point)
 
     # the release transient must end with the stage current below the lower slew threshold of its own edge
-    assert char.settled(job, arc, released_sample(released_first=0.199, released_second=0.299))
-    assert not char.settled(job, arc, released_sample(released_first=0.201))
-    assert not char.settled(job, arc, released_sample(released_second=0.301))
+    assert char.settled(job, arc, released_sample(released_first=0.199, released_second=0.299), point)
+    assert not char.settled(job, arc, released_sample(released_first=0.201), point)
+    assert not char.settled(job, arc, released_sample(released_second=0.301), point)
 
 
 def adder_job():
@@ -545,19 +546,19 @@ def test_a_second_output_must_reach_the_rail_that_its_function_gives():
     job, arc, state = adder_job()
 
     # with B=0 and CIN=1, SUM falls as A rises and rises as A falls
-    assert char.settled(job, arc, adder_sample(), state)
-    assert char.settled(job, arc, adder_sample(sum_first=0.0359, sum_second=1.7641), state)
-    assert not char.settled(job, arc, adder_sample(sum_first=0.0361), state)
-    assert not char.settled(job, arc, adder_sample(sum_second=1.7639), state)
+    assert char.at_rail(job, arc, adder_sample(), state)
+    assert char.at_rail(job, arc, adder_sample(sum_first=0.0359, sum_second=1.7641), state)
+    assert not char.at_rail(job, arc, adder_sample(sum_first=0.0361), state)
+    assert not char.at_rail(job, arc, adder_sample(sum_second=1.7639), state)
 
     # SUM still at its old rail sits at a rail, but not at its new one
-    assert not char.settled(job, arc, adder_sample(sum_second=0.013), state)
-    assert not char.settled(job, arc, adder_sample(sum_first=1.8), state)
+    assert not char.at_rail(job, arc, adder_sample(sum_second=0.013), state)
+    assert not char.at_rail(job, arc, adder_sample(sum_first=1.8), state)
 
     # with B=1 and CIN=1 SUM follows A, so the same values are the wrong rails
     other = (("B", 1), ("CIN", 1))
-    assert not char.settled(job, arc, adder_sample(), other)
-    assert char.settled(job, arc, adder_sample(sum_first=1.8, sum_second=0.0), other)
+    assert not char.at_rail(job, arc, adder_sample(), other)
+    assert char.at_rail(job, arc, adder_sample(sum_first=1.8, sum_second=0.0), other)
 
 
 def test_an_enable_point_of_a_single_output_is_judged_by_its_own_output():
@@ -566,20 +567,21 @@ def test_an_enable_point_of_a_single_output_is_judged_by_its_own_output():
                                                                          three_state="TE_B")}
     job = char.CellJob(Corner("tt", 25.0, 1.8), SimpleNamespace(time_unit="1ns"), CellView(EBUFN, 10.0, {}, pins),
                        [arc], [], "", "t", "m")
-    assert char.settled(job, arc, {"settled_first": 0.0, "settled_second": 1.8}, PAIR)
-    assert not char.settled(job, arc, {"settled_first": 0.0, "settled_second": 1.7}, PAIR)
+    point = decks.Point(0, PAIR, 0.1, 0.01, 1e-9)
+    assert char.settled(job, arc, {"settled_first": 0.0, "settled_second": 1.8}, point)
+    assert not char.settled(job, arc, {"settled_first": 0.0, "settled_second": 1.7}, point)
 
 
 def test_a_sample_without_the_second_output_fails():
     job, arc, state = adder_job()
     with pytest.raises(KeyError):
-        char.settled(job, arc, {"settled_first": 1.8, "settled_second": 0.0, "rest_sum_first": 0.0}, state)
+        char.at_rail(job, arc, {"settled_first": 1.8, "settled_second": 0.0, "rest_sum_first": 0.0}, state)
 
 
 def test_a_disable_sample_without_its_release_fails():
     job, arc = disable_job()
     with pytest.raises(KeyError):
-        char.settled(job, arc, {"released_first": 1e-4})
+        char.settled(job, arc, {"released_first": 1e-4}, decks.Point(0, PAIR, 0.1, 0.01, 1e-9))
 
 
 def test_disable_window_is_the_enable_ramp_and_a_tail_whatever_the_load(pdk):
@@ -769,3 +771,21 @@ def test_the_two_holdout_corners_keep_their_own_kit_grids(pdk):
     char.join_groups([job for job, _ in indices])
     assert indices[0][0].members != indices[1][0].members
     assert indices[0][1][1][-1] != indices[1][1][1][-1]
+
+
+def test_points_added_for_the_energy_tables_alone_are_counted():
+    job = SimpleNamespace(indices={0: ([0.1, 0.3], [1.0, 3.0]), 1: ([0.1, 0.3], [1.0, 3.0])}, for_energy={})
+    energy = tables.Miss("fall_power", 0.2, 2.0, 1.0, 1.2)
+    timing = tables.Miss("cell_fall", 0.2, 2.0, 1.0, 1.2)
+    elsewhere = tables.Miss("rise_power", 0.2, 1.5, 1.0, 1.2)
+
+    # arc 0: an energy centre alone adds a slew and a load; arc 1: a timing miss at the same centre takes them, and
+    # an energy centre at another load adds one load more
+    assert char.grow(job, {0: [energy], 1: [timing, energy, elsewhere]})
+    assert job.indices[0] == ([0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+    assert job.indices[1] == ([0.1, 0.2, 0.3], [1.0, 1.5, 2.0, 3.0])
+    assert job.for_energy == {0: 5, 1: 3}
+
+    # a centre already on the grid adds nothing
+    assert not char.grow(job, {0: [energy]})
+    assert job.for_energy == {0: 5, 1: 3}

@@ -13,7 +13,13 @@ CELL = "sky130_fd_sc_hd__a221oi_1"
 
 
 def configuration():
-    return tomllib.loads(CONFIGURATION.read_text())
+    """The configuration with the tables of its included limits file added, as signoff adds them."""
+    found = tomllib.loads(CONFIGURATION.read_text())
+    limits = tomllib.loads((ROOT / found["include"]).read_text())
+    for key, value in limits.items():
+        if isinstance(value, dict):
+            found[key] = {**value, **found.get(key, {})}
+    return found
 
 
 def plain_entries(found):

@@ -36,7 +36,10 @@ meas tran charge_{{ edge.name }} integ i(v_{{ point.input }}) from=0 to={{ point
 let drawn = -(i(v_vpwr) + i(v_vpb)) * {{ vdd }}
 meas tran energy_{{ edge.name }} integ drawn from=0 to={{ point.stop }}
 meas tran static_{{ edge.name }} find drawn at=0
-echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }}{% for pin in point.others %} rest_{{ pin }}_{{ edge.name }}=$&rest_{{ pin }}_{{ edge.name }}{% endfor %}"
+{% for name, at in point.tail -%}
+meas tran {{ name }}_{{ edge.name }} find drawn at={{ at }}
+{% endfor -%}
+echo "jeweller point {{ point.id }} delay_{{ edge.name }}=$&delay_{{ edge.name }} transition_{{ edge.name }}=$&transition_{{ edge.name }} settled_{{ edge.name }}=$&settled_{{ edge.name }} charge_{{ edge.name }}=$&charge_{{ edge.name }} energy_{{ edge.name }}=$&energy_{{ edge.name }} static_{{ edge.name }}=$&static_{{ edge.name }}{% for name, _ in point.tail %} {{ name }}_{{ edge.name }}=$&{{ name }}_{{ edge.name }}{% endfor %}{% for pin in point.others %} rest_{{ pin }}_{{ edge.name }}=$&rest_{{ pin }}_{{ edge.name }}{% endfor %}"
 destroy all
 {% endfor %}
 {% endfor %}
