@@ -329,9 +329,11 @@ class Cost:
 def measure(executor, work, cache, batches, progress=None, stage=""):
     """Simulates every (job, points) batch, rerunning unsettled points with twice the time, RETRIES times at most.
     The jobs of one group, a cell at the temperatures of one supply, share their decks, and the group's first job
-    keeps the cost of each deck simulated, under stage."""
+    keeps the cost of each deck simulated, under stage. A point that one temperature of a group has completed keeps
+    that temperature's sample when the others rerun it, so that its window is the one that temperature alone gives."""
     pending = merged(batches)
     attempt = 0
+    kept = set()
     while pending:
         decks_out = []
         for members, points in pending:
@@ -353,22 +355,29 @@ def measure(executor, work, cache, batches, progress=None, stage=""):
                     job.runs += deck.transients // len(members)
             for number, point in enumerate(chunk):
                 arc = members[0].arcs[point.arc]
-                found = [(job, result.values.get(offset * len(chunk) + number)) for offset, job in enumerate(members)]
-                if any(sample is None or not settled(job, arc, sample, point) for job, sample in found):
+                where = (point.slew, point.load, point.state)
+                open_members = 0
+                for offset, job in enumerate(members):
+                    key = (id(job), point.arc, *where, point.precise)
+                    if key in kept:
+                        continue
+                    sample = result.values.get(offset * len(chunk) + number)
+                    if sample is None or not settled(job, arc, sample, point):
+                        open_members += 1
+                        continue
+                    kept.add(key)
+                    if point.precise:
+                        job.precise.setdefault(point.arc, {})[where] = sample
+                    else:
+                        job.samples.setdefault(point.arc, {})[where] = sample
+                        job.windows[(point.arc, *where)] = point.window
+                if open_members:
                     if attempt == RETRIES:
                         raise CharError(f"{deck.name}: {deck.describe(number)} did not settle within "
                                         f"{point.window * 1e9:.4g} ns after {RETRIES} reruns, or a measurement "
                                         "failed; no library is written for this corner")
                     again.setdefault(id(members[0]), (members, []))[1].append(
                         decks.Point(point.arc, point.state, point.slew, point.load, 2 * point.window, point.precise))
-                    continue
-                where = (point.slew, point.load, point.state)
-                for job, sample in found:
-                    if point.precise:
-                        job.precise.setdefault(point.arc, {})[where] = sample
-                    else:
-                        job.samples.setdefault(point.arc, {})[where] = sample
-                        job.windows[(point.arc, *where)] = point.window
         pending = list(again.values())
         for members, _ in pending:
             for job in members:
@@ -596,10 +605,11 @@ def grow(job, found):
             continue
         job.indices[number] = refined
         grew = True
-        timing = tables.refine(slews, loads, [(miss.slew, miss.load) for miss in misses
-                                              if miss.kind not in tables.ENERGY_KINDS])
-        added = len(refined[0]) * len(refined[1]) - len(timing[0]) * len(timing[1])
-        job.for_energy[number] = job.for_energy.get(number, 0) + added
+        timing = [(miss.slew, miss.load) for miss in misses if miss.kind not in tables.ENERGY_KINDS]
+        if len(timing) < len(misses):
+            slews, loads = tables.refine(slews, loads, timing)
+            added = len(refined[0]) * len(refined[1]) - len(slews) * len(loads)
+            job.for_energy[number] = job.for_energy.get(number, 0) + added
     return grew
 
 

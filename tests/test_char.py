@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import jinja2
 import pytest
 
-from jeweller import char, decks, tables
+from jeweller import char, decks, spice, tables
 from jeweller.corners import Corner
 from jeweller import kit as kits
 from jeweller.cli import main, read_sample
@@ -789,3 +789,34 @@ def test_points_added_for_the_energy_tables_alone_are_counted():
     # a centre already on the grid adds nothing
     assert not char.grow(job, {0: [energy]})
     assert job.for_energy == {0: 5, 1: 3}
+
+
+def test_a_temperature_that_settled_keeps_its_window_when_another_reruns(monkeypatch):
+    arc = Arc(CELL, "A", "Y", "negative_unate", "combinational", ((),))
+    group = tuple(char.CellJob(Corner("tt", temp, 1.3), None, SimpleNamespace(name=CELL), [arc], [], "", "t", "m")
+                  for temp in (-40.0, 125.0))
+    for job in group:
+        job.group = group
+    point = decks.Point(0, (), 0.1, 0.01, 1e-9)
+
+    # the hot temperature settles only in the rerun, the cold one at once
+    answers = [{0: {"ok": 1.0, "run": 0.0}, 1: {"ok": 0.0, "run": 0.0}},
+               {0: {"ok": 1.0, "run": 1.0}, 1: {"ok": 1.0, "run": 1.0}}]
+    windows = []
+
+    def fake_decks(members, points, attempt):
+        windows.append([found.window for found in points])
+        return [(points, SimpleNamespace(name="deck", transients=4, describe=lambda number: "the point"))]
+
+    def fake_run(executor, work, cache, decks_out, progress=None):
+        return [spice.Result(answers[len(windows) - 1], [])]
+
+    monkeypatch.setattr(char, "decks_of", fake_decks)
+    monkeypatch.setattr(char, "run_decks", fake_run)
+    monkeypatch.setattr(char, "settled", lambda job, arc, sample, point: sample["ok"] == 1.0)
+    char.measure(None, None, None, [(group[0], [point])])
+
+    assert windows == [[1e-9], [2e-9]]
+    where = (0.1, 0.01, ())
+    assert group[0].samples[0][where]["run"] == 0.0 and group[0].windows[(0, *where)] == 1e-9
+    assert group[1].samples[0][where]["run"] == 1.0 and group[1].windows[(0, *where)] == 2e-9
