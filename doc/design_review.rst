@@ -4,8 +4,9 @@ Design review
 The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the
 test or run that covers it. R1 to R10 come from the design review of the architecture, T1 to T5 from its review of
 the temperature and three-state plan, P1 to P5 from its review of the repairs, power and cell families, and E1 to E5
-from its review of the extracted netlists. S1 to S4 come from the second review of the plan, S5 on were found by runs of
-the project, and U1 on by a trial of the commands as a new user would meet them. A part not built yet names its row in
+from its review of the extracted netlists, and W1 from its review of the leakage repair and the hdll twins. S1 to S4
+come from the second review of the plan, S5 on were found by runs of the project, and U1 on by a trial of the commands
+as a new user would meet them. A part not built yet names its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -23,7 +24,7 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
      - high
      - The template is the shipped corner nearest in supply, ``ss_n40C_1v28`` for 1.30 V. max_capacitance is the
        largest load whose worst transition stays within max_transition, and the writer refuses a transition at
-       max_capacitance past the last slew index. An unsettled point is rerun with twice the window, three times.
+       max_capacitance past the last slew index. An unsettled point is rerun with twice the window, four times.
      - ``tests/test_kit.py`` (template for 1.30 V, 1.80 V, ``nokit``), ``tests/test_write.py`` (table past the last
        slew index), ``tests/test_char.py`` (reruns), signoff arcs at ``tt_n40C_1v30`` in CI
    * - R2
@@ -280,9 +281,8 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
        the point is rerun with twice the window. With twice the window the jump was gone and the energy fell by
        0.16 fJ for each 0.1 fF, half of V squared times the added load. In the run of ``tt_025C_1v80`` that followed,
        A to COUT met the bound and CIN to COUT fell from 31.3 % to 6.0 %. Five fa_1 arcs and o2bb2a_1's B1 and B2 to X
-       still miss by 5.2 to 10.6 % and stand in ``signoff/pending``. o2bb2a_1's have a related tail that no output
-       shows, an inner node still charging at 1.28 of 1.8 V when the window ends with 2.1 fJ left in it, and the
-       settle test that would see it, the supply current back at leakage, stands as ``method:energy-tail``.
+       still missed by 5.2 to 10.6 %. o2bb2a_1's had a related tail that no output shows, an inner node still
+       charging at 1.28 of 1.8 V when the window ended with 2.1 fJ left in it, which W1 closes.
      - ``tests/test_char.py::test_a_second_output_must_reach_the_rail_that_its_function_gives``,
        ``jeweller check energy`` in CI
    * - S14
@@ -313,10 +313,36 @@ the project, and U1 on by a trial of the commands as a new user would meet them.
    * - S17
      - Found by the capacitance check of the committed 1.80 V libraries. o2bb2a_1's B1 and B2 and fa_1's CIN, falling,
        lie 1.1 to 3.9 % from the second simulation, past the check's 1 %. o2bb2a_1's B1 and B2 are the inputs whose
-       energy has the inner-node tail of ``method:energy-tail``. The cause of the capacitance misses was not probed.
+       energy had the inner-node tail of W1.
      - medium
-     - None yet. Each pin stands in ``signoff/pending``.
-     - ``reports/capacitance_check.txt``
+     - Closed by the fix of W1. A pin's charge is taken over its point's window, so it may move with where the
+       window ends. With each window holding the inner node's tail, all 134 figures of the check lie within 1 %, the
+       largest -0.61 %, and o2bb2a_1's B2 falling at ``tt_025C_1v80`` reads 1.886 fF written against 1.883 fF direct.
+       How the tail reaches the pin's charge was not probed.
+     - ``reports/capacitance_check.txt``, ``jeweller check capacitance`` on the sample in CI
+   * - W1
+     - From the review of the leakage repair and the hdll twins. An edge's energy ended when the outputs settled, so an
+       inner node still charging was cut. o2bb2a_1's B1 and B2 to X fall_power at ``tt_025C_1v80`` read 8.48 and
+       10.63 fJ at neighbouring points, and twice the window gave 10.61 fJ, with 2.1 fJ in the tail of an inner node
+       at 1.28 of 1.8 V.
+     - high
+     - A combinational point is complete only when, on each edge, the energy still to come, the decay of the supply
+       power above the new state's leakage over the last half of the tail extrapolated as an exponential, is below
+       1 % of the energy bound. Otherwise it is rerun with twice the window, four times at most, and then stops char.
+     - ``tests/test_energy_tail.py`` (an inverter charging a node through a resistor, from two first windows),
+       ``jeweller check energy`` in CI
+   * - S18
+     - Found by runs of the project while building the fix of W1. An inner node behind an off stack drifts toward
+       its leakage equilibrium through a transistor in weak inversion, its supply power falling about as 1/t for
+       microseconds, so W1's rule never ends on it. a221oi_1's A1 rising with 0.5 fF at ``tt_025C_1v80`` still draws
+       0.90 fJ from the end of its 1.28 ns window to 40 ns and 1.61 fJ to 100 us, against an energy bound of 1 fJ.
+     - high
+     - A tail whose decay does not steepen as an exponential's does, and whose end power carries at most half the
+       energy bound over one more tail, is taken for a drift. The point is complete, and the drift's energy after the
+       window is left out and listed as ``method:energy-drift``, with the figures of ``reports/energy_drift.txt``.
+       Doubling a window then moves an entry by at most a third of the bound, so neighbouring points agree.
+     - ``tests/test_energy_tail.py`` (drift just inside and past its share and its steepening), the energy tails line
+       of each corner's report, ``reports/energy_drift.txt``
    * - P5
      - From the review of the repairs. ``[[rebuilt]]`` compared runs whose windows differ, since a centre added by
        refinement was timed from the points run before it while a run on the committed index timed it from the two

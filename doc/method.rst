@@ -77,7 +77,7 @@ committed index, in a deck of four temperatures and in a deck of its own.
 
 Each edge is given a time window of the input ramp and four expected spans. Every point of a grid runs in the same
 round, because no window waits for another point. A point whose output has not settled within 2 % of its rail at the
-end of each window, or whose measurement failed, is run again with twice the window, up to three times. Then char
+end of each window, or whose measurement failed, is run again with twice the window, up to four times. Then char
 stops with a non-zero exit that names the deck and the point, and no library of that run is written. The window
 decides only when a transient stops. ``tests/test_temperatures_deck.py`` runs one clkinv_8 point at 1.30 V alone at
 its window, after two other points at twice that window, and both ways in a deck of four temperatures, and requires
@@ -86,8 +86,10 @@ the four delays and transitions to agree within 0.01 %.
 The corners of one cell at one supply and process, such as the four temperatures of 1.30 V, form a group that shares
 its decks. A group's deck holds the same points at each temperature, each temperature's points after a control line
 ``option temp=T``, and the batch of 100 points counts the points at one temperature. Each point takes the longest of
-the temperatures' windows, and a point that has not settled at any temperature is run again at all of them. A deck
-of one corner is the same deck with no option line.
+the temperatures' windows, and a point that has not settled at any temperature is run again at all of them. A
+temperature that completed the point keeps the sample of its own window, since an energy that ends on a drift still
+moves with the window, and a run of that temperature alone gives the same number. A deck of one corner is the same
+deck with no option line.
 ``tests/test_temperatures_deck.py`` runs clkinv_8 at 1.30 V at one point in one deck over -40, 25, 85 and 125 C and
 in four decks of one temperature each, and the delays and transitions agree within 0.01 %.
 
@@ -279,7 +281,34 @@ Rise plus fall is the energy that leaves the supplies, less leakage and the load
 only when every output of the cell sits within 2 % of the rail that its function gives after the edge at the end
 of its window, or it is rerun with twice the window, since a second output switching with the first, such as fa_1's
 SUM beside COUT, is in the edge's energy. A test of either rail would pass a SUM that had not yet left its old rail
-and cut its edge out of the energy (design review S13). A disable point adds one transient an edge in
+and cut its edge out of the energy (design review S13).
+
+An inner node may still be charging when every output has settled, so a combinational point is complete only when,
+on each edge, the energy still to come is below 1 % of the energy bound. Each transient reads the supply power at a
+quarter, a half and the end of its tail, the span from the end of the input ramp to the end of the window, less the
+new state's leakage. The new state of an edge is the state that the point's other transient starts from, so its
+leakage is that transient's supply power at time zero. The decay over the last half of the tail, extrapolated as an
+exponential, gives the energy still to come. A tail whose end power would carry less than 1 % of the bound over one
+more span is complete however it moves. A point that is not complete is rerun with twice the window, up to four times,
+and then stops char, so a window reaches 16 times the first. The window therefore depends on the point alone, and the
+energy does not depend on where it ends. An inverter that also charges a 5 fF node through 100 kΩ gives the same
+rising energy from a first window and from one three times as long, within 0.1 %, where the rule of the outputs alone
+stopped 5.8 % short (``tests/test_energy_tail.py``).
+
+An inner node behind an off stack does not come to rest in nanoseconds. The edge leaves it between the rails, and it
+drifts toward its leakage equilibrium through a transistor in weak inversion, so its supply power falls about as 1/t
+for microseconds, and each e-fold of time adds about the same energy. No window sees the end of such a drift, and the
+rule above would never end on it. A tail is therefore taken for a drift when its decay over the last half of the tail
+is no steeper, on a log scale, than 1.5 times its decay over the quarter before, where an exponential is twice as
+steep, and when the energy of its end power over one more span is at most half the energy bound. The point is then
+complete, and the drift's energy after the window is left out. At that share a window twice as long moves an entry
+by at most a third of the bound, under half the refinement target, so that neighbouring points agree. The energy left
+out is measured in ``reports/energy_drift.txt`` and stands in ``signoff/pending`` as ``method:energy-drift``. The
+report of each corner gives the number of edges that end on a drift and the largest of them.
+
+The rule of the energy still to come covers combinational points. An enable or disable point has no transient that
+starts from the state its edge ends in, so it has no new state's leakage to measure the tail against, and it stays
+complete by its output or its release alone (``method:energy-three-state``). A disable point adds one transient an edge in
 which the hold source is disconnected by 1e15 Ω and the released output floats at the index load. Nothing moves it,
 so nothing is taken for the load, and the rows are flat in load. Energy is written as one ``internal_power`` group on
 the output per related pin, with ``rise_power`` and ``fall_power`` on the arc's own index. Where one input drives an
@@ -552,7 +581,7 @@ The ngspice deck ``path.sp`` loads the models once, sets ``.temp`` and the suppl
 each side input to its rail, and runs the chain's input edge from its own operating point. It measures the time from
 the input crossing its ``input_threshold_pct`` to each stage output crossing its ``output_threshold_pct``. The window
 gives each stage char's first guess for one point at the stage's real load, and a chain whose output has not settled
-within 2 % of its rail is run again with twice the window, up to three times. The one-stage runs are rerun the same
+within 2 % of its rail is run again with twice the window, up to four times. The one-stage runs are rerun the same
 way. The deck goes through the cache as char's decks do. A quarter of the maximum time step moved no arrival of the
 ``tt_n40C_1v30`` chain by more than 0.25 ps.
 

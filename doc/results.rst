@@ -5,8 +5,10 @@ Each figure names the run that made it. The libraries are characterised on the k
 device areas and wiring (``netlists/extracted/``), except where a figure names the plain netlists. The sample run is
 ``make sample``, which runs ``jeweller char --sample signoff/sample.txt --out build/lib``. The committed libraries of
 ``tt_025C_1v80`` come from ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --corner tt_025C_1v80 --out
-libs --jobs 8``, those of ``tt_100C_1v80`` from ``jeweller holdout --corner tt_100C_1v80 --jobs 8``, and those of the
-four 1.30 V temperatures from the run over the four temperatures below, all on commit e66f2b9. The signoff run is
+libs --jobs 4`` and those of ``tt_100C_1v80`` from ``jeweller holdout --corner tt_100C_1v80 --jobs 4``, both on commit
+7ba58df, whose energy runs until the energy still to come is negligible, and those of the four 1.30 V temperatures from
+the run over the four temperatures below, on commit c0c01b9, which changes only runs of several temperatures. Figures
+of earlier commits are named where they stand. The signoff run is
 ``signoff run signoff/jeweller.toml`` on the sample's libraries and the committed ones. ``signoff/pending`` holds the
 project's own rows and the signoff items that the command judges by another gmin or another start than the design's,
 so no release is cut.
@@ -223,6 +225,44 @@ What is left is the transients themselves, four fifths of the run, and fa_1 alon
 ``tt_n40C_1v30`` its delay plus two and a half transitions is 2.8 times the span expected from its template index at
 the median entry, against 1.0 to 2.3 times for the other cells, so its steps are finer against its edges than theirs.
 
+The energy of a combinational edge now runs until the energy still to come is negligible or its tail is a drift
+(method, Power). ``python bench/char_temperatures.py --runs shared --jobs 4`` measured the four-temperature run with
+power from an empty cache on commit aa2b913, before the rule, and on commit 7ba58df with it, one after the other on
+the same machine, each beside another char run of four workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - aa2b913, CPU-minutes
+     - 7ba58df, CPU-minutes
+   * - template grid, refined grid and centres, first windows
+     - 77.2
+     - 72.2
+   * - the same, rerun with longer windows
+     - 22.9
+     - 48.7
+   * - three-state, input-pin, leakage and precise decks
+     - 13.0
+     - 9.5
+   * - ngspice in all
+     - 113.2
+     - 130.5
+   * - the whole run
+     - 114.0
+     - 131.5
+   * - the whole run, a temperature
+     - 28.5
+     - 32.9
+
+The rule costs 17.5 CPU-minutes, 15.4 % more than the run before it. Reruns for the tail cost 25.8 more, and the first windows cost 5.0
+less, since the energy of fa_1 no longer refines its index. fa_1 takes 63.0 CPU-minutes and a221oi_1 29.2, against
+49.7 and 26.3 before. The decks that the rule does not touch took 9.5 against 13.0 CPU-minutes, so the load beside
+each run moves such figures by up to a quarter. No point of the refined index of 1.30 V was added for energy alone, so
+energy refinement takes none of the run. On aa2b913 fa_1's B to COUT and CIN to SUM held 90 and 100 points where the
+rule leaves 80 and 80, a share of the run that the bench did not split from the rest. The run is past the budget of
+30 CPU-minutes a temperature (pending ``budget:char-temperature``).
+
 The disable deck gave up its two delay transients a point against the test resistor. ebufn_2 alone at
 ``tt_025C_1v80``, from an empty cache with refinement, spent 2.41 CPU-minutes in disable decks on commit 711580e,
 2.51 on ca615b1, whose refinement gave the flat-in-load disable tables more loads, and 0.93 on ca658b3, where the
@@ -261,8 +301,9 @@ Agreement with ngspice
 
 signoff's arcs check re-simulates each delay and slew table at one grid point, one point between grid points and at
 sharp bends, for every side state, and compares pin capacitance, three leakage states a cell and each pin's rise plus
-fall energy within a factor of 1.35. In the signoff run of the CI run below, 1,772 of its 1,779 items passed: every
-energy item and every capacitance item, 161 of 166 leakage items, and all but one delay and one slew item. The seven
+fall energy within a factor of 1.35. In ``signoff run signoff/jeweller.toml`` on the sample and the committed
+libraries described above, 1,773 of its 1,780 items passed: all 144 energy items and all 126 capacitance items, 161 of
+166 leakage items, and all but one delay and one slew item. The seven
 others stand in ``signoff/pending``. Five are leakage states in which signoff's lowest gmin of 1e-15 dominates the
 femtowatts that the cell leaks at 1.30 V, and two are ebufn_2's enable arc at ``tt_n40C_1v30`` and ``tt_025C_1v30``,
 which signoff starts by a pull that it releases before the edge (design review S15). signoff does not simulate
@@ -379,8 +420,8 @@ is faster than the kit's.
 Holdout
 -------
 
-``jeweller holdout --corner tt_025C_1v80 --jobs 8`` and ``jeweller holdout --corner tt_100C_1v80 --jobs 8`` on commit
-e66f2b9 characterise the eight cells of ``cells/hd6.txt`` and ``cells/mapping.txt`` at each shipped corner on the
+``jeweller holdout --corner tt_025C_1v80 --jobs 4`` and ``jeweller holdout --corner tt_100C_1v80 --jobs 4`` on commit
+7ba58df characterise the eight cells of ``cells/hd6.txt`` and ``cells/mapping.txt`` at each shipped corner on the
 kit's own grid and the extracted netlists, without reading the kit's tables, and compare the entries on the kit's
 index. Each corner is its own template. The histograms are ``reports/holdout_tt_025C_1v80.txt`` and
 ``reports/holdout_tt_100C_1v80.txt``, with a PNG beside each. The libraries of ``tt_100C_1v80`` are committed from
@@ -474,9 +515,9 @@ absolute errors and of the signed ones:
    * - a221oi_1
      - 980
      - 7.31 %
-     - +7.31 %
+     - +7.30 %
      - 5.65 %
-     - +5.55 %
+     - +5.56 %
    * - buf_1
      - 196
      - 10.17 %
@@ -563,13 +604,15 @@ edge, and the output energy as rise plus fall of each group at the kit's slew an
      - 105
      - -8.1 %
    * - output energy rise+fall
-     - 931
-     - +12.4 %
-     - 882
-     - +11.6 %
+     - 1,274
+     - +13.0 %
+     - 1,274
+     - +12.7 %
 
-The output groups of the arcs whose energy missed are left out and named in each report, seven at ``tt_025C_1v80``
-and eight at ``tt_100C_1v80``, as are ebufn_2's three groups, which the kit writes on loads of its own. The kit's
+Every output group of the project's libraries is compared, since no energy missed at either corner, except
+ebufn_2's three groups, which the kit writes on loads of its own and each report names. The holdout runs on commit
+e66f2b9 had left out seven groups at ``tt_025C_1v80`` and eight at ``tt_100C_1v80``, whose energy missed, and gave
++12.4 % over 931 entries and +11.6 % over 882. The timing and leakage classes did not move between the two commits. The kit's
 leakage grows far faster with temperature than the models give in the project's decks. clkinv_8 with A high leaks
 32.5 pW at 25 C and 161 pW at 100 C in the project's libraries, where the kit writes 9.45 pW and 4.80 nW. A direct
 operating point of ``pfet_01v8_hvt`` alone, W 1 um and L 0.15 um, off with 1.8 V across it, at gmin and abstol of
@@ -637,11 +680,10 @@ Pin capacitance
 
 ``jeweller check capacitance --lib build/lib/tt_025C_1v80 --lib build/lib/tt_n40C_1v30 --lib libs/tt_025C_1v80 --lib
 libs/tt_100C_1v80``, after ``make sample``, compares each written rise and fall capacitance with a second simulation
-at another slew and load, within 1 % of the pin's own value. Of the 134 figures of 67 pins, 129 passed and five
-failed, all falling inputs of the committed 1.80 V libraries: o2bb2a_1's B1 and B2 at both corners, by up to +3.86 %,
-and fa_1's CIN at ``tt_100C_1v80``, by -1.10 %. Each stands in ``signoff/pending``. Every figure of the sample passed,
-the largest error being -0.95 % (fa_1 CIN fall at ``tt_n40C_1v30``), and CI runs the check on the sample alone. The
-full output is ``reports/capacitance_check.txt``. signoff's own comparison is within a factor of 1.35. ebufn_2's Z is
+at another slew and load, within 1 % of the pin's own value, on commit 7ba58df. All 134 figures of 67 pins passed.
+The largest error is -0.61 %, ebufn_2's Z falling with its driver off at ``tt_n40C_1v30``, and 0.23 % in the
+committed 1.80 V libraries. CI runs the check on the sample alone. The full output is
+``reports/capacitance_check.txt``. signoff's own comparison is within a factor of 1.35. ebufn_2's Z is
 measured with its driver off.
 
 .. list-table::
@@ -668,9 +710,13 @@ measured with its driver off.
      - 4.070 fF, 3.928 fF
      - 4.074 fF, 3.952 fF
 
-o2bb2a_1's B1 and B2 are also the inputs whose energy has the inner-node tail of ``method:energy-tail``. The cause
-of the capacitance misses was not probed (design review S17). The extracted netlists raise every capacitance by the device areas and wiring, ebufn_2's TE_B from 3.235 fF to
-4.160 fF at ``tt_025C_1v80``.
+On commit e66f2b9 five falling inputs of the committed 1.80 V libraries had failed, o2bb2a_1's B1 and B2 at both
+corners by up to +3.86 % and fa_1's CIN at ``tt_100C_1v80`` by -1.10 % (design review S17). These are the inputs
+whose edges leave an inner node charging, and a pin's charge is taken over its point's window. With each window now
+holding the inner node's tail, o2bb2a_1's B2 falling at ``tt_025C_1v80`` reads 1.886 fF written and 1.883 fF direct,
+where it read 1.881 and 1.811 fF. How the tail reached the pin's charge was not probed. The extracted netlists
+raise every capacitance by the device areas and wiring, ebufn_2's TE_B from 3.235 fF to 4.160 fF at
+``tt_025C_1v80``.
 
 Timed paths
 -----------
@@ -782,9 +828,9 @@ Power
 -----
 
 Every written library carries leakage per state, ``cell_leakage_power`` and internal energy on every arc and input
-pin that the kit writes, except the arcs whose energy missed the energy bound. Those keep their timing and stand in
-``signoff/pending``: five of fa_1's arcs and o2bb2a_1's B1 and B2 to X at ``tt_025C_1v80``, six of fa_1's and the same
-two of o2bb2a_1 at ``tt_100C_1v80``, by 5.2 to 11.0 % of the supply energy. No energy missed at 1.30 V.
+pin that the kit writes. No energy missed at any corner. On commit e66f2b9, whose energy ended when the outputs had
+settled, five of fa_1's arcs and o2bb2a_1's B1 and B2 to X had missed at ``tt_025C_1v80``, and six of fa_1's and the
+same two of o2bb2a_1 at ``tt_100C_1v80``, by 5.2 to 11.0 % of the supply energy.
 
 ``jeweller check leakage`` on the sample, as CI runs it, passed 78 states of 9 cells at a second operating point
 with gmin and abstol of 1e-19. The state nearest its bound was mux2i_2's A0&A1&!S at ``tt_n40C_1v30``, 94.33 fW
@@ -792,14 +838,16 @@ written and 94.77 fW at the second point, -0.47 % against 1 %. The lowest was na
 0.311 fW. The same check on the committed folders passed 380 states of 40 cells, ``reports/leakage_check.txt``.
 
 ``jeweller check energy`` on the sample passed 176 energies at two points off the grid of each table. The one nearest
-its bound was fa_1's CIN to SUM fall_power at ``tt_n40C_1v30``, 6.49 fJ written against 6.82 fJ direct, with a bound
-of 1 fJ. Its hand check of 514 rows of 58 tables passed, the worst being a221oi_1's A1 to Y fall_power at
+its bound was clkinv_8's A to Y fall_power at ``tt_025C_1v80``, -53.57 fJ written against -53.69 fJ direct, with a
+bound of 1.06 fJ. Its hand check of 508 rows of 58 tables passed, the worst being a221oi_1's A1 to Y fall_power at
 ``tt_n40C_1v30``, whose step between the two largest loads was -9.357 fJ against -9.481 fJ expected, 0.12 fJ of a
 bound of 0.19 fJ. At ``tt_025C_1v80`` clkinv_8's rise_power grows by 820.93 fJ from 0.875 to 1.382 pF, where half of
-1.8 V squared times the added 0.5064 pF is 820.31 fJ.
+1.8 V squared times the added 0.5064 pF is 820.31 fJ. These figures come from the checks as CI runs them, on the
+sample of commit 7ba58df.
 
 ``jeweller power`` with the seven ``--lib`` folders of CI maps ``synth/mapping.v`` as the mapping check does and runs
-``sta/power.tcl``, OpenSTA's ``report_power`` with every net toggling once in ten cycles of a 10 ns virtual clock.
+``sta/power.tcl``, OpenSTA's ``report_power`` with every net toggling once in ten cycles of a 10 ns virtual clock, on
+the same libraries.
 
 .. list-table::
    :header-rows: 1
@@ -810,39 +858,118 @@ bound of 0.19 fJ. At ``tt_025C_1v80`` clkinv_8's rise_power grows by 820.93 fJ f
      - leakage (nW)
      - total (uW)
    * - tt_n40C_1v30
-     - 0.8055
+     - 0.8093
      - 0.03439
      - 0.0003704
-     - 0.8399
+     - 0.8437
    * - tt_025C_1v30
-     - 0.8369
+     - 0.8398
      - 0.03752
      - 0.001049
-     - 0.8744
+     - 0.8773
    * - tt_085C_1v30
-     - 0.8641
+     - 0.8657
      - 0.04016
      - 0.05529
-     - 0.9043
+     - 0.9059
    * - tt_125C_1v30
-     - 0.8852
+     - 0.8853
      - 0.04133
      - 0.7902
-     - 0.9273
+     - 0.9275
    * - tt_025C_1v80
-     - 1.712
+     - 1.648
      - 0.07756
      - 0.0439
-     - 1.790
+     - 1.726
    * - tt_100C_1v80
-     - 1.531
+     - 1.750
      - 0.08181
      - 0.335
-     - 1.613
+     - 1.832
 
-The internal power leaves out the arcs whose energy missed, and the command names each, so at 1.80 V it is a lower
-bound. ``tt_100C_1v80`` lacks one arc more than ``tt_025C_1v80``, fa_1's A to COUT, so the two internal figures do
-not compare the same arcs. Leakage grows by a factor of 2,100 from -40 to 125 C at 1.30 V.
+Every arc's energy is now counted at every corner. At 1.80 V the internal power rises from 25 to 100 C, where on
+commit e66f2b9 the missed arcs, one more of them at ``tt_100C_1v80``, had made it fall. Leakage grows by a factor of
+2,100 from -40 to 125 C at 1.30 V.
+
+Energy tails
+~~~~~~~~~~~~
+
+Each combinational point now runs until the energy still to come is below 1 % of the energy bound, or its tail is the
+drift of an inner node (method, Power). The entries that cut an inner node's tail agree with their neighbours.
+o2bb2a_1's B1 to X fall_power at a slew of 0.0878 ns, where commit e66f2b9 gave 8.48 fJ at 1.564 fF and 10.63 fJ at
+1.434 fF, now reads 11.08 and 11.29 fJ there by interpolation in the committed library of ``tt_025C_1v80``, whose
+index is the template's own. Against the indices of commit e66f2b9, the arcs that had grown for energy went back to
+the template grid or near it, and every other arc kept its index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arcs whose index changed
+     - points before
+     - points after
+   * - tt_025C_1v80
+     - fa_1's six positive_unate arcs; o2bb2a_1's B1 and B2 to X
+     - 130 to 169; 143 and 143
+     - 49 each; 49 and 49
+   * - tt_100C_1v80
+     - fa_1's six positive_unate arcs; o2bb2a_1's B1 and B2 to X
+     - 169 each; 130 and 169
+     - 49 each; 49 and 64
+   * - the four of 1.30 V
+     - fa_1's B to COUT and CIN to SUM positive_unate
+     - 90 and 100
+     - 80 and 80
+
+Each corner's report counts, per arc, the points that the timing tables' misses alone would not have added. The one
+arc with such points is clkinv_8 at ``tt_100C_1v80``, 48 of its 169, whose index was the same 13 by 13 on commit
+e66f2b9. Its fall_power at input slews of 0.47 to 1.29 ns missed centres by 1.1 to 3.1 fJ against the bound's floor of
+1 fJ. The falling output draws only the input edge's short-circuit energy from the supply, a few femtojoules that
+bend with slew and load faster than bilinear interpolation follows, so the energy bound and not a tail drives it.
+
+The report of each corner counts the edges of its combinational points that end on a drift, whose energy after the
+window is left out, and names the largest end power as the energy it would carry over one more tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - edges ending on a drift
+     - largest end power over one more tail
+     - at
+   * - tt_025C_1v80
+     - 6,012 of 14,748
+     - 0.853 fJ, 49.7 % of its bound
+     - fa_1 CIN-COUT, slew 0.651 ns, load 8.85 fF
+   * - tt_100C_1v80
+     - 5,542 of 13,928
+     - 0.493 fJ, 49.3 % of its bound
+     - a221oi_1 A1-Y, slew 0.0165 ns, load 0.80 fF
+   * - tt_n40C_1v30
+     - 8,721 of 21,528
+     - 0.333 fJ, 33.3 % of its bound
+     - fa_1 B-COUT, slew 5 ns, load 4.96 fF
+   * - tt_025C_1v30
+     - 10,436 of 21,528
+     - 0.477 fJ, 47.7 % of its bound
+     - fa_1 A-COUT, slew 4.19 ns, load 1.63 fF
+   * - tt_085C_1v30
+     - 11,471 of 21,528
+     - 0.476 fJ, 47.6 % of its bound
+     - fa_1 A-COUT, slew 2.58 ns, load 1.63 fF
+   * - tt_125C_1v30
+     - 11,685 of 21,528
+     - 0.493 fJ, 49.3 % of its bound
+     - fa_1 CIN-COUT, slew 1.49 ns, load 2.48 fF
+
+The drift left out past a window was measured by ``python reports/energy_drift.py``, ``reports/energy_drift.txt``,
+which runs five points with their deck's own step to 40 ns and with a step of 2 ns to 100 us. a221oi_1's A1 rising
+with 0.5 fF draws 0.90 fJ more than its window holds by 40 ns and 1.61 fJ by 100 us at ``tt_025C_1v80``, and 0.50 and
+1.11 fJ at ``tt_n40C_1v30``, against a bound of 1 fJ. Its falling output has 5.58 and 1.81 fJ in the window. fa_1's A
+to COUT falling at ``tt_025C_1v80`` ends within 1 % by the rule of the exponential, yet gains 0.63 fJ by 100 us, so a
+drift can also lie beneath a tail that the rule settles. These stand in ``signoff/pending`` as
+``method:energy-drift``.
 
 Device fit
 ----------
@@ -908,13 +1035,16 @@ The four temperatures of 1.30 V
 -------------------------------
 
 ``jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out
-libs --jobs 8`` on commit e66f2b9 wrote the four committed 1.30 V folders and the shared index in
-``libs/index/ss_n40C_1v28/extracted/`` in one run, on the extracted netlists and with power. It simulated 27,016
-points in 96.2 CPU-minutes and took 63,540 from the cache of earlier runs of the same command, so its cost is not a
-budget figure. The costs from an empty cache are those of Cost of characterisation.
+libs --jobs 4`` on commit c0c01b9 wrote the four committed 1.30 V folders and the shared index in
+``libs/index/ss_n40C_1v28/extracted/`` in one run, on the extracted netlists and with power. It simulated 27,912
+points in 51.1 CPU-minutes and took 82,508 from the cache of the same command on commit 7ba58df, which had simulated
+110,440 points in 159.2 CPU-minutes from an empty cache beside another run of four workers on the machine's eight
+cores. On 7ba58df a temperature took the window of the slowest temperature of its deck for a point that any of them
+reran, so its energy depended on the run. Cost of characterisation gives the bench's figures.
 
-``make sample`` on the committed index and the same commit then rebuilt ``tt_n40C_1v30``. Every one of the 22,512
-numbers of its eight libraries there equals the committed one within 1e-6 of its value, the last printed digit. Its
+``make sample`` on the committed index then rebuilt ``tt_n40C_1v30`` on commit 7ba58df, whose runs of one temperature
+are those of c0c01b9. Every one of the 22,268 numbers of its eight libraries there equals the committed one within
+1e-6 of its value, the last printed digit. Its
 cost from an empty cache is given in Continuous integration. The point's own time step and the index's side states
 make the two runs one (design review S12 and P5), and ``[[rebuilt]]`` holds them to 1 % in CI.
 
