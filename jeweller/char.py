@@ -269,13 +269,12 @@ def energy_tails(job, arc, point, sample):
     start, end = decks.point_tail(point, job.view, arc, job.header, job.corner)
     tails = []
     for order, other in (("first", "second"), ("second", "first")):
-        level = sample[f"static_{other}"]
-        read = [sample[f"{name}_{order}"] for name in decks.TAIL] + [level, sample[f"energy_{order}"]]
-        if not all(math.isfinite(value) for value in read):
+        level, supply = sample[f"static_{other}"], sample[f"energy_{order}"]
+        powers = [sample[f"{name}_{order}"] for name in decks.TAIL]
+        if not all(math.isfinite(value) for value in (*powers, level, supply)):
             raise CharError(f"{job.name}: {arc.key} at slew {point.slew:g}, load {point.load:g} read a supply power or "
                             f"energy that is not a number on its {order} edge")
-        tails.append(Tail(*(value - level for value in read[:3]), end - start,
-                          tables.energy_allowed(sample[f"energy_{order}"])))
+        tails.append(Tail(*(power - level for power in powers), end - start, tables.energy_allowed(supply)))
     return tails
 
 
