@@ -4,7 +4,7 @@ jeweller re-characterises sky130_fd_sc_hd combinational cells at typical-process
 
 ## Fresh machine
 
-The main job builds the fixed sample of `signoff/sample.txt` (clkinv_8 at `tt_025C_1v80`, and the six cells of `cells/hd6.txt` with the two mapping cells of `cells/mapping.txt` at `tt_n40C_1v30`, in one run) into `build/lib/`:
+The main job builds the fixed sample of `signoff/sample.txt` into `build/lib/`, in one run: clkinv_8 at `tt_025C_1v80`, and at `tt_n40C_1v30` clkinv_8 with one cell of each arc kind, a221oi_1 (many side states), mux2i_2 (a non-unate input) and ebufn_2 (three-state arcs). The other cells are judged on their committed libraries under `libs/`.
 
     make sample
 
@@ -32,7 +32,7 @@ The project needs the `signoff` command, which judges the built libraries with O
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and of parts not built yet. No release is cut while that list holds a row.
 
-`.ci/run` installs what it uses, extracts the cells' layouts again with `signoff extract` and compares them with the committed netlists, runs the tests, builds the sample, runs the project's own checks, prints `signoff/pending` and runs `signoff run` on what it has just built.
+`.ci/run` installs what it uses, extracts the cells' layouts again with `signoff extract` and compares them with the committed netlists, runs the tests, builds the sample, runs the project's own checks, prints `signoff/pending` and runs `signoff run` on what it has just built. It must end within 60 minutes on a machine of two cores, and prints the elapsed time of each stage.
 
 ## Netlists
 
