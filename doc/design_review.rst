@@ -4,7 +4,7 @@ Design review
 The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the
 test or run that covers it. R1 to R10 come from the design review of the architecture, T1 to T5 from its review of
 the temperature and three-state plan, P1 to P5 from its review of the repairs, power and cell families, and E1 to E5
-from its review of the extracted netlists, and W1 from its review of the leakage repair and the hdll twins. S1 to S4
+from its review of the extracted netlists, and W1 and H1 from its review of the leakage repair and the hdll twins. S1 to S4
 come from the second review of the plan, S5 on were found by runs of the project, and U1 on by a trial of the commands
 as a new user would meet them. A part not built yet names its row in
 ``signoff/pending``.
@@ -331,6 +331,17 @@ as a new user would meet them. A part not built yet names its row in
        1 % of the energy bound. Otherwise it is rerun with twice the window, four times at most, and then stops char.
      - ``tests/test_energy_tail.py`` (an inverter charging a node through a resistor, from two first windows),
        ``jeweller check energy`` in CI
+   * - H1
+     - From the review of the leakage repair and the hdll twins. The last CI run had taken 3,508 s on two cores, so
+       a second signoff run for the hdll twins, a sixth fault copy and the first cell family would take CI past the
+       statement's 60 minutes on two cores.
+     - high
+     - The CI budget is the statement's 60 minutes on two cores. The sample builds clkinv_8 at both sample corners and
+       one cell of each arc kind at ``tt_n40C_1v30``, a221oi_1, mux2i_2 and ebufn_2, and signoff judges the other
+       four cells there on their committed libraries, with ``[[rebuilt]]`` on each sampled cell. ``.ci/run`` prints the
+       time of each stage. On clean clones on two cores, side by side on one machine, CI took 2,390 s with the sample
+       of eight cells and 1,572 s with the sample of four.
+     - ``.ci/run``'s printed times, ``doc/results.rst`` (Continuous integration)
    * - S18
      - Found by runs of the project while building the fix of W1. An inner node behind an off stack drifts toward
        its leakage equilibrium through a transistor in weak inversion, its supply power falling about as 1/t for

@@ -271,30 +271,76 @@ points of one slew share their transients.
 Continuous integration
 ----------------------
 
-``bash .ci/run`` on a clean clone of commit 5d2a537, limited to two cores by ``taskset -c 0,1``, with an empty HOME
-and a read-only copy of the shared folder beside it. Its sample is clkinv_8 at ``tt_025C_1v80`` and the eight cells at
-``tt_n40C_1v30`` on the committed index of 1.30 V, on the extracted netlists and with power. Its signoff corners are
-``tt_025C_1v80``, ``tt_100C_1v80`` and the four temperatures of 1.30 V. The tests run beside the sample.
+``bash .ci/run`` ran on clean clones of two commits with an empty HOME and a copy of the shared folder beside each,
+one limited to cores 0 and 1 and the other to cores 2 and 3 by ``taskset`` of the same eight-core machine, at the
+same time. Commit 1ec3dd5 builds the sample of eight cells at ``tt_n40C_1v30`` and clkinv_8 at ``tt_025C_1v80``.
+Commit 2c31cfa builds clkinv_8 at both corners and one cell of each arc kind at ``tt_n40C_1v30``, a221oi_1, mux2i_2
+and ebufn_2, and signoff judges fa_1, o2bb2a_1, buf_1 and nand2_1 there on their committed libraries. Both run on
+the libraries of the energy rule, and ``.ci/run`` prints the time of each stage. The tests run beside the sample.
 
 .. list-table::
    :header-rows: 1
 
-   * - step
-     - figure
-   * - the cells' layouts extracted again
-     - equal to ``netlists/extracted/`` for the eight cells
-   * - tests
-     - 808 passed and 2 strict xfails in 871 s, beside the sample
-   * - sample, ``--jobs 2``
-     - 21,440 points from an empty cache, 59.5 CPU-minutes
-   * - the project's own checks
-     - misses (7 corner folders), capacitance (46 figures), energy (176 energies, 514 rows by hand), leakage (78
-       states), disable (16), devfit (6), paths (12 path delays, and the slowest corner of 4 netlists), mapping (6
-       corners), power (6 corners) and slope (112 differences) passed
+   * - stage
+     - 1ec3dd5 (s)
+     - 2c31cfa (s)
+   * - tools and set-up
+     - 39
+     - 34
+   * - the cells' layouts extracted again and compared
+     - 3
+     - 3
+   * - sample, ``--jobs 2``, with the tests beside it
+     - 1,397
+     - 699
+   * - the tests alone, beside the sample
+     - 493
+     - 507
+   * - misses
+     - 1
+     - 1
+   * - check capacitance
+     - 89
+     - 37
+   * - check energy
+     - 75
+     - 44
+   * - check leakage
+     - 38
+     - 19
+   * - check disable
+     - 11
+     - 10
+   * - check devfit
+     - 41
+     - 44
+   * - check paths
+     - 282
+     - 271
+   * - check mapping and power
+     - 9
+     - 10
+   * - check slope
+     - 149
+     - 135
    * - signoff, with its five faults
-     - SIGNOFF OPEN, every failed item on ``signoff/pending``, faults 5 of 5 caught in 197 s
+     - 256
+     - 265
    * - whole run
-     - 3,508 s
+     - 2,390
+     - 1,572
+
+Inside signoff the checks run side by side: on 2c31cfa liberty took 4 s, rebuilt 1 s, reference 16 s, logic 51 s,
+arcs 95 s and the five faults 168 s, against 4, 2, 19, 67, 106 and 147 s on 1ec3dd5. Both runs passed 824 tests with
+2 strict xfails and every check of the project, and both ended in SIGNOFF OPEN with every failed item on
+``signoff/pending``. On 2c31cfa the checks of the sample's libraries compared 26 capacitances, 88 energies with 238
+rows by hand, and 48 leakage states, on a three-state output, cells with inner nodes and a non-unate input.
+
+The sample of four cells halves its cost, and CI ends in 26 minutes, inside the 45 that leave room for the hdll twins
+and the first cell family within the statement's 60 on two cores. The two runs shared the machine, so each may run
+faster alone. Before the energy rule, the last clean-clone run on two cores, on commit 5d2a537, had taken 3,508 s,
+with the tests 871 s beside a sample of 59.5 CPU-minutes. The load of its machine was not recorded, so that figure is
+not compared with these.
 
 Agreement with ngspice
 ----------------------
@@ -832,18 +878,17 @@ pin that the kit writes. No energy missed at any corner. On commit e66f2b9, whos
 settled, five of fa_1's arcs and o2bb2a_1's B1 and B2 to X had missed at ``tt_025C_1v80``, and six of fa_1's and the
 same two of o2bb2a_1 at ``tt_100C_1v80``, by 5.2 to 11.0 % of the supply energy.
 
-``jeweller check leakage`` on the sample, as CI runs it, passed 78 states of 9 cells at a second operating point
+``jeweller check leakage`` on the eight-cell sample of commit 7ba58df passed 78 states of 9 cells at a second operating point
 with gmin and abstol of 1e-19. The state nearest its bound was mux2i_2's A0&A1&!S at ``tt_n40C_1v30``, 94.33 fW
 written and 94.77 fW at the second point, -0.47 % against 1 %. The lowest was nand2_1's !A&!B there, 0.315 fW and
 0.311 fW. The same check on the committed folders passed 380 states of 40 cells, ``reports/leakage_check.txt``.
 
-``jeweller check energy`` on the sample passed 176 energies at two points off the grid of each table. The one nearest
+``jeweller check energy`` on the same sample passed 176 energies at two points off the grid of each table. The one nearest
 its bound was clkinv_8's A to Y fall_power at ``tt_025C_1v80``, -53.57 fJ written against -53.69 fJ direct, with a
 bound of 1.06 fJ. Its hand check of 508 rows of 58 tables passed, the worst being a221oi_1's A1 to Y fall_power at
 ``tt_n40C_1v30``, whose step between the two largest loads was -9.357 fJ against -9.481 fJ expected, 0.12 fJ of a
 bound of 0.19 fJ. At ``tt_025C_1v80`` clkinv_8's rise_power grows by 820.93 fJ from 0.875 to 1.382 pF, where half of
-1.8 V squared times the added 0.5064 pF is 820.31 fJ. These figures come from the checks as CI runs them, on the
-sample of commit 7ba58df.
+1.8 V squared times the added 0.5064 pF is 820.31 fJ.
 
 ``jeweller power`` with the seven ``--lib`` folders of CI maps ``synth/mapping.v`` as the mapping check does and runs
 ``sta/power.tcl``, OpenSTA's ``report_power`` with every net toggling once in ten cycles of a 10 ns virtual clock, on
