@@ -354,6 +354,24 @@ as a new user would meet them. A part not built yet names its row in
        Doubling a window then moves an entry by at most a third of the bound, so neighbouring points agree.
      - ``tests/test_energy_tail.py`` (drift just inside and past its share and its steepening), the energy tails line
        of each corner's report, ``reports/energy_drift.txt``
+   * - S19
+     - Found by comparing the libraries written before and after the fix of W1. A stop time just past an output edge
+       moves the edge's own timing: fa_1's CIN to SUM rise_transition at ``tt_025C_1v80``, slew 0.282 ns, load
+       0.5 fF, reads 36.98 ps with twice its first window and 37.16 ps with four times it, 0.49 %, where S12 holds one
+       point to one number in any deck within 0.01 %.
+     - medium
+     - None yet. The entries that moved now stop further from their edges. Listed as ``method:stop-time``.
+     - ``tests/test_temperatures_deck.py::test_a_stop_time_near_the_edge_gives_the_number_of_a_later_one``, a strict
+       xfail
+   * - S20
+     - Found by reading the tests while writing that one. Assertions that compare seconds, farads or joules with
+       ``pytest.approx`` and no absolute tolerance took pytest's default of 1e-12, so a delay matched within 1 ps and a
+       capacitance or an energy matched anything of its size, whatever relative tolerance they named. S12's test of
+       0.01 % was in truth a test of 1 ps.
+     - medium
+     - Every such assertion names ``abs=0``, and those that named no relative tolerance name pytest's 1e-6. All pass
+       so, S12's test at 0.01 % among them.
+     - the tests of capacitance, decks, paths, char, energy tails, flip, leakage, spice and the temperatures' deck
    * - P5
      - From the review of the repairs. ``[[rebuilt]]`` compared runs whose windows differ, since a centre added by
        refinement was timed from the points run before it while a run on the committed index timed it from the two

@@ -967,6 +967,11 @@ the template grid or near it, and every other arc kept its index.
      - 90 and 100
      - 80 and 80
 
+Timing entries on an unchanged index moved by at most 0.49 % against commit e66f2b9, fa_1's CIN to SUM rise_transition
+at ``tt_025C_1v80`` at a slew of 0.282 ns and 0.5 fF, from 36.98 to 37.16 ps. That point had stopped at twice its
+first window, just past its output edge, and now stops at four times it, and a stop time so near the edge moves the
+transient's number (pending ``method:stop-time``).
+
 Each corner's report counts, per arc, the points that the timing tables' misses alone would not have added. The one
 arc with such points is clkinv_8 at ``tt_100C_1v80``, 48 of its 169, whose index was the same 13 by 13 on commit
 e66f2b9. Its fall_power at input slews of 0.47 to 1.29 ns missed centres by 1.1 to 3.1 fJ against the bound's floor of

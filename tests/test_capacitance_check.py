@@ -119,7 +119,8 @@ def test_charge_over_swing_and_its_sign():
     arc = Arc("inv_case", "A", "Y", "negative_unate", "combinational", ((),))
     found = check.checked_charges(arc, (), {"charge_first": -3.6e-15, "charge_second": 3.0e-15}, 1.8)
     assert [(pin, edge, value) for pin, edge, value, _ in found] == [
-        ("A", "rise", pytest.approx(2.0e-15)), ("A", "fall", pytest.approx(3.0e-15 / 1.8))]
+        ("A", "rise", pytest.approx(2.0e-15, rel=1e-6, abs=0)),
+        ("A", "fall", pytest.approx(3.0e-15 / 1.8, rel=1e-6, abs=0))]
     with pytest.raises(CheckFailed, match="A drew a charge of the wrong sign on its rise edge"):
         check.checked_charges(arc, (), {"charge_first": 3.6e-15, "charge_second": 3.0e-15}, 1.8)
 
@@ -131,9 +132,9 @@ def test_enable_pin_and_three_state_output_charges():
     sample = {"charge_first": -5.4e-15, "charge_second": -7.2e-15, "off_rise_first": -3.6e-15,
               "off_fall_first": 4.5e-15, "off_rise_second": -5.4e-15, "off_fall_second": 6.3e-15}
     found = {(pin, edge, side): value for pin, edge, value, side in check.checked_charges(disable, pair, sample, 1.8)}
-    assert found == {("TE_B", "rise", pair[0]): pytest.approx(3e-15), ("TE_B", "rise", pair[1]): pytest.approx(4e-15),
-                     ("Z", "rise", pair[0]): pytest.approx(2e-15), ("Z", "fall", pair[0]): pytest.approx(2.5e-15),
-                     ("Z", "rise", pair[1]): pytest.approx(3e-15), ("Z", "fall", pair[1]): pytest.approx(3.5e-15)}
+    wanted = {("TE_B", "rise", pair[0]): 3e-15, ("TE_B", "rise", pair[1]): 4e-15, ("Z", "rise", pair[0]): 2e-15,
+              ("Z", "fall", pair[0]): 2.5e-15, ("Z", "rise", pair[1]): 3e-15, ("Z", "fall", pair[1]): 3.5e-15}
+    assert found == {key: pytest.approx(value, rel=1e-6, abs=0) for key, value in wanted.items()}
 
     # the enable pin falls to enable, so its source takes charge back
     found = check.checked_charges(enable, pair, {"charge_first": 5.4e-15, "charge_second": 7.2e-15}, 1.8)
@@ -148,7 +149,7 @@ def test_written_library_is_read_in_farads_with_its_corner():
     library = check.read_library(CASES / "capacitance_a221oi.lib")
     assert library.corner == parse_name(CORNER)
     assert library.cell == CELL
-    assert library.capacitances["A1"] == (pytest.approx(1.7e-15), pytest.approx(1.8e-15))
+    assert library.capacitances["A1"] == tuple(pytest.approx(value, rel=1e-6, abs=0) for value in (1.7e-15, 1.8e-15))
     assert sorted(library.capacitances) == ["A1", "A2", "B1", "B2", "C1"]
 
 
@@ -239,6 +240,6 @@ def test_direct_value_equals_charge_over_swing_by_hand(tmp_path, kit):
     rising = printed[str(last)]["charge_first"]
     falling = printed[str(last)]["charge_second"]
     assert rising < 0 < falling
-    assert direct[0] == pytest.approx(-rising / 1.8, rel=1e-9)
-    assert direct[1] == pytest.approx(falling / 1.8, rel=1e-9)
+    assert direct[0] == pytest.approx(-rising / 1.8, rel=1e-9, abs=0)
+    assert direct[1] == pytest.approx(falling / 1.8, rel=1e-9, abs=0)
     assert 10e-15 < direct[0] < 30e-15 and 10e-15 < direct[1] < 30e-15

@@ -590,7 +590,7 @@ def test_disable_window_is_the_enable_ramp_and_a_tail_whatever_the_load(pdk):
 
     # the kit's ramp of slew 0.6 ns swings fully in 1 ns
     for load in (0.0005, 0.1):
-        assert char.window_for(job, arc, 0.6, load) == pytest.approx(1e-9 + decks.RELEASE_TAIL)
+        assert char.window_for(job, arc, 0.6, load) == pytest.approx(1e-9 + decks.RELEASE_TAIL, rel=1e-6, abs=0)
 
 
 def test_each_deck_holds_one_kind_and_combinational_decks_keep_their_names(pdk):

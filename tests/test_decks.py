@@ -89,13 +89,13 @@ def test_ramp_waveform_of_one_slew_fails():
 # units
 
 def test_time_scale():
-    assert time_scale(HEADER) == pytest.approx(1e-9)
-    assert time_scale(replace(HEADER, time_unit="1ps")) == pytest.approx(1e-12)
+    assert time_scale(HEADER) == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert time_scale(replace(HEADER, time_unit="1ps")) == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 def test_capacitance_scale():
-    assert capacitance_scale(HEADER) == pytest.approx(1e-12)
-    assert capacitance_scale(replace(HEADER, capacitive_load_unit=(1.0, "ff"))) == pytest.approx(1e-15)
+    assert capacitance_scale(HEADER) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert capacitance_scale(replace(HEADER, capacitive_load_unit=(1.0, "ff"))) == pytest.approx(1e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("unit", ["1 nsec", "ns", "1kns", "1nF", ""])
@@ -154,14 +154,14 @@ def test_the_step_follows_the_template_index_and_the_supply(models):
 
     # the last slew of 1.5 ns reached at the last load of 0.1 pF, 1.5 times over, a tenth of it at 0.01 pF, and
     # 50 ps slowed by (1.8 / 1.3) cubed: 225 + 132.7 ps, a 25th of it as the step
-    assert expected_span(INVERTER, ARC, HEADER, corner, 0.01) == pytest.approx(357.7e-12, rel=1e-3)
+    assert expected_span(INVERTER, ARC, HEADER, corner, 0.01) == pytest.approx(357.7e-12, rel=1e-3, abs=0)
     text = render_arcs("inv", INVERTER, PORTS, SUBCKT, [ARC], [point], HEADER, corner, models).text
     assert {line.split()[1] for line in text.splitlines() if line.startswith("tran ")} == {"1.431e-11"}
 
     # a template at 1.8 V slows the load's part by (1.8 / 1.3) cubed at 1.3 V and leaves the intrinsic part alone
     faster = replace(HEADER, voltage=1.8)
     assert expected_span(INVERTER, ARC, faster, corner, 0.01) == pytest.approx(225e-12 * (1.8 / 1.3) ** 3 + 132.7e-12,
-                                                                            rel=1e-3)
+                                                                            rel=1e-3, abs=0)
 
 
 def test_a_point_without_a_template_index_fails(models):

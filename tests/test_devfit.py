@@ -228,7 +228,7 @@ def test_predicted_current_by_hand():
 def test_check_passes_on_the_synthetic_nfet(nfet):
     figures = check.figures_for("nfet_01v8", nfet)
     assert [figure.met for figure in figures] == [True, True]
-    assert figures[1].error == pytest.approx(0, abs=0.01)
+    assert figures[1].error == pytest.approx(0, rel=1e-6, abs=0.01)
     stream = io.StringIO()
     check.judge(figures, stream)
     assert "2 figures within their bounds" in stream.getvalue()

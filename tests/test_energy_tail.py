@@ -36,7 +36,7 @@ def drift(per_efold, exponent=1.0):
 
 def test_an_exponential_tail_is_left_by_its_power_and_time_constant():
     tail = exponential(0.2e-9)
-    assert tail.left == pytest.approx(1e-15 * math.exp(-5), rel=1e-9)
+    assert tail.left == pytest.approx(1e-15 * math.exp(-5), rel=1e-9, abs=0)
 
 
 def test_an_exponential_tail_just_inside_and_just_past_the_share():
@@ -69,7 +69,7 @@ def test_a_tail_that_changes_sign_is_no_drift():
 def test_a_tail_that_returns_energy_is_judged_by_its_size():
     back = Tail(*(-power for power in (exponential(0.1e-9).quarter, exponential(0.1e-9).half,
                                        exponential(0.1e-9).end)), SPAN, BOUND)
-    assert back.left == pytest.approx(exponential(0.1e-9).left)
+    assert back.left == pytest.approx(exponential(0.1e-9).left, rel=1e-6, abs=0)
     assert back.settled
 
 
@@ -184,7 +184,7 @@ def test_the_energy_of_an_inner_node_behind_a_resistor_does_not_depend_on_the_st
         where = (point.slew, point.load, point.state)
         assert run.windows[(0, *where)] > window
         energies.append(run.samples[0][where]["energy_second"])
-    assert energies[1] == pytest.approx(energies[0], rel=1e-3)
+    assert energies[1] == pytest.approx(energies[0], rel=1e-3, abs=0)
 
     # the rule of the outputs alone would have cut the inner node's tail from the rising output's energy
     assert sample["energy_second"] < energies[0] * (1 - 1e-2)
@@ -213,5 +213,5 @@ def test_a_deck_reads_the_tail_where_char_places_it(inverter):
     for name, share in zip(decks.TAIL, decks.TAIL_SHARES):
         wanted = f"meas tran {name}_first find drawn at={start + share * (end - start):.6g}"
         assert wanted in lines
-    assert start == pytest.approx(decks.START + char.ramp_seconds(job, point.slew))
+    assert start == pytest.approx(decks.START + char.ramp_seconds(job, point.slew), rel=1e-6, abs=0)
     assert f"meas tran settled_first find v(y) at={end:.6g}" in lines

@@ -188,7 +188,7 @@ def test_the_decks_hold_one_slew_and_load_at_two_supplies(monkeypatch, tmp_path,
     assert seen[1.30] == seen[1.75]
     loads, ramps = seen[1.30]
     assert loads and ramps
-    assert float(loads[0]) == pytest.approx(sweeps[0].load * 1e-12)
+    assert float(loads[0]) == pytest.approx(sweeps[0].load * 1e-12, rel=1e-6, abs=0)
 
 
 # a reported flip supply against a second simulation

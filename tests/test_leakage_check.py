@@ -129,8 +129,8 @@ def test_a_cell_leakage_that_is_not_the_mean_fails_the_judge(tmp_path):
 
 
 def test_half_a_printed_digit():
-    assert check.half_digit(0.001448751) == pytest.approx(0.5e-9)
-    assert check.half_digit(-2.5) == pytest.approx(0.5e-6)
+    assert check.half_digit(0.001448751) == pytest.approx(0.5e-9, rel=1e-6, abs=0)
+    assert check.half_digit(-2.5) == pytest.approx(0.5e-6, rel=1e-6, abs=0)
     assert check.half_digit(0.0) == 0.0
 
 

@@ -61,12 +61,12 @@ def two_stages():
 
 def test_good_report_gives_both_edges_and_every_stage():
     timings = check.sta_delays((CASES / "paths_report_good.txt").read_text(), two_stages())
-    assert timings["rise"].delay == pytest.approx(1.1 * NANO)
-    assert timings["rise"].arrivals == pytest.approx((0.1 * NANO, 1.1 * NANO))
-    assert timings["fall"].delay == pytest.approx(0.4 * NANO)
-    assert timings["fall"].arrivals == pytest.approx((0.15 * NANO, 0.4 * NANO))
-    assert timings["rise"].slews == pytest.approx((0.223607 * NANO, 0.030019 * NANO))
-    assert timings["rise"].loads == pytest.approx((0.001752 * PICO, 0.005056 * PICO))
+    assert timings["rise"].delay == pytest.approx(1.1 * NANO, rel=1e-6, abs=0)
+    assert timings["rise"].arrivals == pytest.approx((0.1 * NANO, 1.1 * NANO), rel=1e-6, abs=0)
+    assert timings["fall"].delay == pytest.approx(0.4 * NANO, rel=1e-6, abs=0)
+    assert timings["fall"].arrivals == pytest.approx((0.15 * NANO, 0.4 * NANO), rel=1e-6, abs=0)
+    assert timings["rise"].slews == pytest.approx((0.223607 * NANO, 0.030019 * NANO), rel=1e-6, abs=0)
+    assert timings["rise"].loads == pytest.approx((0.001752 * PICO, 0.005056 * PICO), rel=1e-6, abs=0)
 
 
 def one_edge(text, edge):
@@ -446,7 +446,7 @@ def test_one_inverter_in_ngspice_agrees_with_its_written_table(tmp_path, pdk, ki
         index_1, index_2, values = tables[("Y", "A", "combinational", "negative_unate", kind)]
         assert chain.slew in index_1 and chain.load in index_2
         written = values[index_1.index(chain.slew)][index_2.index(chain.load)] * NANO
-        assert simulated[edge].delay == pytest.approx(written, rel=0.01)
+        assert simulated[edge].delay == pytest.approx(written, rel=0.01, abs=0)
 
     stream = io.StringIO()
     figures = check.check([str(CASES / "paths_clkinv_8.lib")], tmp_path, 1, pdk, stream)

@@ -154,7 +154,7 @@ def test_run_simulates_then_serves_the_cache(tmp_path):
     assert first.failed == []
 
     # 20 to 80 % of an RC step takes RC ln 4
-    assert first.values[0]["rise"] == pytest.approx(1e3 * 1e-12 * math.log(4), rel=0.01)
+    assert first.values[0]["rise"] == pytest.approx(1e3 * 1e-12 * math.log(4), rel=0.01, abs=0)
     assert len(cache_entries(cache)) == 1
 
     second = run(deck, cache, work)

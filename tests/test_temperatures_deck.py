@@ -45,7 +45,7 @@ def test_a_deck_of_four_temperatures_equals_four_decks(setting, tmp_path):
         assert "option temp=" not in alone.text
         single = spice.run(alone, tmp_path / "cache", tmp_path / "runs").values[0]
         for name in ("delay_first", "delay_second", "transition_first", "transition_second"):
-            assert together[position][name] == pytest.approx(single[name], rel=SAME_SHARE), (corner.name, name)
+            assert together[position][name] == pytest.approx(single[name], rel=SAME_SHARE, abs=0), (corner.name, name)
 
     # the temperatures must change the delay, or the comparison above shows nothing
     delays = [together[position]["delay_second"] for position in range(4)]
@@ -92,7 +92,7 @@ def test_one_point_gives_one_number_in_any_deck(setting, tmp_path):
     first = found["own deck"]
     for name, values in found.items():
         for measure in ("delay_first", "delay_second", "transition_first", "transition_second"):
-            assert values[measure] == pytest.approx(first[measure], rel=SAME_SHARE), (name, measure)
+            assert values[measure] == pytest.approx(first[measure], rel=SAME_SHARE, abs=0), (name, measure)
 
 
 def test_the_step_does_not_follow_the_window(setting):
@@ -103,3 +103,29 @@ def test_the_step_does_not_follow_the_window(setting):
     stops = [{line.split()[2] for line in text.splitlines() if line.startswith("tran ")} for text in texts]
     assert steps[0] == steps[1] and len(steps[0]) == 1
     assert stops[0] != stops[1]
+
+
+ADDER = "sky130_fd_sc_hd__fa_1"
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss, signoff/pending method:stop-time: a stop time just past the "
+                                       "output edge moves fa_1's CIN to SUM rise transition by 0.49 %")
+def test_a_stop_time_near_the_edge_gives_the_number_of_a_later_one(pdk, tmp_path):
+    kit = kits.find_kit(pdk)
+    header, views = read(kit.liberty_dir / "sky130_fd_sc_hd__tt_025C_1v80.lib", [ADDER])
+    view = views[ADDER]
+    subckt, ports = kits.netlist(kit, ADDER, "extracted")
+    arcs = arcs_for(view)
+    number = [arc.key for arc in arcs].index("CIN-SUM/negative_unate/combinational")
+    corner = Corner("tt", 25.0, 1.8)
+    job = SimpleNamespace(header=header, view=view, corner=corner)
+    window = char.first_window(job, arcs[number], 0.282311, 0.0005)
+
+    # the first window is too short for the output to settle; twice it is the window that char then takes
+    found = []
+    for share in (2, 4):
+        point = decks.Point(number, arcs[number].side_states[1], 0.282311, 0.0005, share * window)
+        deck = decks.render(f"stop{share}", view, ports, subckt, arcs, [point], header, corner, str(kit.models))
+        found.append(spice.run(deck, tmp_path / "cache", tmp_path / "runs").values[0])
+    for measure in ("delay_second", "transition_second"):
+        assert found[0][measure] == pytest.approx(found[1][measure], rel=SAME_SHARE, abs=0), measure
