@@ -1008,8 +1008,8 @@ def tail_lines(job):
         return []
     share, joules, key, slew, load = largest
     return [f"  energy tails: {drifts} of the {2 * points} edges of its combinational points end on a drift, whose "
-            f"energy after the window is left out; the largest end power carries {joules * 1e15:.3f} fJ over one more tail, "
-            f"{share * 100:.1f} % of its energy bound, at {key} slew {slew:.6g}, load {load:.6g}"]
+            f"energy after the window is left out; the largest end power carries {joules * 1e15:.3f} fJ over one "
+            f"more tail, {share * 100:.1f} % of its energy bound, at {key} slew {slew:.6g}, load {load:.6g}"]
 
 
 def sign_lines(job):
