@@ -1,13 +1,12 @@
 Design review
 =============
 
-The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the
-test or run that covers it. R1 to R10 come from the design review of the architecture, T1 to T5 from its review of
-the temperature and three-state plan, P1 to P5 from its review of the repairs, power and cell families, and E1 to E5
-from its review of the extracted netlists, and W1 and H1 from its review of the leakage repair and the hdll twins. S1 to S4
-come from the second review of the plan, S5 on were found by runs of the project, and U1 on by a trial of the commands
-as a new user would meet them. A part not built yet names its row in
-``signoff/pending``.
+The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the test
+or run that covers it. R1 to R10 come from the design review of the architecture, T1 to T5 from its review of the
+temperature and three-state plan, P1 to P5 from its review of the repairs, power and cell families, and E1 to E5 from
+its review of the extracted netlists, and W1, H1 and L1 to L3 from its review of the leakage repair and the hdll twins.
+S1 to S4 come from the second review of the plan, S5 on were found by runs of the project, and U1 on by a trial of the
+commands as a new user would meet them. A part not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +306,8 @@ as a new user would meet them. A part not built yet names its row in
      - Found by the supply fault's build. The leakage deck's operating point of clkinv_8 with A low at -40 C and
        1.80 V does not converge at a gmin of 1e-18 with KLU, so char stops at such a corner.
      - medium
-     - None yet. No corner with libraries lies there, and the fault's build runs 1.30 V first. Listed as
-       ``method:leakage-convergence``.
+     - Closed by the fix of L2. The supply fault's build runs 1.80 V first again, as the architecture's table of
+       planted faults states.
      - the ``supply_leak`` fault in CI
    * - S17
      - Found by the capacitance check of the committed 1.80 V libraries. o2bb2a_1's B1 and B2 and fa_1's CIN, falling,
@@ -342,6 +341,41 @@ as a new user would meet them. A part not built yet names its row in
        time of each stage. On clean clones on two cores, side by side on one machine, CI took 2,390 s with the sample
        of eight cells and 1,572 s with the sample of four.
      - ``.ci/run``'s printed times, ``doc/results.rst`` (Continuous integration)
+   * - L1
+     - From the review of the leakage repair and the hdll twins. A shunt of 1e-17 S on every node carried most of the
+       lowest leakage states, and the check held it fixed. nand2_1's ``!A&!B`` at ``tt_n40C_1v30`` read 0.3146 fW in
+       the committed library, and the check, lowering gmin and abstol only, read 0.3112 fW and passed.
+     - high
+     - Each state is solved with gmin and shunt both at 1e-17, 2e-17 and 4e-17 S, and the figure is extrapolated
+       linearly to none from the first two. The check extrapolates again from the second and third with abstol ten
+       times lower and holds no conductance fixed. The current is read where it returns, at VGND, VNB and the inputs,
+       since a supply current read at a rail comes in steps of a few 1e-18 A (``doc/method.rst``, Power). nand2_1's
+       ``!A&!B`` is now 0.0169 fW, and a second deck with every source moved down by the supply draws 0.0189 fW at a
+       gmin of 1e-19 S. The planted fault that takes the first setting alone moves that state by 0.018 fW, inside
+       the 0.1 fW floor, so it is caught on clkinv_8's ``!A``, 0.4215 against 0.2863 fW, and the nand2_1 case is a
+       listed miss, ``fault:leakage-one-setting``.
+     - ``tests/test_leakage_deck.py`` (the supply-referenced deck, the fault on clkinv_8 and on nand2_1),
+       ``tests/test_power.py`` (the extrapolation's error and the check's difference on a quadratic), the
+       ``leakage_one_setting`` fault in CI
+   * - L2
+     - From the same review. The leakage deck reached no operating point for clkinv_8 with A low at -40 C and
+       1.80 V, so char stopped at ``tt_n40C_1v80``.
+     - high
+     - Closed by the fix of L1. With the settings of L1, Sparse and an abstol of 1e-16 A, every state of the eight
+       cells converges at the five corners at the ends of the kit's range. char would run a refused deck of several
+       temperatures again one temperature at a time and leave out the leakage of a temperature that fails again,
+       as a listed leakage miss.
+     - ``tests/test_leakage_deck.py::test_the_inverter_at_minus_40_and_1v80_gives_a_figure_within_the_bound``,
+       ``bench/leakage_corners.py`` (``doc/results.rst``, Leakage), the ``supply_leak`` fault's build at 1.80 V
+       first in CI
+   * - L3
+     - From the same review. fa_1 with every input high at ``tt_n40C_1v30`` reaches no operating point without a
+       shunt, so solving again without one would have stopped char.
+     - high
+     - The settings are at or above the deck's first, and the check's are twice and four times it. No setting
+       below the deck's is used.
+     - ``tests/test_leakage_check.py::test_the_adder_at_minus_40_converges_and_holds_the_bound_at_both_settings``,
+       ``bench/leakage_corners.py``, ``jeweller check leakage`` on the committed libraries
    * - S18
      - Found by runs of the project while building the fix of W1. An inner node behind an off stack drifts toward
        its leakage equilibrium through a transistor in weak inversion, its supply power falling about as 1/t for
@@ -400,13 +434,11 @@ as a new user would meet them. A part not built yet names its row in
      - Leakage would have been ngspice's gmin, 1.3 pA across a junction reverse-biased by 1.30 V, and a second
        simulation with the same settings would have agreed by construction.
      - high
-     - The leakage deck sets gmin and abstol to 1e-18, with a shunt of 1e-17 S on every node and a Newton limit of
-       1000 so that the operating points converge at -40 C. ``jeweller check leakage`` runs each state again with
-       gmin and abstol ten times lower, within 1 % or 0.1 fW. At 1e-17 the check failed fa_1 at ``tt_n40C_1v30`` by
-       1.7 % on the extracted netlists. The shunt's own share, 1.1 to 1.4 % of fa_1's states there, is not bounded
-       and stands in ``signoff/pending`` as ``method:leakage-shunt``.
+     - The leakage deck sets abstol to 1e-16 A and extrapolates each state to no gmin and no shunt from two
+       settings (L1). ``jeweller check leakage`` extrapolates again from settings twice and four times the deck's
+       with abstol ten times lower, within 1 % or 0.1 fW.
      - ``tests/test_leakage_check.py`` (ngspice's defaults move nand2_1's lowest state at ``tt_n40C_1v30`` past the
-       bound, and fa_1's two states converge and agree at both settings), ``jeweller check leakage`` in CI
+       bound, and fa_1's states converge and agree at both settings), ``jeweller check leakage`` in CI
    * - P4
      - From the review of the repairs. The CI budget could not take the cell families as first written.
      - high

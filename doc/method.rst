@@ -259,18 +259,36 @@ unit times its capacitance unit, pJ for the kit, and leakage is in its ``leakage
 Leakage is an operating point at every state of the cell's inputs, 32 for a221oi_1, in one deck per cell and supply
 that holds every temperature of the supply, as the arc decks do. It is the power that VPWR and VPB deliver, written as
 a ``leakage_power`` group with ``value`` and ``when`` per state, and ``cell_leakage_power`` is the mean of the states.
-ngspice's defaults, a gmin of 1e-12 S beside every junction and an abstol of 1 pA, would make nand2_1's lowest state
-at ``tt_n40C_1v30`` about 1.7 pW, where it leaks 0.3 fW. The deck sets gmin and abstol to 1e-18. At a gmin this
-low the inner nodes of a stack of off transistors float at -40 C and the operating points of fa_1, a221oi_1 and
-mux2i_2 fail to converge, so every node also takes a shunt of 1e-17 S to ground (``rshunt``), and Newton may take
-1000 iterations (``itl1``) where ngspice's default is 100. An operating point that ngspice reaches only by its
-transient fallback, after gmin and source stepping failed, stops char.
+No numerical conductance may carry a share of it. gmin, abstol and the shunt together move no state by more than 1 %
+or 0.1 fW, the larger.
 
-A gmin of 1e-17 was not low enough on the extracted netlists. fa_1's state A=1, B=0, CIN=1 at ``tt_n40C_1v30`` read
-60.60 fW at a gmin of 1e-17, 59.56 fW at 1e-18 and 59.56 fW at 1e-19, and the leakage check failed it. The shunt is
-not bounded the same way. Raising it to 1e18 Ω lowered fa_1's states at ``tt_n40C_1v30`` by 1.1 to 1.4 %, 47.98 to
-47.31 fW for A=B=CIN=0, but two of the eight states then reached their operating point only by the transient fallback.
-The shunt's share of each state is therefore not measured and stands in ``signoff/pending``.
+ngspice's defaults, a gmin of 1e-12 S beside every junction and an abstol of 1 pA, read nand2_1's ``!A&!B`` at
+``tt_n40C_1v30`` as 1.69 pW, where it leaks 0.017 fW. With gmin far lower, the inner nodes of a stack of
+off transistors float at -40 C and the operating points of fa_1, a221oi_1 and mux2i_2 fail, so every node also takes
+a shunt to ground (``rshunt``). The deck therefore solves each state at three settings, gmin and shunt both at 1e-17,
+2e-17 and 4e-17 S, and the figure is extrapolated linearly to none from the first two, 2 P(1e-17) - P(2e-17). If the
+reading moves with the conductance s as a + b s + c s², this figure errs by 2c s², and the extrapolation from the
+second and third settings differs from it by 6c s². A state whose two extrapolations differ by more than the bound is
+a leakage miss. The deck's abstol is 1e-16 A. At 1e-17 A or less the gmin and source stepping of several cells
+failed at -40 C. Newton may take 1000 iterations (``itl1``) where ngspice's default is 100.
+
+The current is read where it returns, at VGND, VNB and the inputs, which equals the current drawn from VPWR and VPB once
+no conductance leads to ground. The sky130 models put body resistors of tens of ohms between each transistor and its
+well tap, and ngspice resolves a node near 1.3 V only to about 2e-16 V, so a supply current read at a rail comes in
+steps of a few 1e-18 A. At the supply, nand2_1's ``!A&!B`` at ``tt_n40C_1v30`` read 0.315 fW with a gmin of 1e-18 S and
+a shunt of 1e-17 S, and -0.009 fW with a gmin of 1e-19 S and a shunt of 1e-20 S. At the ground pins it reads 0.0346 fW
+at the deck's first setting and extrapolates to 0.0169 fW, and a second deck with every source moved down by the supply,
+so that the supply's nodes lie near 0 V, draws 0.0189 fW at a gmin of 1e-19 S and a shunt of 1e-20 S. The deck uses
+ngspice's Sparse solver. With KLU a node of ebufn_2 lay 6 µV from ground at -40 C and 1.80 V, and the sum of the deck's
+currents was off by 3 nA.
+
+An operating point that ngspice reaches only by its transient fallback, after gmin and source stepping failed, is
+refused, since its currents are not a settled state. char runs a refused deck of several temperatures again one
+temperature at a time. A temperature whose deck fails again, or a state whose two extrapolations differ by more than
+the bound, is a leakage miss: the cell's leakage groups at that corner are left out, its timing and energy are
+written, ``misses.csv`` holds a row of kind ``leakage``, and ``jeweller misses`` wants the pending row
+``leakage:CELL/CORNER``. Each cell's line in the corner's report gives the pair of extrapolations that lies nearest
+the bound.
 
 The energy of an arc comes from the transients that time it. Each integrates the power that VPWR and VPB deliver
 from time zero to the end of the window, the supply energy. The entry is the supply energy less the power drawn at
@@ -344,12 +362,19 @@ fall fails this. A disable row differs between its two largest loads by less tha
 Leakage check
 ~~~~~~~~~~~~~
 
-``jeweller check leakage`` runs every state of the named libraries again at an operating point with gmin and abstol
-ten times lower, 1e-19, and requires each written value within 1 % of the second or 0.1 fW, the larger, and
-``cell_leakage_power`` equal to the mean of the states. A second operating point that does not converge fails the
-check. The shunt stays, so the check bounds the effect of gmin and abstol and not that of the shunt. A test runs fa_1's
-two states named above at ``tt_n40C_1v30`` at both settings and requires them to converge and agree within the
-bound.
+``jeweller check leakage`` extrapolates every state of the named libraries again, from gmin and shunt at 2e-17 and
+4e-17 S with abstol ten times lower, 1e-17 A, and requires each written value within 1 % of the second
+extrapolation or 0.1 fW, the larger, and ``cell_leakage_power`` equal to the mean of the states. It holds no
+conductance fixed, since a check that holds the shunt cannot see the shunt's share, and it uses no setting below the
+deck's, since fa_1 finds no operating point there. A second operating point that does not converge fails the check.
+A test runs fa_1's states A=B=CIN=0, A=1 B=0 CIN=1 and every input high at ``tt_n40C_1v30`` at both settings and
+requires them to converge and agree within the bound. Another shows that ngspice's default gmin and abstol move
+nand2_1's lowest state there past the bound.
+
+The planted fault ``leakage_one_setting`` makes char take each state at the deck's first setting with no
+extrapolation. The check fails the rebuilt clkinv_8 at ``tt_n40C_1v30``, whose ``!A`` reads 0.4215 fW there against
+0.2863 fW extrapolated. nand2_1's ``!A&!B`` moves by 0.018 fW, inside the 0.1 fW floor, so the check passes that
+library, and the test that asks it to fail is a listed miss.
 
 Holdout comparison
 ------------------

@@ -878,21 +878,176 @@ pin that the kit writes. No energy missed at any corner. On commit e66f2b9, whos
 settled, five of fa_1's arcs and o2bb2a_1's B1 and B2 to X had missed at ``tt_025C_1v80``, and six of fa_1's and the
 same two of o2bb2a_1 at ``tt_100C_1v80``, by 5.2 to 11.0 % of the supply energy.
 
-``jeweller check leakage`` on the eight-cell sample of commit 7ba58df passed 78 states of 9 cells at a second operating point
-with gmin and abstol of 1e-19. The state nearest its bound was mux2i_2's A0&A1&!S at ``tt_n40C_1v30``, 94.33 fW
-written and 94.77 fW at the second point, -0.47 % against 1 %. The lowest was nand2_1's !A&!B there, 0.315 fW and
-0.311 fW. The same check on the committed folders passed 380 states of 40 cells, ``reports/leakage_check.txt``.
+Leakage
+~~~~~~~
 
-``jeweller check energy`` on the same sample passed 176 energies at two points off the grid of each table. The one nearest
-its bound was clkinv_8's A to Y fall_power at ``tt_025C_1v80``, -53.57 fJ written against -53.69 fJ direct, with a
-bound of 1.06 fJ. Its hand check of 508 rows of 58 tables passed, the worst being a221oi_1's A1 to Y fall_power at
-``tt_n40C_1v30``, whose step between the two largest loads was -9.357 fJ against -9.481 fJ expected, 0.12 fJ of a
-bound of 0.19 fJ. At ``tt_025C_1v80`` clkinv_8's rise_power grows by 820.93 fJ from 0.875 to 1.382 pF, where half of
-1.8 V squared times the added 0.5064 pF is 820.31 fJ.
+Each state's leakage is now extrapolated to no gmin and no shunt from two settings and read where the current returns
+(method, Power). The lowest states fell by up to a factor of 18.6, and no state above 1 pW moved by more than
+0.09 %. A state read at the supply with a fixed shunt, as the libraries of commit 4da880d were written, and the same
+state now:
 
-``jeweller power`` with the seven ``--lib`` folders of CI maps ``synth/mapping.v`` as the mapping check does and runs
-``sta/power.tcl``, OpenSTA's ``report_power`` with every net toggling once in ten cycles of a 10 ns virtual clock, on
-the same libraries.
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - commit 4da880d (fW)
+     - now (fW)
+     - supply-referenced deck at gmin 1e-19 S (fW)
+   * - nand2_1 ``!A&!B`` at ``tt_n40C_1v30``
+     - 0.3146
+     - 0.0169
+     - 0.0189
+   * - nand2_1 ``A&B`` at ``tt_n40C_1v30``
+     - 46.97
+     - 46.77
+     - 46.77
+   * - clkinv_8 ``!A`` at ``tt_n40C_1v30``
+     - 1.584
+     - 0.2863
+     -
+   * - clkinv_8 ``!A`` at ``tt_n40C_1v80``
+     - no operating point
+     - 0.7206
+     -
+
+The supply-referenced deck moves every source down by the supply, so that the supply's nodes lie near 0 V, and reads
+the current drawn from VPWR and VPB with no extrapolation, in
+``tests/test_leakage_deck.py::test_the_returned_current_equals_the_drawn_current_of_a_deck_referenced_to_the_supply``.
+
+``python bench/leakage_corners.py --jobs 1`` ran the leakage decks of the eight cells alone at the ends of the kit's
+range and at the cold corner of the nominal supply, from an empty cache, and the leakage check's second extrapolation
+of every state, ``reports/leakage_corners.txt``. char's decks took 2.3 CPU-minutes and the check's 4.0. No state
+missed, no operating point failed, and char stopped at none of the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - states
+     - leakage misses
+     - past the check's bound
+     - largest share of the bound
+     - lowest state (fW)
+     - highest state (fW)
+   * - tt_n40C_1v28
+     - 76
+     - 0
+     - 0
+     - 2.9 %, a221oi_1 ``!A1&A2&B1&B2&!C1``
+     - 0.01654
+     - 216.9
+   * - tt_125C_1v28
+     - 76
+     - 0
+     - 0
+     - 0.2 %, fa_1 ``A&!B&!CIN``
+     - 18,690
+     - 375,600
+   * - tt_n40C_1v95
+     - 76
+     - 0
+     - 0
+     - 2.5 %, mux2i_2 ``!A0&A1&!S``
+     - 0.02799
+     - 88,440
+   * - tt_125C_1v95
+     - 76
+     - 0
+     - 0
+     - 0.2 %, a221oi_1 ``!A1&!A2&!B1&B2&C1``
+     - 30,670
+     - 1,002,000
+   * - tt_n40C_1v80
+     - 76
+     - 0
+     - 0
+     - 1.9 %, mux2i_2 ``!A0&A1&!S``
+     - 0.0253
+     - 32,380
+
+``jeweller check leakage`` on the six committed folders passed 456 states of 48 cells, ``reports/leakage_check.txt``.
+The state nearest its bound was a221oi_1's ``A1&A2&!B1&B2&!C1`` at ``tt_n40C_1v30``, 0.1318 fW written against
+0.1279 fW from the check's settings, 0.0039 fW of a bound of 0.1 fW. The lowest was nand2_1's ``!A&!B`` there,
+0.0169 fW and 0.0170 fW. CI runs the check on the sample's libraries.
+
+The libraries of every committed corner were written again with the new leakage. ``python
+reports/library_compare.py 4da880d`` over the six folders found no attribute outside the leakage groups changed and
+no energy entry moved. Of the 504 leakage values, 456 states and 48 cell means, 496 moved in their printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - files
+     - other entries changed
+     - energy entries
+     - largest energy move
+     - leakage values
+     - moved
+     - largest ratio
+   * - tt_n40C_1v30
+     - 8
+     - 0
+     - 5,260
+     - 0
+     - 84
+     - 84
+     - 18.6
+   * - tt_025C_1v30
+     - 8
+     - 0
+     - 5,260
+     - 0
+     - 84
+     - 84
+     - 1.07
+   * - tt_085C_1v30
+     - 8
+     - 0
+     - 5,260
+     - 0
+     - 84
+     - 84
+     - 1.00
+   * - tt_125C_1v30
+     - 8
+     - 0
+     - 5,260
+     - 0
+     - 84
+     - 76
+     - 1.00
+   * - tt_025C_1v80
+     - 8
+     - 0
+     - 4,246
+     - 0
+     - 84
+     - 84
+     - 1.03
+   * - tt_100C_1v80
+     - 8
+     - 0
+     - 4,018
+     - 0
+     - 84
+     - 84
+     - 1.00
+
+holdout's leakage class, run again on the rewritten libraries, gives a median of -8.01 % over 76 states at
+``tt_025C_1v80``, where commit 4da880d gave -7.96 %, and -96.52 % at ``tt_100C_1v80``, unchanged in its printed
+digits (``reports/holdout_tt_025C_1v80.txt`` and ``reports/holdout_tt_100C_1v80.txt``).
+
+``jeweller check energy`` on the eight-cell sample of commit 7ba58df passed 176 energies at two points off the grid of
+each table. The one nearest its bound was clkinv_8's A to Y fall_power at ``tt_025C_1v80``, -53.57 fJ written against
+-53.69 fJ direct, with a bound of 1.06 fJ. Its hand check of 508 rows of 58 tables passed, the worst being a221oi_1's A1
+to Y fall_power at ``tt_n40C_1v30``, whose step between the two largest loads was -9.357 fJ against -9.481 fJ expected,
+0.12 fJ of a bound of 0.19 fJ. At ``tt_025C_1v80`` clkinv_8's rise_power grows by 820.93 fJ from 0.875 to 1.382 pF,
+where half of 1.8 V squared times the added 0.5064 pF is 820.31 fJ.
+
+``jeweller power`` maps ``synth/mapping.v`` as the mapping check does and runs ``sta/power.tcl``, OpenSTA's
+``report_power`` with every net toggling once in ten cycles of a 10 ns virtual clock. The table is its run on the six
+committed folders after the leakage was written again, which changed the leakage column alone.
 
 .. list-table::
    :header-rows: 1
@@ -905,17 +1060,17 @@ the same libraries.
    * - tt_n40C_1v30
      - 0.8093
      - 0.03439
-     - 0.0003704
+     - 0.0003664
      - 0.8437
    * - tt_025C_1v30
      - 0.8398
      - 0.03752
-     - 0.001049
+     - 0.001044
      - 0.8773
    * - tt_085C_1v30
      - 0.8657
      - 0.04016
-     - 0.05529
+     - 0.05528
      - 0.9059
    * - tt_125C_1v30
      - 0.8853
@@ -925,7 +1080,7 @@ the same libraries.
    * - tt_025C_1v80
      - 1.648
      - 0.07756
-     - 0.0439
+     - 0.04389
      - 1.726
    * - tt_100C_1v80
      - 1.750
@@ -935,7 +1090,7 @@ the same libraries.
 
 Every arc's energy is now counted at every corner. At 1.80 V the internal power rises from 25 to 100 C, where on
 commit e66f2b9 the missed arcs, one more of them at ``tt_100C_1v80``, had made it fall. Leakage grows by a factor of
-2,100 from -40 to 125 C at 1.30 V.
+2,200 from -40 to 125 C at 1.30 V.
 
 Energy tails
 ~~~~~~~~~~~~

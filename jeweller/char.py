@@ -15,6 +15,7 @@ from pathlib import Path
 from jeweller import corners as corner_names
 from jeweller import decks, kit as kits, slowest, spice, tables
 from jeweller.arcs import arcs_for, input_states as arc_states, output_level, template_index as arc_index
+from jeweller.arcs import when_text
 from jeweller.liberty import read as liberty_read
 from jeweller.liberty import write as liberty_write
 
@@ -125,6 +126,8 @@ class CellJob:
     source: str = ""
     refused: str = ""
     leakage: dict = field(default_factory=dict)
+    leakage_pairs: dict = field(default_factory=dict)
+    leakage_misses: list = field(default_factory=list)
     inputs: dict = field(default_factory=dict)
     power_misses: dict = field(default_factory=dict)
     for_energy: dict = field(default_factory=dict)
@@ -422,8 +425,10 @@ def decks_of(members, points, attempt):
     return out
 
 
-def run_decks(executor, work, cache, decks_out, progress=None):
-    """Runs the decks and returns their results in deck order, reporting each as it ends."""
+def run_decks(executor, work, cache, decks_out, progress=None, keep_refused=False):
+    """Runs the decks and returns their results in deck order, reporting each as it ends. With keep_refused, a deck
+    that ngspice ended with one of the deck's refused warnings gives its error in place of a result, and any other
+    error still ends the run."""
     futures = {executor.submit(_run, deck, cache, work): index for index, (_, _, deck) in enumerate(decks_out)}
     if progress is not None:
         progress.start_round(len(futures))
@@ -433,14 +438,18 @@ def run_decks(executor, work, cache, decks_out, progress=None):
         finished, waiting = wait(waiting, return_when=FIRST_COMPLETED)
         for future in sorted(finished, key=futures.get):
             index = futures[future]
+            deck = decks_out[index][2]
             try:
                 results[index] = future.result()
             except spice.RunError as error:
+                if keep_refused and any(warning in str(error) for warning in deck.refused):
+                    results[index] = error
+                    continue
                 for other in waiting:
                     other.cancel()
                 raise CharError(str(error)) from None
             if progress is not None:
-                progress.deck_done(results[index], len(decks_out[index][1]), decks_out[index][2].transients)
+                progress.deck_done(results[index], len(decks_out[index][1]), deck.transients)
     return results
 
 
@@ -614,27 +623,69 @@ def grow(job, found):
 
 # power at the states
 
+@dataclass(frozen=True)
+class LeakageMiss:
+    """A state whose leakage could not be shown within the bound: its extrapolation from the deck's first two
+    settings and from its second and third, in watts, or none with the reason ngspice gave no figure."""
+    state: tuple
+    figure: float | None
+    estimate: float | None
+    reason: str = ""
+
+
+def leakage_deck(members, states):
+    first = members[0]
+    name = f"{first.view.name}.{'+'.join(member.corner.name for member in members)}.leakage"
+    return decks.render_leakage_temperatures(name, first.view, first.ports, first.subckt, states, first.header,
+                                             [member.corner for member in members], first.models)
+
+
 def measure_leakage(executor, work, cache, jobs_list, progress=None):
-    """The leakage of every input state of each group, in watts, from one deck over the group's temperatures."""
+    """The leakage of every input state of each group, in watts, extrapolated to no gmin and no shunt, from one deck
+    over the group's temperatures. A deck refused for a failed operating point runs again one temperature at a
+    time, and a temperature whose deck fails again has a leakage miss."""
     decks_out = []
     for members in groups_of(jobs_list):
-        first = members[0]
-        states = arc_states(first.view)
-        name = f"{first.view.name}.{'+'.join(member.corner.name for member in members)}.leakage"
-        deck = decks.render_leakage_temperatures(name, first.view, first.ports, first.subckt, states, first.header,
-                                                 [member.corner for member in members], first.models)
-        decks_out.append((members, states, deck))
+        states = arc_states(members[0].view)
+        decks_out.append((members, states, leakage_deck(members, states)))
     if progress is not None:
         progress.stage = "leakage at every input state"
-    results = run_decks(executor, work, cache, decks_out, progress)
-    for (members, states, deck), result in zip(decks_out, results):
-        if result.failed:
-            raise CharError(f"{deck.name}: {deck.describe(result.failed[0])} gave no leakage; no library is written")
-        if not result.cached:
-            members[0].costs.append(Cost("leakage", "leakage", deck.transients, result.seconds))
-        for position, member in enumerate(members):
-            for number, state in enumerate(states):
-                member.leakage[state] = result.values[position * len(states) + number]["leakage"]
+    again = []
+    for (members, states, deck), result in zip(decks_out, run_decks(executor, work, cache, decks_out, progress, True)):
+        if isinstance(result, spice.RunError) and len(members) > 1:
+            again += [((member,), states, leakage_deck((member,), states)) for member in members]
+        else:
+            take_leakage(members, states, deck, result)
+    if again:
+        for (members, states, deck), result in zip(again, run_decks(executor, work, cache, again, progress, True)):
+            take_leakage(members, states, deck, result)
+
+
+def take_leakage(members, states, deck, result):
+    """Each member's figures, or its misses, from one leakage deck's result or refused run."""
+    if isinstance(result, spice.RunError):
+        for member in members:
+            member.leakage = {}
+            member.leakage_misses = [LeakageMiss((), None, None, str(result))]
+        return
+    if not result.cached:
+        members[0].costs.append(Cost("leakage", "leakage", deck.transients, result.seconds))
+    first, second, third = decks.leakage_measures(decks.LEAKAGE_SCALES)
+    for position, member in enumerate(members):
+        misses = []
+        for number, state in enumerate(states):
+            point = position * len(states) + number
+            if point in result.failed:
+                misses.append(LeakageMiss(state, None, None, f"{deck.describe(point)} gave no leakage"))
+                continue
+            values = result.values[point]
+            figure = decks.extrapolated(values[first], values[second])
+            estimate = decks.extrapolated(values[second], values[third])
+            member.leakage_pairs[state] = (figure, estimate)
+            if abs(figure - estimate) > decks.leakage_bound(figure):
+                misses.append(LeakageMiss(state, figure, estimate))
+        member.leakage_misses = misses
+        member.leakage = {} if misses else {state: member.leakage_pairs[state][0] for state in states}
 
 
 def measure_inputs(executor, work, cache, jobs_list, progress=None):
@@ -907,6 +958,45 @@ def replace_folder(staging, final):
     shutil.rmtree(old, ignore_errors=True)
 
 
+def leakage_row(job, corner, miss):
+    """The misses.csv row of a leakage miss: the state, its two extrapolations in watts and how far apart they lie
+    in percent of the first, or none where ngspice gave no figure."""
+    state = when_text([miss.state]) if miss.state else "every state"
+    if miss.figure is None:
+        table = simulated = "none"
+        error = "inf"
+    else:
+        table, simulated = f"{miss.figure:.6g}", f"{miss.estimate:.6g}"
+        error = f"{abs(miss.figure - miss.estimate) / abs(miss.figure) * 100:.2f}" if miss.figure else "inf"
+    return {"cell": job.view.name, "arc": state, "kind": "leakage", "corner": corner.name, "slew": "none",
+            "load": "none", "table": table, "simulated": simulated, "error_pct": error}
+
+
+def leakage_lines(job):
+    """The report's leakage line of a cell: its states within the bound, with the pair lying nearest the bound, or
+    the states left out."""
+    femto = 1e15
+    if job.leakage_misses:
+        lines = ["  leakage left out of the library:"]
+        for miss in job.leakage_misses:
+            state = when_text([miss.state]) if miss.state else "every state"
+            if miss.figure is None:
+                lines.append(f"    {state}: {miss.reason}")
+            else:
+                lines.append(f"    {state}: {miss.figure * femto:.4g} fW from the first two settings and "
+                             f"{miss.estimate * femto:.4g} fW from the second and third, past the bound of "
+                             f"{decks.leakage_bound(miss.figure) * femto:.3g} fW")
+        return lines
+    if not job.leakage_pairs:
+        return []
+    state, (figure, estimate) = max(job.leakage_pairs.items(),
+                                    key=lambda item: abs(item[1][0] - item[1][1]) / decks.leakage_bound(item[1][0]))
+    share = abs(figure - estimate) / decks.leakage_bound(figure) * 100
+    return [f"  leakage: {len(job.leakage_pairs)} states extrapolated to no gmin and no shunt; the two extrapolations "
+            f"lie at most {share:.0f} % of the bound apart, {when_text([state])} {figure * femto:.4g} and "
+            f"{estimate * femto:.4g} fW"]
+
+
 def write_corner(folder, corner, corner_jobs, command, supply_range=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -938,6 +1028,7 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
             if number not in job.power_misses:
                 found.update(worst_energies(job, number, grid))
             written.append((arc, tables.ArcTables(slews, loads, found)))
+        rows += [leakage_row(job, corner, miss) for miss in job.leakage_misses]
         text = liberty_write.library(job.header, corner, job.view, written, capacitances(job), command, job.source,
                                      job.leakage, job.inputs, decks.power_scale(job.header))
         (folder / f"{job.view.name}.lib").write_text(text)
@@ -953,6 +1044,7 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
                       f"{job.retries} rerun rounds")
         report += sign_lines(job)
         report += tail_lines(job)
+        report += leakage_lines(job)
         for number, arc in enumerate(job.arcs):
             slews, loads = job.indices[number]
             if number in job.slopes:

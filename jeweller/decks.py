@@ -74,16 +74,27 @@ INTRINSIC_SPAN = 50e-12
 NOMINAL_SUPPLY = 1.8
 
 # The leakage deck's operating points. ngspice's defaults, 1e-12 S beside every junction and 1 pA, would swamp the
-# femtowatts that a cell leaks at -40 C. With gmin this low, the inner nodes of a stack of off transistors float at
-# -40 C and the operating point of fa_1, a221oi_1 and mux2i_2 fails, so every node also takes a shunt of 1e-17 S to
-# ground. An operating point that ngspice reaches only by its transient fallback, after gmin and source stepping
-# failed, is refused, since its currents are not a settled state. The Newton limit is ten times ngspice's 100,
-# because fa_1's state A=B=CIN=0 at -40 C and a gmin of 1e-18 needs more and would otherwise fall back.
-LEAKAGE_GMIN = 1e-18
-LEAKAGE_ABSTOL = 1e-18
-LEAKAGE_RSHUNT = 1e17
+# femtowatts that a cell leaks at -40 C, and with gmin far lower the inner nodes of a stack of off transistors float
+# and the operating point of fa_1, a221oi_1 and mux2i_2 fails, so every node also takes a shunt to ground. The deck
+# solves each state with gmin and shunt both at each conductance of LEAKAGE_SCALES times LEAKAGE_CONDUCTANCE, and
+# the figure is extrapolated linearly to none from the first two. The third gives a second extrapolation, and a
+# state whose two extrapolations differ by more than the leakage bound is a leakage miss.
+#
+# The current is read where it returns, at VGND, VNB and the inputs. The sky130 models put body resistors of tens of
+# ohms between each device and its well tap, and a node near 1.3 V is resolved only to 2e-16 V, so a supply branch
+# current near the rail comes in steps of a few 1e-18 A and read 0.3 fW for nand2_1's !A&!B at tt_n40C_1v30, where
+# the returned current is 0.017 fW. Sparse takes the place of KLU, which left a node of ebufn_2 6 uV from ground at
+# -40 C and 1.80 V and broke the sum of the currents by 3 nA.
+#
+# An operating point that ngspice reaches only by its transient fallback, after gmin and source stepping failed, is
+# refused, since its currents are not a settled state. An abstol of 1e-17 A or less let the stepping of several
+# cells fail at -40 C.
+LEAKAGE_CONDUCTANCE = 1e-17
+LEAKAGE_SCALES = (1, 2, 4)
+LEAKAGE_ABSTOL = 1e-16
 LEAKAGE_ITERATIONS = 1000
-LEAKAGE_MEASURES = ["leakage"]
+LEAKAGE_BOUND_SHARE = 0.01
+LEAKAGE_BOUND_WATTS = 0.1e-15
 LEAKAGE_REFUSED = ("source stepping failed",)
 
 CONTROL_START = "set num_threads=1\n"
@@ -575,11 +586,11 @@ def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners
                                                                    corner, models))
 
 
-def render_leakage_temperatures(name, cell, ports, subckt, states, header, corners, models, gmin=LEAKAGE_GMIN,
-                                abstol=LEAKAGE_ABSTOL, rshunt=LEAKAGE_RSHUNT):
+def render_leakage_temperatures(name, cell, ports, subckt, states, header, corners, models, scales=LEAKAGE_SCALES,
+                                abstol=LEAKAGE_ABSTOL):
     """The leakage deck of the states at every corner of one supply, numbered as in render_temperatures."""
     return _over_temperatures(name, corners, lambda corner: render_leakage(name, cell, ports, subckt, states, header,
-                                                                           corner, models, gmin, abstol, rshunt))
+                                                                           corner, models, scales, abstol))
 
 
 def _over_temperatures(name, corners, render_one):
@@ -611,11 +622,29 @@ def _over_temperatures(name, corners, render_one):
 
 # leakage
 
-def render_leakage(name, cell, ports, subckt, states, header, corner, models, gmin=LEAKAGE_GMIN,
-                   abstol=LEAKAGE_ABSTOL, rshunt=LEAKAGE_RSHUNT):
-    """An operating point at each input state, states being tuples of (pin, level) over every input."""
+def leakage_measures(scales):
+    return [f"leakage_{scale:g}" for scale in scales]
+
+
+def leakage_bound(watts):
+    """What the figure of a state may carry of gmin, abstol and the shunt: 1 % of it or 0.1 fW, the larger."""
+    return max(LEAKAGE_BOUND_SHARE * abs(watts), LEAKAGE_BOUND_WATTS)
+
+
+def extrapolated(first, second):
+    """The leakage at no gmin and no shunt from two settings, the second at twice the conductance of the first."""
+    return 2 * first - second
+
+
+def render_leakage(name, cell, ports, subckt, states, header, corner, models, scales=LEAKAGE_SCALES,
+                   abstol=LEAKAGE_ABSTOL):
+    """An operating point at each input state and each setting, states being tuples of (pin, level) over every
+    input; a setting puts gmin and the shunt of every node at its scale times LEAKAGE_CONDUCTANCE."""
     inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
     outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
+    settings = [{"name": measure, "gmin": f"{scale * LEAKAGE_CONDUCTANCE:g}",
+                 "rshunt": f"{1 / (scale * LEAKAGE_CONDUCTANCE):g}"}
+                for scale, measure in zip(scales, leakage_measures(scales))]
     points = []
     description = {}
     for number, state in enumerate(states):
@@ -626,9 +655,8 @@ def render_leakage(name, cell, ports, subckt, states, header, corner, models, gm
     text = _environment.get_template("leakage.sp").render(
         deck=name, cell=cell.name, corner=corner.name, models=models, process=corner.process,
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", subckt=subckt.strip(), inputs=inputs, outputs=outputs,
-        ports=ports, points=points, gmin=f"{gmin:g}", abstol=f"{abstol:g}", rshunt=f"{rshunt:g}",
-        iterations=LEAKAGE_ITERATIONS)
-    return Deck(name, text, {number: list(LEAKAGE_MEASURES) for number in range(len(states))}, description, 0,
+        ports=ports, points=points, settings=settings, abstol=f"{abstol:g}", iterations=LEAKAGE_ITERATIONS)
+    return Deck(name, text, {number: leakage_measures(scales) for number in range(len(states))}, description, 0,
                 LEAKAGE_REFUSED)
 
 

@@ -8,6 +8,11 @@ PREFIX = "arc:"
 POWER_PREFIX = "power:"
 ENERGY_KINDS = ("rise_power", "fall_power")
 
+# A cell whose leakage misses at a corner keeps its timing and energy, and its row names the cell and corner alone.
+LEAKAGE_PREFIX = "leakage:"
+LEAKAGE_KIND = "leakage"
+PREFIXES = (PREFIX, POWER_PREFIX, LEAKAGE_PREFIX)
+
 
 class MissError(ValueError):
     pass
@@ -39,9 +44,27 @@ def is_power(row):
     return row["kind"] in ENERGY_KINDS
 
 
+def is_leakage(row):
+    return row["kind"] == LEAKAGE_KIND
+
+
 def key(row):
+    if is_leakage(row):
+        return f"{LEAKAGE_PREFIX}{row['cell']}/{row['corner']}"
     prefix = POWER_PREFIX if is_power(row) else PREFIX
     return f"{prefix}{row['cell']}/{row['corner']}/{row['arc']}"
+
+
+def reason(name, error, row):
+    if is_leakage(row):
+        if row["table"] == "none":
+            return f"{name}    leakage left out of the library: {row['arc']} reached no operating point"
+        return (f"{name}    leakage left out of the library: {row['arc']} extrapolates to {row['table']} W from the "
+                f"deck's first two settings and to {row['simulated']} W from its second and third, {error:.2f} % "
+                "apart, past the bound")
+    return (f"{name}    {'energy' if is_power(row) else 'arc'} left out of the library: {row['kind']} lies "
+            f"{error:.2f} % {'of the supply energy ' if is_power(row) else ''}from its direct run, past the "
+            f"bound, at slew {row['slew']}, load {row['load']}")
 
 
 def wanted_rows(folders):
@@ -55,20 +78,17 @@ def wanted_rows(folders):
             error = float(row["error_pct"])
             if key(row) not in worst or error > worst[key(row)][0]:
                 worst[key(row)] = (error, row)
-    return {name: (f"{name}    {'energy' if is_power(row) else 'arc'} left out of the library: {row['kind']} lies "
-                   f"{error:.2f} % {'of the supply energy ' if is_power(row) else ''}from its direct run, past the "
-                   f"bound, at slew {row['slew']}, load {row['load']}")
-            for name, (error, row) in sorted(worst.items())}
+    return {name: reason(name, error, row) for name, (error, row) in sorted(worst.items())}
 
 
 def listed_keys(pending_text):
     return {line.split()[0] for line in pending_text.splitlines()
-            if line.strip() and not line.startswith("#") and line.split()[0].startswith((PREFIX, POWER_PREFIX))}
+            if line.strip() and not line.startswith("#") and line.split()[0].startswith(PREFIXES)}
 
 
 def built_prefixes(folders):
-    return {f"{prefix}{path.stem}/{Path(folder).name}/" for folder in folders for path in Path(folder).glob("*.lib")
-            for prefix in (PREFIX, POWER_PREFIX)}
+    return {f"{prefix}{path.stem}/{Path(folder).name}{'' if prefix == LEAKAGE_PREFIX else '/'}" for folder in folders
+            for path in Path(folder).glob("*.lib") for prefix in PREFIXES}
 
 
 def compare(folders, pending_text):

@@ -261,8 +261,11 @@ def test_default_gmin_and_abstol_move_the_lowest_state_past_the_bound(tmp_path, 
     subckt, ports = kits.netlist(kit, CELL, "extracted")
     plan = check.Plan(tmp_path / "made_up.lib", corner, header, view, ports, subckt, str(kit.models),
                       input_states(view))
-    [own] = check.measure([plan], tmp_path, 1, decks.LEAKAGE_GMIN, decks.LEAKAGE_ABSTOL)
-    [default] = check.measure([plan], tmp_path, 1, 1e-12, 1e-12)
+    [own] = check.measure([plan], tmp_path, 1, decks.LEAKAGE_SCALES[:2], decks.LEAKAGE_ABSTOL)
+
+    # one reading at ngspice's default gmin of 1e-12 S and abstol of 1 pA, with the shunt at the same conductance
+    [default] = check.readings([plan], tmp_path, 1, (1e-12 / decks.LEAKAGE_CONDUCTANCE,), 1e-12)
+    default = {state: values[0] for state, values in default.items()}
     lowest = min(own, key=own.get)
     assert not check.Figure(corner.name, CELL, lowest, own[lowest], default[lowest]).met
 
@@ -276,6 +279,11 @@ def test_default_gmin_and_abstol_move_the_lowest_state_past_the_bound(tmp_path, 
         check.check([str(path)], tmp_path, 1, pdk, io.StringIO())
 
 
+def test_the_check_takes_two_settings_the_second_twice_the_first(tmp_path):
+    with pytest.raises(ValueError, match="the second twice the first"):
+        check.measure([], tmp_path, 1, (2, 3))
+
+
 def test_the_adder_at_minus_40_converges_and_holds_the_bound_at_both_settings(tmp_path, pdk):
     assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
     kit = kits.find_kit(pdk)
@@ -284,11 +292,11 @@ def test_the_adder_at_minus_40_converges_and_holds_the_bound_at_both_settings(tm
     header, views = liberty_read.read(kits.choose_template(kit, corner).path, [cell])
     subckt, ports = kits.netlist(kit, cell, "extracted")
 
-    # A=B=CIN=0 needed more than ngspice's 100 Newton steps at the check's gmin, and A=1, B=0, CIN=1 lay 1.7 %
-    # above its converged value at a gmin of 1e-17
-    states = [(("A", 0), ("B", 0), ("CIN", 0)), (("A", 1), ("B", 0), ("CIN", 1))]
+    # A=B=CIN=0 needed more than ngspice's 100 Newton steps at a gmin of 1e-19, and with every input high the
+    # inner nodes of the off pull-up stacks reached no operating point without a shunt
+    states = [(("A", 0), ("B", 0), ("CIN", 0)), (("A", 1), ("B", 0), ("CIN", 1)), (("A", 1), ("B", 1), ("CIN", 1))]
     plan = check.Plan(tmp_path / "made_up.lib", corner, header, views[cell], ports, subckt, str(kit.models), states)
-    [own] = check.measure([plan], tmp_path, 1, decks.LEAKAGE_GMIN, decks.LEAKAGE_ABSTOL)
+    [own] = check.measure([plan], tmp_path, 1, decks.LEAKAGE_SCALES[:2], decks.LEAKAGE_ABSTOL)
     [second] = check.measure([plan], tmp_path, 1)
     for state in states:
         assert check.Figure(corner.name, cell, state, own[state], second[state]).met

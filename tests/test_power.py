@@ -202,14 +202,36 @@ def test_the_leakage_deck_sets_every_input_at_each_state_and_refuses_a_failed_po
     corners = [Corner("tt", temp, 1.3) for temp in (-40.0, 125.0)]
     deck = decks.render_leakage_temperatures("nand.leakage", nand(), PORTS, SUBCKT, states, HEADER, corners, models)
     lines = deck.text.splitlines()
-    assert f".option noinit klu gmin={decks.LEAKAGE_GMIN:g} abstol={decks.LEAKAGE_ABSTOL:g} " \
-           f"rshunt={decks.LEAKAGE_RSHUNT:g} itl1={decks.LEAKAGE_ITERATIONS}" in lines
-    assert lines.count("op") == 8 and sorted(deck.points) == list(range(8))
+    assert f".option noinit sparse abstol={decks.LEAKAGE_ABSTOL:g} itl1={decks.LEAKAGE_ITERATIONS}" in lines
+    assert lines.count("op") == 8 * len(decks.LEAKAGE_SCALES) and sorted(deck.points) == list(range(8))
+    assert deck.points[0] == ["leakage_1", "leakage_2", "leakage_4"]
     assert lines.index("option temp=125") > lines.index("option temp=-40")
     assert "alter v_a dc=1.3" in lines and "alter v_b dc=0" in lines
     assert deck.refused == decks.LEAKAGE_REFUSED
+
+    # each setting puts gmin and the shunt at the same conductance, and the current is read where it returns
+    settings = [line for line in lines if line.startswith("option gmin=")]
+    assert settings[:3] == ["option gmin=1e-17 rshunt=1e+17", "option gmin=2e-17 rshunt=5e+16",
+                            "option gmin=4e-17 rshunt=2.5e+16"]
+    assert "let returned = (i(v_vgnd) + i(v_vnb) + i(v_a) + i(v_b)) * 1.3" in lines
+    assert 'echo "jeweller point 7 leakage_4=$&returned"' in lines
     with pytest.raises(ValueError, match="does not set every input once"):
         decks.render_leakage("bad", nand(), PORTS, SUBCKT, [(("A", 1),)], HEADER, corners[0], models)
+
+
+def test_the_extrapolation_leaves_twice_the_curvature_and_the_second_differs_by_six_times():
+    a, b, c, s = 2.0e-16, 3.0e-2, 5.0e14, 1e-17
+    figure = [a + b * scale * s + c * (scale * s) ** 2 for scale in decks.LEAKAGE_SCALES]
+    first = decks.extrapolated(figure[0], figure[1])
+    second = decks.extrapolated(figure[1], figure[2])
+    assert first == pytest.approx(a - 2 * c * s ** 2, rel=1e-9, abs=0)
+    assert second - first == pytest.approx(-6 * c * s ** 2, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_leakage_bound_is_one_percent_or_a_tenth_of_a_femtowatt(sign):
+    assert decks.leakage_bound(sign * 20e-15) == pytest.approx(0.2e-15, rel=1e-12, abs=0)
+    assert decks.leakage_bound(sign * 2e-15) == decks.LEAKAGE_BOUND_WATTS
 
 
 def test_a_refused_warning_fails_the_run(tmp_path, monkeypatch):

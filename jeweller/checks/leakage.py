@@ -14,12 +14,12 @@ from jeweller.liberty import read as liberty_read
 REPORT = Path("check") / "leakage.txt"
 FEMTO = 1e15
 
-# The second operating point takes gmin and abstol ten times below the deck's, and the deck's shunt, so that a state
-# that moves with them shows that the deck's settings still swamp it.
-GMIN = decks.LEAKAGE_GMIN / 10
+# The second extrapolation takes the deck's second and third settings, gmin and shunt at twice and four times its
+# first, with abstol ten times lower, and holds no conductance fixed. If a figure moves with the conductance s as
+# a + b s + c s^2, the deck's extrapolation errs by 2 c s^2 and the two differ by 6 c s^2, so their agreement
+# bounds what is left. Settings below the deck's are not used, since fa_1 finds no operating point there.
+SCALES = decks.LEAKAGE_SCALES[1:]
 ABSTOL = decks.LEAKAGE_ABSTOL / 10
-BOUND_SHARE = 0.01
-BOUND_WATTS = 0.1e-15
 
 # the significant digits of the writer's numbers
 DIGITS = 7
@@ -48,7 +48,7 @@ class Figure:
 
     @property
     def bound(self):
-        return max(BOUND_SHARE * abs(self.written), BOUND_WATTS)
+        return decks.leakage_bound(self.written)
 
     @property
     def error(self):
@@ -167,18 +167,19 @@ def plan_for(written, kit, source):
                 list(written.states))
 
 
-def measure(plans, build="build", jobs=None, gmin=GMIN, abstol=ABSTOL):
-    """The leakage of each plan's states in watts at the given gmin and abstol and the deck's shunt. An operating
+def readings(plans, build="build", jobs=None, scales=SCALES, abstol=ABSTOL):
+    """The leakage of each plan's states in watts at each setting, as {state: [watts at each scale]}. An operating
     point that fails, or that ngspice reaches only after source stepping failed, fails the check."""
     cache = Path(build) / "cache"
     work = Path(build) / "runs"
+    names = decks.leakage_measures(scales)
+    settings = ".".join(f"{scale * decks.LEAKAGE_CONDUCTANCE:g}" for scale in scales)
     decks_out = []
     for plan in plans:
-        name = f"{plan.view.name}.{plan.corner.name}.leakage.gmin{gmin:g}.abstol{abstol:g}"
+        name = f"{plan.view.name}.{plan.corner.name}.leakage.{settings}.abstol{abstol:g}"
         try:
             deck = decks.render_leakage_temperatures(name, plan.view, plan.ports, plan.subckt, plan.states,
-                                                     plan.header, [plan.corner], plan.models, gmin, abstol,
-                                                     decks.LEAKAGE_RSHUNT)
+                                                     plan.header, [plan.corner], plan.models, scales, abstol)
         except ValueError as error:
             raise CheckFailed(f"{plan.path}: {error}") from None
         decks_out.append((plan, plan.states, deck))
@@ -186,21 +187,32 @@ def measure(plans, build="build", jobs=None, gmin=GMIN, abstol=ABSTOL):
         try:
             results = char.run_decks(executor, work, cache, decks_out)
         except char.CharError as error:
-            raise CheckFailed(f"an operating point at gmin {gmin:g} and abstol {abstol:g} failed: {error}") from None
+            raise CheckFailed(f"an operating point at gmin and shunt {settings} S and abstol {abstol:g} A failed: "
+                              f"{error}") from None
     found = []
     for (plan, states, deck), result in zip(decks_out, results):
         if result.failed:
             raise CheckFailed(f"{plan.path}: the operating point of {deck.describe(result.failed[0])} did not "
-                              f"converge at gmin {gmin:g} and abstol {abstol:g}, so ngspice gave no leakage")
+                              f"converge at gmin and shunt {settings} S and abstol {abstol:g} A, so ngspice gave no "
+                              "leakage")
         watts = {}
         for number, state in enumerate(states):
-            value = result.values[number]["leakage"]
-            if not math.isfinite(value):
+            values = [result.values[number][name] for name in names]
+            if not all(math.isfinite(value) for value in values):
                 raise CheckFailed(f"{plan.path}: the operating point of {deck.describe(number)} gave a leakage of "
-                                  f"{value}")
-            watts[state] = value
+                                  f"{values}")
+            watts[state] = values
         found.append(watts)
     return found
+
+
+def measure(plans, build="build", jobs=None, scales=SCALES, abstol=ABSTOL):
+    """The leakage of each plan's states in watts, extrapolated to no gmin and no shunt from two settings, the
+    second at twice the conductance of the first."""
+    if len(scales) != 2 or scales[1] != 2 * scales[0]:
+        raise ValueError(f"an extrapolation takes two settings, the second twice the first, not {scales}")
+    return [{state: decks.extrapolated(*values) for state, values in watts.items()}
+            for watts in readings(plans, build, jobs, scales, abstol)]
 
 
 def figures_of(written, direct):
@@ -234,10 +246,12 @@ def judge(figures, means, stream=None, report=None, preamble=()):
     stream = sys.stdout if stream is None else stream
     if not figures:
         raise CheckFailed("no leakage state was compared")
-    lines = list(preamble) + [f"second operating point: gmin {GMIN:g} S and abstol {ABSTOL:g} A, ten times below "
-                              f"the deck's, shunt {decks.LEAKAGE_RSHUNT:g} ohm as in the deck",
-                              f"bound: {BOUND_SHARE * 100:g} % of the written value or {BOUND_WATTS * FEMTO:g} fW, "
-                              "the larger", ""]
+    first, second = (scale * decks.LEAKAGE_CONDUCTANCE for scale in SCALES)
+    lines = list(preamble) + [f"second extrapolation: gmin and shunt at {first:g} and {second:g} S, abstol {ABSTOL:g} "
+                              f"A, against the deck's {decks.LEAKAGE_CONDUCTANCE:g} and {first:g} S at "
+                              f"{decks.LEAKAGE_ABSTOL:g} A",
+                              f"bound: {decks.LEAKAGE_BOUND_SHARE * 100:g} % of the written value or "
+                              f"{decks.LEAKAGE_BOUND_WATTS * FEMTO:g} fW, the larger", ""]
     lines += format_figures(figures)
     lines += ["", "cell_leakage_power against the mean of the states as written, in the library's leakage unit, "
               "within the printed digits", ""]

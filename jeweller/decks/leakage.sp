@@ -13,17 +13,20 @@ v_{{ pin | lower }} {{ pin | lower }} 0 0
 c_{{ pin | lower }} {{ pin | lower }} 0 1e-18
 {% endfor -%}
 x_dut {{ ports | join(' ') | lower }} {{ cell }}
-.option noinit klu gmin={{ gmin }} abstol={{ abstol }} rshunt={{ rshunt }} itl1={{ iterations }}
+.option noinit sparse abstol={{ abstol }} itl1={{ iterations }}
 .control
 set num_threads=1
 {% for point in points %}
 {% for pin, level in point.levels -%}
 alter v_{{ pin | lower }} dc={{ level }}
 {% endfor -%}
+{% for setting in settings -%}
+option gmin={{ setting.gmin }} rshunt={{ setting.rshunt }}
 op
-let drawn = -(i(v_vpwr) + i(v_vpb)) * {{ vdd }}
-echo "jeweller point {{ point.id }} leakage=$&drawn"
+let returned = (i(v_vgnd) + i(v_vnb){% for pin in inputs %} + i(v_{{ pin | lower }}){% endfor %}) * {{ vdd }}
+echo "jeweller point {{ point.id }} {{ setting.name }}=$&returned"
 destroy all
+{% endfor -%}
 {% endfor %}
 .endc
 .end

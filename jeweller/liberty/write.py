@@ -265,7 +265,9 @@ def library(header, corner, view, written, capacitances, command, source, leakag
         lines += ["    );", "  }"]
 
     lines += [f'  cell ("{view.name}") {{']
-    if leakage is not None:
+
+    # an empty leakage writes the energies of a cell whose leakage missed at this corner
+    if leakage:
         lines += _leakage_lines(leakage, leakage_scale)
     lines.append(f"    area : {number(view.area)};")
     if header.driver_waveform is not None:

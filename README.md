@@ -55,7 +55,7 @@ Each cell is simulated on its layout extracted by `signoff extract`, committed u
 | `jeweller check capacitance` | compares each written pin capacitance, the three-state output's with its driver off, with a second simulation at another slew and load |
 | `jeweller check disable` | compares the three_state_disable tables with direct runs off the grid, since signoff does not simulate them |
 | `jeweller check energy` | compares every rise_power and fall_power table with direct runs off the grid, and checks that a rise grows and a fall falls by half of V squared times the added load between the two largest loads |
-| `jeweller check leakage` | compares each leakage state with a second operating point at ten times lower gmin and abstol, and `cell_leakage_power` with the mean of the states |
+| `jeweller check leakage` | compares each leakage state with a second extrapolation to no gmin and no shunt, from settings twice and four times the deck's with abstol ten times lower, and `cell_leakage_power` with the mean of the states |
 | `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
 | `jeweller check paths` | times a chain of the written cells with OpenSTA and with ngspice and compares the path delays |
 | `jeweller check mapping` | maps `synth/mapping.v` with Yosys onto the written cells and links the result in OpenSTA |
