@@ -348,10 +348,12 @@ Agreement with ngspice
 signoff's arcs check re-simulates each delay and slew table at one grid point, one point between grid points and at
 sharp bends, for every side state, and compares pin capacitance, three leakage states a cell and each pin's rise plus
 fall energy within a factor of 1.35. In ``signoff run signoff/jeweller.toml`` on the sample and the committed
-libraries described above, 1,773 of its 1,780 items passed: all 144 energy items and all 126 capacitance items, 161 of
-166 leakage items, and all but one delay and one slew item. The seven
-others stand in ``signoff/pending``. Five are leakage states in which signoff's lowest gmin of 1e-15 dominates the
-femtowatts that the cell leaks at 1.30 V, and two are ebufn_2's enable arc at ``tt_n40C_1v30`` and ``tt_025C_1v30``,
+libraries described above, 1,772 of its 1,780 items passed: all 144 energy items and all 126 capacitance items, 160 of
+166 leakage items, and all but one delay and one slew item. The eight others stand in ``signoff/pending``. Six are
+leakage states in which signoff's lowest gmin of 1e-15 S carries a share of the femtowatts that the cell leaks at
+1.30 V past its factor of 1.35. o2bb2a_1's ``!A1_N&!A2_N&!B1&!B2`` at ``tt_n40C_1v30`` joined them when the leakage
+lost the shunt's share, 23.44 fW written against 32.28 fW from signoff at 1e-15. Two are ebufn_2's enable arc at
+``tt_n40C_1v30`` and ``tt_025C_1v30``,
 which signoff starts by a pull that it releases before the edge (design review S15). signoff does not simulate
 three_state_disable tables, which ``jeweller check disable`` covers. The distance below is from the table to
 signoff's slowest side state, which the table must hold, and the largest at each corner is named with its cell.
