@@ -5,6 +5,8 @@ JOBS ?= $(shell nproc)
 
 EXTRACTED_CELLS := $(shell awk '$$2 == "extracted" {print $$1}' cells/netlists.txt)
 CELLS ?= $(EXTRACTED_CELLS)
+HD_CELLS = $(filter sky130_fd_sc_hd__%,$(CELLS))
+HDLL_CELLS = $(filter sky130_fd_sc_hdll__%,$(CELLS))
 
 .PHONY: setup test sample signoff extracted clean
 
@@ -24,13 +26,16 @@ sample: setup
 
 # The kit's layouts extracted by signoff, the netlists that it simulates. Only the netlists are kept, since the GDS
 # beside them is the kit's own.
+# Each library's cells take the configuration of their own kit.
 extracted:
-	signoff extract signoff/jeweller.toml $(CELLS) --to build/extracted
+	$(if $(HD_CELLS),signoff extract signoff/jeweller.toml $(HD_CELLS) --to build/extracted)
+	$(if $(HDLL_CELLS),signoff extract signoff/jeweller_hdll.toml $(HDLL_CELLS) --to build/extracted)
 	mkdir -p netlists/extracted
 	for cell in $(CELLS); do cp build/extracted/$$cell.spice netlists/extracted/; done
 
 signoff: sample
 	signoff run signoff/jeweller.toml
+	signoff run signoff/jeweller_hdll.toml
 
 clean:
 	rm -rf build

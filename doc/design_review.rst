@@ -4,9 +4,9 @@ Design review
 The table keeps each failing case found against the design, its severity, the fix or the reason for none, and the test
 or run that covers it. R1 to R10 come from the design review of the architecture, T1 to T5 from its review of the
 temperature and three-state plan, P1 to P5 from its review of the repairs, power and cell families, and E1 to E5 from
-its review of the extracted netlists, and W1, H1 and L1 to L3 from its review of the leakage repair and the hdll twins.
-S1 to S4 come from the second review of the plan, S5 on were found by runs of the project, and U1 on by a trial of the
-commands as a new user would meet them. A part not built yet names its row in ``signoff/pending``.
+its review of the extracted netlists, and W1, H1 to H4 and L1 to L3 from its review of the leakage repair and the hdll
+twins. S1 to S4 come from the second review of the plan, S5 on were found by runs of the project, and U1 on by a trial
+of the commands as a new user would meet them. A part not built yet names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +341,31 @@ commands as a new user would meet them. A part not built yet names its row in ``
        time of each stage. On clean clones on two cores, side by side on one machine, CI took 2,390 s with the sample
        of eight cells and 1,572 s with the sample of four.
      - ``.ci/run``'s printed times, ``doc/results.rst`` (Continuous integration)
+   * - H2
+     - From the review of the leakage repair and the hdll twins. The twins had no place of their own in char's
+       output, so ``--out libs`` would have put them in hd's folders and the sample's twin beside hd's eight.
+     - medium
+     - char writes a cell of hdll under ``OUT/hdll/CORNER/`` and its index under ``OUT/index/`` beside hd's, whose
+       template folder, ``ss_n40C_1v44``, is hdll's own. A cell takes its library, its template and its folder
+       from its name's prefix, so one run may mix the two libraries.
+     - ``tests/test_hdll.py::test_a_mixed_list_takes_each_cell_to_its_own_library``, the sample's twin and its
+       ``[[rebuilt]]`` entry in CI
+   * - H3
+     - From the same review. The mapping design and the path chain name hd cells and fa_1, and hdll has no full
+       adder.
+     - medium
+     - None yet. The paths, mapping and power checks run on hd's libraries alone, and the per-library design and
+       chain stand in ``signoff/pending`` as ``build:hdll-paths-mapping``.
+     - ``signoff/pending``
+   * - H4
+     - From the same review. A derate fault planted where the header is read moves the ramp, the transition
+       divisor and the written header together, and signoff's arcs, which follow the file's own derate, accept it.
+     - medium
+     - The planted fault ``derate_one`` takes 1.0 in the deck's ramp and in the transition measurement and leaves
+       the written header at hdll's 0.75, and names signoff's slew item of hdll's clkinv_8 at ``tt_n40C_1v30``.
+       ``tests/test_hdll.py`` renders an hdll deck whose ramp takes 0.75 s / 0.6 and reads a measured time back
+       as a written transition divided by 0.75.
+     - the ``derate_one`` fault of ``signoff/jeweller_hdll.toml`` in CI, ``tests/test_hdll.py``
    * - L1
      - From the review of the leakage repair and the hdll twins. A shunt of 1e-17 S on every node carried most of the
        lowest leakage states, and the check held it fixed. nand2_1's ``!A&!B`` at ``tt_n40C_1v30`` read 0.3146 fW in

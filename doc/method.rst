@@ -40,6 +40,20 @@ to 25 C. A shipped corner is its own template. For 1.30 V the template is ``ss_n
 5 ns. The template gives the units, the delay and slew thresholds, ``slew_derate_from_library``, the normalized driver
 waveform, the table templates and each table's index. Its table values are never read by char.
 
+A cell takes its library from its name's prefix, and its template from the shipped corners of that library. The kit's
+table in ``jeweller/kit.py`` gives where each library's Liberty lies and how its files end: hd's ``.lib`` under
+``sky130A/libs.ref``, and hdll's gzipped ``.lib.gz`` under ``$PDK_ROOT/sky130_fd_sc_hdll``, beside the kit, with its
+CDL naming its cells and no SPICE netlist. For 1.30 V hdll's template is ``ss_n40C_1v44``. Its header gives a
+``slew_derate_from_library`` of 0.75 with 20 to 80 % thresholds and no normalized driver waveform, so the input is
+Liberty's default straight ramp, of full-swing time 0.75 s / 0.6 for a table slew s, and a measured 20 to 80 % time
+is written as a transition divided by 0.75. A run may mix the libraries. char writes a cell of hdll under
+``OUT/hdll/CORNER/``, named ``jeweller_hdll__CORNER__CELL``, and its index under ``OUT/index/`` beside hd's. A cell
+whose prefix names no library of the table ends the run with one line before any simulation.
+
+hdll writes a three-state arc as two timing groups, one for each output edge, such as ``three_state_enable_rise``
+and ``three_state_enable_fall``, and a disable arc's transitions as scalars. char reads the index of such an arc from
+both groups and writes the arc in hd's form, one ``three_state_enable`` or ``three_state_disable`` group.
+
 Arcs and side states
 --------------------
 
@@ -385,6 +399,11 @@ project's value less the kit's, over the kit's. An entry where the kit's value i
 does a kit table that the project library lacks where char left no arc out as a miss. The results are the median per
 class, ``errors.csv`` with one row per entry, and ``histograms.txt`` and ``histograms.png``. The medians per cell are
 over the delay and transition entries alone.
+
+A holdout compares the cells of one library with that library's tables, and writes an hdll run under
+``OUT/hdll/CORNER/``. hdll writes each combinational arc as one timing group per state of the other inputs, each with
+its ``when``, and the project's table holds the slowest side state, so the kit's table of such an arc is the largest
+entry over its groups, point by point. Groups of one arc on different indices fail the run.
 
 Beside the timing classes, four classes compare power.
 

@@ -1698,3 +1698,143 @@ Every delay of the run changes monotonically with temperature. a221oi_1's C1 fal
 141.3, 141.2 and 141.2 ps, flat within 0.1 ps, and clkinv_8's at 1.55 V reads 85.7 to 86.2 ps. On the plain netlists
 clkinv_8's falling output turned hot slow one step later, from 1.65 V. The templates differ by supply, since each
 supply takes its nearest shipped corner.
+
+The hdll twins
+--------------
+
+The seven twins of sky130_fd_sc_hdll are extracted by ``signoff extract signoff/jeweller_hdll.toml`` and written by
+``jeweller char --cells cells/hdll.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs`` on hdll's template
+``ss_n40C_1v44``, and ``jeweller holdout --corner tt_025C_1v80 --cells cells/hdll.txt``, whose libraries are the
+committed ``libs/hdll/tt_025C_1v80/`` and whose report is ``reports/holdout_hdll_tt_025C_1v80.txt``. hdll writes each
+three-state arc as two groups, one an output edge, and each combinational arc as one group per state of the other
+inputs, each with its ``when``. holdout compares the project's table of an arc with the largest entry over the
+kit's groups of that arc, since the project's table holds the slowest side state. ebufn_2's three_state_disable arc
+is left out at the four temperatures of 1.30 V, as hd's is, and stands in ``signoff/pending``.
+
+Median errors against the kit at ``tt_025C_1v80``, over each cell's delay and transition entries, from
+``reports/holdout_tt_025C_1v80.txt`` and ``reports/holdout_hdll_tt_025C_1v80.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - hd median of the absolute error
+     - hd signed median
+     - hdll median of the absolute error
+     - hdll signed median
+   * - a221oi_1
+     - 7.31 %
+     - +7.30 %
+     - 7.16 %
+     - +7.16 %
+   * - mux2i_2
+     - 9.77 %
+     - -8.69 %
+     - 9.91 %
+     - -9.86 %
+   * - o2bb2a_1
+     - 4.85 %
+     - +3.79 %
+     - 5.10 %
+     - +5.05 %
+   * - clkinv_8
+     - 8.45 %
+     - -8.45 %
+     - 10.19 %
+     - -10.19 %
+   * - ebufn_2
+     - 14.13 %
+     - +7.09 %
+     - 17.39 %
+     - +11.76 %
+   * - buf_1
+     - 10.17 %
+     - +10.17 %
+     - 12.53 %
+     - +12.53 %
+   * - nand2_1
+     - 9.56 %
+     - +9.30 %
+     - 8.98 %
+     - +8.87 %
+   * - all cells of the library
+     - 8.32 % (with fa_1)
+     - +6.31 %
+     - 8.19 %
+     - +4.02 %
+
+By class, hdll's combinational medians are +7.87 % for cell_rise, +2.56 % for cell_fall, +8.56 % for rise_transition
+and +0.06 % for fall_transition, against hd's +8.70, +3.33, +10.36 and +4.24 %. Its enable arc lies +13.0 to +21.2 %
+from the kit and its disable arc -11.6 % for cell_rise and -33.6 % for cell_fall, as hd's disable delay does
+(pending ``method:disable-delay``). Its leakage class lies -0.86 % from the kit over 68 states, where hd's lies
+-8.01 %. signoff's reference check passed hdll's ``tt_025C_1v80`` within its 10 %.
+
+At 1.30 V the slowest of the four temperatures at the middle entry of each combinational delay table, from the
+corner reports of ``libs/tt_n40C_1v30/`` and ``libs/hdll/tt_n40C_1v30/``, is the same in hd and hdll for 33 of the
+36 tables of the twins. In the other three, hd is slowest at -40 C and hdll at 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - delay table
+     - hd
+     - hdll
+   * - a221oi_1 B2 to Y cell_fall
+     - -40 C
+     - 125 C
+   * - mux2i_2 S to Y negative_unate cell_fall
+     - -40 C
+     - 125 C
+   * - nand2_1 A to Y cell_fall
+     - -40 C
+     - 125 C
+
+Every rising output of the twins is slowest at -40 C at that entry in both libraries.
+
+``cell_leakage_power`` of each twin at 1.30 V, in fW, from the committed libraries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - hd at -40 C
+     - hdll at -40 C
+     - hd at 125 C
+     - hdll at 125 C
+   * - a221oi_1
+     - 11.85
+     - 2.699
+     - 64,140
+     - 49,310
+   * - mux2i_2
+     - 47.20
+     - 10.66
+     - 166,000
+     - 120,900
+   * - o2bb2a_1
+     - 60.82
+     - 42.74
+     - 82,810
+     - 69,000
+   * - clkinv_8
+     - 140.4
+     - 30.92
+     - 240,100
+     - 99,730
+   * - ebufn_2
+     - 34.14
+     - 21.32
+     - 100,900
+     - 63,880
+   * - buf_1
+     - 22.82
+     - 13.03
+     - 67,440
+     - 43,430
+   * - nand2_1
+     - 11.79
+     - 2.659
+     - 38,260
+     - 27,330
+
+The flip supply per arc of the twins is not run yet (pending ``build:hdll-flip``).

@@ -6,6 +6,19 @@ from functools import lru_cache
 SENSES = ("positive_unate", "negative_unate")
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
+# hdll writes each three-state arc as two groups, one an output edge, with a when per data state
+EDGE_SUFFIXES = ("_rise", "_fall")
+
+
+def base_timing_type(timing_type):
+    """The timing type of an arc whose groups a library splits by output edge, such as three_state_enable for
+    three_state_enable_rise."""
+    for suffix in EDGE_SUFFIXES:
+        if timing_type and timing_type.startswith("three_state_") and timing_type.endswith(suffix):
+            return timing_type[:-len(suffix)]
+    return timing_type
+
+
 _TOKEN = re.compile(r"\s+|(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01](?![A-Za-z0-9_]))|(?P<operator>[!'&*|+^()])")
 _AND = ("&", "*")
 _OR = ("|", "+")
@@ -35,7 +48,8 @@ class Arc:
 def template_index(view, arc):
     """The sorted slews and loads of the template's timing group for the arc."""
     pin = view.pins[arc.output]
-    timings = [t for t in pin.timings if t.related_pin == arc.related_pin and t.timing_type == arc.timing_type]
+    timings = [t for t in pin.timings
+               if t.related_pin == arc.related_pin and base_timing_type(t.timing_type) == arc.timing_type]
     matched = [t for t in timings if t.timing_sense == arc.timing_sense] or timings
     if not matched:
         raise ValueError(f"{view.name}: the template has no {arc.timing_type} timing group from "
@@ -44,10 +58,13 @@ def template_index(view, arc):
         raise ValueError(f"{view.name}: the template writes {arc.related_pin} to {arc.output} "
                          f"{arc.timing_type} as {matched[0].timing_sense}, where the cell's three_state gives "
                          f"{arc.timing_sense}")
+    # a library that splits the arc by output edge gives half of its tables in each group
+    groups = matched if matched[0].timing_type != arc.timing_type else matched[:1]
     slews, loads = set(), set()
-    for table in matched[0].tables.values():
-        slews.update(table.index_1)
-        loads.update(table.index_2)
+    for timing in groups:
+        for table in timing.tables.values():
+            slews.update(table.index_1)
+            loads.update(table.index_2)
     if len(slews) < 2 or len(loads) < 2:
         raise ValueError(f"{view.name}: the template's index for {arc.key} has fewer than two points on an axis")
     return sorted(slews), sorted(loads)

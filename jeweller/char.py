@@ -1159,24 +1159,50 @@ def slowest_lines(corner_jobs):
 
 def plan_jobs(plan, kit, template=None, netlist=None):
     """Reads every template, cell view and netlist of the plan, so that a bad cell, corner, template or netlist stops
-    the run before anything is simulated or written. netlist overrides the source that cells/netlists.txt names."""
-    shipped = kits.shipped_corners(kit)
+    the run before anything is simulated or written. Each cell takes its template from its own library. netlist
+    overrides the source that cells/netlists.txt names."""
+    try:
+        libraries = {name: kits.library_of(kits.cell_name(name)) for _, cell_names in plan for name in cell_names}
+        shipped = {library: kits.shipped_corners(kit, library) for library in dict.fromkeys(libraries.values())}
+    except kits.KitError as error:
+        raise CharError(str(error)) from None
     planned = []
     for corner, cell_names in plan:
         absent = kits.absent_cells(kit, cell_names)
         if absent:
-            raise CharError(f"the kit {kit.root} has no cell {', '.join(absent)} ({kit.netlist} defines no such "
-                            "subcircuit)")
-        chosen = kits.pick_template(shipped, corner, template)
-        header, views = liberty_read.read(chosen.path, cell_names)
+            raise CharError(f"the kit {kit.root} has no cell {', '.join(absent)} (its library's netlist defines no "
+                            "such subcircuit)")
         sources = kits.sources(cell_names, netlist)
         corner_jobs = []
-        for name in cell_names:
-            subckt, ports = kits.netlist(kit, name, sources[name])
-            corner_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
-                                       chosen.name, str(kit.models), source=sources[name]))
-        planned.append(corner_jobs)
-    return planned, kits.supply_range(shipped)
+        for library, rows in shipped.items():
+            names = [name for name in cell_names if libraries[name] == library]
+            if not names:
+                continue
+            chosen = kits.pick_template(rows, corner, template)
+            header, views = liberty_read.read(chosen.path, names)
+            for name in names:
+                subckt, ports = kits.netlist(kit, name, sources[name])
+                corner_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
+                                           chosen.name, str(kit.models), source=sources[name]))
+        planned.append(sorted(corner_jobs, key=lambda job: cell_names.index(job.view.name)))
+    return planned, kits.supply_range([row for rows in shipped.values() for row in rows])
+
+
+def corner_folders(out, plan, planned):
+    """(folder, corner, jobs) for each library's cells of each corner, which go to a corner folder of their own."""
+    written = []
+    for (corner, _), corner_jobs in zip(plan, planned):
+        folders = {}
+        for job in corner_jobs:
+            folders.setdefault(library_folder(out, job), []).append(job)
+        written += [(folder, corner, jobs_here) for folder, jobs_here in folders.items()]
+    return written
+
+
+def library_folder(out, job):
+    """The folder of a cell's corner folders: OUT for hd, OUT/hdll for a cell of hdll."""
+    library = kits.library_of(job.view.name)
+    return Path(out) if library == kits.LIBRARY else Path(out) / kits.short_name(library)
 
 
 def _ignore_interrupt():
@@ -1232,14 +1258,16 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
         measure_inputs(executor, work, cache, all_jobs, progress)
     _remove_empty(work)
 
+    written = corner_folders(out, plan, planned)
     staged = []
     try:
-        for (corner, _), corner_jobs in zip(plan, planned):
-            staged.append((stage_corner(out, corner, corner_jobs, command, supply_range), Path(out) / corner.name))
+        for folder, corner, corner_jobs in written:
+            staged.append((stage_corner(folder, corner, corner_jobs, command, supply_range), folder / corner.name))
     except BaseException:
         for staging, _ in staged:
             shutil.rmtree(staging, ignore_errors=True)
-        shutil.rmtree(Path(out) / f".{plan[len(staged)][0].name}.partial", ignore_errors=True)
+        folder, corner, _ = written[len(staged)]
+        shutil.rmtree(folder / f".{corner.name}.partial", ignore_errors=True)
         raise
     for staging, final in staged:
         replace_folder(staging, final)

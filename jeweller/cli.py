@@ -54,8 +54,8 @@ def read_cell_lists(paths, kit):
         listed = read_cells(path)
         absent = kits.absent_cells(kit, listed)
         if absent:
-            raise ValueError(f"{path} names {', '.join(absent)}, which the kit {kit.root} lacks ({kit.netlist} "
-                             "defines no such subcircuit)")
+            raise ValueError(f"{path} names {', '.join(absent)}, which the kit {kit.root} lacks (its library's "
+                             "netlist defines no such subcircuit)")
         cells += [cell for cell in listed if cell not in cells]
     return cells
 
@@ -72,7 +72,7 @@ def command_char(arguments):
             absent = kits.absent_cells(kit, cells)
             if absent:
                 raise ValueError(f"{arguments.sample} names {', '.join(absent)}, which the kit {kit.root} lacks "
-                                 f"({kit.netlist} defines no such subcircuit)")
+                                 "(its library's netlist defines no such subcircuit)")
         return run_plan(char, plan, arguments)
     if not arguments.cells:
         raise ValueError("name the cells by --cells FILE, or a whole plan by --sample FILE")
@@ -98,20 +98,20 @@ def run_plan(char, plan, arguments):
           f"the cache, {seconds / 60:.1f} CPU-minutes", file=sys.stderr)
     left_out = 0
     for job in jobs:
+        listed = char.library_folder(arguments.out, job) / job.corner.name / "misses.csv"
         for number in sorted(job.misses):
             worst = max(job.misses[number], key=lambda miss: miss.error_pct)
             left_out += 1
             print(f"char: left out {job.view.name} {job.arcs[number].key} at {job.corner.name}, "
                   f"{worst.error_pct:.2f} % off at worst ({worst.kind} at slew {worst.slew:.6g}, load "
-                  f"{worst.load:.6g}), listed in {Path(arguments.out) / job.corner.name / 'misses.csv'}",
-                  file=sys.stderr)
+                  f"{worst.load:.6g}), listed in {listed}", file=sys.stderr)
         for number in sorted(set(job.slopes) - set(job.misses)):
             worst = max(job.slopes[number], key=lambda sign: abs(sign.simulated))
             left_out += 1
             print(f"char: left out {job.view.name} {job.arcs[number].key} at {job.corner.name}, its {worst.kind} "
                   f"difference over temperature written with the other sign from the direct runs (at slew "
                   f"{worst.slew:.6g}, load {worst.load:.6g}), listed in "
-                  f"{Path(arguments.out) / job.corner.name / 'misses.csv'}", file=sys.stderr)
+                  f"{listed}", file=sys.stderr)
     if left_out:
         print(f"char: {left_out} arcs left out of the written libraries", file=sys.stderr)
     return 0
@@ -139,8 +139,10 @@ def command_holdout(arguments):
 
     command = "jeweller " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     kit = kits.find_kit(arguments.pdk)
-    holdout.shipped_corner(kit, arguments.corner)
-    cells = read_cell_lists(arguments.cells or DEFAULT_HOLDOUT_CELLS, kit)
+    lists = arguments.cells or DEFAULT_HOLDOUT_CELLS
+    listed = [cell for path in lists for cell in read_cells(path)]
+    holdout.shipped_corner(kit, arguments.corner, holdout.library_of_cells(listed))
+    cells = read_cell_lists(lists, kit)
     result = holdout.run_holdout(arguments.corner, cells, arguments.out, arguments.pdk, arguments.jobs,
                                  arguments.build, command, arguments.netlist)
     print(holdout.format_medians(result.summaries))

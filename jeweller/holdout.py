@@ -500,7 +500,7 @@ def cell_medians(rows):
 def format_cell_medians(rows):
     table = [("cell", "entries", "median_abs_pct", "median_pct")]
     for cell, count, absolute, signed in cell_medians(rows):
-        table.append((cell.removeprefix(f"{kits.LIBRARY}__"), str(count), f"{absolute:.2f}", f"{signed:.2f}"))
+        table.append((cell.split("__", 1)[-1], str(count), f"{absolute:.2f}", f"{signed:.2f}"))
     widths = [max(len(line[column]) for line in table) for column in range(4)]
     return "\n".join("  ".join([line[0].ljust(widths[0])] + [word.rjust(width) for word, width in
                                                              zip(line[1:], widths[1:])]) for line in table)
@@ -566,24 +566,35 @@ def write_errors(path, rows):
                              f"{entry.error_pct:.4f}"])
 
 
-def shipped_corner(kit, name):
-    """The kit's Liberty of a corner it ships, found before any simulation is started."""
+def shipped_corner(kit, name, library=None):
+    """The kit's Liberty of a corner that the library ships, found before any simulation is started."""
     corner_names.parse_name(name)
-    shipped = {row.name: row for row in kits.shipped_corners(kit)}
+    library = library or kit.library
+    shipped = {row.name: row for row in kits.shipped_corners(kit, library)}
     if name not in shipped:
-        raise HoldoutError(f"kit {kit.root} ships no {kits.LIBRARY} Liberty at {name}, so there are no tables to "
+        raise HoldoutError(f"kit {kit.root} ships no {library} Liberty at {name}, so there are no tables to "
                            f"compare with; it ships {', '.join(sorted(shipped))}")
     return shipped[name]
 
 
+def library_of_cells(cells):
+    """The one library of a holdout's cells, since a run compares with one library's tables."""
+    libraries = sorted({kits.library_of(kits.cell_name(cell)) for cell in cells})
+    if len(libraries) != 1:
+        raise HoldoutError(f"a holdout compares the cells of one library, and these are of {', '.join(libraries)}")
+    return libraries[0]
+
+
 def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="build", command="", netlist=None):
     kit = kits.find_kit(pdk)
-    shipped = shipped_corner(kit, name)
+    library = library_of_cells(cells)
+    shipped = shipped_corner(kit, name, library)
     corner = corner_names.parse_name(name)
-    final = Path(out) / name
+    out = Path(out) if library == kits.LIBRARY else Path(out) / kits.short_name(library)
+    final = out / name
 
     # the results go to a staging folder that replaces the earlier ones only when complete
-    folder = Path(out) / f".{name}.partial"
+    folder = out / f".{name}.partial"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     try:
@@ -615,9 +626,9 @@ def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, comman
     for job in cell_jobs:
         cell = job.view.name
         missed = missed_arcs(job, job.misses)
-        project_path = library_out / name / f"{cell}.lib"
+        project_path = char.library_folder(library_out, job) / name / f"{cell}.lib"
         project_values = read_values(project_path, cell)
-        kit_values = read_values(shipped.path, cell)
+        kit_values = read_values(shipped.path, cell, worst_over_states=True)
         cell_rows, cell_left_out = compare_cell(cell, project_values, kit_values, missed)
         rows += cell_rows
         left_out += cell_left_out

@@ -8,8 +8,6 @@ from jeweller.liberty.read import read_header
 
 KIT_NAME = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
-LIBERTY_DIR = Path("libs.ref") / LIBRARY / "lib"
-NETLIST = Path("libs.ref") / LIBRARY / "spice" / f"{LIBRARY}.spice"
 MODELS = Path("libs.tech") / "combined" / "sky130.lib.spice"
 WRONG_KIT = "nokit"
 
@@ -33,11 +31,58 @@ class KitError(ValueError):
 
 
 @dataclass(frozen=True)
+class Place:
+    """Where a cell library lies: its Liberty folder and the ending of its files, its plain SPICE netlist where it
+    ships one, and the netlist whose subcircuits name its cells, below the kit's folder or, for a library beside
+    the kit, below the folder that holds the kit."""
+    short: str
+    liberty: Path
+    suffix: str
+    netlist: Path | None
+    cells: Path
+    beside: bool = False
+
+
+# hdll lies beside the kit, not under its libs.ref, and ships gzipped Liberty and no SPICE netlist
+HD_NETLIST = Path("libs.ref") / LIBRARY / "spice" / f"{LIBRARY}.spice"
+PLACES = {
+    LIBRARY: Place("hd", Path("libs.ref") / LIBRARY / "lib", ".lib", HD_NETLIST, HD_NETLIST),
+    "sky130_fd_sc_hdll": Place("hdll", Path("sky130_fd_sc_hdll") / "nldm", ".lib.gz", None,
+                               Path("sky130_fd_sc_hdll") / "cdl" / "sky130_fd_sc_hdll.cdl", beside=True),
+}
+LIBERTY_DIR = PLACES[LIBRARY].liberty
+NETLIST = HD_NETLIST
+
+
+@dataclass(frozen=True)
 class Kit:
     root: Path
     liberty_dir: Path
     netlist: Path
     models: Path
+    library: str = LIBRARY
+
+    def place(self, library=None):
+        """The folder of a library's Liberty, the ending of its files, its plain netlist or none, and the netlist
+        that names its cells."""
+        found = PLACES[library or self.library]
+        top = self.root.parent if found.beside else self.root
+        return (top / found.liberty, found.suffix, None if found.netlist is None else top / found.netlist,
+                top / found.cells)
+
+
+def library_of(cell):
+    """The library of a cell by its name's prefix; a bare name is an hd cell."""
+    if "__" not in cell:
+        return LIBRARY
+    prefix = cell.split("__", 1)[0]
+    if prefix not in PLACES:
+        raise KitError(f"{cell} has no library prefix that the kit knows ({', '.join(PLACES)})")
+    return prefix
+
+
+def short_name(library):
+    return PLACES[library].short
 
 
 class ShippedCorner(NamedTuple):
@@ -49,6 +94,8 @@ class ShippedCorner(NamedTuple):
 
 
 def find_kit(pdk=None):
+    """The kit under PDK_ROOT, a folder or a name under PDK_ROOT. A library's own folder, such as
+    $PDK_ROOT/sky130_fd_sc_hdll, gives the kit beside it with that library as its default."""
     if pdk is None:
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
@@ -66,21 +113,29 @@ def find_kit(pdk=None):
         raise KitError(f"{root} is not a kit")
     if not root.is_dir():
         raise KitError(f"kit {root} does not exist")
+    library = LIBRARY
+    if root.name in PLACES:
+        library = root.name
+        root = root.parent / KIT_NAME
 
-    kit = Kit(root=root, liberty_dir=root / LIBERTY_DIR, netlist=root / NETLIST, models=root / MODELS)
+    kit = Kit(root=root, liberty_dir=Path(), netlist=Path(), models=root / MODELS, library=library)
+    liberty_dir, _, netlist, cells = kit.place()
+    kit = Kit(root=root, liberty_dir=liberty_dir, netlist=netlist or cells, models=root / MODELS, library=library)
     if not kit.liberty_dir.is_dir():
-        raise KitError(f"kit {root} has no {LIBRARY} Liberty folder {kit.liberty_dir}")
+        raise KitError(f"kit {root} has no {library} Liberty folder {kit.liberty_dir}")
     for path in (kit.netlist, kit.models):
         if not path.is_file():
             raise KitError(f"kit {root} has no {path}")
     return kit
 
 
-def shipped_corners(kit):
-    prefix = f"{LIBRARY}__"
+def shipped_corners(kit, library=None):
+    library = library or kit.library
+    liberty_dir, suffix, _, _ = kit.place(library)
+    prefix = f"{library}__"
     rows = []
-    for path in sorted(kit.liberty_dir.glob(f"{prefix}*.lib")):
-        name = path.name[len(prefix):-len(".lib")]
+    for path in sorted(liberty_dir.glob(f"{prefix}*{suffix}")):
+        name = path.name[len(prefix):-len(suffix)]
         if name.endswith("_ccsnoise"):
             continue
         try:
@@ -99,7 +154,7 @@ def shipped_corners(kit):
         rows.append(ShippedCorner(name, corner.process, header.voltage, header.temperature, path))
 
     if not rows:
-        raise KitError(f"kit {kit.root} ships no {LIBRARY} Liberty in {kit.liberty_dir}")
+        raise KitError(f"kit {kit.root} ships no {library} Liberty in {liberty_dir}")
     return sorted(rows, key=lambda row: row.name)
 
 
@@ -115,8 +170,8 @@ def format_corner_table(rows):
     return "\n".join(lines)
 
 
-def choose_template(kit, corner, override=None):
-    return pick_template(shipped_corners(kit), corner, override)
+def choose_template(kit, corner, override=None, library=None):
+    return pick_template(shipped_corners(kit, library), corner, override)
 
 
 def pick_template(rows, corner, override=None):
@@ -152,12 +207,13 @@ def supply_range(rows):
 
 
 def cell_name(cell):
-    return cell if cell.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{cell}"
+    return cell if "__" in cell else f"{LIBRARY}__{cell}"
 
 
-def netlist_cells(kit):
+def netlist_cells(kit, library=None):
+    _, _, _, cells = kit.place(library)
     names = set()
-    for line in kit.netlist.read_text(encoding="utf-8").splitlines():
+    for line in cells.read_text(encoding="utf-8").splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             names.add(words[1].lower())
@@ -165,13 +221,25 @@ def netlist_cells(kit):
 
 
 def absent_cells(kit, cells):
-    known = netlist_cells(kit)
-    return [cell for cell in cells if cell_name(cell).lower() not in known]
+    """The cells that their library does not define. A cell of a library the kit does not know fails."""
+    known = {}
+    absent = []
+    for cell in cells:
+        library = library_of(cell_name(cell))
+        if library not in known:
+            known[library] = netlist_cells(kit, library)
+        if cell_name(cell).lower() not in known[library]:
+            absent.append(cell)
+    return absent
 
 
 def netlist_subckt(kit, cell):
     """The kit's plain SPICE subcircuit of the cell and its ports."""
-    return subckt_of(kit.netlist, cell)
+    library = library_of(cell_name(cell))
+    _, _, netlist, _ = kit.place(library)
+    if netlist is None:
+        raise KitError(f"{library} ships no SPICE netlist, so {cell_name(cell)} has no plain source")
+    return subckt_of(netlist, cell)
 
 
 def read_sources(path=SOURCE_LIST):

@@ -225,7 +225,7 @@ def plan_for(library, kit):
     every side state."""
     corner = library.corner
     try:
-        chosen = kits.choose_template(kit, corner)
+        chosen = kits.choose_template(kit, corner, library=kits.library_of(library.cell))
         header, views = liberty_read.read(chosen.path, [library.cell])
         view = views[library.cell]
         subckt, ports = kits.netlist(kit, library.cell, library.source)

@@ -244,7 +244,7 @@ def plan_for(written, header, kit, source):
     first = written[0]
     corner = first.corner
     try:
-        chosen = kits.choose_template(kit, corner)
+        chosen = kits.choose_template(kit, corner, library=kits.library_of(first.cell))
         template, views = liberty_read.read(chosen.path, [first.cell])
         view = views[first.cell]
         subckt, ports = kits.netlist(kit, first.cell, source)

@@ -158,7 +158,7 @@ def plan_for(written, kit, source):
     """The operating points of one library's states, on the template's cell view as char runs them and on the
     netlist source that the library names."""
     try:
-        chosen = kits.choose_template(kit, written.corner)
+        chosen = kits.choose_template(kit, written.corner, library=kits.library_of(written.cell))
         header, views = liberty_read.read(chosen.path, [written.cell])
         subckt, ports = kits.netlist(kit, written.cell, source)
     except (OSError, ValueError) as error:

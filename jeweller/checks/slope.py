@@ -151,7 +151,7 @@ def plan_for(supply, cold_corner, hot_corner, cell, written, kit, source):
     """Every side state of each arc at its check points, at the coldest and hottest temperature in one deck, on the
     netlist source that both libraries name."""
     try:
-        chosen = kits.choose_template(kit, cold_corner)
+        chosen = kits.choose_template(kit, cold_corner, library=kits.library_of(cell))
         header, views = liberty_read.read(chosen.path, [cell])
         subckt, ports = kits.netlist(kit, cell, source)
     except (OSError, ValueError) as error:

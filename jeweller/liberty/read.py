@@ -1,8 +1,11 @@
+import gzip
 import re
 from dataclasses import dataclass, field
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
+
+from jeweller.arcs import base_timing_type
 
 
 @dataclass
@@ -98,6 +101,13 @@ _CELL = re.compile(r"^(?:    |\t)cell\s*\(\s*\"?([^\"()\s]+)\"?\s*\)", re.M)
 _BLOCK = 1 << 16
 
 
+def open_text(path):
+    """A Liberty file as text, gzipped where its name ends in .gz."""
+    if str(path).endswith(".gz"):
+        return gzip.open(path, "rt", encoding="utf-8")
+    return open(path, encoding="utf-8")
+
+
 def read(path, cells):
     text = _text_of(path)
     header = _header(_parse(_header_text(text, path), path, "the library header"), path)
@@ -110,7 +120,7 @@ def read(path, cells):
 
 
 def read_header(path):
-    with open(path, encoding="utf-8") as stream:
+    with open_text(path) as stream:
         text = ""
         while True:
             block = stream.read(_BLOCK)
@@ -145,7 +155,10 @@ def netlist_source(path, sources):
     return found[0]
 
 
-def read_values(path, cell):
+def read_values(path, cell, worst_over_states=False):
+    """The timing tables of a cell keyed by (pin, related pin, timing type, timing sense, kind). With
+    worst_over_states, the groups of one arc that a library writes per state, each with its when, as hdll does,
+    become one table of the largest entry over the states, as the project's table holds its slowest side state."""
     text = _text_of(path)
     group = _cell_group(text, _cell_spans(text, path), cell, path)
     values = {}
@@ -153,7 +166,7 @@ def read_values(path, cell):
         for pin_name in _names(pin, path):
             for timing in pin.get_groups("timing"):
                 related_pin = _required_text(timing, "related_pin", f"a timing group of pin {pin_name}", path)
-                timing_type = _optional_text(timing, "timing_type", path)
+                timing_type = base_timing_type(_optional_text(timing, "timing_type", path))
                 timing_sense = _optional_text(timing, "timing_sense", path)
                 for kind in TABLE_KINDS:
                     tables = timing.get_groups(kind)
@@ -164,12 +177,21 @@ def read_values(path, cell):
                                          f"in one timing group from {related_pin}")
                     table = tables[0]
                     key = (pin_name, related_pin, timing_type, timing_sense, kind)
-                    if key in values:
-                        raise ValueError(f"{path}: {cell} has two timing groups keyed {key}")
                     written = _required(table, "values", f"{kind} of pin {pin_name}", path)
                     rows = [_floats(row, path) for row in written]
-                    values[key] = (_index(table, "index_1", path), _index(table, "index_2", path), rows)
+                    found = (_index(table, "index_1", path), _index(table, "index_2", path), rows)
+                    if key in values:
+                        if not worst_over_states or not timing.get_attributes("when"):
+                            raise ValueError(f"{path}: {cell} has two timing groups keyed {key}")
+                        found = _worst_of(values[key], found, key, path)
+                    values[key] = found
     return values
+
+
+def _worst_of(first, second, key, path):
+    if first[:2] != second[:2] or [len(row) for row in first[2]] != [len(row) for row in second[2]]:
+        raise ValueError(f"{path}: the groups of {key} per state lie on different indices")
+    return first[0], first[1], [[max(a, b) for a, b in zip(one, other)] for one, other in zip(first[2], second[2])]
 
 
 @dataclass
@@ -219,7 +241,7 @@ def read_power(path, cell):
 # file cutting
 
 def _text_of(path):
-    with open(path, encoding="utf-8") as stream:
+    with open_text(path) as stream:
         return stream.read()
 
 

@@ -3,6 +3,7 @@ import re
 
 from jeweller import arcs as arc_math
 from jeweller import tables as table_math
+from jeweller import kit as kits
 from jeweller.kit import SOURCES
 
 THRESHOLDS = (
@@ -28,7 +29,7 @@ def numbers(values):
 
 
 def library_name(corner, cell):
-    return f"jeweller_hd__{corner.name}__{cell}"
+    return f"jeweller_{kits.short_name(kits.library_of(cell))}__{corner.name}__{cell}"
 
 
 def _max_transition(header):
@@ -38,9 +39,12 @@ def _max_transition(header):
 
 
 def _template_of(view, arc):
+    """The template of the arc's first table with an index; hdll writes a disable arc's transitions as scalars."""
     for timing in view.pins[arc.output].timings:
-        if timing.related_pin == arc.related_pin and timing.timing_type == arc.timing_type and timing.tables:
-            return next(iter(timing.tables.values())).template
+        if timing.related_pin == arc.related_pin and arc_math.base_timing_type(timing.timing_type) == arc.timing_type:
+            for table in timing.tables.values():
+                if table.index_1:
+                    return table.template
     raise WriteError(f"{view.name}: no template table for {arc.key}")
 
 

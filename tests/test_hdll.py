@@ -1,0 +1,214 @@
+import io
+import shutil
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+import pytest
+
+from jeweller import char, decks
+from jeweller import kit as kits
+from jeweller.arcs import arcs_for, base_timing_type, template_index
+from jeweller.cli import main
+from jeweller.corners import parse_name
+from jeweller.liberty import read as liberty_read
+
+HDLL = "sky130_fd_sc_hdll"
+INVERTER = f"{HDLL}__clkinv_8"
+EBUFN = f"{HDLL}__ebufn_2"
+HD_INVERTER = "sky130_fd_sc_hd__clkinv_8"
+
+
+@pytest.fixture(scope="module")
+def kit(pdk):
+    return kits.find_kit(pdk)
+
+
+def template_of(kit, corner_name, cell=INVERTER):
+    chosen = kits.choose_template(kit, parse_name(corner_name), library=kits.library_of(cell))
+    header, views = liberty_read.read(chosen.path, [cell])
+    return chosen, header, views[cell]
+
+
+# kit
+
+def test_the_hdll_folder_lists_its_three_shipped_corners(pdk):
+    stream = io.StringIO()
+    with redirect_stdout(stream):
+        assert main(["corners", "--list", str(pdk.parent / HDLL)]) == 0
+    rows = [line.split()[0] for line in stream.getvalue().splitlines()[1:]]
+    assert rows == ["ff_100C_1v95", "ss_n40C_1v44", "tt_025C_1v80"]
+
+
+def test_a_cell_takes_its_library_from_its_prefix():
+    assert kits.library_of(INVERTER) == HDLL
+    assert kits.library_of(HD_INVERTER) == kits.LIBRARY
+    assert kits.library_of("clkinv_8") == kits.LIBRARY
+    with pytest.raises(kits.KitError, match="nokit__inv_1 has no library prefix"):
+        kits.library_of("nokit__inv_1")
+
+
+def test_the_twins_are_in_hdll_and_fa_1_is_not(kit):
+    assert kits.absent_cells(kit, [INVERTER, f"{HDLL}__fa_1", HD_INVERTER]) == [f"{HDLL}__fa_1"]
+
+
+def test_hdll_ships_no_plain_netlist(kit):
+    with pytest.raises(kits.KitError, match="ships no SPICE netlist"):
+        kits.netlist_subckt(kit, INVERTER)
+
+
+def test_the_template_of_1v30_is_ss_n40C_1v44_with_derate_0_75_and_no_driver_waveform(kit):
+    chosen, header, _ = template_of(kit, "tt_n40C_1v30")
+    assert chosen.name == "ss_n40C_1v44" and chosen.path.name.endswith(".lib.gz")
+    assert header.slew_derate_from_library == 0.75
+    assert header.driver_waveform is None
+    assert header.thresholds["slew_lower_threshold_pct_rise"] == 20.0
+    assert header.thresholds["slew_upper_threshold_pct_fall"] == 80.0
+
+
+# header
+
+def test_an_hdll_deck_ramps_a_table_slew_over_0_75_s_over_0_6(kit):
+    _, header, view = template_of(kit, "tt_n40C_1v30")
+    slew = 0.2236070
+    [(start, low), (end, high)] = decks.ramp(header, slew, True)
+    assert (start, low, high) == (0.0, 0.0, 1.0)
+    assert end == pytest.approx(0.75 * slew / 0.6, rel=1e-12, abs=0)
+
+    # the rendered deck drives A by that ramp, in seconds, after the deck's start
+    subckt, ports = kits.netlist(kit, INVERTER, "extracted")
+    arc = arcs_for(view)[0]
+    point = decks.Point(0, arc.side_states[0], slew, 0.0065362, 1e-9)
+    deck = decks.render("hdll", view, ports, subckt, [arc], [point], header, parse_name("tt_n40C_1v30"),
+                        str(kit.models))
+    swing = 0.75 * slew / 0.6 * 1e-9
+    wave = [line for line in deck.text.splitlines() if line.startswith("alter @v_a[pwl]")][0]
+    times = [float(value) for value in wave.split("= [")[1].split("]")[0].split()[0::2]]
+    assert times[2] - times[1] == pytest.approx(swing, rel=1e-5, abs=0)
+
+
+def test_a_measured_time_is_written_as_a_transition_divided_by_0_75(kit):
+    _, header, view = template_of(kit, "tt_n40C_1v30")
+    arcs = arcs_for(view)
+    job = char.CellJob(parse_name("tt_n40C_1v30"), header, view, arcs, [], "", "ss_n40C_1v44", "")
+    state = arcs[0].side_states[0]
+    slew, load = 0.0793701, 0.004172
+    job.states[0] = [state]
+    job.samples[0] = {(slew, load, state): {"delay_first": 40e-12, "transition_first": 30e-12,
+                                            "delay_second": 50e-12, "transition_second": 45e-12}}
+    found = char.worst_tables(job, 0, [(slew, load)])
+    assert found["fall_transition"][(slew, load)].value == pytest.approx(0.030 / 0.75, rel=1e-12, abs=0)
+    assert found["rise_transition"][(slew, load)].value == pytest.approx(0.045 / 0.75, rel=1e-12, abs=0)
+    assert found["cell_fall"][(slew, load)].value == pytest.approx(0.040, rel=1e-12, abs=0)
+
+
+def test_the_split_three_state_groups_of_hdll_give_one_index(kit):
+    _, _, view = template_of(kit, "tt_n40C_1v30", EBUFN)
+    kinds = {timing.timing_type for timing in view.pins["Z"].timings}
+    assert {"three_state_enable_rise", "three_state_disable_fall"} <= kinds
+    assert base_timing_type("three_state_disable_rise") == "three_state_disable"
+    assert base_timing_type("combinational") == "combinational"
+    for arc in arcs_for(view):
+        slews, loads = template_index(view, arc)
+        assert slews[0] == 0.01 and slews[-1] == 5.0 and len(loads) == 7
+
+
+# bad input
+
+def test_a_mixed_list_takes_each_cell_to_its_own_library(kit, tmp_path):
+    corner = parse_name("tt_n40C_1v30")
+    plan = [(corner, [HD_INVERTER, INVERTER])]
+    planned, _ = char.plan_jobs(plan, kit)
+    assert [(job.view.name, job.template) for job in planned[0]] == [(HD_INVERTER, "ss_n40C_1v28"),
+                                                                      (INVERTER, "ss_n40C_1v44")]
+    assert planned[0][1].header.slew_derate_from_library == 0.75
+    assert planned[0][0].header.slew_derate_from_library == 1.0
+    folders = [(folder, [job.view.name for job in jobs]) for folder, _, jobs in
+               char.corner_folders(tmp_path, plan, planned)]
+    assert folders == [(tmp_path, [HD_INVERTER]), (tmp_path / "hdll", [INVERTER])]
+
+
+def test_a_cell_of_no_known_library_ends_char_with_one_line_before_any_simulation(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("nokit__inv_1\n")
+
+    def no_simulation(*arguments, **keywords):
+        raise AssertionError("char simulated a cell of no known library")
+
+    monkeypatch.setattr(char, "characterise", no_simulation)
+    stream = io.StringIO()
+    with redirect_stderr(stream):
+        assert main(["char", "--cells", str(cells), "--corner", "tt_n40C_1v30", "--out", str(tmp_path / "out"),
+                     "--build", str(tmp_path / "build")]) == 1
+    assert stream.getvalue().splitlines() == [
+        "jeweller char: nokit__inv_1 has no library prefix that the kit knows (sky130_fd_sc_hd, sky130_fd_sc_hdll)"]
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_holdout_of_two_libraries_fails_before_any_simulation():
+    from jeweller import holdout
+
+    with pytest.raises(holdout.HoldoutError, match="cells of one library"):
+        holdout.library_of_cells([HD_INVERTER, INVERTER])
+    assert holdout.library_of_cells([INVERTER, EBUFN]) == HDLL
+
+
+def test_the_written_library_is_named_for_hdll():
+    from jeweller.liberty.write import library_name
+
+    assert library_name(parse_name("tt_n40C_1v30"), INVERTER) == f"jeweller_hdll__tt_n40C_1v30__{INVERTER}"
+    assert library_name(parse_name("tt_n40C_1v30"), HD_INVERTER) == f"jeweller_hd__tt_n40C_1v30__{HD_INVERTER}"
+
+
+def test_the_extracted_twins_are_committed(kit):
+    for cell in (ROOT / "cells" / "hdll.txt").read_text().split():
+        subckt, ports = kits.netlist(kit, cell, "extracted")
+        assert "w=" in subckt and "ad=" in subckt and sorted(ports)[0] in ("A", "A0", "A1", "A1_N")
+    assert shutil.which("ngspice") is not None
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+STATE_GROUPS = """library (made_up) {
+    cell (made_up_1) {
+        pin (Y) {
+            direction : output;
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                FIRST
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                SECOND
+            }
+        }
+    }
+}
+"""
+
+
+def state_group(when, values, index_2="0.001, 0.002"):
+    return (f'when : "{when}"; cell_rise (t) {{ index_1 ("0.01, 0.02"); index_2 ("{index_2}"); '
+            f'values ("{values[0]}", "{values[1]}"); }}')
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_kit_groups_per_state_become_their_largest_entry_in_either_order(tmp_path, order):
+    first, second = [state_group("B", ("1, 4", "5, 2")), state_group("!B", ("3, 2", "1, 6"))][::order]
+    path = tmp_path / "made_up.lib"
+    path.write_text(STATE_GROUPS.replace("FIRST", first).replace("SECOND", second))
+    values = liberty_read.read_values(path, "made_up_1", worst_over_states=True)
+    assert values[("Y", "A", None, "negative_unate", "cell_rise")][2] == [[3.0, 4.0], [5.0, 6.0]]
+    with pytest.raises(ValueError, match="two timing groups"):
+        liberty_read.read_values(path, "made_up_1")
+
+
+def test_groups_per_state_on_different_indices_fail(tmp_path):
+    first = state_group("B", ("1, 4", "5, 2"))
+    second = state_group("!B", ("3, 2", "1, 6"), index_2="0.001, 0.003")
+    path = tmp_path / "made_up.lib"
+    path.write_text(STATE_GROUPS.replace("FIRST", first).replace("SECOND", second))
+    with pytest.raises(ValueError, match="different indices"):
+        liberty_read.read_values(path, "made_up_1", worst_over_states=True)

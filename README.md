@@ -1,10 +1,10 @@
 # jeweller-corners
 
-jeweller re-characterises sky130_fd_sc_hd combinational cells at typical-process supply and temperature corners that the kit does not ship. It writes ngspice decks from templates, measures delay, transition, pin capacitance, leakage and internal energy on the kit's layouts extracted with their device areas and wiring, and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs.
+jeweller re-characterises sky130_fd_sc_hd combinational cells, and their twins in the kit's high-density low-leakage library sky130_fd_sc_hdll, at typical-process supply and temperature corners that the kit does not ship. It writes ngspice decks from templates, measures delay, transition, pin capacitance, leakage and internal energy on the kit's layouts extracted with their device areas and wiring, and writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from the project's own ngspice runs.
 
 ## Fresh machine
 
-The main job builds the fixed sample of `signoff/sample.txt` into `build/lib/`, in one run: clkinv_8 at `tt_025C_1v80`, and at `tt_n40C_1v30` clkinv_8 with one cell of each arc kind, a221oi_1 (many side states), mux2i_2 (a non-unate input) and ebufn_2 (three-state arcs). The other cells are judged on their committed libraries under `libs/`.
+The main job builds the fixed sample of `signoff/sample.txt` into `build/lib/`, in one run: clkinv_8 at `tt_025C_1v80`, and at `tt_n40C_1v30` clkinv_8 with one cell of each arc kind, a221oi_1 (many side states), mux2i_2 (a non-unate input) and ebufn_2 (three-state arcs), and hdll's clkinv_8 at `tt_n40C_1v30`, which char writes under `build/lib/hdll/`. The other cells are judged on their committed libraries under `libs/` and `libs/hdll/`.
 
     make sample
 
@@ -26,26 +26,28 @@ Without activation, call it as `.venv/bin/jeweller`. Every command and option ha
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the built libraries with OpenSTA, Yosys and its own ngspice runs:
+The project needs the `signoff` command, which judges the built libraries with OpenSTA, Yosys and its own ngspice runs, hd's and the hdll twins' by a configuration each:
 
     signoff run signoff/jeweller.toml
+    signoff run signoff/jeweller_hdll.toml
 
-Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and of parts not built yet. No release is cut while that list holds a row.
+The last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of unmet figures and of parts not built yet. No release is cut while that list holds a row.
 
-`.ci/run` installs what it uses, extracts the cells' layouts again with `signoff extract` and compares them with the committed netlists, runs the tests, builds the sample, runs the project's own checks, prints `signoff/pending` and runs `signoff run` on what it has just built. It must end within 60 minutes on a machine of two cores, and prints the elapsed time of each stage.
+`.ci/run` installs what it uses, extracts the cells' layouts again with `signoff extract` and compares them with the committed netlists, runs the tests, builds the sample, runs the project's own checks, prints `signoff/pending` and runs `signoff run` on both configurations with what it has just built. It must end within 60 minutes on a machine of two cores, and prints the elapsed time of each stage.
 
 ## Netlists
 
-Each cell is simulated on its layout extracted by `signoff extract`, committed under `netlists/extracted/`. `make extracted` makes these files again, and `cells/netlists.txt` names each cell's source, `extracted` or `plain` (the kit's SPICE netlist, for a cell without a layout). char, holdout and flip take `--netlist extracted` or `--netlist plain` for a run that is not committed. Each written library names its source in a header comment, and each check simulates the source its library names.
+Each cell is simulated on its layout extracted by `signoff extract`, committed under `netlists/extracted/`, hd's with `signoff/jeweller.toml` and hdll's with `signoff/jeweller_hdll.toml`. hdll ships no SPICE netlist, so its twins have no plain source. `make extracted` makes these files again, and `cells/netlists.txt` names each cell's source, `extracted` or `plain` (the kit's SPICE netlist, for a cell without a layout). char, holdout and flip take `--netlist extracted` or `--netlist plain` for a run that is not committed. Each written library names its source in a header comment, and each check simulates the source its library names.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `jeweller corners --list $PDK_ROOT/sky130A` | lists the kit's shipped hd corners with their process, supply and temperature |
+| `jeweller corners --list $PDK_ROOT/sky130A` | lists the kit's shipped hd corners with their process, supply and temperature; `$PDK_ROOT/sky130_fd_sc_hdll` lists hdll's |
 | `jeweller char --cells FILE --vdd 1.30 --temps -40,25 --out build/lib` | characterises the cells at every supply and temperature pair; `--cells` is repeatable |
 | `jeweller char --cells FILE --corner tt_n40C_1v30 --out build/lib` | the same, by corner name (repeatable) |
 | `jeweller char --cells cells/hd6.txt --cells cells/mapping.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs` | the committed run over the four temperatures of 1.30 V, in shared decks, which writes the four 1.30 V folders and the shared index to `libs/index/ss_n40C_1v28/extracted/` and reports the slowest temperature per arc |
+| `jeweller char --cells cells/hdll.txt --vdd 1.30 --temps -40,25,85,125 --refine --out libs` | the committed run of the hdll twins, on hdll's template `ss_n40C_1v44`, which writes `libs/hdll/CORNER/` and the index beside hd's; a cell takes its library from its name's prefix, and a list may mix libraries |
 | `jeweller char --sample signoff/sample.txt --out build/lib` | builds the corners and cells that the file names, in one run |
 | `jeweller holdout --corner tt_025C_1v80` | characterises a shipped corner on its own grid and compares it entry by entry with the kit's tables, with the median per arc class and per cell; the cells default to the project's `cells/hd6.txt` and `cells/mapping.txt` from any working folder |
 | `jeweller devfit --device nfet_01v8 --temps -40,25,85,125` | fits the threshold drift and mobility exponent of kit devices |
