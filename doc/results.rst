@@ -1837,4 +1837,49 @@ Every rising output of the twins is slowest at -40 C at that entry in both libra
      - 38,260
      - 27,330
 
-The flip supply per arc of the twins is not run yet (pending ``build:hdll-flip``).
+``jeweller flip --cells cells/hdll.txt --jobs 3 --out build/flip_hdll`` swept the twins over 1.30 to 1.80 V in
+13.1 CPU-minutes, ``reports/flip_hdll.txt``, on hdll's template ``ss_n40C_1v44`` and its middle slew and load, beside
+devfit's fit of the same two devices, nfet_01v8 at 1.009 V and pfet_01v8_hvt at 1.619 V. hd's sweep,
+``reports/flip.txt``, covers the six cells of ``cells/hd6.txt``, on ``ss_n40C_1v28``. The tables where either library
+flips between 1.30 and 1.80 V, with the flip supply, none where the sign holds over the sweep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - delay table
+     - hd
+     - hdll
+   * - clkinv_8 A to Y cell_fall
+     - 1.779 V
+     - 1.675 V
+   * - a221oi_1 C1 to Y cell_fall
+     - 1.573 V
+     - none, hot slow over the sweep
+   * - mux2i_2 S to Y positive_unate cell_fall
+     - none
+     - 1.749 V
+   * - o2bb2a_1 A1_N to X cell_fall
+     - 1.769 V
+     - 1.539 V
+   * - o2bb2a_1 A1_N to X cell_rise
+     - none
+     - 1.739 V
+   * - o2bb2a_1 A2_N to X cell_fall
+     - 1.727 V
+     - 1.535 V
+   * - o2bb2a_1 A2_N to X cell_rise
+     - none
+     - 1.745 V
+   * - o2bb2a_1 B1 to X cell_rise
+     - none
+     - 1.644 V
+   * - o2bb2a_1 B1 to X cell_fall
+     - none
+     - 1.799 V
+   * - o2bb2a_1 B2 to X cell_rise
+     - none
+     - 1.689 V
+
+hdll's o2bb2a_1, whose six pfets are all at L = 0.18 um, turns hot slow above 1.64 to 1.75 V on its four rising
+outputs, which stay cold slow over the whole sweep in hd. Of hdll's 40 delay tables, 28 are slowest at -40 C at 1.30 V and
+17 at 1.80 V.

@@ -83,7 +83,7 @@ def polarity(name):
 def devices_of_cells(kit, cells):
     names = set()
     for cell in cells:
-        text, _ = kits.netlist_subckt(kit, cell)
+        text, _ = kits.netlist(kit, cell, kits.sources([cell])[cell])
         for line in text.splitlines():
             words = line.split()
             if not words or not words[0].lower().startswith("x"):

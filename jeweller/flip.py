@@ -168,7 +168,7 @@ def read_fit(path, devices):
 def sweeps_of(kit, cells, template, slew=None, load=None):
     """An ArcSweep per cell, arc and delay table, at the middle slew and load of the arc's template index unless
     given."""
-    shipped = kits.shipped_corners(kit)
+    shipped = kits.shipped_corners(kit, kits.one_library(cells))
     header, views = liberty_read.read(kits.pick_template(shipped, template).path, cells)
     found = []
     for cell in cells:
@@ -260,7 +260,10 @@ def fine_supplies(crossing_list):
 def run_flip(cells, supplies, fit_path, slew=None, load=None, pdk=None, jobs=None, build="build", progress=None,
              netlist=None):
     kit = kits.find_kit(pdk)
-    shipped = kits.shipped_corners(kit)
+    try:
+        shipped = kits.shipped_corners(kit, kits.one_library(cells))
+    except kits.KitError as error:
+        raise FlipError(f"flip sweeps the cells of one library: {error}") from None
     template = kits.pick_template(shipped, corner_names.Corner("tt", 25.0, supplies[0])).name
     header, views, sweeps = sweeps_of(kit, cells, template, slew, load)
     predicted = read_fit(fit_path, sorted({sweep.device for sweep in sweeps}))
@@ -370,7 +373,7 @@ def format_summary(result):
         flip_text = " ".join(f"{crossing.supply:.3f}" for crossing in flips) or "none"
         difference = " ".join(f"{(crossing.supply - row['predicted']) * 1e3:+.0f}" for crossing in flips) or "-"
         middle = " ".join(f"{supply:.2f}" for supply in row["middle"]) or "-"
-        table.append((row["cell"].removeprefix("sky130_fd_sc_hd__"), row["arc"], row["table"], f"{row['slew']:.4g}",
+        table.append((row["cell"].split("__", 1)[-1], row["arc"], row["table"], f"{row['slew']:.4g}",
                       f"{row['load']:.4g}", f"{row['sign_low']}/{row['sign_high']}", flip_text, row["device"],
                       _volts(row["predicted"]), difference, middle))
     lines += aligned(table)

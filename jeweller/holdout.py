@@ -579,10 +579,10 @@ def shipped_corner(kit, name, library=None):
 
 def library_of_cells(cells):
     """The one library of a holdout's cells, since a run compares with one library's tables."""
-    libraries = sorted({kits.library_of(kits.cell_name(cell)) for cell in cells})
-    if len(libraries) != 1:
-        raise HoldoutError(f"a holdout compares the cells of one library, and these are of {', '.join(libraries)}")
-    return libraries[0]
+    try:
+        return kits.one_library(cells)
+    except kits.KitError as error:
+        raise HoldoutError(f"a holdout compares the cells of one library: {error}") from None
 
 
 def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="build", command="", netlist=None):

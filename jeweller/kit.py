@@ -81,6 +81,15 @@ def library_of(cell):
     return prefix
 
 
+def one_library(cells):
+    """The library of a run's cells where the run compares or sweeps one library's cells."""
+    libraries = sorted({library_of(cell_name(cell)) for cell in cells})
+    if len(libraries) != 1:
+        raise KitError(f"these cells are of {', '.join(libraries) or 'no library'}, where the run takes the cells of "
+                       "one library")
+    return libraries[0]
+
+
 def short_name(library):
     return PLACES[library].short
 
