@@ -212,3 +212,11 @@ def test_groups_per_state_on_different_indices_fail(tmp_path):
     path.write_text(STATE_GROUPS.replace("FIRST", first).replace("SECOND", second))
     with pytest.raises(ValueError, match="different indices"):
         liberty_read.read_values(path, "made_up_1", worst_over_states=True)
+
+
+def test_a_flip_of_two_libraries_fails_before_any_simulation(tmp_path):
+    from jeweller import flip
+
+    with pytest.raises(flip.FlipError, match="one library"):
+        flip.run_flip([HD_INVERTER, INVERTER], [1.3, 1.8], tmp_path / "fit.json", build=tmp_path)
+    assert kits.one_library([INVERTER, EBUFN]) == HDLL
