@@ -339,7 +339,8 @@ of the commands as a new user would meet them. A part not built yet names its ro
        one cell of each arc kind at ``tt_n40C_1v30``, a221oi_1, mux2i_2 and ebufn_2, and signoff judges the other
        four cells there on their committed libraries, with ``[[rebuilt]]`` on each sampled cell. ``.ci/run`` prints the
        time of each stage. On clean clones on two cores, side by side on one machine, CI took 2,390 s with the sample
-       of eight cells and 1,572 s with the sample of four.
+       of eight cells and 1,572 s with the sample of four. With the hdll twins, their sample cell, checks and
+       configuration in, it took 2,265 s on two cores on commit bab07be.
      - ``.ci/run``'s printed times, ``doc/results.rst`` (Continuous integration)
    * - H2
      - From the review of the leakage repair and the hdll twins. The twins had no place of their own in char's

@@ -284,57 +284,81 @@ the libraries of the energy rule, and ``.ci/run`` prints the time of each stage.
    * - stage
      - 1ec3dd5 (s)
      - 2c31cfa (s)
+     - bab07be (s)
    * - tools and set-up
      - 39
      - 34
+     - 39
    * - the cells' layouts extracted again and compared
      - 3
      - 3
+     - 7
    * - sample, ``--jobs 2``, with the tests beside it
      - 1,397
      - 699
+     - 958
    * - the tests alone, beside the sample
      - 493
      - 507
+     - 877
    * - misses
+     - 1
      - 1
      - 1
    * - check capacitance
      - 89
      - 37
+     - 60
    * - check energy
      - 75
      - 44
+     - 60
    * - check leakage
      - 38
      - 19
+     - 32
    * - check disable
      - 11
      - 10
+     - 24
    * - check devfit
      - 41
      - 44
+     - 61
    * - check paths
      - 282
      - 271
+     - 344
    * - check mapping and power
      - 9
+     - 10
      - 10
    * - check slope
      - 149
      - 135
-   * - signoff, with its five faults
+     - 292
+   * - signoff, with its faults (five, then seven over both configurations)
      - 256
      - 265
+     - 377
    * - whole run
      - 2,390
      - 1,572
+     - 2,265
 
 Inside signoff the checks run side by side: on 2c31cfa liberty took 4 s, rebuilt 1 s, reference 16 s, logic 51 s,
 arcs 95 s and the five faults 168 s, against 4, 2, 19, 67, 106 and 147 s on 1ec3dd5. Both runs passed 824 tests with
 2 strict xfails and every check of the project, and both ended in SIGNOFF OPEN with every failed item on
 ``signoff/pending``. On 2c31cfa the checks of the sample's libraries compared 26 capacitances, 88 energies with 238
 rows by hand, and 48 leakage states, on a three-state output, cells with inner nodes and a non-unate input.
+
+Commit bab07be ran alone on cores 0 and 1 with ``taskset``, beside a bench held to the other six cores. Its sample
+adds hdll's clkinv_8 at ``tt_n40C_1v30``, its checks add the hdll twins' capacitance, energy, leakage, disable and
+slope, and signoff runs ``signoff/jeweller_hdll.toml`` after ``signoff/jeweller.toml``, with hd's sixth fault,
+``leakage_one_setting``, and hdll's ``derate_one``. It passed 865 tests with 4 strict xfails and every check of
+the project, and both configurations ended in SIGNOFF OPEN with every failed item on ``signoff/pending``. Inside
+signoff, hd's arcs took 88 s and its six faults 185 s, and hdll's arcs 57 s and its fault 44 s. CI with the twins
+ends in 2,265 s, 38 minutes, within the statement's 60 on two cores.
 
 The sample of four cells halves its cost, and CI ends in 26 minutes, inside the 45 that leave room for the hdll twins
 and the first cell family within the statement's 60 on two cores. The two runs shared the machine, so each may run
@@ -1836,6 +1860,11 @@ Every rising output of the twins is slowest at -40 C at that entry in both libra
      - 2.659
      - 38,260
      - 27,330
+
+``python bench/char_temperatures.py --runs shared --cells cells/hdll.txt --jobs 4`` ran the twins' four temperatures
+of 1.30 V from an empty cache in 82.2 CPU-minutes over 180,160 transients, 20.5 a temperature, within the budget of
+30. The eight hd cells took 131.5, 32.9 a temperature, on commit 7ba58df, of which fa_1, which has no twin, took 63.0.
+The bench shared the machine with a CI run held to two other cores.
 
 ``jeweller flip --cells cells/hdll.txt --jobs 3 --out build/flip_hdll`` swept the twins over 1.30 to 1.80 V in
 13.1 CPU-minutes, ``reports/flip_hdll.txt``, on hdll's template ``ss_n40C_1v44`` and its middle slew and load, beside
