@@ -1909,6 +1909,6 @@ flips between 1.30 and 1.80 V, with the flip supply, none where the sign holds o
      - none
      - 1.689 V
 
-hdll's o2bb2a_1, whose six pfets are all at L = 0.18 um, turns hot slow above 1.64 to 1.75 V on its four rising
-outputs, which stay cold slow over the whole sweep in hd. Of hdll's 40 delay tables, 28 are slowest at -40 C at 1.30 V and
-17 at 1.80 V.
+hdll's o2bb2a_1, whose six pfets are all at L = 0.18 um, turns hot slow above 1.64 to 1.75 V on its four rising outputs,
+which stay cold slow over the whole sweep in hd. Of hdll's 40 delay tables, 28 are slowest at -40 C at 1.30 V and 17 at
+1.80 V.
