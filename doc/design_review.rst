@@ -355,9 +355,12 @@ of the commands as a new user would meet them. A part not built yet names its ro
      - From the same review. The mapping design and the path chain name hd cells and fa_1, and hdll has no full
        adder.
      - medium
-     - None yet. The paths, mapping and power checks run on hd's libraries alone, and the per-library design and
-       chain stand in ``signoff/pending`` as ``build:hdll-paths-mapping``.
-     - ``signoff/pending``
+     - The mapping design is given per library: ``synth/mapping_hdll.v`` names hdll's ebufn_2 and no fa_1, and the
+       mapping check and ``jeweller power`` map each library's cells at a corner of their own. The path chain is
+       not given for hdll yet, so the paths check and ``sta/corners.tcl`` run on hd's libraries alone
+       (``signoff/pending``, ``build:hdll-paths``).
+     - ``tests/test_hdll.py::test_hdll_maps_its_own_design_onto_its_own_corner``, the mapping check and
+       ``jeweller power`` on the hdll libraries in CI
    * - H4
      - From the same review. A derate fault planted where the header is read moves the ramp, the transition
        divisor and the written header together, and signoff's arcs, which follow the file's own derate, accept it.

@@ -679,10 +679,13 @@ Mapping check
 ``jeweller check mapping`` maps a small design onto the written cells of each corner with Yosys and abc, and links
 and times the result in OpenSTA. The design in ``synth/mapping.v`` holds a five-input AND-OR-invert, an inverting
 multiplexer, an OR of two inputs gated by a NAND of two others, and an inverter, for abc to map, and an instance of
-fa_1 by name, since abc does not map a full adder. ebufn_2 is not in the design yet. The corners are
-the folders under ``build/lib``, or the folders named by ``--lib``. Files from several folders are grouped by the
-corner of their operating_conditions, one file a cell, and a cell found in two folders is taken from the folder named
-first.
+fa_1 and ebufn_2 by name, since abc maps neither a full adder nor a three-state buffer. hdll has no full adder, so
+its design, ``synth/mapping_hdll.v``, names hdll's ebufn_2 and leaves the sum and carry to abc. The corners are the
+folders under ``build/lib``, or the folders named by ``--lib``. Files from several folders are grouped by the library
+of their cell and the corner of their operating_conditions, one file a cell, and a cell found in two folders is taken
+from the folder named first. A corner of hdll's cells is named with the library first, such as
+``hdll/tt_n40C_1v30``, and maps hdll's design onto hdll's cells alone. ``jeweller power`` maps each corner's design
+in the same way.
 
 Yosys reads every file of the corner with ``read_liberty -lib`` and maps with the script ``synth/mapping.ys``. abc
 reads each ``-liberty`` file as a library of its own and refuses one of fewer than three cell classes, so every

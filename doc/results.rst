@@ -1861,6 +1861,47 @@ Every rising output of the twins is slowest at -40 C at that entry in both libra
      - 38,260
      - 27,330
 
+``jeweller check mapping`` maps ``synth/mapping_hdll.v`` onto the twins of each hdll corner. At ``tt_n40C_1v30`` abc
+used seven nand2_1, six clkinv_8 and one each of mux2i_2, a221oi_1 and o2bb2a_1 beside the named ebufn_2, and the
+longest path, b to sum, took 2.735 ns. ``jeweller power`` on the committed hdll folders gives, with
+every net toggling once in ten cycles of a 10 ns virtual clock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - internal (uW)
+     - switching (uW)
+     - leakage (nW)
+     - total (uW)
+   * - tt_n40C_1v30
+     - 1.336
+     - 0.6199
+     - 0.0002816
+     - 1.956
+   * - tt_025C_1v30
+     - 1.364
+     - 0.646
+     - 0.001598
+     - 2.01
+   * - tt_085C_1v30
+     - 1.388
+     - 0.6703
+     - 0.08788
+     - 2.058
+   * - tt_125C_1v30
+     - 1.412
+     - 0.6853
+     - 1.093
+     - 2.098
+   * - tt_025C_1v80
+     - 2.574
+     - 1.354
+     - 0.03519
+     - 3.928
+
+The design differs from hd's, whose adder is one fa_1, so the two libraries' totals are not compared.
+
 ``python bench/char_temperatures.py --runs shared --cells cells/hdll.txt --jobs 4`` ran the twins' four temperatures
 of 1.30 V from an empty cache in 82.2 CPU-minutes over 180,160 transients, 20.5 a temperature, within the budget of
 30. The eight hd cells took 131.5, 32.9 a temperature, on commit 7ba58df, of which fa_1, which has no twin, took 63.0.

@@ -128,7 +128,8 @@ def missed_arcs(corner):
             rows = rows_beside(cell.path)
         except (OSError, MissError) as error:
             raise CheckFailed(str(error)) from None
-        found |= {(row["cell"], row["arc"]) for row in rows if (row["cell"], row["corner"]) == (cell.name, corner.name)}
+        found |= {(row["cell"], row["arc"]) for row in rows
+                  if (row["cell"], row["corner"]) == (cell.name, corner.corner)}
     return sorted(found)
 
 
@@ -190,9 +191,10 @@ def measure(netlist, libraries, folder, script=STA_SCRIPT, tool=mapping.STA):
     return parse_report(text)
 
 
-def power_corner(corner, build="build", liberty=None, design=mapping.DESIGN):
+def power_corner(corner, build="build", liberty=None, design=None):
     """Maps the design onto the corner's written cells as the mapping check does and reports its power, read from the
     written files or from the one Liberty given."""
+    design = mapping.DESIGNS[corner.library] if design is None else design
     folder = Path(build) / FOLDER / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     named = mapping.named_cells(Path(design).read_text())
@@ -215,7 +217,7 @@ def power_corner(corner, build="build", liberty=None, design=mapping.DESIGN):
             raise CheckFailed("the written libraries carry no power to report: " + "; ".join(faults))
         libraries = [cell.path for cell in corner.cells.values()]
     else:
-        libraries = [check_liberty(liberty, corner.name)]
+        libraries = [check_liberty(liberty, corner.corner)]
 
     netlist = mapping.synthesise(corner, folder, design)
     counts = mapping.judge_netlist(mapping.netlist_cells(netlist.read_text()), corner, named)

@@ -220,3 +220,18 @@ def test_a_flip_of_two_libraries_fails_before_any_simulation(tmp_path):
     with pytest.raises(flip.FlipError, match="one library"):
         flip.run_flip([HD_INVERTER, INVERTER], [1.3, 1.8], tmp_path / "fit.json", build=tmp_path)
     assert kits.one_library([INVERTER, EBUFN]) == HDLL
+
+
+def test_hdll_maps_its_own_design_onto_its_own_corner(tmp_path):
+    from jeweller.checks import mapping
+
+    folders = [str(ROOT / "libs" / "hdll" / "tt_n40C_1v30"), str(ROOT / "libs" / "tt_n40C_1v30")]
+    corners = mapping.read_corners(folders)
+    assert sorted(corners) == ["hdll/tt_n40C_1v30", "tt_n40C_1v30"]
+    twins = corners["hdll/tt_n40C_1v30"]
+    assert twins.library == HDLL and twins.corner == "tt_n40C_1v30"
+    assert mapping.named_cells(mapping.DESIGNS[HDLL].read_text()) == [EBUFN]
+    assert "fa_1" not in mapping.DESIGNS[HDLL].read_text()
+    assert f"jeweller_hdll__tt_n40C_1v30" in mapping.merge(twins).splitlines()[0]
+    result = mapping.map_corner(twins, tmp_path)
+    assert EBUFN in result.counts and all(name.startswith(f"{HDLL}__") for name in result.counts)

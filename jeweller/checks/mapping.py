@@ -12,11 +12,15 @@ import jinja2
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
+from jeweller import kit as kits
 from jeweller.checks import CheckFailed, one_source
 from jeweller.checks.capacitance import library_paths
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "synth" / "mapping.v"
+
+# hdll has no full adder, so its design leaves the sum and carry to abc
+DESIGNS = {kits.LIBRARY: DESIGN, "sky130_fd_sc_hdll": ROOT / "synth" / "mapping_hdll.v"}
 YOSYS_SCRIPT = ROOT / "synth" / "mapping.ys"
 STA_SCRIPT = ROOT / "sta" / "mapping.tcl"
 TOP = "mapping"
@@ -32,7 +36,7 @@ FULL_ADDER = "sky130_fd_sc_hd__fa_1"
 LEAST_SINGLE_OUTPUT = 2
 
 _PROBLEM = re.compile(r"^(Warning|Error)|ERROR|WARNING|Assertion")
-_NAMED = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+\w+\s*\(")
+_NAMED = re.compile(r"^\s*(sky130_fd_sc_\w+?__\w+)\s+\w+\s*\(")
 _INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(\s*$")
 _KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
 _POINT = re.compile(r"^(Startpoint|Endpoint): (\S+)")
@@ -52,9 +56,16 @@ class Cell:
 
 @dataclass
 class Corner:
+    """The written cells of one library at one corner. name is the corner's, with the library's short name before
+    it for a library other than hd."""
     name: str
     cells: dict = field(default_factory=dict)
     shadowed: list = field(default_factory=list)
+    library: str = kits.LIBRARY
+
+    @property
+    def corner(self):
+        return self.name.rsplit("/", 1)[-1]
 
 
 @dataclass(frozen=True)
@@ -116,7 +127,12 @@ def read_corners(folders=None, build="build"):
     corners = {}
     for path in library_paths(folders, build):
         cell = read_cell(path)
-        corner = corners.setdefault(cell.corner, Corner(cell.corner))
+        try:
+            library = kits.library_of(cell.name)
+        except kits.KitError as error:
+            raise CheckFailed(f"{path}: {error}") from None
+        name = cell.corner if library == kits.LIBRARY else f"{kits.short_name(library)}/{cell.corner}"
+        corner = corners.setdefault(name, Corner(name, library=library))
         if cell.name in corner.cells:
             corner.shadowed.append(cell)
             continue
@@ -164,7 +180,7 @@ def merge(corner):
     if not placed:
         groups += list(templates.values())
     groups += [cell.library.get_groups("cell")[0] for cell in cells]
-    merged = Group("library", [EscapedString(f"jeweller_hd__{corner.name}")], attributes=list(first.library.attributes),
+    merged = Group("library", [EscapedString(f"jeweller_{kits.short_name(corner.library)}__{corner.corner}")], attributes=list(first.library.attributes),
                    groups=groups, defines=list(first.library.defines))
     return str(merged) + "\n"
 
@@ -406,7 +422,8 @@ def time_netlist(corner, netlist, folder, script=STA_SCRIPT, tool=STA):
     return sta_path(text)
 
 
-def map_corner(corner, build="build", design=DESIGN):
+def map_corner(corner, build="build", design=None):
+    design = DESIGNS[corner.library] if design is None else design
     one_source([cell.path for cell in corner.cells.values()], corner.name)
 
     folder = Path(build) / FOLDER / corner.name
