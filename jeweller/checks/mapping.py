@@ -180,8 +180,9 @@ def merge(corner):
     if not placed:
         groups += list(templates.values())
     groups += [cell.library.get_groups("cell")[0] for cell in cells]
-    merged = Group("library", [EscapedString(f"jeweller_{kits.short_name(corner.library)}__{corner.corner}")], attributes=list(first.library.attributes),
-                   groups=groups, defines=list(first.library.defines))
+    name = f"jeweller_{kits.short_name(corner.library)}__{corner.corner}"
+    merged = Group("library", [EscapedString(name)], attributes=list(first.library.attributes), groups=groups,
+                   defines=list(first.library.defines))
     return str(merged) + "\n"
 
 
