@@ -283,8 +283,8 @@ a shunt to ground (``rshunt``). The deck therefore solves each state at three se
 2e-17 and 4e-17 S, and the figure is extrapolated linearly to none from the first two, 2 P(1e-17) - P(2e-17). If the
 reading moves with the conductance s as a + b s + c s², this figure errs by 2c s², and the extrapolation from the
 second and third settings differs from it by 6c s². A state whose two extrapolations differ by more than the bound is
-a leakage miss. The deck's abstol is 1e-16 A. At 1e-17 A or less the gmin and source stepping of several cells
-failed at -40 C. Newton may take 1000 iterations (``itl1``) where ngspice's default is 100.
+a leakage miss. The deck's abstol is 1e-16 A. At 1e-19 A the gmin and source stepping of clkinv_8 and a221oi_1
+failed at -40 C and 1.80 V. Newton may take 1000 iterations (``itl1``) where ngspice's default is 100.
 
 The current is read where it returns, at VGND, VNB and the inputs, which equals the current drawn from VPWR and VPB once
 no conductance leads to ground. The sky130 models put body resistors of tens of ohms between each transistor and its

@@ -87,8 +87,8 @@ NOMINAL_SUPPLY = 1.8
 # -40 C and 1.80 V and broke the sum of the currents by 3 nA.
 #
 # An operating point that ngspice reaches only by its transient fallback, after gmin and source stepping failed, is
-# refused, since its currents are not a settled state. An abstol of 1e-17 A or less let the stepping of several
-# cells fail at -40 C.
+# refused, since its currents are not a settled state. At an abstol of 1e-19 A the stepping of clkinv_8 and
+# a221oi_1 failed at -40 C and 1.80 V, so the deck takes 1e-16 A and the check ten times lower.
 LEAKAGE_CONDUCTANCE = 1e-17
 LEAKAGE_SCALES = (1, 2, 4)
 LEAKAGE_ABSTOL = 1e-16
