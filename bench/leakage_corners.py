@@ -55,7 +55,7 @@ def main():
         figures = [check.Figure(name, job.view.name, state, job.leakage_pairs[state][0], found[state])
                    for job, found in here for state in job.leakage_pairs]
         worst = max(figures, key=lambda figure: abs(figure.error) / figure.bound)
-        cell = worst.cell.removeprefix(f"{kits.LIBRARY}__")
+        cell = kits.bare_name(worst.cell)
         watts = [figure.written for figure in figures]
         rows.append((name, str(len(here)), str(len(figures)), str(sum(len(job.leakage_misses) for job, _ in here)),
                      str(sum(not figure.met for figure in figures)),

@@ -632,6 +632,11 @@ class LeakageMiss:
     estimate: float | None
     reason: str = ""
 
+    @property
+    def when(self):
+        """The state as a when, or every state where the whole deck was refused."""
+        return when_text([self.state]) if self.state else "every state"
+
 
 def leakage_deck(members, states):
     first = members[0]
@@ -961,14 +966,13 @@ def replace_folder(staging, final):
 def leakage_row(job, corner, miss):
     """The misses.csv row of a leakage miss: the state, its two extrapolations in watts and how far apart they lie
     in percent of the first, or none where ngspice gave no figure."""
-    state = when_text([miss.state]) if miss.state else "every state"
     if miss.figure is None:
         table = simulated = "none"
         error = "inf"
     else:
         table, simulated = f"{miss.figure:.6g}", f"{miss.estimate:.6g}"
         error = f"{abs(miss.figure - miss.estimate) / abs(miss.figure) * 100:.2f}" if miss.figure else "inf"
-    return {"cell": job.view.name, "arc": state, "kind": "leakage", "corner": corner.name, "slew": "none",
+    return {"cell": job.view.name, "arc": miss.when, "kind": "leakage", "corner": corner.name, "slew": "none",
             "load": "none", "table": table, "simulated": simulated, "error_pct": error}
 
 
@@ -979,11 +983,10 @@ def leakage_lines(job):
     if job.leakage_misses:
         lines = ["  leakage left out of the library:"]
         for miss in job.leakage_misses:
-            state = when_text([miss.state]) if miss.state else "every state"
             if miss.figure is None:
-                lines.append(f"    {state}: {miss.reason}")
+                lines.append(f"    {miss.when}: {miss.reason}")
             else:
-                lines.append(f"    {state}: {miss.figure * femto:.4g} fW from the first two settings and "
+                lines.append(f"    {miss.when}: {miss.figure * femto:.4g} fW from the first two settings and "
                              f"{miss.estimate * femto:.4g} fW from the second and third, past the bound of "
                              f"{decks.leakage_bound(miss.figure) * femto:.3g} fW")
         return lines

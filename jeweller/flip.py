@@ -373,7 +373,7 @@ def format_summary(result):
         flip_text = " ".join(f"{crossing.supply:.3f}" for crossing in flips) or "none"
         difference = " ".join(f"{(crossing.supply - row['predicted']) * 1e3:+.0f}" for crossing in flips) or "-"
         middle = " ".join(f"{supply:.2f}" for supply in row["middle"]) or "-"
-        table.append((row["cell"].split("__", 1)[-1], row["arc"], row["table"], f"{row['slew']:.4g}",
+        table.append((kits.bare_name(row["cell"]), row["arc"], row["table"], f"{row['slew']:.4g}",
                       f"{row['load']:.4g}", f"{row['sign_low']}/{row['sign_high']}", flip_text, row["device"],
                       _volts(row["predicted"]), difference, middle))
     lines += aligned(table)

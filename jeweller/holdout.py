@@ -500,7 +500,7 @@ def cell_medians(rows):
 def format_cell_medians(rows):
     table = [("cell", "entries", "median_abs_pct", "median_pct")]
     for cell, count, absolute, signed in cell_medians(rows):
-        table.append((cell.split("__", 1)[-1], str(count), f"{absolute:.2f}", f"{signed:.2f}"))
+        table.append((kits.bare_name(cell), str(count), f"{absolute:.2f}", f"{signed:.2f}"))
     widths = [max(len(line[column]) for line in table) for column in range(4)]
     return "\n".join("  ".join([line[0].ljust(widths[0])] + [word.rjust(width) for word, width in
                                                              zip(line[1:], widths[1:])]) for line in table)

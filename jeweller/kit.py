@@ -63,12 +63,16 @@ class Kit:
     library: str = LIBRARY
 
     def place(self, library=None):
-        """The folder of a library's Liberty, the ending of its files, its plain netlist or none, and the netlist
-        that names its cells."""
-        found = PLACES[library or self.library]
-        top = self.root.parent if found.beside else self.root
-        return (top / found.liberty, found.suffix, None if found.netlist is None else top / found.netlist,
-                top / found.cells)
+        return place_of(self.root, library or self.library)
+
+
+def place_of(root, library):
+    """The folder of a library's Liberty below the kit folder root, the ending of its files, its plain netlist or
+    none, and the netlist that names its cells."""
+    found = PLACES[library]
+    top = root.parent if found.beside else root
+    return (top / found.liberty, found.suffix, None if found.netlist is None else top / found.netlist,
+            top / found.cells)
 
 
 def library_of(cell):
@@ -92,6 +96,11 @@ def one_library(cells):
 
 def short_name(library):
     return PLACES[library].short
+
+
+def bare_name(cell):
+    """A cell's name without its library prefix, for tables."""
+    return cell.split("__", 1)[-1]
 
 
 class ShippedCorner(NamedTuple):
@@ -127,8 +136,7 @@ def find_kit(pdk=None):
         library = root.name
         root = root.parent / KIT_NAME
 
-    kit = Kit(root=root, liberty_dir=Path(), netlist=Path(), models=root / MODELS, library=library)
-    liberty_dir, _, netlist, cells = kit.place()
+    liberty_dir, _, netlist, cells = place_of(root, library)
     kit = Kit(root=root, liberty_dir=liberty_dir, netlist=netlist or cells, models=root / MODELS, library=library)
     if not kit.liberty_dir.is_dir():
         raise KitError(f"kit {root} has no {library} Liberty folder {kit.liberty_dir}")
