@@ -357,10 +357,15 @@ of the commands as a new user would meet them. A part not built yet names its ro
      - medium
      - The mapping design is given per library: ``synth/mapping_hdll.v`` names hdll's ebufn_2 and no fa_1, and the
        mapping check and ``jeweller power`` map each library's cells at a corner of their own. The path chain is
-       not given for hdll yet, so the paths check and ``sta/corners.tcl`` run on hd's libraries alone
-       (``signoff/pending``, ``build:hdll-paths``).
-     - ``tests/test_hdll.py::test_hdll_maps_its_own_design_onto_its_own_corner``, the mapping check and
-       ``jeweller power`` on the hdll libraries in CI
+       given per library too. The paths check groups a corner's cells by library and chains each library's cells
+       on its own template in one order of bare names, so hdll's chain is hd's without fa_1, and
+       ``sta/corners.tcl`` times hdll's four temperatures of 1.30 V as corners of hdll's one netlist. A chain or a
+       corner run of two libraries fails.
+     - ``tests/test_hdll.py::test_hdll_maps_its_own_design_onto_its_own_corner``,
+       ``test_hdll_chains_its_seven_twins_on_its_own_template``, ``test_a_chain_of_two_libraries_fails``,
+       ``test_hdll_temperatures_are_not_timed_with_hd_corners``,
+       ``test_opensta_names_the_slowest_of_hdll_four_temperatures_as_each_times_alone``, and the mapping check,
+       the paths check and ``jeweller power`` on the hdll libraries in CI
    * - H4
      - From the same review. A derate fault planted where the header is read moves the ramp, the transition
        divisor and the written header together, and signoff's arcs, which follow the file's own derate, accept it.

@@ -593,10 +593,13 @@ simulates the same chain in ngspice. The libraries of a corner may lie in severa
 name, and a cell written in more than one folder is taken from the first named, which the output says. Without
 ``--lib`` each corner folder under ``build/lib`` is one corner.
 
-Every written cell of the corner is one stage, in the order clkinv_8, a221oi_1, mux2i_2, fa_1, o2bb2a_1, ebufn_2,
-buf_1, nand2_1, then any other cell by name. ebufn_2 is a stage on its data arc, with TE_B tied to its enabling level
-as the arc's side state. Each stage uses the
-first combinational arc of its template cell that the written library holds. The output of each stage drives the
+The written cells of a corner are grouped by their library, and each library's cells at the corner make a chain of
+their own on that library's template. A chain of hdll's cells is named with the library first, such as
+``hdll/tt_n40C_1v30``, as the mapping check names its corners. Every written cell of the chain is one stage, in the
+order clkinv_8, a221oi_1, mux2i_2, fa_1, o2bb2a_1, ebufn_2, buf_1, nand2_1 of the names without their library
+prefix, then any other cell by name. hdll has no fa_1, so its chain has seven stages. ebufn_2 is a stage on its data
+arc, with TE_B tied to its enabling level as the arc's side state. Each stage uses the first combinational arc of its
+template cell that the written library holds. The output of each stage drives the
 arc's input of the next, through COUT for fa_1. The first input is the library's driver waveform at the middle slew
 of the first arc's template index, and the last output is loaded by a capacitor at the middle load of the last arc's
 template index.
@@ -635,20 +638,20 @@ sees the real gate, and the check measures both effects. The output lists each s
 tools and writes all of it to ``build/check/paths.txt``. The netlists, scripts and logs of OpenSTA are in
 ``build/check/paths/CORNER/first``, ``rise`` and ``fall``.
 
-Where one process and supply have libraries at two temperatures or more, the check also names the slowest corner of
-each input edge in both tools. One netlist per input edge serves every temperature, and it is the coldest corner's
-chain for that edge, with the side states picked at the coldest corner, its input slew and its output load. At a
-warmer corner another state may be slower, and OpenSTA, whose tables hold the worst state, then times a slower path
-than ngspice simulates, which shows in that corner's path error. ``sta/corners.tcl`` reads each temperature's
+Where one library, process and supply have libraries at two temperatures or more, the check also names the slowest
+corner of each input edge in both tools. One netlist per input edge serves every temperature, and it is the coldest
+corner's chain for that edge, with the side states picked at the coldest corner, its input slew and its output load.
+At a warmer corner another state may be slower, and OpenSTA, whose tables hold the worst state, then times a slower
+path than ngspice simulates, which shows in that corner's path error. ``sta/corners.tcl`` reads each temperature's
 libraries as an OpenSTA corner, times the netlist at every corner and prints each corner's delay and the slowest
 corner. ngspice simulates the same chain at each temperature, one deck a corner. The path error of a corner is the
 OpenSTA delay of this netlist relative to its ngspice delay at that corner. Where ngspice's slowest corner is slower
 than its second slowest by more than the larger path error of the two, relative to the second, OpenSTA must name the
 same slowest corner, or the check fails. Where the two lie closer, this is the tie band, and the output names them as
-a tie with both delays and both errors. OpenSTA may then name either of the two, but not a third corner. A supply
-with libraries at one temperature is named as having no temperature comparison. The OpenSTA delay at the coldest
-corner must also equal, to the last printed digit, that of the corner's own chain timed with its libraries alone. The
-logs are in ``build/check/paths/SUPPLY/rise`` and ``fall``, such as ``tt_1v80``.
+a tie with both delays and both errors. OpenSTA may then name either of the two, but not a third corner. A supply with
+libraries at one temperature is named as having no temperature comparison. The OpenSTA delay at the coldest corner
+must also equal, to the last printed digit, that of the corner's own chain timed with its libraries alone. The logs
+are in ``build/check/paths/SUPPLY/rise`` and ``fall``, such as ``tt_1v80`` or ``hdll/tt_1v30``.
 
 The sample libraries were checked with the following command.
 

@@ -1902,6 +1902,88 @@ every net toggling once in ten cycles of a 10 ns virtual clock:
 
 The design differs from hd's, whose adder is one fa_1, so the two libraries' totals are not compared.
 
+``jeweller check paths`` with the five committed hdll folders as ``--lib`` chains the seven twins in hd's order
+without fa_1, on ``ss_n40C_1v44`` at 1.30 V and on ``tt_025C_1v80`` at 1.80 V, and times and simulates each chain
+as it does hd's. All ten path delays lie within the bound of 10 %. The hd errors beside them are those of CI's paths
+check on the clean clone of commit b533373, whose chain holds fa_1 as its fourth stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input
+     - hdll OpenSTA
+     - hdll ngspice
+     - hdll error
+     - hd error
+   * - tt_025C_1v80
+     - rise
+     - 1169.43 ps
+     - 1093.01 ps
+     - +6.99 %
+     - +5.13 %
+   * - tt_025C_1v80
+     - fall
+     - 897.22 ps
+     - 865.34 ps
+     - +3.68 %
+     - +2.90 %
+   * - tt_n40C_1v30
+     - rise
+     - 4167.93 ps
+     - 3797.64 ps
+     - +9.75 %
+     - +6.30 %
+   * - tt_n40C_1v30
+     - fall
+     - 2876.44 ps
+     - 2852.60 ps
+     - +0.84 %
+     - +0.55 %
+   * - tt_025C_1v30
+     - rise
+     - 3268.40 ps
+     - 3002.39 ps
+     - +8.86 %
+     - +5.51 %
+   * - tt_025C_1v30
+     - fall
+     - 2305.99 ps
+     - 2274.65 ps
+     - +1.38 %
+     - +1.04 %
+   * - tt_085C_1v30
+     - rise
+     - 2815.69 ps
+     - 2607.23 ps
+     - +8.00 %
+     - +4.96 %
+   * - tt_085C_1v30
+     - fall
+     - 2030.43 ps
+     - 1989.50 ps
+     - +2.06 %
+     - +2.02 %
+   * - tt_125C_1v30
+     - rise
+     - 2602.37 ps
+     - 2424.74 ps
+     - +7.33 %
+     - +4.44 %
+   * - tt_125C_1v30
+     - fall
+     - 1914.00 ps
+     - 1860.18 ps
+     - +2.89 %
+     - +2.55 %
+
+The rising input at ``tt_n40C_1v30`` lies 0.25 points inside the bound. Its largest stage errors are ebufn_2 from A
+to a rising Z at +44.1 % and buf_1 after it at +25.9 %. hd's chain at that corner has the same two at +41.6 % and
++25.3 %, and it also holds fa_1, 1,645.77 ps of its ngspice path at a stage error of +1.29 %, so the two weigh less
+in hd's path than in hdll's. At 1.30 V both tools name ``tt_n40C_1v30`` the slowest of hdll's four temperatures for
+both input edges, 26.5 % and 25.4 % slower than ``tt_025C_1v30`` in ngspice, where hd's chain is 32.9 % and 26.7 %
+slower. ``sta/corners.tcl`` timed each of the four temperatures' libraries as an OpenSTA corner of the one netlist.
+
 ``python bench/char_temperatures.py --runs shared --cells cells/hdll.txt --jobs 4`` ran the twins' four temperatures
 of 1.30 V from an empty cache in 82.2 CPU-minutes over 180,160 transients, 20.5 a temperature, within the budget of
 30. The eight hd cells took 131.5, 32.9 a temperature, on commit 7ba58df, of which fa_1, which has no twin, took 63.0.

@@ -98,6 +98,12 @@ def short_name(library):
     return PLACES[library].short
 
 
+def place_name(library, corner):
+    """A corner's name with the library's short name before it for a library other than hd, as the corner's folder
+    below the output folder is named."""
+    return corner if library == LIBRARY else f"{short_name(library)}/{corner}"
+
+
 def bare_name(cell):
     """A cell's name without its library prefix, for tables."""
     return cell.split("__", 1)[-1]

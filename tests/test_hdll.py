@@ -235,3 +235,92 @@ def test_hdll_maps_its_own_design_onto_its_own_corner(tmp_path):
     assert f"jeweller_hdll__tt_n40C_1v30" in mapping.merge(twins).splitlines()[0]
     result = mapping.map_corner(twins, tmp_path)
     assert EBUFN in result.counts and all(name.startswith(f"{HDLL}__") for name in result.counts)
+
+
+# paths
+
+TWINS = [f"{HDLL}__{name}" for name in ("clkinv_8", "a221oi_1", "mux2i_2", "o2bb2a_1", "ebufn_2", "buf_1",
+                                        "nand2_1")]
+COLD_SUPPLY = ["tt_n40C_1v30", "tt_025C_1v30", "tt_085C_1v30", "tt_125C_1v30"]
+
+
+def planned_chains(kit, tmp_path, folders):
+    from jeweller.checks import paths
+
+    return [paths.plan_chain(corner, cells, kit, notes)
+            for corner, cells, notes in paths.corner_libraries([str(folder) for folder in folders], tmp_path)]
+
+
+def test_hdll_chains_its_seven_twins_on_its_own_template(kit, tmp_path):
+    from jeweller.checks import paths
+
+    chains = planned_chains(kit, tmp_path, [ROOT / "libs" / "hdll" / "tt_n40C_1v30", ROOT / "libs" / "tt_n40C_1v30"])
+    twins = next(chain for chain in chains if chain.library == HDLL)
+    hd = next(chain for chain in chains if chain.library == kits.LIBRARY)
+    assert twins.cells == TWINS
+    assert (twins.name, twins.label, twins.template) == ("hdll/tt_n40C_1v30", "hdll.tt_n40C_1v30", "ss_n40C_1v44")
+    assert twins.header.slew_derate_from_library == pytest.approx(0.75)
+    assert hd.name == "tt_n40C_1v30" and "sky130_fd_sc_hd__fa_1" in hd.cells
+    assert sorted(paths.supplies(chains)) == ["hdll/tt_1v30", "tt_1v30"]
+    assert paths.ordered(reversed(TWINS)) == TWINS
+
+
+def test_a_chain_of_two_libraries_fails(kit, tmp_path):
+    from jeweller.checks import CheckFailed, paths
+
+    (corner, cells, notes), = paths.corner_libraries([str(ROOT / "libs" / "hdll" / "tt_n40C_1v30")], tmp_path)
+    cells[HD_INVERTER] = ROOT / "libs" / "tt_n40C_1v30" / f"{HD_INVERTER}.lib"
+    with pytest.raises(CheckFailed, match=f"these cells are of {kits.LIBRARY}, {HDLL}"):
+        paths.plan_chain(corner, cells, kit, notes)
+
+
+def test_hdll_temperatures_are_not_timed_with_hd_corners(kit, tmp_path):
+    from jeweller.checks import CheckFailed, paths
+
+    hd, twins = sorted(planned_chains(kit, tmp_path, [ROOT / "libs" / "tt_n40C_1v30",
+                                                      ROOT / "libs" / "hdll" / "tt_025C_1v30"]),
+                       key=lambda chain: chain.library)
+    with pytest.raises(CheckFailed, match="more than one library"):
+        paths.run_corners([hd, twins], tmp_path)
+
+
+def test_opensta_names_the_slowest_of_hdll_four_temperatures_as_each_times_alone(kit, tmp_path):
+    from jeweller.checks import paths
+
+    assert shutil.which(paths.TOOL) is not None, f"{paths.TOOL} is not on PATH"
+    planned = planned_chains(kit, tmp_path, [ROOT / "libs" / "hdll" / name for name in COLD_SUPPLY])
+    group = paths.supplies(planned)["hdll/tt_1v30"]
+    assert [chain.corner.name for chain in group] == COLD_SUPPLY
+    for edge in paths.EDGES:
+        reference = paths.replace(group[0], inputs=(edge,))
+        chains = [reference] + [paths.shared_chain(reference, plan) for plan in group[1:]]
+        timings, slowest = paths.run_corners(chains, tmp_path / "corners" / edge)
+        alone = {chain.corner.name: paths.run_sta(chain, tmp_path / chain.name / edge)[edge].delay
+                 for chain in chains}
+
+        # the four temperatures' delays differ, so a corner read from another's libraries would show
+        assert len({round(delay * 1e15) for delay in alone.values()}) == 4
+        for name, delay in alone.items():
+            assert timings[name].delay == pytest.approx(delay, abs=paths.SAME_DELAY * paths.STA_SECONDS)
+        assert slowest == max(alone, key=alone.get)
+
+
+def test_a_listed_left_out_disable_arc_of_hdll_drops_its_warning(tmp_path):
+    from jeweller.checks import paths
+
+    folder = tmp_path / "tt_025C_1v30"
+    folder.mkdir()
+    library = folder / f"{EBUFN}.lib"
+    library.write_text("/* stands in for a written library */\n")
+    (folder / "misses.csv").write_text("cell,arc,kind,corner,slew,load,table,simulated,error_pct\n"
+                                       f"{EBUFN},TE_B-Z/positive_unate/three_state_disable,cell_fall,tt_025C_1v30,"
+                                       "0.097,0.003,0.058,0.062,5.61\n")
+    chain = paths.Chain(parse_name("tt_025C_1v30"), None, "ss_n40C_1v44", "/models.spice",
+                        [paths.Stage("u1", EBUFN, None, library, "", [], (0, 0), ())], 0.2, 0.005, [],
+                        library=HDLL)
+    warning = (f"Warning 1111: cell jeweller_hdll__tt_n40C_1v30__{EBUFN}/{EBUFN} TE_B -> Z timing group tristate "
+               f"disable not found in cell jeweller_hdll__tt_025C_1v30__{EBUFN}/{EBUFN}.")
+    text, notes = paths.drop_listed_disable_warnings(f"{warning}\nother line", [chain])
+    assert text == "other line"
+    assert notes == [f"tt_025C_1v30: {EBUFN}'s disable arc from TE_B to Z is left out and listed in misses.csv, so "
+                     "OpenSTA found no such group there"]

@@ -131,7 +131,7 @@ def read_corners(folders=None, build="build"):
             library = kits.library_of(cell.name)
         except kits.KitError as error:
             raise CheckFailed(f"{path}: {error}") from None
-        name = cell.corner if library == kits.LIBRARY else f"{kits.short_name(library)}/{cell.corner}"
+        name = kits.place_name(library, cell.corner)
         corner = corners.setdefault(name, Corner(name, library=library))
         if cell.name in corner.cells:
             corner.shadowed.append(cell)

@@ -19,8 +19,8 @@ from jeweller.liberty import read as liberty_read
 # the architecture's bound on the whole path, relative to the ngspice delay
 BOUND = 0.10
 
-ORDER = tuple(f"sky130_fd_sc_hd__{name}" for name in ("clkinv_8", "a221oi_1", "mux2i_2", "fa_1", "o2bb2a_1",
-                                                     "ebufn_2", "buf_1", "nand2_1"))
+# the chain's order by bare cell name, the same in every library, which chains those of its cells that it writes
+ORDER = ("clkinv_8", "a221oi_1", "mux2i_2", "fa_1", "o2bb2a_1", "ebufn_2", "buf_1", "nand2_1")
 EDGES = ("rise", "fall")
 PATH_TYPES = ("max", "min")
 MARKS = {"^": "rise", "v": "fall"}
@@ -96,10 +96,16 @@ class Chain:
     inputs: tuple = EDGES
     tag: str = ""
     source: str = ""
+    library: str = kits.LIBRARY
+
+    @property
+    def name(self):
+        return kits.place_name(self.library, self.corner.name)
 
     @property
     def label(self):
-        label = self.corner.name if self.inputs == EDGES else f"{self.corner.name}.{'.'.join(self.inputs)}"
+        place = self.name.replace("/", ".")
+        label = place if self.inputs == EDGES else f"{place}.{'.'.join(self.inputs)}"
         return f"{label}.{self.tag}" if self.tag else label
 
     @property
@@ -193,12 +199,15 @@ class Figure:
 # written libraries
 
 def corner_libraries(folders=None, build="build"):
-    """The written libraries of each corner as cell to path, the first named of a repeated cell taken."""
+    """The written libraries of each library's corner as cell to path, the first named of a repeated cell taken."""
     corners = {}
     notes = {}
     for path in capacitance.library_paths(folders, build):
         library = capacitance.read_library(path)
-        name = library.corner.name
+        try:
+            name = kits.place_name(kits.library_of(library.cell), library.corner.name)
+        except kits.KitError as error:
+            raise CheckFailed(f"{path}: {error}") from None
         cells = corners.setdefault(name, (library.corner, {}))[1]
         if library.cell in cells:
             notes.setdefault(name, []).append(f"{library.cell}: {cells[library.cell]} is used and {path} is not")
@@ -223,7 +232,11 @@ def left_out(view):
 
 
 def ordered(cells):
-    return sorted(cells, key=lambda cell: (ORDER.index(cell) if cell in ORDER else len(ORDER), cell))
+    def place(cell):
+        name = kits.bare_name(cell)
+        return (ORDER.index(name) if name in ORDER else len(ORDER), cell)
+
+    return sorted(cells, key=place)
 
 
 def _written_group(view, arc):
@@ -244,12 +257,15 @@ def _header_key(header):
 
 
 def plan_chain(corner, cells, kit, notes=()):
-    """The chain of a corner's written combinational cells, each on the first template arc its library writes and
-    at that arc's first side state until pick_states runs, on the one netlist source that their libraries name."""
+    """The chain of a corner's written combinational cells of one library, each on the first template arc its
+    library writes and at that arc's first side state until pick_states runs, on the one netlist source that their
+    libraries name."""
     try:
-        chosen = kits.choose_template(kit, corner)
+        library = kits.one_library(cells)
+        chosen = kits.choose_template(kit, corner, library=library)
     except kits.KitError as error:
         raise CheckFailed(f"{corner.name}: {error}") from None
+    where = kits.place_name(library, corner.name)
     written = {}
     notes = list(notes)
     for cell, path in cells.items():
@@ -263,10 +279,10 @@ def plan_chain(corner, cells, kit, notes=()):
             continue
         written[cell] = (path, header, views[cell])
     if not written:
-        raise CheckFailed(f"{corner.name}: no written library holds a combinational cell, so there is no chain")
+        raise CheckFailed(f"{where}: no written library holds a combinational cell, so there is no chain")
 
     names = ordered(written)
-    source = one_source([written[cell][0] for cell in names], f"the {corner.name} chain")
+    source = one_source([written[cell][0] for cell in names], f"the {where} chain")
     first_header = written[names[0]][1]
     for cell in names[1:]:
         if _header_key(written[cell][1]) != _header_key(first_header):
@@ -275,7 +291,7 @@ def plan_chain(corner, cells, kit, notes=()):
     try:
         _, template_views = liberty_read.read(chosen.path, names)
     except (OSError, ValueError) as error:
-        raise CheckFailed(f"{corner.name}: the template {chosen.name} cannot be read: {error}") from None
+        raise CheckFailed(f"{where}: the template {chosen.name} cannot be read: {error}") from None
 
     stages = []
     indices = []
@@ -304,7 +320,7 @@ def plan_chain(corner, cells, kit, notes=()):
     slews = indices[0][0]
     loads = indices[-1][1]
     return Chain(corner, first_header, chosen.name, str(kit.models), stages, slews[len(slews) // 2],
-                 loads[len(loads) // 2], notes, source=source)
+                 loads[len(loads) // 2], notes, source=source, library=library)
 
 
 # OpenSTA
@@ -390,8 +406,7 @@ def _run_script(folder, netlist, commands, name, tool, script):
 def run_sta(chain, folder, tool=TOOL, script=SCRIPT):
     """Times the chain in OpenSTA and gives the path of each input edge of the chain."""
     netlist = Path(folder).resolve() / "chain.v"
-    text, where = _run_script(folder, verilog(chain), sta_script(chain, netlist, script), chain.corner.name, tool,
-                              script)
+    text, where = _run_script(folder, verilog(chain), sta_script(chain, netlist, script), chain.name, tool, script)
     try:
         return sta_delays(text, chain)
     except CheckFailed as error:
@@ -886,7 +901,7 @@ def format_choices(chains):
                     tied = abs(choice.runner_up[1] - choice.delay) <= TIE * max(abs(choice.delay),
                                                                                abs(choice.runner_up[1]))
                     note = "tie, first in order" if tied else "slowest"
-                rows.append((chain.corner.name, edge, stage.name, stage.cell.replace("sky130_fd_sc_hd__", ""),
+                rows.append((chain.name, edge, stage.name, kits.bare_name(stage.cell),
                              f"{stage.arc.related_pin}-{stage.arc.output}", f"{input_edge}/{output_edge}",
                              _state_text(choice.state), other, f"{choice.slew * seconds * PICO:.2f}",
                              f"{choice.load * farads * FEMTO:.3f}", f"{choice.delay * PICO:.2f}", other_delay, note))
@@ -926,7 +941,7 @@ def format_stages(chain, sta, direct):
                 chain.stages, chain.edges(edge), sta[edge].arrivals, direct[edge].arrivals):
             own_sta, own_spice = at_sta - before_sta, at_spice - before_spice
             error = f"{(own_sta / own_spice - 1) * 100:+.2f}" if own_spice > 0 else "n/a"
-            rows.append((chain.corner.name, edge, stage.name, stage.cell.replace("sky130_fd_sc_hd__", ""),
+            rows.append((chain.name, edge, stage.name, kits.bare_name(stage.cell),
                          f"{stage.arc.related_pin}-{stage.arc.output}", f"{input_edge}/{output_edge}",
                          f"{at_sta * PICO:.2f}", f"{at_spice * PICO:.2f}", f"{own_sta * PICO:.2f}",
                          f"{own_spice * PICO:.2f}", error))
@@ -974,10 +989,10 @@ def supply_name(corner):
 
 
 def supplies(chains):
-    """The chains grouped by process and supply, each group coldest first."""
+    """The chains grouped by library, process and supply, each group coldest first."""
     groups = {}
     for chain in chains:
-        groups.setdefault(supply_name(chain.corner), []).append(chain)
+        groups.setdefault(kits.place_name(chain.library, supply_name(chain.corner)), []).append(chain)
     return {name: sorted(group, key=lambda chain: chain.corner.temp) for name, group in groups.items()}
 
 
@@ -986,7 +1001,7 @@ def shared_chain(reference, plan):
     input slew and output load."""
     theirs = [(stage.cell, stage.arc.key) for stage in reference.stages]
     ours = [(stage.cell, stage.arc.key) for stage in plan.stages]
-    if ours != theirs:
+    if ours != theirs or plan.library != reference.library:
         raise CheckFailed(f"{plan.corner.name} chains {', '.join(cell for cell, _ in ours)} and "
                           f"{reference.corner.name} chains {', '.join(cell for cell, _ in theirs)}, so one netlist "
                           "cannot be timed at both")
@@ -1024,6 +1039,9 @@ def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT, notes=None):
     """Times one netlist at the corner of each chain in one OpenSTA run, and gives the timing at each corner and the
     corner that OpenSTA names slowest."""
     names = [chain.corner.name for chain in chains]
+    if len({chain.library for chain in chains}) != 1:
+        raise CheckFailed(f"the chains of {', '.join(chain.name for chain in chains)} are of more than one library, "
+                          "so one netlist cannot be timed at all of them")
     if len(chains) < 2 or len(set(names)) != len(names):
         raise CheckFailed(f"OpenSTA compares two corners or more, each once, and was given {', '.join(names)}")
     if len({chain.inputs for chain in chains}) != 1 or len(chains[0].inputs) != 1:
@@ -1034,7 +1052,8 @@ def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT, notes=None):
                           "so they are not one path at every corner")
     netlist = Path(folder).resolve() / "chain.v"
     text, where = _run_script(folder, netlists.pop(), corners_script(chains, netlist, script),
-                              f"{supply_name(chains[0].corner)} {chains[0].inputs[0]} input", tool, script)
+                              f"{kits.place_name(chains[0].library, supply_name(chains[0].corner))} "
+                              f"{chains[0].inputs[0]} input", tool, script)
     text, dropped = drop_listed_disable_warnings(text, chains)
     if notes is not None:
         notes += dropped
@@ -1064,7 +1083,7 @@ def drop_listed_disable_warnings(text, chains):
 
 
 _MISSING_DISABLE = re.compile(r"^Warning 1111: cell \S+ (\S+) -> (\S+) timing group tristate disable not found in "
-                              r"cell jeweller_hd__(\w+?)__(\w+)/\w+\.$")
+                              r"cell jeweller_[a-z]+__(\w+?)__(\w+)/\w+\.$")
 
 
 def _known(number, edge, corner, wanted, corners):
@@ -1200,7 +1219,7 @@ def format_temperatures(verdicts, alone=()):
 def describe(chain):
     farads = decks.capacitance_scale(chain.header)
     seconds = decks.time_scale(chain.header)
-    lines = [f"{chain.corner.name}: template {chain.template}, netlist {chain.source}, input slew "
+    lines = [f"{chain.name}: template {chain.template}, netlist {chain.source}, input slew "
              f"{chain.slew * seconds * PICO:.4g} ps, output load {chain.load * farads * 1e15:.4g} fF"]
     for stage in chain.stages:
         count = len(stage.arc.side_states)
@@ -1263,7 +1282,7 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
             one_source([path for chain in group for path in chain.libraries], name)
 
         # slews and loads at the first side states
-        first = {chain.label: run_sta(chain, Path(build) / WORK / chain.corner.name / "first", tool)
+        first = {chain.label: run_sta(chain, Path(build) / WORK / chain.name / "first", tool)
                  for chain in planned}
         print(f"check paths: {len(planned)} corners, {sum(len(chain.stages) for chain in planned)} stages, "
               "one-stage runs of every side state", file=sys.stderr)
@@ -1271,14 +1290,14 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         lines += [""] + format_choices(chains)
 
         # the coldest corner's chains at every temperature of its supply
-        alone = [(name, group[0].corner.name) for name, group in groups.items() if len(group) == 1]
+        alone = [(name, group[0].name) for name, group in groups.items() if len(group) == 1]
         shared = {}
         for name, group in groups.items():
             if len(group) == 1:
                 continue
-            reference = group[0].corner.name
+            reference = group[0].name
             for edge in EDGES:
-                own = next(chain for chain in chains if chain.corner.name == reference and chain.inputs == (edge,))
+                own = next(chain for chain in chains if chain.name == reference and chain.inputs == (edge,))
                 shared[(name, edge)] = [own] + [shared_chain(own, plan) for plan in group[1:]]
             lines += ["", f"{name}: the chains of {reference}, the coldest corner, with its side states, input slew "
                       f"and output load, are timed and simulated at "
@@ -1287,14 +1306,14 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         # one chain per input edge
         timed = {}
         for chain in chains:
-            timed[chain.label] = run_sta(chain, Path(build) / WORK / chain.corner.name / chain.inputs[0], tool)
+            timed[chain.label] = run_sta(chain, Path(build) / WORK / chain.name / chain.inputs[0], tool)
             held_to_choices(chain, timed[chain.label])
         others = [chain for group in shared.values() for chain in group[1:]]
         simulated = spice_delays(chains + others, build, jobs)
         figures = []
         for plan in planned:
-            name = plan.corner.name
-            own = [chain for chain in chains if chain.corner.name == name]
+            name = plan.name
+            own = [chain for chain in chains if chain.name == name]
             for chain in own:
                 lines += [""] + format_stages(chain, timed[chain.label], simulated[chain.label])
             figures += compare(name, {chain.inputs[0]: timed[chain.label][chain.inputs[0]].delay for chain in own},

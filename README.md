@@ -59,7 +59,7 @@ Each cell is simulated on its layout extracted by `signoff extract`, committed u
 | `jeweller check energy` | compares every rise_power and fall_power table with direct runs off the grid, and checks that a rise grows and a fall falls by half of V squared times the added load between the two largest loads |
 | `jeweller check leakage` | compares each leakage state with a second extrapolation to no gmin and no shunt, from settings twice and four times the deck's with abstol ten times lower, and `cell_leakage_power` with the mean of the states |
 | `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
-| `jeweller check paths` | times a chain of the written cells with OpenSTA and with ngspice and compares the path delays |
+| `jeweller check paths` | times a chain of each library's written cells with OpenSTA and with ngspice and compares the path delays, and names the slowest temperature of each supply in both tools |
 | `jeweller check mapping` | maps `synth/mapping.v` with Yosys onto the written cells and links the result in OpenSTA |
 | `jeweller power --lib FOLDER` | maps `synth/mapping.v` as the mapping check does and prints OpenSTA's total internal, switching and leakage power per corner; `--liberty FILE` reads one Liberty, such as the kit's, in place of the written files |
 | `jeweller check slope` | compares, per supply, the sign of each delay table's change from the coldest to the hottest library with direct runs |
