@@ -280,8 +280,11 @@ def test_hdll_temperatures_are_not_timed_with_hd_corners(kit, tmp_path):
     hd, twins = sorted(planned_chains(kit, tmp_path, [ROOT / "libs" / "tt_n40C_1v30",
                                                       ROOT / "libs" / "hdll" / "tt_025C_1v30"]),
                        key=lambda chain: chain.library)
-    with pytest.raises(CheckFailed, match="more than one library"):
+    hd, twins = (paths.replace(chain, inputs=("rise",)) for chain in (hd, twins))
+    with pytest.raises(CheckFailed, match="differ in their netlist"):
         paths.run_corners([hd, twins], tmp_path)
+    with pytest.raises(CheckFailed, match="so one netlist cannot be timed at both"):
+        paths.shared_chain(hd, twins)
 
 
 def test_opensta_names_the_slowest_of_hdll_four_temperatures_as_each_times_alone(kit, tmp_path):

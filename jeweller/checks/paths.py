@@ -988,11 +988,16 @@ def supply_name(corner):
     return f"{process}_{volts}"
 
 
+def supply_of(chain):
+    """The chain's library and supply, such as tt_1v80 or hdll/tt_1v30."""
+    return kits.place_name(chain.library, supply_name(chain.corner))
+
+
 def supplies(chains):
     """The chains grouped by library, process and supply, each group coldest first."""
     groups = {}
     for chain in chains:
-        groups.setdefault(kits.place_name(chain.library, supply_name(chain.corner)), []).append(chain)
+        groups.setdefault(supply_of(chain), []).append(chain)
     return {name: sorted(group, key=lambda chain: chain.corner.temp) for name, group in groups.items()}
 
 
@@ -1001,7 +1006,7 @@ def shared_chain(reference, plan):
     input slew and output load."""
     theirs = [(stage.cell, stage.arc.key) for stage in reference.stages]
     ours = [(stage.cell, stage.arc.key) for stage in plan.stages]
-    if ours != theirs or plan.library != reference.library:
+    if ours != theirs:
         raise CheckFailed(f"{plan.corner.name} chains {', '.join(cell for cell, _ in ours)} and "
                           f"{reference.corner.name} chains {', '.join(cell for cell, _ in theirs)}, so one netlist "
                           "cannot be timed at both")
@@ -1039,9 +1044,6 @@ def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT, notes=None):
     """Times one netlist at the corner of each chain in one OpenSTA run, and gives the timing at each corner and the
     corner that OpenSTA names slowest."""
     names = [chain.corner.name for chain in chains]
-    if len({chain.library for chain in chains}) != 1:
-        raise CheckFailed(f"the chains of {', '.join(chain.name for chain in chains)} are of more than one library, "
-                          "so one netlist cannot be timed at all of them")
     if len(chains) < 2 or len(set(names)) != len(names):
         raise CheckFailed(f"OpenSTA compares two corners or more, each once, and was given {', '.join(names)}")
     if len({chain.inputs for chain in chains}) != 1 or len(chains[0].inputs) != 1:
@@ -1052,8 +1054,7 @@ def run_corners(chains, folder, tool=TOOL, script=CORNERS_SCRIPT, notes=None):
                           "so they are not one path at every corner")
     netlist = Path(folder).resolve() / "chain.v"
     text, where = _run_script(folder, netlists.pop(), corners_script(chains, netlist, script),
-                              f"{kits.place_name(chains[0].library, supply_name(chains[0].corner))} "
-                              f"{chains[0].inputs[0]} input", tool, script)
+                              f"{supply_of(chains[0])} {chains[0].inputs[0]} input", tool, script)
     text, dropped = drop_listed_disable_warnings(text, chains)
     if notes is not None:
         notes += dropped
