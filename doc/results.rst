@@ -285,66 +285,82 @@ the libraries of the energy rule, and ``.ci/run`` prints the time of each stage.
      - 1ec3dd5 (s)
      - 2c31cfa (s)
      - bab07be (s)
+     - 9399c90 (s)
    * - tools and set-up
      - 39
      - 34
      - 39
+     - 23
    * - the cells' layouts extracted again and compared
      - 3
      - 3
      - 7
+     - 4
    * - sample, ``--jobs 2``, with the tests beside it
      - 1,397
      - 699
      - 958
+     - 557
    * - the tests alone, beside the sample
      - 493
      - 507
      - 877
+     - 462
    * - misses
      - 1
      - 1
      - 1
+     - 0
    * - check capacitance
      - 89
      - 37
      - 60
+     - 34
    * - check energy
      - 75
      - 44
      - 60
+     - 32
    * - check leakage
      - 38
      - 19
      - 32
+     - 15
    * - check disable
      - 11
      - 10
      - 24
+     - 11
    * - check devfit
      - 41
      - 44
      - 61
+     - 29
    * - check paths
      - 282
      - 271
      - 344
+     - 325
    * - check mapping and power
      - 9
      - 10
      - 10
+     - 9
    * - check slope
      - 149
      - 135
      - 292
+     - 142
    * - signoff, with its faults (five, then seven over both configurations)
      - 256
      - 265
      - 377
+     - 250
    * - whole run
      - 2,390
      - 1,572
      - 2,265
+     - 1,431
 
 Inside signoff the checks run side by side: on 2c31cfa liberty took 4 s, rebuilt 1 s, reference 16 s, logic 51 s,
 arcs 95 s and the five faults 168 s, against 4, 2, 19, 67, 106 and 147 s on 1ec3dd5. Both runs passed 824 tests with
@@ -359,6 +375,12 @@ slope, and signoff runs ``signoff/jeweller_hdll.toml`` after ``signoff/jeweller.
 the project, and both configurations ended in SIGNOFF OPEN with every failed item on ``signoff/pending``. Inside
 signoff, hd's arcs took 88 s and its six faults 185 s, and hdll's arcs 57 s and its fault 44 s. CI with the twins
 ends in 2,265 s, 38 minutes, within the statement's 60 on two cores.
+
+Commit 9399c90 ran on cores 0 and 1 with ``taskset``, beside a second clean clone of it on cores 2 to 7, which ended
+in 713 s. Its paths check adds the chains of the hdll twins at their five corners and times hdll's four temperatures
+of 1.30 V as corners of one netlist, 22 path delays where bab07be had 12. It passed 871 tests with 4 strict xfails
+and every check of the project, and both configurations ended in SIGNOFF OPEN with every failed item on
+``signoff/pending``. CI ends in 1,431 s, 24 minutes, within the statement's 60 on two cores.
 
 The sample of four cells halves its cost, and CI ends in 26 minutes, inside the 45 that leave room for the hdll twins
 and the first cell family within the statement's 60 on two cores. The two runs shared the machine, so each may run
