@@ -1204,8 +1204,7 @@ def corner_folders(out, plan, planned):
 
 def library_folder(out, job):
     """The folder of a cell's corner folders: OUT for hd, OUT/hdll for a cell of hdll."""
-    library = kits.library_of(job.view.name)
-    return Path(out) if library == kits.LIBRARY else Path(out) / kits.short_name(library)
+    return kits.library_folder(out, kits.library_of(job.view.name))
 
 
 def _ignore_interrupt():

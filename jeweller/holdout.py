@@ -590,7 +590,7 @@ def run_holdout(name, cells, out="build/holdout", pdk=None, jobs=None, build="bu
     library = library_of_cells(cells)
     shipped = shipped_corner(kit, name, library)
     corner = corner_names.parse_name(name)
-    out = Path(out) if library == kits.LIBRARY else Path(out) / kits.short_name(library)
+    out = kits.library_folder(out, library)
     final = out / name
 
     # the results go to a staging folder that replaces the earlier ones only when complete

@@ -98,6 +98,11 @@ def short_name(library):
     return PLACES[library].short
 
 
+def library_folder(out, library):
+    """The folder of a library's corner folders below the output folder: out itself for hd, out/hdll for hdll."""
+    return Path(out) if library == LIBRARY else Path(out) / short_name(library)
+
+
 def place_name(library, corner):
     """A corner's name with the library's short name before it for a library other than hd, as the corner's folder
     below the output folder is named."""
