@@ -752,3 +752,61 @@ def test_another_warning_is_kept(tmp_path):
     other = WARNING_1111.replace("tristate disable", "combinational")
     text, notes = check.drop_listed_disable_warnings(other, [ebufn_chain(tmp_path, True)])
     assert text == other and notes == []
+
+
+# listed chains
+
+def test_the_committed_chains_read_with_their_stages():
+    listed = {chain.name: chain for chain in check.read_listed()}
+    three_state = listed["three_state"]
+    assert (three_state.slew, three_state.load, three_state.stages) == (0.03, 0.002, (("ebufn_2", "A"),))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("three_state 0.03 0.002", "a chain needs a name"),
+    ("three_state fast 0.002 ebufn_2:A", "are not numbers"),
+    ("three_state 0.03 0 ebufn_2:A", "must be positive"),
+    ("three_state 0.03 0.002 ebufn_2", "is not a cell and its input pin"),
+    ("cells 0.03 0.002 ebufn_2:A", "cannot name a listed chain"),
+    ("three_state 0.03 0.002 ebufn_2:A\nthree_state 0.02 0.002 buf_1:A", "is listed twice"),
+    ("# no chain", "lists no chain"),
+])
+def test_a_garbled_chain_list_fails(line, message, tmp_path):
+    path = tmp_path / "chains.txt"
+    path.write_text(line + "\n")
+    with pytest.raises(CheckFailed, match=message):
+        check.read_listed(path)
+
+
+def test_a_missing_chain_list_fails(tmp_path):
+    with pytest.raises(CheckFailed, match="cannot be read"):
+        check.read_listed(tmp_path / "chains.txt")
+
+
+def test_a_listed_chain_takes_its_pins_slew_and_load(kit):
+    listed = check.Listed("pair", 0.03, 0.002, (("clkinv_8", "A"), ("a221oi_1", "B1"), ("clkinv_8", "A")))
+    cells = {INVERTER: CASES / "paths_clkinv_8.lib", AOI: CASES / "paths_a221oi_1.lib"}
+    chain, reason = check.plan_listed(parse_name(CORNER), cells, kit, listed)
+    assert reason is None
+    assert chain.path == "pair" and chain.label == f"{CORNER}.pair"
+    assert [(stage.name, stage.cell, stage.arc.related_pin) for stage in chain.stages] == [
+        ("u1", INVERTER, "A"), ("u2", AOI, "B1"), ("u3", INVERTER, "A")]
+    assert chain.slew == pytest.approx(0.03) and chain.load == pytest.approx(0.002)
+
+    # a repeated cell is defined once in the ngspice deck
+    text = check.render_deck(chain, "listed", 1e-9).text
+    assert text.count(f".subckt {INVERTER} ") == 1
+    assert "x_u1 " in text and "x_u3 " in text
+
+
+def test_a_listed_chain_of_an_unwritten_cell_is_named_and_not_timed(kit):
+    listed = check.Listed("three_state", 0.03, 0.002, (("ebufn_2", "A"),))
+    chain, reason = check.plan_listed(parse_name(CORNER), {INVERTER: CASES / "paths_clkinv_8.lib"}, kit, listed)
+    assert chain is None
+    assert "chain three_state is not timed, since no library of ebufn_2 is written there" in reason
+
+
+def test_a_listed_pin_without_a_written_arc_fails(kit):
+    listed = check.Listed("pair", 0.03, 0.002, (("clkinv_8", "B"),))
+    with pytest.raises(CheckFailed, match="no combinational arc from B"):
+        check.plan_listed(parse_name(CORNER), {INVERTER: CASES / "paths_clkinv_8.lib"}, kit, listed)

@@ -19,7 +19,9 @@ from jeweller.liberty import read as liberty_read
 # the architecture's bound on the whole path, relative to the ngspice delay
 BOUND = 0.10
 
-# the chain's order by bare cell name, the same in every library, which chains those of its cells that it writes
+# The chain of every written cell is named CELLS. Its order by bare cell name is the same in every library, which
+# chains those of its cells that it writes.
+CELLS = "cells"
 ORDER = ("clkinv_8", "a221oi_1", "mux2i_2", "fa_1", "o2bb2a_1", "ebufn_2", "buf_1", "nand2_1")
 EDGES = ("rise", "fall")
 PATH_TYPES = ("max", "min")
@@ -29,6 +31,7 @@ FLIP = {"rise": "fall", "fall": "rise"}
 TOOL = "sta"
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "paths.tcl"
 CORNERS_SCRIPT = SCRIPT.with_name("corners.tcl")
+LISTED = Path(__file__).resolve().parents[2] / "cells" / "chains.txt"
 REPORT = Path("check") / "paths.txt"
 WORK = Path("check") / "paths"
 TOP = "jeweller_path"
@@ -97,6 +100,7 @@ class Chain:
     tag: str = ""
     source: str = ""
     library: str = kits.LIBRARY
+    path: str = CELLS
 
     @property
     def name(self):
@@ -105,8 +109,15 @@ class Chain:
     @property
     def label(self):
         place = self.name.replace("/", ".")
+        if self.path != CELLS:
+            place = f"{place}.{self.path}"
         label = place if self.inputs == EDGES else f"{place}.{'.'.join(self.inputs)}"
         return f"{label}.{self.tag}" if self.tag else label
+
+    @property
+    def folder(self):
+        """The chain's work folder below WORK."""
+        return Path(self.name) if self.path == CELLS else Path(self.name) / self.path
 
     @property
     def cells(self):
@@ -183,6 +194,7 @@ class Figure:
     sta: float
     spice: float
     bound: float
+    path: str = CELLS
 
     @property
     def error(self):
@@ -260,67 +272,170 @@ def plan_chain(corner, cells, kit, notes=()):
     """The chain of a corner's written combinational cells of one library, each on the first template arc its
     library writes and at that arc's first side state until pick_states runs, on the one netlist source that their
     libraries name."""
+    library, chosen, where = _library_of(corner, cells, kit)
+    notes = list(notes)
+    written = {}
+    for cell, path in cells.items():
+        header, view = _read_written(path, cell)
+        reason = left_out(view)
+        if reason:
+            notes.append(f"{cell} is not in the chain, since {reason}")
+            continue
+        written[cell] = (path, header, view)
+    if not written:
+        raise CheckFailed(f"{where}: no written library holds a combinational cell, so there is no chain")
+    names = ordered(written)
+    return _chain(corner, kit, library, chosen, written, [(cell, None) for cell in names], notes)
+
+
+def plan_listed(corner, cells, kit, listed):
+    """A listed chain at a corner of one library, on its own input slew and output load, or None with the reason
+    where the corner has no written library of one of its cells."""
+    library, chosen, where = _library_of(corner, cells, kit)
+    names = [f"{library}__{cell}" for cell, _ in listed.stages]
+    absent = [name for name in dict.fromkeys(names) if name not in cells]
+    if absent:
+        return None, (f"{where}: chain {listed.name} is not timed, since no library of "
+                      f"{', '.join(kits.bare_name(name) for name in absent)} is written there")
+    written = {}
+    for name in dict.fromkeys(names):
+        header, view = _read_written(cells[name], name)
+        reason = left_out(view)
+        if reason:
+            raise CheckFailed(f"{cells[name]}: {name} cannot be a stage of chain {listed.name}, since {reason}")
+        written[name] = (cells[name], header, view)
+    header = written[names[0]][1]
+    slew = listed.slew * STA_SECONDS / decks.time_scale(header)
+    load = listed.load * STA_FARADS / decks.capacitance_scale(header)
+    picks = [(name, pin) for name, (_, pin) in zip(names, listed.stages)]
+    return _chain(corner, kit, library, chosen, written, picks, [], slew, load, listed.name), None
+
+
+def _library_of(corner, cells, kit):
     try:
         library = kits.one_library(cells)
         chosen = kits.choose_template(kit, corner, library=library)
     except kits.KitError as error:
         raise CheckFailed(f"{corner.name}: {error}") from None
-    where = kits.place_name(library, corner.name)
-    written = {}
-    notes = list(notes)
-    for cell, path in cells.items():
-        try:
-            header, views = liberty_read.read(path, [cell])
-        except (OSError, ValueError) as error:
-            raise CheckFailed(f"{path} cannot be read: {error}") from None
-        reason = left_out(views[cell])
-        if reason:
-            notes.append(f"{cell} is not in the chain, since {reason}")
-            continue
-        written[cell] = (path, header, views[cell])
-    if not written:
-        raise CheckFailed(f"{where}: no written library holds a combinational cell, so there is no chain")
+    return library, chosen, kits.place_name(library, corner.name)
 
-    names = ordered(written)
-    source = one_source([written[cell][0] for cell in names], f"the {where} chain")
-    first_header = written[names[0]][1]
+
+def _read_written(path, cell):
+    try:
+        header, views = liberty_read.read(path, [cell])
+    except (OSError, ValueError) as error:
+        raise CheckFailed(f"{path} cannot be read: {error}") from None
+    return header, views[cell]
+
+
+def _chain(corner, kit, library, chosen, written, picks, notes, slew=None, load=None, path=CELLS):
+    """The chain of (cell, input pin) picks, each stage on its pin's combinational arc, or on the first that its
+    library writes where the pin is None. Without a slew and load, the chain takes the first stage's middle template
+    slew and the last stage's middle template load."""
+    where = kits.place_name(library, corner.name)
+    names = [cell for cell, _ in picks]
+    first = names[0]
+    source = one_source([written[cell][0] for cell in dict.fromkeys(names)], f"the {where} chain")
+    first_header = written[first][1]
     for cell in names[1:]:
         if _header_key(written[cell][1]) != _header_key(first_header):
             raise CheckFailed(f"{written[cell][0]}: the units, thresholds or derate differ from those of "
-                              f"{written[names[0]][0]}, so one chain cannot use both")
+                              f"{written[first][0]}, so one chain cannot use both")
     try:
-        _, template_views = liberty_read.read(chosen.path, names)
+        _, template_views = liberty_read.read(chosen.path, list(dict.fromkeys(names)))
     except (OSError, ValueError) as error:
         raise CheckFailed(f"{where}: the template {chosen.name} cannot be read: {error}") from None
 
     stages = []
     indices = []
-    for number, cell in enumerate(names, start=1):
-        path, _, view = written[cell]
+    for number, (cell, pin) in enumerate(picks, start=1):
+        file, _, view = written[cell]
         try:
             arcs = [arc for arc in arcs_for(template_views[cell]) if arc.timing_type == "combinational"]
         except ValueError as error:
             raise CheckFailed(f"{cell}: {error}") from None
-        arcs = [arc for arc in arcs if _written_group(view, arc) is not None]
+        arcs = [arc for arc in arcs if _written_group(view, arc) is not None
+                and (pin is None or arc.related_pin == pin)]
         if not arcs:
-            raise CheckFailed(f"{path}: no combinational arc of the template's {cell} is written, so the cell "
-                              "cannot be a stage of the chain")
+            which = "combinational arc" if pin is None else f"combinational arc from {pin}"
+            raise CheckFailed(f"{file}: no {which} of the template's {cell} is written, so the cell cannot be a "
+                              "stage of the chain")
         arc = arcs[0]
         try:
             subckt, ports = kits.netlist(kit, cell, source)
             indices.append(char.template_index(template_views[cell], arc))
         except (kits.KitError, char.CharError) as error:
             raise CheckFailed(str(error)) from None
-        pin = view.pins[arc.related_pin]
-        if pin.rise_capacitance is None or pin.fall_capacitance is None:
-            raise CheckFailed(f"{path}: input {arc.related_pin} of {cell} has no rise and fall capacitance")
-        stages.append(Stage(f"u{number}", cell, arc, path, subckt, ports,
-                            (pin.rise_capacitance, pin.fall_capacitance), arc.side_states[0], template_views[cell]))
+        related = view.pins[arc.related_pin]
+        if related.rise_capacitance is None or related.fall_capacitance is None:
+            raise CheckFailed(f"{file}: input {arc.related_pin} of {cell} has no rise and fall capacitance")
+        stages.append(Stage(f"u{number}", cell, arc, file, subckt, ports,
+                            (related.rise_capacitance, related.fall_capacitance), arc.side_states[0],
+                            template_views[cell]))
 
-    slews = indices[0][0]
-    loads = indices[-1][1]
-    return Chain(corner, first_header, chosen.name, str(kit.models), stages, slews[len(slews) // 2],
-                 loads[len(loads) // 2], notes, source=source, library=library)
+    if slew is None:
+        slews = indices[0][0]
+        slew = slews[len(slews) // 2]
+    if load is None:
+        loads = indices[-1][1]
+        load = loads[len(loads) // 2]
+    return Chain(corner, first_header, chosen.name, str(kit.models), stages, slew, load, notes, source=source,
+                 library=library, path=path)
+
+
+# listed chains
+
+@dataclass(frozen=True)
+class Listed:
+    """A chain of the listed file: its name, input slew in ns, output load in pF, and (bare cell, input pin) per
+    stage."""
+    name: str
+    slew: float
+    load: float
+    stages: tuple
+
+
+_LISTED_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+_LISTED_STAGE = re.compile(r"^([a-z][a-z0-9_]*):([A-Z][A-Z0-9_]*)$")
+
+
+def read_listed(path=LISTED):
+    """The listed chains, one a line: name, input slew in ns, output load in pF, then each stage as cell:pin.
+    A missing file, a garbled line, a repeated name and a chain named as the chain of every cell fail."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CheckFailed(f"the listed chains {path} cannot be read: {error}") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{path} line {number}"
+        if len(words) < 4:
+            raise CheckFailed(f"{where}: a chain needs a name, a slew, a load and one stage or more: {line.strip()}")
+        name, slew, load, *stages = words
+        if not _LISTED_NAME.match(name) or name == CELLS:
+            raise CheckFailed(f"{where}: {name} cannot name a listed chain")
+        if name in [listed.name for listed in found]:
+            raise CheckFailed(f"{where}: chain {name} is listed twice")
+        try:
+            slew, load = float(slew), float(load)
+        except ValueError:
+            raise CheckFailed(f"{where}: the slew and load of {name} are not numbers: {line.strip()}") from None
+        if not (slew > 0 and load > 0):
+            raise CheckFailed(f"{where}: the slew and load of {name} must be positive")
+        pairs = []
+        for word in stages:
+            matched = _LISTED_STAGE.match(word)
+            if not matched:
+                raise CheckFailed(f"{where}: stage {word} of {name} is not a cell and its input pin, cell:PIN")
+            pairs.append(matched.groups())
+        found.append(Listed(name, slew, load, tuple(pairs)))
+    if not found:
+        raise CheckFailed(f"{path} lists no chain")
+    return found
 
 
 # OpenSTA
@@ -662,7 +777,7 @@ def render_deck(chain, name, window):
     text = _environment.get_template("path.sp").render(
         deck=name, cells=chain.cells, corner=chain.corner.name, models=chain.models,
         process=chain.corner.process, temp=f"{chain.corner.temp:g}", vdd=f"{vdd:g}",
-        subckts=[stage.subckt.strip() for stage in chain.stages], input=INPUT, output=OUTPUT, stages=stages,
+        subckts=list(dict.fromkeys(stage.subckt.strip() for stage in chain.stages)), input=INPUT, output=OUTPUT, stages=stages,
         load=f"{chain.load * farads:.6g}", open=open_nets, edges=edges, step=f"{step:.4g}", stop=f"{stop:.6g}",
         end=f"{stop - step:.6g}", reltol=decks.RELTOL, chgtol=decks.CHGTOL, trtol=decks.TRTOL)
     names = ([name for edge in chain.inputs for name in measure_names(chain, edge)]
@@ -884,8 +999,8 @@ def _state_text(state):
 
 def format_choices(chains):
     """Each stage's side state, its one-stage delay and the runner-up's, for each chain."""
-    rows = [("corner", "input", "stage", "cell", "arc", "edges", "state", "runner_up", "slew_ps", "load_fF",
-             "delay_ps", "runner_up_ps", "")]
+    rows = [("corner", "chain", "input", "stage", "cell", "arc", "edges", "state", "runner_up", "slew_ps",
+             "load_fF", "delay_ps", "runner_up_ps", "")]
     for chain in chains:
         seconds = decks.time_scale(chain.header)
         farads = decks.capacitance_scale(chain.header)
@@ -901,16 +1016,16 @@ def format_choices(chains):
                     tied = abs(choice.runner_up[1] - choice.delay) <= TIE * max(abs(choice.delay),
                                                                                abs(choice.runner_up[1]))
                     note = "tie, first in order" if tied else "slowest"
-                rows.append((chain.name, edge, stage.name, kits.bare_name(stage.cell),
+                rows.append((chain.name, chain.path, edge, stage.name, kits.bare_name(stage.cell),
                              f"{stage.arc.related_pin}-{stage.arc.output}", f"{input_edge}/{output_edge}",
                              _state_text(choice.state), other, f"{choice.slew * seconds * PICO:.2f}",
                              f"{choice.load * farads * FEMTO:.3f}", f"{choice.delay * PICO:.2f}", other_delay, note))
-    return text_table(rows, 8)
+    return text_table(rows, 9)
 
 
 # comparison
 
-def compare(corner, sta, direct, bound=BOUND):
+def compare(corner, sta, direct, bound=BOUND, path=CELLS):
     """One figure per input edge; sta and direct map each edge to its path delay in seconds."""
     figures = []
     for edge in EDGES:
@@ -918,35 +1033,35 @@ def compare(corner, sta, direct, bound=BOUND):
             raise CheckFailed(f"{corner}: no OpenSTA path delay for the {edge} input")
         if edge not in direct:
             raise CheckFailed(f"{corner}: no ngspice path delay for the {edge} input")
-        figures.append(Figure(corner, edge, sta[edge], direct[edge], bound))
+        figures.append(Figure(corner, edge, sta[edge], direct[edge], bound, path))
     return figures
 
 
 def format_figures(figures):
-    rows = [("corner", "input", "opensta_ps", "ngspice_ps", "error_%", "bound_%", "")]
+    rows = [("corner", "chain", "input", "opensta_ps", "ngspice_ps", "error_%", "bound_%", "")]
     for figure in figures:
-        rows.append((figure.corner, figure.edge, f"{figure.sta * PICO:.2f}", f"{figure.spice * PICO:.2f}",
-                     f"{figure.error * 100:+.2f}", f"{figure.bound * 100:g}",
+        rows.append((figure.corner, figure.path, figure.edge, f"{figure.sta * PICO:.2f}",
+                     f"{figure.spice * PICO:.2f}", f"{figure.error * 100:+.2f}", f"{figure.bound * 100:g}",
                      "" if figure.met else "out of tolerance"))
-    return text_table(rows, 2)
+    return text_table(rows, 3)
 
 
 def format_stages(chain, sta, direct):
     """Each stage's arrival and own delay in both tools, for finding where a path error comes from."""
-    rows = [("corner", "input", "stage", "cell", "arc", "edges", "opensta_ps", "ngspice_ps", "stage_opensta_ps",
-             "stage_ngspice_ps", "stage_error_%")]
+    rows = [("corner", "chain", "input", "stage", "cell", "arc", "edges", "opensta_ps", "ngspice_ps",
+             "stage_opensta_ps", "stage_ngspice_ps", "stage_error_%")]
     for edge in chain.inputs:
         before_sta = before_spice = 0.0
         for stage, (input_edge, output_edge), at_sta, at_spice in zip(
                 chain.stages, chain.edges(edge), sta[edge].arrivals, direct[edge].arrivals):
             own_sta, own_spice = at_sta - before_sta, at_spice - before_spice
             error = f"{(own_sta / own_spice - 1) * 100:+.2f}" if own_spice > 0 else "n/a"
-            rows.append((chain.name, edge, stage.name, kits.bare_name(stage.cell),
+            rows.append((chain.name, chain.path, edge, stage.name, kits.bare_name(stage.cell),
                          f"{stage.arc.related_pin}-{stage.arc.output}", f"{input_edge}/{output_edge}",
                          f"{at_sta * PICO:.2f}", f"{at_spice * PICO:.2f}", f"{own_sta * PICO:.2f}",
                          f"{own_spice * PICO:.2f}", error))
             before_sta, before_spice = at_sta, at_spice
-    return text_table([row + ("",) for row in rows], 6)
+    return text_table([row + ("",) for row in rows], 7)
 
 
 # temperatures of a supply
@@ -1220,7 +1335,7 @@ def format_temperatures(verdicts, alone=()):
 def describe(chain):
     farads = decks.capacitance_scale(chain.header)
     seconds = decks.time_scale(chain.header)
-    lines = [f"{chain.name}: template {chain.template}, netlist {chain.source}, input slew "
+    lines = [f"{chain.name} chain {chain.path}: template {chain.template}, netlist {chain.source}, input slew "
              f"{chain.slew * seconds * PICO:.4g} ps, output load {chain.load * farads * 1e15:.4g} fF"]
     for stage in chain.stages:
         count = len(stage.arc.side_states)
@@ -1246,8 +1361,8 @@ def judge(figures, stream=None, report=None, preamble=(), verdicts=(), alone=())
     failures = []
     if misses:
         failures.append("out of tolerance: " + "; ".join(
-            f"{figure.corner} {figure.edge} input {figure.error * 100:+.2f} % against {figure.bound * 100:g} %"
-            for figure in misses))
+            f"{figure.corner} chain {figure.path} {figure.edge} input {figure.error * 100:+.2f} % against "
+            f"{figure.bound * 100:g} %" for figure in misses))
     if wrong:
         failures.append("slowest corner differs: " + "; ".join(
             f"{verdict.supply} {verdict.edge} input at {verdict.sta_slowest} by OpenSTA and at {verdict.first} by "
@@ -1264,7 +1379,7 @@ def judge(figures, stream=None, report=None, preamble=(), verdicts=(), alone=())
     return figures
 
 
-def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TOOL):
+def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TOOL, listed_file=LISTED):
     stream = sys.stdout if stream is None else stream
     report = Path(build) / REPORT
     lines = []
@@ -1272,20 +1387,30 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         if shutil.which(tool) is None:
             raise CheckFailed(f"{tool} is not on PATH, so OpenSTA cannot time the path")
         kit = kits.find_kit(pdk)
-        planned = [plan_chain(corner, cells, kit, notes)
-                   for corner, cells, notes in corner_libraries(folders, build)]
+        listed = read_listed(listed_file)
+        places = corner_libraries(folders, build)
+        planned = [plan_chain(corner, cells, kit, notes) for corner, cells, notes in places]
+        absent = []
+        for corner, cells, _ in places:
+            for spec in listed:
+                chain, reason = plan_listed(corner, cells, kit, spec)
+                if chain is None:
+                    absent.append(reason)
+                else:
+                    planned.append(chain)
         for chain in planned:
             lines += describe(chain)
+        lines += absent
 
         # one netlist source over the temperatures of each supply
-        groups = supplies(planned)
+        groups = supplies([chain for chain in planned if chain.path == CELLS])
         for name, group in groups.items():
             one_source([path for chain in group for path in chain.libraries], name)
 
         # slews and loads at the first side states
-        first = {chain.label: run_sta(chain, Path(build) / WORK / chain.name / "first", tool)
+        first = {chain.label: run_sta(chain, Path(build) / WORK / chain.folder / "first", tool)
                  for chain in planned}
-        print(f"check paths: {len(planned)} corners, {sum(len(chain.stages) for chain in planned)} stages, "
+        print(f"check paths: {len(planned)} chains, {sum(len(chain.stages) for chain in planned)} stages, "
               "one-stage runs of every side state", file=sys.stderr)
         chains = pick_states(planned, first, build, jobs)
         lines += [""] + format_choices(chains)
@@ -1298,7 +1423,8 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
                 continue
             reference = group[0].name
             for edge in EDGES:
-                own = next(chain for chain in chains if chain.name == reference and chain.inputs == (edge,))
+                own = next(chain for chain in chains
+                           if chain.name == reference and chain.path == CELLS and chain.inputs == (edge,))
                 shared[(name, edge)] = [own] + [shared_chain(own, plan) for plan in group[1:]]
             lines += ["", f"{name}: the chains of {reference}, the coldest corner, with its side states, input slew "
                       f"and output load, are timed and simulated at "
@@ -1307,18 +1433,19 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None, tool=TO
         # one chain per input edge
         timed = {}
         for chain in chains:
-            timed[chain.label] = run_sta(chain, Path(build) / WORK / chain.name / chain.inputs[0], tool)
+            timed[chain.label] = run_sta(chain, Path(build) / WORK / chain.folder / chain.inputs[0], tool)
             held_to_choices(chain, timed[chain.label])
         others = [chain for group in shared.values() for chain in group[1:]]
         simulated = spice_delays(chains + others, build, jobs)
         figures = []
         for plan in planned:
             name = plan.name
-            own = [chain for chain in chains if chain.name == name]
+            own = [chain for chain in chains if chain.name == name and chain.path == plan.path]
             for chain in own:
                 lines += [""] + format_stages(chain, timed[chain.label], simulated[chain.label])
             figures += compare(name, {chain.inputs[0]: timed[chain.label][chain.inputs[0]].delay for chain in own},
-                               {chain.inputs[0]: simulated[chain.label][chain.inputs[0]].delay for chain in own})
+                               {chain.inputs[0]: simulated[chain.label][chain.inputs[0]].delay for chain in own},
+                               path=plan.path)
 
         # slowest corner of each shared netlist
         verdicts = []
