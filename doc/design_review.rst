@@ -237,7 +237,7 @@ of the commands as a new user would meet them. A part not built yet names its ro
      - ``tests/test_decks.py`` (the release deck and its measures), ``tests/test_disable_check.py`` (the delay from
        the waveform against the deck's measure, and the swap patch failing the check),
        ``tests/test_holdout_grid.py::test_disable_delays_lie_near_the_kit`` (strict xfail, the listed miss),
-       ``jeweller check disable`` in CI, the holdout runs of ``reports/holdout_tt_025C_1v80.txt`` and
+       ``jeweller check threestate`` in CI, the holdout runs of ``reports/holdout_tt_025C_1v80.txt`` and
        ``reports/holdout_tt_100C_1v80.txt``
    * - T3
      - flip's test point moved with the supply, since each supply took the middle slew and load of its own template,
@@ -440,6 +440,11 @@ of the commands as a new user would meet them. A part not built yet names its ro
      - Every such assertion names ``abs=0``, and those that named no relative tolerance name pytest's 1e-6. All pass
        so, S12's test at 0.01 % among them.
      - the tests of capacitance, decks, paths, char, energy tails, flip, leakage, spice and the temperatures' deck
+   * - S21
+     - One ebufn_2, A to Z into 2 fF, read 38 to 53 % slow in OpenSTA, Z's own capacitance counted twice.
+     - high
+     - Characterised on the total net capacitance (method, Three-state loads).
+     - ``check paths`` chain three_state, ``check threestate``, fault ``whole_index``
    * - P5
      - From the review of the repairs. ``[[rebuilt]]`` compared runs whose windows differ, since a centre added by
        refinement was timed from the points run before it while a run on the committed index timed it from the two

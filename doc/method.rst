@@ -76,7 +76,8 @@ start from the operating point gives 601 ps, at slew 10 ps and load 1.38 fF.
 
 The input edge is the library's normalized driver waveform at the point's slew, interpolated between the waveform's
 slews. With the kit's ``ramp`` and 20 to 80 % thresholds at derate 1.0 this is a straight ramp of full-swing time
-slew / 0.6. The output load is an ideal capacitor of the index value. Delay runs from the input crossing its
+slew / 0.6. The output load is an ideal capacitor of the index value, or for a three-state output the index less
+the output's own capacitance (Three-state loads). Delay runs from the input crossing its
 ``input_threshold_pct`` to the output crossing its ``output_threshold_pct``. Transition is the time between the
 output's slew thresholds divided by ``slew_derate_from_library``.
 
@@ -189,7 +190,37 @@ pair runs a rising and a falling ramp. The charge that the source delivers up to
 the supply, gives the rise and fall capacitance, which are averaged over the states as for an input. The window is
 fixed after the ramp because a node behind the disabled driver goes on charging below threshold. In a run at
 ``tt_025C_1v80`` and slew 0.122 ns with A = 0, the rising charge grew by 1.1 % when the window was extended from 1 to
-3 ns and by 2.6 % when it was extended to 20 ns.
+3 ns and by 2.6 % when it was extended to 20 ns. The written figure comes from the disable points at the template's
+middle slew and first load, which char runs at every temperature before any arc, since the arcs' capacitors depend on
+it.
+
+Three-state loads
+~~~~~~~~~~~~~~~~~
+
+A load index is ``total_output_net_capacitance``, and OpenSTA adds to it every pin capacitance on the net, the
+three-state driver's own output included, since that pin has a capacitance measured with the driver off. The
+extracted netlist already holds the output's diffusion and wiring, so a deck that placed the whole index would count
+that capacitance twice. The kit follows the same convention in its files. Every index of ebufn_2's Z at
+``tt_025C_1v80`` is its template grid plus the pin's capacitance, 0.0032537 pF for the first point, 0.0005 pF plus
+0.0027537 pF.
+
+So a three-state output is characterised on the total net capacitance. char first measures the output's driver-off
+rise and fall capacitance at every temperature of the run. The output's index is the template's grid of external
+loads, the kit's index less the kit's capacitance of the pin, plus the largest of those figures over the run's
+temperatures, since the corners of a supply share one index and the figure moves with temperature. Each temperature's
+deck places the index less its own rise figure as the capacitor of a rising output and the index less its fall
+figure for a falling one, the figure that OpenSTA adds for that edge. This holds for the data arcs, the enable arcs
+and the floating transients of the disable arcs, and the rise and fall energies take half the index times the
+supply squared as the load's share, because ``report_power`` counts the pin's capacitance in the net's switching
+power.
+
+The index file records the external grid, the figure it was built on and each temperature's figures. A run reads it
+only where every temperature of the run measures the figures that the file records within 0.1 %, and refines afresh
+otherwise, as for an index of another netlist. char refuses, before any arc is simulated, an index point at or below
+the output's own capacitance at any temperature, naming the cell, the arc, the point and both figures, since ngspice
+takes a negative capacitor without an error. A holdout corner builds its index by the same rule, so that its points
+are the kit's external loads, and holdout compares each of the output's kit entries with the project's entry at the
+same external load.
 
 Runs and cache
 --------------
@@ -529,10 +560,10 @@ On ebufn_2 at both corners of the three-state build the written and direct value
 driver-off capacitance of Z moved by 0.23 % at most over the four slews and loads, and by up to 24 % between A = 0 and
 A = 1.
 
-Disable check
--------------
+Three-state check
+-----------------
 
-``jeweller check disable`` compares every three_state_disable delay and transition table of the named libraries with
+``jeweller check threestate`` compares every three_state_disable delay and transition table of the named libraries with
 direct runs of the disable deck, because signoff does not simulate these arcs. Each table is checked at two points of
 its written index, one at 35 % of a middle interval in both axes and one at 65 % of the last interval in both axes.
 Neither is char's centre of a grid cell, so no point repeats a run that refinement compared already. The four tables
@@ -540,10 +571,10 @@ of an arc share their index, so one run at each point gives all four direct valu
 over the arc's state pairs, as char takes it, and a transition is divided by ``slew_derate_from_library``. The table
 value is the bilinear interpolation that OpenSTA makes. They must agree within 5 % or 2 ps, whichever is larger, the
 bound of the specification. The check prints every point with both values, the error and the bound, and writes the
-same to ``build/check/disable.txt``. A library that cannot be read, a three-state output without any of the four
+same to ``build/check/threestate.txt``. A library that cannot be read, a three-state output without any of the four
 disable tables, a failed run and a set of libraries without any three-state output each fail the check.
 
-``jeweller check disable`` on the seven folders of CI checked ebufn_2's disable tables at ``tt_025C_1v80`` and
+``jeweller check threestate`` on the seven folders of CI checked ebufn_2's disable tables at ``tt_025C_1v80`` and
 ``tt_100C_1v80``, where they are written, and all 16 values passed. At 1.30 V the disable arc is left out and listed.
 The table gives, for each table kind, the point nearest its bound.
 
@@ -677,7 +708,7 @@ B = 0, CIN = 1 and o2bb2a_1 takes B1 = 1, B2 = 0 for both. The largest stage err
 falling Y at +9.3 % at ``tt_n40C_1v30`` and a221oi_1 from A1 to a falling Y at +8.0 % at ``tt_025C_1v80``.
 
 Mapping check
--------------
+-----------------
 
 ``jeweller check mapping`` maps a small design onto the written cells of each corner with Yosys and abc, and links
 and times the result in OpenSTA. The design in ``synth/mapping.v`` holds a five-input AND-OR-invert, an inverting

@@ -401,7 +401,7 @@ leakage states in which signoff's lowest gmin of 1e-15 S carries a share of the 
 lost the shunt's share, 23.44 fW written against 32.28 fW from signoff at 1e-15. Two are ebufn_2's enable arc at
 ``tt_n40C_1v30`` and ``tt_025C_1v30``,
 which signoff starts by a pull that it releases before the edge (design review S15). signoff does not simulate
-three_state_disable tables, which ``jeweller check disable`` covers. The distance below is from the table to
+three_state_disable tables, which ``jeweller check threestate`` covers. The distance below is from the table to
 signoff's slowest side state, which the table must hold, and the largest at each corner is named with its cell.
 
 .. list-table::
@@ -626,10 +626,10 @@ absolute errors and of the signed ones:
      - -9.06 %
    * - ebufn_2
      - 490
-     - 14.13 %
-     - +7.09 %
-     - 11.34 %
-     - +4.31 %
+     - 7.57 %
+     - -5.30 %
+     - 7.97 %
+     - -6.54 %
    * - fa_1
      - 1,764
      - 9.19 %
@@ -656,14 +656,16 @@ absolute errors and of the signed ones:
      - +2.15 %
    * - all cells
      - 5,586
-     - 8.32 %
-     - +6.31 %
-     - 7.13 %
-     - +4.97 %
+     - 7.95 %
+     - +5.80 %
+     - 6.99 %
+     - +4.40 %
 
-The median of each corner lies within the 10 % reference bound, 8.32 % at ``tt_025C_1v80`` and 7.13 % at
-``tt_100C_1v80``, so neither corner is left out. ebufn_2 and buf_1 lie past 10 % at ``tt_025C_1v80`` on their own,
-and a cell's median is not a gate.
+The median of each corner lies within the 10 % reference bound, 7.95 % at ``tt_025C_1v80`` and 6.99 % at
+``tt_100C_1v80``, so neither corner is left out. buf_1 lies past 10 % at ``tt_025C_1v80`` on its own, and a cell's
+median is not a gate. ebufn_2 is compared at the kit's external loads (method, Three-state loads), and read 14.13 %
+and 11.34 % while its tables counted Z's own capacitance twice. The figures are from ``reports/holdout_tt_025C_1v80.txt``
+and ``reports/holdout_tt_100C_1v80.txt``, made at this change.
 
 The kit writes the disable group's rise_transition and fall_transition of ebufn_2 as scalar tables of 0, so they
 have no entries to compare. The disable delay by the driver's release lies within 11 % of the kit's for 0 to Z,
@@ -815,79 +817,168 @@ raise every capacitance by the device areas and wiring, ebufn_2's TE_B from 3.23
 Timed paths
 -----------
 
-``jeweller check paths`` with the seven ``--lib`` folders of CI times a chain of the eight written cells with OpenSTA
+``jeweller check paths`` with the ``--lib`` folders of CI times a chain of the eight written cells with OpenSTA
 and simulates the same chain in ngspice on the extracted netlists, one chain for each input edge, each stage at the
-side state slowest at its slew and load. ebufn_2 is a stage on its data arc with TE_B tied to 0. The bound is 10 % of
-the ngspice delay.
+side state slowest at its slew and load. ebufn_2 is a stage on its data arc with TE_B tied to 0. The chain
+``three_state`` of ``cells/chains.txt`` times one ebufn_2 from port to port, A to Z with TE_B low, at an input
+transition of 0.03 ns into a load of 0.002 pF. The bound is 10 % of the ngspice delay. The figures come from that
+check on the libraries of this change, written with each three-state output on the total net capacitance (method,
+Three-state loads). On the libraries before it the ``three_state`` chain read +39.07 % (rise) and +15.47 % (fall) at
+``tt_025C_1v80``, and the eight-cell chain +5.13 % and +2.90 %.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - chain
      - input
      - OpenSTA
      - ngspice
      - error
    * - tt_025C_1v80
+     - cells
      - rise
-     - 1499.22 ps
+     - 1445.00 ps
      - 1426.76 ps
-     - +5.08 %
+     - +1.28 %
    * - tt_025C_1v80
+     - cells
      - fall
-     - 1038.29 ps
+     - 1010.31 ps
      - 1008.54 ps
-     - +2.95 %
+     - +0.18 %
    * - tt_100C_1v80
+     - cells
      - rise
-     - 1463.39 ps
+     - 1411.99 ps
      - 1399.27 ps
-     - +4.58 %
+     - +0.91 %
    * - tt_100C_1v80
+     - cells
      - fall
-     - 1033.77 ps
+     - 1002.22 ps
      - 999.84 ps
-     - +3.39 %
+     - +0.24 %
    * - tt_n40C_1v30
+     - cells
      - rise
-     - 5267.45 ps
+     - 5046.19 ps
      - 4955.53 ps
-     - +6.29 %
+     - +1.83 %
    * - tt_n40C_1v30
+     - cells
      - fall
-     - 3089.72 ps
+     - 3041.00 ps
      - 3073.13 ps
-     - +0.54 %
+     - -1.05 %
    * - tt_025C_1v30
+     - cells
      - rise
-     - 3935.37 ps
+     - 3775.90 ps
      - 3729.96 ps
-     - +5.51 %
+     - +1.23 %
    * - tt_025C_1v30
+     - cells
      - fall
-     - 2449.97 ps
+     - 2398.07 ps
      - 2424.89 ps
-     - +1.03 %
+     - -1.11 %
    * - tt_085C_1v30
+     - cells
      - rise
-     - 3303.48 ps
+     - 3172.74 ps
      - 3147.55 ps
-     - +4.95 %
+     - +0.80 %
    * - tt_085C_1v30
+     - cells
      - fall
-     - 2160.20 ps
+     - 2104.92 ps
      - 2117.37 ps
-     - +2.02 %
+     - -0.59 %
    * - tt_125C_1v30
+     - cells
      - rise
-     - 3015.42 ps
+     - 2899.97 ps
      - 2887.43 ps
-     - +4.43 %
+     - +0.43 %
    * - tt_125C_1v30
+     - cells
      - fall
-     - 2028.40 ps
+     - 1971.26 ps
      - 1978.01 ps
-     - +2.55 %
+     - -0.34 %
+   * - tt_025C_1v80
+     - three_state
+     - rise
+     - 104.87 ps
+     - 104.93 ps
+     - -0.05 %
+   * - tt_025C_1v80
+     - three_state
+     - fall
+     - 132.52 ps
+     - 132.70 ps
+     - -0.13 %
+   * - tt_100C_1v80
+     - three_state
+     - rise
+     - 104.41 ps
+     - 104.47 ps
+     - -0.05 %
+   * - tt_100C_1v80
+     - three_state
+     - fall
+     - 128.72 ps
+     - 128.86 ps
+     - -0.11 %
+   * - tt_n40C_1v30
+     - three_state
+     - rise
+     - 293.84 ps
+     - 293.89 ps
+     - -0.02 %
+   * - tt_n40C_1v30
+     - three_state
+     - fall
+     - 400.41 ps
+     - 400.35 ps
+     - +0.01 %
+   * - tt_025C_1v30
+     - three_state
+     - rise
+     - 229.00 ps
+     - 229.02 ps
+     - -0.01 %
+   * - tt_025C_1v30
+     - three_state
+     - fall
+     - 308.37 ps
+     - 308.39 ps
+     - -0.01 %
+   * - tt_085C_1v30
+     - three_state
+     - rise
+     - 199.65 ps
+     - 199.65 ps
+     - -0.00 %
+   * - tt_085C_1v30
+     - three_state
+     - fall
+     - 264.08 ps
+     - 264.04 ps
+     - +0.01 %
+   * - tt_125C_1v30
+     - three_state
+     - rise
+     - 186.81 ps
+     - 186.83 ps
+     - -0.01 %
+   * - tt_125C_1v30
+     - three_state
+     - fall
+     - 244.96 ps
+     - 244.98 ps
+     - -0.01 %
 
 At 1.30 V both tools name ``tt_n40C_1v30`` the slowest corner for both input edges, 32.9 % and 26.7 % slower than
 ``tt_025C_1v30`` in ngspice. At 1.80 V the two corners lie within the path error of each other, 2.0 % apart for the
@@ -1789,10 +1880,10 @@ Median errors against the kit at ``tt_025C_1v80``, over each cell's delay and tr
      - 10.19 %
      - -10.19 %
    * - ebufn_2
-     - 14.13 %
-     - +7.09 %
-     - 17.39 %
-     - +11.76 %
+     - 7.57 %
+     - -5.30 %
+     - 5.96 %
+     - -3.93 %
    * - buf_1
      - 10.17 %
      - +10.17 %
@@ -1804,13 +1895,13 @@ Median errors against the kit at ``tt_025C_1v80``, over each cell's delay and tr
      - 8.98 %
      - +8.87 %
    * - all cells of the library
-     - 8.32 % (with fa_1)
-     - +6.31 %
-     - 8.19 %
-     - +4.02 %
+     - 7.95 % (with fa_1)
+     - +5.80 %
+     - 7.43 %
+     - +2.98 %
 
-By class, hdll's combinational medians are +7.87 % for cell_rise, +2.56 % for cell_fall, +8.56 % for rise_transition
-and +0.06 % for fall_transition, against hd's +8.70, +3.33, +10.36 and +4.24 %. Its enable arc lies +13.0 to +21.2 %
+By class, hdll's combinational medians are +6.91 % for cell_rise, +2.56 % for cell_fall, +8.00 % for rise_transition
+and -0.10 % for fall_transition, against hd's +8.55, +3.32, +10.22 and +3.96 %. Its enable arc lies -5.9 to +11.1 %
 from the kit and its disable arc -11.6 % for cell_rise and -33.6 % for cell_fall, as hd's disable delay does
 (pending ``method:disable-delay``). Its leakage class lies -0.86 % from the kit over 68 states, where hd's lies
 -8.01 %. signoff's reference check passed hdll's ``tt_025C_1v80`` within its 10 %.
@@ -1926,85 +2017,165 @@ The design differs from hd's, whose adder is one fa_1, so the two libraries' tot
 
 ``jeweller check paths`` with the five committed hdll folders as ``--lib`` chains the seven twins in hd's order
 without fa_1, on ``ss_n40C_1v44`` at 1.30 V and on ``tt_025C_1v80`` at 1.80 V, and times and simulates each chain
-as it does hd's. All ten path delays lie within the bound of 10 %. The hd errors beside them are those of CI's paths
-check on the clean clone of commit b533373, whose chain holds fa_1 as its fourth stage.
+as it does hd's, beside the listed chain ``three_state``. All twenty path delays lie within the bound of 10 %. The
+figures of both libraries come from the paths check run on CI's folders at this change (Timed paths).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - chain
      - input
      - hdll OpenSTA
      - hdll ngspice
      - hdll error
      - hd error
    * - tt_025C_1v80
+     - cells
      - rise
-     - 1169.43 ps
+     - 1104.35 ps
      - 1093.01 ps
-     - +6.99 %
-     - +5.13 %
-   * - tt_025C_1v80
-     - fall
-     - 897.22 ps
-     - 865.34 ps
-     - +3.68 %
-     - +2.90 %
-   * - tt_n40C_1v30
-     - rise
-     - 4167.93 ps
-     - 3797.64 ps
-     - +9.75 %
-     - +6.30 %
-   * - tt_n40C_1v30
-     - fall
-     - 2876.44 ps
-     - 2852.60 ps
-     - +0.84 %
-     - +0.55 %
-   * - tt_025C_1v30
-     - rise
-     - 3268.40 ps
-     - 3002.39 ps
-     - +8.86 %
-     - +5.51 %
-   * - tt_025C_1v30
-     - fall
-     - 2305.99 ps
-     - 2274.65 ps
-     - +1.38 %
      - +1.04 %
-   * - tt_085C_1v30
+     - +1.28 %
+   * - tt_025C_1v80
+     - cells
+     - fall
+     - 866.56 ps
+     - 865.34 ps
+     - +0.14 %
+     - +0.18 %
+   * - tt_n40C_1v30
+     - cells
      - rise
-     - 2815.69 ps
+     - 3893.80 ps
+     - 3797.64 ps
+     - +2.53 %
+     - +1.83 %
+   * - tt_n40C_1v30
+     - cells
+     - fall
+     - 2819.83 ps
+     - 2852.60 ps
+     - -1.15 %
+     - -1.05 %
+   * - tt_025C_1v30
+     - cells
+     - rise
+     - 3064.56 ps
+     - 3002.39 ps
+     - +2.07 %
+     - +1.23 %
+   * - tt_025C_1v30
+     - cells
+     - fall
+     - 2247.47 ps
+     - 2274.65 ps
+     - -1.19 %
+     - -1.11 %
+   * - tt_085C_1v30
+     - cells
+     - rise
+     - 2645.62 ps
      - 2607.23 ps
-     - +8.00 %
-     - +4.96 %
+     - +1.47 %
+     - +0.80 %
    * - tt_085C_1v30
+     - cells
      - fall
-     - 2030.43 ps
+     - 1968.58 ps
      - 1989.50 ps
-     - +2.06 %
-     - +2.02 %
+     - -1.05 %
+     - -0.59 %
    * - tt_125C_1v30
+     - cells
      - rise
-     - 2602.37 ps
+     - 2449.48 ps
      - 2424.74 ps
-     - +7.33 %
-     - +4.44 %
+     - +1.02 %
+     - +0.43 %
    * - tt_125C_1v30
+     - cells
      - fall
-     - 1914.00 ps
+     - 1850.34 ps
      - 1860.18 ps
-     - +2.89 %
-     - +2.55 %
+     - -0.53 %
+     - -0.34 %
+   * - tt_025C_1v80
+     - three_state
+     - rise
+     - 115.49 ps
+     - 115.49 ps
+     - +0.01 %
+     - -0.05 %
+   * - tt_025C_1v80
+     - three_state
+     - fall
+     - 154.00 ps
+     - 153.96 ps
+     - +0.03 %
+     - -0.13 %
+   * - tt_n40C_1v30
+     - three_state
+     - rise
+     - 339.47 ps
+     - 339.49 ps
+     - -0.01 %
+     - -0.02 %
+   * - tt_n40C_1v30
+     - three_state
+     - fall
+     - 554.88 ps
+     - 554.93 ps
+     - -0.01 %
+     - +0.01 %
+   * - tt_025C_1v30
+     - three_state
+     - rise
+     - 274.29 ps
+     - 274.35 ps
+     - -0.02 %
+     - -0.01 %
+   * - tt_025C_1v30
+     - three_state
+     - fall
+     - 401.60 ps
+     - 401.68 ps
+     - -0.02 %
+     - -0.01 %
+   * - tt_085C_1v30
+     - three_state
+     - rise
+     - 240.53 ps
+     - 240.58 ps
+     - -0.02 %
+     - -0.00 %
+   * - tt_085C_1v30
+     - three_state
+     - fall
+     - 330.19 ps
+     - 330.29 ps
+     - -0.03 %
+     - +0.01 %
+   * - tt_125C_1v30
+     - three_state
+     - rise
+     - 224.71 ps
+     - 224.69 ps
+     - +0.01 %
+     - -0.01 %
+   * - tt_125C_1v30
+     - three_state
+     - fall
+     - 299.62 ps
+     - 299.69 ps
+     - -0.02 %
+     - -0.01 %
 
-The rising input at ``tt_n40C_1v30`` lies 0.25 points inside the bound. Its largest stage errors are ebufn_2 from A
-to a rising Z at +44.1 % and buf_1 after it at +25.9 %. hd's chain at that corner has the same two at +41.6 % and
-+25.3 %, and it also holds fa_1, 1,645.77 ps of its ngspice path at a stage error of +1.29 %, so the two weigh less
-in hd's path than in hdll's. At 1.30 V both tools name ``tt_n40C_1v30`` the slowest of hdll's four temperatures for
-both input edges, 26.5 % and 25.4 % slower than ``tt_025C_1v30`` in ngspice, where hd's chain is 32.9 % and 26.7 %
-slower. ``sta/corners.tcl`` timed each of the four temperatures' libraries as an OpenSTA corner of the one netlist.
+The largest error is +2.53 %, the seven-cell chain's rising input at ``tt_n40C_1v30``, which read +9.75 % while
+ebufn_2's tables counted Z's own capacitance twice. At 1.30 V both tools name ``tt_n40C_1v30`` the slowest of hdll's
+four temperatures for both input edges, 26.5 % and 25.4 % slower than ``tt_025C_1v30`` in ngspice, where hd's chain
+is 32.9 % and 26.7 % slower. ``sta/corners.tcl`` timed each of the four temperatures' libraries as an OpenSTA
+corner of the one netlist.
 
 ``python bench/char_temperatures.py --runs shared --cells cells/hdll.txt --jobs 4`` ran the twins' four temperatures
 of 1.30 V from an empty cache in 82.2 CPU-minutes over 180,160 transients, 20.5 a temperature, within the budget of

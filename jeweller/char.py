@@ -44,6 +44,10 @@ DECK_POINTS = 100
 # settled tail.
 WINDOW_SPANS = 4
 
+# A committed index is read for a three-state cell only where each temperature's driver-off capacitance lies within
+# this share of the figure that the index file records, ten times tighter than the capacitance check's bound.
+OWN_SHARE = 1e-3
+
 # the committed index of each template and cell, written by the run over every temperature of a supply
 INDEX_ROOT = Path(__file__).resolve().parents[1] / "libs" / "index"
 
@@ -138,6 +142,8 @@ class CellJob:
     retries: int = 0
     group: tuple = ()
     fixed: str = ""
+    own: dict = field(default_factory=dict)
+    built_on: float = 0.0
 
     @property
     def name(self):
@@ -421,7 +427,8 @@ def decks_of(members, points, attempt):
             chunk = group[start:start + DECK_POINTS]
             name = f"{job.view.name}.{where}.p{job.passes}.r{attempt}.{label}{start // DECK_POINTS}"
             out.append((chunk, decks.render_temperatures(name, job.view, job.ports, job.subckt, job.arcs, chunk,
-                                                         job.header, corners, job.models)))
+                                                         job.header, corners, job.models,
+                                                         [member.own for member in members])))
     return out
 
 
@@ -535,7 +542,10 @@ def characterise(jobs_list, executor, work, cache, progress=None):
         for number, arc in enumerate(first.arcs):
             if not first.fixed:
                 first.indices[number] = template_index(first.view, arc)
+                if first.own and arc.output in first.own:
+                    first.indices[number] = (first.indices[number][0], total_loads(first, arc))
             first.states[number] = list(arc.side_states)
+        refuse_own_loads(members)
 
     if progress is not None:
         progress.stage = "template grid, every side state"
@@ -600,6 +610,122 @@ def characterise(jobs_list, executor, work, cache, progress=None):
             if grew:
                 still += members
         active = still
+
+
+# three-state outputs
+
+def three_state_outputs(view):
+    return [name for name, pin in view.pins.items() if pin.direction == "output" and pin.three_state]
+
+
+def external_loads(view, arc):
+    """The template's grid of external loads on a three-state output: the kit's index less the kit's own
+    capacitance of the pin, both read from the kit's file."""
+    _, loads = template_index(view, arc)
+    own = view.pins[arc.output].capacitance
+    if own is None:
+        raise CharError(f"{view.name}: the template gives three-state output {arc.output} no capacitance, so its "
+                        "external loads are unknown")
+    external = [round(load - own, 9) for load in loads]
+    if not external[0] > 0:
+        raise CharError(f"{view.name} {arc.key}: the template's first load {loads[0]:g} lies at or below the kit's "
+                        f"capacitance of {arc.output}, {own:g}")
+    return external
+
+
+def total_loads(job, arc):
+    """The index of a three-state output's arc: the external grid plus the largest own capacitance of the group's
+    temperatures, since the corners of a supply share one index."""
+    return [round(load + job.built_on, 9) for load in external_loads(job.view, arc)]
+
+
+def refuse_own_loads(members):
+    """Stops the run before an arc is simulated where an index point lies at or below a three-state output's own
+    capacitance, since ngspice takes a negative capacitor without an error."""
+    first = members[0]
+    if not any(job.own for job in members):
+        return
+    for number, arc in enumerate(first.arcs):
+        for job in members:
+            if arc.output not in job.own:
+                continue
+            load = first.indices[number][1][0]
+            for edge, own in zip(("rise", "fall"), job.own[arc.output]):
+                if not load > own:
+                    raise CharError(f"{job.name} {arc.key}: index point {load:g} lies at or below "
+                                    f"{arc.output}'s own {edge} capacitance of {own:g}, and the index was built on "
+                                    f"{first.built_on:g}; no library is written")
+
+
+def own_points(job):
+    """The disable points that give the driver-off charges, every side state at the template's middle slew and
+    first load, as capacitances takes them."""
+    points = []
+    for number, arc in enumerate(job.arcs):
+        if decks.kind_of(arc) != "three_state_disable":
+            continue
+        slews, loads = template_index(job.view, arc)
+        slew = slews[len(slews) // 2]
+        points += [decks.Point(number, state, slew, loads[0], release_window(job, slew)) for state in arc.side_states]
+    return points
+
+
+def own_capacitances(job, samples):
+    """Each three-state output's driver-off rise and fall capacitance in library units, averaged over the side
+    states of the disable points."""
+    farads = decks.capacitance_scale(job.header)
+    found = {}
+    for point in own_points(job):
+        arc = job.arcs[point.arc]
+        sample = samples[point.arc][(point.slew, point.load, point.state)]
+        for pin, edge, value, side in pin_charges(arc, point.state, sample, job.corner.vdd):
+            if pin != arc.output:
+                continue
+            if value <= 0:
+                raise CharError(f"{job.name}: {pin} drew a charge of the wrong sign on its {edge} edge "
+                                f"({value * job.corner.vdd:g} C) with its driver off")
+            found.setdefault(pin, {}).setdefault(edge, {}).setdefault(side, value / farads)
+    out = {}
+    for pin in three_state_outputs(job.view):
+        if pin not in found or set(found[pin]) != {"rise", "fall"}:
+            raise CharError(f"{job.name}: no disable arc drives three-state output {pin} with its driver off")
+        out[pin] = tuple(sum(found[pin][edge].values()) / len(found[pin][edge]) for edge in ("rise", "fall"))
+    return out
+
+
+def measure_own(executor, work, cache, jobs_list, progress=None):
+    """The driver-off capacitance of every three-state output at each temperature, before any arc is simulated,
+    and the figure each group's index is built on, the largest of its temperatures."""
+    probes = []
+    for members in groups_of(jobs_list):
+        if not three_state_outputs(members[0].view):
+            continue
+        copies = [replace(job, samples={}, precise={}, windows={}, costs=[], group=()) for job in members]
+        if len(copies) > 1:
+            for copy in copies:
+                copy.group = tuple(copies)
+        probes.append((members, copies))
+    if not probes:
+        return
+    if progress is not None:
+        progress.stage = "driver-off capacitance of the three-state outputs"
+    measure(executor, work, cache, [(copies[0], own_points(copies[0])) for _, copies in probes], progress,
+            "driver-off capacitance")
+    for members, copies in probes:
+        for job, copy in zip(members, copies):
+            job.own = own_capacitances(copy, copy.samples)
+            job.simulated += copy.simulated
+            job.cached += copy.cached
+            job.runs += copy.runs
+        members[0].costs += copies[0].costs
+        built_on = largest_own(members)
+        for job in members:
+            job.built_on = built_on
+
+
+def largest_own(members):
+    """The largest rise or fall capacitance of any three-state output over the temperatures of a group."""
+    return max(value for job in members for pair in job.own.values() for value in pair)
 
 
 def grow(job, found):
@@ -909,18 +1035,22 @@ def pin_charges(arc, state, sample, vdd):
 
 
 def capacitances(job):
-    """Pin rise and fall capacitance, charge over swing, averaged over side states at the middle slew and first load.
-    An enable pin takes its rise from one three-state arc and its fall from the other, and a three-state output its
-    driver-off values from the disable arc."""
+    """Pin rise and fall capacitance, charge over swing, averaged over side states at the template's middle slew
+    and the index's first load. An enable pin takes its rise from one three-state arc and its fall from the other,
+    and a three-state output its driver-off values measured before the arcs."""
     farads = decks.capacitance_scale(job.header)
     vdd = job.corner.vdd
     found = {}
     for number, arc in enumerate(job.arcs):
         slews, loads = template_index(job.view, arc)
+        if number in job.indices:
+            loads = job.indices[number][1]
         slew, load = slews[len(slews) // 2], loads[0]
         for state in arc.side_states:
             sample = job.samples[number][(slew, load, state)]
             for pin, edge, value, side in pin_charges(arc, state, sample, vdd):
+                if pin in job.own:
+                    continue
                 if value <= 0:
                     raise CharError(f"{job.name}: {pin} drew a charge of the wrong sign on its {edge} edge "
                                     f"({value * vdd:g} C) in {arc.key}")
@@ -935,6 +1065,7 @@ def capacitances(job):
                             f"{missing[0]}_capacitance")
         rise, fall = (list(edges[edge].values()) for edge in ("rise", "fall"))
         out[pin] = (sum(rise) / len(rise), sum(fall) / len(fall))
+    out.update(job.own)
     return out
 
 
@@ -1040,7 +1171,7 @@ def write_corner(folder, corner, corner_jobs, command, supply_range=None):
         else:
             index = f"index refined from the template grid over {len(job.members)} temperatures"
         if job.refused:
-            index += f", since {job.refused} was refined on another subcircuit"
+            index += f", since {job.refused}"
         report.append(f"{job.view.name}: template {job.template}, netlist {job.source}, {index}, {len(job.arcs)} arcs, "
                       f"{len(written)} written, {len(left_out)} left out, {job.passes} refinement passes, "
                       f"{job.simulated} points simulated ({job.runs} transients), {job.cached} points from the cache, "
@@ -1185,8 +1316,16 @@ def plan_jobs(plan, kit, template=None, netlist=None):
             header, views = liberty_read.read(chosen.path, names)
             for name in names:
                 subckt, ports = kits.netlist(kit, name, sources[name])
-                corner_jobs.append(CellJob(corner, header, views[name], arcs_for(views[name]), ports, subckt,
-                                           chosen.name, str(kit.models), source=sources[name]))
+                arcs = arcs_for(views[name])
+
+                # every index is read now, since the driver-off runs of a three-state cell come before its arcs
+                for arc in arcs:
+                    template_index(views[name], arc)
+                for arc in arcs:
+                    if arc.output in three_state_outputs(views[name]):
+                        external_loads(views[name], arc)
+                corner_jobs.append(CellJob(corner, header, views[name], arcs, ports, subckt, chosen.name,
+                                           str(kit.models), source=sources[name]))
         planned.append(sorted(corner_jobs, key=lambda job: cell_names.index(job.view.name)))
     return planned, kits.supply_range([row for rows in shipped.values() for row in rows])
 
@@ -1250,11 +1389,12 @@ def run_char(plan, out, pdk=None, template=None, jobs=None, build="build", comma
     all_jobs = [job for corner_jobs in planned for job in corner_jobs]
     if shared_index:
         join_groups(all_jobs)
-        if not refine:
-            for members in groups_of(all_jobs):
-                read_index(members, INDEX_ROOT if index_root is None else Path(index_root))
     before = cpu_seconds()
     with workers(jobs, work) as executor:
+        measure_own(executor, work, cache, all_jobs, progress)
+        if shared_index and not refine:
+            for members in groups_of(all_jobs):
+                read_index(members, INDEX_ROOT if index_root is None else Path(index_root))
         characterise(all_jobs, executor, work, cache, progress)
         measure_leakage(executor, work, cache, all_jobs, progress)
         measure_inputs(executor, work, cache, all_jobs, progress)
@@ -1301,8 +1441,15 @@ def read_index(members, root):
         written = json.loads(path.read_text())
         if written["subckt_sha256"] != subckt_hash(first):
             for job in members:
-                job.refused = str(shown)
+                job.refused = f"{shown} was refined on another subcircuit"
             return False
+        if first.own:
+            if not same_own(written.get("three_state"), members):
+                for job in members:
+                    job.refused = f"{shown} was built on other three-state output capacitances"
+                return False
+            for job in members:
+                job.built_on = float(written["three_state"]["built_on"])
         arcs = written["arcs"]
         indices = {}
         kept = {}
@@ -1312,6 +1459,8 @@ def read_index(members, root):
             if len(slews) < 2 or len(loads) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads)):
                 raise ValueError(f"the index of {arc.key} is not two rising lists of two points or more")
             grid_slews, grid_loads = template_index(first.view, arc)
+            if arc.output in first.own:
+                grid_loads = total_loads(first, arc)
             if not (set(grid_slews) <= set(slews) and set(grid_loads) <= set(loads)):
                 raise ValueError(f"the index of {arc.key} does not hold the template's grid")
             indices[number] = (slews, loads)
@@ -1333,13 +1482,34 @@ def write_index(members, root, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     arcs = {arc.key: {"index_1": list(first.indices[number][0]), "index_2": list(first.indices[number][1]),
                       "states": first.states[number]} for number, arc in enumerate(first.arcs)}
-    text = json.dumps({"generated_by": f"{command}, from the project's own ngspice runs", "template": first.template,
-                       "cell": first.view.name, "source": first.source, "subckt_sha256": subckt_hash(first),
-                       "arcs": arcs}, indent=1)
+    written = {"generated_by": f"{command}, from the project's own ngspice runs", "template": first.template,
+               "cell": first.view.name, "source": first.source, "subckt_sha256": subckt_hash(first), "arcs": arcs}
+    if first.own:
+        written["three_state"] = {
+            "built_on": first.built_on,
+            "external": {arc.key: external_loads(first.view, arc) for arc in first.arcs if arc.output in first.own},
+            "own": {f"{job.corner.temp:g}": {pin: list(pair) for pin, pair in job.own.items()} for job in members}}
+    text = json.dumps(written, indent=1)
     partial = path.with_suffix(f".{os.getpid()}.tmp")
     partial.write_text(text + "\n")
     os.replace(partial, path)
     return path
+
+
+def same_own(recorded, members, share=OWN_SHARE):
+    """Whether an index file's three-state entry records, at every temperature of the run, the own capacitances that
+    the run measured, and was built on the largest of them."""
+    if not isinstance(recorded, dict):
+        return False
+    try:
+        for job in members:
+            found = recorded["own"][f"{job.corner.temp:g}"]
+            for pin, pair in job.own.items():
+                if any(abs(float(theirs) - ours) > share * ours for theirs, ours in zip(found[pin], pair, strict=True)):
+                    return False
+        return float(recorded["built_on"]) >= largest_own(members) * (1 - share)
+    except (KeyError, TypeError, ValueError):
+        return False
 
 
 def _tupled(value):

@@ -306,7 +306,7 @@ def build_parser():
     check.add_argument("--device", action="append", metavar="NAME",
                        help="devfit: a device to check; repeatable (default: nfet_01v8, pfet_01v8 and pfet_01v8_hvt)")
     check.add_argument("--lib", action="append", metavar="FOLDER",
-                       help="capacitance, disable, energy, leakage, paths, mapping, slope: a folder or file of "
+                       help="capacitance, energy, leakage, paths, mapping, slope, threestate: a folder or file of "
                        "written libraries, or a corner name under BUILD/lib; repeatable (default: every corner folder "
                        "under BUILD/lib)")
     check.add_argument("--w", type=float, default=1.0, help="devfit: device width in um (default: %(default)s)")

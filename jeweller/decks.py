@@ -249,22 +249,24 @@ def _input_at(header, vdd, edge):
     return f"{header.thresholds[f'input_threshold_pct_{edge}'] / 100 * vdd:.6g}"
 
 
-def _point_context(number, point, arc, header, corner, outputs, span):
-    farads = capacitance_scale(header)
+def _point_context(number, point, arc, header, corner, outputs, span, own=None):
     vdd = corner.vdd
     rise, fall, stop, full, step = _timing(point, header, corner, span)
 
     sides = [(pin, _held(level * vdd, stop)) for pin, level in point.state]
     first_edge, second_edge = arc.edges
 
+    # an output with a figure of its own takes the capacitor of each edge before that edge's transient
     def edge(name, wave, input_edge, output_edge):
         at, slew_start, slew_end = _output_levels(header, vdd, output_edge)
+        alters = []
+        if own and arc.output in own:
+            alters = [(arc.output.lower(), f"{capacitor(point.load, arc, header, own, output_edge):.6g}")]
         return {"name": name, "wave": _wave(wave), "input_edge": input_edge, "output_edge": output_edge,
                 "input_at": _input_at(header, vdd, input_edge), "output_at": f"{at:.6g}",
-                "slew_start": f"{slew_start:.6g}", "slew_end": f"{slew_end:.6g}"}
+                "slew_start": f"{slew_start:.6g}", "slew_end": f"{slew_end:.6g}", "alters": alters}
 
-    loads = {pin: "1e-18" for pin in outputs}
-    loads[arc.output] = f"{point.load * farads:.6g}"
+    loads = _loads(point, arc, header, outputs, own, first_edge)
     start, end = tail_span(full, stop, step)
     return {
         "id": number,
@@ -282,7 +284,7 @@ def _point_context(number, point, arc, header, corner, outputs, span):
     }
 
 
-def render_arcs(name, cell, ports, subckt, arcs, points, header, corner, models):
+def render_arcs(name, cell, ports, subckt, arcs, points, header, corner, models, own=None):
     inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
     outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
     contexts = []
@@ -290,7 +292,7 @@ def render_arcs(name, cell, ports, subckt, arcs, points, header, corner, models)
     for number, point in enumerate(points):
         arc = arcs[point.arc]
         span = expected_span(cell, arc, header, corner, point.load)
-        contexts.append(_point_context(number, point, arc, header, corner, outputs, span))
+        contexts.append(_point_context(number, point, arc, header, corner, outputs, span, own))
         state = " ".join(f"{pin}={level}" for pin, level in point.state) or "no side input"
         description[number] = (f"{arc.key} at slew {point.slew:g}, load {point.load:g}, {state}")
     text = _environment.get_template("arc.sp").render(
@@ -347,10 +349,22 @@ def _instance_ports(ports, cell, instance):
     return [f"{instance}_{port.lower()}" if port.lower() in signals else port.lower() for port in ports]
 
 
-def _loads(point, arc, header, outputs):
+def _loads(point, arc, header, outputs, own=None, edge=None):
     loads = {pin: "1e-18" for pin in outputs}
-    loads[arc.output] = f"{point.load * capacitance_scale(header):.6g}"
+    loads[arc.output] = f"{capacitor(point.load, arc, header, own, edge):.6g}"
     return loads
+
+
+def capacitor(load, arc, header, own=None, edge=None):
+    """The deck's capacitor on the arc's output in farads. A load index is the net's total capacitance, and STA adds
+    a pin's own rise or fall capacitance to it, so an output in own takes the index less its figure for the edge."""
+    if not own or arc.output not in own:
+        return load * capacitance_scale(header)
+    value = load - own[arc.output][("rise", "fall").index(edge)]
+    if not value > 0:
+        raise ValueError(f"{arc.cell} {arc.key}: load {load:g} lies at or below {arc.output}'s own {edge} "
+                         f"capacitance of {own[arc.output][('rise', 'fall').index(edge)]:g}")
+    return value * capacitance_scale(header)
 
 
 def _three_state_edge(name, output_edge, state, arc, header, vdd, stop):
@@ -361,7 +375,7 @@ def _three_state_edge(name, output_edge, state, arc, header, vdd, stop):
             "input_at": _input_at(header, vdd, input_edge)}
 
 
-def _enable_context(number, point, arc, header, corner, outputs, span):
+def _enable_context(number, point, arc, header, corner, outputs, span, own=None):
     vdd = corner.vdd
     rise, fall, stop, _, step = _timing(point, header, corner, span)
     wave, before, _ = _enable_wave(arc, rise, fall, stop, vdd)
@@ -374,7 +388,9 @@ def _enable_context(number, point, arc, header, corner, outputs, span):
                      "held": _held(before, stop), "output_at": f"{at:.6g}", "slew_start": f"{slew_start:.6g}",
                      "slew_end": f"{slew_end:.6g}"})
         edges.append(edge)
-    return {"id": number, "loads": _loads(point, arc, header, outputs), "step": f"{step:.4g}",
+    # each instance's output moves on its own edge
+    loads = {instance: _loads(point, arc, header, outputs, own, instance) for instance in ("rise", "fall")}
+    return {"id": number, "loads": loads, "step": f"{step:.4g}",
             "stop": f"{stop:.6g}", "end": f"{stop - step:.6g}", "input": arc.related_pin.lower(),
             "output": arc.output.lower(), "edges": edges}
 
@@ -422,7 +438,7 @@ def stage_currents(subckt, output, models, process):
     return vectors
 
 
-def _disable_context(number, point, arc, header, corner, outputs, span):
+def _disable_context(number, point, arc, header, corner, outputs, span, own=None):
     vdd = corner.vdd
     rise, fall, stop, full, _ = _timing(point, header, corner, span)
     wave, _, after = _enable_wave(arc, rise, fall, stop, vdd)
@@ -454,15 +470,17 @@ def _disable_context(number, point, arc, header, corner, outputs, span):
             off.append({"name": f"off_{edge}_{name}",
                         "sides": [(side, _held(level * vdd, off_stop)) for side, level in state],
                         "drive": _wave([(0, start_level)] + ramp_points + [(off_stop * 2, vdd - start_level)])})
+    loads = {name: _loads(point, arc, header, outputs, own, output_edge)
+             for name, output_edge in zip(("first", "second"), arc.edges)}
     return {"id": number, "input": arc.related_pin.lower(), "output": arc.output.lower(), "edges": edges,
-            "loads": _loads(point, arc, header, outputs), "release_step": f"{release_step:.4g}",
+            "loads": loads, "release_step": f"{release_step:.4g}",
             "release_stop": f"{stop:.6g}",
             "release_end": f"{stop - release_step:.6g}", "held": _held(after, off_stop), "off": off,
             "off_step": f"{off_step:.4g}", "off_stop": f"{off_stop:.6g}"}
 
 
 def _render_three_state(template, context, name, cell, ports, subckt, arcs, points, header, corner, models,
-                        stage=(), private=("id",)):
+                        stage=(), private=("id",), own=None):
     inputs = [pin for pin, view in cell.pins.items() if view.direction == "input"]
     outputs = [pin for pin, view in cell.pins.items() if view.direction == "output"]
     three_state = [pin for pin, view in cell.pins.items() if view.direction == "output" and view.three_state]
@@ -475,7 +493,7 @@ def _render_three_state(template, context, name, cell, ports, subckt, arcs, poin
     for number, point in enumerate(points):
         arc = arcs[point.arc]
         span = expected_span(cell, arc, header, corner, point.load)
-        found = dict(context(number, point, arc, header, corner, outputs, span), ids=[])
+        found = dict(context(number, point, arc, header, corner, outputs, span, own), ids=[])
         same = repr({key: value for key, value in found.items() if key not in private})
         first.setdefault(same, found)["ids"].append(number)
         contexts.append(found)
@@ -497,12 +515,12 @@ def _render_three_state(template, context, name, cell, ports, subckt, arcs, poin
                 transients)
 
 
-def render_enable(name, cell, ports, subckt, arcs, points, header, corner, models):
+def render_enable(name, cell, ports, subckt, arcs, points, header, corner, models, own=None):
     return _render_three_state("enable.sp", _enable_context, name, cell, ports, subckt, arcs, points, header,
-                               corner, models)
+                               corner, models, own=own)
 
 
-def render_disable(name, cell, ports, subckt, arcs, points, header, corner, models):
+def render_disable(name, cell, ports, subckt, arcs, points, header, corner, models, own=None):
     stages = {output: stage_currents(subckt, output, models, corner.process)
               for output in sorted({arcs[point.arc].output for point in points})}
 
@@ -514,7 +532,8 @@ def render_disable(name, cell, ports, subckt, arcs, points, header, corner, mode
         return found
 
     return _render_three_state("disable.sp", context, name, cell, ports, subckt, arcs, points, header, corner,
-                               models, [vector for vectors in stages.values() for vector in vectors], ("id", "loads"))
+                               models, [vector for vectors in stages.values() for vector in vectors], ("id", "loads"),
+                               own)
 
 
 # input pins
@@ -566,24 +585,30 @@ def render_input(name, cell, ports, subckt, arcs, points, header, corner, models
                 TRANSIENTS["input_power"] * len(points))
 
 
-def render(name, cell, ports, subckt, arcs, points, header, corner, models):
-    """The deck of one kind for points that all share it."""
+def render(name, cell, ports, subckt, arcs, points, header, corner, models, own=None):
+    """The deck of one kind for points that all share it. own maps a three-state output to its own rise and fall
+    capacitance at the corner, in library units, which the deck takes from each index load."""
     kinds = {kind_of(arcs[point.arc]) for point in points}
     if len(kinds) != 1:
         raise ValueError(f"deck {name} mixes {', '.join(sorted(kinds))} points")
     kind = kinds.pop()
-    if kind == "three_state_disable":
-        return render_disable(name, cell, ports, subckt, arcs, points, header, corner, models)
-    renderer = {"combinational": render_arcs, "three_state_enable": render_enable, "input_power": render_input}[kind]
-    return renderer(name, cell, ports, subckt, arcs, points, header, corner, models)
+    if kind == "input_power":
+        return render_input(name, cell, ports, subckt, arcs, points, header, corner, models)
+    renderer = {"combinational": render_arcs, "three_state_enable": render_enable,
+                "three_state_disable": render_disable}[kind]
+    return renderer(name, cell, ports, subckt, arcs, points, header, corner, models, own)
 
 
-def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners, models):
+def render_temperatures(name, cell, ports, subckt, arcs, points, header, corners, models, owns=None):
     """One deck for the points at every corner of one supply, each corner's points after an option line that sets
     its temperature; for one corner the deck of render. Point n of the corner at position k answers as
-    k * len(points) + n."""
+    k * len(points) + n. owns gives each corner's own capacitances, as render takes them."""
+    owns = list(owns) if owns is not None else [None] * len(corners)
+    if len(owns) != len(corners):
+        raise ValueError(f"deck {name} has {len(owns)} sets of own capacitances for {len(corners)} corners")
+    by_corner = dict(zip((corner.name for corner in corners), owns))
     return _over_temperatures(name, corners, lambda corner: render(name, cell, ports, subckt, arcs, points, header,
-                                                                   corner, models))
+                                                                   corner, models, by_corner[corner.name]))
 
 
 def render_leakage_temperatures(name, cell, ports, subckt, states, header, corners, models, scales=LEAKAGE_SCALES,

@@ -614,6 +614,23 @@ def missed_arcs(job, *verdicts):
             for number, arc in enumerate(job.arcs) if any(number in verdict for verdict in verdicts)}
 
 
+def three_state_shifts(job):
+    """How far the project's index of each three-state output lies from the kit's at equal external load: the
+    project's own capacitance that the index was built on less the kit's."""
+    return {pin: job.built_on - job.view.pins[pin].capacitance for pin in job.own}
+
+
+def shifted_values(values, shifts):
+    """The kit's tables of each shifted output with their loads moved by its shift, so that each kit entry stands
+    against the project's entry at the same external load."""
+    moved = {}
+    for key, (index_1, index_2, rows) in values.items():
+        if key[0] in shifts and index_2:
+            index_2 = [round(load + shifts[key[0]], 9) for load in index_2]
+        moved[key] = (index_1, index_2, rows)
+    return moved
+
+
 def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, command, netlist):
     # the corner is its own template, so char's grid holds the kit's points
     library_out = folder / "lib"
@@ -628,11 +645,14 @@ def _compare(kit, shipped, corner, name, cells, folder, pdk, jobs, build, comman
         missed = missed_arcs(job, job.misses)
         project_path = char.library_folder(library_out, job) / name / f"{cell}.lib"
         project_values = read_values(project_path, cell)
-        kit_values = read_values(shipped.path, cell, worst_over_states=True)
+        shifts = three_state_shifts(job)
+        kit_values = shifted_values(read_values(shipped.path, cell, worst_over_states=True), shifts)
+        kit_power = read_power(shipped.path, cell)
+        kit_power.outputs.update(shifted_values(kit_power.outputs, shifts))
         cell_rows, cell_left_out = compare_cell(cell, project_values, kit_values, missed)
         rows += cell_rows
         left_out += cell_left_out
-        cell_rows, cell_left_out = compare_power(cell, read_power(project_path, cell), read_power(shipped.path, cell),
+        cell_rows, cell_left_out = compare_power(cell, read_power(project_path, cell), kit_power,
                                                  missed_arcs(job, job.misses, job.power_misses), kit_values)
         rows += cell_rows
         left_out += cell_left_out

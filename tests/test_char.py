@@ -464,7 +464,7 @@ def three_state_view(timings=("combinational", "three_state_enable", "three_stat
     related = {"combinational": "A", "three_state_enable": "TE_B", "three_state_disable": "TE_B"}
     return CellView(EBUFN, 11.26, {"VGND": ("primary_ground", "VGND"), "VPWR": ("primary_power", "VPWR")},
                     {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
-                     "Z": Pin("Z", "output", function="(A)", three_state=three_state,
+                     "Z": Pin("Z", "output", function="(A)", three_state=three_state, capacitance=0.0025,
                               timings=[Timing(related[kind], senses[kind], kind, table) for kind in timings])})
 
 
@@ -820,3 +820,79 @@ def test_a_temperature_that_settled_keeps_its_window_when_another_reruns(monkeyp
     where = (0.1, 0.01, ())
     assert group[0].samples[0][where]["run"] == 0.0 and group[0].windows[(0, *where)] == 1e-9
     assert group[1].samples[0][where]["run"] == 1.0 and group[1].windows[(0, *where)] == 2e-9
+
+
+# three-state loads
+
+def own_job(temp, own, view=None):
+    view = view or three_state_view()
+    return char.CellJob(Corner("tt", temp, 1.3), None, view, [], [], "", "ss_n40C_1v28", "m", own=own)
+
+
+def test_the_external_grid_is_the_kit_index_less_the_kit_capacitance():
+    view = three_state_view()
+    arc = Arc(EBUFN, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),))
+    assert char.external_loads(view, arc) == pytest.approx([0.0005, 0.0175, 0.1275])
+
+
+def test_a_template_without_the_output_capacitance_or_with_a_load_below_it_fails():
+    arc = Arc(EBUFN, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),))
+    view = three_state_view()
+    bare = replace(view, pins={**view.pins, "Z": replace(view.pins["Z"], capacitance=None)})
+    with pytest.raises(CharError, match="gives three-state output Z no capacitance"):
+        char.external_loads(bare, arc)
+    heavy = replace(view, pins={**view.pins, "Z": replace(view.pins["Z"], capacitance=0.003)})
+    with pytest.raises(CharError, match="first load 0.003 lies at or below the kit's capacitance of Z"):
+        char.external_loads(heavy, arc)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_index_is_built_on_the_largest_figure_of_the_temperatures(order):
+    jobs = [own_job(-40.0, {"Z": (0.0040, 0.0038)}), own_job(125.0, {"Z": (0.0046, 0.0049)})]
+    members = tuple(jobs[number] for number in order)
+    assert char.largest_own(members) == pytest.approx(0.0049)
+    arc = Arc(EBUFN, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),))
+    members[0].built_on = char.largest_own(members)
+    assert char.total_loads(members[0], arc) == pytest.approx([0.0054, 0.0224, 0.1324])
+
+
+@pytest.mark.parametrize("first_load, refused", [(0.0049, True), (0.00490001, False)])
+def test_an_index_point_at_or_below_an_own_capacitance_is_refused(first_load, refused):
+    arc = Arc(EBUFN, "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),))
+    job = replace(own_job(125.0, {"Z": (0.0046, 0.0049)}), arcs=[arc])
+    job.indices[0] = ([0.01, 0.1], [first_load, 0.02])
+    job.built_on = 0.0040
+    if refused:
+        with pytest.raises(CharError, match="index point 0.0049 lies at or below Z's own fall capacitance of "
+                                            "0.0049, and the index was built on 0.004"):
+            char.refuse_own_loads((job,))
+    else:
+        char.refuse_own_loads((job,))
+
+
+def recorded(figures, built_on):
+    return {"built_on": built_on, "own": {temp: {"Z": list(pair)} for temp, pair in figures.items()}}
+
+
+def test_an_index_is_read_only_on_the_own_capacitances_it_records():
+    members = (own_job(-40.0, {"Z": (0.0040, 0.0038)}), own_job(125.0, {"Z": (0.0046, 0.0049)}))
+    figures = {"-40": (0.0040, 0.0038), "125": (0.0046, 0.0049)}
+    assert char.same_own(recorded(figures, 0.0049), members)
+
+    # a run at one temperature of the supply reads the index of all four
+    assert char.same_own(recorded({**figures, "25": (0.0043, 0.0044)}, 0.0049), members[:1])
+
+    # just past the share, a missing temperature, a figure below the largest and a garbled entry
+    moved = {"-40": (0.0040 * (1 + 1.01 * char.OWN_SHARE), 0.0038), "125": (0.0046, 0.0049)}
+    assert not char.same_own(recorded(moved, 0.0049), members)
+    inside = {"-40": (0.0040 * (1 + 0.99 * char.OWN_SHARE), 0.0038), "125": (0.0046, 0.0049)}
+    assert char.same_own(recorded(inside, 0.0049), members)
+    assert not char.same_own(recorded({"-40": (0.0040, 0.0038)}, 0.0049), members)
+    assert not char.same_own(recorded(figures, 0.0046), members)
+    assert not char.same_own({"built_on": "much", "own": {}}, members)
+    assert not char.same_own(None, members)
+
+
+def test_a_three_state_output_writes_its_own_capacitance():
+    job = replace(own_job(25.0, {"Z": (0.0047, 0.0045)}), header=SimpleNamespace(capacitive_load_unit=(1.0, "pf")))
+    assert char.capacitances(job) == {"Z": (0.0047, 0.0045)}

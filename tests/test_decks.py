@@ -268,7 +268,7 @@ def test_disable_deck_holds_the_output_near_its_driven_rail(models):
     # the held transients see no load, and only the floating ones the point's own
     floating = lines.index(f"alter r_hold_z = {FLOAT_OHMS:g}")
     assert [line for line in lines[:floating] if line.startswith("alter c_z")] == ["alter c_z = 1e-18"]
-    assert [line for line in lines[floating:] if line.startswith("alter c_z")] == ["alter c_z = 1e-14"]
+    assert [line for line in lines[floating:] if line.startswith("alter c_z")] == ["alter c_z = 1e-14"] * 2
 
     # 0 to Z: Z driven low by A = 0 and held at 10 % of 1.3 V, so the pull-down conducts until it lets go
     first = lines.index("alter @v_a[pwl] = [ 0 0 2.70667e-09 0 ]")
@@ -393,3 +393,62 @@ def test_enable_points_at_other_loads_keep_their_own_transients(models):
                   models)
     assert deck.transients == 4
     assert [line.split()[:1] for line in deck.text.splitlines()].count(["tran"]) == 4
+
+
+# a three-state output's own capacitance
+
+DATA = Arc("ebufn_made_up", "A", "Z", "positive_unate", "combinational", ((("TE_B", 0),),))
+OWN = {"Z": (0.004, 0.0035)}
+DATA_BUFFER = CellView(
+    name="ebufn_made_up",
+    area=11.26,
+    pg_pins=INVERTER.pg_pins,
+    pins={"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
+          "Z": Pin("Z", "output", function="(A)", three_state="(TE_B)",
+                   timings=[Timing("A", "positive_unate", "combinational", {"cell_rise": INDEX})])},
+)
+
+
+def test_each_edge_of_a_data_arc_takes_the_index_less_its_own_capacitance(models):
+    point = Point(arc=0, state=(("TE_B", 0),), slew=0.5, load=0.01, window=2e-9)
+    lines = render("ebufn_made_up.data", DATA_BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DATA], [point], HEADER, CORNER,
+                   models, OWN).text.splitlines()
+
+    # the rising output takes 10 less 4 fF before its transient, the falling one 10 less 3.5 fF
+    transients = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    alters = [(number, line) for number, line in enumerate(lines) if line.startswith("alter c_z")]
+    assert [line for _, line in alters][-2:] == ["alter c_z = 6e-15", "alter c_z = 6.5e-15"]
+    assert alters[-2][0] < transients[0] < alters[-1][0] < transients[1]
+
+
+def test_each_enable_instance_takes_the_index_less_its_own_edge_capacitance(models):
+    point = Point(arc=0, state=PAIR, slew=0.5, load=0.01, window=2e-9)
+    lines = render("ebufn_made_up.enable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [ENABLE], [point], HEADER, CORNER,
+                   models, OWN).text.splitlines()
+    assert "alter c_rise_z = 6e-15" in lines and "alter c_fall_z = 6.5e-15" in lines
+
+
+def test_the_floating_disable_transients_take_the_index_less_their_own_edge_capacitance(models):
+    point = Point(arc=0, state=PAIR, slew=0.5, load=0.01, window=2e-9)
+    lines = render("ebufn_made_up.disable", BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DISABLE], [point], HEADER, CORNER,
+                   models, OWN).text.splitlines()
+    floating = lines.index(f"alter r_hold_z = {FLOAT_OHMS:g}")
+    assert [line for line in lines[floating:] if line.startswith("alter c_z")] == ["alter c_z = 6e-15",
+                                                                                    "alter c_z = 6.5e-15"]
+
+
+@pytest.mark.parametrize("load", [0.004, 0.0039])
+def test_a_load_at_or_below_the_own_capacitance_fails(models, load):
+    point = Point(arc=0, state=(("TE_B", 0),), slew=0.5, load=load, window=2e-9)
+    with pytest.raises(ValueError, match="at or below Z's own rise capacitance of 0.004"):
+        render("ebufn_made_up.data", DATA_BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DATA], [point], HEADER, CORNER,
+               models, OWN)
+
+
+def test_an_output_without_an_own_capacitance_takes_the_whole_index(models):
+    point = Point(arc=0, state=(("TE_B", 0),), slew=0.5, load=0.01, window=2e-9)
+    with_own = render("d", DATA_BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DATA], [point], HEADER, CORNER, models,
+                      {}).text
+    plain = render("d", DATA_BUFFER, BUFFER_PORTS, BUFFER_SUBCKT, [DATA], [point], HEADER, CORNER, models).text
+    assert with_own == plain
+    assert [line for line in plain.splitlines() if line.startswith("alter c_z")][-1] == "alter c_z = 1e-14"

@@ -317,7 +317,7 @@ def stand_in(monkeypatch):
         arcs = [Arc(CELL, "A", "Y", "negative_unate", "combinational", ()),
                 Arc(CELL, "B", "Y", "negative_unate", "combinational", ())]
         return [SimpleNamespace(view=SimpleNamespace(name=CELL), arcs=arcs, misses=state.misses,
-                                power_misses={})], 90.0
+                                power_misses={}, own={}, built_on=0.0)], 90.0
 
     monkeypatch.setattr(char, "run_char", run_char)
     return state

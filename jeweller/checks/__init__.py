@@ -9,7 +9,7 @@ from jeweller.kit import SOURCES, KitError
 from jeweller.liberty import read as liberty_read
 from jeweller.misses import MissError, is_power, rows_beside
 
-KINDS = ("devfit", "capacitance", "paths", "mapping", "disable", "slope", "energy", "leakage")
+KINDS = ("devfit", "capacitance", "paths", "mapping", "threestate", "slope", "energy", "leakage")
 
 
 class CheckFailed(RuntimeError):

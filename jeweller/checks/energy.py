@@ -8,7 +8,7 @@ from jeweller import kit as kits
 from jeweller.arcs import arcs_for, evaluate
 from jeweller.checks import CheckFailed, missed_rows, netlist_source, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
-from jeweller.checks.disable import check_points, measure
+from jeweller.checks.threestate import check_points, measure, written_own
 from jeweller.liberty import read as liberty_read
 
 REPORT = Path("check") / "energy.txt"
@@ -256,7 +256,8 @@ def plan_for(written, header, kit, source):
             raise CheckFailed(f"{first.path}: {unit} is {getattr(header, unit)}, where the template {chosen.name} "
                               f"that the direct runs take has {getattr(template, unit)}")
 
-    job = char.CellJob(corner, template, view, arcs, ports, subckt, chosen.name, str(kit.models), source=source)
+    job = char.CellJob(corner, template, view, arcs, ports, subckt, chosen.name, str(kit.models), source=source,
+                       own=written_own(first.path))
     matches = [match(table, arcs) for table in written]
     covered(view, arcs, matches, first.path)
     points = {}

@@ -13,7 +13,7 @@ from jeweller import kit as kits
 from jeweller.arcs import arcs_for
 from jeweller.checks import CheckFailed, one_source, publish, reporting_failure, text_table
 from jeweller.checks import capacitance
-from jeweller.checks.disable import listed_miss
+from jeweller.checks.threestate import listed_miss
 from jeweller.liberty import read as liberty_read
 
 # the architecture's bound on the whole path, relative to the ngspice delay
@@ -125,7 +125,8 @@ class Chain:
 
     @property
     def libraries(self):
-        return [stage.library for stage in self.stages]
+        """Each stage's library once, in stage order, since a cell may stand at more than one stage."""
+        return list(dict.fromkeys(stage.library for stage in self.stages))
 
     def edges(self, input_edge):
         """The input and output edge of every stage for one edge at the chain's input."""

@@ -9,6 +9,7 @@ from jeweller import kit as kits
 from jeweller.arcs import arcs_for
 from jeweller.checks import CheckFailed, missed_rows, one_source, publish, reporting_failure, text_table
 from jeweller.checks.capacitance import library_paths, read_written
+from jeweller.checks.threestate import written_own
 from jeweller.liberty import read as liberty_read
 from jeweller.slowest import DELAY_KINDS
 
@@ -147,9 +148,10 @@ def read_pair(cell, cold_path, hot_path, notes):
 
 # direct runs
 
-def plan_for(supply, cold_corner, hot_corner, cell, written, kit, source):
+def plan_for(supply, cold_corner, hot_corner, cell, written, kit, source, owns=({}, {})):
     """Every side state of each arc at its check points, at the coldest and hottest temperature in one deck, on the
-    netlist source that both libraries name."""
+    netlist source that both libraries name. owns gives each library's three-state output capacitances, which the
+    decks take from the index as char's do."""
     try:
         chosen = kits.choose_template(kit, cold_corner, library=kits.library_of(cell))
         header, views = liberty_read.read(chosen.path, [cell])
@@ -158,8 +160,8 @@ def plan_for(supply, cold_corner, hot_corner, cell, written, kit, source):
         raise CheckFailed(f"{cell} at {supply}: {error}") from None
     arcs = arcs_for(views[cell])
     members = tuple(char.CellJob(corner, header, views[cell], arcs, ports, subckt, chosen.name, str(kit.models),
-                                 source=source)
-                    for corner in (cold_corner, hot_corner))
+                                 source=source, own=own)
+                    for corner, own in zip((cold_corner, hot_corner), owns))
     for job in members:
         job.group = members
     points = {}
@@ -302,7 +304,8 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
                     continue
                 _, _, cold_corner = read_written(cold_paths[cell])
                 _, _, hot_corner = read_written(hot_paths[cell])
-                plans.append(plan_for(supply, cold_corner, hot_corner, cell, written, kit, source))
+                owns = (written_own(cold_paths[cell]), written_own(hot_paths[cell]))
+                plans.append(plan_for(supply, cold_corner, hot_corner, cell, written, kit, source, owns))
         if not plans:
             raise CheckFailed("no delay table was found at two temperatures of a supply")
         print(f"check slope: {len(plans)} cells, {sum(len(plan.points) for plan in plans)} points at two "

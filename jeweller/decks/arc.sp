@@ -24,6 +24,9 @@ alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
 alter c_{{ pin | lower }} = {{ point.loads[pin] }}
 {% endfor -%}
 {% for edge in point.edges %}
+{% for pin, value in edge.alters -%}
+alter c_{{ pin }} = {{ value }}
+{% endfor -%}
 alter @v_{{ point.input }}[pwl] = [ {{ edge.wave }} ]
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 meas tran delay_{{ edge.name }} trig v({{ point.input }}) val={{ edge.input_at }} {{ edge.input_edge }}=1 targ v({{ point.output }}) val={{ edge.output_at }} {{ edge.output_edge }}=1

@@ -60,10 +60,10 @@ destroy all
 {% endfor %}
 {% endif %}
 alter r_hold_{{ point.output }} = {{ float_ohms }}
-{% for pin in outputs -%}
-alter c_{{ pin | lower }} = {{ point.loads[pin] }}
-{% endfor -%}
 {% for edge in point.edges %}
+{% for pin in outputs -%}
+alter c_{{ pin | lower }} = {{ point.loads[edge.name][pin] }}
+{% endfor -%}
 {% for pin, wave in edge.sides -%}
 alter @v_{{ pin | lower }}[pwl] = [ {{ wave }} ]
 {% endfor -%}

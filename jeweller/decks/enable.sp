@@ -24,7 +24,7 @@ set num_threads=1
 {% for point in points if point.ids %}
 {% for instance in instances -%}
 {% for pin in outputs -%}
-alter c_{{ instance.name }}_{{ pin | lower }} = {{ point.loads[pin] }}
+alter c_{{ instance.name }}_{{ pin | lower }} = {{ point.loads[instance.name][pin] }}
 {% endfor -%}
 {% endfor -%}
 {% for edge in point.edges %}

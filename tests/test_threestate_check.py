@@ -12,7 +12,7 @@ from jeweller import char, decks, tables
 from jeweller import kit as kits
 from jeweller.arcs import Arc, arcs_for
 from jeweller.checks import CheckFailed, netlist_source
-from jeweller.checks import disable as check
+from jeweller.checks import threestate as check
 from jeweller.cli import main
 from jeweller.corners import Corner
 from jeweller.liberty import read as liberty_read
@@ -155,7 +155,7 @@ def test_judge_prints_every_figure_and_fails_on_a_miss(tmp_path):
 
 
 def test_no_figure_fails():
-    with pytest.raises(CheckFailed, match="no three_state_disable table"):
+    with pytest.raises(CheckFailed, match="no three-state table was compared"):
         check.judge([], io.StringIO())
 
 
@@ -207,7 +207,9 @@ def test_worst_without_a_run_fails():
 def test_written_tables_are_read_in_library_units(tmp_path):
     found, outputs, listed = check.read_tables(written_library(tmp_path))
     assert outputs == ["Z"] and listed == []
-    assert sorted(table.kind for table in found) == sorted(KINDS)
+    assert sorted((table.timing_type, table.kind) for table in found) == sorted(
+        (timing_type, kind) for timing_type in check.TIMING_TYPES for kind in KINDS)
+    found = [table for table in found if table.timing_type == "three_state_disable"]
     rise = [table for table in found if table.kind == "cell_rise"][0]
     assert rise.arc == DISABLE.key
     assert rise.values == [pytest.approx(row) for row in VALUES["cell_rise"]]
@@ -234,7 +236,8 @@ def test_a_disable_arc_left_out_and_listed_is_named_not_failed(tmp_path):
     path = written_library(tmp_path, with_disable=False)
     write_misses(path.parent, DISABLE.key)
     found, outputs, listed = check.read_tables(path)
-    assert (found, outputs, listed) == ([], [], ["Z"])
+    assert (outputs, listed) == ([], ["Z"])
+    assert {table.timing_type for table in found} == {"combinational", "three_state_enable"}
 
 
 @pytest.mark.parametrize("arc", ["A-Z/positive_unate/combinational", "TE_B-Y/positive_unate/three_state_disable"])
@@ -270,17 +273,17 @@ def test_garbled_library_fails():
 
 
 def test_missing_folder_fails_the_command_and_writes_the_report(tmp_path, capsys):
-    assert main(["check", "disable", "--lib", str(tmp_path / "none" / "tt_025C_1v80"), "--build",
+    assert main(["check", "threestate", "--lib", str(tmp_path / "none" / "tt_025C_1v80"), "--build",
                  str(tmp_path)]) == 1
     assert "neither a library folder nor a library" in capsys.readouterr().err
-    assert "check disable failed" in (tmp_path / "check" / "disable.txt").read_text()
+    assert "check threestate failed" in (tmp_path / "check" / "threestate.txt").read_text()
 
 
 def test_garbled_library_fails_the_command(tmp_path, capsys):
     folder = tmp_path / "tt_025C_1v80"
     folder.mkdir()
     shutil.copy(CASES / "disable_garbled.lib", folder / f"{CELL}.lib")
-    assert main(["check", "disable", "--lib", str(folder), "--build", str(tmp_path)]) == 1
+    assert main(["check", "threestate", "--lib", str(folder), "--build", str(tmp_path)]) == 1
     assert "does not parse" in capsys.readouterr().err
 
 
@@ -356,7 +359,7 @@ def test_disable_delay_agrees_with_the_stage_current_read_from_the_waveform(tmp_
 def test_swapped_disable_edges_fail_the_check(tmp_path):
     library = ROOT / "libs" / "tt_025C_1v80" / f"{CELL}.lib"
     written, _, _ = check.read_tables(library)
-    cell_tables = {table.kind: table for table in written}
+    cell_tables = {table.kind: table for table in written if table.timing_type == "three_state_disable"}
     rise, fall = cell_tables["cell_rise"], cell_tables["cell_fall"]
 
     # at the check slew of the middle interval the two edges lie further apart than the bound of either
@@ -371,7 +374,7 @@ def test_swapped_disable_edges_fail_the_check(tmp_path):
     shutil.copytree(ROOT / "netlists", copy / "netlists")
     patch = ROOT / "tests" / "faults" / "disable_swap.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    run = subprocess.run([sys.executable, "-m", "jeweller.cli", "check", "disable", "--lib", str(library), "--build",
+    run = subprocess.run([sys.executable, "-m", "jeweller.cli", "check", "threestate", "--lib", str(library), "--build",
                           str(tmp_path / "build")], cwd=copy, capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "out of tolerance" in run.stdout

@@ -10,7 +10,7 @@ from jeweller.checks import CheckFailed, missed_rows, netlist_source, publish, r
 from jeweller.checks.capacitance import library_paths, read_written
 from jeweller.liberty import read as liberty_read
 
-REPORT = Path("check") / "disable.txt"
+REPORT = Path("check") / "threestate.txt"
 KINDS = tables.KINDS
 PICO = 1e12
 
@@ -19,10 +19,14 @@ PICO = 1e12
 MIDDLE_SHARE = 0.35
 LAST_SHARE = 0.65
 
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+RISING = ("cell_rise", "rise_transition")
+
 
 @dataclass(frozen=True)
 class Written:
-    """One three_state_disable table of a written library, in library units, with the library's slew derate."""
+    """One delay or transition table of a three-state output in a written library, in library units, with the
+    library's slew derate and the output's written rise and fall capacitance."""
     path: Path
     corner: object
     cell: str
@@ -35,10 +39,23 @@ class Written:
     values: list
     seconds: float
     derate: float = 1.0
+    timing_type: str = "three_state_disable"
+    own: tuple = (0.0, 0.0)
 
     @property
     def arc(self):
-        return f"{self.related_pin}-{self.output}/{self.timing_sense}/three_state_disable"
+        return f"{self.related_pin}-{self.output}/{self.timing_sense}/{self.timing_type}"
+
+    def capacitor(self, load):
+        """The direct run's capacitor for an entry at load: the index less the output's own capacitance for the
+        table's edge, which STA adds to the net. A disable edge holds its output, so it takes the load as it is."""
+        if self.timing_type == "three_state_disable":
+            return load
+        own = self.own[0 if self.kind in RISING else 1]
+        if not load > own:
+            raise CheckFailed(f"{self.path}: {self.kind} of {self.arc} has load {load:g} at or below the written "
+                              f"capacitance of {self.output}, {own:g}")
+        return load - own
 
 
 @dataclass(frozen=True)
@@ -52,6 +69,7 @@ class Figure:
     written: float
     direct: float
     seconds: float
+    capacitor: float = None
 
     @property
     def bound(self):
@@ -91,11 +109,19 @@ def check_points(index_1, index_2):
             (_inside(index_1, len(index_1) - 2, LAST_SHARE), _inside(index_2, len(index_2) - 2, LAST_SHARE))]
 
 
+def table_points(index_1, index_2):
+    """The check points, and one in the middle slew interval and the first load interval, where the output's own
+    capacitance is the largest share of the load."""
+    points = check_points(index_1, index_2)
+    middle_1 = (len(index_1) - 2) // 2
+    return points + [(_inside(index_1, middle_1, MIDDLE_SHARE), _inside(index_2, 0, MIDDLE_SHARE))]
+
+
 # written libraries
 
 def read_tables(path):
-    """Every three_state_disable delay and transition table of one written library, and the names of its three-state
-    outputs."""
+    """Every delay and transition table of a three-state output in one written library, the outputs whose disable
+    arc it writes and those whose disable arc char left out and listed."""
     header, view, corner = read_written(path)
     try:
         seconds = decks.time_scale(header)
@@ -105,19 +131,27 @@ def read_tables(path):
     derate = header.slew_derate_from_library
     if derate is None or not derate > 0:
         raise CheckFailed(f"{path}: slew_derate_from_library is {derate}, not a positive number")
+    outputs = [name for name, pin in view.pins.items() if pin.direction == "output" and pin.three_state]
+    farads = {}
+    for output in outputs:
+        pin = view.pins[output]
+        if pin.rise_capacitance is None or pin.fall_capacitance is None:
+            raise CheckFailed(f"{path}: three-state output {output} of {view.name} has no rise and fall capacitance")
+        farads[output] = (pin.rise_capacitance, pin.fall_capacitance)
     found = []
     for (pin, related_pin, timing_type, timing_sense, kind), (index_1, index_2, rows) in sorted(values.items()):
-        if timing_type != "three_state_disable" or kind not in KINDS:
+        timing_type = timing_type or "combinational"
+        if pin not in outputs or timing_type not in TIMING_TYPES or kind not in KINDS:
             continue
         if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-            raise CheckFailed(f"{path}: {kind} of {related_pin} to {pin} three_state_disable is not "
+            raise CheckFailed(f"{path}: {kind} of {related_pin} to {pin} {timing_type} is not "
                               f"{len(index_1)} rows of {len(index_2)}")
         found.append(Written(Path(path), corner, view.name, pin, related_pin, timing_sense, kind, index_1, index_2,
-                             rows, seconds, derate))
-    outputs = [name for name, pin in view.pins.items() if pin.direction == "output" and pin.three_state]
+                             rows, seconds, derate, timing_type, farads[pin]))
     listed = []
     for output in outputs:
-        kinds = {table.kind for table in found if table.output == output}
+        kinds = {table.kind for table in found if table.output == output
+                 and table.timing_type == "three_state_disable"}
         if not kinds and listed_miss(path, view.name, output):
             listed.append(output)
             continue
@@ -126,6 +160,20 @@ def read_tables(path):
                 raise CheckFailed(f"{path}: three-state output {output} of {view.name} has no three_state_disable "
                                   f"{kind} table")
     return found, [output for output in outputs if output not in listed], listed
+
+
+def written_own(path):
+    """The written rise and fall capacitance of each three-state output of one library, in library units, for a
+    check whose direct runs place the index less it as char does."""
+    _, view, _ = read_written(path)
+    found = {}
+    for name, pin in view.pins.items():
+        if pin.direction != "output" or not pin.three_state:
+            continue
+        if pin.rise_capacitance is None or pin.fall_capacitance is None:
+            raise CheckFailed(f"{path}: three-state output {name} of {view.name} has no rise and fall capacitance")
+        found[name] = (pin.rise_capacitance, pin.fall_capacitance)
+    return found
 
 
 def listed_miss(path, cell, output):
@@ -137,8 +185,9 @@ def listed_miss(path, cell, output):
 # direct runs
 
 def plan_for(written, kit, source):
-    """The disable deck points of one written library's tables, every side state pair at each check point, on the
-    netlist source that the library names."""
+    """The deck points of one written library's three-state tables, every side state at each table point, on the
+    netlist source that the library names. The check places each capacitor itself, from the written capacitance,
+    and hands char's decks a plain load."""
     first = written[0]
     corner = first.corner
     try:
@@ -154,17 +203,17 @@ def plan_for(written, kit, source):
     points = []
     checked = {}
     for table in written:
-        numbers = [number for number, arc in enumerate(arcs) if arc.timing_type == "three_state_disable"
-                   and arc.key == table.arc]
+        numbers = [number for number, arc in enumerate(arcs) if arc.key == table.arc]
         if not numbers:
             raise CheckFailed(f"{table.path}: the template {chosen.name} gives {first.cell} no arc {table.arc}")
         number = numbers[0]
-        for slew, load in check_points(table.index_1, table.index_2):
-            checked.setdefault(table.arc, (number, []))[1].append((slew, load))
+        for slew, load in table_points(table.index_1, table.index_2):
+            checked.setdefault(table.arc, (number, []))[1].append((slew, table.capacitor(load)))
     for number, where in checked.values():
+        arc = arcs[number]
         for slew, load in sorted(set(where)):
-            points += [decks.Point(number, state, slew, load, char.release_window(job, slew))
-                       for state in arcs[number].side_states]
+            points += [decks.Point(number, state, slew, load, char.window_for(job, arc, slew, load))
+                       for state in arc.side_states]
     return Plan(job, written, points, checked)
 
 
@@ -202,26 +251,29 @@ def figures_of(plan):
         number, _ = plan.checked[table.arc]
         arc = job.arcs[number]
         done = job.samples.get(number, {})
-        for slew, load in check_points(table.index_1, table.index_2):
-            missing = [state for state in arc.side_states if (slew, load, state) not in done]
+        for slew, load in table_points(table.index_1, table.index_2):
+            placed = table.capacitor(load)
+            missing = [state for state in arc.side_states if (slew, placed, state) not in done]
             if missing:
-                raise CheckFailed(f"{table.path}: no direct run of {table.arc} at slew {slew:g}, load {load:g}")
-            direct = worst_direct(arc, {state: done[(slew, load, state)] for state in arc.side_states}, table.kind,
+                raise CheckFailed(f"{table.path}: no direct run of {table.arc} at slew {slew:g}, capacitor "
+                                  f"{placed:g}")
+            direct = worst_direct(arc, {state: done[(slew, placed, state)] for state in arc.side_states}, table.kind,
                                   table.seconds, table.derate)
             written = tables.interpolate(table.index_1, table.index_2, table.values, slew, load)
             found.append(Figure(table.corner.name, table.cell, table.arc, table.kind, slew, load, written,
-                                direct.value, table.seconds))
+                                direct.value, table.seconds, placed))
     return found
 
 
 # report
 
 def format_figures(figures):
-    rows = [("corner", "cell", "arc", "table", "slew", "load", "written_ns", "direct_ns", "error_ps", "error_%",
-             "bound_ps", "")]
+    rows = [("corner", "cell", "arc", "table", "slew", "load", "capacitor", "written_ns", "direct_ns", "error_ps",
+             "error_%", "bound_ps", "")]
     for figure in figures:
         scale = figure.seconds * PICO
         rows.append((figure.corner, figure.cell, figure.arc, figure.kind, f"{figure.slew:.6g}", f"{figure.load:.6g}",
+                     f"{figure.load if figure.capacitor is None else figure.capacitor:.6g}",
                      f"{figure.written * figure.seconds * 1e9:.5g}", f"{figure.direct * figure.seconds * 1e9:.5g}",
                      f"{figure.error * scale:+.1f}", f"{figure.error / figure.direct * 100:+.2f}",
                      f"{figure.bound * scale:.1f}", "" if figure.met else "out of tolerance"))
@@ -232,9 +284,11 @@ def judge(figures, stream=None, report=None, preamble=()):
     """Prints every figure with its bound, writes the report, and raises on a miss."""
     stream = sys.stdout if stream is None else stream
     if not figures:
-        raise CheckFailed("no three_state_disable table was compared")
+        raise CheckFailed("no three-state table was compared")
     lines = list(preamble) + [f"bound: {tables.BOUND_PCT:g} % or {tables.BOUND_TIME * PICO:g} ps of the direct "
-                              "value, the larger, set in doc/method.rst (Disable check)", ""]
+                              "value, the larger, set in doc/method.rst (Three-state check)",
+                              "capacitor: the load less the output's written capacitance for the table's edge, since "
+                              "STA adds it to the net; a disable edge holds its output and takes the load", ""]
     lines += format_figures(figures)
     misses = [figure for figure in figures if not figure.met]
     verdict = "out of tolerance: " + "; ".join(
@@ -242,9 +296,9 @@ def judge(figures, stream=None, report=None, preamble=()):
         f"{figure.load:.6g}: {figure.error * figure.seconds * PICO:+.1f} ps against "
         f"{figure.bound * figure.seconds * PICO:.1f} ps" for figure in misses)
     if misses:
-        lines.append(f"check disable: {verdict}")
+        lines.append(f"check threestate: {verdict}")
     else:
-        lines.append(f"check disable: {len(figures)} delays and transitions within the bound")
+        lines.append(f"check threestate: {len(figures)} delays and transitions within the bound")
     publish(lines, stream, report)
     if misses:
         raise CheckFailed(verdict)
@@ -255,7 +309,7 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
     stream = sys.stdout if stream is None else stream
     report = Path(build) / REPORT
     lines = []
-    with reporting_failure("disable", report, lines):
+    with reporting_failure("threestate", report, lines):
         kit = kits.find_kit(pdk)
         plans = []
         for path in library_paths(folders, build):
@@ -263,14 +317,15 @@ def check(folders=None, build="build", jobs=None, pdk=None, stream=None):
             source = netlist_source(path)
             for output in listed:
                 lines.append(f"{path}: the disable arc of {output} was left out by char and is listed in misses.csv")
-            if not outputs:
-                if not listed:
+            if not written:
+                if not outputs and not listed:
                     lines.append(f"{path}: no three-state output")
                 continue
             plans.append(plan_for(written, kit, source))
         if not plans:
-            raise CheckFailed("no named library has a three-state output, so there is no disable table to check")
-        print(f"check disable: {len(plans)} libraries, {sum(len(plan.points) for plan in plans)} points",
+            raise CheckFailed("no named library has a three-state output, so there is no three-state table to "
+                              "check")
+        print(f"check threestate: {len(plans)} libraries, {sum(len(plan.points) for plan in plans)} points",
               file=sys.stderr)
         measure(plans, build, jobs)
         figures = [figure for plan in plans for figure in figures_of(plan)]

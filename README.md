@@ -55,11 +55,11 @@ Each cell is simulated on its layout extracted by `signoff extract`, committed u
 | `jeweller flip --cells cells/hd6.txt --vdd-range 1.30:1.80:0.05` | finds, per arc and delay table, the supply at which the delay stops rising with temperature, beside devfit's prediction, and names the slowest temperature at each supply |
 | `jeweller misses build/lib/CORNER ...` | fails when an arc left out of a written library has no row in `signoff/pending`, or a row has no miss under it |
 | `jeweller check capacitance` | compares each written pin capacitance, the three-state output's with its driver off, with a second simulation at another slew and load |
-| `jeweller check disable` | compares the three_state_disable tables with direct runs off the grid, since signoff does not simulate them |
+| `jeweller check threestate` | compares every delay and transition table of a three-state output with direct runs off the grid, each capacitor the load less the output's written capacitance, since signoff places the whole load and does not simulate disable arcs |
 | `jeweller check energy` | compares every rise_power and fall_power table with direct runs off the grid, and checks that a rise grows and a fall falls by half of V squared times the added load between the two largest loads |
 | `jeweller check leakage` | compares each leakage state with a second extrapolation to no gmin and no shunt, from settings twice and four times the deck's with abstol ten times lower, and `cell_leakage_power` with the mean of the states |
 | `jeweller check devfit` | plays the device fit back against direct runs at 125 C |
-| `jeweller check paths` | times a chain of each library's written cells with OpenSTA and with ngspice and compares the path delays, and names the slowest temperature of each supply in both tools |
+| `jeweller check paths` | times a chain of each library's written cells, and the chains of `cells/chains.txt`, with OpenSTA and with ngspice and compares the path delays, and names the slowest temperature of each supply in both tools |
 | `jeweller check mapping` | maps `synth/mapping.v` with Yosys onto the written cells and links the result in OpenSTA |
 | `jeweller power --lib FOLDER` | maps `synth/mapping.v` as the mapping check does and prints OpenSTA's total internal, switching and leakage power per corner; `--liberty FILE` reads one Liberty, such as the kit's, in place of the written files |
 | `jeweller check slope` | compares, per supply, the sign of each delay table's change from the coldest to the hottest library with direct runs |
